@@ -1,0 +1,134 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """Corner settings handed over by signoff, or typical when run by hand."""
+    env = os.environ
+    return {
+        "name": env.get("SIGNOFF_CORNER", "typical"),
+        "vdd": float(env.get("SIGNOFF_VDD", 1.8)),
+        "vddl": float(env.get("SIGNOFF_VDDL", 1.2)),
+        "temp": float(env.get("SIGNOFF_TEMP", 27)),
+        "header": env.get("SIGNOFF_HEADER"),
+        "netlist": env.get("SIGNOFF_NETLIST"),
+        "dir": Path(env.get("SIGNOFF_DIR", ".")),
+        "seed": env.get("SIGNOFF_SEED") or "1",
+    }
+
+
+def typical_header(path):
+    """Header equal in form to signoff's, for runs outside signoff."""
+    models = PDK / "libs.tech/ngspice/models"
+    lines = [
+        "* typical",
+        f".lib {models}/cornerMOSlv.lib mos_tt",
+        f".lib {models}/cornerMOShv.lib mos_tt",
+        f".lib {models}/cornerRES.lib res_typ",
+        f".lib {models}/cornerCAP.lib cap_typ",
+        f".lib {models}/cornerHBT.lib hbt_typ",
+        f".lib {models}/cornerDIO.lib dio_tt",
+        ".option seed=1",
+        ".temp 27",
+        ".param vdd=1.8",
+        ".param vddl=1.2",
+    ]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def write_spiceinit(folder, extra=()):
+    osdi = PDK / "libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += [f"osdi {osdi / name}" for name in OSDI]
+    lines += list(extra)
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck_text, folder, name="deck", timeout=None):
+    """Run one ngspice batch job in its own folder and return its log text.
+
+    Any ngspice error, a missing raw file that the deck writes, or a failed
+    measurement line raises SimulationError.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    env = dict(os.environ, PDK_ROOT=str(PDK.parent), PDK="ihp-sg13g2")
+    with open(log, "w") as out:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT, env=env, timeout=timeout)
+    text = log.read_text(errors="replace")
+    problems = [line for line in text.splitlines()
+                if re.search(r"^\s*(error|fatal)|doAnalyses: |simulation\(s\) aborted|"
+                             r"measure.*failed|no such vector|Timestep too small", line, re.I)]
+    if proc.returncode != 0 or problems:
+        detail = "\n".join(problems[:10]) or f"exit code {proc.returncode}"
+        raise SimulationError(f"ngspice failed in {deck}:\n{detail}")
+    return text
+
+
+def read_raw(path):
+    """Read an ngspice raw file (binary or ascii, real data) into a dict of arrays."""
+    data = Path(path).read_bytes()
+    names = []
+    npoints = nvars = None
+    pos = 0
+    while True:
+        end = data.index(b"\n", pos)
+        line = data[pos:end].decode("latin-1")
+        pos = end + 1
+        key = line.split(":", 1)[0].strip().lower()
+        if key == "no. variables":
+            nvars = int(line.split(":", 1)[1])
+        elif key == "no. points":
+            npoints = int(line.split(":", 1)[1])
+        elif key == "flags" and "complex" in line:
+            raise SimulationError(f"{path}: complex data is not read here")
+        elif key == "variables":
+            for _ in range(nvars):
+                end = data.index(b"\n", pos)
+                fields = data[pos:end].decode("latin-1").split()
+                pos = end + 1
+                names.append(fields[1].lower())
+        elif key == "binary":
+            values = np.frombuffer(data, dtype="<f8", count=npoints * nvars, offset=pos)
+            break
+        elif key == "values":
+            tokens = data[pos:].decode("latin-1").split()
+            numbers = [float(t) for i, t in enumerate(tokens) if i % (nvars + 1) != 0]
+            values = np.array(numbers)
+            break
+    if npoints is None or nvars is None or values.size != npoints * nvars:
+        raise SimulationError(f"{path}: truncated or garbled raw file")
+    table = values.reshape(npoints, nvars)
+    return {name: table[:, i].copy() for i, name in enumerate(names)}
+
+
+def figures(text):
+    """Parse 'name = number' lines, as ngspice prints measurements."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", line)
+        if match:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                pass
+    return found
