@@ -1,0 +1,49 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOGIC_TBS := $(wildcard logic/tb/*_tb.sv)
+BUILD := build
+
+.PHONY: setup test unit pytest logic signoff lock tables ring pump divider step-time crossings clean
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+test: unit signoff
+
+unit: pytest logic
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+logic: $(LOGIC_TBS:logic/tb/%_tb.sv=$(BUILD)/logic/%.log)
+
+$(BUILD)/logic/%.log: logic/tb/%_tb.sv $(wildcard logic/*.sv)
+	@mkdir -p $(BUILD)/logic
+	iverilog -g2012 -Wall -o $(BUILD)/logic/$*.vvp -s $*_tb $(wildcard logic/*.sv) $<
+	vvp -n $(BUILD)/logic/$*.vvp | tee $@.tmp
+	@mv $@.tmp $@
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# typical lock run with its lock-transient plot
+lock:
+	signoff sim signoff/pll.toml loop --corner typical
+	$(PYTHON) benches/plot_lock.py $(BUILD)/signoff/pll.sim.loop/spec/loop/typical doc/plots/lock_typical.png
+
+tables:
+	$(PYTHON) -m fieldclock.tables
+
+ring pump divider:
+	signoff sim signoff/pll.toml $@ --corner $(or $(CORNER),typical)
+
+step-time:
+	for corner in typical slow fast; do $(PYTHON) benches/step_time.py --corner $$corner; done
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any block was designed, by reading and
+arithmetic. A second reading of the plan added findings 12 to 15. Each finding below is a concrete
+failing case of the plan as it stood, with the fix that the design carries and the test or run that
+covers it. A test that belongs to a part not built yet is listed in ``signoff/pending`` under the key
+given here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The search kept a trial bit when the ring was too slow, but a set bit adds capacitance. At
+       typical and N = 32 band 8 counts about 188 of 256, every bit is kept and the search ends on band
+       15 with ``cal_fail``.
+     - high
+     - The bank sense is fixed (band 15 slowest) and a trial bit is kept when the count is above 256.
+     - ``logic/tb/pll_ctrl_tb.sv`` search cases (pending: ``logic``)
+   * - 2
+     - A threshold search leaves up to a whole band step of error, but mid-code reaches only half of it.
+       At the slow corner and N = 26 the search ends on band 0, the DAC rails and the loop never locks.
+     - high
+     - A fifth window counts the chosen band's slower neighbour and keeps the count nearer 256.
+     - ``logic/tb/pll_ctrl_tb.sv`` sweep over N and ring scale (pending: ``logic``)
+   * - 3
+     - A sampler that reads the level of ``div_clk`` has the right sign only inside its high or low
+       time, and in acquisition the accumulator runs to the wrong rail.
+     - high
+     - ``bb_sampler`` reads the PFD's ``dn`` at the reference edge, delayed by a replica of the PFD
+       flop's clock-to-output delay.
+     - ``loop`` bench at typical; model lock-time run over 36 start phases (pending: ``model``)
+   * - 4
+     - With the dump node fixed at 0.55 V the steering switches share 7 to 10 fC a cycle with ``ctl``
+       at the slow corner, and the spur reaches -30 dBc.
+     - high
+     - The dump node follows ``ctl`` through a pMOS-input unity-gain amplifier, and pump and DAC sit on
+       ``vdda``. The spur is budgeted from the net charge per cycle (1 fC).
+     - ``pump`` bench rows ``pump_charge_low``, ``_mid``, ``_high`` at every corner; ``loop`` spur
+   * - 5
+     - The static phase goal counted the sampler's systematic offset twice, and with delays 1.4 times
+       longer at the slow corner it reached about 27 ps.
+     - high
+     - The replica delay cancels the systematic offset, the budget is made at the slow corner, and the
+       sampler's mismatch row runs at every corner.
+     - ``sampler`` bench (pending: ``sampler``); ``loop`` static phase
+   * - 6
+     - A stopped reference leaves ``dn`` high, the pump sinks without a break and the ring runs 17 %
+       fast, while logic clocked by the reference never sets ``lost``.
+     - high
+     - A reference monitor clocked by ``div_clk`` turns the pump off and sets ``lost`` after four
+       divided-clock cycles without a reference edge, and freezes the accumulator.
+     - ``logic/tb/pll_ctrl_tb.sv`` stopped-reference case (pending: ``logic``)
+   * - 7
+     - Saturating the accumulator at 0xFFFF lets the modulator carry to code 1024, which truncates to 0
+       and drops ``ctl`` by 0.43 V.
+     - medium
+     - The accumulator saturates at 0 and at 1023.0 (0xFFC0).
+     - ``logic/tb/integral_path_tb.sv`` rail cases
+   * - 8
+     - A stacked HBT latch with an emitter-follower clock shift starves its tail at 1.71 V and -40 C.
+     - medium
+     - The prescaler's clock pair is switched by lv nMOS and the modulus is gated on one level.
+     - ``divider`` bench rows at every corner; one run at 1.71 V and -40 C
+   * - 9
+     - At fixed ``ctl`` the ring slows 0.3 % per kelvin, so an off-centre lock point tolerates little
+       drift.
+     - medium
+     - None in the circuit, because band search is the only calibration. The fifth window keeps the
+       lock point near mid-code, the datasheet states the drift that lock tolerates, and a register bit
+       restarts the search on loss of lock.
+     - Model run over a temperature ramp (pending: ``model``); logic case of loss of lock
+   * - 10
+     - A lock detector waiting for a 256-cycle count stretches the transistor run to 30 to 52 minutes a
+       corner.
+     - medium
+     - Lock is declared from 32 balanced sampler cycles, a 64-cycle count and an accumulator clear of
+       its rails. The time per step is measured at each corner before the run is fixed.
+     - ``doc/simulation_time.rst``; the ``loop`` bench's ``minutes``
+   * - 11
+     - A top target of 5.6 GHz left too little margin for extraction at the slow corner.
+     - medium
+     - The typical target is 6.2 GHz with estimated wire loads, and the schematic must reach 3.45 GHz
+       at the slow corner and 2.25 GHz at the fast corner.
+     - ``ring`` bench rows ``ring_margin_slow`` and ``ring_margin_fast``
+   * - 12
+     - A fast part near 10 C (RC 0.73 of typical) rejects band 8 at 3.19 GHz and then tries band 4 at
+       about 4.5 GHz. A divider tested only to 4 GHz may drop edges there, the count looks slow and the
+       search ends in a wrong band.
+     - high
+     - The divider is designed and tested to 4.7 GHz in both moduli at every corner.
+     - ``divider`` rows ``divider_count`` and ``divider_top``; search case with band 8 just below
+       3.2 GHz (pending: ``logic``)
+   * - 13
+     - Dropping from the acquisition gain to the tracking gain in one step leaves 120 to 180 ps of phase
+       error that takes 3.8 to 5.8 us to remove at 1/32 LSB a cycle.
+     - high
+     - The integral path halves its gain at each sampler sign reversal until it reaches the tracking
+       gain.
+     - ``logic/tb/integral_path_tb.sv`` gear-shift case; lock time defined on the phase error
+       (pending: ``model``)
+   * - 14
+     - While hold is set only the proportional path corrects drift, the sampler gives one sign
+       continuously, and the run criterion sets ``lost`` and restarts the search.
+     - high
+     - The sampler-run criterion is ignored while hold is set. The count and the reference monitor stay
+       active.
+     - ``logic/tb/pll_ctrl_tb.sv`` hold-with-drift case (pending: ``logic``)
+   * - 15
+     - Hold in bypass took the DAC code from its register, so ``ctl`` jumped by about 0.17 V.
+     - medium
+     - Hold always freezes the accumulator. The open-loop test mode has its own register bit, which
+       selects the DAC register.
+     - ``logic/tb/integral_path_tb.sv`` hold and open-loop cases
