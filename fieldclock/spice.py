@@ -50,6 +50,36 @@ def typical_header(path):
     return Path(path)
 
 
+CORNERS = {
+    "typical": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt", 27, 1.8, 1.2),
+    "slow": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ss", 125, 1.71, 1.14),
+    "fast": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", "dio_ff", -40, 1.89, 1.26),
+}
+
+
+def corner_header(path, name="typical"):
+    """Header of the typical, slow or fast corner, in the form of typical_header."""
+    if name not in CORNERS:
+        raise ValueError(f"unknown corner {name!r}")
+    mos, res, cap, hbt, dio, temp, vdd, vddl = CORNERS[name]
+    models = PDK / "libs.tech/ngspice/models"
+    lines = [
+        f"* {name}",
+        f".lib {models}/cornerMOSlv.lib {mos}",
+        f".lib {models}/cornerMOShv.lib {mos}",
+        f".lib {models}/cornerRES.lib {res}",
+        f".lib {models}/cornerCAP.lib {cap}",
+        f".lib {models}/cornerHBT.lib {hbt}",
+        f".lib {models}/cornerDIO.lib {dio}",
+        ".option seed=1",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        f".param vddl={vddl}",
+    ]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
 def write_spiceinit(folder, extra=()):
     osdi = PDK / "libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
