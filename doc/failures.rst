@@ -1,0 +1,57 @@
+Design failures
+===============
+
+Each entry is a failure met while the design was built, with its cause and the fix that the design
+now carries.
+
+Bias
+----
+
+Bandgap amplifier latched at the slow corner and -40 C
+   A DC sweep found a second operating point with the bandgap output at 1.57 V, the amplifier's input
+   pair in triode and its tail fed from the core gate. The tail is now set by an rhigh resistor, and
+   ``benches/bias_check.py`` starts from a forced latched state and checks that the cell escapes.
+
+Amplifier loads widened for headroom
+   Wider loads added 13 mV of offset at the bandgap output and raised its drift to 8.9 mV. The loads
+   went back to the core's current density.
+
+Start-up pull-down too strong
+   ngspice stopped with a time step too small in the core npn on the enable edge at the slow corner.
+   The pull-down is now a weak 0.5/4 um device.
+
+No operating point at the fast corner
+   With npn diodes on the outputs the HBT self-heating node went to NaN. The subcircuit now carries
+   ``.nodeset`` lines, and the operating point converges at every corner.
+
+DC sweeps landed on a false state
+   Sweeps continued from one operating point converged at the cold corners to a bandgap voltage 2 to
+   3 % high. The bench now takes a fresh operating point at every pin voltage and temperature, and
+   other benches read this cell from operating points or transients.
+
+Loose tolerance hid the bandgap's drift
+   At the default ``reltol`` the output moved by +/-12 mV between points of a temperature sweep. The
+   static deck runs at ``reltol=1e-5``.
+
+Control logic
+-------------
+
+Asynchronous reset never fired in the reset test
+   ``rst_n`` was declared at 0, which gives Icarus no falling edge. The bench drives ``rst_n`` from X
+   to 0.
+
+Icarus ``$isunknown`` on a concatenation
+   Icarus reports every concatenation as unknown. The benches gather the outputs into one vector
+   before the check.
+
+Register writes lost just after reset
+   A write within two cycles of ``rst_n`` rising is dropped by the reset synchroniser. The bench waits
+   three cycles, and ``logic/registers.md`` states the rule.
+
+Hold-in-bypass check could not see a jump
+   The DAC register held the lock code, so a jump was invisible. The case now presets a different
+   code, and a deliberately broken design fails it.
+
+Tracking gain not reached when checked
+   Lock is declared near the fourth gear, and the tracking gear comes later. The check runs 400
+   cycles after lock.
