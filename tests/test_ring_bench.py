@@ -1,0 +1,205 @@
+import numpy as np
+import pytest
+
+from fieldclock.ring import (RingError, band_overlap, cml_levels, mean_power, oscillation,
+                             setting_for, span)
+
+
+def differential(freq, cycles=30, points=64, amplitude=0.15, common=1.65):
+    t = np.arange(cycles * points) / (points * freq)
+    wave = amplitude * np.tanh(3 * np.sin(2 * np.pi * freq * t))
+    return t, common + wave, common - wave
+
+
+def trapezoid(period, rise, fall, cycles=20, step=0.5e-12):
+    """Unit square wave between -1 and 1 with linear edges of the given durations."""
+    t = np.arange(0, cycles * period, step)
+    phase = np.mod(t, period)
+    high = period / 2
+    wave = np.where(phase < rise, -1 + 2 * phase / rise,
+                    np.where(phase < high, 1.0,
+                             np.where(phase < high + fall, 1 - 2 * (phase - high) / fall, -1.0)))
+    return t, wave
+
+
+# oscillation
+
+def test_frequency_of_known_oscillation():
+    t, vp, vn = differential(3.2e9)
+    assert oscillation(t, vp, vn) == pytest.approx(3.2e9, rel=1e-4)
+
+
+def test_swapped_phases_give_the_same_frequency():
+    t, vp, vn = differential(1.4e9)
+    assert oscillation(t, vn, vp) == pytest.approx(1.4e9, rel=1e-4)
+
+
+def test_dying_oscillation_fails():
+    t, vp, vn = differential(3.2e9)
+    decay = np.exp(-t / 0.5e-9)
+    with pytest.raises(RingError, match="no oscillation"):
+        oscillation(t, 1.65 + (vp - 1.65) * decay, 1.65 + (vn - 1.65) * decay)
+
+
+def test_flat_ring_fails():
+    t = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(RingError):
+        oscillation(t, np.full_like(t, 1.65), np.full_like(t, 1.65))
+
+
+def test_too_few_periods_fail():
+    t, vp, vn = differential(3.2e9, cycles=6)
+    with pytest.raises(RingError, match="periods"):
+        oscillation(t, vp, vn)
+
+
+def test_drifting_frequency_fails():
+    t = np.linspace(0, 10e-9, 20000)
+    phase = 2 * np.pi * (2e9 * t + 0.5 * 1e18 * t ** 2)
+    with pytest.raises(RingError, match="not settled"):
+        oscillation(t, 1.65 + 0.15 * np.sin(phase), 1.65 - 0.15 * np.sin(phase))
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "text", "empty"])
+def test_garbled_waveform_fails(bad):
+    t, vp, vn = differential(3.2e9)
+    if bad == "nan":
+        vp[100] = np.nan
+    elif bad == "short":
+        vn = vn[:-1]
+    elif bad == "text":
+        vp = ["high"] * t.size
+    else:
+        t, vp, vn = [], [], []
+    with pytest.raises(RingError):
+        oscillation(t, vp, vn)
+
+
+# span
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_span_picks_lowest_and_highest_in_either_order(order):
+    points = dict(list({"b15_850": 1.2e9, "b07_550": 3.1e9, "b00_250": 6.4e9}.items())[::order])
+    (low_key, low), (high_key, high) = span(points)
+    assert (low_key, low) == ("b15_850", 1.2e9)
+    assert (high_key, high) == ("b00_250", 6.4e9)
+
+
+@pytest.mark.parametrize("points", [{}, {"a": float("nan"), "b": 1e9}, {"a": 0.0, "b": 1e9},
+                                    {"a": "fast", "b": 1e9}])
+def test_span_rejects_missing_or_garbled_values(points):
+    with pytest.raises(RingError):
+        span(points)
+
+
+# band overlap
+
+def test_overlap_known_answer():
+    # pair 0 shares 0.4 of a 0.9 band, pair 1 shares 0.3 of a 0.8 band
+    percent, pair = band_overlap([(5.0, 6.0), (4.5, 5.4), (4.0, 4.8)])
+    assert percent == pytest.approx(37.5)
+    assert pair == 1
+
+
+def test_overlap_worst_pair_first():
+    percent, pair = band_overlap([(5.0, 6.0), (4.9, 5.1), (4.0, 5.0)])
+    assert percent == pytest.approx(50.0)
+    assert pair == 0
+
+
+def test_gap_between_bands_is_negative():
+    percent, pair = band_overlap([(5.0, 6.0), (4.0, 4.8)])
+    assert percent == pytest.approx(-25.0)
+    assert pair == 0
+
+
+@pytest.mark.parametrize("ranges", [
+    [(6.0, 5.0), (4.5, 5.4)],              # ends swapped
+    [(4.5, 5.4), (5.0, 6.0)],              # slowest band first
+    [(5.0, 6.0)],                          # one band
+    [(5.0, 6.0), (4.5, float("nan"))],
+    [(5.0, 6.0, 7.0), (4.5, 5.4, 6.0)],
+    [],
+])
+def test_overlap_rejects_garbled_ranges(ranges):
+    with pytest.raises(RingError):
+        band_overlap(ranges)
+
+
+# control setting for a target frequency
+
+def test_setting_known_answer_on_falling_line():
+    controls = [0.25, 0.40, 0.55, 0.70, 0.85]
+    frequencies = [4.0e9 - 1.5e9 * (c - 0.25) for c in controls]
+    control, gain = setting_for(controls, frequencies, 3.4e9)
+    assert control == pytest.approx(0.65)
+    assert gain == pytest.approx(-1.5e9)
+
+
+def test_setting_accepts_unsorted_sweep():
+    control, gain = setting_for([0.85, 0.25, 0.55], [2.6e9, 3.5e9, 3.0e9], 3.2e9)
+    assert control == pytest.approx(0.25 + 0.3 * 0.3 / 0.5)
+    assert gain == pytest.approx(-0.5e9 / 0.3)
+
+
+@pytest.mark.parametrize("controls, frequencies, target", [
+    ([0.25, 0.85], [3.5e9, 2.6e9], 3.6e9),              # outside the sweep
+    ([0.25, 0.55, 0.85], [3.5e9, 2.6e9, 3.0e9], 3.2e9),  # not monotonic
+    ([0.25, 0.55], [3.5e9], 3.2e9),
+    ([0.25, 0.25], [3.5e9, 3.0e9], 3.2e9),
+    ([0.25, 0.85], [3.5e9, float("inf")], 3.2e9),
+])
+def test_setting_rejects_bad_sweeps(controls, frequencies, target):
+    with pytest.raises(RingError):
+        setting_for(controls, frequencies, target)
+
+
+# buffer output levels
+
+def test_levels_known_answer_with_unequal_edges():
+    t, unit = trapezoid(312.5e-12, rise=20e-12, fall=40e-12)
+    levels = cml_levels(t, 1.6 + 0.2 * unit, 1.6 - 0.2 * unit)
+    assert levels["common_mode"] == pytest.approx(1.6, abs=1e-6)
+    assert levels["swing"] == pytest.approx(0.4, rel=1e-3)
+    assert levels["rise"] == pytest.approx(12e-12, rel=0.02)
+
+
+def test_levels_of_swapped_outputs_time_the_other_edge():
+    t, unit = trapezoid(312.5e-12, rise=20e-12, fall=40e-12)
+    levels = cml_levels(t, 1.6 - 0.2 * unit, 1.6 + 0.2 * unit)
+    assert levels["rise"] == pytest.approx(24e-12, rel=0.02)
+
+
+@pytest.mark.parametrize("bad", ["flat", "nan", "short"])
+def test_levels_reject_garbled_outputs(bad):
+    t, unit = trapezoid(312.5e-12, rise=20e-12, fall=40e-12)
+    vp, vn = 1.6 + 0.2 * unit, 1.6 - 0.2 * unit
+    if bad == "flat":
+        vp = vn = np.full_like(t, 1.6)
+    elif bad == "nan":
+        vp[10] = np.nan
+    else:
+        vn = vn[:-5]
+    with pytest.raises(RingError):
+        cml_levels(t, vp, vn)
+
+
+# supply power
+
+def test_power_known_answer_and_sign():
+    t = np.linspace(0, 10e-9, 1001)
+    current = np.where(np.arange(t.size) % 2, -4e-3, -6e-3)
+    assert mean_power(t, current, 1.8) == pytest.approx(9e-3, rel=1e-3)
+    assert mean_power(t, -current, 1.8) == pytest.approx(-9e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("bad", ["nan", "short"])
+def test_power_rejects_garbled_current(bad):
+    t = np.linspace(0, 10e-9, 1001)
+    current = np.full_like(t, -5e-3)
+    if bad == "nan":
+        current[3] = np.nan
+    else:
+        current = current[:-1]
+    with pytest.raises(RingError):
+        mean_power(t, current, 1.8)
