@@ -55,3 +55,33 @@ Hold-in-bypass check could not see a jump
 Tracking gain not reached when checked
    Lock is declared near the fourth gear, and the tracking gear comes later. The check runs 400
    cycles after lock.
+
+Ring and phase buffers
+----------------------
+
+Fine loads at twice the minimum length did not tune
+   With 0.8 um pMOS loads band 0 tuned by 1 % and band 7 was not monotonic in ``ctl``. A triode
+   channel's charge grows with its overdrive, so the node capacitance rose with the conductance
+   (28 fF/mS at 0.8 um against 5.4 fF/mS at 0.4 um). The loads are at 0.4 um, and their flicker
+   noise goes into the jitter estimate.
+
+Bare ring ran at 9 GHz in band 0
+   Wire loads alone left band 0 far above the target. Each node now carries a fixed 40 fF MIM, the
+   pairs are Nx = 3 and the bank switches are larger.
+
+Tail mirror too close to the tail node
+   A 22.5/1 um mirror had 0.4 V of saturation voltage under the tail node. It is 90/2 um, with 0.31 V
+   under a 0.68 V tail node at 1.71 V and -40 C.
+
+Initial-condition kick broke the operating point
+   An ``.ic`` on the ring nodes stopped the transient's operating point once the bias cell was in.
+   The bench starts the ring through two 5 fF MIM capacitors driven by kit inverters.
+
+No operating point in the cold and hot crossings
+   The HBT self-heating node went to NaN. The benches run with ``rshunt=1e12`` and a ``.nodeset`` on
+   the block pins.
+
+Bands 0 and 1 did not overlap at slow process and -40 C
+   The pMOS is nearly off at 0.85 V there, and band 0's fine range fell to 16 % against an 18 % band
+   step. The bank LSB went from 37 to 33 fF and the fixed capacitor from 25 to 40 fF, and the overlap
+   there is 18.6 %.
