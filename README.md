@@ -1,0 +1,69 @@
+# fieldclock
+
+fieldclock is a 2.4 to 3.2 GHz quadrature clock PLL on IHP SG13G2, delivered as hard IP to the PHY
+of a wide stacked-memory interface. A 100 MHz reference is multiplied by N = 4P + S (24 to 32). The
+loop is a hybrid: a charge pump into a resistor shunted by a small MIM capacitor is the proportional
+path, and a bang-bang sampler, a SystemVerilog accumulator and a segmented current DAC are the
+integral path, so the loop filter holds no large capacitor. Both paths meet at `ctl`, which drives
+the gates of thick-oxide pMOS triode loads in a four-stage npn13G2 CML ring. A 4-bit MIM bank on
+every ring node sets the band, chosen by a binary band search at start-up, and four CML buffers give
+eight phases 45 degrees apart.
+
+```
+ ref_clk ─► buffer ─┬─► pfd ──(up,dn swapped: ring gain < 0)──► charge_pump ──┐
+                    │    │ dn                                                ▼
+                    └─► bb_sampler ─► pll_ctrl ─► idac ──────────────────► ctl ─► loop_filter
+                                        │ band[3:0]                          │
+                                        └──────────────────────────► ring ◄──┘
+                                                                      │ ph[3:0]
+ div_clk ◄── counter ◄── cml_to_cmos ◄── prescaler ◄── ck[1] ◄── phase_buffer x4 ─► ck_p/ck_n[3:0]
+          (to pfd and pll_ctrl)    mc ──►                ck[3] ─► dummy prescaler
+```
+
+| Block | File | Supply |
+|---|---|---|
+| CML ring, bank, fine loads | `analog/ring.sp` | vdda 1.8 V |
+| phase buffer | `analog/phase_buffer.sp` | vdda |
+| 4/5 prescaler | `analog/prescaler.sp` | vdda, vddd |
+| CML to CMOS | `analog/cml_to_cmos.sp` | vdda, vddd |
+| program and swallow counters | `analog/counter.sp` | vddd 1.2 V |
+| PFD | `analog/pfd.sp` | vddl 1.2 V |
+| charge pump with dump follower | `analog/charge_pump.sp` | vdda |
+| bang-bang sampler | `analog/bb_sampler.sp` | vddl |
+| current DAC | `analog/idac.sp` | vdda |
+| loop filter | `analog/loop_filter.sp` | none |
+| bandgap and references | `analog/bias.sp` | vdda |
+| top level | `analog/pll_top.sp` | all |
+| control logic | `logic/pll_ctrl.sv`, `logic/integral_path.sv` | vddd |
+
+## Results
+
+RESULTS
+
+## Use
+
+A fresh machine needs the chip tool set (ngspice 45, Icarus Verilog, Yosys, Verilator), the IHP
+SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the machine
+and judges every figure. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF
+OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
+
+Set up and run the main job, the typical lock run with its lock-transient plot
+(`doc/plots/lock_typical.png`):
+
+    make setup lock
+
+Run the tests (unit tests, logic benches, and `signoff run` on every configuration in `signoff/`):
+
+    make setup test
+
+Other targets: `make ring`, `make pump`, `make divider` (one block bench at `CORNER`, default
+typical), `make tables` (gm/ID and delay tables of the kit's devices at typical, into
+`build/tables/`), `make step-time` (time per step of the whole transistor deck at each corner).
+
+## Documents
+
+- `doc/datasheet.rst`: ports, operation and measured figures.
+- `doc/design_review.rst`: the review of the plan, each finding with its fix and test.
+- `doc/failures.rst`: design failures met on the way, with cause and fix.
+- `doc/simulation_time.rst`: time per step of the whole transistor deck at each corner.
+- `logic/registers.md`: the register map.
