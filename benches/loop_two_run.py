@@ -123,7 +123,7 @@ def fit_ring(corner, folder):
         raise loop.BenchError(f"band {band}: the ring does not slow with ctl")
     law = np.exp(intercept + slope * (controls - MID_CTL))
     return {"band": band, "kvco": -slope, "f_mid": float(np.exp(intercept)),
-            "residual": float(np.max(np.abs(law / values - 1))), "points": list(zip(controls, values))}
+            "residual": float(np.max(np.abs(law / values - 1)))}
 
 
 def behavioural_netlist(corner, folder, fit):
@@ -181,8 +181,40 @@ def final_code(data, level):
     return sum(int(bit) << i for i, bit in enumerate(bits))
 
 
+def seed_at(corner, folder, band, code):
+    """Operating point at the preset band and code, kept as .nodeset for the later decks.
+
+    The transistor deck's operating point often fails from a seed taken at another band and
+    code, so the seed is taken at the preset itself.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = ["* operating point seed at the preset"] + loop.header_lines(corner)
+    levels = {**loop.band_bits(band), **loop.code_bits(code), **loop.divide_bits(), "en_bias": 1,
+              "en_ring": 1, "cp_en": 0}
+    for name, level in levels.items():
+        deck += loop.level_source(name, level)
+    deck += loop.reference_source(None)
+    for options in loop.OP_OPTIONS:
+        lines = deck + [f".options method=trap {options}", ".control", "op", "print all",
+                        ".endc", ".end"]
+        try:
+            log = spice.run("\n".join(lines) + "\n", folder, "seed")
+        except spice.SimulationError:
+            continue
+        values = re.findall(r"^(xtop\.[\w.]+) = ([-+0-9.eE]+)$", log, re.M)
+        if values:
+            items = [f"v({node})={float(value):.6g}" for node, value in values]
+            text = [".nodeset " + " ".join(items[:8])]
+            text += ["+ " + " ".join(items[i:i + 8]) for i in range(8, len(items), 8)]
+            (folder / loop.NODESET).write_text("\n".join(text) + "\n")
+            return len(items)
+    raise loop.BenchError("no operating point at the preset with any of "
+                          + ", ".join(loop.OP_OPTIONS))
+
+
 def transistor_run(corner, folder, preset):
-    loop.seed_operating_point(corner, folder)
+    seed_at(corner, folder, preset[0], preset[1])
     edge, frequency = loop.align(corner, folder, preset)
     data, log = closed_run(corner, folder, preset, edge - START_ERROR, CYCLES, "closed")
     steps, seconds = loop.steps_of(log)
@@ -249,7 +281,7 @@ def main():
                "seconds_per_step": seconds / steps,
                "fit_band": fit["band"],
                "fit_f_mid_ghz": fit["f_mid"] / 1e9,
-               "fit_kvco_per_v": fit["kvco"],
+               "fit_kvco_mhz_per_v": fit["kvco"] * fit["f_mid"] / 1e6,
                "fit_residual_pct": fit["residual"] * 100,
                "preset_code": settling["preset"][1],
                "preset_ctl": settling["preset"][2],
