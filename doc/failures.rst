@@ -85,3 +85,28 @@ Bands 0 and 1 did not overlap at slow process and -40 C
    The pMOS is nearly off at 0.85 V there, and band 0's fine range fell to 16 % against an 18 % band
    step. The bank LSB went from 37 to 33 fF and the fixed capacitor from 25 to 40 fF, and the overlap
    there is 18.6 %.
+
+Closed loop
+-----------
+
+Whole transistor deck too slow for one run
+   The whole deck ran at 29 ms a step at typical, so the 100-cycle closed loop with its band sweep
+   and code fit would take 110 minutes. The loop needs the two-run form at every corner
+   (``doc/simulation_time.rst``). Not mended yet.
+
+Settling run rang with a growing phase error
+   With a behavioural oscillator and divider fitted to the transistor ring at typical, and every
+   other block as transistors, the phase error swung from +160 ps to -980 ps and +1050 ps and was
+   still growing after 56 cycles. At 0.9 ns of error ``ctl`` moved about 1 mV in a cycle, where the
+   pump should give tens of millivolts, so only the bang-bang integral path acted and nothing damped
+   it. The cause lies in the PFD or pump as connected in ``pll_top`` and is not found yet.
+
+No operating point for the whole open deck
+   The open-loop alignment deck failed with every solver setting: the HBT temperature limiter went
+   to NaN and the sampler's nodes ran away. A seed taken at the preset band and code converged, but
+   the open deck still failed, and a ``uic`` start stopped in the ring on a time step too small.
+   Not mended yet.
+
+Spur window longer than the transistor run
+   ``measure.spur_dbc`` needs 16 reference periods, so ten cycles on transistors can't give the spur.
+   The transistor run must close for at least 17 cycles, or the spur comes from the settling run.
