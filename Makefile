@@ -34,6 +34,7 @@ signoff:
 # typical lock run with its lock-transient plot
 lock:
 	signoff sim signoff/pll.toml loop --corner typical
+	mkdir -p doc/plots
 	$(PYTHON) benches/plot_lock.py $(BUILD)/signoff/pll.sim.loop/spec/loop/typical doc/plots/lock_typical.png
 
 tables:
