@@ -155,13 +155,23 @@ def static_logic(band, enable_loop):
     return lines
 
 
-def reference_source(first_edge):
+def reference_source(first_edge, stop=None, extra=None):
+    """Reference clock from first_edge on, with one extra pulse at extra if given."""
     if first_edge is None:
         return ["vref ref_s 0 0", "rref ref_s ref_clk 100"]
-    delay = first_edge - BRIDGE_EDGE / 2
-    return [f"vref ref_s 0 pulse(0 {{vddl}} {delay:.6g} {BRIDGE_EDGE:g} {BRIDGE_EDGE:g} "
-            f"{PERIOD / 2 - BRIDGE_EDGE:g} {PERIOD:g})",
-            "rref ref_s ref_clk 100"]
+    if stop is None:
+        raise BenchError("a running reference needs the end of the run")
+    edges = list(np.arange(first_edge, stop, PERIOD))
+    widths = [PERIOD / 2] * len(edges)
+    if extra is not None:
+        edges.append(extra)
+        widths.append(PERIOD / 5)
+    points = ["0 0"]
+    for edge, width in sorted(zip(edges, widths)):
+        rise, fall = edge - BRIDGE_EDGE / 2, edge + width - BRIDGE_EDGE / 2
+        points += [f"{rise:.6g} 0", f"{rise + BRIDGE_EDGE:.6g} {{vddl}}",
+                   f"{fall:.6g} {{vddl}}", f"{fall + BRIDGE_EDGE:.6g} 0"]
+    return [f"vref ref_s 0 pwl({' '.join(points)})", "rref ref_s ref_clk 100"]
 
 
 def transient(stop, raw, saved, folder):
@@ -354,11 +364,11 @@ def logic_lines(code):
     return gates + lines
 
 
-def loop_deck(corner, folder, preset, first_edge, stop, raw, closed=True):
+def loop_deck(corner, folder, preset, first_edge, stop, raw, closed=True, extra=None):
     band, code, ctl = preset
     deck = [f"* closed loop, band {band}, code {code}"] + header_lines(corner)
     deck += static_logic(band, closed)
-    deck += reference_source(first_edge)
+    deck += reference_source(first_edge, stop, extra)
     deck += logic_lines(code)
     saved = SAVED + [f"v(code{i})" for i in range(10)] + [f"v(gear{i})" for i in range(3)]
     deck += transient(stop, raw, saved, folder)
@@ -379,10 +389,17 @@ def align(corner, folder, preset):
 
 
 def loop_run(corner, folder, preset, divided_edge):
-    first = divided_edge - START_ERROR
-    while first - PERIOD > 2e-9:
-        first -= PERIOD
-    deck = loop_deck(corner, folder, preset, first, ENABLE + LOOP_CYCLES * PERIOD, "loop.raw")
+    """Closed loop from ENABLE, the reference leading divided_edge by START_ERROR.
+
+    Divided edges that come before the first reference edge leave the pfd one cycle out of step,
+    so one extra reference pulse, 3 ns ahead of the last edge before ENABLE, sets its state
+    whatever the divider did at start.
+    """
+    aligned = divided_edge - START_ERROR
+    first = aligned - np.floor((aligned - 2e-9) / PERIOD) * PERIOD
+    extra = aligned - 1.3 * PERIOD
+    deck = loop_deck(corner, folder, preset, first, ENABLE + LOOP_CYCLES * PERIOD, "loop.raw",
+                     extra=extra)
     return run(deck, folder, "loop")
 
 

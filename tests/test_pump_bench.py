@@ -175,3 +175,81 @@ def test_bench_schedule_reads_each_level_after_it_settles():
         first = bench.edge_time(index * bench.SEGMENT + bench.SETTLE) - 1e-9
         assert read["cycles"][0] == pytest.approx(first)
         assert read["source"] < read["sink"] + 2 * bench.PERIOD
+
+
+def test_nodesets_from_an_operating_point():
+    from fieldclock.pump import nodeset_lines
+    point = {"v(a)": np.array([1.2]), "v(x1.b)": np.array([0.25]), "i(vdd)": np.array([1e-3]),
+             "v(c)": np.array([0.5])}
+    lines = nodeset_lines(point, skip=("c",), per_line=1)
+    assert lines == [".nodeset v(a)=1.2000", ".nodeset v(x1.b)=0.2500"]
+
+
+@pytest.mark.parametrize("bad", ["nan", "empty"])
+def test_garbled_operating_point_fails(bad):
+    from fieldclock.pump import nodeset_lines
+    point = {"v(a)": np.array([np.nan])} if bad == "nan" else {"i(vdd)": np.array([1e-3])}
+    with pytest.raises(WaveformError):
+        nodeset_lines(point)
+
+
+def test_bias_feeds_the_named_output_and_loads_the_rest():
+    from fieldclock.pump import bias_lines
+    lines = bias_lines("vdda", 1.2, feeds="ib_dac")
+    cell = next(line for line in lines if line.startswith("xbias "))
+    pins = cell.split()[1:-3]
+    assert pins[-2:] == ["ib_cp", "ibias"] and pins[0] == "en"
+    assert any(line.startswith("xrib_cp ") for line in lines)
+    assert not any(line.startswith("xribias") for line in lines)
+    assert bias_lines("vdda", 1.2, plain_source=True)[-1] == "ibias vdda ibias 50u"
+    with pytest.raises(ValueError):
+        bias_lines("vdda", 1.2, feeds="ib_ring0")
+
+
+def test_step_is_changed_only_for_a_stalled_transient(monkeypatch, tmp_path):
+    from fieldclock import pump, spice
+    tried = []
+
+    def fake_run(deck, folder, name):
+        tried.append(deck)
+        if deck == "2e-12":
+            raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 2.1975e-08")
+        if deck == "3e-12":
+            raise spice.SimulationError("Error: no such vector")
+        return ""
+
+    monkeypatch.setattr(pump.spice, "run", fake_run)
+    assert pump.run_with_step(lambda step: f"{step:g}", tmp_path, "x", (2e-12, 1.9e-12)) == 1.9e-12
+    with pytest.raises(spice.SimulationError):
+        pump.run_with_step(lambda step: f"{step:g}", tmp_path, "x", (3e-12, 1.9e-12))
+    assert tried[-1] == "3e-12"
+    with pytest.raises(spice.SimulationError):
+        pump.run_with_step(lambda step: f"{step:g}", tmp_path, "x", (2e-12,))
+
+
+def load_idac_bench():
+    spec = importlib.util.spec_from_file_location("idac_bench", ROOT / "benches" / "idac.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_dac_code_sets_its_segments_and_bits():
+    bench = load_idac_bench()
+    pins = bench.levels(64 * 3 + 5)
+    assert [pins[f"therm{k}"] for k in range(15)] == [1, 1, 1] + [0] * 12
+    assert [pins[f"bin{k}"] for k in range(6)] == [1, 0, 1, 0, 0, 0]
+    assert sum(bench.levels(1023).values()) == 21 and sum(bench.levels(0).values()) == 0
+    codes = bench.sweep_codes()
+    assert codes[0] == 0 and codes[-1] == 1023 and {63, 64, 511, 512} <= set(codes)
+
+
+def test_dac_sweep_reading_fails_on_a_garbled_file(tmp_path):
+    bench = load_idac_bench()
+    (tmp_path / "idac_0.txt").write_text(" 0 0.25 0 -8e-05\n")
+    (tmp_path / "idac_1.txt").write_text(" 0 0.2506\n")
+    assert bench.read_sweep(tmp_path, [0])[0] == [0.25]
+    with pytest.raises(WaveformError):
+        bench.read_sweep(tmp_path, [0, 1])
+    with pytest.raises(OSError):
+        bench.read_sweep(tmp_path, [0, 2])
