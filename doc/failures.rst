@@ -99,7 +99,11 @@ Settling run rang with a growing phase error
    other block as transistors, the phase error swung from +160 ps to -980 ps and +1050 ps and was
    still growing after 56 cycles. At 0.9 ns of error ``ctl`` moved about 1 mV in a cycle, where the
    pump should give tens of millivolts, so only the bang-bang integral path acted and nothing damped
-   it. The cause lies in the PFD or pump as connected in ``pll_top`` and is not found yet.
+   it. The cause is the pump's start-up: disabling the pump pulls its reference to ground, and
+   after ``en`` rises the self-biased cascode loop stays in its zero-current state (``nc`` at
+   0.09 V, ``pb`` at 1.49 V), so 1.15 ns pulses leave ``ctl`` unmoved. With ``en`` high at the
+   operating point ``ctl`` falls by the expected 60 mV. The pump needs a start-up circuit or an
+   enable that keeps the cascode bias alive. Not mended yet.
 
 No operating point for the whole open deck
    The open-loop alignment deck failed with every solver setting: the HBT temperature limiter went
@@ -110,3 +114,23 @@ No operating point for the whole open deck
 Spur window longer than the transistor run
    ``measure.spur_dbc`` needs 16 reference periods, so ten cycles on transistors can't give the spur.
    The transistor run must close for at least 17 cycles, or the spur comes from the settling run.
+
+Co-simulation ran silently without its image
+   d_cosim went on when its ``.vvp`` file was missing. The loop bench fails when the log reports a
+   missing image or a port-count mismatch.
+
+Integral path never left reset in the co-simulation
+   Icarus starts the co-simulated inputs at 0 without an edge, so the asynchronous reset never fired.
+   ``rst_n`` pulses 1, 0, 1 in the first 5 ps.
+
+DAC at code 0 at the operating point
+   d_cosim has no outputs at the operating point, so ``ctl`` started at 0.25 V. XSPICE gates hold the
+   preset code until the logic takes over after its reset.
+
+Ring enabled after the operating point started late
+   The 6 pF tail-gate mirror charged through the enable gate for about 20 ns. The ring is on at the
+   operating point in the loop decks.
+
+PFD one cycle out of step at loop close
+   Divided edges that came before the first reference edge left the PFD reporting 9.8 ns of early
+   divided clock every cycle. One extra reference pulse before the loop closes sets its state.
