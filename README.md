@@ -38,7 +38,21 @@ eight phases 45 degrees apart.
 
 ## Results
 
-RESULTS
+The table gives the figures of the sign-off run `signoff run signoff/pll.toml` of 2026-12-20, from
+the schematic with estimated wire loads. The closed loop does not lock on transistors yet, so the
+loop's rows, the phase and duty rows, the model's rows and the flow's rows stand open in
+`signoff/pending`, each with its reason, and the run ends in SIGNOFF OPEN.
+
+| Row | Limit | typical | slow | fast |
+|---|---|---|---|---|
+| lowest ring frequency (band 15, `ctl` 0.85 V) | at most 2.4 GHz | 1.218 | 0.722 | 2.069 |
+| highest ring frequency (band 0, `ctl` 0.25 V) | at least 3.2 GHz | 6.154 | 3.691 | 9.973 |
+| smallest band overlap | at least 10 % | 41.3 | 40.6 | 43.2 |
+| schematic margin at the slow top and fast bottom | 3.45 and 2.25 GHz | | 3.691 | 2.069 |
+| net pump charge a cycle, `ctl` 0.25 / 0.55 / 0.85 V | +/-1 fC | -0.02 / -0.15 / 0.14 | 0.86 / -0.06 / 0.16 | -0.08 / 0.11 / 0.38 |
+| divider counts wrong to 4.7 GHz, every P and S | 0 | 2 (both at 3.2 GHz) | no operating point | no operating point |
+| logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 28, 0 | | |
+| transistor loop locks | 1 | not yet | not yet | not yet |
 
 ## Use
 
