@@ -134,3 +134,15 @@ Ring enabled after the operating point started late
 PFD one cycle out of step at loop close
    Divided edges that came before the first reference edge left the PFD reporting 9.8 ns of early
    divided clock every cycle. One extra reference pulse before the loop closes sets its state.
+
+Divider
+-------
+
+No operating point of the whole divider chain at the slow and fast corners
+   The divider bench's operating point failed with every solver setting at both corners, while the
+   chain counted right at typical and at 1.71 V and -40 C in runs by hand. Not mended yet.
+
+Miscount at 3.2 GHz in the sign-off run
+   The sign-off run at typical found 2 of 12 settings miscounting at 3.2 GHz, while 2.4, 4.0, 4.7 and
+   5.0 GHz counted right, and a run by hand of an earlier netlist had found every case right. The
+   cause is not found yet.
