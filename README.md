@@ -66,6 +66,9 @@ Set up and run the main job, the typical lock run with its lock-transient plot
 
     make setup lock
 
+The transistor loop does not lock yet, and its single run does not finish within the bench's 30
+minutes (`doc/simulation_time.rst`), so this command stops without a plot for now.
+
 Run the tests (unit tests, logic benches, and `signoff run` on every configuration in `signoff/`):
 
     make setup test
