@@ -35,7 +35,8 @@ given here.
      - high
      - ``bb_sampler`` reads the PFD's ``dn`` at the reference edge, delayed by a replica of the PFD
        flop's clock-to-output delay.
-     - ``loop`` bench at typical; model lock-time run over 36 start phases (pending: ``model``)
+     - ``loop`` bench (pending: the transistor loop does not lock yet); model lock-time run over
+       36 start phases (pending: ``model``)
    * - 4
      - With the dump node fixed at 0.55 V the steering switches share 7 to 10 fC a cycle with ``ctl``
        at the slow corner, and the spur reaches -30 dBc.
@@ -43,6 +44,7 @@ given here.
      - The dump node follows ``ctl`` through a pMOS-input unity-gain amplifier, and pump and DAC sit on
        ``vdda``. The spur is budgeted from the net charge per cycle (1 fC).
      - ``pump`` bench rows ``pump_charge_low``, ``_mid``, ``_high`` at every corner; ``loop`` spur
+       (pending)
    * - 5
      - The static phase goal counted the sampler's systematic offset twice, and with delays 1.4 times
        longer at the slow corner it reached about 27 ps.
@@ -67,7 +69,8 @@ given here.
      - A stacked HBT latch with an emitter-follower clock shift starves its tail at 1.71 V and -40 C.
      - medium
      - The prescaler's clock pair is switched by lv nMOS and the modulus is gated on one level.
-     - ``divider`` bench rows at every corner; one run at 1.71 V and -40 C
+     - ``divider`` bench rows at every corner (pending: no operating point at slow and fast); one run
+       by hand at 1.71 V and -40 C
    * - 9
      - At fixed ``ctl`` the ring slows 0.3 % per kelvin, so an off-centre lock point tolerates little
        drift.
