@@ -90,21 +90,6 @@ xmr3_7 r3 r3_b vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 xmr3_8 r3 clk r3_u vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmr3_9 r3_u r3_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-
-* weak pull-ups define the held flop outputs at the operating point
-xmwc0a c0_w vss vddd vddd sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmwc0b c0b vss c0_w vddd sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmwc1a c1_w vss vddd vddd sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmwc1b c1b vss c1_w vddd sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmwc2a c2_w vss vddd vddd sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmwc2b c2b vss c2_w vddd sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmwr1a r1_w vss vddd vddd sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmwr1b r1 vss r1_w vddd sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmwr2a r2_w vss vddd vddd sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmwr2b r2 vss r2_w vddd sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmwr3a r3_w vss vddd vddd sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmwr3b r3 vss r3_w vddd sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
 * outputs
 * div_clk rises as the count wraps and the swallow counter loads, one flop delay after clk
 xom mc r1 vddd vss sg13g2_buf_2

@@ -25,10 +25,7 @@ RING_SWING = 0.44
 SOURCE_OHMS = 300
 BIT_EDGE = 50e-12
 STEPS_PER_CYCLE = 10
-OP_OPTIONS = ("rshunt=1e10", "rshunt=1e9")
-LATCH_STATE = ("v(xpre.a1p)=1.8 v(xpre.a1n)=1.45 v(xpre.a2p)=1.8 v(xpre.a2n)=1.45 v(xpre.a3p)=1.45 "
-               "v(xpre.a3n)=1.8 v(xpre.q1p)=1.8 v(xpre.q1n)=1.45 v(pre_n)=1.45 v(pre_p)=1.8 "
-               "v(xpre.q3p)=1.45 v(xpre.q3n)=1.8")
+OP_OPTIONS = ("rshunt=1e10", "rshunt=1e10 klu", "rshunt=1e9", "rshunt=1e9 klu")
 PARALLEL = 2
 NODESET = "nodeset.inc"
 
@@ -88,8 +85,8 @@ def circuit(corner, freq):
         "vddd_div vddd_div 0 {vddl}",
         "",
         "* ring-like drive through a source resistance",
-        f"vsp sp 0 pulse({vdd:g} {low:g} 0 {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})",
-        f"vsn sn 0 pulse({low:g} {vdd:g} 0 {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})",
+        f"vsp sp 0 pulse({low:g} {vdd:g} 0 {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})",
+        f"vsn sn 0 pulse({vdd:g} {low:g} 0 {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})",
         f"rsp sp ph_p {SOURCE_OHMS}",
         f"rsn sn ph_n {SOURCE_OHMS}",
         "xwp ph_p 0 cparasitic c=60f",
@@ -114,23 +111,11 @@ def circuit(corner, freq):
 
 
 def seed(corner, folder):
-    """Operating point of the bench, kept as .nodeset for every transient deck.
-
-    Newton from zero often ends in NaN in the hbt thermal limiter or stalls on a latch, and
-    which setting converges changes from corner to corner, so several are tried in turn: the
-    plain op, then one started from a valid prescaler state, then both again followed in
-    temperature from 27 C.
-    """
+    """Operating point of the bench, kept as .nodeset for every transient deck."""
     deck = circuit(corner, FREQUENCIES[0])
-    steps = max(1, int(np.ceil(abs(corner["temp"] - 27) / 3)))
-    sweep = f"dc temp 27 {corner['temp']} {(corner['temp'] - 27) / steps:.6g}"
-    attempts = [(options, guess, analysis) for analysis in ("op", sweep)
-                for guess in ("", ".nodeset " + LATCH_STATE) for options in OP_OPTIONS]
-    for options, guess, analysis in attempts:
-        if analysis != "op" and corner["temp"] == 27:
-            continue
-        text = deck + [guess, f".options method=trap {options}", ".control", analysis,
-                       "write seed.raw all", ".endc", ".end"]
+    for options in OP_OPTIONS:
+        text = deck + [f".options method=trap {options}", ".control", "op", "write seed.raw all",
+                       ".endc", ".end"]
         try:
             spice.run("\n".join(text) + "\n", folder, "seed")
         except spice.SimulationError:
@@ -140,11 +125,11 @@ def seed(corner, folder):
         for name, values in raw.items():
             node = re.fullmatch(r"v\(([^()#]+)\)", name)
             if node:
-                items.append(f"v({node.group(1)})={values[-1]:.6g}")
+                items.append(f"v({node.group(1)})={values[0]:.6g}")
         lines = [".nodeset " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
         (Path(folder) / NODESET).write_text("\n".join(lines) + "\n")
         return options
-    raise spice.SimulationError("no operating point in any of the seed attempts")
+    raise spice.SimulationError("no operating point with any of " + ", ".join(OP_OPTIONS))
 
 
 def transient(corner, freq, folder, options):
