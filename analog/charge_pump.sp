@@ -21,7 +21,6 @@ xpnk nc pc nq nq sg13_lv_pmos w=0.4u l=0.3u as=0.136p ad=0.136p ps=1.48u pd=1.48
 xnnc nc nc nt vss sg13_lv_nmos w=0.64u l=0.5u as=0.2176p ad=0.2176p ps=1.96u pd=1.96u ; the sink cascode's density, so nc sits one cascode vgs above xrnc's drop
 xnpc pc ibias vss vss sg13_lv_nmos w=1.28u l=2u as=0.4352p ad=0.4352p ps=3.24u pd=3.24u ; 2 uA for the pmos cascode gate
 xppc pc pc vdda vdda sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long narrow diode, vsg 1.06 V, leaves 0.48 V on the source devices
-xrnc nt vss vss rppd w=0.5u l=117u ; 60 kohm carrying 2 uA of ibias, so the sink vds is a ratio of rppd values
 
 * steering pairs
 xpuc ctl up_b xp xp sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; vsg 0.6 V at 50 uA, common source 0.6 to 0.9 V keeps the off side 0.3 V off
@@ -48,10 +47,12 @@ xhpe enb en vdda vdda sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1
 xhne enb en vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhnd ibias enb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pulls ibias to vss when en is low, every mirror then carries no current
 
-* dump load, the follower's dominant pole
+xrnc nt vss vss rppd w=0.5u l=117u ; 60 kohm, 2 uA from ibias make 0.12 V of sink vds at every corner
+
+* dump load, a pole at gm/c of the follower near 90 MHz
 xcd dump vss cap_cmim w=18u l=18u
 
 * start near the working point
-.nodeset v(ibias)=0.35 v(pb)=1.13 v(pc)=0.74 v(nc)=0.51 v(xp)=0.66 v(xn)=0.45 v(dump)=0.53
+.nodeset v(ibias)=0.38 v(pb)=1.12 v(pc)=0.74 v(nc)=0.53 v(xp)=0.66 v(xn)=0.45 v(dump)=0.55
 .nodeset v(fm)=1.15 v(fp)=1.25
 .ends charge_pump
