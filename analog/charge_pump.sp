@@ -18,9 +18,11 @@ xpsk xp pc ps ps sg13_lv_pmos w=8u l=0.3u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.
 * cascode gate voltages
 xpnc nq pb vdda vdda sg13_lv_pmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; 2 uA for the sink cascode gate
 xpnk nc pc nq nq sg13_lv_pmos w=0.4u l=0.3u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; cascode keeps xpnc under 1.3 V
+xhns nc pc vdda vdda sg13_hv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; start-up: 0.1 uA from pc, which needs no pump current, lifts nc out of the zero-current state after en rises
 xnnc nc nc nt vss sg13_lv_nmos w=0.64u l=0.5u as=0.2176p ad=0.2176p ps=1.96u pd=1.96u ; the sink cascode's density, so nc sits one cascode vgs above xrnc's drop
 xnpc pc ibias vss vss sg13_lv_nmos w=1.28u l=2u as=0.4352p ad=0.4352p ps=3.24u pd=3.24u ; 2 uA for the pmos cascode gate
 xppc pc pc vdda vdda sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long narrow diode, vsg 1.06 V, leaves 0.48 V on the source devices
+xrnc nt vss vss rppd w=0.5u l=117u ; 60 kohm carrying 2 uA of ibias, so the sink vds is a ratio of rppd values
 
 * steering pairs
 xpuc ctl up_b xp xp sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; vsg 0.6 V at 50 uA, common source 0.6 to 0.9 V keeps the off side 0.3 V off
@@ -45,14 +47,14 @@ xpfk dump pc fp fp sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4
 * enable
 xhpe enb en vdda vdda sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; en has no 1.2 V supply here, so a weak hv pmos loads the hv inverter
 xhne enb en vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xhnd ibias enb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pulls ibias to vss when en is low, every mirror then carries no current
+xhnd ibias enb vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; pulls ibias to 15 mV when en is low, every mirror then carries no current
+xhpb pb en vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the source gates at vdda while en is low, the start-up current would leak through them
+xhnc nc enb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; and nc at vss
 
-xrnc nt vss vss rppd w=0.5u l=117u ; 60 kohm, 2 uA from ibias make 0.12 V of sink vds at every corner
-
-* dump load, a pole at gm/c of the follower near 90 MHz
+* dump load, the follower's dominant pole
 xcd dump vss cap_cmim w=18u l=18u
 
 * start near the working point
-.nodeset v(ibias)=0.38 v(pb)=1.12 v(pc)=0.74 v(nc)=0.53 v(xp)=0.66 v(xn)=0.45 v(dump)=0.55
+.nodeset v(ibias)=0.35 v(pb)=1.13 v(pc)=0.74 v(nc)=0.51 v(xp)=0.66 v(xn)=0.45 v(dump)=0.53
 .nodeset v(fm)=1.15 v(fp)=1.25
 .ends charge_pump
