@@ -102,8 +102,9 @@ Settling run rang with a growing phase error
    it. The cause is the pump's start-up: disabling the pump pulls its reference to ground, and
    after ``en`` rises the self-biased cascode loop stays in its zero-current state (``nc`` at
    0.09 V, ``pb`` at 1.49 V), so 1.15 ns pulses leave ``ctl`` unmoved. With ``en`` high at the
-   operating point ``ctl`` falls by the expected 60 mV. The pump needs a start-up circuit or an
-   enable that keeps the cascode bias alive. Not mended yet.
+   operating point ``ctl`` falls by the expected 60 mV. The pump now has an hv start-up current from
+   its cascode reference and enable clamps on the cascode gates, and restarts in 0.3 to 0.4 us. The
+   closed loop has not been run again since.
 
 No operating point for the whole open deck
    The open-loop alignment deck failed with every solver setting: the HBT temperature limiter went
@@ -146,3 +147,47 @@ Miscount at 3.2 GHz in the sign-off run
    The sign-off run at typical found 2 of 12 settings miscounting at 3.2 GHz, while 2.4, 4.0, 4.7 and
    5.0 GHz counted right, and a run by hand of an earlier netlist had found every case right. The
    cause is not found yet.
+
+PFD, pump and sampler
+---------------------
+
+PFD flop slow on the clock edge
+   With the clock device at the bottom of the stack its falling source pulled the floating node from
+   1.2 to 0.8 V. The clock device sits next to the output node.
+
+PFD reset loop settled mid-rail
+   A two-sided keeper let the operating point settle half-way round the reset loop. The keeper is on
+   the high side only, and the cells carry nodesets.
+
+Net pump charge of -2 to -3 fC from output skew
+   Each PFD output pair was an inverter and a pass gate, and the pass gate moved 20 to 60 ps early, so
+   the dump switch opened before the ``ctl`` switch closed. Cross-coupled keepers align the outputs,
+   with the up pair overlapping high and the down pair overlapping low.
+
+Dump follower could not hold the dump node
+   A five-transistor amplifier sank only its tail current, so the dump node rose to ``vdda`` and the
+   off switch conducted, and a two-stage Miller version rang. The follower is a current-mirror
+   amplifier for +/-75 uA with a cascoded output.
+
+Source to sink ratio drifted 7 to 12 % over corners
+   The sink's cascode gate came from a pMOS diode bias that moved with the corner. The pMOS
+   reference's nMOS copies the sink's cascode and drain voltage, set by 2 uA into an rppd resistor.
+
+Positive charge at ``ctl`` = 0.25 V
+   The sink loses current at low headroom, and part of its overlap current came from the dump node. A
+   1.6:1 input pair holds the dump node 20 to 30 mV below ``ctl``, which centres the charge. The
+   offset reaches 30.5 mV at slow and 0.85 V, on its limit.
+
+Time step too small at a PWL breakpoint
+   A transient stopped at a breakpoint with a 2 ps maximum step and ran with 1.9 or 2.1 ps. The
+   benches retry with the next step on that error alone.
+
+Sampler first cut
+   A resistive mid-rail reference never gave a 0, so the sense amplifier compares a differential copy
+   of ``dn``. A reset from the inverted reference never armed the replica, so it gets a short pulse
+   after the falling edge. The sampler's load on the reference skewed it by 9 to 12 ps against the
+   divided clock, so both take the reference through one small inverter with a dummy on the divided
+   clock. The replica was 23 ps fast and now copies the whole ``dn`` output stage with its loads.
+
+A 1.35 V drain-source voltage at the fast corner
+   A pMOS current source saw 1.35 V. It is cascoded.
