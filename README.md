@@ -49,7 +49,7 @@ loop's rows, the phase and duty rows, the model's rows and the flow's rows stand
 | highest ring frequency (band 0, `ctl` 0.25 V) | at least 3.2 GHz | 6.154 | 3.691 | 9.973 |
 | smallest band overlap | at least 10 % | 41.3 | 40.6 | 43.2 |
 | schematic margin at the slow top and fast bottom | 3.45 and 2.25 GHz | | 3.691 | 2.069 |
-| net pump charge a cycle, `ctl` 0.25 / 0.55 / 0.85 V | +/-1 fC | -0.02 / -0.15 / 0.14 | 0.86 / -0.06 / 0.16 | -0.08 / 0.11 / 0.38 |
+| net pump charge a cycle, `ctl` 0.25 / 0.55 / 0.85 V (pump bench by `signoff sim` after the restart fix) | +/-1 fC | -0.46 / -0.35 / -0.04 | 0.30 / -0.41 / -0.18 | -0.48 / -0.11 / 0.17 |
 | divider counts wrong to 4.7 GHz, every P and S | 0 | 2 (both at 3.2 GHz) | no operating point | no operating point |
 | logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 28, 0 | | |
 | transistor loop locks | 1 | not yet | not yet | not yet |
