@@ -19,8 +19,9 @@ xr2a vbg qa vss rppd w=0.5u l=168u b=0
 xr2b bt bm vss rppd w=0.5u l=168u b=0
 * r1 sets 4 uA from vt ln 8
 xr1 bm qb vss rppd w=0.5u l=26.7u b=0
-xq1 qa qa vss vss npn13G2 Nx=1
-xq2 qb qb vss vss npn13G2 Nx=8
+* a few microwatts, so no self-heating rise
+xq1 qa qa vss vss npn13G2 Nx=1 selft=0 dtemp=0
+xq2 qb qb vss vss npn13G2 Nx=8 selft=0 dtemp=0
 
 * bandgap amplifier
 * inputs sit at vbg, which leaves an hv nmos pair 0.28 V of tail headroom

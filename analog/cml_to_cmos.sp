@@ -6,8 +6,9 @@ xmt pt ibias vss vss sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=
 
 * preamp, 200 ua into 1.75 kohm
 * keeps the coupling caps off the prescaler latch
-xqa pa_n in_p pt vss npn13G2 Nx=1
-xqb pa_p in_n pt vss npn13G2 Nx=1
+* self-heating as a fixed rise: 0.09 mw a device times rth 11.3 kk/w at typical
+xqa pa_n in_p pt vss npn13G2 Nx=1 selft=0 dtemp=1.0
+xqb pa_p in_n pt vss npn13G2 Nx=1 selft=0 dtemp=1.0
 xra vdda pa_p vss rsil w=0.5u l=127u
 xrb vdda pa_n vss rsil w=0.5u l=127u
 xcwa pa_p vss cparasitic c=4f

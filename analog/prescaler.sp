@@ -15,8 +15,10 @@ xmtm tm ibias vss vss sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.66p ps=29.4u pd
 * input stage, 0.8 ma
 * the emitter resistor gives about 40 mv of input offset, so a balanced dc input still leaves the
 * clock lines 0.1 v apart; with both lines equal the operating point fails to converge at -40 c
-xqi1 ia_n in_p ei vss npn13G2 Nx=1
-xqi2 ia_p in_n ei2 vss npn13G2 Nx=1
+* self-heating as a fixed rise, dissipation at typical times rth 11.3 kk/w: 0.27 mw on
+* the input pair, 0.13 mw on a latch device, 0.08 mw on the modulus pair
+xqi1 ia_n in_p ei vss npn13G2 Nx=1 selft=0 dtemp=3.0
+xqi2 ia_p in_n ei2 vss npn13G2 Nx=1 selft=0 dtemp=3.0
 xrei ei2 ei vss rsil w=2u l=30u
 xri1 vdda ia_p vss rsil w=1u l=60u
 xri2 vdda ia_n vss rsil w=1u l=60u
@@ -42,8 +44,8 @@ xcr vref vdda cap_cmim w=10u l=10u
 * modulus input
 * mc drives an npn base against 0.8 vddd, so the counter sees one small load; the pair steers
 * 175 ua into 2 kohm, and mcb swings like a latch output
-xqm1 mcb mc tm vss npn13G2 Nx=1
-xqm2 vddd vmr tm vss npn13G2 Nx=1
+xqm1 mcb mc tm vss npn13G2 Nx=1 selft=0 dtemp=0.9
+xqm2 vddd vmr tm vss npn13G2 Nx=1 selft=0 dtemp=0.9
 xrm vdda mcb vss rsil w=0.5u l=146u
 xrv1 vddd vmr vss rhigh w=0.5u l=3u
 xrv2 vmr vss vss rhigh w=0.5u l=14u
@@ -51,11 +53,11 @@ xcv vmr vss cap_cmim w=6u l=6u
 xcwm mcb vss cparasitic c=5f
 
 * ff1 master, d1 = nor(q2, q3) against vref
-xq1a a1p out_n e1d vss npn13G2 Nx=1
-xq1b a1p q3p e1d vss npn13G2 Nx=1
-xq1c a1n vref e1d vss npn13G2 Nx=1
-xq1d a1n a1p e1h vss npn13G2 Nx=1
-xq1e a1p a1n e1h vss npn13G2 Nx=1
+xq1a a1p out_n e1d vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xq1b a1p q3p e1d vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xq1c a1n vref e1d vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xq1d a1n a1p e1h vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xq1e a1p a1n e1h vss npn13G2 Nx=1 selft=0 dtemp=1.5
 xm1d e1d ckp t1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xm1h e1h ckn t1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xr1p vdda a1p vss rsil w=0.5u l=73u
@@ -64,10 +66,10 @@ xcw1p a1p vss cparasitic c=3f
 xcw1n a1n vss cparasitic c=3f
 
 * ff1 slave
-xq2a q1n a1p e2d vss npn13G2 Nx=1
-xq2b q1p a1n e2d vss npn13G2 Nx=1
-xq2d q1n q1p e2h vss npn13G2 Nx=1
-xq2e q1p q1n e2h vss npn13G2 Nx=1
+xq2a q1n a1p e2d vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xq2b q1p a1n e2d vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xq2d q1n q1p e2h vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xq2e q1p q1n e2h vss npn13G2 Nx=1 selft=0 dtemp=1.5
 xm2d e2d ckn t2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xm2h e2h ckp t2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xr2p vdda q1p vss rsil w=0.5u l=73u
@@ -76,10 +78,10 @@ xcw2p q1p vss cparasitic c=3f
 xcw2n q1n vss cparasitic c=3f
 
 * ff2 master
-xq3a a2n q1p e3d vss npn13G2 Nx=1
-xq3b a2p q1n e3d vss npn13G2 Nx=1
-xq3d a2n a2p e3h vss npn13G2 Nx=1
-xq3e a2p a2n e3h vss npn13G2 Nx=1
+xq3a a2n q1p e3d vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xq3b a2p q1n e3d vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xq3d a2n a2p e3h vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xq3e a2p a2n e3h vss npn13G2 Nx=1 selft=0 dtemp=1.5
 xm3d e3d ckp t3 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xm3h e3h ckn t3 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xr3p vdda a2p vss rsil w=0.5u l=73u
@@ -89,10 +91,10 @@ xcw3n a2n vss cparasitic c=3f
 
 * ff2 slave, q2 on out_n
 * out rises where q2 falls, at the clock edge on which ff3 samples mc
-xq4a out_p a2p e4d vss npn13G2 Nx=1
-xq4b out_n a2n e4d vss npn13G2 Nx=1
-xq4d out_p out_n e4h vss npn13G2 Nx=1
-xq4e out_n out_p e4h vss npn13G2 Nx=1
+xq4a out_p a2p e4d vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xq4b out_n a2n e4d vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xq4d out_p out_n e4h vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xq4e out_n out_p e4h vss npn13G2 Nx=1 selft=0 dtemp=1.5
 xm4d e4d ckn t4 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xm4h e4h ckp t4 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xr4p vdda out_n vss rsil w=0.5u l=73u
@@ -101,11 +103,11 @@ xcw4p out_n vss cparasitic c=5f
 xcw4n out_p vss cparasitic c=5f
 
 * ff3 master, d3 = q2 and mc = nor(out_p, mcb) against vref
-xq5a a3p out_p e5d vss npn13G2 Nx=1
-xq5b a3p mcb e5d vss npn13G2 Nx=1
-xq5c a3n vref e5d vss npn13G2 Nx=1
-xq5d a3n a3p e5h vss npn13G2 Nx=1
-xq5e a3p a3n e5h vss npn13G2 Nx=1
+xq5a a3p out_p e5d vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xq5b a3p mcb e5d vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xq5c a3n vref e5d vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xq5d a3n a3p e5h vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xq5e a3p a3n e5h vss npn13G2 Nx=1 selft=0 dtemp=1.5
 xm5d e5d ckp t5 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xm5h e5h ckn t5 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xr5p vdda a3p vss rsil w=0.5u l=73u
@@ -114,10 +116,10 @@ xcw5p a3p vss cparasitic c=3f
 xcw5n a3n vss cparasitic c=3f
 
 * ff3 slave
-xq6a q3n a3p e6d vss npn13G2 Nx=1
-xq6b q3p a3n e6d vss npn13G2 Nx=1
-xq6d q3n q3p e6h vss npn13G2 Nx=1
-xq6e q3p q3n e6h vss npn13G2 Nx=1
+xq6a q3n a3p e6d vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xq6b q3p a3n e6d vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xq6d q3n q3p e6h vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xq6e q3p q3n e6h vss npn13G2 Nx=1 selft=0 dtemp=1.5
 xm6d e6d ckn t6 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xm6h e6h ckp t6 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xr6p vdda q3p vss rsil w=0.5u l=73u

@@ -29,8 +29,9 @@ xmdrv3b_n bank3 bank3_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p
 xmdrv3b_p bank3 bank3_b vddl vddl sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * stage 0, inputs crossed to close the ring
-xq0a ph_n0 ph_n3 tail0 vss npn13G2 Nx=3  $ ikf 6.75 ma leaves 1.5 ma in low injection, lower rb than nx=2
-xq0b ph_p0 ph_p3 tail0 vss npn13G2 Nx=3
+* self-heating as a fixed rise: 0.6 mw a device times rth 4.2 kk/w at typical
+xq0a ph_n0 ph_n3 tail0 vss npn13G2 Nx=3 selft=0 dtemp=2.6  $ ikf 6.75 ma leaves 1.5 ma in low injection, lower rb than nx=2
+xq0b ph_p0 ph_p3 tail0 vss npn13G2 Nx=3 selft=0 dtemp=2.6
 xmt0 tail0 tail_gate vss vss sg13_lv_nmos w=90u l=2u ng=15 as=18p ad=18p ps=102u pd=102u  $ 1.5 ma, vdsat 0.31 v under a 0.68 v tail node at 1.71 v and -40 c
 xr0p vdda ph_p0 vss rsil w=1u l=42u  $ 300 ohm, 0.3 v swing at ctl 0.85 v with the fine load
 xmp0p ph_p0 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u  $ 23 to 33 % fine range, minimum length because at 0.8 um its channel charge tracks ctl and cancels the tuning at band 0
@@ -66,8 +67,8 @@ xms0n3 bank_n0_3 bank3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p p
 xmu0n3 bank_n0_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * stage 1
-xq1a ph_n1 ph_p0 tail1 vss npn13G2 Nx=3
-xq1b ph_p1 ph_n0 tail1 vss npn13G2 Nx=3
+xq1a ph_n1 ph_p0 tail1 vss npn13G2 Nx=3 selft=0 dtemp=2.6
+xq1b ph_p1 ph_n0 tail1 vss npn13G2 Nx=3 selft=0 dtemp=2.6
 xmt1 tail1 tail_gate vss vss sg13_lv_nmos w=90u l=2u ng=15 as=18p ad=18p ps=102u pd=102u
 xr1p vdda ph_p1 vss rsil w=1u l=42u
 xmp1p ph_p1 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
@@ -103,8 +104,8 @@ xms1n3 bank_n1_3 bank3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p p
 xmu1n3 bank_n1_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * stage 2
-xq2a ph_n2 ph_p1 tail2 vss npn13G2 Nx=3
-xq2b ph_p2 ph_n1 tail2 vss npn13G2 Nx=3
+xq2a ph_n2 ph_p1 tail2 vss npn13G2 Nx=3 selft=0 dtemp=2.6
+xq2b ph_p2 ph_n1 tail2 vss npn13G2 Nx=3 selft=0 dtemp=2.6
 xmt2 tail2 tail_gate vss vss sg13_lv_nmos w=90u l=2u ng=15 as=18p ad=18p ps=102u pd=102u
 xr2p vdda ph_p2 vss rsil w=1u l=42u
 xmp2p ph_p2 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
@@ -140,8 +141,8 @@ xms2n3 bank_n2_3 bank3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p p
 xmu2n3 bank_n2_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * stage 3
-xq3a ph_n3 ph_p2 tail3 vss npn13G2 Nx=3
-xq3b ph_p3 ph_n2 tail3 vss npn13G2 Nx=3
+xq3a ph_n3 ph_p2 tail3 vss npn13G2 Nx=3 selft=0 dtemp=2.6
+xq3b ph_p3 ph_n2 tail3 vss npn13G2 Nx=3 selft=0 dtemp=2.6
 xmt3 tail3 tail_gate vss vss sg13_lv_nmos w=90u l=2u ng=15 as=18p ad=18p ps=102u pd=102u
 xr3p vdda ph_p3 vss rsil w=1u l=42u
 xmp3p ph_p3 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
