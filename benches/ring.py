@@ -8,103 +8,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fieldclock import spice
 from fieldclock.ring import (RingError, band_overlap, cml_levels, mean_power, oscillation,
-                             setting_for, span)
+                             point_parameters, setting_for, span)
 
+DECK = Path(__file__).resolve().with_suffix(".sp")
 SLOW_CTL, FAST_CTL = 0.85, 0.25
 SWEEP = (0.40, 0.55, 0.70)
 TARGET = 3.2e9
 BANDS = range(16)
-PHASES = [f"ph_{side}{i}" for i in range(4) for side in "pn"]
-OUTPUTS = [f"ck_{side}{i}" for i in range(4) for side in "pn"]
 
 
-def netlist(corner):
-    vdd, vddl = corner["vdd"], corner["vddl"]
-    lines = [
-        "* ring, phase buffers and bias",
-        f".include {corner['header']}",
-        f".include {corner['netlist']}",
-        f".include {spice.STDCELLS}",
-        "",
-        "* supplies, one source a block for its power",
-        f"vdda_ring vdda_ring 0 {vdd}",
-        f"vdda_buf vdda_buf 0 {vdd}",
-        f"vdda_bias vdda_bias 0 {vdd}",
-        f"vddl_ring vddl_ring 0 {vddl}",
-        f"vddl_drive vddl_drive 0 {vddl}",
-        "",
-        "* enables and band bits through kit inverters",
-        "ven_in en_in 0 0",
-        "xen en en_in vddl_drive 0 sg13g2_inv_1",
-    ]
-    for bit in range(4):
-        lines += [f"vband_in{bit} band_in{bit} 0 {vddl}",
-                  f"xband{bit} band{bit} band_in{bit} vddl_drive 0 sg13g2_inv_1"]
-    lines += [
-        "",
-        "* ctl through the loop filter's resistor value",
-        f"vctl ctl_in 0 {FAST_CTL}",
-        "xrctl ctl_in ctl 0 rppd w=1u l=45.9u",
-        "",
-        "xbias en ib_ring ib_ring ib_ring ib_ring ib_buf3 ib_buf2 ib_buf1 ib_buf0 ib_pre "
-        "ib_pdum ib_c2c ib_cp ib_dac vdda_bias 0 bias",
-        "xring ctl band3 band2 band1 band0 en ib_ring ph_p0 ph_p1 ph_p2 ph_p3 "
-        "ph_n0 ph_n1 ph_n2 ph_n3 vdda_ring vddl_ring 0 ring",
-    ]
-    lines += ["", "* bias outputs of other blocks into diode loads"]
-    for name in ("ib_pre", "ib_pdum", "ib_c2c", "ib_cp", "ib_dac"):
-        lines.append(f"xm{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=1u ng=1 "
-                     "as=0.68p ad=0.68p ps=4.68u pd=4.68u")
-    lines += ["", "* phase buffers with their 50 fF pin loads"]
-    for i in range(4):
-        lines.append(f"xbuf{i} ph_p{i} ph_n{i} ck_p{i} ck_n{i} ib_buf{i} vdda_buf 0 phase_buffer")
-        for side in "pn":
-            lines.append(f"xload_{side}{i} ck_{side}{i} 0 cap_cmim w=5.75u l=5.75u")
-    lines.append("* prescaler and dummy prescaler inputs, 15 fF estimate until the prescaler exists")
-    for i in (1, 3):
-        for side in "pn":
-            lines.append(f"xpre_{side}{i} ck_{side}{i} 0 cap_cmim w=3.1u l=3.1u")
-    lines += [
-        "",
-        "* start-up kick, opposite edges into stage 0 through 5 fF",
-        f"vkick kick_in 0 pwl 0 0 20p 0 40p {vddl}",
-        "xkick_a kick_a kick_in vddl_drive 0 sg13g2_inv_1",
-        "xkick_b kick_b kick_a vddl_drive 0 sg13g2_inv_1",
-        "xkick_p kick_a ph_p0 cap_cmim w=1.8u l=1.8u",
-        "xkick_n kick_b ph_n0 cap_cmim w=1.8u l=1.8u",
-        "* a 1 Tohm shunt on every node and a starting guess on the block pins let the",
-        "* operating point converge at both ends of the temperature range",
-        ".options method=trap rshunt=1e12",
-    ]
-    guess = [f"v({name})={vdd - 0.15:.3f}" for name in PHASES]
-    guess += [f"v({name})={vdd - 0.2:.3f}" for name in OUTPUTS]
-    guess += [f"v({name})=0.65" for name in ("ib_ring", "ib_buf0", "ib_buf1", "ib_buf2", "ib_buf3",
-                                             "ib_pre", "ib_pdum", "ib_c2c", "ib_cp", "ib_dac")]
-    lines.append(".nodeset " + " ".join(guess + [f"v(en)={vddl}"]))
-    return lines
-
-
-def window(band):
-    stop = 6e-9 * (1 + 0.2 * band)
-    return stop, stop / 2500
-
-
-def deck(corner, points):
-    """One deck running every (label, band, ctl) point, each writing label.raw."""
-    vddl = corner["vddl"]
-    vectors = " ".join(f"v({name})" for name in PHASES + OUTPUTS)
-    control = [".control", f"save {vectors} vdda_ring#branch vdda_buf#branch vddl_ring#branch"]
-    for label, band, ctl in points:
-        stop, step = window(band)
-        for bit in range(4):
-            control.append(f"alter vband_in{bit} = {0.0 if band >> bit & 1 else vddl}")
-        control += [f"alter vctl = {ctl}",
-                    f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-                    f"write {label}.raw {vectors} vdda_ring#branch vdda_buf#branch "
-                    "vddl_ring#branch",
-                    "destroy all"]
-    control += [".endc", ".end"]
-    return "\n".join(netlist(corner) + [""] + control) + "\n"
+def setting(corner, points):
+    """setting.inc, which the deck includes: corner header, cells and the points to run."""
+    lines = [f"* {corner['name']}",
+             f".include {Path(corner['header']).resolve()}",
+             f".include {Path(corner['netlist']).resolve()}",
+             f".include {spice.STDCELLS}"]
+    return "\n".join(lines + point_parameters(points, len(BANDS))) + "\n"
 
 
 def label(band, ctl):
@@ -124,8 +43,16 @@ def measure(folder, name):
 
 
 def simulate(corner, folder, name, points):
-    spice.run(deck(corner, points), folder, name)
-    return {label: measure(folder, label)[0] for label, _, _ in points}
+    """Run (label, band, ctl) points in one ngspice job in folder/name, frequencies by label."""
+    run_folder = Path(folder) / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    for old in run_folder.glob("*.raw"):
+        old.unlink()
+    (run_folder / "setting.inc").write_text(setting(corner, points))
+    spice.run(DECK.read_text(), run_folder, DECK.stem)
+    for index, (point, _, _) in enumerate(points):
+        (run_folder / f"point{index}.raw").rename(run_folder / f"{point}.raw")
+    return {point: measure(run_folder, point)[0] for point, _, _ in points}
 
 
 def main():
@@ -165,8 +92,8 @@ def main():
     ctl_target, gain = setting_for(controls, values, TARGET)
 
     check = [("target", chosen, round(ctl_target, 4))]
-    spice.run(deck(corner, check), folder, "target")
-    f_check, wave = measure(folder, "target")
+    simulate(corner, folder, "target", check)
+    f_check, wave = measure(folder / "target", "target")
     t = wave["time"]
     levels = cml_levels(t, wave["v(ck_p0)"], wave["v(ck_n0)"])
     ring_power = (mean_power(t, wave["i(vdda_ring)"], corner["vdd"])

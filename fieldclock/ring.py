@@ -149,3 +149,30 @@ def mean_power(t, current, volts, settle=0.3):
         raise RingError("too short a run for power")
     energy = np.trapezoid(-current[window], t[window]) * volts
     return float(energy / (t[window][-1] - t[window][0]))
+
+
+def point_parameters(points, bands=16):
+    """.csparam lines that hand a list of (label, band, ctl) points to benches/ring.sp."""
+    points = list(points)
+    if not points:
+        raise RingError("no points to run")
+    lines = [f".csparam points={len(points)}"]
+    labels = set()
+    for index, point in enumerate(points):
+        try:
+            label, band, ctl = point
+            ctl = float(ctl)
+        except (TypeError, ValueError) as error:
+            raise RingError(f"point {point!r} is not (label, band, ctl)") from error
+        if not isinstance(label, str) or not label.isidentifier():
+            raise RingError(f"point label {label!r} is not a plain name")
+        if label in labels:
+            raise RingError(f"point label {label} repeats")
+        labels.add(label)
+        if isinstance(band, bool) or not isinstance(band, (int, np.integer)) \
+                or not 0 <= band < bands:
+            raise RingError(f"{label}: band {band!r} is not a code from 0 to {bands - 1}")
+        if not np.isfinite(ctl):
+            raise RingError(f"{label}: ctl is not finite")
+        lines.append(f".csparam band_{index}={int(band)} ctl_{index}={ctl!r}")
+    return lines

@@ -1,8 +1,10 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from fieldclock.ring import (RingError, band_overlap, cml_levels, mean_power, oscillation,
-                             setting_for, span)
+                             point_parameters, setting_for, span)
 
 
 def differential(freq, cycles=30, points=64, amplitude=0.15, common=1.65):
@@ -203,3 +205,43 @@ def test_power_rejects_garbled_current(bad):
         current = current[:-1]
     with pytest.raises(RingError):
         mean_power(t, current, 1.8)
+
+
+# points handed to the deck
+
+def test_point_parameters_known_answer():
+    lines = point_parameters([("b00_250", 0, 0.25), ("b15_850", 15, 0.85), ("target", 4, 0.552)])
+    assert lines == [".csparam points=3",
+                     ".csparam band_0=0 ctl_0=0.25",
+                     ".csparam band_1=15 ctl_1=0.85",
+                     ".csparam band_2=4 ctl_2=0.552"]
+
+
+def test_point_parameters_keep_the_order_given():
+    lines = point_parameters([("b15_850", 15, 0.85), ("b00_250", 0, 0.25)])
+    assert lines[1:] == [".csparam band_0=15 ctl_0=0.85", ".csparam band_1=0 ctl_1=0.25"]
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    [("b16_250", 16, 0.25)],
+    [("bm1_250", -1, 0.25)],
+    [("b02_250", 2.5, 0.25)],
+    [("b02_250", True, 0.25)],
+    [("b02_250", 2, float("nan"))],
+    [("b02_250", 2, "high")],
+    [("b02_250", 2)],
+    [3.0],
+    [("b02 250", 2, 0.25)],
+    [("b02_250", 2, 0.25), ("b02_250", 3, 0.25)],
+])
+def test_point_parameters_reject_garbled_points(points):
+    with pytest.raises(RingError):
+        point_parameters(points)
+
+
+def test_deck_reads_the_names_written():
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "ring.sp").read_text()
+    for name in ("while index < points", "band_{$&index}", "ctl_{$&index}", "point{$&index}.raw",
+                 ".include setting.inc"):
+        assert name in deck
