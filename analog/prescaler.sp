@@ -13,13 +13,10 @@ xmt6 t6 ibias vss vss sg13_lv_nmos w=28u l=1u ng=4 as=7.42p ad=5.32p ps=44.1u pd
 xmtm tm ibias vss vss sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.66p ps=29.4u pd=14.8u
 
 * input stage, 0.8 ma
-* the emitter resistor gives about 40 mv of input offset, so a balanced dc input still leaves the
-* clock lines 0.1 v apart; with both lines equal the operating point fails to converge at -40 c
 * self-heating as a fixed rise, dissipation at typical times rth 11.3 kk/w: 0.27 mw on
 * the input pair, 0.13 mw on a latch device, 0.08 mw on the modulus pair
 xqi1 ia_n in_p ei vss npn13G2 Nx=1 selft=0 dtemp=3.0
-xqi2 ia_p in_n ei2 vss npn13G2 Nx=1 selft=0 dtemp=3.0
-xrei ei2 ei vss rsil w=2u l=30u
+xqi2 ia_p in_n ei vss npn13G2 Nx=1 selft=0 dtemp=3.0
 xri1 vdda ia_p vss rsil w=1u l=60u
 xri2 vdda ia_n vss rsil w=1u l=60u
 xcwi1 ia_p vss cparasitic c=5f
@@ -128,10 +125,12 @@ xcw6p q3p vss cparasitic c=3f
 xcw6n q3n vss cparasitic c=3f
 
 * op guess
-* newton started from zero drives the hbt emitters far out and fails at -40 c, so the op is
-* seeded near the working point
-.nodeset v(ibias)=0.55 v(ei)=0.95 v(ei2)=0.95 v(ia_p)=1.65 v(ia_n)=1.65 v(ckp)=1.0 v(ckn)=1.0 v(tm)=0.3
+* newton started from zero drives the hbt emitters far out and fails at -40 c, and with a
+* balanced input it stalls between latch states, so the op is seeded near one valid state
+.nodeset v(ibias)=0.55 v(ei)=0.95 v(ia_p)=1.65 v(ia_n)=1.65 v(ckp)=1.0 v(ckn)=1.0 v(tm)=0.3
 .nodeset v(t1)=0.35 v(t2)=0.35 v(t3)=0.35 v(t4)=0.35 v(t5)=0.35 v(t6)=0.35
 .nodeset v(e1d)=0.9 v(e1h)=0.9 v(e2d)=0.9 v(e2h)=0.9 v(e3d)=0.9 v(e3h)=0.9
 .nodeset v(e4d)=0.9 v(e4h)=0.9 v(e5d)=0.9 v(e5h)=0.9 v(e6d)=0.9 v(e6h)=0.9
+.nodeset v(a1p)=1.78 v(a1n)=1.45 v(q1p)=1.78 v(q1n)=1.45 v(a2p)=1.78 v(a2n)=1.45
+.nodeset v(out_p)=1.78 v(out_n)=1.45 v(a3p)=1.45 v(a3n)=1.78 v(q3p)=1.45 v(q3n)=1.78
 .ends prescaler

@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -10,24 +9,33 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fieldclock import spice  # noqa: E402
-from fieldclock.divider import (CountError, average, input_capacitance, segment_counts,  # noqa: E402
+from fieldclock.divider import (CountError, average, case_cycles, input_capacitance,  # noqa: E402
                                 top_frequency, wrong_cases)
 from fieldclock.waves import WaveformError, crossings  # noqa: E402
 
+DECK = Path(__file__).with_suffix(".sp")
 FREQUENCIES = (2.4e9, 3.2e9, 4.0e9, 4.7e9, 5.0e9)
 LIMIT = 4.7e9
 CASES = [(p, s) for p in (6, 7, 8) for s in range(4)]
-MEASURED = 3
-START_PERIODS = 2
-GUARD_CYCLES = 10
-POWER_FREQUENCY = 3.2e9
+STEPS_PER_CYCLE = 50
 RING_SWING = 0.44
-SOURCE_OHMS = 300
 BIT_EDGE = 50e-12
-STEPS_PER_CYCLE = 10
-OP_OPTIONS = ("rshunt=1e10", "rshunt=1e10 klu", "rshunt=1e9", "rshunt=1e9 klu")
+POWER_FREQUENCY = 3.2e9
+CIN_PERIODS = 64
 PARALLEL = 2
-NODESET = "nodeset.inc"
+
+# the counter can start anywhere in its 8 states, so case 0 gets 8 prescaler periods first
+START_CYCLES = 8 * 5 + 4
+
+# a period whose first edge lies within these times of a setting change is dropped, because
+# its load edge may have seen either setting (the divided edge lags the load clock by 0.2 to 0.3 ns)
+SETTLE = 0.8e-9
+HOLD = 0.2e-9
+
+# periods are read in input cycles from interpolated edge times and not by counting input edges,
+# because the divided edge can fall within a few ps of an input edge (at 3.2 GHz at typical) and
+# a count then reads n + 1 and n - 1 in turn; a period within SLACK cycles of its count is right
+SLACK = 0.25
 
 
 def ratio(case):
@@ -35,141 +43,101 @@ def ratio(case):
     return 4 * p + s
 
 
-def schedule(freq):
-    """(start, settled, stop) of every case.
+def plan():
+    """(frequency, cases) of every run.
 
-    The count is read from settled on, a guard after the setting changes (and after
-    START_PERIODS more at power-up), and MEASURED whole periods fit before stop.
+    Runs take whole frequencies, and the last frequency is split in two when that leaves
+    an even number of runs, so both workers finish together.
     """
-    segments, start = [], 0.0
-    for index, case in enumerate(CASES):
-        guard = GUARD_CYCLES + (START_PERIODS * ratio(case) if index == 0 else 0)
-        settled = start + guard / freq
-        stop = settled + ((MEASURED + 1) * ratio(case) + 2) / freq
-        segments.append((start, settled, stop))
-        start = stop
-    return segments
+    runs = [(freq, CASES) for freq in FREQUENCIES]
+    if len(runs) % PARALLEL:
+        half = len(CASES) // 2
+        runs[-1:] = [(FREQUENCIES[-1], CASES[:half]), (FREQUENCIES[-1], CASES[half:])]
+    return runs
 
 
-def bit_sources(segments, vddl):
-    """PWL sources for p[3:0] and s[1:0], switching at each segment start."""
+def schedule(freq, cases):
+    """Setting change times of every case, and the stop time.
+
+    Each case lasts long enough for one whole period to start inside its window, and
+    the last case for that period to end as well.
+    """
+    changes = [START_CYCLES / freq]
+    for previous, case in zip(cases[:1] + cases, cases):
+        longest = max(ratio(previous), ratio(case))
+        changes.append(changes[-1] + SETTLE + HOLD + (longest + 1) / freq)
+    stop = changes.pop() - HOLD + (ratio(cases[-1]) + 2) / freq
+    return np.array(changes), stop
+
+
+def bit_sources(changes, cases, vddl):
+    """PWL sources for p[3:0] and s[1:0], each case from its change on."""
     lines = []
     bits = {f"p{k}": lambda case, k=k: case[0] >> k & 1 for k in range(4)}
     bits.update({f"s{k}": lambda case, k=k: case[1] >> k & 1 for k in range(2)})
     for name, bit in bits.items():
-        points = [(0.0, bit(CASES[0]))]
-        for (start, _, _), previous, case in zip(segments[1:], CASES, CASES[1:]):
+        points = [(0.0, bit(cases[0]))]
+        for change, previous, case in zip(changes[1:], cases, cases[1:]):
             if bit(case) != bit(previous):
-                points += [(start, bit(previous)), (start + BIT_EDGE, bit(case))]
+                points += [(change, bit(previous)), (change + BIT_EDGE, bit(case))]
         text = " ".join(f"{t:.6e} {vddl * level:g}" for t, level in points)
         lines.append(f"v{name} {name} 0 pwl({text})")
     return lines
 
 
-def circuit(corner, freq):
-    """Bench circuit: ring-like drive, phase buffer, divider chain and its loads."""
-    period = 1 / freq
-    edge = 0.3 * period
-    vdd, vddl = corner["vdd"], corner["vddl"]
-    low = vdd - RING_SWING
-    lines = [
-        "* divider bench",
-        f".include {Path(corner['header']).resolve()}",
-        f".include {Path(corner['netlist']).resolve()}",
-        f".include {spice.STDCELLS}",
-        "",
-        "* supplies, the divider blocks on their own sources",
-        "vdda vdda 0 {vdd}",
-        "vddd vddd 0 {vddl}",
-        "vdda_div vdda_div 0 {vdd}",
-        "vddd_div vddd_div 0 {vddl}",
-        "",
-        "* ring-like drive through a source resistance",
-        f"vsp sp 0 pulse({low:g} {vdd:g} 0 {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})",
-        f"vsn sn 0 pulse({vdd:g} {low:g} 0 {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})",
-        f"rsp sp ph_p {SOURCE_OHMS}",
-        f"rsn sn ph_n {SOURCE_OHMS}",
-        "xwp ph_p 0 cparasitic c=60f",
-        "xwn ph_n 0 cparasitic c=60f",
-        "",
-        "* bias, phase buffer with its 50 fF loads",
-        "xbias vddd 0 0 0 0 0 0 ib_buf 0 ib_pre 0 ib_c2c 0 0 vdda 0 bias",
-        "xbuf ph_p ph_n ck_p ck_n ib_buf vdda 0 phase_buffer",
-        "xlp ck_p 0 cap_cmim w=5.75u l=5.75u",
-        "xln ck_n 0 cap_cmim w=5.75u l=5.75u",
-        "",
-        "* divider, prescaler current read by a 0 V source",
-        "vin_p ck_p pre_in_p 0",
-        "xpre pre_in_p ck_n mc pre_p pre_n ib_pre vdda_div vddd_div 0 prescaler",
-        "xc2c pre_p pre_n clk ib_c2c vdda_div vddd_div 0 cml_to_cmos",
-        "xcnt clk p3 p2 p1 p0 s1 s0 mc div_clk vddd_div 0 counter",
-        "xld div_load div_clk vddd 0 sg13g2_inv_1",
-        "xcl div_clk 0 cparasitic c=10f",
-    ]
-    lines += bit_sources(schedule(freq), vddl)
-    return lines
+def prepare(corner, freq, cases, folder):
+    """Run folder with the deck's three include files."""
+    folder.mkdir(parents=True, exist_ok=True)
+    changes, stop = schedule(freq, cases)
+    (folder / "header.spice").write_text(f".include {Path(corner['header']).resolve()}\n")
+    (folder / "cells.spice").write_text(f".include {Path(corner['netlist']).resolve()}\n"
+                                        f".include {spice.STDCELLS}\n")
+    settings = [f".param period={1 / freq:.6e} steps={STEPS_PER_CYCLE} stop={stop:.6e} "
+                f"swing={RING_SWING}"]
+    settings += bit_sources(changes, cases, corner["vddl"])
+    (folder / "settings.spice").write_text("\n".join(settings) + "\n")
+    return changes
 
 
-def seed(corner, folder):
-    """Operating point of the bench, kept as .nodeset for every transient deck."""
-    deck = circuit(corner, FREQUENCIES[0])
-    for options in OP_OPTIONS:
-        text = deck + [f".options method=trap {options}", ".control", "op", "write seed.raw all",
-                       ".endc", ".end"]
-        try:
-            spice.run("\n".join(text) + "\n", folder, "seed")
-        except spice.SimulationError:
-            continue
-        raw = spice.read_raw(Path(folder) / "seed.raw")
-        items = []
-        for name, values in raw.items():
-            node = re.fullmatch(r"v\(([^()#]+)\)", name)
-            if node:
-                items.append(f"v({node.group(1)})={values[0]:.6g}")
-        lines = [".nodeset " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
-        (Path(folder) / NODESET).write_text("\n".join(lines) + "\n")
-        return options
-    raise spice.SimulationError("no operating point with any of " + ", ".join(OP_OPTIONS))
-
-
-def transient(corner, freq, folder, options):
-    period = 1 / freq
-    stop = schedule(freq)[-1][2]
+def transient(corner, freq, cases, folder):
     name = f"f{freq / 1e6:.0f}"
-    deck = circuit(corner, freq) + [
-        f".include {Path(folder) / NODESET}",
-        f".options method=trap {options}",
-        ".control",
-        "set filetype=binary",
-        "save v(sp) v(sn) v(div_clk) v(pre_in_p) i(vin_p) i(vdda_div) i(vddd_div) v(xpre.mcb) v(xpre.vref) v(pre_p) v(pre_n)",
-        f"tran {period / STEPS_PER_CYCLE:.4e} {stop:.6e} 0 {period / STEPS_PER_CYCLE:.4e}",
-        "rusage totaltime",
-        f"write {name}.raw",
-        ".endc",
-        ".end",
-    ]
+    if len(cases) < len(CASES):
+        name += f"_{CASES.index(cases[0])}"
+    folder = folder / name
+    changes = prepare(corner, freq, cases, folder)
     start = time.time()
-    for attempt in (options,) + tuple(o for o in OP_OPTIONS if o != options):
-        text = [f".options method=trap {attempt}" if line.startswith(".options") else line
-                for line in deck]
-        try:
-            spice.run("\n".join(text) + "\n", folder, name)
-            break
-        except spice.SimulationError as error:
-            if "operating point could not be simulated" not in str(error):
-                raise
-    else:
-        raise spice.SimulationError(f"{name}: no operating point with any of " + ", ".join(OP_OPTIONS))
-    return name, spice.read_raw(Path(folder) / f"{name}.raw"), time.time() - start
+    try:
+        spice.run(DECK.read_text(), folder, "divider")
+    except spice.SimulationError as error:
+        if "operating point" in str(error):
+            raise spice.SimulationError(f"no operating point at {corner['name']}, "
+                                        f"{freq / 1e9:g} GHz: {error}") from None
+        raise
+    return changes, spice.read_raw(folder / "divider.raw"), time.time() - start
 
 
-def measure(freq, raw, vddl):
+def measure(changes, cases, raw, vddl):
+    """Divided periods of every case in input cycles, and the reason where none could be read."""
     t = raw["time"]
     inputs = crossings(t, raw["v(sp)"] - raw["v(sn)"], 0.0, "rise")
     divided = crossings(t, raw["v(div_clk)"], vddl / 2, "rise")
-    segments = [(settled, stop) for _, settled, stop in schedule(freq)]
-    counts = segment_counts(inputs, divided, segments, skip=0, minimum=MEASURED)
-    return counts, [ratio(case) for case in CASES]
+    try:
+        return case_cycles(inputs, divided, changes, SETTLE, HOLD), ""
+    except CountError as error:
+        return [np.array([])] * len(cases), str(error)
+
+
+def run_all(corner, folder, runs):
+    """Every run, two at a time; the first failure cancels the runs not yet started."""
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        jobs = [pool.submit(transient, corner, freq, cases, folder) for freq, cases in runs]
+        done, _ = wait(jobs, return_when=FIRST_EXCEPTION)
+        for job in jobs:
+            job.cancel()
+        for job in done:
+            if job.exception():
+                raise job.exception()
+        return [job.result() for job in jobs]
 
 
 def main():
@@ -179,31 +147,39 @@ def main():
         return 1
     folder = corner["dir"].resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    expected = [ratio(case) for case in CASES]
+    runs = plan()
     try:
-        options = seed(corner, folder)
-        with ThreadPoolExecutor(PARALLEL) as pool:
-            runs = list(pool.map(lambda f: transient(corner, f, folder, options), FREQUENCIES))
-        errors, details = {}, {}
-        for freq, (name, raw, seconds) in zip(FREQUENCIES, runs):
-            counts, expected = measure(freq, raw, corner["vddl"])
-            errors[freq] = wrong_cases(counts, expected)
-            details[freq] = (counts, expected, seconds)
-        name, raw, _ = runs[FREQUENCIES.index(POWER_FREQUENCY)]
+        results = run_all(corner, folder, runs)
+        cycles = {freq: [] for freq in FREQUENCIES}
+        problems = {freq: [] for freq in FREQUENCIES}
+        seconds = {freq: 0.0 for freq in FREQUENCIES}
+        for (freq, cases), (changes, raw, taken) in zip(runs, results):
+            found, problem = measure(changes, cases, raw, corner["vddl"])
+            cycles[freq] += found
+            problems[freq] += [problem] if problem else []
+            seconds[freq] += taken
+        errors = {freq: wrong_cases(cycles[freq], expected, slack=SLACK) for freq in FREQUENCIES}
+        changes, raw, _ = results[runs.index((POWER_FREQUENCY, CASES))]
         t = raw["time"]
-        window = (schedule(POWER_FREQUENCY)[0][1], t[-1])
+        window = (changes[0], t[-1])
         power = (corner["vdd"] * -average(t, raw["i(vdda_div)"], *window)
                  + corner["vddl"] * -average(t, raw["i(vddd_div)"], *window))
-        cin = input_capacitance(t, raw["v(pre_in_p)"], raw["i(vin_p)"], POWER_FREQUENCY, periods=64)
+        cin = input_capacitance(t, raw["v(pre_in_p)"], raw["i(vin_p)"], POWER_FREQUENCY,
+                                periods=CIN_PERIODS)
     except (spice.SimulationError, CountError, WaveformError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         return 1
 
     for freq in FREQUENCIES:
-        counts, expected, seconds = details[freq]
-        wrong = [f"{p}/{s}:{list(c)}" for (p, s), c, n in zip(CASES, counts, expected)
-                 if np.any(c != n)]
-        print(f"# {freq / 1e9:.1f} GHz: {errors[freq]} wrong of {len(CASES)} cases, "
-              f"{seconds:.0f} s {' '.join(wrong)}")
+        wrong = [f"{p}/{s}:{np.round(c, 2).tolist()}"
+                 for (p, s), c, n in zip(CASES, cycles[freq], expected)
+                 if c.size == 0 or np.any(np.abs(c - n) > SLACK)]
+        shift = max((np.max(np.abs(c - n)) for c, n in zip(cycles[freq], expected) if c.size),
+                    default=np.nan)
+        print(f"# {freq / 1e9:.1f} GHz: {errors[freq]} wrong of {len(CASES)} cases, largest period "
+              f"error {shift:.3f} cycles, {seconds[freq]:.0f} s {' '.join(wrong)} "
+              f"{' '.join(problems[freq])}")
     for freq in FREQUENCIES:
         print(f"errors_{freq / 1e6:.0f}mhz = {errors[freq]}")
     print(f"count_errors = {sum(n for f, n in errors.items() if f <= LIMIT)}")

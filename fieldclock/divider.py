@@ -16,44 +16,58 @@ def _edges(times, name):
     return times
 
 
-def period_counts(input_edges, divided_edges):
-    """Input edges in each divided period [t_k, t_k+1)."""
+def period_cycles(input_edges, divided_edges):
+    """Length of each divided period in input cycles.
+
+    Each divided edge is placed on the input edges by linear interpolation, so the
+    result does not depend on where the divided edges fall between input edges.
+    """
     inputs = _edges(input_edges, "input edges")
     divided = _edges(divided_edges, "divided edges")
     if divided.size < 2:
         raise CountError("fewer than two divided edges")
-    if inputs.size == 0 or inputs[0] > divided[0] or inputs[-1] < divided[-1]:
+    if inputs.size < 2 or inputs[0] > divided[0] or inputs[-1] < divided[-1]:
         raise CountError("input edges do not span the divided edges")
-    positions = np.searchsorted(inputs, divided, side="left")
-    return np.diff(positions)
+    return np.diff(np.interp(divided, inputs, np.arange(inputs.size)))
 
 
-def segment_counts(input_edges, divided_edges, segments, skip=1, minimum=3):
-    """Counts of the divided periods inside each (start, stop) segment.
+def case_cycles(input_edges, divided_edges, changes, settle, hold):
+    """Divided periods in input cycles, grouped by the case in force where each starts.
 
-    The first skip periods that start inside a segment are dropped, because the
-    setting changed during or just before them. Fewer than minimum periods left
-    in any segment raises.
+    Case i holds from changes[i] to changes[i + 1], the last one to the end. A
+    period's count is set at its first edge, so a period that starts within hold
+    before or settle after a change is dropped, as its load may have seen either
+    setting. Edges before changes[0] are start-up and are not read, nor are edges
+    after the last input edge, so a case whose only period ends there has none.
     """
-    counts = period_counts(input_edges, divided_edges)
-    divided = np.asarray(divided_edges, dtype=float)
-    starts, stops = divided[:-1], divided[1:]
-    result = []
-    for start, stop in segments:
-        if not stop > start:
-            raise CountError(f"segment ({start}, {stop}) is empty")
-        inside = np.nonzero((starts >= start) & (stops <= stop))[0][skip:]
-        if inside.size < minimum:
-            raise CountError(f"only {inside.size} whole periods in segment ({start:.4g}, {stop:.4g})")
-        result.append(counts[inside])
-    return result
+    changes = _edges(changes, "change times")
+    if changes.size == 0:
+        raise CountError("no cases")
+    if not (settle >= 0 and hold >= 0):
+        raise CountError("settle and hold must not be negative")
+    inputs = _edges(input_edges, "input edges")
+    divided = _edges(divided_edges, "divided edges")
+    if inputs.size:
+        divided = divided[(divided >= changes[0]) & (divided <= inputs[-1])]
+    cycles = period_cycles(inputs, divided)
+    starts = divided[:-1]
+    bounds = np.append(changes, np.inf)
+    return [cycles[(starts >= opened + settle) & (starts < closed - hold)]
+            for opened, closed in zip(bounds[:-1], bounds[1:])]
 
 
-def wrong_cases(counts, expected):
-    """Number of cases in which any period count differs from its expected count."""
+def wrong_cases(counts, expected, minimum=1, slack=0.25):
+    """Number of cases with a period off its expected count, or with fewer than minimum periods.
+
+    A period within slack input cycles of its count is right, so slack must stay under
+    half a cycle for a count that is one off to show.
+    """
     if len(counts) != len(expected) or len(counts) == 0:
         raise CountError("counts and expected counts must be equal, non-empty lists")
-    return sum(int(np.any(np.asarray(c) != n)) for c, n in zip(counts, expected))
+    if not 0 <= slack < 0.5:
+        raise CountError("slack must be at least 0 and under half a cycle")
+    return sum(int(len(c) < minimum or np.any(np.abs(np.asarray(c, dtype=float) - n) > slack))
+               for c, n in zip(counts, expected))
 
 
 def top_frequency(errors):

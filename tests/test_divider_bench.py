@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from fieldclock.divider import (CountError, average, input_capacitance, period_counts,
-                                segment_counts, top_frequency, wrong_cases)
+from fieldclock.divider import (CountError, average, case_cycles, input_capacitance, period_cycles,
+                                top_frequency, wrong_cases)
 from fieldclock.waves import crossings
 
 
@@ -19,53 +19,94 @@ def divided_edges(inputs, ratios, delay):
     return np.array(edges)
 
 
-def test_counts_of_a_known_ratio():
+def test_cycles_of_a_known_ratio():
     inputs = clock_edges(3.2e9, 400)
     divided = divided_edges(inputs, [32] * 10, delay=0.37e-9)
-    assert list(period_counts(inputs, divided)) == [32] * 9
+    assert period_cycles(inputs, divided) == pytest.approx([32] * 9, abs=1e-9)
 
 
-def test_counts_from_waveforms():
+def test_cycles_from_waveforms():
     freq = 4.7e9
     t = np.linspace(0, 60 / freq, 60 * 64, endpoint=False)
     clock = np.sin(2 * np.pi * freq * t)
     # divide by 5 with a 2/5 duty cycle, delayed by 130 ps
     phase = np.floor((t - 130e-12) * freq) % 5
     divided = np.where((phase < 2) & (t > 130e-12), 1.2, 0.0)
-    counts = period_counts(crossings(t, clock, 0.0, "rise"), crossings(t, divided, 0.6, "rise"))
-    assert set(counts) == {5}
+    cycles = period_cycles(crossings(t, clock, 0.0, "rise"), crossings(t, divided, 0.6, "rise"))
+    assert cycles == pytest.approx([5] * cycles.size, abs=0.01)
 
 
-def test_one_missing_input_edge_is_seen():
+def test_divided_edges_on_input_edges_still_count_right():
+    # divided edges 3 ps either side of an input edge, as a pattern-dependent delay moves them
+    freq = 3.2e9
+    inputs = clock_edges(freq, 400)
+    divided = divided_edges(inputs, [25] * 12, delay=2 / freq)
+    divided[1::2] += 3e-12
+    divided[::2] -= 3e-12
+    cycles = period_cycles(inputs, divided)
+    assert np.max(np.abs(cycles - 25)) < 0.02
+    assert wrong_cases([cycles], [25]) == 0
+
+
+def test_a_missing_divided_edge_doubles_a_period():
     inputs = clock_edges(2.4e9, 200)
-    divided = divided_edges(inputs, [25] * 6, delay=0.2e-9)
-    assert list(period_counts(np.delete(inputs, 60), divided)) == [25, 25, 24, 25, 25]
+    divided = np.delete(divided_edges(inputs, [25] * 7, delay=0.2e-9), 3)
+    assert period_cycles(inputs, divided) == pytest.approx([25, 25, 50, 25, 25], abs=1e-9)
 
 
 def test_a_glitch_on_the_divided_clock_splits_a_period():
     inputs = clock_edges(2.4e9, 200)
     divided = divided_edges(inputs, [25] * 6, delay=0.2e-9)
     glitch = np.sort(np.append(divided, divided[2] + 3.1 / 2.4e9))
-    assert list(period_counts(inputs, glitch)) == [25, 25, 3, 22, 25, 25]
+    assert period_cycles(inputs, glitch) == pytest.approx([25, 25, 3.1, 21.9, 25, 25], abs=1e-9)
 
 
-def test_segments_take_their_own_periods_and_skip_the_first():
+def test_cases_take_the_periods_that_start_in_their_window():
     freq = 3.2e9
     inputs = clock_edges(freq, 1000)
     divided = divided_edges(inputs, [24] * 6 + [35] * 20, delay=0.3e-9)
-    change = divided[6] - 1e-10
-    segments = [(0.0, change), (change, inputs[-1])]
-    first, second = segment_counts(inputs, divided, segments, skip=1, minimum=3)
-    assert list(first) == [24] * 4
-    assert set(second) == {35}
-    assert len(second) == 19 - 1
+    # the change comes mid-way through the sixth period, which keeps the old count
+    change = divided[5] + 12 / freq
+    first, second = case_cycles(inputs, divided, [divided[0] - 1e-9, change], settle=0.8e-9,
+                                hold=0.2e-9)
+    assert first == pytest.approx([24] * 6, abs=1e-9)
+    assert second == pytest.approx([35] * 19, abs=1e-9)
 
 
-def test_a_segment_with_too_few_periods_fails():
-    inputs = clock_edges(3.2e9, 300)
-    divided = divided_edges(inputs, [32] * 4, delay=0.3e-9)
+def test_periods_starting_near_a_change_or_in_start_up_are_dropped():
+    freq = 3.2e9
+    inputs = clock_edges(freq, 600)
+    divided = divided_edges(inputs, [30] * 15, delay=0.3e-9)
+    changes = [divided[1] - 0.1e-9, divided[8] - 0.5e-9]
+    first, second = case_cycles(inputs, divided, changes, settle=0.8e-9, hold=0.2e-9)
+    assert len(first) == 6
+    assert len(second) == 5
+    first, second = case_cycles(inputs, divided, changes, settle=0.0, hold=0.0)
+    assert len(first) == 7
+    assert len(second) == 6
+
+
+def test_divided_edges_outside_the_input_edges_are_not_read():
+    freq = 5e9
+    inputs = clock_edges(freq, 300, start=50e-12)
+    divided = np.append(10e-12, divided_edges(inputs, [24] * 10, delay=0.5e-9))
     with pytest.raises(CountError):
-        segment_counts(inputs, divided, [(0.0, divided[-1])], skip=1, minimum=3)
+        period_cycles(inputs, divided)
+    (cycles,) = case_cycles(inputs, divided, [44 / freq], settle=0.8e-9, hold=0.2e-9)
+    assert cycles == pytest.approx([24] * 7, abs=1e-9)
+    (cycles,) = case_cycles(inputs[:200], divided, [44 / freq], settle=0.8e-9, hold=0.2e-9)
+    assert cycles == pytest.approx([24] * 6, abs=1e-9)
+
+
+def test_wrong_cases_by_slack_and_period_count():
+    assert wrong_cases([[25.2, 24.8]], [25]) == 0
+    assert wrong_cases([[25.3, 25.0]], [25]) == 1
+    assert wrong_cases([[26.0]], [25]) == 1
+    assert wrong_cases([[24.0]], [25]) == 1
+    assert wrong_cases([[]], [25]) == 1
+    assert wrong_cases([[25.0]], [25], minimum=2) == 1
+    with pytest.raises(CountError):
+        wrong_cases([[25.0]], [25], slack=0.5)
 
 
 def test_wrong_cases_counts_each_case_once_in_either_order():
@@ -112,7 +153,22 @@ def test_garbled_edges_fail(bad):
     else:
         inputs = inputs[:100]
     with pytest.raises(CountError):
-        period_counts(inputs, divided)
+        period_cycles(inputs, divided)
+
+
+@pytest.mark.parametrize("bad", ["backwards", "negative", "none"])
+def test_garbled_case_windows_fail(bad):
+    inputs = clock_edges(3.2e9, 400)
+    divided = divided_edges(inputs, [32] * 10, delay=0.3e-9)
+    changes, settle = [divided[0], divided[4]], 0.8e-9
+    if bad == "backwards":
+        changes = changes[::-1]
+    elif bad == "negative":
+        settle = -1e-9
+    else:
+        changes = []
+    with pytest.raises(CountError):
+        case_cycles(inputs, divided, changes, settle, 0.2e-9)
 
 
 @pytest.mark.parametrize("bad", ["nan", "short", "periods", "empty"])
