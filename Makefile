@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC_TBS := $(wildcard logic/tb/*_tb.sv)
 BUILD := build
 
-.PHONY: setup test unit pytest logic signoff lock tables ring pump divider step-time crossings clean
+.PHONY: setup test unit pytest logic signoff lock tables ring pump divider crossings clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -42,9 +42,6 @@ tables:
 
 ring pump divider:
 	signoff sim signoff/pll.toml $@ --corner $(or $(CORNER),typical)
-
-step-time:
-	for corner in typical slow fast; do $(PYTHON) benches/step_time.py --corner $$corner; done
 
 clean:
 	rm -rf $(BUILD)

@@ -10,24 +10,32 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from fieldclock import measure, spice  # noqa: E402
 
+RUNS = (("settling", "settling.raw", "v(ref)", "v(div)"),
+        ("transistor", "loop.raw", "v(xtop.ref)", "v(xtop.div)"))
 
-def main(folder, picture):
-    data = spice.read_raw(Path(folder) / "loop.raw")
+
+def trace(folder, raw, reference_name, divided_name):
+    data = spice.read_raw(Path(folder) / raw)
     t = data["time"]
-    reference = measure.clock_edges(t, data["v(xtop.ref)"], 0.6)
-    divided = measure.clock_edges(t, data["v(xtop.div)"], 0.6)
+    reference = measure.clock_edges(t, data[reference_name], 0.6)
+    divided = measure.clock_edges(t, data[divided_name], 0.6)
     edges, error = measure.phase_error(reference, divided)
     code = sum(2 ** i * (data[f"v(code{i})"] > 0.6) for i in range(10))
+    return t, edges, error, data["v(ctl)"], code
 
-    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 6))
-    axes[0].plot(edges * 1e6, error * 1e12, ".-")
-    axes[0].set_ylabel("phase error (ps)")
-    axes[1].plot(t * 1e6, data["v(ctl)"])
-    axes[1].set_ylabel("ctl (V)")
-    axes[2].plot(t * 1e6, code)
-    axes[2].set_ylabel("DAC code")
-    axes[2].set_xlabel("time (us)")
-    axes[0].set_title(f"closed loop, {Path(folder).name} corner, transistor deck")
+
+def main(folder, picture):
+    figure, axes = plt.subplots(3, 2, sharex="col", figsize=(9, 6))
+    for column, (name, raw, reference, divided) in enumerate(RUNS):
+        t, edges, error, ctl, code = trace(Path(folder) / name, raw, reference, divided)
+        axes[0, column].plot(edges * 1e6, error * 1e12, ".-")
+        axes[1, column].plot(t * 1e6, ctl)
+        axes[2, column].plot(t * 1e6, code)
+        axes[2, column].set_xlabel("time (us)")
+        axes[0, column].set_title(f"{name} run, {Path(folder).name} corner")
+    axes[0, 0].set_ylabel("phase error (ps)")
+    axes[1, 0].set_ylabel("ctl (V)")
+    axes[2, 0].set_ylabel("DAC code")
     figure.tight_layout()
     figure.savefig(picture, dpi=80)
 

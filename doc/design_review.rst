@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed against the specification before any block was designed, by reading and
-arithmetic. A second reading of the plan added findings 12 to 15. Each finding below is a concrete
+arithmetic. A second reading of the plan added findings 12 to 15, and a review of the first closed
+loop, which read every netlist, the benches and a sign-off run, added findings 16 to 19. Each finding below is a concrete
 failing case of the plan as it stood, with the fix that the design carries and the test or run that
 covers it. A test that belongs to a part not built yet is listed in ``signoff/pending`` under the key
 given here.
@@ -69,8 +70,9 @@ given here.
      - A stacked HBT latch with an emitter-follower clock shift starves its tail at 1.71 V and -40 C.
      - medium
      - The prescaler's clock pair is switched by lv nMOS and the modulus is gated on one level.
-     - ``divider`` bench rows at every corner (pending: no operating point at slow and fast); one run
-       by hand at 1.71 V and -40 C
+     - ``divider`` rows ``divider_count`` and ``divider_top`` at every corner, and runs outside CI at
+       slow process, 1.71 V and -40 C and at fast process, 1.71 V and 125 C (every count right to
+       5 GHz)
    * - 9
      - At fixed ``ctl`` the ring slows 0.3 % per kelvin, so an off-centre lock point tolerates little
        drift.
@@ -121,3 +123,38 @@ given here.
      - Hold always freezes the accumulator. The open-loop test mode has its own register bit, which
        selects the DAC register.
      - ``logic/tb/integral_path_tb.sv`` hold and open-loop cases
+   * - 16
+     - The whole deck found no operating point: the npn13G2 thermal node sent Newton to NaN, gmin and
+       source stepping failed, and the loop bench spent its 30 minutes on retries at every corner.
+       The divider bench failed the same way at slow and fast.
+     - high
+     - Every HBT runs without its thermal node and carries a fixed rise, its dissipation at typical
+       times the kit's thermal resistance (``doc/self_heating.rst``, 0.03 to 0.16 % on the ring's
+       frequency). Each loop deck starts from its own operating point, and a failed one stops the
+       bench at once.
+     - ``loop`` bench at every corner, ``doc/self_heating.rst``
+   * - 17
+     - At 29.4 ms a step the closed transistor loop needs 80 to 110 minutes a corner.
+     - high
+     - Two-run form at every corner. The settling run replaces the ring and divider by one
+       phase-domain block fitted in the whole deck at the corner, and the whole deck then runs 18
+       cycles from the settled state.
+     - ``loop`` bench, ``doc/simulation_time.rst``
+   * - 18
+     - At typical 2 of 12 divider settings read as miscounting at 3.2 GHz, the operating point, while
+       4.0 to 5.0 GHz counted right, and the bench found no operating point at slow and fast.
+     - high
+     - The divider divides exactly. The bench counted input edges between divided edges, and at
+       3.2 GHz the divided edge falls within 10 ps of an input edge, so a period read N + 1 and its
+       neighbour N - 1. Periods are now read in input cycles from interpolated edges, within 0.25
+       cycles. The prescaler's offset resistor is removed, and the bench runs at 50 steps a cycle.
+     - ``divider`` rows ``divider_count`` and ``divider_top`` at every corner
+   * - 19
+     - The benches were Python programs that assembled their decks from strings, so a designer could
+       not read or rerun a bench as a deck.
+     - medium
+     - The loop, ring and divider benches keep their circuit, sources and analysis in decks under
+       ``benches/`` that run with ``ngspice -b`` beside a small written include. The pump and
+       sampler benches are not converted yet.
+     - ``benches/*.sp`` (pending: ``pump_sampler_decks``)
+

@@ -78,8 +78,8 @@ Initial-condition kick broke the operating point
    The bench starts the ring through two 5 fF MIM capacitors driven by kit inverters.
 
 No operating point in the cold and hot crossings
-   The HBT self-heating node went to NaN. The benches run with ``rshunt=1e12`` and a ``.nodeset`` on
-   the block pins.
+   The HBT self-heating node went to NaN. The benches ran with ``rshunt=1e12`` and a ``.nodeset`` on
+   the block pins, and the HBTs now have no thermal node (see the closed loop).
 
 Bands 0 and 1 did not overlap at slow process and -40 C
    The pMOS is nearly off at 0.85 V there, and band 0's fine range fell to 16 % against an 18 % band
@@ -91,30 +91,63 @@ Closed loop
 
 Whole transistor deck too slow for one run
    The whole deck ran at 29 ms a step at typical, so the 100-cycle closed loop with its band sweep
-   and code fit would take 110 minutes. The loop needs the two-run form at every corner
-   (``doc/simulation_time.rst``). Not mended yet.
+   and code fit would take 110 minutes. The loop bench now takes the two-run form at every corner: a
+   settling run with a phase-domain oscillator and divider, and the whole deck for 18 reference
+   cycles started in lock (``doc/simulation_time.rst``).
 
 Settling run rang with a growing phase error
    With a behavioural oscillator and divider fitted to the transistor ring at typical, and every
    other block as transistors, the phase error swung from +160 ps to -980 ps and +1050 ps and was
-   still growing after 56 cycles. At 0.9 ns of error ``ctl`` moved about 1 mV in a cycle, where the
-   pump should give tens of millivolts, so only the bang-bang integral path acted and nothing damped
-   it. The cause is the pump's start-up: disabling the pump pulls its reference to ground, and
-   after ``en`` rises the self-biased cascode loop stays in its zero-current state (``nc`` at
-   0.09 V, ``pb`` at 1.49 V), so 1.15 ns pulses leave ``ctl`` unmoved. With ``en`` high at the
-   operating point ``ctl`` falls by the expected 60 mV. The pump now has an hv start-up current from
-   its cascode reference and enable clamps on the cascode gates, and restarts in 0.3 to 0.4 us. The
-   closed loop has not been run again since.
+   still growing after 56 cycles. The pump was dead after ``en`` rose, because its self-biased
+   cascode loop stayed in its zero-current state. The pump now has an hv start-up current from its
+   cascode reference and enable clamps on the cascode gates.
 
-No operating point for the whole open deck
-   The open-loop alignment deck failed with every solver setting: the HBT temperature limiter went
-   to NaN and the sampler's nodes ran away. A seed taken at the preset band and code converged, but
-   the open deck still failed, and a ``uic`` start stopped in the ring on a time step too small.
-   Not mended yet.
+Pump restart of 0.3 us at loop close
+   With the start-up current the pump still needs about 0.3 us after ``en`` rises to reach its full
+   current, and until then its dump node sits near 1.2 V instead of following ``ctl``. Closing the
+   loop with the pump's enable gave the transistor run a proportional gain of 4.5 % of the phase
+   error a cycle against 30 % designed, and the charge shared from the dump node pushed ``ctl`` up by
+   10 mV. The loop benches hold ``cp_en`` high from the operating point, so the pump is running when
+   the loop closes. The restart itself is not mended, and it lengthens acquisition after the band
+   search (``signoff/pending``: ``pump_restart``).
+
+No operating point for the whole deck
+   The npn13G2 thermal node sent Newton to NaN in the temperature limiter, and the bench then spent
+   its whole 30 minutes retrying solver settings. Every HBT now runs without its thermal node and
+   carries its own temperature rise (``doc/self_heating.rst``). With ``rshunt=1e10`` the whole deck's
+   operating point converges at typical in 40 to 90 s.
+
+Settling deck lost the operating point that a plain op found
+   The settling deck's transient operating point failed in the bandgap's npn while ``op`` on the
+   same deck converged. Every loop deck now runs ``op`` first and starts its transient from that
+   solution as ``.ic``, and the bias cell's operating point from the DAC deck is the starting guess.
+
+Phase-domain oscillator broke the operating point
+   Newton's trial values of ``ctl`` overflowed the exponential frequency law, and the phase node
+   had no DC path, so ``0 * inf`` filled the matrix with NaN. The law clamps ``ctl`` to the fitted
+   span, the phase node has 1 Mohm to ground, and its gate uses ``min`` and ``max`` (the B-source has
+   no ``limit``).
+
+Bandgap needs 1 us to start from a supply ramp
+   A power-up start with ramped supplies left the bias off for the whole of a 400 ns run, and it
+   reached 1.0 V at 1.0 us at typical. The loop decks therefore start from their operating point,
+   not from a supply ramp.
+
+Reference edge late at the PFD
+   The bench reference reaches the PFD through a kit OR gate and the reference buffer, about 140 ps
+   after its source edge, so a run aligned on the source started 108 ps early instead of 30 ps late.
+   The transistor deck measures the first bench edge at the PFD and moves the source before the
+   loop closes.
+
+Integral path restarted in acquisition in the transistor run
+   Loading the settled code left the accumulator at gear 0, and 4 LSB steps swung the phase error
+   from -108 to +136 ps within 18 cycles. Before the loop closes the transistor deck gives the
+   integral path twelve clocks with an alternating sign and the code held, which walks it to the
+   tracking gear.
 
 Spur window longer than the transistor run
-   ``measure.spur_dbc`` needs 16 reference periods, so ten cycles on transistors can't give the spur.
-   The transistor run must close for at least 17 cycles, or the spur comes from the settling run.
+   ``measure.spur_dbc`` needs a window of more than 16 reference periods to resolve the 100 MHz
+   sidebands. The transistor run closes for 18 cycles and the spur is taken over the last 17.
 
 Co-simulation ran silently without its image
    d_cosim went on when its ``.vvp`` file was missing. The loop bench fails when the log reports a
@@ -124,9 +157,9 @@ Integral path never left reset in the co-simulation
    Icarus starts the co-simulated inputs at 0 without an edge, so the asynchronous reset never fired.
    ``rst_n`` pulses 1, 0, 1 in the first 5 ps.
 
-DAC at code 0 at the operating point
-   d_cosim has no outputs at the operating point, so ``ctl`` started at 0.25 V. XSPICE gates hold the
-   preset code until the logic takes over after its reset.
+DAC code unknown at the operating point
+   d_cosim has no outputs at the operating point. ``ctl`` is held by a preset switch, an hv nMOS from
+   a bench source, until the logic drives the preset code and the loop closes.
 
 Ring enabled after the operating point started late
    The 6 pF tail-gate mirror charged through the enable gate for about 20 ns. The ring is on at the
@@ -134,19 +167,34 @@ Ring enabled after the operating point started late
 
 PFD one cycle out of step at loop close
    Divided edges that came before the first reference edge left the PFD reporting 9.8 ns of early
-   divided clock every cycle. One extra reference pulse before the loop closes sets its state.
+   divided clock every cycle. The PFD now never sees an unpaired edge: the settling run's reference
+   runs from the first grid edge, and the transistor run's reference is the divided clock through
+   two kit buffers until the bench clock takes over.
 
 Divider
 -------
 
 No operating point of the whole divider chain at the slow and fast corners
-   The divider bench's operating point failed with every solver setting at both corners, while the
-   chain counted right at typical and at 1.71 V and -40 C in runs by hand. Not mended yet.
+   The bench failed while the HBT thermal node was in. Without it the chain converges at every
+   corner and at both crossings, and at slow process and -40 C the bandgap npn also needs
+   ``rshunt=1e10``. The bench takes one operating point a run and stops with an error when it fails.
+   A nodeset on every node, taken from a separate operating point, stopped the transient at 95 ps in
+   the bias, so it was removed.
 
 Miscount at 3.2 GHz in the sign-off run
-   The sign-off run at typical found 2 of 12 settings miscounting at 3.2 GHz, while 2.4, 4.0, 4.7 and
-   5.0 GHz counted right, and a run by hand of an earlier netlist had found every case right. The
-   cause is not found yet.
+   Every divided period was right to within 0.03 input cycles. At 3.2 GHz at typical the divided
+   edge trails its clocking edge by almost exactly two input periods, and the modulus pattern moves
+   the ``cml_to_cmos`` delay by 35 ps, so the edge fell on either side of an input edge. Counting
+   input edges between divided edges then gave N + 1 and N - 1 in turn, and the failing cases changed
+   with the time step. The bench now reads each period in input cycles from interpolated edge times,
+   and a period counts as right only within 0.25 cycles of its count. The modulus reaches the
+   prescaler at least 163 ps ahead of its sampling edge at 5 GHz at the slow corner, so there is no
+   race.
+
+Offset resistor in the prescaler's input pair
+   A resistor between the input emitters gave 40 mV of offset so that a balanced input converged at
+   -40 C, and it skewed the prescaler's clock. It is removed. Nodesets on one valid latch state make
+   the operating point converge at every corner with a balanced input.
 
 PFD, pump and sampler
 ---------------------

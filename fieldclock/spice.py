@@ -96,18 +96,29 @@ def run(deck_text, folder, name="deck", timeout=None):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
+    return run_file(deck, folder, name, timeout)
+
+
+def run_file(deck, folder, name="deck", timeout=None):
+    """Run a deck file where it lies, with folder as the working directory, as run does."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
     log = folder / f"{name}.log"
     env = dict(os.environ, PDK_ROOT=str(PDK.parent), PDK="ihp-sg13g2")
     with open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT, env=env, timeout=timeout)
+        proc = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder,
+                              stdout=out, stderr=subprocess.STDOUT, env=env, timeout=timeout)
     text = log.read_text(errors="replace")
-    problems = [line for line in text.splitlines()
-                if re.search(r"^\s*(error|fatal)|doAnalyses: |simulation\(s\) aborted|"
-                             r"measure.*failed|no such vector|Timestep too small", line, re.I)]
+    lines = text.splitlines()
+
+    # a 'stop when' pause is reported through doAnalyses on the next line, and is no fault
+    paused = {i + 1 for i, line in enumerate(lines) if "condition met: stop" in line}
+    problems = [line for i, line in enumerate(lines) if i not in paused
+                and re.search(r"^\s*(error|fatal)|doAnalyses: |simulation\(s\) aborted|"
+                              r"measure.*failed|no such vector|Timestep too small", line, re.I)]
     if proc.returncode != 0 or problems:
         detail = "\n".join(problems[:10]) or f"exit code {proc.returncode}"
         raise SimulationError(f"ngspice failed in {deck}:\n{detail}")

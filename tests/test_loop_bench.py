@@ -1,0 +1,107 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop  # noqa: E402
+
+
+def code_waves(codes, times):
+    """Code bits at vddl = 1.2 V, each code held from its time on."""
+    t = np.linspace(0, times[-1] + 10e-9, 4001)
+    held = np.array(codes)[np.searchsorted(times, t, side="right") - 1]
+    data = {"time": t}
+    for bit in range(10):
+        data[f"v(code{bit})"] = 1.2 * ((held >> bit) & 1)
+    return data
+
+
+# dac code from the logic's bits
+
+def test_code_of_constant_bits():
+    data = code_waves([613], [0.0])
+    assert loop.final_code(data, 2e-9, 8e-9, 0.6) == pytest.approx(613)
+
+
+def test_code_is_the_time_average():
+    data = code_waves([512, 514], [0.0, 10e-9])
+    assert loop.final_code(data, 5e-9, 15e-9, 0.6) == pytest.approx(513, abs=0.01)
+
+
+def test_code_bits_in_order():
+    data = code_waves([1], [0.0])
+    assert loop.final_code(data, 1e-9, 5e-9, 0.6) == pytest.approx(1)
+    data = code_waves([512], [0.0])
+    assert loop.final_code(data, 1e-9, 5e-9, 0.6) == pytest.approx(512)
+
+
+def test_code_needs_every_bit():
+    data = code_waves([613], [0.0])
+    del data["v(code9)"]
+    with pytest.raises(loop.BenchError):
+        loop.final_code(data, 1e-9, 5e-9, 0.6)
+
+
+# dac law
+
+def test_code_for_a_ctl_between_the_fit_codes():
+    law = (0.4, 0.55)
+    assert loop.code_for(0.475, law) == 512
+    assert loop.ctl_for(512, law) == pytest.approx(0.475)
+
+
+def test_code_for_is_clipped_to_the_dac():
+    law = (0.4, 0.55)
+    assert loop.code_for(2.0, law) == 1023
+    assert loop.code_for(-1.0, law) == 0
+
+
+# fitted oscillator law
+
+def test_ctl_of_a_known_law():
+    fit = {"log_f0": np.log(3.2e9), "slope": -0.5, "curve": -0.2}
+    assert loop.ctl_of(3.2e9, fit) == pytest.approx(loop.MID_CTL, abs=1e-9)
+    target = 3.2e9 * np.exp(-0.5 * 0.1 - 0.2 * 0.01)
+    assert loop.ctl_of(target, fit) == pytest.approx(loop.MID_CTL + 0.1, abs=1e-9)
+
+
+def test_ctl_of_takes_the_falling_branch():
+    fit = {"log_f0": np.log(3.2e9), "slope": -0.5, "curve": 2.0}
+    ctl = loop.ctl_of(3.18e9, fit)
+    assert fit["slope"] + 2 * fit["curve"] * (ctl - loop.MID_CTL) < 0
+    assert ctl > loop.MID_CTL
+
+
+def test_ctl_of_an_unreachable_frequency_fails():
+    fit = {"log_f0": np.log(3.2e9), "slope": -0.5, "curve": -0.2}
+    with pytest.raises(loop.BenchError):
+        loop.ctl_of(10e9, fit)
+
+
+# band choice
+
+@pytest.mark.parametrize("top", [6.2e9, 4.0e9])
+def test_band_nearest_the_target(monkeypatch, top):
+    def simulate(corner, folder, name, points):
+        return {label: top / (1 + 0.17 * band) for label, band, _ in points}
+
+    monkeypatch.setattr(loop.ring, "simulate", simulate)
+    band, frequency = loop.choose_band({}, Path("."))
+    expected = min(range(16), key=lambda b: abs(np.log(top / (1 + 0.17 * b) / loop.TARGET)))
+    assert band == expected
+    assert frequency == pytest.approx(top / (1 + 0.17 * expected))
+
+
+def test_band_choice_on_both_sides_of_the_target(monkeypatch):
+    frequencies = {4: 3.25e9, 5: 3.0e9}
+
+    def simulate(corner, folder, name, points):
+        return {label: 6.2e9 / (1 + 0.17 * band) if band not in frequencies
+                else frequencies[band] for label, band, _ in points}
+
+    monkeypatch.setattr(loop.ring, "simulate", simulate)
+    assert loop.choose_band({}, Path("."))[0] == 4
+    frequencies.update({4: 3.5e9, 5: 3.15e9})
+    assert loop.choose_band({}, Path("."))[0] == 5
