@@ -329,7 +329,7 @@ def judge(data, corner, close, code):
                                                  close, PERIOD)
     code_change = final_code(data, reference[-2], reference[-1], level) - code
     result = {"count_ok": int(two_run.count_ok(counts, N)), "periods": int(counts.size),
-              "count_min": int(counts.min()), "count_max": int(counts.max()),
+              "count_min": float(counts.min()), "count_max": float(counts.max()),
               "first_error_ps": first * 1e12, "last_error_ps": last * 1e12,
               "ctl_change_mv": ctl_change * 1e3, "code_change": code_change,
               "sign_ok": int(two_run.sign_ok(first, last, ctl_change, code_change))}

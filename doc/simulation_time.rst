@@ -2,37 +2,67 @@ Simulation time
 ===============
 
 The whole transistor deck (``analog/pll_top.sp`` with every cell, the integral path in d_cosim with
-Icarus, 50 steps a cycle of 3.2 GHz, ``method=trap``) was timed on a 20-reference-cycle slice by
-``benches/step_time.py``. The figures were taken on the 8-core development machine while other
-simulations ran beside it, one thread per ngspice run.
+Icarus, ``method=trap`` at 50 steps a cycle of 3.2 GHz) runs at about 30 ms a step on one thread, or
+48 s of computer time for each reference cycle. A closed loop that settles from a 200 ps error and
+then holds lock needs 100 to 150 reference cycles, which is 80 to 120 minutes a corner. The loop
+bench therefore takes the two-run form at every corner.
+
+Two-run form
+------------
+
+The settling run keeps the PFD, charge pump, sampler, DAC, loop filter, bias and the logic's kit
+buffers as transistors, with the integral path in d_cosim. The ring and divider are replaced by one
+phase-domain block (``benches/behavioural/phase_oscillator.sp``). It integrates the phase of the
+divided clock from ``ctl`` and emits only the divided clock, so no GHz waveform sets the time step.
+Its law of frequency against ``ctl`` is fitted at the corner, in the chosen band, from the whole
+transistor deck run open loop at three ``ctl`` presets, and the same run checks the divided count.
+The ring cell itself stays in the deck, held off, as the load on ``ctl``.
+
+The transistor run is the whole deck, started from its operating point at the settled band, DAC
+code and ``ctl``, with the integral path walked to its tracking gear. The bench reference takes
+over from a lock-like reference 30 ps after the settled phase, and the loop runs closed for 18
+reference cycles. It must count 32 ring cycles in every divided period and correct the 30 ps with
+``ctl`` moving the right way. ``locked`` is 1 only when the settling run locks and the transistor
+run passes both checks. Static phase, spur and power come from the transistor run.
+
+Time per step
+-------------
+
+Each figure is from the loop bench's own printed counts (``transistor_seconds_per_step``,
+``settling_seconds_per_step``, ``fit_seconds_per_step``), taken on the 8-core development machine
+with other benches running beside it, one thread per ngspice run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Steps in 200 ns
+   * - Run
+     - Corner
+     - Simulated time
+     - Steps
      - Time per step
-     - Projected loop run
-   * - typical
-     - 32,472
-     - 29.4 ms
-     - 97 minutes for the 100-cycle closed loop, 110 minutes with the band sweep and code fit
-   * - slow
-     - not measured
-     - not measured
-     - the operating point of the whole deck did not converge at 125 C
-   * - fast
-     - not measured
-     - not measured
-     - not run
+     - Computer time
+   * - whole deck, open-loop fit
+     - typical
+     - 36 ns
+     - 5,993
+     - 31 ms
+     - 3.1 minutes
+   * - settling run
+     - typical
+     - 1.23 us
+     - 28,393
+     - 14.7 ms
+     - 7.0 minutes
+   * - whole deck, transistor run
+     - typical
+     - 230 ns
+     - 37,422
+     - 26 ms
+     - 16.5 minutes
 
-Almost all of the time is device evaluation (matrix load time was 96 % of the analysis time on an
-operating point), so the KLU solver gains little. A 4 ns slice ran 25 % faster with ``klu``.
+The settling run takes about 230 steps a reference cycle against 1,600 for the whole deck, but each
+step costs half as much as a whole-deck step, because the DAC, sampler, PFD, bias and kit buffers
+hold about three quarters of the devices. Each deck also solves its operating point first, which
+takes 20 to 90 s.
 
-The typical corner therefore passes 30 minutes, and every corner needs the two-run form: a settling
-run with a behavioural oscillator and divider fitted at the corner, and ten reference cycles on
-transistors alone started in lock. The settling run with the behavioural oscillator still runs at
-50 steps a cycle and took 9.8 ms a step (110,869 steps, 18 minutes for 580 ns at typical), because
-the transistor pump, DAC, PFD, sampler, bias and kit buffers remain. A settling run whose
-oscillator and divider are a phase integrator with no 3.2 GHz waveform can take steps an order of
-magnitude longer.
+The loop bench took RUN_TYPICAL minutes at typical in ``signoff sim signoff/pll.toml loop``.

@@ -5,7 +5,11 @@ from fieldclock.waves import WaveformError, crossings
 
 
 def ring_counts(t, differential, divided):
-    """Rising zero crossings of the ring between every pair of successive divided edges."""
+    """Ring cycles in each divided period.
+
+    Each divided edge is placed on the ring's rising zero crossings by interpolation, so an edge
+    that falls a few ps from a ring edge can't move a whole count into the next period.
+    """
     divided = np.asarray(divided, dtype=float)
     if divided.ndim != 1 or divided.size < 2 or not np.all(np.isfinite(divided)):
         raise WaveformError("counting needs at least two finite divided edges")
@@ -14,14 +18,15 @@ def ring_counts(t, differential, divided):
     edges = crossings(t, differential, 0.0, "rise")
     if edges.size == 0 or edges[0] > divided[0] or edges[-1] < divided[-1]:
         raise WaveformError("the ring does not run over the divided edges")
-    return np.diff(np.searchsorted(edges, divided))
+    return np.diff(np.interp(divided, edges, np.arange(edges.size)))
 
 
-def count_ok(counts, modulus):
-    counts = np.asarray(counts)
-    if counts.ndim != 1 or counts.size == 0:
+def count_ok(counts, modulus, slack=0.25):
+    """True when every period lies within slack ring cycles of the modulus."""
+    counts = np.asarray(counts, dtype=float)
+    if counts.ndim != 1 or counts.size == 0 or not np.all(np.isfinite(counts)):
         raise WaveformError("no divided period to count")
-    return bool(np.all(counts == modulus))
+    return bool(np.all(np.abs(counts - modulus) < slack))
 
 
 def mean_value(t, v, start, stop):

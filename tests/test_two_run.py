@@ -19,15 +19,29 @@ def test_counts_of_a_divide_by_32():
     t, v = ring_wave(60e-9)
     divided = 0.3 / RING + np.arange(5) * 32 / RING
     counts = ring_counts(t, v, divided)
-    assert counts.tolist() == [32] * 4
+    assert np.allclose(counts, [32] * 4, atol=1e-6)
     assert count_ok(counts, 32)
+
+
+def test_divided_edges_beside_ring_edges_count_whole_periods():
+    t, v = ring_wave(60e-9, points_per_cycle=400)
+    offsets = np.array([3e-12, -3e-12, 3e-12, -3e-12, 3e-12])
+    divided = 1 / RING + np.arange(5) * 32 / RING + offsets
+    counts = ring_counts(t, v, divided)
+    assert np.allclose(counts, 32, atol=0.05)
+    assert count_ok(counts, 32)
+
+
+def test_a_quarter_cycle_jump_fails_the_count():
+    assert not count_ok(np.array([32.0, 32.3, 31.7]), 32)
+    assert not count_ok(np.array([31.7, 32.0]), 32)
 
 
 def test_divide_by_16_fails_the_count():
     t, v = ring_wave(60e-9)
     divided = 0.3 / RING + np.arange(5) * 16 / RING
     counts = ring_counts(t, v, divided)
-    assert counts.tolist() == [16] * 4
+    assert np.allclose(counts, [16] * 4, atol=1e-6)
     assert not count_ok(counts, 32)
 
 
@@ -35,7 +49,7 @@ def test_one_long_period_fails_the_count():
     t, v = ring_wave(60e-9)
     divided = 0.3 / RING + np.array([0, 32, 65, 97]) / RING
     counts = ring_counts(t, v, divided)
-    assert counts.tolist() == [32, 33, 32]
+    assert np.allclose(counts, [32, 33, 32], atol=1e-6)
     assert not count_ok(counts, 32)
     assert not count_ok(counts[::-1], 32)
 
