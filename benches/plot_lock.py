@@ -10,8 +10,16 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from fieldclock import measure, spice  # noqa: E402
 
-RUNS = (("settling", "settling.raw", "v(ref)", "v(div)"),
-        ("transistor", "loop.raw", "v(xtop.ref)", "v(xtop.div)"))
+RUNS = (("settling", "settling.raw", "v(ref)", "v(div)", "loop.inc"),
+        ("transistor", "loop.raw", "v(xtop.ref)", "v(xtop.div)", "transistor.log"))
+
+
+def closing_time(path):
+    """Time at which the loop closed, from the written include or the run's log."""
+    values = spice.figures(Path(path).read_text().replace(".csparam ", ""))
+    if "close" not in values:
+        raise SystemExit(f"{path} gives no closing time")
+    return values["close"]
 
 
 def trace(folder, raw, reference_name, divided_name):
@@ -26,11 +34,14 @@ def trace(folder, raw, reference_name, divided_name):
 
 def main(folder, picture):
     figure, axes = plt.subplots(3, 2, sharex="col", figsize=(9, 6))
-    for column, (name, raw, reference, divided) in enumerate(RUNS):
+    for column, (name, raw, reference, divided, record) in enumerate(RUNS):
         t, edges, error, ctl, code = trace(Path(folder) / name, raw, reference, divided)
+        close = closing_time(Path(folder) / name / record)
         axes[0, column].plot(edges * 1e6, error * 1e12, ".-")
         axes[1, column].plot(t * 1e6, ctl)
         axes[2, column].plot(t * 1e6, code)
+        for row in range(3):
+            axes[row, column].axvline(close * 1e6, color="grey", linestyle="--", linewidth=0.8)
         axes[2, column].set_xlabel("time (us)")
         axes[0, column].set_title(f"{name} run, {Path(folder).name} corner")
     axes[0, 0].set_ylabel("phase error (ps)")
