@@ -130,6 +130,23 @@ def prefixed(prefix, nodes):
     return {prefix + name: value for name, value in nodes.items()}
 
 
+def whole_deck_guess(corner, bias):
+    """Starting guess of the whole deck's operating point.
+
+    The bias cell's own op, the ring and buffer nodes near their common mode and the bias pins near
+    a mirror's gate. Without it the op fails in the ring's HBTs at the slow corner.
+    """
+    guess = prefixed("xtop.xbias.", bias)
+    for i in range(4):
+        for side in "pn":
+            guess[f"xtop.ph_{side}{i}"] = corner["vdd"] - 0.15
+            guess[f"ck_{side}{i}"] = corner["vdd"] - 0.2
+    for pin in ("ib_ring", "ib_buf0", "ib_buf1", "ib_buf2", "ib_buf3", "ib_pre", "ib_pdum",
+                "ib_c2c", "ib_cp", "ib_dac"):
+        guess[f"xtop.{pin}"] = 0.65
+    return guess
+
+
 def wave(data, name):
     if name not in data:
         raise BenchError(f"waveform {name} is missing")
@@ -221,7 +238,7 @@ def fit_oscillator(corner, folder, band, code, bias):
     compile_logic(folder, code)
     seed("loop_transistor.sp", folder, corner, settings(band, FIT_CTL, times),
          {"t_open": stop, "t_step": STEP, "t_stop": stop, "fit_from": 0, "start_error": 0},
-         prefixed("xtop.xbias.", bias))
+         whole_deck_guess(corner, bias))
     log = run("loop_transistor.sp", folder, "fit")
     data = spice.read_raw(Path(folder) / "loop.raw")
     t = wave(data, "time")
@@ -307,7 +324,7 @@ def transistor_run(corner, folder, band, code, ctl, static_phase, bias):
     compile_logic(folder, code)
     seed("loop_transistor.sp", folder, corner, settings(band, (ctl, ctl, ctl)),
          {"closing": 1, "t_open": OPEN_TIME, "t_step": STEP, "t_stop": stop,
-          "fit_from": OPEN_TIME - 12e-9, "start_error": error}, prefixed("xtop.xbias.", bias))
+          "fit_from": OPEN_TIME - 12e-9, "start_error": error}, whole_deck_guess(corner, bias))
     log = run("loop_transistor.sp", folder, "transistor")
     printed = spice.figures(log)
     if "close" not in printed or "first" not in printed:
