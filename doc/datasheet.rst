@@ -3,8 +3,7 @@ fieldclock datasheet
 
 fieldclock multiplies a 100 MHz reference by N = 4P + S (24 to 32) and delivers 2.4 to 3.2 GHz in
 100 MHz steps as eight CML phases 45 degrees apart. Every figure here is from the schematic with
-estimated wire loads, from the sign-off run named beside it. The closed loop does not lock on
-transistors yet, so no loop figure is given.
+estimated wire loads, from the run named beside it.
 
 Ports
 -----
@@ -90,3 +89,109 @@ process, 125 C and 1.71 V it spans 1.204 to 5.590 GHz, from the same bench with 
 
 The phase buffers sit at a common mode of ``vdda`` - 0.2 V with 0.41 V single-ended swing and a
 20 to 80 % differential rise of 34 ps at typical and 3.2 GHz.
+
+Divider
+-------
+
+Schematic with estimated wire loads, ``signoff sim signoff/pll.toml divider`` at each corner. The
+bench drives the prescaler like the ``ck[1]`` buffer, through 300 ohm, and runs every P and S at
+2.4, 3.2, 4.0, 4.7 and 5.0 GHz. A divided period is right when it lies within 0.25 input cycles of
+4P + S.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - wrong cases up to 4.7 GHz, of 12
+     - 0
+     - 0
+     - 0
+   * - highest input frequency with every case right, GHz
+     - 5.0
+     - 5.0
+     - 5.0
+   * - prescaler, converter and counter power at 3.2 GHz, mW
+     - 7.27
+     - 4.62
+     - 11.28
+   * - prescaler input capacitance, fF
+     - 6.5
+     - 7.3
+     - 6.0
+
+Outside CI the same bench counted every case right to 5 GHz at slow process, 1.71 V and -40 C, and
+at fast process, 1.71 V and 125 C.
+
+Closed loop
+-----------
+
+The loop bench locks the PLL at N = 32 in the two-run form of ``doc/simulation_time.rst``. The
+settling run starts from the band and DAC code that the ring fit predicts, with ``ctl`` preset and a
+200 ps phase error, and the transistor run starts from the settled state with a 30 ps error. The
+figures below are from ``signoff sim signoff/pll.toml loop`` at each corner, and static phase, spur
+and power are from the transistor run (schematic with estimated wire loads). At the fast corner the
+whole transistor deck finds no operating point, so the bench stops there without a figure
+(``doc/failures.rst``).
+
+The transistor run starts 30 ps from the settled phase, and the static phase error is the mean of its
+last six cycles, so it still holds part of that start error. At slow the error had fallen from 54.6
+to 12.8 ps by the last cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - band, preset DAC code
+     - 4, 519
+     - 0, 588
+     - no figure
+   * - oscillator gain in the whole deck at ``ctl`` 0.55 V, MHz/V
+     - -1731
+     - -1494
+     - no figure
+   * - settling run: settled after, us
+     - 0.34
+     - 0.37
+     - no figure
+   * - settling run: settled code and ``ctl``
+     - 519.9, 0.557 V
+     - 588.7, 0.589 V
+     - no figure
+   * - transistor run: ring cycles in each of 19 divided periods
+     - 32
+     - 32
+     - no figure
+   * - transistor run: phase error at the first and last cycle, ps
+     - 36.9, -0.8
+     - 54.6, 12.8
+     - no figure
+   * - transistor run: move of ``ctl``, mV
+     - -2.8
+     - -8.2
+     - no figure
+   * - static phase error over the last six cycles, ps
+     - 2.5
+     - 13.2
+     - no figure
+   * - reference spur, dBc
+     - -52.8
+     - -52.1
+     - no figure
+   * - power of all supplies, buffers loaded, mW
+     - 41.3
+     - 26.5
+     - no figure
+
+The pump needs about 0.3 us after ``cp_en`` rises to reach its full current. A loop closed together
+with the pump's enable therefore starts with a weak proportional path, and acquisition after the
+band search takes longer than it need. The loop bench holds ``cp_en`` high from the operating point.
+
+The bias cell's bandgap reaches its working point about 1.0 us after the supplies and ``en_bias``
+rise at typical, well inside the sequencer's 200-cycle wait.
+

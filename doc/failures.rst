@@ -117,6 +117,13 @@ No operating point for the whole deck
    carries its own temperature rise (``doc/self_heating.rst``). With ``rshunt=1e10`` the whole deck's
    operating point converges at typical in 40 to 90 s.
 
+No operating point for the whole deck at the fast corner
+   At typical the whole deck converges through gmin or source stepping, and at slow it needs a
+   starting guess on the ring, buffer and bias pins. At fast no setting found it: the guess,
+   ``rshunt`` from 1e8 to 1e10, ``klu``, ``gmin=1e-10``, 100 gmin and source steps, the ring held
+   off, and a first op at 27 C all ended in the transient op with a time step too small in the
+   ring's first HBT, after 5 to 8 minutes each. Not mended yet, so the loop has no figure at fast.
+
 Settling deck lost the operating point that a plain op found
    The settling deck's transient operating point failed in the bandgap's npn while ``op`` on the
    same deck converged. Every loop deck now runs ``op`` first and starts its transient from that

@@ -59,10 +59,30 @@ with other benches running beside it, one thread per ngspice run.
      - 37,422
      - 26 ms
      - 16.5 minutes
+   * - whole deck, open-loop fit
+     - slow
+     - 36 ns
+     - 5,984
+     - 33 ms
+     - 3.3 minutes
+   * - settling run
+     - slow
+     - 1.23 us
+     - 27,107
+     - 16.8 ms
+     - 7.6 minutes
+   * - whole deck, transistor run
+     - slow
+     - 230 ns
+     - 37,369
+     - 29 ms
+     - 17.8 minutes
 
 The settling run takes about 230 steps a reference cycle against 1,600 for the whole deck, but each
 step costs half as much as a whole-deck step, because the DAC, sampler, PFD, bias and kit buffers
 hold about three quarters of the devices. Each deck also solves its operating point first, which
 takes 20 to 90 s.
 
-The loop bench took RUN_TYPICAL minutes at typical in ``signoff sim signoff/pll.toml loop``.
+The loop bench took 30 minutes at typical and 34 minutes at slow in ``signoff sim signoff/pll.toml
+loop``, with the other corner's bench running beside it. At fast the whole deck finds no operating
+point, and the bench stops after about 10 minutes, most of it in the failed operating point.

@@ -38,21 +38,29 @@ eight phases 45 degrees apart.
 
 ## Results
 
-The table gives the figures of the sign-off run `signoff run signoff/pll.toml` of 2026-12-20, from
-the schematic with estimated wire loads. The closed loop does not lock on transistors yet, so the
-loop's rows, the phase and duty rows, the model's rows and the flow's rows stand open in
-`signoff/pending`, each with its reason, and the run ends in SIGNOFF OPEN.
+The table gives the figures of `signoff sim signoff/pll.toml BENCH --corner CORNER` runs of
+2026-12-20 on the schematic with estimated wire loads, one bench and corner at a time, with the
+cells as committed. The closed loop is the two-run form of `doc/simulation_time.rst`, and its
+figures come from the transistor run. The rows still open stand in `signoff/pending`, each with
+its reason, so a whole run ends in SIGNOFF OPEN.
 
 | Row | Limit | typical | slow | fast |
 |---|---|---|---|---|
-| lowest ring frequency (band 15, `ctl` 0.85 V) | at most 2.4 GHz | 1.218 | 0.722 | 2.069 |
-| highest ring frequency (band 0, `ctl` 0.25 V) | at least 3.2 GHz | 6.154 | 3.691 | 9.973 |
-| smallest band overlap | at least 10 % | 41.3 | 40.6 | 43.2 |
-| schematic margin at the slow top and fast bottom | 3.45 and 2.25 GHz | | 3.691 | 2.069 |
-| net pump charge a cycle, `ctl` 0.25 / 0.55 / 0.85 V (pump bench by `signoff sim` after the restart fix) | +/-1 fC | -0.46 / -0.35 / -0.04 | 0.30 / -0.41 / -0.18 | -0.48 / -0.11 / 0.17 |
-| divider counts wrong to 4.7 GHz, every P and S | 0 | 2 (both at 3.2 GHz) | no operating point | no operating point |
+| lowest ring frequency (band 15, `ctl` 0.85 V) | at most 2.4 GHz | 1.219 | 0.722 | 2.072 |
+| highest ring frequency (band 0, `ctl` 0.25 V) | at least 3.2 GHz | 6.155 | 3.688 | 9.987 |
+| smallest band overlap | at least 10 % | 41.3 | 40.6 | 43.3 |
+| schematic margin at the slow top and fast bottom | 3.45 and 2.25 GHz | | 3.688 | 2.072 |
+| net pump charge a cycle, `ctl` 0.25 / 0.55 / 0.85 V | +/-1 fC | -0.46 / -0.35 / -0.04 | 0.30 / -0.41 / -0.18 | -0.48 / -0.11 / 0.17 |
+| divider counts wrong to 4.7 GHz, every P and S | 0 | 0 | 0 | 0 |
+| divider top frequency with every count right | at least 4.7 GHz | 5.0 | 5.0 | 5.0 |
 | logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 28, 0 | | |
-| transistor loop locks | 1 | not yet | not yet | not yet |
+| transistor loop locks (both runs) | 1 | 1 | 1 | no operating point |
+| static phase error in the transistor run | +/-20 ps | 2.5 | 13.2 | no operating point |
+| reference spur in the transistor run | at most -35 dBc | -52.8 | -52.1 | no operating point |
+| power, buffers loaded | at most 50 mW at typical | 41.3 | | |
+
+The pump figures are from the pump bench before the HBT and divider changes of this release, which
+do not touch the pump's circuit.
 
 ## Use
 
@@ -66,8 +74,8 @@ Set up and run the main job, the typical lock run with its lock-transient plot
 
     make setup lock
 
-The transistor loop does not lock yet, and its single run does not finish within the bench's 30
-minutes (`doc/simulation_time.rst`), so this command stops without a plot for now.
+The loop bench takes about 30 minutes at typical on one thread per run. The plot shows the
+settling run and the transistor run side by side, with the loop's closing time marked.
 
 Run the tests (unit tests, logic benches, and `signoff run` on every configuration in `signoff/`):
 
@@ -75,12 +83,13 @@ Run the tests (unit tests, logic benches, and `signoff run` on every configurati
 
 Other targets: `make ring`, `make pump`, `make divider` (one block bench at `CORNER`, default
 typical), `make tables` (gm/ID and delay tables of the kit's devices at typical, into
-`build/tables/`), `make step-time` (time per step of the whole transistor deck at each corner).
+`build/tables/`).
 
 ## Documents
 
 - `doc/datasheet.rst`: ports, operation and measured figures.
 - `doc/design_review.rst`: the review of the plan, each finding with its fix and test.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
-- `doc/simulation_time.rst`: time per step of the whole transistor deck at each corner.
+- `doc/simulation_time.rst`: the two-run form of the loop bench and its time per step.
+- `doc/self_heating.rst`: HBTs without their thermal node, and what that changes.
 - `logic/registers.md`: the register map.
