@@ -128,7 +128,7 @@ at fast process, 1.71 V and 125 C.
 Closed loop
 -----------
 
-The loop bench locks the PLL at N = 32 in the two-run form of ``doc/simulation_time.rst``. The
+The loop bench closes the PLL at N = 32 in the two-run form of ``doc/simulation_time.rst``. The
 settling run starts from the band and DAC code that the ring fit predicts, with ``ctl`` preset and a
 200 ps phase error, and the transistor run starts from the settled state with a 30 ps error. The
 figures below are from ``signoff sim signoff/pll.toml loop`` at each corner, and static phase, spur
