@@ -126,6 +126,17 @@ def seed(deck, folder, corner, params, csparams, guess=None):
     write_include(folder, corner, params, csparams)
 
 
+def operating_point(folder):
+    """Node voltages of a deck's own operating point, as kept by seed."""
+    path = Path(folder) / OPERATING_POINT
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    found = re.findall(r"v\(([^()]+)\)=([-+0-9.eE]+)", path.read_text())
+    if not found:
+        raise BenchError(f"{path} holds no node voltage")
+    return {node: float(value) for node, value in found}
+
+
 def prefixed(prefix, nodes):
     return {prefix + name: value for name, value in nodes.items()}
 
@@ -316,15 +327,19 @@ def settling_run(corner, folder, band, code, ctl, fit, bias):
 
 # transistor run
 
-def transistor_run(corner, folder, band, code, ctl, static_phase, bias):
-    """The whole deck from its operating point, closed in lock on a divided edge."""
+def transistor_run(corner, folder, band, code, ctl, static_phase, guess):
+    """The whole deck from its operating point, closed in lock on a divided edge.
+
+    guess is the fit run's operating point, the same deck at another ctl and code, because the
+    whole deck's op from a cruder guess fails at some settled states.
+    """
     error = static_phase + TRANSISTOR_ERROR
     stop = OPEN_TIME + 2.5 * PERIOD + (TRANSISTOR_CYCLES + 0.3) * PERIOD
     Path(folder).mkdir(parents=True, exist_ok=True)
     compile_logic(folder, code)
     seed("loop_transistor.sp", folder, corner, settings(band, (ctl, ctl, ctl)),
          {"closing": 1, "t_open": OPEN_TIME, "t_step": STEP, "t_stop": stop,
-          "fit_from": OPEN_TIME - 12e-9, "start_error": error}, whole_deck_guess(corner, bias))
+          "fit_from": OPEN_TIME - 12e-9, "start_error": error}, guess)
     log = run("loop_transistor.sp", folder, "transistor")
     printed = spice.figures(log)
     if "close" not in printed or "first" not in printed:
@@ -397,7 +412,7 @@ def main():
         settled_code = int(round(settling["code"]))
         data, close, divided, steps, seconds = transistor_run(
             corner, root / "transistor", band, settled_code, settling["ctl"],
-            settling["static_phase_ps"] * 1e-12, bias)
+            settling["static_phase_ps"] * 1e-12, operating_point(root / "fit"))
         transistor = judge(data, corner, close, settled_code)
         figures.update({f"transistor_{name}": value for name, value in transistor.items()})
         figures.update(transistor_steps=steps, transistor_seconds_per_step=seconds / steps,

@@ -124,6 +124,12 @@ No operating point for the whole deck at the fast corner
    off, and a first op at 27 C all ended in the transient op with a time step too small in the
    ring's first HBT, after 5 to 8 minutes each. Not mended yet, so the loop has no figure at fast.
 
+Whole deck's operating point lost at the settled state
+   At typical the transistor run's op failed in a clean run where the same bench had converged a
+   run earlier, because the settled ``ctl`` differed by 7 uV. The transistor run now takes the fit
+   run's operating point, the same deck at another ``ctl`` and code, as its starting guess, and
+   converges through dynamic gmin stepping in 37 s.
+
 Settling deck lost the operating point that a plain op found
    The settling deck's transient operating point failed in the bandgap's npn while ``op`` on the
    same deck converged. Every loop deck now runs ``op`` first and starts its transient from that
