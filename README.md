@@ -38,11 +38,10 @@ eight phases 45 degrees apart.
 
 ## Results
 
-The table gives the figures of `signoff sim signoff/pll.toml BENCH --corner CORNER` runs of
-2026-12-20 on the schematic with estimated wire loads, one bench and corner at a time, with the
-cells as committed. The closed loop is the two-run form of `doc/simulation_time.rst`, and its
-figures come from the transistor run. The rows still open stand in `signoff/pending`, each with
-its reason, so a whole run ends in SIGNOFF OPEN.
+The table gives the figures of `signoff run signoff/pll.toml`, run whole by `.ci/run` in a clean
+clone on 2026-12-21, on the schematic with estimated wire loads. The run ended in SIGNOFF OPEN: every
+row still open stands in `signoff/pending` with its reason. The closed loop is the two-run form of
+`doc/simulation_time.rst`, and its figures come from the transistor run.
 
 | Row | Limit | typical | slow | fast |
 |---|---|---|---|---|
@@ -50,17 +49,14 @@ its reason, so a whole run ends in SIGNOFF OPEN.
 | highest ring frequency (band 0, `ctl` 0.25 V) | at least 3.2 GHz | 6.155 | 3.688 | 9.987 |
 | smallest band overlap | at least 10 % | 41.3 | 40.6 | 43.3 |
 | schematic margin at the slow top and fast bottom | 3.45 and 2.25 GHz | | 3.688 | 2.072 |
-| net pump charge a cycle, `ctl` 0.25 / 0.55 / 0.85 V | +/-1 fC | -0.46 / -0.35 / -0.04 | 0.30 / -0.41 / -0.18 | -0.48 / -0.11 / 0.17 |
+| net pump charge a cycle, worst over `ctl` 0.25 / 0.55 / 0.85 V and every corner | +/-1 fC | -0.48 / -0.41 / -0.18 | | |
 | divider counts wrong to 4.7 GHz, every P and S | 0 | 0 | 0 | 0 |
 | divider top frequency with every count right | at least 4.7 GHz | 5.0 | 5.0 | 5.0 |
 | logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 28, 0 | | |
 | transistor loop locks (both runs) | 1 | 1 | 1 | no operating point |
 | static phase error in the transistor run | +/-20 ps | 2.5 | 13.2 | no operating point |
-| reference spur in the transistor run | at most -35 dBc | -52.8 | -52.1 | no operating point |
+| reference spur in the transistor run | at most -35 dBc | -52.6 | -52.2 | no operating point |
 | power, buffers loaded | at most 50 mW at typical | 41.3 | | |
-
-The pump figures are from the pump bench before the HBT and divider changes of this release, which
-do not touch the pump's circuit.
 
 ## Use
 
