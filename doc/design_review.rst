@@ -36,16 +36,16 @@ given here.
      - high
      - ``bb_sampler`` reads the PFD's ``dn`` at the reference edge, delayed by a replica of the PFD
        flop's clock-to-output delay.
-     - ``loop`` bench (pending: the transistor loop does not lock yet); model lock-time run over
-       36 start phases (pending: ``model``)
+     - ``loop`` bench, locked at typical and slow from a 200 ps start error (pending at fast:
+       ``lock``); model lock-time run over 36 start phases (pending: ``model``)
    * - 4
      - With the dump node fixed at 0.55 V the steering switches share 7 to 10 fC a cycle with ``ctl``
        at the slow corner, and the spur reaches -30 dBc.
      - high
      - The dump node follows ``ctl`` through a pMOS-input unity-gain amplifier, and pump and DAC sit on
        ``vdda``. The spur is budgeted from the net charge per cycle (1 fC).
-     - ``pump`` bench rows ``pump_charge_low``, ``_mid``, ``_high`` at every corner; ``loop`` spur
-       (pending)
+     - ``pump`` bench rows ``pump_charge_low``, ``_mid``, ``_high`` at every corner; ``loop`` spur,
+       -52.2 dBc at slow (pending at fast: ``reference_spur``)
    * - 5
      - The static phase goal counted the sampler's systematic offset twice, and with delays 1.4 times
        longer at the slow corner it reached about 27 ps.
