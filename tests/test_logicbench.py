@@ -1,6 +1,11 @@
+import sys
+from pathlib import Path
+
 import pytest
 
-from fieldclock.logicbench import BenchError, named, summary
+from fieldclock.logicbench import BenchError, model_summary, named, run_model_bench, summary
+
+CASES = Path(__file__).parent / "cases" / "model_bench"
 
 
 def test_last_summary_line_counts():
@@ -27,3 +32,70 @@ def test_missing_or_garbled_summary_fails(text):
 def test_missing_figure_fails():
     with pytest.raises(BenchError):
         named("cases = many\n", "cases")
+
+
+def model_case(name):
+    return (CASES / f"{name}.log").read_text(), (CASES / f"{name}.xml").read_text()
+
+
+def test_model_bench_passing():
+    result = model_summary(*model_case("passing"))
+    assert (result.cases, result.passed, result.failed, result.unknown_outputs) == (2, 5, 0, 3)
+
+
+def test_model_bench_counts_failed_checks():
+    result = model_summary(*model_case("failing"))
+    assert (result.cases, result.passed, result.failed) == (2, 3, 2)
+
+
+def test_model_bench_counts_a_crashed_case():
+    result = model_summary(*model_case("crashed"))
+    assert (result.cases, result.passed, result.failed) == (2, 2, 1)
+
+
+def test_model_bench_record_disagreement_fails():
+    text, _ = model_case("failing")
+    _, results = model_case("passing")
+    with pytest.raises(BenchError):
+        model_summary(text, results)
+    text, _ = model_case("passing")
+    _, results = model_case("failing")
+    with pytest.raises(BenchError):
+        model_summary(text, results)
+
+
+@pytest.mark.parametrize("cut", [
+    lambda text, xml: ("", xml),
+    lambda text, xml: (text, ""),
+    lambda text, xml: (text, xml[: len(xml) // 2]),
+    lambda text, xml: (text.replace("begins", "started"), xml),
+    lambda text, xml: (text.replace("pass registers: ", "pass  registers "), xml),
+    lambda text, xml: ("\n".join(line for line in text.splitlines() if not line.startswith("case registers")),
+                       xml),
+    lambda text, xml: (text + "case registers begins\n", xml),
+    lambda text, xml: (text, xml.replace("<testcase classname=\"test_pll_ctrl_model\" name=\"registers\" "
+                                         "time=\"0.6\"></testcase>", "")),
+    lambda text, xml: (text, xml.replace("></testcase></testsuite>", "><skipped /></testcase></testsuite>")),
+])
+def test_model_bench_missing_or_garbled_fails(cut):
+    with pytest.raises(BenchError):
+        model_summary(*cut(*model_case("passing")))
+
+
+def test_model_bench_case_without_checks_fails():
+    text = "case registers begins\ncase registers ends, unknown outputs 0\n"
+    results = '<testsuites><testsuite><testcase name="registers" /></testsuite></testsuites>'
+    with pytest.raises(BenchError):
+        model_summary(text, results)
+
+
+def test_model_bench_without_icarus_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(BenchError):
+        run_model_bench([], tmp_path)
+
+
+def test_model_bench_without_cocotb_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(sys.modules, "cocotb_tools.runner", None)
+    with pytest.raises(BenchError, match="cocotb"):
+        run_model_bench([], tmp_path)
