@@ -17,6 +17,7 @@ SETTLE_CYCLES = 1000
 PHASE_STEP_S = 30e-12
 FREQUENCY_STEP = 3e-4
 PHASE_STEP_EDGE = 8
+PHASE_WINDOW = 16
 FREQUENCY_STEP_EDGE = 40
 FREQUENCY_WINDOW = 80
 STEP_RUN_EDGES = FREQUENCY_STEP_EDGE + FREQUENCY_WINDOW
@@ -153,8 +154,8 @@ def step_run(params, state):
 
 
 def phase_step_response(params, state):
-    """Phase error (s) per reference cycle from the phase step to the frequency step."""
-    return step_run(params, state)[PHASE_STEP_EDGE:FREQUENCY_STEP_EDGE]
+    """Phase error (s) per reference cycle over PHASE_WINDOW from the phase step."""
+    return step_run(params, state)[PHASE_STEP_EDGE:PHASE_STEP_EDGE + PHASE_WINDOW]
 
 
 def frequency_step_response(params, state):

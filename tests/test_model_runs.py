@@ -1,0 +1,185 @@
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import runs
+from model.__main__ import main
+from model.integral import dac_ctl
+from model.loop import Loop
+from model.params import LoopParams
+
+CASES = Path(__file__).resolve().parent / "cases"
+TARGET = 3.2e9
+PERIOD = 10e-9
+
+
+def fast():
+    return LoopParams.load(CASES / "loop_params_fast.json")
+
+
+def plain(**changes):
+    bands = [math.log(TARGET) - 0.07 * (band - 8) for band in range(16)]
+    return replace(LoopParams(ln_f_band=bands, ln_slope=-0.5), **changes)
+
+
+# lock on the phase error
+
+def test_lock_edge_is_the_last_entry_into_the_bound():
+    errors = np.array([80, 30, 5, -12, 4, -3, 2] + [1] * 40) * 1e-12
+    assert runs.lock_edge(errors) == 4
+    assert runs.lock_edge(errors[::-1][:40]) == 0
+
+
+def test_lock_edge_needs_enough_cycles_and_numbers():
+    settled = np.full(40, 1e-12)
+    assert runs.lock_edge(np.concatenate([settled, [30e-12]])) is None
+    assert runs.lock_edge(np.concatenate([settled[:10], [30e-12], settled])) == 11
+    assert runs.lock_edge(np.concatenate([settled, [np.nan], settled[:31]])) is None
+    with pytest.raises(ValueError):
+        runs.lock_edge([])
+
+
+def test_worst_start_is_taken_in_either_order(monkeypatch):
+    # a fake loop that locks at the start phase's index, late starts first or last
+    for order in (1, -1):
+        phases = runs.start_phases(plain(), 4)[::order]
+        edges = {phase: 10 * (i + 1) for i, phase in enumerate(phases)}
+
+        def fake(params, band, code, start_phase_s, cycles):
+            errors = np.full(cycles, 1e-12)
+            errors[:edges[start_phase_s]] = 50e-12
+            return type("Trace", (), {"phase_error_s": errors})
+
+        monkeypatch.setattr(runs, "simulate", fake)
+        assert runs.lock_time(plain(), cycles=100, phases=4) == pytest.approx(40 * PERIOD)
+
+
+def test_half_band_and_preset():
+    params = plain()
+    band, ctl, code = runs.lock_point(params)
+    assert band == 8 and code == 512
+    assert runs.half_band(params, band, ctl) == pytest.approx((math.exp(0.07) - 1) / 2)
+    error = 0.03
+    preset = runs.preset(params, band, error)
+    frequency = float(Loop(params).ring.frequency(band, dac_ctl(params, preset)))
+    assert frequency / TARGET - 1 == pytest.approx(error, abs=params.dac_step_v * 0.5 / 2)
+
+
+def test_lock_time_from_half_a_band():
+    # the accumulator slews 4 LSB a cycle, so lock can't come before the code has moved
+    params = fast()
+    band, ctl, code = runs.lock_point(params)
+    error = runs.half_band(params, band, ctl)
+    distance = max(abs(runs.preset(params, band, sign * error) - code) for sign in (1, -1))
+    worst = runs.lock_time(params, cycles=600, phases=3)
+    assert distance / 4 * PERIOD < worst < 2e-6
+
+
+def test_no_band_at_the_target_fails():
+    params = plain(ln_f_band=[math.log(1e9)] * 16)
+    with pytest.raises(ValueError):
+        runs.lock_point(params)
+
+
+# steps
+
+def test_reference_edges_of_the_step_run():
+    edges = runs.reference_edges(plain())
+    periods = np.diff(edges)
+    assert np.allclose(periods[:runs.PHASE_STEP_EDGE - 1], PERIOD, rtol=1e-12)
+    assert periods[runs.PHASE_STEP_EDGE - 1] == pytest.approx(PERIOD + runs.PHASE_STEP_S)
+    assert np.allclose(periods[runs.FREQUENCY_STEP_EDGE:], PERIOD / (1 + runs.FREQUENCY_STEP),
+                       rtol=1e-12)
+    assert periods[runs.FREQUENCY_STEP_EDGE - 1] == pytest.approx(PERIOD, rel=1e-12)
+
+
+def test_step_responses_have_the_right_sign_and_size():
+    params = fast()
+    state = runs.locked_state(params, cycles=600)
+    phase = runs.phase_step_response(params, state)
+    frequency = runs.frequency_step_response(params, state)
+    assert phase.size == runs.PHASE_WINDOW
+    assert frequency.size == runs.FREQUENCY_WINDOW
+
+    # a late reference leaves the divided edge early by the step, then the pump removes it
+    assert phase[0] == pytest.approx(-runs.PHASE_STEP_S, abs=4e-12)
+    assert abs(phase[10]) < 0.2 * runs.PHASE_STEP_S
+
+    # a faster reference leaves the divided edge late until the integral path catches up
+    assert 6e-12 < frequency.max() < 16e-12
+    assert abs(frequency[-5:]).max() < 4e-12
+
+
+def test_response_error_known_answer():
+    measured = np.array([0.0, -10.0, -5.0, -2.5])
+    assert runs.response_error_pct(measured + 1.0, measured) == pytest.approx(10.0)
+    assert runs.response_error_pct(measured, measured) == 0.0
+
+
+def test_response_error_catches_a_factor_of_two_and_a_sign():
+    params = fast()
+    state = runs.locked_state(params, cycles=600)
+    for response in (runs.phase_step_response(params, state),
+                     runs.frequency_step_response(params, state)):
+        assert runs.response_error_pct(2 * response, response) > 30
+        assert runs.response_error_pct(response, 2 * response) > 15
+        assert runs.response_error_pct(-response, response) > 60
+
+
+@pytest.mark.parametrize("model, measured", [
+    ([1.0, 2.0], [1.0, 2.0, 3.0]),
+    ([1.0, 2.0, 3.0], [1.0, 2.0]),
+    ([1.0, np.nan], [1.0, 2.0]),
+    ([1.0, 2.0], [np.nan, 2.0]),
+    ([0.0, 0.0], [0.0, 0.0]),
+    ([1.0], [1.0]),
+])
+def test_response_error_refuses_bad_input(model, measured):
+    with pytest.raises(ValueError):
+        runs.response_error_pct(model, measured)
+
+
+# temperature
+
+def near_rail(code):
+    """Band 8 alone locks, at code, so the rail comes after a few kelvin."""
+    base = plain()
+    ctl = base.dac_offset_v + code * base.dac_step_v
+    bands = [math.nan] * 16
+    for band in (7, 8, 9):
+        bands[band] = math.log(TARGET) - base.ln_slope * (ctl - base.ctl_mid) - 0.4 * (band - 8)
+    return replace(base, ln_f_band=bands)
+
+
+def test_drift_reaches_the_rail_where_the_law_says():
+    params = near_rail(40)
+    state = runs.locked_state(params, cycles=600)
+    assert runs.lock_point(params)[:3:2] == (8, 40)
+    rise = runs.drift_run(params, state, 1)
+
+    # the rail is where the ring at code 0 runs at the target
+    ring = Loop(params).ring
+    ratio = float(ring.frequency(8, dac_ctl(params, 0)) / TARGET)
+    expected = (1 - 1 / ratio) / -params.drift_per_kelvin
+    assert rise == pytest.approx(expected, abs=0.3)
+
+
+def test_too_fast_a_ramp_loses_lock_first():
+    params = near_rail(40)
+    state = runs.locked_state(params, cycles=600)
+    assert runs.drift_run(params, state, 1, rate=0.05) < 0.5 * runs.drift_run(params, state, 1)
+
+
+# command line
+
+def test_command_fails_on_missing_or_garbled_parameters(tmp_path, capsys):
+    assert main([str(tmp_path / "none.json")]) == 1
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"n": 32, "gain": 4}')
+    assert main([str(garbled)]) == 1
+    plain(ln_f_band=[math.log(1e9)] * 16).dump(tmp_path / "slow.json")
+    assert main([str(tmp_path / "slow.json")]) == 1
+    assert "lock_time_us" not in capsys.readouterr().out
