@@ -247,7 +247,7 @@ async def search_and_lock(case, harness, n, lock=True):
 
 
 async def settled(case, harness, n, cycles=400):
-    """Tracking gain, lock held, and the ring on N times the reference over 256 cycles."""
+    """Lock held, tracking gain, and the ring on N times the reference over the next 256 cycles."""
     lost = 0
     for _ in range(cycles):
         out = await harness.step()
@@ -267,8 +267,8 @@ async def settled(case, harness, n, cycles=400):
     error = (sum(frequencies) / len(frequencies) / target - 1) * 1e6
     spread = max(abs(phase) for phase in phases) * 1e12
     mean_code = sum(codes) / len(codes)
-    case.check(abs(error) < 200, f"mean ring frequency {error:+.1f} ppm from N times the reference")
-    case.check(spread < 100, f"phase error within {spread:.1f} ps")
+    case.check(abs(error) < 50, f"mean ring frequency {error:+.1f} ppm from N times the reference")
+    case.check(spread < 20, f"phase error within {spread:.1f} ps of the reference")
     case.check(32 <= mean_code <= 991, f"settled code {mean_code:.1f} clear of the rails")
     return mean_code
 
