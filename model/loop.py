@@ -95,8 +95,12 @@ class Loop:
             # ring phase over the segment, a divided edge where it reaches n cycles
             if ring_enabled:
                 need = p.n - self.phase
-                hit = self.ring.crossing(band, self.node, self.ctl, current, duration, need,
-                                         self.kelvin)
+                if need <= 0:
+                    hit = 0.0
+                    need = 0.0
+                else:
+                    hit = self.ring.crossing(band, self.node, self.ctl, current, duration, need,
+                                             self.kelvin)
                 if hit is not None:
                     self.ctl = float(self.node.voltage(self.ctl, current, hit))
                     t += hit

@@ -146,3 +146,14 @@ def test_missing_band_and_unreset_loop_fail():
         loop.reset(4, 512)
     with pytest.raises(RuntimeError):
         Loop(plain()).cycle(8, 512, True)
+
+
+def test_lower_modulus_mid_count_gives_an_edge_at_once():
+    params = plain()
+    loop = Loop(params)
+    loop.reset(8, 512, phase_error_s=1e-9)
+    loop.cycle(8, 512, pump_enabled=False)
+    params.n = 24
+    result = loop.cycle(8, 512, pump_enabled=False)
+    assert result.div_edges[0] == 0.0
+    assert np.diff(result.div_edges) == pytest.approx(24 / 3.2e9, rel=1e-3)
