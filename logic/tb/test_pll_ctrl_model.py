@@ -406,7 +406,8 @@ async def hold(dut):
         expected = math.log(1.005) / (-harness.params.ln_slope * harness.params.dac_step_v)
         await harness.write(CONTROL, 0)
         lost_at = await harness.until(lambda out: out.lost, 1500)
-        case.check(lost_at is None, f"no lost while the accumulator takes up the step (lost after {lost_at} cycles)")
+        case.check(lost_at is None, "no lost while the accumulator takes up the step" +
+                   ("" if lost_at is None else f" (lost {lost_at} cycles after release)"))
         await harness.cycles(1500 if lost_at is None else 1500 - lost_at)
         await harness.write(STATUS, LOST_BIT)
         after = await settled(case, harness, 28)
@@ -434,6 +435,7 @@ async def bypass(dut):
     case.check(ring_on is not None and closed is not None and closed < 30,
                f"bypass closes the loop {closed} cycles after the ring starts, without a search")
     case.check(harness.out.band == band, f"band {harness.out.band} from the register ({band})")
+    case.check(abs(harness.out.code - 500) <= 4, f"DAC preset from its registers (code {harness.out.code})")
     count = await harness.read(COUNT_LOW) | await harness.read(COUNT_HIGH) << 8
     case.check(count == 0, f"no count window in bypass (last count {count})")
     taken = await harness.until(lambda out: out.locked, LOCK_LIMIT)
