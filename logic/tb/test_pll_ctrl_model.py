@@ -368,7 +368,8 @@ async def reference_gap(dut, relock):
             case.check(searched < 20, f"no new search without the relock bit ({searched} cycles open)")
         case.check(harness.out.band == band, f"same band after the gap ({harness.out.band})")
         status = await harness.read(STATUS)
-        case.check(status & LOST_BIT, f"lost stays set until cleared (status {status:#04x})")
+        case.check(status & LOST_BIT and status & LOCKED_BIT,
+                   f"locked, and lost stays set until cleared (status {status:#04x})")
         await harness.write(STATUS, LOST_BIT)
         await harness.cycles(2)
         status = await harness.read(STATUS)
