@@ -1,0 +1,241 @@
+Phase-domain model
+==================
+
+The phase-domain model in ``model/`` steps the loop one reference period at a time. Inside a
+period the ``ctl`` node is solved exactly between events, the ring phase is integrated over it, and
+the divided edges fall where that phase crosses whole divider counts. The integral path is a
+cycle-exact replica of ``logic/integral_path.sv``, clocked once per reference edge. Its
+parameters are the fields of ``LoopParams`` (``model/params.py``), which the block benches
+measure at each corner.
+
+Blocks
+------
+
+Ring and divider
+~~~~~~~~~~~~~~~~
+
+The ring frequency in band :math:`b` at control voltage :math:`v`, :math:`\Delta T` kelvin above
+the corner temperature, is
+
+.. math::
+
+   f = \exp\left(L_b + s\,(v - v_m) + c\,(v - v_m)^2\right)\,(1 + d\,\Delta T)
+
+with :math:`L_b` = ``ln_f_band[b]``, :math:`s` = ``ln_slope``, :math:`c` = ``ln_curve``,
+:math:`v_m` = ``ctl_mid`` and :math:`d` = ``drift_per_kelvin``. The gain is negative, so the
+ring slows as ``ctl`` rises. The ring phase :math:`\phi` in cycles is the integral of
+:math:`f`, taken with twelve-point Gauss-Legendre quadrature on pieces that start at the node's time
+constant and double in length. The divider produces a rising edge of ``div_clk``
+``divider_delay_s`` after :math:`\phi` reaches ``n`` cycles, and the count starts again from zero.
+
+PFD and charge pump
+~~~~~~~~~~~~~~~~~~~
+
+The PFD has a reference flop (``up``) and a divider flop (``dn``). Each is set by its input edge,
+its output rises ``pfd_delay_s`` later, and once both outputs are high they stay high for
+``reset_s`` and clear together. An edge that reaches a flop already set is lost. The pump current
+into ``ctl`` is
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``up``
+     - ``dn``
+     - Current into ``ctl``
+   * - 1
+     - 0
+     - ``-pump_down_a``
+   * - 0
+     - 1
+     - ``+pump_up_a``
+   * - 1
+     - 1
+     - ``pump_net_charge_c / reset_s``
+   * - 0
+     - 0
+     - 0
+
+``pll_top`` drives the pump's sink from ``up`` and its source from ``dn``, because the ring's gain
+is negative. During the reset overlap the model delivers the net charge per cycle that the pump
+bench measures at aligned edges, and not the difference of the two currents, so that mismatch
+and charge sharing are counted once.
+
+Control node and DAC
+~~~~~~~~~~~~~~~~~~~~
+
+``ctl`` is ``r_filter_ohm`` (:math:`R`) to ground in parallel with ``c_filter_f + c_ctl_f``
+(:math:`C`). With a constant current :math:`I` the node moves exactly as
+
+.. math::
+
+   v(t) = R I + (v_0 - R I)\,e^{-t / RC}
+
+and each event (an output of the PFD, a new DAC code at the reference edge) starts a new
+segment. The DAC current is :math:`(V_o + V_s\,k)/R` for code :math:`k`, with :math:`V_o` =
+``dac_offset_v`` and :math:`V_s` = ``dac_step_v``, so the DAC alone settles ``ctl`` at
+:math:`V_o + V_s\,k`.
+
+Sampler
+~~~~~~~
+
+The sampler compares the divided edge with the reference edge. With the skew :math:`t_{div} -
+t_{ref}` its decision is 1 when the skew is less than ``sampler_offset_s``, that is, when the
+divided clock comes first. A decision of 1 raises the DAC code.
+
+Integral path
+~~~~~~~~~~~~~
+
+``model.integral.IntegralPath`` reproduces the accumulator of ``logic/integral_path.sv`` bit for
+bit: 10.6 fixed point, a step of 256 >> gear, a gear that rises by one at each sampler reversal
+up to 7, rails at 0 and 0xFFC0, and a first-order modulator on the fraction that sets the code
+from the accumulator before its update. ``tests/test_model_integral.py`` runs one input sequence
+through the RTL in Icarus and through the replica and compares code, gear, rails, thermometer,
+binary bits and accumulator at every cycle.
+
+Timing of a cycle
+-----------------
+
+At reference edge :math:`k` the logic is clocked with the sampler decision made at edge
+:math:`k-1`, because a decision settles after the edge that makes it. The new code then drives
+the DAC for the whole period, and the period's simulation returns the decision made at edge
+:math:`k+1`. A decision therefore reaches the DAC two reference edges after the phase it
+measures.
+
+Interfaces
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Function
+   * - ``Loop(params)``
+     - the analog loop alone, for a logic testbench
+   * - ``loop.reset(band, code, ctl=None, phase_error_s=0.0)``
+     - presets ``ctl`` (the DAC's settled value when None) and places the divided edge
+       ``phase_error_s`` after the next reference edge
+   * - ``loop.cycle(band, code, pump_enabled, ring_enabled=True, reference_present=True)``
+     - one reference period, returning ``div_edges`` (seconds after this reference edge),
+       ``bb``, ``ctl``, ``frequency_hz`` (mean over the period) and ``phase_error_s``
+   * - ``simulate(params, band, code, start_phase_s, cycles, ...)``
+     - the closed loop with the integral path, from a restart at gear 0
+   * - ``lock_time(params)``
+     - worst lock time in seconds
+   * - ``phase_step_response(params, state)``, ``frequency_step_response(params, state)``
+     - phase error per reference cycle after the steps, from a ``LoopState``
+   * - ``response_error_pct(model, measured)``
+     - error between two step responses
+   * - ``drift_tolerance_k(params)``
+     - temperature change that lock tolerates
+   * - ``python3 -m model PARAMS.json``
+     - prints the lock, limit-cycle and drift figures
+
+The phase error is the divided edge minus the nearest reference edge, positive when the divided
+clock is late.
+
+Lock time
+---------
+
+The loop is locked from the first reference edge after which the phase error stays within
+±10 ps to the end of a run of 1000 reference cycles. An edge less than 32 cycles before the end
+counts as no lock. The bound is about four times the peak of the tracking limit cycle, and 32 cycles
+is the window of the lock detector's sampler balance. The detector in ``pll_ctrl`` declares lock
+later, at the end of its next 64-cycle count window, and that delay is not part of the figure.
+
+The lock band is the band whose lock point needs the DAC code nearest 512. Half a band is half
+the larger fractional frequency step to a neighbouring band at the lock point's ``ctl``. Each run
+starts from that band with the DAC code whose settled ``ctl`` puts the ring half a band above or
+below the target, ``ctl`` preset to that value, the accumulator loaded with the code and the gear
+at 0. The 36 start phases lie at :math:`(i + 1/2)/36 - 1/2` of a reference period for
+:math:`i = 0 \ldots 35`. ``lock_time_us`` is the worst of the 72 runs.
+
+Step responses
+--------------
+
+Both steps are applied in one run from a locked state (band, code, ``ctl``, accumulator, residue,
+gear and last decision), as the loop bench applies them to its reference. The constants are in
+``model/runs.py``, and ``reference_edges(params)`` gives the reference edge times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constant
+     - Value
+     - Meaning
+   * - ``PHASE_STEP_S``
+     - 30 ps
+     - every reference edge from ``PHASE_STEP_EDGE`` on comes this much later
+   * - ``PHASE_STEP_EDGE``
+     - 8
+     - reference edge of the phase step, counted from the start of the run
+   * - ``PHASE_WINDOW``
+     - 16
+     - reference cycles compared after the phase step
+   * - ``FREQUENCY_STEP``
+     - 3e-4
+     - fractional rise of the reference frequency
+   * - ``FREQUENCY_STEP_EDGE``
+     - 40
+     - the first period after this edge is the shorter one
+   * - ``FREQUENCY_WINDOW``
+     - 80
+     - reference cycles compared after the frequency step
+
+The frequency step holds the divided edge about 10 ps late until the integral path has moved the
+code by about one LSB, which is about ten times the tracking limit cycle. The error between a
+model response :math:`m_k` and a measured one :math:`y_k` over the same :math:`K` reference
+edges is
+
+.. math::
+
+   e = 100\,\frac{\sqrt{\frac{1}{K}\sum_k (m_k - y_k)^2}}{\max_k |y_k|}\ \%
+
+Responses of unequal length, with a value that is not a number, or with no measured peak are
+refused.
+
+Temperature drift
+-----------------
+
+From the locked state the temperature is ramped at 1 mK per reference cycle (0.1 K/us), up and
+down in separate runs. Each run ends at the first cycle in which the accumulator is at a rail or
+the phase error leaves the lock bound, and the figure is the temperature change there. The ramp
+is slow enough for the tracking gain, which follows about 3 mK a cycle with the parameters below,
+so the figure is the static distance of the lock point from the DAC's ends. ``drift_tolerance_k`` is the smaller of
+the rise and the fall.
+
+Results
+-------
+
+``python3 -m model tests/cases/loop_params_fast.json`` took 55 s on one core. The parameter file
+holds the ring law fitted to the schematic ring bench at the fast corner (16 bands at ``ctl``
+0.25 and 0.85 V, and band 10 at five ``ctl`` values) with every other field at its default. It is
+a test case and not the corner's fitted parameter set, which the model bench makes. No fitted
+parameter set has been run through the model yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - lock band, code, ``ctl``
+     - 10, 574, 0.586 V
+   * - half a band
+     - 3.70 %
+   * - lock time, worst of 72 starts
+     - 1.22 us
+   * - mean and rms phase error in tracking
+     - -0.26 ps, 1.12 ps
+   * - drift tolerated, rise and fall
+     - 49.1 K, 51.4 K
+   * - phase step response, first cycle
+     - -31.9 ps
+   * - frequency step response, peak
+     - 10.0 ps
+
+Limits
+------
+
+The model has no noise, and its limit cycle comes from the sampler and the modulator alone. The
+pump currents do not vary with ``ctl``, the DAC changes code without a glitch at the reference
+edge, the divider delay is fixed, and the sampler has no metastable window. One ``ln_slope`` and
+``ln_curve`` serve every band.
