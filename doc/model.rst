@@ -113,7 +113,8 @@ Interfaces
      - the analog loop alone, for a logic testbench
    * - ``loop.reset(band, code, ctl=None, phase_error_s=0.0)``
      - presets ``ctl`` (the DAC's settled value when None) and places the divided edge
-       ``phase_error_s`` after the next reference edge
+       ``phase_error_s`` after the next reference edge at the preset frequency, so the pump
+       pulse brings a late edge in before it arrives
    * - ``loop.cycle(band, code, pump_enabled, ring_enabled=True, reference_present=True)``
      - one reference period, returning ``div_edges`` (seconds after this reference edge),
        ``bb``, ``ctl``, ``frequency_hz`` (mean over the period) and ``phase_error_s``

@@ -40,8 +40,9 @@ class Loop:
     def reset(self, band, code, ctl=None, phase_error_s=0.0, pump_enabled=True):
         """Start with the divided edge phase_error_s after the next reference edge.
 
-        The ring phase is set from the frequency at the preset ctl. A divided edge that comes
-        first is replayed from its own time, so its pump pulse before the reference edge counts.
+        A late edge is placed from the frequency at the preset ctl, so the pump pulse that the
+        reference edge starts brings it in earlier, as in the circuit. An early edge is replayed
+        from its own time, so its pump pulse before the reference edge counts.
         """
         p = self.params
         if abs(phase_error_s) >= self.period / 2:

@@ -8,7 +8,7 @@ import pytest
 from model import runs
 from model.__main__ import main
 from model.integral import dac_ctl
-from model.loop import Loop
+from model.loop import ClosedLoop, Loop, LoopState
 from model.params import LoopParams
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -76,6 +76,22 @@ def test_lock_time_from_half_a_band():
     distance = max(abs(runs.preset(params, band, sign * error) - code) for sign in (1, -1))
     worst = runs.lock_time(params, cycles=600, phases=3)
     assert distance / 4 * PERIOD < worst < 2e-6
+
+
+@pytest.mark.parametrize("start", [100e-12, -100e-12])
+def test_lock_of_the_proportional_loop_by_hand(start):
+    # integral path held, so each cycle keeps g = exp(ln_slope r i) = 0.741 of the error; a late
+    # start is already corrected at its own edge, so its errors are 100 ps g^(k+1), an early
+    # one's -100 ps g^k, and they fall inside 10 ps at edges 7 and 8
+    params = plain(c_filter_f=0.0, ln_curve=0.0)
+    loop = ClosedLoop(params, LoopState(band=8, code=512, ctl=0.55, accumulator=512 << 6,
+                                        phase_error_s=start))
+    trace = loop.run(60, hold=True)
+    factor = math.exp(params.ln_slope * params.r_filter_ohm * params.pump_up_a)
+    first = 1 if start > 0 else 0
+    expected = start * factor ** (np.arange(12) + first)
+    assert np.allclose(trace.phase_error_s[:12], expected, rtol=1e-6, atol=0)
+    assert runs.lock_edge(trace.phase_error_s) == (7 if start > 0 else 8)
 
 
 def test_no_band_at_the_target_fails():
