@@ -22,7 +22,7 @@ def main(argv=None):
                                f"{len(missed)} of {len(times)} starts")
         loop, trace = runs.settled(params)
         mean, rms = runs.limit_cycle(trace)
-        state = loop.state(phase_error_s=float(trace.phase_error_s[-1]))
+        state = loop.state()
         rise, fall = runs.drift_limits(params, state)
     except (OSError, ValueError, RuntimeError, TypeError) as problem:
         print(f"model failed: {problem}", file=sys.stderr)

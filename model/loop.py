@@ -1,7 +1,7 @@
 import bisect
 import math
 from collections import deque
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -66,6 +66,7 @@ class Loop:
             bisect.insort(self.pending, phase_error_s)
             self._run(0.0, band, dac_current(p, code), pump_enabled, True)
         self.time = 0.0
+        self.skew = phase_error_s
         self.bb = sampler_decision(phase_error_s, p.sampler_offset_s)
 
     def _fire(self, t, fired):
@@ -152,6 +153,7 @@ class Loop:
             skew = (p.n - self.phase) / frequency + p.divider_delay_s
         else:
             skew = math.inf
+        self.skew = skew
         self.bb = sampler_decision(skew, p.sampler_offset_s)
 
         return CycleResult(div_edges=[e - start for e in fired], bb=self.bb, ctl=self.ctl,
@@ -189,7 +191,11 @@ class Trace:
 
 @dataclass
 class LoopState:
-    """A closed-loop state at a reference edge, the accumulator in 10.6 fixed point."""
+    """A closed-loop state at a reference edge, the accumulator in 10.6 fixed point.
+
+    bb is the sampler decision of the edge before, which the logic takes at this edge. None
+    stands for the decision that phase_error_s gives.
+    """
 
     band: int
     code: int
@@ -199,6 +205,7 @@ class LoopState:
     gear: int = 0
     last_bb: int = 0
     phase_error_s: float = 0.0
+    bb: int = None
 
 
 class ClosedLoop:
@@ -212,17 +219,16 @@ class ClosedLoop:
         self.path = IntegralPath(accumulator=state.accumulator, residue=state.residue,
                                  last_bb=state.last_bb, primed=primed, gear=state.gear,
                                  code=state.code)
-        # the logic samples the decision of the edge before, and no older one exists at the start
         self.made = self.loop.bb
-        self.sampled = self.loop.bb
-        self.edges = 0
+        self.sampled = self.loop.bb if state.bb is None else state.bb
         self.time = 0.0
 
-    def state(self, phase_error_s=0.0):
+    def state(self):
+        """State at the next reference edge, its phase error from the divided edge due there."""
         path = self.path
         return LoopState(band=self.band, code=path.code, ctl=self.loop.ctl,
                          accumulator=path.accumulator, residue=path.residue, gear=path.gear,
-                         last_bb=path.last_bb, phase_error_s=phase_error_s)
+                         last_bb=path.last_bb, phase_error_s=self.loop.skew, bb=self.sampled)
 
     def run(self, cycles, periods=None, kelvin=None, hold=False, pump_enabled=True):
         """Run cycles reference periods; periods and kelvin give one value a cycle."""
@@ -245,7 +251,6 @@ class ClosedLoop:
             rows["frequency_hz"][k] = result.frequency_hz
             self.sampled, self.made = self.made, result.bb
             self.time += self.loop.period if periods is None else periods[k]
-            self.edges += 1
         return Trace(**rows)
 
 

@@ -122,8 +122,8 @@ def settled(params, cycles=SETTLE_CYCLES):
 
 def locked_state(params, cycles=SETTLE_CYCLES):
     """State after a run from the lock point, the integral path in tracking."""
-    loop, trace = settled(params, cycles)
-    return loop.state(phase_error_s=float(trace.phase_error_s[-1]))
+    loop, _ = settled(params, cycles)
+    return loop.state()
 
 
 def limit_cycle(trace):

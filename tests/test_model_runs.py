@@ -199,3 +199,15 @@ def test_command_fails_on_missing_or_garbled_parameters(tmp_path, capsys):
     plain(ln_f_band=[math.log(1e9)] * 16).dump(tmp_path / "slow.json")
     assert main([str(tmp_path / "slow.json")]) == 1
     assert "lock_time_us" not in capsys.readouterr().out
+
+
+def test_run_resumes_from_its_own_state():
+    params = fast()
+    band, ctl, code = runs.lock_point(params)
+    whole = ClosedLoop(params, LoopState(band=band, code=code, ctl=ctl, accumulator=code << 6))
+    whole.run(300)
+    resumed = ClosedLoop(params, whole.state(), primed=True)
+    first, second = whole.run(100), resumed.run(100)
+    assert np.array_equal(first.code, second.code)
+    assert np.array_equal(first.accumulator, second.accumulator)
+    assert np.abs(first.phase_error_s - second.phase_error_s).max() < 1e-12
