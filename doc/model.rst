@@ -153,8 +153,10 @@ at 0. The 36 start phases lie at :math:`(i + 1/2)/36 - 1/2` of a reference perio
 Step responses
 --------------
 
-Both steps are applied in one run from a locked state (band, code, ``ctl``, accumulator, residue,
-gear and last decision), as the loop bench applies them to its reference. The constants are in
+Both steps are applied in one run from a locked state, as the loop bench applies them to its
+reference. The state (``LoopState``) holds the band, code, ``ctl``, accumulator, residue and
+gear, the logic's last decision, the decision it takes at the first edge, and the phase error of
+the divided edge due at that edge. The constants are in
 ``model/runs.py``, and ``reference_edges(params)`` gives the reference edge times.
 
 .. list-table::
@@ -201,8 +203,8 @@ From the locked state the temperature is ramped at 1 mK per reference cycle (0.1
 down in separate runs. Each run ends at the first cycle in which the accumulator is at a rail or
 the phase error leaves the lock bound, and the figure is the temperature change there. The ramp
 is slow enough for the tracking gain, which follows about 3 mK a cycle with the parameters below,
-so the figure is the static distance of the lock point from the DAC's ends. ``drift_tolerance_k`` is the smaller of
-the rise and the fall.
+so the figure is the static distance of the lock point from the DAC's ends.
+``drift_tolerance_k`` is the smaller of the rise and the fall.
 
 Results
 -------
