@@ -295,8 +295,8 @@ async def start_up(dut, corner, n):
 # calibration that can't succeed
 
 @cocotb.test()
-@cocotb.parametrize((("ring", "scale", "n", "end_band"), [("slow", 0.4, 32, 0), ("fast", 2.3, 24, 15)]))
-async def calibration_fails(dut, ring, scale, n, end_band):
+@cocotb.parametrize((("ring", "scale", "n", "end_band", "rail"), [("slow", 0.4, 32, 0, 0), ("fast", 2.3, 24, 15, 1023)]))
+async def calibration_fails(dut, ring, scale, n, end_band, rail):
     params, _ = corner_params("typical")
     shift_ring(params, scale)
     case, harness = await open_case(dut, f"calibration_fails ring too {ring}", params)
@@ -306,10 +306,17 @@ async def calibration_fails(dut, ring, scale, n, end_band):
     status = await harness.read(STATUS)
     case.check(status & CAL_FAIL_BIT, f"status reads cal_fail ({status:#04x})")
     locked = 0
+    jump = 0
+    codes = [harness.out.code]
     for _ in range(1500):
         out = await harness.step()
         locked += out.locked
+        jump = max(jump, abs(out.code - codes[-1]))
+        codes.append(out.code)
     case.check(locked == 0, f"no lock over 1500 cycles ({locked} locked cycles)")
+    case.check(set(codes[-100:]) == {rail}, f"DAC code held at the rail {rail} ({min(codes[-100:])} to "
+                                            f"{max(codes[-100:])} over the last 100 cycles)")
+    case.check(jump <= 5, f"DAC code moves at most 5 a cycle on the way ({jump})")
     await finish(case, harness)
 
 
