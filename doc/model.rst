@@ -109,24 +109,29 @@ Interfaces
 
    * - Call
      - Function
-   * - ``Loop(params)``
+   * - ``model.loop.Loop(params)``
      - the analog loop alone, for a logic testbench
    * - ``loop.reset(band, code, ctl=None, phase_error_s=0.0)``
      - presets ``ctl`` (the DAC's settled value when None) and places the divided edge
        ``phase_error_s`` after the next reference edge at the preset frequency, so the pump
        pulse brings a late edge in before it arrives
-   * - ``loop.cycle(band, code, pump_enabled, ring_enabled=True, reference_present=True)``
-     - one reference period, returning ``div_edges`` (seconds after this reference edge),
-       ``bb``, ``ctl``, ``frequency_hz`` (mean over the period) and ``phase_error_s``
-   * - ``simulate(params, band, code, start_phase_s, cycles, ...)``
+   * - ``loop.cycle(band, code, pump_enabled, ring_enabled=True, reference_present=True,
+       period_s=None)``
+     - one reference period (``period_s`` when given), returning ``div_edges`` (seconds after
+       this reference edge), ``bb``, ``ctl``, ``frequency_hz`` (mean over the period) and
+       ``phase_error_s``
+   * - ``loop.kelvin``
+     - temperature above the corner's, read at every cycle
+   * - ``model.loop.simulate(params, band, code, start_phase_s, cycles, ...)``
      - the closed loop with the integral path, from a restart at gear 0
-   * - ``lock_time(params)``
+   * - ``model.runs.lock_time(params)``
      - worst lock time in seconds
-   * - ``phase_step_response(params, state)``, ``frequency_step_response(params, state)``
+   * - ``model.runs.phase_step_response(params, state)``,
+       ``model.runs.frequency_step_response(params, state)``
      - phase error per reference cycle after the steps, from a ``LoopState``
-   * - ``response_error_pct(model, measured)``
+   * - ``model.runs.response_error_pct(model, measured)``
      - error between two step responses
-   * - ``drift_tolerance_k(params)``
+   * - ``model.runs.drift_tolerance_k(params)``
      - temperature change that lock tolerates
    * - ``python3 -m model PARAMS.json``
      - prints the lock, limit-cycle and drift figures
