@@ -34,7 +34,7 @@ def main(argv=None):
         "lock_ctl_v": ctl,
         "half_band_pct": 100 * error,
         "lock_time_us": max(times.values()) * 1e6,
-        "static_phase_ps": mean * 1e12,
+        "tracking_mean_ps": mean * 1e12,
         "limit_cycle_rms_ps": rms * 1e12,
         "drift_rise_k": rise,
         "drift_fall_k": fall,

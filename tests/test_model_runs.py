@@ -211,3 +211,11 @@ def test_run_resumes_from_its_own_state():
     assert np.array_equal(first.code, second.code)
     assert np.array_equal(first.accumulator, second.accumulator)
     assert np.abs(first.phase_error_s - second.phase_error_s).max() < 1e-12
+
+
+@pytest.mark.parametrize("offset", [6e-12, -6e-12])
+def test_tracking_settles_on_the_sampler_offset(offset):
+    params = replace(fast(), sampler_offset_s=offset)
+    mean, rms = runs.limit_cycle(runs.settled(params, cycles=800)[1])
+    assert mean == pytest.approx(offset, abs=1e-12)
+    assert rms < 2e-12
