@@ -143,7 +143,8 @@ Lock time
 ---------
 
 The loop is locked from the first reference edge after which the phase error stays within
-±10 ps to the end of a run of 1000 reference cycles. An edge less than 32 cycles before the end
+±10 ps of ``sampler_offset_s``, where the sampler's decision changes, to the end of a run of 1000
+reference cycles. An edge less than 32 cycles before the end
 counts as no lock. The bound is about four times the peak of the tracking limit cycle, and 32 cycles
 is the window of the lock detector's sampler balance. The detector in ``pll_ctrl`` declares lock
 later, at the end of its next 64-cycle count window, and that delay is not part of the figure.

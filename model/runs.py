@@ -79,6 +79,9 @@ def start_phases(params, count=START_PHASES):
 def lock_edge(phase_error_s, bound=LOCK_BOUND_S, cycles=LOCK_CYCLES):
     """First reference edge from which the error stays within bound to the end of the run.
 
+    The loop settles where the sampler's decision changes, so callers give the error less the
+    sampler offset.
+
     None when that leaves fewer than cycles edges, or the run never settles.
     """
     errors = np.asarray(phase_error_s, dtype=float)
@@ -99,7 +102,7 @@ def lock_times(params, cycles=LOCK_RUN_CYCLES, phases=START_PHASES):
         code = preset(params, band, sign * error)
         for phase in start_phases(params, phases):
             trace = simulate(params, band, code, start_phase_s=phase, cycles=cycles)
-            edge = lock_edge(trace.phase_error_s)
+            edge = lock_edge(trace.phase_error_s - params.sampler_offset_s)
             found[(sign, phase)] = math.inf if edge is None else edge * period
     return found
 
@@ -115,7 +118,7 @@ def settled(params, cycles=SETTLE_CYCLES):
     loop = ClosedLoop(params, LoopState(band=band, code=code, ctl=dac_ctl(params, code),
                                         accumulator=code << 6))
     trace = loop.run(cycles)
-    if lock_edge(trace.phase_error_s) is None or loop.path.gear != 7:
+    if lock_edge(trace.phase_error_s - params.sampler_offset_s) is None or loop.path.gear != 7:
         raise RuntimeError("the loop does not reach tracking from its own lock point")
     return loop, trace
 
@@ -172,7 +175,7 @@ def drift_run(params, state, direction, rate=RAMP_K_PER_CYCLE, limit=RAMP_LIMIT_
         ramp = kelvin + direction * rate * np.arange(1, RAMP_CHUNK + 1)
         trace = loop.run(RAMP_CHUNK, kelvin=ramp)
         lost = (trace.rail_low > 0) | (trace.rail_high > 0) | \
-            ~(np.abs(trace.phase_error_s) <= LOCK_BOUND_S)
+            ~(np.abs(trace.phase_error_s - params.sampler_offset_s) <= LOCK_BOUND_S)
         if lost.any():
             return abs(float(ramp[np.flatnonzero(lost)[0]]))
         kelvin = float(ramp[-1])

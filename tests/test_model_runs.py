@@ -94,6 +94,11 @@ def test_lock_of_the_proportional_loop_by_hand(start):
     assert runs.lock_edge(trace.phase_error_s) == (7 if start > 0 else 8)
 
 
+def test_lock_is_judged_about_the_sampler_offset():
+    params = replace(fast(), sampler_offset_s=15e-12)
+    assert runs.lock_time(params, cycles=600, phases=2) < 2e-6
+
+
 def test_no_band_at_the_target_fails():
     params = plain(ln_f_band=[math.log(1e9)] * 16)
     with pytest.raises(ValueError):
