@@ -188,6 +188,14 @@ def test_drift_reaches_the_rail_where_the_law_says():
     assert rise == pytest.approx(expected, abs=0.3)
 
 
+@pytest.mark.parametrize("rise, fall", [(30.0, 45.0), (45.0, 30.0)])
+def test_drift_tolerance_is_the_smaller_direction(monkeypatch, rise, fall):
+    monkeypatch.setattr(runs, "drift_run",
+                        lambda params, state, direction: rise if direction > 0 else fall)
+    assert runs.drift_limits(plain(), state=object()) == (rise, fall)
+    assert runs.drift_tolerance_k(plain(), state=object()) == 30.0
+
+
 def test_too_fast_a_ramp_loses_lock_first():
     params = near_rail(40)
     state = runs.locked_state(params, cycles=600)
