@@ -295,7 +295,8 @@ async def start_up(dut, corner, n):
 # calibration that can't succeed
 
 @cocotb.test()
-@cocotb.parametrize((("ring", "scale", "n", "end_band", "rail"), [("slow", 0.4, 32, 0, 0), ("fast", 2.3, 24, 15, 1023)]))
+@cocotb.parametrize((("ring", "scale", "n", "end_band", "rail"),
+                      [("slow", 0.4, 32, 0, 0), ("fast", 2.3, 24, 15, 1023)]))
 async def calibration_fails(dut, ring, scale, n, end_band, rail):
     params, _ = corner_params("typical")
     shift_ring(params, scale)
