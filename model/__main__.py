@@ -23,6 +23,7 @@ def main(argv=None):
         loop, trace = runs.settled(params)
         mean, rms = runs.limit_cycle(trace)
         state = loop.state()
+        steps = runs.step_run(params, state)
         rise, fall = runs.drift_limits(params, state)
     except (OSError, ValueError, RuntimeError, TypeError) as problem:
         print(f"model failed: {problem}", file=sys.stderr)
@@ -36,6 +37,8 @@ def main(argv=None):
         "lock_time_us": max(times.values()) * 1e6,
         "tracking_mean_ps": mean * 1e12,
         "limit_cycle_rms_ps": rms * 1e12,
+        "phase_step_first_ps": steps[runs.PHASE_STEP_EDGE] * 1e12,
+        "frequency_step_peak_ps": max(steps[runs.FREQUENCY_STEP_EDGE:]) * 1e12,
         "drift_rise_k": rise,
         "drift_fall_k": fall,
         "drift_tolerance_k": min(rise, fall),
