@@ -216,10 +216,10 @@ Results
 -------
 
 ``python3 -m model tests/cases/loop_params_fast.json`` took about 50 s on one core. The
-parameter file holds the ring law fitted to the schematic ring bench at the fast corner (16 bands at ``ctl``
-0.25 and 0.85 V, and band 10 at five ``ctl`` values) with every other field at its default. It is
-a test case and not the corner's fitted parameter set, which the model bench makes. No fitted
-parameter set has been run through the model yet.
+parameter file holds the ring law fitted to the schematic ring bench at the fast corner (16
+bands at ``ctl`` 0.25 and 0.85 V, and band 10 at five ``ctl`` values) with every other field at
+its default. It is a test case and not the corner's fitted parameter set, which the model bench
+makes. No fitted parameter set has been run through the model yet.
 
 .. list-table::
    :header-rows: 1
