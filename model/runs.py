@@ -13,7 +13,7 @@ LOCK_RUN_CYCLES = 1000
 START_PHASES = 36
 SETTLE_CYCLES = 1000
 
-# steps, applied in one run from a locked state: a reference phase step, then a frequency step
+# reference steps, both in one run from a locked state
 PHASE_STEP_S = 30e-12
 FREQUENCY_STEP = 3e-4
 PHASE_STEP_EDGE = 8
