@@ -261,6 +261,7 @@ module pll_ctrl (
   logic [1:0] missing_sync;
   logic       lose_lock;
   logic       missing_seen;
+  logic       hold_seen;
 
   // search arithmetic
   logic [1:0] bit_index;
@@ -374,6 +375,7 @@ module pll_ctrl (
       balanced       <= 1'b0;
       run_length     <= 9'd0;
       last_bb        <= 1'b0;
+      hold_seen      <= 1'b0;
     end else begin
       load_pulse   <= 1'b0;
       restart_gear <= 1'b0;
@@ -454,6 +456,11 @@ module pll_ctrl (
       endcase
 
       if (start_request && state != BIAS) state <= START;
+
+      // leaving hold restarts the gain, because the ring may have drifted by more than the
+      // tracking gear can follow within the sampler-run limit
+      hold_seen <= hold_bit;
+      if (state == LOOP && hold_seen && !hold_bit) restart_gear <= 1'b1;
 
       // sampler balance and run length
       if (state == LOOP) begin
