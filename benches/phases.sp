@@ -1,0 +1,136 @@
+* ring, phase buffers and their loads as in pll_top, one transient for each band and ctl point
+
+* corner header, cells, kit standard cells and the list of points, written beside the deck
+.include setting.inc
+
+* supplies, one source a block for its power
+vdda_ring vdda_ring 0 {vdd}
+vdda_buf vdda_buf 0 {vdd}
+vdda_pre vdda_pre 0 {vdd}
+vdda_bias vdda_bias 0 {vdd}
+vddl_ring vddl_ring 0 {vddl}
+vddl_drive vddl_drive 0 {vddl}
+vddd vddd 0 {vddl}
+
+* enables and band bits through kit inverters
+ven_in en_in 0 0
+xen en en_in vddl_drive 0 sg13g2_inv_1
+vband_in0 band_in0 0 {vddl}
+xband0 band0 band_in0 vddl_drive 0 sg13g2_inv_1
+vband_in1 band_in1 0 {vddl}
+xband1 band1 band_in1 vddl_drive 0 sg13g2_inv_1
+vband_in2 band_in2 0 {vddl}
+xband2 band2 band_in2 vddl_drive 0 sg13g2_inv_1
+vband_in3 band_in3 0 {vddl}
+xband3 band3 band_in3 vddl_drive 0 sg13g2_inv_1
+
+* ctl through the loop filter's resistor value
+vctl ctl_in 0 0.55
+xrctl ctl_in ctl 0 rppd w=1u l=45.9u
+
+xbias en ib_ring ib_ring ib_ring ib_ring ib_buf3 ib_buf2 ib_buf1 ib_buf0 ib_pre ib_pdum ib_c2c ib_cp ib_dac vdda_bias 0 bias
+xring ctl band3 band2 band1 band0 en ib_ring ph_p0 ph_p1 ph_p2 ph_p3 ph_n0 ph_n1 ph_n2 ph_n3 vdda_ring vddl_ring 0 ring
+
+* pump and dac bias outputs into diode loads
+xmib_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmib_dac ib_dac ib_dac 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* phase buffers with their 50 fF pin loads
+xbuf0 ph_p0 ph_n0 ck_p0 ck_n0 ib_buf0 vdda_buf 0 phase_buffer
+xbuf1 ph_p1 ph_n1 ck_p1 ck_n1 ib_buf1 vdda_buf 0 phase_buffer
+xbuf2 ph_p2 ph_n2 ck_p2 ck_n2 ib_buf2 vdda_buf 0 phase_buffer
+xbuf3 ph_p3 ph_n3 ck_p3 ck_n3 ib_buf3 vdda_buf 0 phase_buffer
+xload_p0 ck_p0 0 cap_cmim w=5.72u l=5.72u
+xload_p1 ck_p1 0 cap_cmim w=5.72u l=5.72u
+xload_p2 ck_p2 0 cap_cmim w=5.72u l=5.72u
+xload_p3 ck_p3 0 cap_cmim w=5.72u l=5.72u
+xload_n0 ck_n0 0 cap_cmim w=5.72u l=5.72u
+xload_n1 ck_n1 0 cap_cmim w=5.72u l=5.72u
+xload_n2 ck_n2 0 cap_cmim w=5.72u l=5.72u
+xload_n3 ck_n3 0 cap_cmim w=5.72u l=5.72u
+
+* divider input on ck[1], dummy prescaler on ck[3]
+* the counter is left out, so mc is held low through a kit buffer and the prescaler divides
+* by one modulus throughout; every window spans a whole number of its cycles
+vmc_in mc_in 0 0
+xmc mc mc_in vddd 0 sg13g2_buf_1
+xpre ck_p1 ck_n1 mc pre_p pre_n ib_pre vdda_pre vddd 0 prescaler
+xc2c pre_p pre_n div_cmos ib_c2c vdda_pre vddd 0 cml_to_cmos
+xcount_load count_in div_cmos vddd 0 sg13g2_inv_1
+xpdum ck_p3 ck_n3 0 dum_p dum_n ib_pdum vdda_pre vddd 0 prescaler
+
+* start-up kick, opposite edges into stage 0 through 5 fF
+* the other ring nodes get the same 5 fF to a quiet inverter, so that every stage is loaded alike
+vkick kick_in 0 pwl 0 0 20p 0 40p {vddl}
+xkick_a kick_a kick_in vddl_drive 0 sg13g2_inv_1
+xkick_b kick_b kick_a vddl_drive 0 sg13g2_inv_1
+xquiet quiet vddl_drive vddl_drive 0 sg13g2_inv_1
+xkick_p0 kick_a ph_p0 cap_cmim w=1.8u l=1.8u
+xkick_n0 kick_b ph_n0 cap_cmim w=1.8u l=1.8u
+xkick_p1 quiet ph_p1 cap_cmim w=1.8u l=1.8u
+xkick_n1 quiet ph_n1 cap_cmim w=1.8u l=1.8u
+xkick_p2 quiet ph_p2 cap_cmim w=1.8u l=1.8u
+xkick_n2 quiet ph_n2 cap_cmim w=1.8u l=1.8u
+xkick_p3 quiet ph_p3 cap_cmim w=1.8u l=1.8u
+xkick_n3 quiet ph_n3 cap_cmim w=1.8u l=1.8u
+
+* operating-point pull-downs, released with the kick
+* with ck[1] and ck[3] balanced the prescaler latches stall between states and newton fails
+* at the slow and fast corners, so ck_n1 and ck_n3 are pulled about 0.1 V down until the kick;
+* every pin carries the same off device afterwards to keep the loads equal
+xrelease release kick_in vddl_drive 0 sg13g2_inv_1
+xpull_n1 ck_n1 release 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpull_n3 ck_n3 release 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpull_p0 ck_p0 0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpull_n0 ck_n0 0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpull_p1 ck_p1 0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpull_p2 ck_p2 0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpull_n2 ck_n2 0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpull_p3 ck_p3 0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* source stepping straight away, with a 10 Gohm shunt on every node, finds the operating point
+* at every corner in about 600 iterations, where gmin stepping fails first and costs seconds
+.options method=trap rshunt=1e10 gminsteps=0
+.nodeset v(ph_p0)={vdd-0.15} v(ph_n0)={vdd-0.15} v(ph_p1)={vdd-0.15} v(ph_n1)={vdd-0.15}
++ v(ph_p2)={vdd-0.15} v(ph_n2)={vdd-0.15} v(ph_p3)={vdd-0.15} v(ph_n3)={vdd-0.15}
++ v(ck_p0)={vdd-0.2} v(ck_n0)={vdd-0.2} v(ck_p1)={vdd-0.2} v(ck_n1)={vdd-0.2}
++ v(ck_p2)={vdd-0.2} v(ck_n2)={vdd-0.2} v(ck_p3)={vdd-0.2} v(ck_n3)={vdd-0.2}
++ v(ib_ring)=0.65 v(ib_buf0)=0.65 v(ib_buf1)=0.65 v(ib_buf2)=0.65 v(ib_buf3)=0.65
++ v(ib_pre)=0.65 v(ib_pdum)=0.65 v(ib_c2c)=0.65 v(ib_cp)=0.65 v(ib_dac)=0.65 v(en)={vddl}
+
+.csparam vddl={vddl}
+
+* setting.inc gives the number of points, and band_i, ctl_i, step_i, stop_i and start_i of
+* point i, whose run goes to point<i>.raw
+.control
+* exit at the first failed operating point, which ngspice would otherwise retry at every point
+set strict_errorhandling
+save v(ck_p0) v(ck_n0) v(ck_p1) v(ck_n1) v(ck_p2) v(ck_n2) v(ck_p3) v(ck_n3)
+
+let index = 0
+while index < points
+  let band = band_{$&index}
+  let ctl = ctl_{$&index}
+  let step = step_{$&index}
+  let stop = stop_{$&index}
+  let start = start_{$&index}
+
+  * a set band bit drives its inverter's input low
+  let level = vddl * (1 - (band - 2 * floor(band / 2)))
+  alter vband_in0 = $&level
+  let level = vddl * (1 - (floor(band / 2) - 2 * floor(band / 4)))
+  alter vband_in1 = $&level
+  let level = vddl * (1 - (floor(band / 4) - 2 * floor(band / 8)))
+  alter vband_in2 = $&level
+  let level = vddl * (1 - floor(band / 8))
+  alter vband_in3 = $&level
+  alter vctl = $&ctl
+
+  tran $&step $&stop $&start $&step
+  write point{$&index}.raw v(ck_p0) v(ck_n0) v(ck_p1) v(ck_n1) v(ck_p2) v(ck_n2) v(ck_p3) v(ck_n3)
+  destroy all
+  let index = index + 1
+end
+.endc
+
+.end
