@@ -32,7 +32,10 @@ xlband0 band0_i band0 vddd 0 sg13g2_buf_2
 xlcp_en cp_en_i cp_en vddd 0 sg13g2_buf_1
 xlen_bias en_bias_i en_bias vddd 0 sg13g2_buf_1
 xlref ref ref_clk vddl 0 sg13g2_buf_2
-rref ref_s ref_clk 100
+rref ref_steps ref_clk 100
+
+* reference edges with the phase and frequency steps, written by the bench
+.include reference.inc
 
 * logic clock from the reference, integral path from gear 0 as after the band search
 rclock ref_clk clock_s 1
@@ -79,7 +82,6 @@ if seeding
 else
   set filetype=binary
   save v(ref) v(div) v(ctl) v(bb) v(xosc.lead) i(vdda) i(vddl) i(vddd) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(gear2) v(gear1) v(gear0)
-  alter @vref[pulse] = [ 0 $&vddl_value $&first 50p 50p $&width $&period ]
   alter @vclose[pulse] = [ 0 $&vddl_value $&close 50p 50p 1 2 ]
   alter @vpreset[pulse] = [ $&vdd_value 0 $&release 200p 200p 1 2 ]
   tran $&t_step $&t_stop 0 $&t_max

@@ -191,16 +191,18 @@ the divided edge due at that edge. The constants are in
      - reference cycles compared after the frequency step
 
 The frequency step holds the divided edge about 10 ps late until the integral path has moved the
-code by about one LSB, which is about ten times the tracking limit cycle. The error between a
-model response :math:`m_k` and a measured one :math:`y_k` over the same :math:`K` reference
-edges is
+code by about one LSB, which is about ten times the tracking limit cycle. Each response is the
+phase error at each reference edge of its window less the mean phase error over the
+``PHASE_STEP_EDGE`` edges before the phase step, so that a static offset of either run does not
+count. The error between a model response :math:`m_k` and a measured one :math:`y_k` over the
+same :math:`K` reference edges is
 
 .. math::
 
-   e = 100\,\frac{\sqrt{\frac{1}{K}\sum_k (m_k - y_k)^2}}{\max_k |y_k|}\ \%
+   e = 100\,\frac{\sqrt{\sum_k (m_k - y_k)^2}}{\sqrt{\sum_k y_k^2}}\ \%
 
-Responses of unequal length, with a value that is not a number, or with no measured peak are
-refused.
+A response of the right shape at half or twice the size scores 50 % or 100 %. Responses of unequal
+length, with a value that is not a number, or with a measured response of zero are refused.
 
 Temperature drift
 -----------------

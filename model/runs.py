@@ -193,14 +193,14 @@ def drift_tolerance_k(params, state=None):
 
 
 def response_error_pct(model, measured):
-    """RMS difference of two step responses over the window, in percent of the measured peak."""
+    """RMS difference of two step responses over the window, in percent of the measured RMS."""
     model = np.asarray(model, dtype=float)
     measured = np.asarray(measured, dtype=float)
     if model.ndim != 1 or model.shape != measured.shape or model.size < 2:
         raise ValueError("the responses must be equal-length lists of two or more values")
     if not (np.all(np.isfinite(model)) and np.all(np.isfinite(measured))):
         raise ValueError("a response holds a value that is not a number")
-    peak = float(np.max(np.abs(measured)))
-    if peak == 0.0:
-        raise ValueError("the measured response has no peak")
-    return 100.0 * float(np.sqrt(np.mean((model - measured) ** 2))) / peak
+    size = float(np.sqrt(np.mean(measured ** 2)))
+    if size == 0.0:
+        raise ValueError("the measured response is zero")
+    return 100.0 * float(np.sqrt(np.mean((model - measured) ** 2))) / size

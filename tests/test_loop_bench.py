@@ -105,3 +105,47 @@ def test_band_choice_on_both_sides_of_the_target(monkeypatch):
     assert loop.choose_band({}, Path("."))[0] == 4
     frequencies.update({4: 3.5e9, 5: 3.15e9})
     assert loop.choose_band({}, Path("."))[0] == 5
+
+
+# reference of the settling run and the step comparison
+
+def test_reference_edges_hold_the_grid_then_the_steps():
+    edges, start = loop.reference_edges(0.5e-9, 30e-9)
+    assert edges[0] == pytest.approx(0.5e-9)
+    assert np.allclose(np.diff(edges[:start + 1]), loop.PERIOD)
+    assert edges[start] >= 30e-9 + loop.STEPS_FROM * loop.PERIOD
+    gaps = np.diff(edges[start:])
+    step = loop.runs.PHASE_STEP_EDGE
+    assert gaps[step - 1] == pytest.approx(loop.PERIOD + loop.runs.PHASE_STEP_S, abs=1e-15)
+    faster = loop.PERIOD / (1 + loop.runs.FREQUENCY_STEP)
+    assert gaps[-1] == pytest.approx(faster, abs=1e-15)
+    assert gaps[-1] < loop.PERIOD
+
+
+def locked_model_run():
+    params = loop.LoopParams.load(Path(__file__).parent / "cases/loop_params_fast.json")
+    state = loop.runs.locked_state(params)
+    return params, state, loop.runs.step_run(params, state)
+
+
+def test_step_errors_of_the_model_against_itself():
+    params, state, errors = locked_model_run()
+    found = loop.step_errors(params, {"state": state, "errors": errors})
+    assert found["phase_step_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert found["frequency_step_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert found["phase_step_peak_ps"] == pytest.approx(30, rel=0.2)
+
+
+def test_step_errors_see_a_doubled_response():
+    params, state, errors = locked_model_run()
+    baseline = np.mean(errors[:loop.runs.PHASE_STEP_EDGE])
+    doubled = baseline + 2 * (np.asarray(errors) - baseline)
+    found = loop.step_errors(params, {"state": state, "errors": doubled})
+    assert found["phase_step_error_pct"] > 40
+    assert found["frequency_step_error_pct"] > 40
+
+
+def test_step_errors_refuse_a_short_run():
+    params, state, errors = locked_model_run()
+    with pytest.raises(ValueError):
+        loop.step_errors(params, {"state": state, "errors": errors[:-10]})

@@ -136,7 +136,8 @@ def test_step_responses_have_the_right_sign_and_size():
 
 def test_response_error_known_answer():
     measured = np.array([0.0, -10.0, -5.0, -2.5])
-    assert runs.response_error_pct(measured + 1.0, measured) == pytest.approx(10.0)
+    assert runs.response_error_pct(measured + 1.0, measured) == pytest.approx(
+        100 / np.sqrt(131.25 / 4))
     assert runs.response_error_pct(measured, measured) == 0.0
 
 
@@ -145,9 +146,9 @@ def test_response_error_catches_a_factor_of_two_and_a_sign():
     state = runs.locked_state(params, cycles=600)
     for response in (runs.phase_step_response(params, state),
                      runs.frequency_step_response(params, state)):
-        assert runs.response_error_pct(2 * response, response) > 30
-        assert runs.response_error_pct(response, 2 * response) > 15
-        assert runs.response_error_pct(-response, response) > 60
+        assert runs.response_error_pct(2 * response, response) == pytest.approx(100)
+        assert runs.response_error_pct(response, 2 * response) == pytest.approx(50)
+        assert runs.response_error_pct(-response, response) == pytest.approx(200)
 
 
 @pytest.mark.parametrize("model, measured", [
