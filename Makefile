@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC_TBS := $(wildcard logic/tb/*_tb.sv)
 BUILD := build
 
-.PHONY: setup test unit pytest logic signoff lock tables ring pump divider crossings clean
+.PHONY: setup test unit pytest logic signoff lock tables ring pump divider crossings phase-noise model-params clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -37,11 +37,26 @@ lock:
 	mkdir -p doc/plots
 	$(PYTHON) benches/plot_lock.py $(BUILD)/signoff/pll.sim.loop/spec/loop/typical doc/plots/lock_typical.png
 
+# phase noise by source at slow, from the jitter decks and the model
+phase-noise:
+	$(PYTHON) benches/jitter.py slow $(BUILD)/jitter/slow
+	mkdir -p doc/plots
+	$(PYTHON) benches/plot_phase_noise.py $(BUILD)/jitter/slow/noise.json doc/plots/phase_noise_slow.png
+
 tables:
 	$(PYTHON) -m fieldclock.tables
 
 ring pump divider:
 	signoff sim signoff/pll.toml $@ --corner $(or $(CORNER),typical)
+
+# model parameters of every corner with all 16 bands measured, for the logic bench
+model-params:
+	@mkdir -p model/corners
+	@for corner in typical slow fast; do \
+	  MODEL_ALL_BANDS=1 MODEL_PARAMS_OUT=$(CURDIR)/model/corners/$$corner.json \
+	    signoff sim signoff/pll.toml model --corner $$corner --out $(BUILD)/model-params/$$corner \
+	    || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

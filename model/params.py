@@ -35,6 +35,10 @@ class LoopParams:
     dac_offset_v: float = 0.25
     dac_step_v: float = 0.6 / 1024
 
+    # integral path in tracking, and the reference side, which is not simulated
+    tracking_step_lsb: float = 1 / 32
+    reference_floor_dbc_hz: float = -105.0
+
     # sampler and delays
     sampler_offset_s: float = 0.0
     divider_delay_s: float = 0.0
