@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+# the script's own folder must not shadow the model package, so the root takes its place
+sys.path[0] = str(Path(__file__).resolve().parent.parent)
+
+from fieldclock import spice  # noqa: E402
+from fieldclock.blocks import BlockError, measure  # noqa: E402
+from fieldclock.ring import RingError  # noqa: E402
+from fieldclock.waves import WaveformError  # noqa: E402
+
+PARAMS_FILE = "loop_params.json"
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def block_figures(params, found):
+    """Measured parameters in the units of the datasheet."""
+    band = found["band"]
+    figures = {"band": band, "lock_ctl_v": found["ctl"], "preset_code": found["code"],
+               "f_band_ghz": 1e-9 * 2.718281828459045 ** params.ln_f_band[band],
+               "kvco_pct_per_v": 100 * params.ln_slope, "ln_curve_per_v2": params.ln_curve,
+               "drift_ppm_per_k": 1e6 * params.drift_per_kelvin,
+               "pump_up_ua": 1e6 * params.pump_up_a, "pump_down_ua": 1e6 * params.pump_down_a,
+               "pump_net_charge_fc": 1e15 * params.pump_net_charge_c,
+               "reset_ps": 1e12 * params.reset_s, "pfd_delay_ps": 1e12 * params.pfd_delay_s,
+               "r_filter_kohm": 1e-3 * params.r_filter_ohm, "c_filter_pf": 1e12 * params.c_filter_f,
+               "c_ctl_pf": 1e12 * params.c_ctl_f, "dac_offset_v": params.dac_offset_v,
+               "dac_step_uv": 1e6 * params.dac_step_v,
+               "sampler_offset_ps": 1e12 * params.sampler_offset_s,
+               "divider_delay_ps": 1e12 * params.divider_delay_s}
+    for step, name in ((-1, "faster"), (1, "slower")):
+        if 0 <= band + step <= 15:
+            figures[f"band_step_{name}_pct"] = 100 * (2.718281828459045 ** (
+                params.ln_f_band[band + step] - params.ln_f_band[band]) - 1)
+    return figures
+
+
+def lock_time(params):
+    from model import runs
+
+    result = runs.lock_time(params)
+    if not math.isfinite(result):
+        raise ModelError("the model does not lock from every start")
+    return result
+
+
+def main():
+    started = time.time()
+    corner = spice.corner()
+    if not corner["header"] or not corner["netlist"]:
+        raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    folder = Path(corner["dir"]).resolve()
+    all_bands = os.environ.get("MODEL_ALL_BANDS") == "1"
+
+    params, found, seconds = measure(corner, folder, all_bands)
+    params.dump(folder / PARAMS_FILE)
+    target = os.environ.get("MODEL_PARAMS_OUT")
+    if target:
+        params.dump(target)
+    figures = block_figures(params, found)
+    figures.update({f"spice_{name}_s": value for name, value in seconds.items()})
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    modelled = time.time()
+    result = lock_time(params)
+    print(f"lock_time_us = {result * 1e6:.4g}")
+    print(f"model_s = {time.time() - modelled:.1f}")
+    print(f"run_s = {time.time() - started:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, BlockError, RingError, WaveformError, spice.SimulationError,
+            OSError, KeyError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,113 @@
+* ctl node: loop filter alone, and the filter with the pump, dac and ring gate loads
+
+* corner header, cells, kit standard cells, dac code and band, written beside the deck
+.include model_ctl.inc
+
+vdda vdda 0 {vdd}
+vddl vddl 0 {vddl}
+vddd vddd 0 {vddl}
+
+* ac current into the filter alone and into ctl
+iac_filter 0 filter dc 0 ac 1
+xfilter_alone filter 0 loop_filter
+iac_ctl 0 ctl dc 0 ac 1
+xfilter ctl 0 loop_filter
+
+* dac code bits through kit buffers, as in pll_top
+vs_therm14 therm14_s 0 {(floor(code / 64) > 14 ? 1 : 0) * vddl}
+vs_therm13 therm13_s 0 {(floor(code / 64) > 13 ? 1 : 0) * vddl}
+vs_therm12 therm12_s 0 {(floor(code / 64) > 12 ? 1 : 0) * vddl}
+vs_therm11 therm11_s 0 {(floor(code / 64) > 11 ? 1 : 0) * vddl}
+vs_therm10 therm10_s 0 {(floor(code / 64) > 10 ? 1 : 0) * vddl}
+vs_therm9 therm9_s 0 {(floor(code / 64) > 9 ? 1 : 0) * vddl}
+vs_therm8 therm8_s 0 {(floor(code / 64) > 8 ? 1 : 0) * vddl}
+vs_therm7 therm7_s 0 {(floor(code / 64) > 7 ? 1 : 0) * vddl}
+vs_therm6 therm6_s 0 {(floor(code / 64) > 6 ? 1 : 0) * vddl}
+vs_therm5 therm5_s 0 {(floor(code / 64) > 5 ? 1 : 0) * vddl}
+vs_therm4 therm4_s 0 {(floor(code / 64) > 4 ? 1 : 0) * vddl}
+vs_therm3 therm3_s 0 {(floor(code / 64) > 3 ? 1 : 0) * vddl}
+vs_therm2 therm2_s 0 {(floor(code / 64) > 2 ? 1 : 0) * vddl}
+vs_therm1 therm1_s 0 {(floor(code / 64) > 1 ? 1 : 0) * vddl}
+vs_therm0 therm0_s 0 {(floor(code / 64) > 0 ? 1 : 0) * vddl}
+vs_bin5 bin5_s 0 {(floor(code / 32) % 2) * vddl}
+vs_bin4 bin4_s 0 {(floor(code / 16) % 2) * vddl}
+vs_bin3 bin3_s 0 {(floor(code / 8) % 2) * vddl}
+vs_bin2 bin2_s 0 {(floor(code / 4) % 2) * vddl}
+vs_bin1 bin1_s 0 {(floor(code / 2) % 2) * vddl}
+vs_bin0 bin0_s 0 {(floor(code / 1) % 2) * vddl}
+xltherm14 therm14_i therm14_s vddd 0 sg13g2_buf_1
+xltherm13 therm13_i therm13_s vddd 0 sg13g2_buf_1
+xltherm12 therm12_i therm12_s vddd 0 sg13g2_buf_1
+xltherm11 therm11_i therm11_s vddd 0 sg13g2_buf_1
+xltherm10 therm10_i therm10_s vddd 0 sg13g2_buf_1
+xltherm9 therm9_i therm9_s vddd 0 sg13g2_buf_1
+xltherm8 therm8_i therm8_s vddd 0 sg13g2_buf_1
+xltherm7 therm7_i therm7_s vddd 0 sg13g2_buf_1
+xltherm6 therm6_i therm6_s vddd 0 sg13g2_buf_1
+xltherm5 therm5_i therm5_s vddd 0 sg13g2_buf_1
+xltherm4 therm4_i therm4_s vddd 0 sg13g2_buf_1
+xltherm3 therm3_i therm3_s vddd 0 sg13g2_buf_1
+xltherm2 therm2_i therm2_s vddd 0 sg13g2_buf_1
+xltherm1 therm1_i therm1_s vddd 0 sg13g2_buf_1
+xltherm0 therm0_i therm0_s vddd 0 sg13g2_buf_1
+xlbin5 bin5_i bin5_s vddd 0 sg13g2_buf_1
+xlbin4 bin4_i bin4_s vddd 0 sg13g2_buf_1
+xlbin3 bin3_i bin3_s vddd 0 sg13g2_buf_1
+xlbin2 bin2_i bin2_s vddd 0 sg13g2_buf_1
+xlbin1 bin1_i bin1_s vddd 0 sg13g2_buf_1
+xlbin0 bin0_i bin0_s vddd 0 sg13g2_buf_1
+xdac therm14_i therm13_i therm12_i therm11_i therm10_i therm9_i therm8_i therm7_i therm6_i therm5_i therm4_i therm3_i therm2_i therm1_i therm0_i
++ bin5_i bin4_i bin3_i bin2_i bin1_i bin0_i ib_dac ctl vdda 0 idac
+
+* pump idle: clocks low, enabled
+vref_in ref_in 0 0
+vdiv_in div_in 0 0
+xref ref ref_in vddl 0 sg13g2_buf_2
+xdiv div div_in vddl 0 sg13g2_buf_2
+xpfd ref div up up_b dn dn_b vddl 0 pfd
+xcp dn dn_b up up_b cp_en ib_cp ctl vdda 0 charge_pump
+vcp_en cp_en_in 0 {vddl}
+xcpen cp_en cp_en_in vddd 0 sg13g2_buf_1
+
+* ring at the band under test, its fine loads on ctl
+vband_in3 band_in3 0 {(floor(band / 8) % 2) * vddl}
+vband_in2 band_in2 0 {(floor(band / 4) % 2) * vddl}
+vband_in1 band_in1 0 {(floor(band / 2) % 2) * vddl}
+vband_in0 band_in0 0 {(band % 2) * vddl}
+xband3 band3 band_in3 vddd 0 sg13g2_buf_2
+xband2 band2 band_in2 vddd 0 sg13g2_buf_2
+xband1 band1 band_in1 vddd 0 sg13g2_buf_2
+xband0 band0 band_in0 vddd 0 sg13g2_buf_2
+xring ctl band3 band2 band1 band0 en ib_ring ph_p0 ph_p1 ph_p2 ph_p3 ph_n0 ph_n1 ph_n2 ph_n3 vdda
++ vddl 0 ring
+
+* bias, its other outputs into diode loads
+ven en_in 0 {vddl}
+xen en en_in vddd 0 sg13g2_buf_1
+xbias en ib_ring ib_ring ib_ring ib_ring ib_buf3 ib_buf2 ib_buf1 ib_buf0 ib_pre ib_pdum ib_c2c ib_cp
++ ib_dac vdda 0 bias
+xmib_buf0 ib_buf0 ib_buf0 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmib_buf1 ib_buf1 ib_buf1 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmib_buf2 ib_buf2 ib_buf2 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmib_buf3 ib_buf3 ib_buf3 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmib_pre ib_pre ib_pre 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmib_pdum ib_pdum ib_pdum 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmib_c2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+.nodeset v(ph_p0)={vdd-0.15} v(ph_n0)={vdd-0.15} v(ph_p1)={vdd-0.15} v(ph_n1)={vdd-0.15}
++ v(ph_p2)={vdd-0.15} v(ph_n2)={vdd-0.15} v(ph_p3)={vdd-0.15} v(ph_n3)={vdd-0.15}
++ v(ib_ring)=0.65 v(ib_cp)=0.35 v(ib_dac)=0.65 v(en)={vddl}
+
+.options rshunt=1e12
+.control
+set strict_errorhandling
+op
+let ctl_op = v(ctl)
+print ctl_op
+ac dec 5 1e6 1e8
+set wr_singlescale
+set wr_vecnames
+wrdata model_ctl.txt v(filter) v(ctl)
+.endc
+
+.end

@@ -1,0 +1,484 @@
+import re
+import time
+from pathlib import Path
+
+import numpy as np
+
+from fieldclock import spice
+from fieldclock.pump import mean_current, steady_charge
+from fieldclock.ring import RingError, oscillation, point_parameters
+from fieldclock.sampler import decision_point, logic_level
+from fieldclock.waves import WaveformError, crossings
+from model.params import LoopParams
+
+
+class BlockError(ValueError):
+    pass
+
+
+def _finite(values, what):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise BlockError(f"{what} is not numeric") from error
+    if array.size == 0 or not np.all(np.isfinite(array)):
+        raise BlockError(f"{what} is empty or holds non-finite values")
+    return array
+
+
+# ring
+
+def nearest_band(frequency, target, bands=16):
+    """Band whose frequency lies nearest target on a log scale, by bisection.
+
+    frequency(band) must fall as the band code rises (code 0 is the fastest). Returns the
+    band and the frequencies that were asked for.
+    """
+    found = {}
+
+    def ask(band):
+        if band not in found:
+            value = float(frequency(band))
+            if not np.isfinite(value) or value <= 0:
+                raise BlockError(f"band {band}: frequency {value!r} is not positive")
+            found[band] = value
+        return found[band]
+
+    low, high = 0, bands - 1
+    while high - low > 1:
+        band = (low + high) // 2
+        if ask(band) > target:
+            low = band
+        else:
+            high = band
+    if not ask(low) > ask(high):
+        raise BlockError(f"band {high} is not slower than band {low}")
+    band = min((low, high), key=lambda b: abs(np.log(ask(b) / target)))
+    return band, found
+
+
+def ring_law(controls, frequencies, middle):
+    """ln f as a quadratic in (ctl - middle): returns (ln f at middle, slope, curve)."""
+    controls = _finite(controls, "controls")
+    frequencies = _finite(frequencies, "frequencies")
+    if controls.shape != frequencies.shape or controls.ndim != 1 or controls.size < 3:
+        raise BlockError("the ring law needs three or more (ctl, frequency) points")
+    if np.unique(controls).size != controls.size:
+        raise BlockError("a ctl value repeats")
+    if np.any(frequencies <= 0):
+        raise BlockError("a frequency is not positive")
+    curve, slope, level = np.polyfit(controls - middle, np.log(frequencies), 2)
+    if not slope < 0:
+        raise BlockError("the ring does not slow as ctl rises")
+    return float(level), float(slope), float(curve)
+
+
+def drift(cold, hot, kelvin):
+    """Relative frequency change per kelvin, from two runs kelvin apart."""
+    cold, hot = _finite([cold, hot], "frequencies")
+    if np.any(np.array([cold, hot]) <= 0) or not kelvin > 0:
+        raise BlockError("drift needs positive frequencies and a positive temperature step")
+    return float(np.log(hot / cold) / kelvin)
+
+
+def analysis_temperature(log):
+    """Temperature that ngspice reports for its analyses, which must be one value."""
+    found = {float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)}
+    if len(found) != 1:
+        raise BlockError(f"the log gives {len(found)} analysis temperatures")
+    return found.pop()
+
+
+# pump, pfd and sampler
+
+def clock_pwl(edges, period, vddl, edge=50e-12):
+    """PWL text of a clock that rises at each of edges and falls half a period after it."""
+    edges = _finite(edges, "edge times")
+    if np.any(np.diff(edges) < period / 2 + 2 * edge) or edges[0] < edge:
+        raise BlockError("clock edges must be at least half a period apart")
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        fall = rise + period / 2
+        points += [(rise, 0.0), (rise + edge, vddl), (fall, vddl), (fall + edge, 0.0)]
+    return "pwl(" + " ".join(f"{t:.7e} {v:g}" for t, v in points) + ")"
+
+
+def _edge_after(edges, time, window, what):
+    later = edges[(edges >= time) & (edges < time + window)]
+    if later.size == 0:
+        raise BlockError(f"no {what} edge within {window * 1e9:.2f} ns after {time * 1e9:.3f} ns")
+    return float(later[0])
+
+
+def pulse_timing(t, ref, div, up, dn, level, ref_edges, window=2e-9):
+    """PFD delay and output pulse widths in cycles where ref and div rise together.
+
+    For each nominal ref edge the delay is up's rise after ref's, and dn's after div's,
+    and the width is from an output's rise to its fall. Returns means over every cycle:
+    (delay, up width, dn width).
+    """
+    ref_rise = crossings(t, ref, level, "rise")
+    div_rise = crossings(t, div, level, "rise")
+    up_rise, up_fall = crossings(t, up, level, "rise"), crossings(t, up, level, "fall")
+    dn_rise, dn_fall = crossings(t, dn, level, "rise"), crossings(t, dn, level, "fall")
+    delays, up_widths, dn_widths = [], [], []
+    for nominal in _finite(ref_edges, "reference edges"):
+        start = nominal - window / 2
+        r = _edge_after(ref_rise, start, window, "ref")
+        d = _edge_after(div_rise, start, window, "div")
+        u = _edge_after(up_rise, r, window, "up")
+        n = _edge_after(dn_rise, d, window, "dn")
+        delays += [u - r, n - d]
+        up_widths.append(_edge_after(up_fall, u, window, "up fall") - u)
+        dn_widths.append(_edge_after(dn_fall, n, window, "dn fall") - n)
+    return float(np.mean(delays)), float(np.mean(up_widths)), float(np.mean(dn_widths))
+
+
+def pump_currents(t, into_ctl, source_start, sink_start, window):
+    """Source and sink current of the pump over window after each one-sided pulse starts.
+
+    into_ctl is the current from the pump into ctl. Both results are magnitudes, and a
+    current of the wrong sign fails.
+    """
+    source = mean_current(t, into_ctl, source_start + window[0], source_start + window[1])
+    sink = -mean_current(t, into_ctl, sink_start + window[0], sink_start + window[1])
+    if not (source > 0 and sink > 0):
+        raise BlockError(f"pump currents {source:.3g} A source and {sink:.3g} A sink: missing, "
+                         f"or of the wrong sign")
+    return source, sink
+
+
+def sampler_offset(t, ref, div, bb, vddl, nominal, skews, read_after, max_errors=0):
+    """Skew of the divided edge against the reference at which the sampler turns over.
+
+    nominal holds the reference edge of every swept cycle and skews the programmed divided
+    edge offsets; the skews used are the ones measured at the pfd pins.
+    """
+    level = vddl / 2
+    ref_rise = crossings(t, ref, level, "rise")
+    div_rise = crossings(t, div, level, "rise")
+    measured, decisions = [], []
+    for edge, skew in zip(_finite(nominal, "nominal edges"), _finite(skews, "skews")):
+        r = ref_rise[np.argmin(np.abs(ref_rise - edge))] if ref_rise.size else np.inf
+        d = div_rise[np.argmin(np.abs(div_rise - edge - skew))] if div_rise.size else np.inf
+        if abs(r - edge) > 1e-9 or abs(d - edge - skew) > 1e-9:
+            raise BlockError(f"a clock edge near {edge * 1e9:.3f} ns is missing")
+        measured.append(d - r)
+        decisions.append(logic_level(np.interp(edge + read_after, t, bb), vddl))
+    try:
+        return decision_point(measured, decisions, max_errors)
+    except WaveformError as error:
+        raise BlockError(str(error)) from error
+
+
+# dac and ctl node
+
+def dac_law(codes, levels):
+    """ctl per code and ctl at code 0, from the ctl of two codes."""
+    codes = _finite(codes, "codes")
+    levels = _finite(levels, "ctl levels")
+    if codes.shape != (2,) or levels.shape != (2,):
+        raise BlockError("the dac law needs two codes and their two ctl levels")
+    if codes[1] == codes[0]:
+        raise BlockError("the two codes are equal")
+    step = (levels[1] - levels[0]) / (codes[1] - codes[0])
+    if not step > 0:
+        raise BlockError("ctl does not rise with the code")
+    return float(step), float(levels[0] - step * codes[0])
+
+
+def shunt_rc(frequencies, real, imaginary):
+    """R and C of a node from its impedance, as a resistor shunted by a capacitor.
+
+    The admittance at every frequency gives a conductance and a capacitance, and the
+    frequencies must agree on both within 5 %.
+    """
+    frequencies = _finite(frequencies, "frequencies")
+    impedance = _finite(real, "impedance") + 1j * _finite(imaginary, "impedance")
+    if frequencies.shape != impedance.shape or frequencies.size < 2:
+        raise BlockError("frequencies and impedance must be equal-length lists of two or more")
+    if np.any(frequencies <= 0) or np.any(impedance == 0):
+        raise BlockError("frequencies must be positive and the impedance finite")
+    admittance = 1 / impedance
+    conductance = admittance.real
+    capacitance = admittance.imag / (2 * np.pi * frequencies)
+    if np.any(conductance <= 0) or np.any(capacitance <= 0):
+        raise BlockError("the node is not a resistor shunted by a capacitor")
+    for values, what in ((conductance, "conductance"), (capacitance, "capacitance")):
+        if np.ptp(values) > 0.05 * np.mean(values):
+            raise BlockError(f"the {what} varies with frequency: {values}")
+    return float(1 / np.mean(conductance)), float(np.mean(capacitance))
+
+
+# divider
+
+def chain_delay(stages):
+    """Delay through a chain of clocked stages, from the edge times at each stage's output.
+
+    stages lists edge times from the input to the output. Each output edge is traced back
+    to the latest edge before it at the stage's input, and the delays are summed. The
+    result is the mean over the last output edges, every one of which must trace back.
+    """
+    stages = [_finite(edges, f"stage {k} edges") for k, edges in enumerate(stages)]
+    if len(stages) < 2:
+        raise BlockError("a chain needs an input and an output")
+    totals = []
+    for edge in stages[-1]:
+        total, time = 0.0, edge
+        for earlier in stages[-2::-1]:
+            before = earlier[earlier < time]
+            if before.size == 0:
+                break
+            total += time - before[-1]
+            time = before[-1]
+        else:
+            totals.append(total)
+    if not totals:
+        raise BlockError("no output edge traces back to the input")
+    return float(np.mean(totals))
+
+
+# block runs at the corner
+
+BENCHES = spice.ROOT / "benches"
+REFERENCE = 100e6
+PERIOD = 1 / REFERENCE
+P, S = 8, 0
+N = 4 * P + S
+TARGET = N * REFERENCE
+MID_CTL = 0.55
+LAW_CTL = (0.40, 0.55, 0.70)
+HOT_KELVIN = 10.0
+DAC_CODES = (256, 768)
+
+# pump run: one lock-like lead-in cycle, two read cycles, the divided clock 2 ns late and
+# then 2 ns early, then the sampler's coarse sweep
+FIRST_EDGE = 2e-9
+LOCK_LEAD, LOCK_READ = 1, 2
+ONE_SIDED = 2e-9
+CURRENT_WINDOW = (0.9e-9, 1.9e-9)
+SETTLED_CHARGE = 0.05e-15
+# the fine sweep must cover half a coarse step and the coarse run's 1.3 ps error
+COARSE = np.arange(-22, 22.1, 4) * 1e-12
+FINE_STEP = 0.5e-12
+FINE_HALF_WIDTH = 4e-12
+READ_AFTER = 3e-9
+ORDER_SEED = 7
+
+# 20 ps changed the charge per cycle by 0.03 fC and the pfd timing by 3 ps against 2 ps, at
+# an eighth of the run time, but moved the sampler's decision by 1.3 ps, so the fine sweep
+# runs at 5 ps (within 0.05 ps of 2 ps) on a shorter clock period
+PUMP_MAX_STEP = 20e-12
+FINE_MAX_STEP = 5e-12
+FINE_PERIOD = 4e-9
+
+DIVIDER_STEPS = 50
+DIVIDER_STOP = 21e-9
+DIVIDER_FROM = 5e-9
+RING_SWING = 0.44
+AC_FREQUENCIES = (1e6, 50e6)
+
+
+def _lines(corner, extra=()):
+    return [f".include {Path(corner['header']).resolve()}",
+            f".include {Path(corner['netlist']).resolve()}",
+            f".include {spice.STDCELLS}", *extra]
+
+
+def _timed(what, seconds, deck, folder, name):
+    started = time.time()
+    log = spice.run_file(deck, folder, name)
+    seconds[what] = seconds.get(what, 0.0) + time.time() - started
+    return log
+
+
+class Ring:
+    """Ring frequencies at (band, ctl) points, one ngspice job a call, remembered."""
+
+    def __init__(self, corner, folder, seconds):
+        self.corner, self.folder, self.seconds = corner, Path(folder), seconds
+        self.found = {}
+        self.jobs = 0
+
+    def run(self, points, kelvin=0.0):
+        """Frequencies of (band, ctl) points not yet known, at the corner plus kelvin."""
+        points = [p for p in points if (p, kelvin) not in self.found]
+        if not points:
+            return
+        self.jobs += 1
+        folder = self.folder / f"ring{self.jobs:02d}"
+        folder.mkdir(parents=True, exist_ok=True)
+        for old in folder.glob("*.raw"):
+            old.unlink()
+        labelled = [(f"b{band:02d}_{ctl * 1000:03.0f}", band, ctl) for band, ctl in points]
+        temperature = [f".temp {self.corner['temp'] + kelvin:g}"] if kelvin else []
+        text = [f"* {self.corner['name']}"] + _lines(self.corner, temperature)
+        (folder / "setting.inc").write_text("\n".join(text + point_parameters(labelled)) + "\n")
+        log = _timed("ring", self.seconds, BENCHES / "ring.sp", folder, "ring")
+        temperature = analysis_temperature(log)
+        if abs(temperature - self.corner["temp"] - kelvin) > 1e-6:
+            raise BlockError(f"the ring ran at {temperature} C, not {self.corner['temp'] + kelvin} C")
+        for index, (_, band, ctl) in enumerate(labelled):
+            wave = spice.read_raw(folder / f"point{index}.raw")
+            try:
+                frequency = oscillation(wave["time"], wave["v(ph_p0)"], wave["v(ph_n0)"])
+            except RingError as error:
+                raise BlockError(f"band {band}, ctl {ctl} V: {error}") from error
+            self.found[((band, ctl), kelvin)] = frequency
+
+    def frequency(self, band, ctl, kelvin=0.0):
+        self.run([(band, ctl)], kelvin)
+        return self.found[((band, ctl), kelvin)]
+
+
+def ring_params(ring, all_bands=False):
+    band, _ = nearest_band(lambda b: ring.frequency(b, MID_CTL), TARGET)
+    neighbours = [b for b in (band - 1, band + 1) if 0 <= b <= 15]
+    others = [b for b in range(16) if b != band and b not in neighbours] if all_bands else []
+    ring.run([(band, ctl) for ctl in LAW_CTL] + [(b, MID_CTL) for b in neighbours + others])
+    level, slope, curve = ring_law(LAW_CTL, [ring.frequency(band, c) for c in LAW_CTL], MID_CTL)
+    hot = ring.frequency(band, MID_CTL, HOT_KELVIN)
+    ln_f_band = [float("nan")] * 16
+    for b in range(16):
+        if ((b, MID_CTL), 0.0) in ring.found:
+            ln_f_band[b] = float(np.log(ring.found[((b, MID_CTL), 0.0)]))
+    ln_f_band[band] = level
+    return band, {"ln_f_band": ln_f_band, "ln_slope": slope, "ln_curve": curve,
+                  "drift_per_kelvin": drift(ring.frequency(band, MID_CTL), hot, HOT_KELVIN)}
+
+
+def lock_ctl(law):
+    """ctl at which the ring law reaches TARGET, nearest the middle."""
+    roots = np.roots([law["ln_curve"], law["ln_slope"], law["level"] - np.log(TARGET)])
+    real = [r.real + MID_CTL for r in roots if abs(r.imag) < 1e-12]
+    if not real:
+        raise BlockError("the ring law never reaches the target")
+    return float(min(real, key=lambda c: abs(c - MID_CTL)))
+
+
+def pump_params(corner, folder, ctl, seconds):
+    """Pump currents, net charge, pfd timing and the sampler's decision point at ctl."""
+    folder = Path(folder)
+    vddl = corner["vddl"]
+    order = np.random.default_rng(ORDER_SEED)
+
+    def run(name, offsets, period, max_step):
+        edges = FIRST_EDGE + period * np.arange(len(offsets))
+        lines = _lines(corner, [f".param ctl_level={ctl:.6g}",
+                                f"vref_in ref_in 0 {clock_pwl(edges, period, vddl)}",
+                                f"vdiv_in div_in 0 {clock_pwl(edges + offsets, period, vddl)}",
+                                f".csparam stop={edges[-1] + period:.6e} max_step={max_step:g}"])
+        run_folder = folder / name
+        run_folder.mkdir(parents=True, exist_ok=True)
+        (run_folder / "model_pump.inc").write_text("\n".join(lines) + "\n")
+        _timed("pump", seconds, BENCHES / "model_pump.sp", run_folder, "model_pump")
+        return spice.read_raw(run_folder / "model_pump.raw"), edges
+
+    coarse = order.permutation(COARSE)
+    lock = [0.0] * (LOCK_LEAD + LOCK_READ)
+    wave, edges = run("pump", np.array(lock + [ONE_SIDED, -ONE_SIDED] + list(coarse)), PERIOD,
+                      PUMP_MAX_STEP)
+    t, into_ctl = wave["time"], wave["i(vctl)"]
+    reads = edges[LOCK_LEAD:LOCK_LEAD + LOCK_READ]
+    try:
+        net = steady_charge(t, into_ctl, reads - 1e-9, PERIOD, SETTLED_CHARGE)
+    except WaveformError as error:
+        raise BlockError(str(error)) from error
+    delay, up_width, dn_width = pulse_timing(t, wave["v(ref)"], wave["v(div)"], wave["v(up)"],
+                                             wave["v(dn)"], vddl / 2, reads)
+    sink_cycle = LOCK_LEAD + LOCK_READ
+    source, sink = pump_currents(t, into_ctl, edges[sink_cycle + 1] - ONE_SIDED,
+                                 edges[sink_cycle], CURRENT_WINDOW)
+    centre = sampler_offset(t, wave["v(ref)"], wave["v(div)"], wave["v(bb)"], vddl,
+                            edges[sink_cycle + 2:], coarse, READ_AFTER)
+
+    fine = order.permutation(centre + np.arange(-FINE_HALF_WIDTH, FINE_HALF_WIDTH + FINE_STEP / 2,
+                                                FINE_STEP))
+    wave, edges = run("sampler", np.concatenate([[0.0], fine]), FINE_PERIOD, FINE_MAX_STEP)
+    offset = sampler_offset(wave["time"], wave["v(ref)"], wave["v(div)"], wave["v(bb)"], vddl,
+                            edges[1:], fine, READ_AFTER, max_errors=2)
+    return {"pump_up_a": source, "pump_down_a": sink, "pump_net_charge_c": net,
+            "reset_s": (up_width + dn_width) / 2, "pfd_delay_s": delay,
+            "sampler_offset_s": offset}
+
+
+def dac_params(corner, folder, seconds):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = _lines(corner, [f".param code={DAC_CODES[0]}", f".csparam code_b={DAC_CODES[1]}"])
+    (folder / "loop.inc").write_text("\n".join(lines) + "\n")
+    printed = spice.figures(_timed("dac", seconds, BENCHES / "loop_dac.sp", folder, "dac"))
+    if "ctl_low" not in printed or "ctl_high" not in printed:
+        raise BlockError("the dac deck printed no ctl")
+    step, offset = dac_law(DAC_CODES, (printed["ctl_low"], printed["ctl_high"]))
+    return {"dac_step_v": step, "dac_offset_v": offset}
+
+
+def ctl_params(corner, folder, band, code, seconds):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "model_ctl.inc").write_text(
+        "\n".join(_lines(corner, [f".param code={code} band={band}"])) + "\n")
+    _timed("ctl", seconds, BENCHES / "model_ctl.sp", folder, "model_ctl")
+    table = _ac_table(folder / "model_ctl.txt")
+    low, high = AC_FREQUENCIES
+    inside = (table[:, 0] >= low * 0.999) & (table[:, 0] <= high * 1.001)
+    f = table[inside, 0]
+    r_filter, c_filter = shunt_rc(f, table[inside, 1], table[inside, 2])
+    _, c_node = shunt_rc(f, table[inside, 3], table[inside, 4])
+    if not c_node > c_filter:
+        raise BlockError("ctl holds less capacitance than the filter alone")
+    return {"r_filter_ohm": r_filter, "c_filter_f": c_filter, "c_ctl_f": c_node - c_filter}
+
+
+def _ac_table(path):
+    """frequency, then real and imaginary parts of v(filter) and v(ctl), from wrdata."""
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BlockError(f"{path}: {error}") from error
+    if table.shape[1] != 5 or table.shape[0] < 2:
+        raise BlockError(f"{path}: expected five columns and two or more rows")
+    return table
+
+
+def divider_params(corner, folder, seconds):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    period = 1 / TARGET
+    lines = _lines(corner, [f".param period={period:.6e} swing={RING_SWING}",
+                            f".csparam period={period:.6e} steps={DIVIDER_STEPS} "
+                            f"stop={DIVIDER_STOP:.6e}"])
+    (folder / "model_divider.inc").write_text("\n".join(lines) + "\n")
+    _timed("divider", seconds, BENCHES / "model_divider.sp", folder, "model_divider")
+    wave = spice.read_raw(folder / "model_divider.raw")
+    t, level = wave["time"], corner["vddl"] / 2
+
+    # every stage switches within half its input period, so its latest input crossing of
+    # either sense is the one that clocked it
+    stages = [crossings(t, wave["v(ck_p)"] - wave["v(ck_n)"], 0.0, "both"),
+              crossings(t, wave["v(pre_p)"] - wave["v(pre_n)"], 0.0, "both"),
+              crossings(t, wave["v(clk)"], level, "both")]
+    divided = crossings(t, wave["v(div)"], level, "rise")
+    divided = divided[divided >= DIVIDER_FROM]
+    if divided.size == 0:
+        raise BlockError("the divider gave no divided edge")
+    return {"divider_delay_s": chain_delay(stages + [divided])}
+
+
+def measure(corner, folder, all_bands=False):
+    """LoopParams of the corner from the block runs, and seconds of ngspice by block."""
+    folder = Path(folder)
+    seconds = {}
+    ring = Ring(corner, folder / "ring", seconds)
+    band, values = ring_params(ring, all_bands)
+    ctl = lock_ctl({"level": values["ln_f_band"][band], "ln_slope": values["ln_slope"],
+                    "ln_curve": values["ln_curve"]})
+    values.update(dac_params(corner, folder / "dac", seconds))
+    code = int(np.clip(round((ctl - values["dac_offset_v"]) / values["dac_step_v"]), 0, 1023))
+    values.update(ctl_params(corner, folder / "ctl", band, code, seconds))
+    values.update(pump_params(corner, folder, float(np.clip(ctl, 0.25, 0.85)), seconds))
+    values.update(divider_params(corner, folder / "divider", seconds))
+    params = LoopParams(corner=corner["name"], reference_hz=REFERENCE, n=N, ctl_mid=MID_CTL,
+                        **values)
+    return params, {"band": band, "ctl": ctl, "code": code, "ring_jobs": ring.jobs}, seconds

@@ -1,0 +1,263 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fieldclock.blocks import (BlockError, _ac_table, analysis_temperature, chain_delay,
+                               clock_pwl, dac_law, drift, lock_ctl, nearest_band, pulse_timing,
+                               pump_currents, ring_law, sampler_offset, shunt_rc)
+
+CASES = Path(__file__).resolve().parent / "cases" / "model_bench"
+
+
+def bands(top=6e9, ratio=0.9):
+    return lambda band: top * ratio ** band
+
+
+# band choice
+
+def test_nearest_band_known_answer():
+    frequency = bands()
+    band, asked = nearest_band(frequency, 3.2e9)
+    expected = min(range(16), key=lambda b: abs(np.log(frequency(b) / 3.2e9)))
+    assert band == expected == 6
+    assert len(asked) <= 5
+
+
+def test_nearest_band_picks_the_nearer_of_two_in_log():
+    # 3.2 GHz lies between bands 3 (3.3) and 4 (3.0), nearer 3 on a log scale
+    table = {b: 4.5e9 - 0.4e9 * b if b < 4 else 3.0e9 - 0.1e9 * (b - 4) for b in range(16)}
+    assert nearest_band(table.get, 3.2e9)[0] == 3
+    table[3], table[4] = 3.45e9, 3.1e9
+    assert nearest_band(table.get, 3.2e9)[0] == 4
+
+
+def test_nearest_band_fails_on_a_rising_band_order():
+    with pytest.raises(BlockError):
+        nearest_band(lambda band: 1e9 * (1 + band), 3.2e9)
+
+
+def test_nearest_band_fails_on_a_missing_frequency():
+    with pytest.raises(BlockError):
+        nearest_band(lambda band: float("nan"), 3.2e9)
+
+
+# ring law and drift
+
+def test_ring_law_known_answer():
+    controls = np.array([0.40, 0.55, 0.70])
+    frequencies = np.exp(22.0 - 0.5 * (controls - 0.55) - 0.1 * (controls - 0.55) ** 2)
+    level, slope, curve = ring_law(controls, frequencies, 0.55)
+    assert level == pytest.approx(22.0, abs=1e-9)
+    assert slope == pytest.approx(-0.5, rel=1e-6)
+    assert curve == pytest.approx(-0.1, rel=1e-5)
+
+
+def test_ring_law_catches_a_factor_of_two_in_the_gain():
+    controls = np.array([0.40, 0.55, 0.70])
+    _, slope, _ = ring_law(controls, np.exp(22.0 - 1.0 * (controls - 0.55)), 0.55)
+    assert slope == pytest.approx(-1.0, rel=1e-6)
+
+
+def test_ring_law_fails_when_the_ring_speeds_up_with_ctl():
+    controls = np.array([0.40, 0.55, 0.70])
+    with pytest.raises(BlockError):
+        ring_law(controls, np.exp(22.0 + 0.5 * (controls - 0.55)), 0.55)
+
+
+@pytest.mark.parametrize("controls, frequencies", [
+    ([0.4, 0.55], [3.3e9, 3.2e9]),
+    ([0.4, 0.55, 0.55], [3.3e9, 3.2e9, 3.1e9]),
+    ([0.4, 0.55, 0.7], [3.3e9, float("nan"), 3.1e9]),
+    ([0.4, 0.55, 0.7], [3.3e9, "x", 3.1e9]),
+])
+def test_ring_law_fails_on_bad_points(controls, frequencies):
+    with pytest.raises(BlockError):
+        ring_law(controls, frequencies, 0.55)
+
+
+def test_drift_known_answer_and_sign():
+    cold, hot = 3.2e9, 3.2e9 * np.exp(-0.03)
+    assert drift(cold, hot, 10.0) == pytest.approx(-0.003, rel=1e-9)
+    assert drift(hot, cold, 10.0) == pytest.approx(0.003, rel=1e-9)
+
+
+def test_drift_fails_without_a_temperature_step():
+    with pytest.raises(BlockError):
+        drift(3.2e9, 3.1e9, 0.0)
+
+
+def test_analysis_temperature():
+    log = "Doing analysis at TEMP = 37.000000 and TNOM = 27.000000\n" * 2
+    assert analysis_temperature(log) == 37.0
+    with pytest.raises(BlockError):
+        analysis_temperature("no analysis here\n")
+    with pytest.raises(BlockError):
+        analysis_temperature(log + "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+
+
+def test_lock_ctl_known_answer():
+    law = {"level": np.log(3.2e9) + 0.05, "ln_slope": -0.5, "ln_curve": 0.0}
+    assert lock_ctl(law) == pytest.approx(0.65, abs=1e-9)
+    law["ln_slope"] = -1.0
+    assert lock_ctl(law) == pytest.approx(0.60, abs=1e-9)
+
+
+# pump and pfd
+
+def test_clock_pwl_edges():
+    text = clock_pwl([2e-9, 12e-9], 10e-9, 1.2)
+    values = [float(x) for x in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert times[1:5] == pytest.approx([2e-9, 2.05e-9, 7e-9, 7.05e-9])
+    assert levels[1:5] == [0.0, 1.2, 1.2, 0.0]
+    with pytest.raises(BlockError):
+        clock_pwl([2e-9, 4e-9], 10e-9, 1.2)
+
+
+def ramp_pulse(t, start, width, vddl=1.2, edge=20e-12):
+    rise = np.clip((t - start) / edge + 0.5, 0, 1)
+    fall = np.clip((t - start - width) / edge + 0.5, 0, 1)
+    return vddl * (rise - fall)
+
+
+def test_pulse_timing_known_answer():
+    t = np.arange(0, 30e-9, 1e-12)
+    edges = np.array([2e-9, 12e-9, 22e-9])
+    ref = sum(ramp_pulse(t, e, 5e-9) for e in edges)
+    div = sum(ramp_pulse(t, e + 3e-12, 5e-9) for e in edges)
+    up = sum(ramp_pulse(t, e + 260e-12, 190e-12) for e in edges)
+    dn = sum(ramp_pulse(t, e + 3e-12 + 270e-12, 150e-12) for e in edges)
+    delay, up_width, dn_width = pulse_timing(t, ref, div, up, dn, 0.6, edges)
+    assert delay == pytest.approx(265e-12, abs=0.5e-12)
+    assert up_width == pytest.approx(190e-12, abs=0.5e-12)
+    assert dn_width == pytest.approx(150e-12, abs=0.5e-12)
+
+    # up and dn swapped give the widths swapped
+    _, up_width, dn_width = pulse_timing(t, ref, div, dn, up, 0.6, edges)
+    assert (up_width, dn_width) == pytest.approx((150e-12, 190e-12), abs=1e-12)
+
+
+def test_pulse_timing_fails_on_a_missing_output():
+    t = np.arange(0, 10e-9, 1e-12)
+    ref = ramp_pulse(t, 2e-9, 5e-9)
+    with pytest.raises(BlockError):
+        pulse_timing(t, ref, ref, np.zeros_like(t), ramp_pulse(t, 2.2e-9, 1e-10), 0.6, [2e-9])
+
+
+def test_pump_currents_known_answer():
+    t = np.arange(0, 30e-9, 10e-12)
+    current = np.where((t >= 12e-9) & (t < 14e-9), -51e-6, 0.0)
+    current += np.where((t >= 20e-9) & (t < 22e-9), 49.6e-6, 0.0)
+    source, sink = pump_currents(t, current, 20e-9, 12e-9, (0.9e-9, 1.9e-9))
+    assert source == pytest.approx(49.6e-6, rel=1e-6)
+    assert sink == pytest.approx(51e-6, rel=1e-6)
+
+
+def test_pump_currents_of_the_wrong_sign_fail():
+    t = np.arange(0, 30e-9, 10e-12)
+    current = np.where((t >= 12e-9) & (t < 14e-9), 51e-6, 0.0)
+    current += np.where((t >= 20e-9) & (t < 22e-9), -49.6e-6, 0.0)
+    with pytest.raises(BlockError):
+        pump_currents(t, current, 20e-9, 12e-9, (0.9e-9, 1.9e-9))
+
+
+# sampler
+
+def sampler_run(skews, offset, period=4e-9, first=2e-9, vddl=1.2):
+    t = np.arange(0, first + period * (len(skews) + 1), 0.1e-12)
+    nominal = first + period * np.arange(len(skews))
+    ref = sum(ramp_pulse(t, e, period / 2) for e in nominal)
+    div = sum(ramp_pulse(t, e + s, period / 2) for e, s in zip(nominal, skews))
+    bb = np.zeros_like(t)
+    for e, s in zip(nominal, skews):
+        bb[t >= e + 1e-9] = vddl if s < offset else 0.0
+    return t, ref, div, bb, nominal
+
+
+@pytest.mark.parametrize("offset", [1.3e-12, -2.1e-12])
+def test_sampler_offset_known_answer(offset):
+    skews = np.random.default_rng(7).permutation(np.arange(-4e-12, 4.1e-12, 0.5e-12))
+    t, ref, div, bb, nominal = sampler_run(skews, offset)
+    found = sampler_offset(t, ref, div, bb, 1.2, nominal, skews, 3e-9)
+    assert found == pytest.approx(offset, abs=0.3e-12)
+
+
+def test_sampler_of_the_wrong_sense_fails():
+    skews = np.arange(-4e-12, 4.1e-12, 1e-12)
+    t, ref, div, bb, nominal = sampler_run(skews, 0.0)
+    with pytest.raises(BlockError):
+        sampler_offset(t, ref, div, 1.2 - bb, 1.2, nominal, skews, 3e-9)
+
+
+def test_sampler_fails_on_a_missing_clock():
+    skews = np.arange(-4e-12, 4.1e-12, 1e-12)
+    t, ref, div, bb, nominal = sampler_run(skews, 0.0)
+    with pytest.raises(BlockError):
+        sampler_offset(t, ref, np.zeros_like(t), bb, 1.2, nominal, skews, 3e-9)
+
+
+# dac and ctl node
+
+def test_dac_law_known_answer_in_both_orders():
+    step, offset = dac_law((256, 768), (0.25 + 256 * 0.6e-3, 0.25 + 768 * 0.6e-3))
+    assert (step, offset) == pytest.approx((0.6e-3, 0.25), rel=1e-9)
+    assert dac_law((768, 256), (0.25 + 768 * 0.6e-3, 0.25 + 256 * 0.6e-3)) == \
+        pytest.approx((0.6e-3, 0.25), rel=1e-9)
+
+
+@pytest.mark.parametrize("codes, levels", [((256, 768), (0.6, 0.4)), ((256, 256), (0.4, 0.6)),
+                                           ((256,), (0.4,)), ((256, 768), (0.4, None))])
+def test_dac_law_fails(codes, levels):
+    with pytest.raises(BlockError):
+        dac_law(codes, levels)
+
+
+def rc_impedance(frequencies, r, c):
+    return r / (1 + 2j * np.pi * np.asarray(frequencies) * r * c)
+
+
+def test_shunt_rc_known_answer():
+    f = np.logspace(6, 8, 11)
+    z = rc_impedance(f, 12e3, 0.66e-12)
+    assert shunt_rc(f, z.real, z.imag) == pytest.approx((12e3, 0.66e-12), rel=1e-9)
+    z = rc_impedance(f, 12e3, 1.32e-12)
+    assert shunt_rc(f, z.real, z.imag)[1] == pytest.approx(1.32e-12, rel=1e-9)
+
+
+def test_shunt_rc_fails_on_an_inductive_or_frequency_dependent_node():
+    f = np.logspace(6, 8, 11)
+    z = rc_impedance(f, 12e3, 0.66e-12)
+    with pytest.raises(BlockError):
+        shunt_rc(f, z.real, -z.imag)
+    z = rc_impedance(f, 12e3, 0.66e-12) + 1e3
+    with pytest.raises(BlockError):
+        shunt_rc(f, z.real, z.imag)
+
+
+def test_ac_table_reads_wrdata_and_refuses_a_garbled_file(tmp_path):
+    table = _ac_table(CASES / "ac.txt")
+    assert table.shape == (3, 5)
+    r, c = shunt_rc(table[:, 0], table[:, 1], table[:, 2])
+    assert (r, c) == pytest.approx((12e3, 0.66e-12), rel=1e-4)
+    with pytest.raises(BlockError):
+        _ac_table(CASES / "ac_garbled.txt")
+    with pytest.raises(BlockError):
+        _ac_table(tmp_path / "missing.txt")
+
+
+# divider
+
+def test_chain_delay_known_answer():
+    clock = np.arange(0, 20e-9, 0.3125e-9)
+    first = clock[::2] + 56e-12
+    second = first[::4] + 194e-12
+    output = second[::4] + 160e-12
+    assert chain_delay([clock, first, second, output]) == pytest.approx(410e-12, abs=1e-15)
+
+
+def test_chain_delay_fails_without_input_edges():
+    with pytest.raises(BlockError):
+        chain_delay([np.array([5e-9]), np.array([1e-9, 2e-9])])
+    with pytest.raises(BlockError):
+        chain_delay([np.array([1e-9])])
