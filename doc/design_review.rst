@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed against the specification before any block was designed, by reading and
 arithmetic. A second reading of the plan added findings 12 to 15, and a review of the first closed
-loop, which read every netlist, the benches and a sign-off run, added findings 16 to 19. Each finding below is a concrete
+loop, which read every netlist, the benches and a sign-off run, added findings 16 to 19, and the
+model testbench of the logic found finding 20. Each finding below is a concrete
 failing case of the plan as it stood, with the fix that the design carries and the test or run that
 covers it. A test that belongs to a part not built yet is listed in ``signoff/pending`` under the key
 given here.
@@ -23,13 +24,15 @@ given here.
        15 with ``cal_fail``.
      - high
      - The bank sense is fixed (band 15 slowest) and a trial bit is kept when the count is above 256.
-     - ``logic/tb/pll_ctrl_tb.sv`` search cases (pending: ``logic``)
+     - ``logic/tb/pll_ctrl_tb.sv`` search cases; start-up cases of the model testbench
+       (``logic/tb/test_pll_ctrl_model.py``) at N = 24 to 32 and every corner
    * - 2
      - A threshold search leaves up to a whole band step of error, but mid-code reaches only half of it.
        At the slow corner and N = 26 the search ends on band 0, the DAC rails and the loop never locks.
      - high
      - A fifth window counts the chosen band's slower neighbour and keeps the count nearer 256.
-     - ``logic/tb/pll_ctrl_tb.sv`` sweep over N and ring scale (pending: ``logic``)
+     - ``logic/tb/pll_ctrl_tb.sv`` sweep over N and ring scale; start-up cases of the model
+       testbench
    * - 3
      - A sampler that reads the level of ``div_clk`` has the right sign only inside its high or low
        time, and in acquisition the accumulator runs to the wrong rail.
@@ -37,7 +40,7 @@ given here.
      - ``bb_sampler`` reads the PFD's ``dn`` at the reference edge, delayed by a replica of the PFD
        flop's clock-to-output delay.
      - ``loop`` bench, locked at typical and slow from a 200 ps start error (pending at fast:
-       ``lock``); model lock-time run over 36 start phases (pending: ``model``)
+       ``lock``); model lock-time run over 36 start phases (``model`` bench)
    * - 4
      - With the dump node fixed at 0.55 V the steering switches share 7 to 10 fC a cycle with ``ctl``
        at the slow corner, and the spur reaches -30 dBc.
@@ -54,12 +57,14 @@ given here.
        sampler's mismatch row runs at every corner.
      - ``sampler`` bench (pending: ``sampler``); ``loop`` static phase
    * - 6
-     - A stopped reference leaves ``dn`` high, the pump sinks without a break and the ring runs 17 %
-       fast, while logic clocked by the reference never sets ``lost``.
+     - A stopped reference leaves ``dn`` high and the pump drives ``ctl`` without a break. With the
+       pump's senses swapped for the negative ring gain, ``ctl`` rises and the ring slows to the
+       bottom of its band, while logic clocked by the reference never sets ``lost``.
      - high
      - A reference monitor clocked by ``div_clk`` turns the pump off and sets ``lost`` after four
        divided-clock cycles without a reference edge, and freezes the accumulator.
-     - ``logic/tb/pll_ctrl_tb.sv`` stopped-reference case (pending: ``logic``)
+     - ``logic/tb/pll_ctrl_tb.sv`` stopped-reference case; reference-gap cases of the model
+       testbench
    * - 7
      - Saturating the accumulator at 0xFFFF lets the modulator carry to code 1024, which truncates to 0
        and drops ``ctl`` by 0.43 V.
@@ -80,7 +85,7 @@ given here.
      - None in the circuit, because band search is the only calibration. The fifth window keeps the
        lock point near mid-code, the datasheet states the drift that lock tolerates, and a register bit
        restarts the search on loss of lock.
-     - Model run over a temperature ramp (pending: ``model``); logic case of loss of lock
+     - Model run over a temperature ramp (``model`` bench, datasheet); logic case of loss of lock
    * - 10
      - A lock detector waiting for a 256-cycle count stretches the transistor run to 30 to 52 minutes a
        corner.
@@ -100,8 +105,8 @@ given here.
        search ends in a wrong band.
      - high
      - The divider is designed and tested to 4.7 GHz in both moduli at every corner.
-     - ``divider`` rows ``divider_count`` and ``divider_top``; search case with band 8 just below
-       3.2 GHz (pending: ``logic``)
+     - ``divider`` rows ``divider_count`` and ``divider_top``; ``search_band8`` case of the model
+       testbench
    * - 13
      - Dropping from the acquisition gain to the tracking gain in one step leaves 120 to 180 ps of phase
        error that takes 3.8 to 5.8 us to remove at 1/32 LSB a cycle.
@@ -109,14 +114,14 @@ given here.
      - The integral path halves its gain at each sampler sign reversal until it reaches the tracking
        gain.
      - ``logic/tb/integral_path_tb.sv`` gear-shift case; lock time defined on the phase error
-       (pending: ``model``)
+       (``model`` bench, ``doc/model.rst``)
    * - 14
      - While hold is set only the proportional path corrects drift, the sampler gives one sign
        continuously, and the run criterion sets ``lost`` and restarts the search.
      - high
      - The sampler-run criterion is ignored while hold is set. The count and the reference monitor stay
        active.
-     - ``logic/tb/pll_ctrl_tb.sv`` hold-with-drift case (pending: ``logic``)
+     - ``logic/tb/pll_ctrl_tb.sv`` hold-with-drift case; ``hold`` case of the model testbench
    * - 15
      - Hold in bypass took the DAC code from its register, so ``ctl`` jumped by about 0.17 V.
      - medium
@@ -157,4 +162,11 @@ given here.
        ``benches/`` that run with ``ngspice -b`` beside a small written include. The pump and
        sampler benches are not converted yet.
      - ``benches/*.sp`` (pending: ``pump_sampler_decks``)
-
+   * - 20
+     - Released from hold after the ring had drifted by 0.5 % (about 11 LSB), the accumulator resumed
+       at the tracking gain of 1/32 LSB a cycle. The sampler then gave one sign for 256 cycles and set
+       ``lost``, and with the relock bit a new search started.
+     - high
+     - Leaving hold restarts the integral path's gear, so the acquisition gain takes up the drift and
+       halves at each reversal as after a search.
+     - ``hold`` case of the model testbench
