@@ -56,6 +56,40 @@ Tracking gain not reached when checked
    Lock is declared near the fourth gear, and the tracking gear comes later. The check runs 400
    cycles after lock.
 
+Lock lost on leaving hold
+   In the model testbench the ring drifted by 0.5 % while hold was set. On release the accumulator
+   resumed at the tracking gain, 8 LSB took 256 cycles, and the sampler-run limit set ``lost``.
+   Leaving hold now restarts the gear (design review finding 20).
+
+Model testbench ran no test
+   The cocotb runner replaces ``PYTHONPATH`` with its own path, so the test module was not found and
+   ``vvp`` exited 0 with no test run. The runner puts ``logic/tb`` on its path, and the result reader
+   refuses a run with no case or without its log and results file.
+
+False failure in the reference-gap case
+   The held ``dn`` drives ``ctl`` to 1.1 V during the four divided-clock cycles before the monitor
+   turns the pump off, and ``ctl`` needs about ten more periods to settle. The free-running check now
+   starts 40 periods into the gap.
+
+Phase-domain model
+------------------
+
+Early divided edge dropped at reset
+   A divided edge placed before the first reference edge lost its pump pulse, so the first correction
+   was one-sided. The reset replays the early edge from its own time.
+
+Lock refused with a sampler offset
+   Lock was judged about zero phase error, so a sampler offset above about 7 ps never counted as lock
+   although the loop settles on the offset. Lock is judged about ``sampler_offset_s``.
+
+Modulus lowered in the middle of a count
+   A count already past the new N gave a negative phase step. An edge is now produced at once.
+
+Step error blind to a factor of two
+   Normalised to the measured peak, a model response half the size of the measured one scored only
+   18 %. The error is normalised to the RMS of the measured response, so half or twice the size scores
+   50 or 100 %.
+
 Ring and phase buffers
 ----------------------
 
