@@ -350,7 +350,7 @@ def main():
     noise = measure_noise(corner, folder)
     jitter.save(noise, folder / "noise.json")
     params = LoopParams(corner=name, ln_slope=noise["ln_slope_per_v"])
-    total, parts = jitter.jitter_rms_ps(params, noise)
+    total, parts = jitter.estimate(params, noise)
     rms, dc = jitter.gamma(noise["isf_phase_rad"], noise["isf_rad_per_c"], 1.0)
     print(f"band = {noise['band']}")
     print(f"ctl_v = {noise['ctl_v']:.4f}")

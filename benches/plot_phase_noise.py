@@ -23,7 +23,7 @@ def main():
     if noise.get("ln_slope_per_v") is None:
         raise SystemExit("the noise file holds no measured Kvco")
     params = LoopParams(corner=noise["corner"], ln_slope=noise["ln_slope_per_v"])
-    total, parts = jitter.jitter_rms_ps(params, noise)
+    total, parts = jitter.estimate(params, noise)
     f, spectra = jitter.phase_noise(params, noise, total * 1e-12)
 
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=90)

@@ -232,7 +232,12 @@ def rms_ps(params, f, s_phi):
     return math.sqrt(variance) / (2 * np.pi * output_hz(params)) * 1e12
 
 
-def jitter_rms_ps(params, noise, iterations=40, start_s=2e-12, tolerance=1e-4):
+def jitter_rms_ps(params, noise):
+    """Random jitter estimate in ps rms from 10 kHz to 50 MHz."""
+    return estimate(params, noise)[0]
+
+
+def estimate(params, noise, iterations=40, start_s=2e-12, tolerance=1e-4):
     """Random jitter estimate in ps rms from 10 kHz to 50 MHz, and its parts by source.
 
     The bang-bang path's gain depends on the rms error it sees, so the estimate is iterated until

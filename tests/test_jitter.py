@@ -99,8 +99,8 @@ def test_white_ring_noise_matches_the_isf_formula():
 
 def test_twice_the_node_current_shows_in_the_ring_term():
     params = LoopParams()
-    single = jitter.jitter_rms_ps(params, synthetic(white=1e-22))[1]["ring"]
-    double = jitter.jitter_rms_ps(params, synthetic(white=2e-22))[1]["ring"]
+    single = jitter.estimate(params, synthetic(white=1e-22))[1]["ring"]
+    double = jitter.estimate(params, synthetic(white=2e-22))[1]["ring"]
     assert double / single == pytest.approx(math.sqrt(2), rel=0.1)
 
 
@@ -138,8 +138,8 @@ def test_bandwidth_from_pump_resistor_and_kvco():
 
 def test_more_ctl_noise_gives_more_jitter():
     params = LoopParams()
-    quiet = jitter.jitter_rms_ps(params, synthetic(ctl=1e-16))
-    loud = jitter.jitter_rms_ps(params, synthetic(ctl=4e-16))
+    quiet = jitter.estimate(params, synthetic(ctl=1e-16))
+    loud = jitter.estimate(params, synthetic(ctl=4e-16))
     assert loud[1]["ctl"] > 1.9 * quiet[1]["ctl"]
     assert loud[0] > quiet[0]
 
@@ -174,8 +174,8 @@ def test_saved_noise_reads_back(tmp_path):
     noise["ctl_parts_v2_per_hz"] = {"dac": np.ones(3)}
     jitter.save(noise, tmp_path / "noise.json")
     again = jitter.load(tmp_path / "noise.json")
-    assert jitter.jitter_rms_ps(LoopParams(), again)[0] == \
-        pytest.approx(jitter.jitter_rms_ps(LoopParams(), noise)[0], rel=1e-9)
+    assert jitter.jitter_rms_ps(LoopParams(), again) == \
+        pytest.approx(jitter.jitter_rms_ps(LoopParams(), noise), rel=1e-9)
 
 
 def test_garbled_file_fails():
