@@ -31,12 +31,21 @@ SETTLE = 6
 CYCLES = 12
 
 
-def setting(corner, points):
-    """setting.inc, which the deck includes: corner header, cells and the points to run."""
+# op stepping and node shunt, tried in this order
+# source stepping alone converges in about 600 iterations at every nominal corner, but some
+# mismatch samples fail it, and others reach an op from which the first steps after the kick
+# stall; each of those has passed with one of the other two, and a run that fails all three stops
+STEPPING = (".options rshunt=1e10 gminsteps=0", ".options rshunt=1e10",
+            ".options rshunt=1e12 gminsteps=0")
+
+
+def setting(corner, points, stepping):
+    """setting.inc, which the deck includes: corner header, cells, stepping and the points."""
     lines = [f"* {corner['name']}",
              f".include {Path(corner['header']).resolve()}",
              f".include {Path(corner['netlist']).resolve()}",
-             f".include {spice.STDCELLS}"]
+             f".include {spice.STDCELLS}",
+             stepping]
     return "\n".join(lines + point_lines(points)) + "\n"
 
 
@@ -44,10 +53,20 @@ def simulate(corner, name, points):
     """Run the points in one ngspice job in its own folder, and return their waves."""
     folder = corner["dir"].resolve() / name
     folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.raw"):
-        old.unlink()
-    (folder / "setting.inc").write_text(setting(corner, points))
-    spice.run(DECK.read_text(), folder, DECK.stem)
+    for attempt, stepping in enumerate(STEPPING):
+        for old in folder.glob("*.raw"):
+            old.unlink()
+        (folder / "setting.inc").write_text(setting(corner, points, stepping))
+        try:
+            spice.run(DECK.read_text(), folder, DECK.stem)
+            break
+        except spice.SimulationError as error:
+            text = str(error)
+            if attempt + 1 == len(STEPPING) or not ("operating point" in text
+                                                    or "Timestep too small" in text):
+                raise
+            print(f"# {name}: stepping '{STEPPING[attempt + 1]}' after: {text.splitlines()[-1]}",
+                  file=sys.stderr)
     return [spice.read_raw(folder / f"point{index}.raw") for index in range(len(points))]
 
 

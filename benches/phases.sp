@@ -1,6 +1,6 @@
 * ring, phase buffers and their loads as in pll_top, one transient for each band and ctl point
 
-* corner header, cells, kit standard cells and the list of points, written beside the deck
+* corner header, cells, kit standard cells, op stepping and the list of points, written beside the deck
 .include setting.inc
 
 * supplies, one source a block for its power
@@ -88,9 +88,9 @@ xpull_p2 ck_p2 0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xpull_n2 ck_n2 0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpull_p3 ck_p3 0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* source stepping straight away, with a 10 Gohm shunt on every node, finds the operating point
-* at every corner in about 600 iterations, where gmin stepping fails first and costs seconds
-.options method=trap rshunt=1e10 gminsteps=0
+* setting.inc gives the op stepping and a shunt on every node, and the block pins get a
+* starting guess
+.options method=trap
 .nodeset v(ph_p0)={vdd-0.15} v(ph_n0)={vdd-0.15} v(ph_p1)={vdd-0.15} v(ph_n1)={vdd-0.15}
 + v(ph_p2)={vdd-0.15} v(ph_n2)={vdd-0.15} v(ph_p3)={vdd-0.15} v(ph_n3)={vdd-0.15}
 + v(ck_p0)={vdd-0.2} v(ck_n0)={vdd-0.2} v(ck_p1)={vdd-0.2} v(ck_n1)={vdd-0.2}
