@@ -4,7 +4,10 @@
 * reference and sink
 xnrf ibias ibias vss vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; diode for the 50 uA from ibias, 0.35 V at 1.6 uA/um (weak inversion)
 xnsk sd ibias vss vss sg13_lv_nmos w=36u l=2u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u ; nine fingers at 0.13 V give 50 uA, and xnpr sits at the same vds, so the ratios track
-xnsc xn nc sd vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; cascode at 3 uA/um holds the sink at 0.13 V for any ctl from 0.25 V
+xnsa na en sd vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=16.68u pd=8.76u ; 5 mV at 50 uA, which the sink in weak inversion does not notice
+xnsc xn nc na vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; cascode at 3 uA/um holds the sink at 0.13 V for any ctl from 0.25 V
+xhnu nu enb sd vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; takes the sink to dump while disabled
+xnse dump nc nu vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; copy of xnsc, so nc gives and takes the same channel charge when the paths swap
 
 * source, mirrored through a cascoded pmos diode
 xnpr nr ibias vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one finger of the diode, 6.25 uA
@@ -13,12 +16,15 @@ xnpm nm nc nr vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xppr pr pb vdda vdda sg13_lv_pmos w=1.25u l=1u as=0.425p ad=0.425p ps=3.18u pd=3.18u ; one 1.25 um finger, vsg 0.68 V at 5 uA/um so pb stays below 1.2 V
 xppk pb pc pr pr sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode from the same pc, so xppr sees the source's vds
 xpsr ps pb vdda vdda sg13_lv_pmos w=11.25u l=1u ng=9 as=2.325p ad=2.325p ps=16.22u pd=16.22u ; nine fingers of xppr, 50 uA
-xpsk xp pc ps ps sg13_lv_pmos w=8u l=0.3u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; leaves 0.4 V for the steering pair at ctl 0.85 V and vdda 1.71 V
+xhpa pa enb ps vdda sg13_hv_pmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; the drop only takes from xpsr's vsd margin
+xpsk xp pc pa pa sg13_lv_pmos w=8u l=0.3u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; leaves 0.4 V for the steering pair at ctl 0.85 V and vdda 1.71 V
+xhpu pu ene ps vdda sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; takes the source to dump while disabled
+xpse dump pc pu pu sg13_lv_pmos w=8u l=0.3u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; copy of xpsk
 
 * cascode gate voltages
 xpnc nq pb vdda vdda sg13_lv_pmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; 2 uA for the sink cascode gate
 xpnk nc pc nq nq sg13_lv_pmos w=0.4u l=0.3u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; cascode keeps xpnc under 1.3 V
-xhns nc pc vdda vdda sg13_hv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; start-up: 0.1 uA from pc, which needs no pump current, lifts nc out of the zero-current state after en rises
+xhns nc pc vdda vdda sg13_hv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; start-up: 0.1 uA from pc, which needs no pump current, lifts nc out of the zero-current state when the bias starts
 xnnc nc nc nt vss sg13_lv_nmos w=0.64u l=0.5u as=0.2176p ad=0.2176p ps=1.96u pd=1.96u ; the sink cascode's density, so nc sits one cascode vgs above xrnc's drop
 xnpc pc ibias vss vss sg13_lv_nmos w=1.28u l=2u as=0.4352p ad=0.4352p ps=3.24u pd=3.24u ; 2 uA for the pmos cascode gate
 xppc pc pc vdda vdda sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long narrow diode, vsg 1.06 V, leaves 0.48 V on the source devices
@@ -45,14 +51,20 @@ xpfo fp fm vdda vdda sg13_lv_pmos w=2.4u l=0.5u ng=4 as=0.636p ad=0.456p ps=5.72
 xpfk dump pc fp fp sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; cascode keeps xpfo under 1.3 V when dump sags
 
 * enable
-xhpe enb en vdda vdda sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; en has no 1.2 V supply here, so a weak hv pmos loads the hv inverter
-xhne enb en vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xhnd ibias enb vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; pulls ibias to 15 mV when en is low, every mirror then carries no current
-xhpb pb en vdda vdda sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the source gates at vdda while en is low, the start-up current would leak through them
-xhnc nc enb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; and nc at vss
+xhpe enr en vdda vdda sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; en has no 1.2 V supply here, so a weak hv pmos loads the hv inverter
+xhne enr en vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhpf enh enr vdda vdda sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; the weak stage sees one small gate, so en falling turns the paths round in 2 ns
+xhnf enh enr vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhpg enb enh vdda vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the 45 fF of xhpa and xhnu in 0.5 ns
+xhng enb enh vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhph ene enb vdda vdda sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; one stage later than enb, so xhpa conducts before xhpu opens
+xhnh ene enb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * dump load, the follower's dominant pole
 xcd dump vss cap_cmim w=18u l=18u
+
+* pc holds through the swap of the source paths, whose cascodes couple 10 fC into it
+xcpc pc vdda cap_cmim w=26u l=26u
 
 * start near the working point
 .nodeset v(ibias)=0.35 v(pb)=1.13 v(pc)=0.74 v(nc)=0.51 v(xp)=0.66 v(xn)=0.45 v(dump)=0.53

@@ -189,3 +189,188 @@ def run_with_step(make_deck, folder, name, steps):
                 raise
             error = failure
     raise error
+
+
+# pump bench schedule, in reference cycles of PERIOD from FIRST_EDGE
+PERIOD = 10e-9
+FIRST_EDGE = 2e-9
+DRIVE_EDGE = 50e-12
+ENABLE_EDGE = 100e-12
+RESTART_CTL = 0.25
+RESTART_ERROR = 0.5e-9
+LOCKED = 3
+ONE_SIDED = 2e-9
+CURRENT_WINDOW = (0.9e-9, 1.9e-9)
+SETTLED_CHARGE = 0.05e-15
+MIN_CURRENT = 10e-6
+LEVELS = (("low", 0.25, 3), ("mid", 0.55, 4), ("high", 0.85, 4))
+READ = 2
+
+# en moves this long after a reference edge, as the registered enable does, and every cycle
+# is read over the period that ends there, so a cycle holds the enable step and the pulses after it
+ENABLE_DELAY = 1.5e-9
+
+
+def edge_time(cycle):
+    return FIRST_EDGE + cycle * PERIOD
+
+
+def cycle_start(cycle):
+    return edge_time(cycle) + ENABLE_DELAY - PERIOD
+
+
+def schedule():
+    """Divided-clock offset and enable of every cycle, and what is read where.
+
+    A positive offset delays the divided clock, which makes the pump sink, and None
+    stops both clocks for that cycle.
+
+    The first pulse after en rises is read against the same pulse after the pump
+    has run in lock-like pulses for LOCKED cycles, so both follow the same history.
+    """
+    offsets = [None, None]
+    enabled = [False, False]
+    reads = {"idle": 1, "off": [], "restart": {}, "levels": []}
+
+    for name, error, before in (("up", -RESTART_ERROR, 0.0), ("dn", RESTART_ERROR, RESTART_ERROR)):
+        base = len(offsets)
+        if base > 2:
+            offsets.append(before)
+            enabled.append(False)
+            base += 1
+        offsets += [before, error] + [0.0] * LOCKED + [error]
+        enabled += [False] + [True] * (LOCKED + 2)
+        reads["off"].append(base)
+        reads["restart"][name] = {"first": base + 1, "locked": [base + LOCKED, base + LOCKED + 1],
+                                  "reference": base + LOCKED + 2}
+
+    for name, volts, settle in LEVELS:
+        base = len(offsets)
+        offsets += [0.0] * (settle + READ) + [ONE_SIDED, -ONE_SIDED]
+        enabled += [True] * (settle + READ + 2)
+        reads["levels"].append({
+            "name": name,
+            "volts": volts,
+            "start": base,
+            "cycles": [base + settle + k for k in range(READ)],
+            "sink": base + settle + READ,
+            "source": base + settle + READ + 1,
+        })
+    return offsets, enabled, reads
+
+
+def clock_source(name, offsets, vddl):
+    """PWL input of a kit inverter whose output is the clock, edges shifted by offsets."""
+    points = [(0.0, vddl)]
+    for cycle, shift in enumerate(offsets):
+        if shift is None:
+            continue
+        rise = edge_time(cycle) + shift
+        fall = rise + PERIOD / 2
+        points += [(rise, vddl), (rise + DRIVE_EDGE, 0.0), (fall, 0.0), (fall + DRIVE_EDGE, vddl)]
+    return f"{name} {name[1:]} 0 " + pwl(points)
+
+
+def enable_source(enabled, vddl):
+    points = [(0.0, vddl * enabled[0])]
+    for cycle in range(1, len(enabled)):
+        if enabled[cycle] != enabled[cycle - 1]:
+            change = edge_time(cycle - 1) + ENABLE_DELAY
+            points += [(change, vddl * enabled[cycle - 1]), (change + ENABLE_EDGE, vddl * enabled[cycle])]
+    return "vcp_en_in cp_en_in 0 " + pwl(points)
+
+
+def ctl_source(reads):
+    points = [(0.0, RESTART_CTL)]
+    level = RESTART_CTL
+    for read in reads["levels"]:
+        if read["volts"] != level:
+            start = edge_time(read["start"]) + 1e-9
+            points += [(start, level), (start + 4e-9, read["volts"])]
+            level = read["volts"]
+    return "vctl ctl 0 " + pwl(points)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def schedule_lines(vddl, step):
+    """The bench's schedule.inc: run length, maximum step and every timed source."""
+    offsets, enabled, reads = schedule()
+    stop = edge_time(len(offsets) - 1) + ENABLE_DELAY + 0.5e-9
+    reference = [None if shift is None else 0.0 for shift in offsets]
+    return [f".param stop={stop:.6e} step={step:g}",
+            clock_source("vref_in", reference, vddl),
+            clock_source("vdiv_in", offsets, vddl),
+            enable_source(enabled, vddl),
+            ctl_source(reads)]
+
+
+def cycle_charge(t, into_ctl, cycle):
+    return charge(t, into_ctl, cycle_start(cycle), cycle_start(cycle) + PERIOD)
+
+
+def restart_percent(t, into_ctl, read):
+    """Charge of the first cycle after en rises, in percent of the same cycle after lock-like ones."""
+    steady_charge(t, into_ctl, [cycle_start(c) for c in read["locked"]], PERIOD, SETTLED_CHARGE)
+    reference = cycle_charge(t, into_ctl, read["reference"])
+    if abs(reference) < MIN_CURRENT * RESTART_ERROR / 2:
+        raise WaveformError(f"reference charge of {reference:.3g} C is too small to compare")
+    return 100 * cycle_charge(t, into_ctl, read["first"]) / reference, reference
+
+
+def farthest(values, target):
+    """The value farthest from target."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise WaveformError("farthest needs a non-empty list of finite values")
+    return float(values[np.argmax(np.abs(values - target))])
+
+
+def measure(wave, vdd, vddl):
+    """Figures of the pump bench from its waveform."""
+    offsets, enabled, reads = schedule()
+    t = wave["time"]
+    into_ctl = wave["i(vctl)"]
+    pump_supply = -wave["i(vdda_pump)"]
+    pfd_supply = -wave["i(vddl_pfd)"]
+    if t[-1] < cycle_start(len(offsets) - 1) + PERIOD:
+        raise WaveformError(f"run ends at {t[-1]:.4g} s, before its last cycle")
+    figures = {}
+
+    for read in reads["levels"]:
+        name = read["name"]
+        starts = [cycle_start(c) for c in read["cycles"]]
+        q = steady_charge(t, into_ctl, starts, PERIOD, SETTLED_CHARGE)
+        sink_edge = edge_time(read["sink"])
+        source_edge = edge_time(read["source"]) - ONE_SIDED
+        sink = -mean_current(t, into_ctl, sink_edge + CURRENT_WINDOW[0], sink_edge + CURRENT_WINDOW[1])
+        source = mean_current(t, into_ctl, source_edge + CURRENT_WINDOW[0],
+                              source_edge + CURRENT_WINDOW[1])
+        if sink < MIN_CURRENT or source < MIN_CURRENT:
+            raise WaveformError(f"pump currents at ctl {read['volts']} V are {source:.3g} A "
+                                f"up and {sink:.3g} A down: missing, or of the wrong sign")
+        figures[f"charge_{name}_fc"] = q * 1e15
+        figures[f"i_up_{name}_ua"] = source * 1e6
+        figures[f"i_dn_{name}_ua"] = sink * 1e6
+        window = (starts[0], starts[-1] + PERIOD)
+        figures[f"pump_power_{name}_uw"] = vdd * mean_current(t, pump_supply, *window) * 1e6
+        if name == "mid":
+            figures["pfd_power_uw"] = vddl * mean_current(t, pfd_supply, *window) * 1e6
+
+    percents = []
+    for name, sign in (("up", 1), ("dn", -1)):
+        percent, reference = restart_percent(t, into_ctl, reads["restart"][name])
+        if sign * reference < 0:
+            raise WaveformError(f"reference charge {reference:.3g} C of the {name} restart "
+                                "has the wrong sign")
+        figures[f"restart_{name}_pct"] = percent
+        percents.append(percent)
+    figures["restart_pct"] = farthest(percents, 100.0)
+
+    idle = cycle_start(reads["idle"])
+    figures["off_leakage_na"] = mean_current(t, into_ctl, idle, idle + PERIOD) * 1e9
+    figures["off_charge_fc"] = worst([cycle_charge(t, into_ctl, c) for c in reads["off"]]) * 1e15
+    figures["pump_off_power_uw"] = vdd * mean_current(t, pump_supply, idle, idle + PERIOD) * 1e6
+    return figures

@@ -4,17 +4,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fieldclock.pump import charge, linearity, mean_current, steady_charge, worst
+from fieldclock import pump
+from fieldclock.pump import charge, farthest, linearity, mean_current, steady_charge, worst
 from fieldclock.waves import WaveformError
 
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("pump_bench", ROOT / "benches" / "pump.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def pulse(t, start, width, amplitude):
@@ -57,6 +51,17 @@ def test_unsettled_cycles_fail():
 @pytest.mark.parametrize("values", [[0.3, -0.8, 0.5], [0.5, -0.8, 0.3], [-0.8, 0.5, 0.3]])
 def test_worst_keeps_sign_in_any_order(values):
     assert worst(values) == -0.8
+
+
+@pytest.mark.parametrize("values", [[96.0, 103.0], [103.0, 96.0]])
+def test_farthest_from_full_charge_in_any_order(values):
+    assert farthest(values, 100.0) == 96.0
+
+
+@pytest.mark.parametrize("bad", [[], [np.nan, 100.0]])
+def test_farthest_of_garbled_values_fails(bad):
+    with pytest.raises(WaveformError):
+        farthest(bad, 100.0)
 
 
 @pytest.mark.parametrize("bad", ["nan", "short", "backwards", "outside", "empty"])
@@ -130,51 +135,134 @@ def test_garbled_dac_sweep_fails(bad):
         linearity(codes, values, 1023)
 
 
-def synthetic_run(bench, up=48e-6, down=50e-6, charge_per_cycle=0.4e-15, down_sign=-1):
+def synthetic_run(up=48e-6, down=50e-6, charge_per_cycle=0.4e-15, down_sign=-1,
+                  restart=(90.0, 97.0), restart_charge=25e-15, leakage=2e-9, off=0.3e-15,
+                  stop_early=0.0):
     """A waveform in the bench's own schedule with known pump currents and charges."""
-    offsets, reads = bench.schedule()
-    stop = bench.edge_time(len(offsets)) + 1e-9
+    offsets, enabled, reads = pump.schedule()
+    stop = pump.edge_time(len(offsets) - 1) + pump.ENABLE_DELAY + 0.5e-9 - stop_early
     t = np.linspace(0, stop, int(stop / 2e-12) + 1)
     into_ctl = np.zeros_like(t)
+    special = {c: off for c in reads["off"]}
+    for (name, sign), percent in zip((("up", 1), ("dn", -1)), restart):
+        read = reads["restart"][name]
+        special[read["first"]] = sign * restart_charge * percent / 100
+        special[read["reference"]] = sign * restart_charge
     for cycle in range(len(offsets)):
-        edge = bench.edge_time(cycle)
-        into_ctl += pulse(t, edge + 0.3e-9, 100e-12, charge_per_cycle / 100e-12)
-    for read in reads:
-        into_ctl += pulse(t, read["sink"] + 0.3e-9, 2e-9, down_sign * down)
-        into_ctl += pulse(t, read["source"] + 0.3e-9, 2e-9, up)
-    pump = np.full_like(t, -60e-6)
+        if cycle in special:
+            q = special[cycle]
+        elif enabled[cycle] and abs(offsets[cycle]) != pump.ONE_SIDED:
+            q = charge_per_cycle
+        else:
+            continue
+        into_ctl += pulse(t, pump.edge_time(cycle) + 0.3e-9, 1e-9, q / 1e-9)
+    idle = pump.cycle_start(reads["idle"])
+    into_ctl += np.where((t >= idle) & (t < idle + pump.PERIOD), leakage, 0.0)
+    for read in reads["levels"]:
+        sink = pump.edge_time(read["sink"])
+        source = pump.edge_time(read["source"]) - pump.ONE_SIDED
+        into_ctl += pulse(t, sink + 0.3e-9, 2e-9, down_sign * down)
+        into_ctl += pulse(t, source + 0.3e-9, 2e-9, up)
+    supply = np.full_like(t, -60e-6)
     pfd = np.full_like(t, -10e-6)
-    return {"time": t, "i(vctl)": into_ctl, "i(vdda_pump)": pump, "i(vddl_pfd)": pfd}, reads
+    return {"time": t, "i(vctl)": into_ctl, "i(vdda_pump)": supply, "i(vddl_pfd)": pfd}
 
 
 def test_bench_reads_known_charges_and_currents():
-    bench = load_bench()
-    wave, reads = synthetic_run(bench)
-    figures = bench.measure(wave, reads, 1.8, 1.2)
+    figures = pump.measure(synthetic_run(), 1.8, 1.2)
     for name in ("low", "mid", "high"):
         assert figures[f"charge_{name}_fc"] == pytest.approx(0.4, abs=0.01)
         assert figures[f"i_up_{name}_ua"] == pytest.approx(48, abs=0.1)
         assert figures[f"i_dn_{name}_ua"] == pytest.approx(50, abs=0.1)
         assert figures[f"pump_power_{name}_uw"] == pytest.approx(108, rel=1e-3)
     assert figures["pfd_power_uw"] == pytest.approx(12, rel=1e-3)
+    assert figures["pump_off_power_uw"] == pytest.approx(108, rel=1e-3)
+    assert figures["off_leakage_na"] == pytest.approx(2, abs=0.01)
+    assert figures["off_charge_fc"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_restart_reads_the_first_cycle_against_the_reference():
+    figures = pump.measure(synthetic_run(restart=(50.0, 97.0)), 1.8, 1.2)
+    assert figures["restart_up_pct"] == pytest.approx(50, abs=0.5)
+    assert figures["restart_dn_pct"] == pytest.approx(97, abs=0.5)
+    assert figures["restart_pct"] == pytest.approx(50, abs=0.5)
+
+
+@pytest.mark.parametrize("restart, worst", [((97.0, 90.0), 90.0), ((90.0, 97.0), 90.0),
+                                            ((104.0, 98.0), 104.0), ((98.0, 104.0), 104.0)])
+def test_restart_keeps_the_case_farthest_from_full_charge(restart, worst):
+    figures = pump.measure(synthetic_run(restart=restart), 1.8, 1.2)
+    assert figures["restart_pct"] == pytest.approx(worst, abs=0.5)
+
+
+def test_restart_of_wrong_sign_fails():
+    with pytest.raises(WaveformError):
+        pump.measure(synthetic_run(restart_charge=-25e-15), 1.8, 1.2)
+
+
+def test_restart_before_the_pump_settles_fails():
+    offsets, enabled, reads = pump.schedule()
+    wave = synthetic_run()
+    last = reads["restart"]["up"]["locked"][-1]
+    t = wave["time"]
+    wave["i(vctl)"] = wave["i(vctl)"] + pulse(t, pump.edge_time(last) + 0.5e-9, 100e-12, 5e-6)
+    with pytest.raises(WaveformError):
+        pump.measure(wave, 1.8, 1.2)
+
+
+def test_off_readings_keep_their_sign():
+    figures = pump.measure(synthetic_run(leakage=-3e-9, off=-0.6e-15), 1.8, 1.2)
+    assert figures["off_leakage_na"] == pytest.approx(-3, abs=0.01)
+    assert figures["off_charge_fc"] == pytest.approx(-0.6, abs=0.01)
 
 
 def test_bench_fails_on_a_pump_of_wrong_sense():
-    bench = load_bench()
-    wave, reads = synthetic_run(bench, down_sign=1)
     with pytest.raises(WaveformError):
-        bench.measure(wave, reads, 1.8, 1.2)
+        pump.measure(synthetic_run(down_sign=1), 1.8, 1.2)
 
 
-def test_bench_schedule_reads_each_level_after_it_settles():
-    bench = load_bench()
-    offsets, reads = bench.schedule()
-    assert [r["volts"] for r in reads] == [0.25, 0.55, 0.85]
-    assert sum(1 for o in offsets if o > 0) == 3 and sum(1 for o in offsets if o < 0) == 3
-    for index, read in enumerate(reads):
-        first = bench.edge_time(index * bench.SEGMENT + bench.SETTLE) - 1e-9
-        assert read["cycles"][0] == pytest.approx(first)
-        assert read["source"] < read["sink"] + 2 * bench.PERIOD
+@pytest.mark.parametrize("bad", ["short", "nan", "missing"])
+def test_bench_fails_on_a_garbled_run(bad):
+    wave = synthetic_run(stop_early=3e-9 if bad == "short" else 0.0)
+    if bad == "nan":
+        wave["i(vctl)"][len(wave["time"]) // 3] = np.nan
+    if bad == "missing":
+        del wave["i(vddl_pfd)"]
+        with pytest.raises(KeyError):
+            pump.measure(wave, 1.8, 1.2)
+        return
+    with pytest.raises(WaveformError):
+        pump.measure(wave, 1.8, 1.2)
+
+
+def test_schedule_enables_after_the_off_cycle_and_reads_each_level_after_it_settles():
+    offsets, enabled, reads = pump.schedule()
+    assert len(offsets) == len(enabled)
+    assert offsets[reads["idle"]] is None and not enabled[reads["idle"]]
+    for off, (name, sign) in zip(reads["off"], (("up", -1), ("dn", 1))):
+        read = reads["restart"][name]
+        assert not enabled[off] and read["first"] == off + 1
+        assert pump.cycle_start(read["first"]) == pytest.approx(pump.edge_time(off) + pump.ENABLE_DELAY)
+        assert all(enabled[c] for c in range(read["first"], read["reference"] + 1))
+        assert offsets[read["first"]] == offsets[read["reference"]] == sign * pump.RESTART_ERROR
+        assert all(offsets[c] == 0 for c in range(read["first"] + 1, read["reference"]))
+    assert [r["volts"] for r in reads["levels"]] == [0.25, 0.55, 0.85]
+    for read in reads["levels"]:
+        assert offsets[read["sink"]] == pump.ONE_SIDED and offsets[read["source"]] == -pump.ONE_SIDED
+        assert all(offsets[c] == 0 and enabled[c] for c in read["cycles"])
+
+
+def test_schedule_file_holds_every_timed_source():
+    lines = pump.schedule_lines(1.2, 4e-12)
+    assert lines[0].startswith(".param stop=") and "step=4e-12" in lines[0]
+    names = [line.split()[0] for line in lines[1:]]
+    assert names == ["vref_in", "vdiv_in", "vcp_en_in", "vctl"]
+    enable = lines[3][lines[3].index("(") + 1:-1].split()
+    times, levels = [float(v) for v in enable[::2]], [float(v) for v in enable[1::2]]
+    assert levels[0] == 0 and levels[-1] == 1.2 and times == sorted(times)
+    assert times[1] == pytest.approx(pump.edge_time(2) + pump.ENABLE_DELAY)
+    reference = lines[1][lines[1].index("(") + 1:-1].split()
+    assert float(reference[2]) == pytest.approx(pump.edge_time(2))
 
 
 def test_nodesets_from_an_operating_point():
