@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import sys
 import time
 from pathlib import Path
@@ -9,140 +8,123 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fieldclock import spice  # noqa: E402
-from fieldclock.pump import bias_lines, deck_head, run_with_step, seeded_nodesets  # noqa: E402
-from fieldclock.sampler import decision_point, logic_level  # noqa: E402
+from fieldclock.sampler import UNDECIDED, logic_level, search_point  # noqa: E402
 from fieldclock.waves import WaveformError, crossings  # noqa: E402
 
-PERIOD = 10e-9
-FIRST_EDGE = 2e-9
-DRIVE_EDGE = 50e-12
-LEAD_IN = 2
-COARSE = np.arange(-30, 30.1, 5) * 1e-12
-FINE_STEP = 0.5e-12
-FINE_HALF_WIDTH = 3.5e-12
-READ_AFTER = 3e-9
-FINE_ERRORS = 2
-CTL = 0.55
-MAX_STEPS = (2e-12, 1.9e-12, 2.1e-12)
-ORDER_SEED = 7
+DECK = Path(__file__).with_suffix(".sp")
+
+# the deck steers on bb 3 ns after each reference edge, and the next edge comes 10 ns later
+READ_AFTER = 2.5e-9
+PREVIOUS_BEFORE = 1e-9
+LEAD_IN = 1
+MIN_CYCLES = 12
+PAIR_WINDOW = 0.2e-9
+
+RESOLUTION = 0.75e-12
+MAX_ERRORS = 2
+NEAR = 2e-12
 
 
-def edge_time(cycle):
-    return FIRST_EDGE + cycle * PERIOD
+def level(value, vddl):
+    """1, 0 or UNDECIDED from bb, which is undecided only between 20 and 80 % of vddl."""
+    try:
+        return logic_level(value, vddl)
+    except WaveformError:
+        if not np.isfinite(value):
+            raise
+        return UNDECIDED
 
 
-def clock_pwl(offsets, vddl):
-    """Input of a kit buffer whose output is the clock, rising edges shifted by offsets."""
-    points = [(0.0, 0.0)]
-    for cycle, shift in enumerate(offsets):
-        rise = edge_time(cycle) + shift
-        fall = edge_time(cycle) + PERIOD / 2
-        points += [(rise, 0.0), (rise + DRIVE_EDGE, vddl), (fall, vddl), (fall + DRIVE_EDGE, 0.0)]
-    return "pwl(" + " ".join(f"{t:.7e} {v:g}" for t, v in points) + ")"
+def measure(t, ref, div, bb, vddl):
+    """Skew, decision and previous output of every cycle after the lead-in, and the delay from
+    the reference edge to bb where bb changes (NaN where it holds).
+
+    Skew is the divided-clock edge minus the reference edge at the pfd pins, so a positive
+    offset means the loop locks with the divided clock late.
+    """
+    half = vddl / 2
+    ref_edges = crossings(t, ref, half, "rise")
+    div_edges = crossings(t, div, half, "rise")
+    bb_edges = crossings(t, bb, half, "both")
+    if ref_edges.size < MIN_CYCLES:
+        raise WaveformError(f"{ref_edges.size} reference edges, at least {MIN_CYCLES} expected")
+    if ref_edges[-1] + READ_AFTER > t[-1]:
+        raise WaveformError("the run stops before the last decision is read")
+    skews, decisions, previous, delays = [], [], [], []
+    for edge in ref_edges[LEAD_IN:]:
+        if div_edges.size == 0:
+            raise WaveformError("no divided-clock edge")
+        pair = div_edges[np.argmin(np.abs(div_edges - edge))]
+        if abs(pair - edge) > PAIR_WINDOW:
+            raise WaveformError(f"no divided-clock edge within {PAIR_WINDOW:g} s of the "
+                                f"reference edge at {edge:g} s")
+        before = logic_level(np.interp(edge - PREVIOUS_BEFORE, t, bb), vddl)
+        after = level(np.interp(edge + READ_AFTER, t, bb), vddl)
+        skews.append(pair - edge)
+        decisions.append(after)
+        previous.append(before)
+        delays.append(np.nan)
+        if after != UNDECIDED and after != before:
+            moved = bb_edges[(bb_edges > edge) & (bb_edges < edge + READ_AFTER)]
+            if moved.size != 1:
+                raise WaveformError(f"bb changes {moved.size} times after the edge at {edge:g} s")
+            delays[-1] = moved[0] - edge
+    return np.array(skews), np.array(decisions), np.array(previous), np.array(delays)
 
 
-def body(corner, offsets):
-    vdd, vddl = corner["vdd"], corner["vddl"]
-    return [
-        f"vdda vdda 0 {vdd}",
-        f"vddl vddl 0 {vddl}",
-        f"vddl_drive vddl_drive 0 {vddl}",
-        "",
-        "* one buffered reference net for the pfd and the sampler, as in pll_top",
-        f"vref_in ref_in 0 {clock_pwl([0.0] * len(offsets), vddl)}",
-        f"vdiv_in div_in 0 {clock_pwl(offsets, vddl)}",
-        "xref ref ref_in vddl_drive 0 sg13g2_buf_2",
-        "xdiv div div_in vddl_drive 0 sg13g2_buf_2",
-        "",
-        "xpfd ref div up up_b dn dn_b vddl 0 pfd",
-        "xbb ref dn bb vddl 0 bb_sampler",
-        "xbbload bb_out bb vddl_drive 0 sg13g2_buf_1",
-        "",
-        "* the pump as the pfd's load, ctl held",
-        "xcp dn dn_b up up_b cp_en ibias ctl vdda 0 charge_pump",
-        "xcpen cp_en cp_en_in vddl_drive 0 sg13g2_buf_1",
-        f"vcp_en cp_en_in 0 {vddl}",
-        f"vctl ctl 0 {CTL}",
-        "",
-    ]
+def clock_to_output(skews, delays, point):
+    """Delay of the change farthest from the decision point, and the longest delay of all."""
+    changed = np.isfinite(delays)
+    if not np.any(changed):
+        raise WaveformError("bb never changes, so the search found no decision point")
+    distance = np.where(changed, np.abs(skews - point), -1.0)
+    return float(delays[np.argmax(distance)]), float(np.nanmax(delays))
 
 
-def deck(corner, skews, name, plain_source, start, max_step):
-    offsets = [0.0] * LEAD_IN + list(skews)
-    stop = edge_time(len(offsets)) + 0.5e-9
-    circuit = body(corner, offsets)
-    lines = deck_head(corner, "pfd and bang-bang sampler, divided-clock edge swept") + circuit
-    lines += bias_lines("vdda", corner["vddl"], plain_source) + start
-    lines += [
-        "",
-        ".options method=trap rshunt=1e12",
-        ".control",
-        f"tran 1p {stop:.7e} 0 {max_step:g}",
-        f"write {name}.raw v(ref) v(div) v(bb)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def nearest(edges, time_point):
-    k = int(np.argmin(np.abs(edges - time_point)))
-    if abs(edges[k] - time_point) > PERIOD / 4:
-        raise WaveformError(f"no clock edge near {time_point:g} s")
-    return edges[k]
-
-
-def sweep(corner, skews, name, plain_source, start):
-    """Measured skew at the pfd pins and the sampler decision for every cycle."""
-    folder = corner["dir"]
-    run_with_step(lambda max_step: deck(corner, skews, name, plain_source, start, max_step),
-                  folder, name, MAX_STEPS)
-    wave = spice.read_raw(folder / f"{name}.raw")
-    t = wave["time"]
-    half = corner["vddl"] / 2
-    ref_edges = crossings(t, wave["v(ref)"], half, "rise")
-    div_edges = crossings(t, wave["v(div)"], half, "rise")
-    measured, decisions = [], []
-    for index in range(len(skews)):
-        cycle = LEAD_IN + index
-        nominal = edge_time(cycle)
-        ref_edge = nearest(ref_edges, nominal)
-        div_edge = nearest(div_edges, nominal + skews[index])
-        measured.append(div_edge - ref_edge)
-        decisions.append(logic_level(np.interp(nominal + READ_AFTER, t, wave["v(bb)"]),
-                                     corner["vddl"]))
-    return np.array(measured), np.array(decisions)
-
-
-def shuffled(values):
-    return np.random.default_rng(ORDER_SEED).permutation(values)
+def prepare(corner, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(f".include {Path(corner['header']).resolve()}\n")
+    (folder / "cells.spice").write_text(f".include {Path(corner['netlist']).resolve()}\n"
+                                        f".include {spice.STDCELLS}\n")
 
 
 def main():
     corner = spice.corner()
     if not corner["header"] or not corner["netlist"]:
-        raise spice.SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    plain_source = ".subckt bias " not in Path(corner["netlist"]).read_text().lower()
-    if plain_source and os.environ.get("PUMP_BIAS") != "source":
-        raise spice.SimulationError("the netlist holds no bias cell (PUMP_BIAS=source runs "
-                                    "with a plain current source)")
+        print("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+        return 1
+    folder = corner["dir"].resolve()
     begin = time.time()
-    # the clocks sit low at the start of every sweep, so one operating point serves both
-    start = [] if plain_source else seeded_nodesets(corner, body(corner, [0.0]), "vdda", corner["dir"])
-    coarse_skews, coarse = sweep(corner, shuffled(COARSE), "coarse", plain_source, start)
-    centre = decision_point(coarse_skews, coarse)
-    fine_programmed = centre + np.arange(-FINE_HALF_WIDTH, FINE_HALF_WIDTH + FINE_STEP / 2, FINE_STEP)
-    fine_skews, fine = sweep(corner, shuffled(fine_programmed), "fine", plain_source, start)
-    offset = decision_point(fine_skews, fine, FINE_ERRORS)
-    if abs(offset - centre) > 5e-12:
-        raise WaveformError(f"fine decision point {offset:g} s strays from the coarse {centre:g} s")
-    print(f"offset_ps = {offset * 1e12:.3f}", flush=True)
-    print(f"sampler bench: {time.time() - begin:.0f} s", file=sys.stderr)
+    try:
+        prepare(corner, folder)
+        try:
+            spice.run(DECK.read_text(), folder, "sampler")
+        except spice.SimulationError as error:
+            if "operating point" in str(error) or "gmin" in str(error).lower():
+                raise spice.SimulationError(f"no operating point at {corner['name']}: "
+                                            f"{error}") from None
+            raise
+        wave = spice.read_raw(folder / "sampler.raw")
+        skews, decisions, previous, delays = measure(wave["time"], wave["v(ref)"], wave["v(div)"],
+                                                     wave["v(bb)"], corner["vddl"])
+        offset, memory = search_point(skews, decisions, previous, RESOLUTION, MAX_ERRORS, NEAR)
+        clear, slowest = clock_to_output(skews, delays, offset)
+    except (spice.SimulationError, WaveformError, OSError, KeyError) as error:
+        print(f"sampler bench failed: {error}", file=sys.stderr)
+        return 1
+
+    cycles = " ".join(f"{s * 1e12:.2f}:{d}" for s, d in zip(skews, decisions))
+    print(f"# skew in ps and decision of each cycle: {cycles}")
+    if memory is None:
+        print("# no threshold shift with the previous decision at the smallest step")
+    else:
+        print(f"# threshold after a 1 minus after a 0: {memory * 1e12:.2f} ps")
+    print(f"# longest reference-to-bb delay, near the point: {slowest * 1e12:.0f} ps")
+    print(f"# {len(skews) + LEAD_IN} cycles, {time.time() - begin:.0f} s")
+    print(f"offset_ps = {offset * 1e12:.3f}")
+    print(f"clock_to_output_ps = {clear * 1e12:.1f}")
+    return 0
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, WaveformError, OSError, KeyError) as error:
-        print(f"sampler bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())
