@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import re
 import sys
 import time
 from pathlib import Path
@@ -271,24 +272,44 @@ def noise_parts(wave, total, groups=CTL_GROUPS, tolerance=0.02):
     return parts
 
 
-def measure_ctl_noise(corner, folder, band, ctl):
+def ctl_setting(corner, band, ctl, code, noise_run):
     lines = include_lines(corner) + band_params(band)
-    lines += [f".param code={DAC_CODES[0]}",
-              f".param ctl_guess={ctl:.6g}",
+    lines += [f".param code={code} ctl_guess={ctl:.6g}",
+              f".param cp_en_level={corner['vddl'] if noise_run else 0:.6g}",
               f".csparam code_a={DAC_CODES[0]} code_b={DAC_CODES[1]} ctl_target={ctl:.6g}",
-              f".csparam vddl_value={corner['vddl']:.6g}"]
+              f".csparam vddl_value={corner['vddl']:.6g} noise_run={int(noise_run)}"]
+    return "\n".join(lines) + "\n"
+
+
+def guess_lines(log):
+    """.nodeset lines from the node voltages that 'print all' wrote after an op."""
+    found = re.findall(r"^([a-z_][\w.]*) = ([-+0-9.eE]+)$", log, re.M)
+    items = [f"v({node})={float(value):.6g}" for node, value in found
+             if node not in ("ctl_low", "ctl_high", "lock_code", "ctl_lock")]
+    if not items:
+        raise JitterError("the ctl deck printed no operating point")
+    return [".nodeset " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
+
+
+def measure_ctl_noise(corner, folder, band, ctl):
     folder = Path(folder) / "ctl"
-    log = run_deck("jitter_ctl.sp", folder, "\n".join(lines) + "\n")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "guess.inc").write_text("\n")
+    log = run_deck("jitter_ctl.sp", folder, ctl_setting(corner, band, ctl, DAC_CODES[0], False))
     printed = spice.figures(log)
     for name in ("ctl_low", "ctl_high", "lock_code", "ctl_lock"):
         if name not in printed:
             raise JitterError(f"the ctl deck printed no {name}")
     if not printed["ctl_high"] > printed["ctl_low"]:
         raise JitterError("ctl does not rise with the dac code")
+    code = int(printed["lock_code"])
+
+    (folder / "guess.inc").write_text("\n".join(guess_lines(log)) + "\n")
+    run_deck("jitter_ctl.sp", folder, ctl_setting(corner, band, ctl, code, True))
     frequency, density = read_spectrum(folder / "ctl.raw", "onoise_spectrum")
     parts = noise_parts(spice.read_raw(folder / "ctl.raw"), density ** 2)
     return {"frequency": frequency, "density": density ** 2, "parts": parts,
-            "code": int(printed["lock_code"]), "ctl": printed["ctl_lock"]}
+            "code": code, "ctl": printed["ctl_lock"]}
 
 
 # all three at one corner

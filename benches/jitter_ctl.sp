@@ -1,7 +1,9 @@
 * noise voltage on ctl: loop filter, dac at the lock code and the pump enabled and idle
 
-* corner header, cells, kit standard cells and the run's values, written beside the deck
+* corner header, cells, kit standard cells and the run's values, written beside the deck, and
+* for the noise run the operating point of the first run as a starting guess
 .include setting.inc
+.include guess.inc
 
 vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
@@ -82,16 +84,23 @@ xfilter ctl 0 loop_filter
 xbias en_i ib_ring ib_ring ib_ring ib_ring ib_buf3 ib_buf2 ib_buf1 ib_buf0 ib_pre ib_pdum
 + ib_c2c ib_cp ib_dac vdda 0 bias
 
-* pfd with both clocks held low through kit buffers, so the pump steers into its dump node
-vs_ref ref_s 0 0
-rs_ref ref_s ref_in 1k
-xlref ref ref_in vddl 0 sg13g2_buf_2
-vs_div div_s 0 0
-rs_div div_s div_in 1k
-xldiv div div_in vddl 0 sg13g2_buf_1
-xpfd ref div up up_b dn dn_b vddl 0 pfd
-* the pump starts disabled and is enabled from the dac's operating point, see below
-vs_cp_en cp_en_s 0 0
+* The pump's steering inputs sit at the pfd's idle levels, driven by kit buffers on vddl. The
+* pfd itself is left out because its dynamic flops have no unique dc state, and with it the
+* deck finds no operating point.
+vs_up up_s 0 0
+rs_up up_s up_in 1k
+xlup up up_in vddl 0 sg13g2_buf_1
+vs_up_b up_b_s 0 {vddl}
+rs_up_b up_b_s up_b_in 1k
+xlup_b up_b up_b_in vddl 0 sg13g2_buf_1
+vs_dn dn_s 0 0
+rs_dn dn_s dn_in 1k
+xldn dn dn_in vddl 0 sg13g2_buf_1
+vs_dn_b dn_b_s 0 {vddl}
+rs_dn_b dn_b_s dn_b_in 1k
+xldn_b dn_b dn_b_in vddl 0 sg13g2_buf_1
+* the pump starts disabled in the first run and is enabled from the dac's operating point
+vs_cp_en cp_en_s 0 {cp_en_level}
 rs_cp_en cp_en_s cp_en 1k
 xlcp_en cp_en_i cp_en vddd 0 sg13g2_buf_1
 xcp dn dn_b up up_b cp_en_i ib_cp ctl vdda 0 charge_pump
@@ -130,13 +139,21 @@ iprobe 0 ctl dc 0 ac 1
 .options rshunt=1e12
 .nodeset v(ib_ring)=0.65 v(ib_cp)=0.65 v(ib_dac)=0.65 v(ctl)={ctl_guess}
 
-* Two codes give the dac law, the code nearest ctl_target is set, and the noise is taken there.
-* The codes are set by altering the bit sources, not by alterparam and reset, and the pump is
-* enabled last, so that each operating point starts from the one before. A cold start with the
-* pump enabled fails at the slow corner. Each op's plot is dropped after use, so the loop's
-* vectors stay in the constant plot.
+* The first run finds the lock code from the dac law of two codes and prints the operating
+* point with the pump enabled. The codes are set by altering the bit sources, not by alterparam
+* and reset, and the pump is enabled last, so that each operating point starts from the one
+* before. A cold start with the pump enabled fails at the slow corner, and .noise always starts
+* cold, so the noise run is a second run at the lock code with the first run's operating point
+* as its guess. Each op's plot is dropped after use, so the loop's vectors stay in the constant
+* plot.
 .control
 set strict_errorhandling
+if noise_run = 1
+  noise v(ctl) iprobe dec 10 1k 1g 1
+  setplot noise1
+  write ctl.raw all
+  quit
+end
 let code = code_b
 let stage = 0
 let bit = 0
@@ -179,13 +196,9 @@ while stage < 2
 end
 alter vs_cp_en dc = $&vddl_value
 op
-set measured = $&v(ctl)
-destroy all
 echo "lock_code = $&code"
-echo "ctl_lock = $measured"
-noise v(ctl) iprobe dec 10 1k 1g 1
-setplot noise1
-write ctl.raw all
+echo "ctl_lock = $&v(ctl)"
+print all
 .endc
 
 .end
