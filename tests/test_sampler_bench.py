@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fieldclock.sampler import decision_point, logic_level
+from fieldclock.sampler import UNDECIDED, decision_point, logic_level, search_point
 from fieldclock.waves import WaveformError, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -78,17 +78,202 @@ def test_logic_levels():
             logic_level(bad, 1.2)
 
 
-def pwl_points(text):
-    values = [float(x) for x in text[text.index("(") + 1:text.rindex(")")].split()]
-    return np.array(values[0::2]), np.array(values[1::2])
+PERIOD = 10e-9
+FIRST = 1e-9
+RISE = 30e-12
+VDDL = 1.2
 
 
-def test_divided_clock_offset_moves_its_edge_later():
+def sampler_model(skews, upper, lower, state=1):
+    """Decisions of a sampler whose threshold is upper after a 1 and lower after a 0."""
+    decisions, previous = [], []
+    for skew in skews:
+        previous.append(state)
+        state = int(skew < (upper if state else lower))
+        decisions.append(state)
+    return np.array(decisions), np.array(previous)
+
+
+def state_search(upper, lower, centre=-4e-12, span=32e-12, resolution=0.5e-12, cycles=24):
+    """The deck's search, run on sampler_model."""
+    low, high = [centre - span] * 2, [centre + span] * 2
+    skews, decisions, previous = [0.0], [], []
+    state = int(0.0 < upper)
+    decisions.append(state)
+    previous.append(1)
+    for _ in range(cycles - 1):
+        if high[state] - low[state] > 1.1 * resolution:
+            skew = (low[state] + high[state]) / 2
+        else:
+            skew = high[1] if state else low[0]
+        decision = int(skew < (upper if state else lower))
+        skews.append(skew)
+        decisions.append(decision)
+        previous.append(state)
+        if decision:
+            low[state] = skew
+        else:
+            high[state] = skew
+        state = decision
+        if max(h - l for h, l in zip(high, low)) < 1.1 * resolution:
+            break
+    return np.array(skews[1:]), np.array(decisions[1:]), np.array(previous[1:])
+
+
+@pytest.mark.parametrize("upper, lower", [(-3.0e-12, -4.7e-12), (12.3e-12, 9.9e-12),
+                                          (-20.2e-12, -21.0e-12)])
+def test_search_finds_the_middle_of_both_thresholds(upper, lower):
+    skews, decisions, previous = state_search(upper, lower)
+    point, memory = search_point(skews, decisions, previous, 0.75e-12)
+    assert point == pytest.approx((upper + lower) / 2, abs=0.26e-12)
+    assert memory == pytest.approx(upper - lower, abs=0.51e-12)
+
+
+def test_previous_levels_swapped_flip_the_threshold_shift():
+    skews, decisions, previous = state_search(-3.0e-12, -4.7e-12)
+    point, memory = search_point(skews, decisions, previous, 0.75e-12)
+    swapped, shift = search_point(skews, decisions, 1 - previous, 0.75e-12)
+    assert memory > 1e-12 and shift < -1e-12
+    assert swapped == pytest.approx(point, abs=1e-15)
+
+
+def test_sampler_without_memory_gives_one_boundary():
+    skews = np.array([-16, -8, -4, -2, -3, -2.5, -3, -2.5, -3, -2.5]) * 1e-12
+    decisions, previous = sampler_model(skews, -2.7e-12, -2.7e-12)
+    point, memory = search_point(skews, decisions, previous, 0.75e-12)
+    assert point == pytest.approx(-2.75e-12, abs=1e-15)
+    assert memory is None
+
+
+def test_coarse_bracket_fails():
+    skews = np.array([-16, -8, -4, 0, 4]) * 1e-12
+    decisions, previous = sampler_model(skews, -2e-12, -2e-12)
+    with pytest.raises(WaveformError):
+        search_point(skews, decisions, previous, 0.75e-12)
+
+
+def test_undecided_cycle_near_the_point_counts_as_an_error():
+    skews, decisions, previous = state_search(-3.0e-12, -4.7e-12)
+    point, _ = search_point(skews, decisions, previous, 0.75e-12)
+    near = int(np.argmin(np.abs(skews - point)))
+    far = int(np.argmax(np.abs(skews - point)))
+    blurred = decisions.copy()
+    blurred[near] = UNDECIDED
+    assert search_point(skews, blurred, previous, 0.75e-12, 1, 2e-12)[0] == pytest.approx(
+        point, abs=0.6e-12)
+    with pytest.raises(WaveformError):
+        search_point(skews, blurred, previous, 0.75e-12, 0, 2e-12)
+    blurred = decisions.copy()
+    blurred[far] = UNDECIDED
+    with pytest.raises(WaveformError):
+        search_point(skews, blurred, previous, 0.75e-12, 1, 2e-12)
+
+
+@pytest.mark.parametrize("bad", ["wrong_sense", "all_ones", "nan", "lengths", "previous",
+                                 "decision", "resolution"])
+def test_garbled_search_fails(bad):
+    skews, decisions, previous = state_search(-3.0e-12, -4.7e-12)
+    resolution = 0.75e-12
+    if bad == "wrong_sense":
+        decisions = 1 - decisions
+    elif bad == "all_ones":
+        decisions = np.ones_like(decisions)
+    elif bad == "nan":
+        skews[3] = np.nan
+    elif bad == "lengths":
+        previous = previous[:-1]
+    elif bad == "previous":
+        previous = previous * 2
+    elif bad == "decision":
+        decisions = decisions * 3
+    elif bad == "resolution":
+        resolution = 0.0
+    with pytest.raises(WaveformError):
+        search_point(skews, decisions, previous, resolution)
+
+
+def ramp(t, times, rise, low, high):
+    """Rising steps at times, each back to low half a period later."""
+    v = np.full(t.shape, float(low))
+    for edge in times:
+        v += (high - low) * (np.clip((t - edge) / rise, 0, 1)
+                             - np.clip((t - edge - PERIOD / 2) / rise, 0, 1))
+    return v
+
+
+def waveforms(skews, decisions, delay=700e-12, lead=0):
+    """ref, div and bb of a run with a lead-in cycle, the decision reached delay after each edge."""
+    cycles = len(skews) + 1
+    t = np.arange(0, FIRST + cycles * PERIOD, 1e-12)
+    edges = FIRST + np.arange(cycles) * PERIOD
+    ref = ramp(t, edges - RISE / 2, RISE, 0, VDDL)
+    div = ramp(t, edges + np.concatenate([[0.0], skews]) - RISE / 2, RISE, 0, VDDL)
+    bb = np.full(t.shape, VDDL * lead)
+    for edge, decision in zip(edges[1:], decisions):
+        bb[t >= edge + delay] = VDDL * decision
+    return t, ref, div, bb
+
+
+def test_bench_reads_skew_decision_and_previous_level():
     bench = load_bench()
-    offsets = [0.0, 3e-12, -4e-12]
-    t, v = pwl_points(bench.clock_pwl(offsets, 1.2))
-    edges = crossings(t, v, 0.6, "rise")
-    expected = [bench.edge_time(k) + o + bench.DRIVE_EDGE / 2 for k, o in enumerate(offsets)]
-    assert edges == pytest.approx(expected, abs=1e-15)
-    falls = crossings(t, v, 0.6, "fall")
-    assert falls[0] - edges[0] == pytest.approx(bench.PERIOD / 2, abs=1e-15)
+    skews = np.array([-6, 5, -2.5, -1, 4, 7, -8, 1.5, 2, -9, 3]) * 1e-12
+    decisions = (skews < 0).astype(int)
+    t, ref, div, bb = waveforms(skews, decisions)
+    measured, read, previous, delays = bench.measure(t, ref, div, bb, VDDL)
+    assert measured == pytest.approx(skews, abs=0.01e-12)
+    assert read.tolist() == decisions.tolist()
+    assert previous.tolist() == [0] + decisions[:-1].tolist()
+    changed = decisions != np.array(previous)
+    assert delays[changed] == pytest.approx([700e-12] * int(changed.sum()), abs=2e-12)
+    assert np.all(np.isnan(delays[~changed]))
+
+
+def test_bench_skew_sign_follows_the_divided_clock():
+    bench = load_bench()
+    skews = np.array([-6, 5, -2.5, -1, 4, 7, -8, 1.5, 2, -9, 3]) * 1e-12
+    t, ref, div, bb = waveforms(skews, (skews < 0).astype(int))
+    swapped = bench.measure(t, div, ref, bb, VDDL)[0]
+    assert swapped == pytest.approx(-skews, abs=0.01e-12)
+
+
+def test_clock_to_output_takes_the_change_farthest_from_the_point():
+    bench = load_bench()
+    skews = np.array([-10, -1, 1, 12]) * 1e-12
+    delays = np.array([700, 1200, np.nan, 650]) * 1e-12
+    assert bench.clock_to_output(skews, delays, 0.5e-12) == pytest.approx((650e-12, 1200e-12))
+    assert bench.clock_to_output(skews[::-1], delays[::-1], 0.5e-12) == pytest.approx(
+        (650e-12, 1200e-12))
+    assert bench.clock_to_output(skews, delays, 2.5e-12) == pytest.approx((700e-12, 1200e-12))
+    with pytest.raises(WaveformError):
+        bench.clock_to_output(skews, np.full(4, np.nan), 0.0)
+
+
+@pytest.mark.parametrize("bad", ["short", "no_div", "late_div", "mid_level", "cut"])
+def test_bench_rejects_broken_waveforms(bad):
+    bench = load_bench()
+    skews = np.linspace(-10, 10, bench.MIN_CYCLES) * 1e-12
+    decisions = (skews < 0).astype(int)
+    t, ref, div, bb = waveforms(skews, decisions)
+    if bad == "short":
+        t, ref, div, bb = waveforms(skews[:3], decisions[:3])
+    elif bad == "no_div":
+        div = np.zeros_like(div)
+    elif bad == "late_div":
+        div = np.interp(t - 1e-9, t, div)
+    elif bad == "mid_level":
+        bb = np.full(t.shape, VDDL / 2)
+    elif bad == "cut":
+        keep = t < t[-1] - PERIOD + 1e-9
+        t, ref, div, bb = t[keep], ref[keep], div[keep], bb[keep]
+    with pytest.raises(WaveformError):
+        bench.measure(t, ref, div, bb, VDDL)
+
+
+def test_bench_without_corner_settings_fails(monkeypatch, tmp_path):
+    bench = load_bench()
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main() == 1
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "missing.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "tests" / "cases" / "sampler_cells_missing.spice"))
+    assert bench.main() == 1
