@@ -1,16 +1,17 @@
 * ctl node: loop filter alone, and the filter with the pump, dac and ring gate loads
 
-* corner header, cells, kit standard cells, dac code and band, written beside the deck
+* corner header, cells, kit standard cells, dac code, band and ctl level, written beside the deck
 .include model_ctl.inc
 
 vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
 vddd vddd 0 {vddl}
 
-* ac current into the filter alone and into ctl
-iac_filter 0 filter dc 0 ac 1
+* ac voltage on the filter alone and on ctl, whose source currents give the admittances
+* ctl is held at its lock level, because with the dac setting it the whole deck found no operating point at the fast corner
+vfilter filter 0 dc 0 ac 1
 xfilter_alone filter 0 loop_filter
-iac_ctl 0 ctl dc 0 ac 1
+vctl ctl 0 dc {ctl_level} ac 1
 xfilter ctl 0 loop_filter
 
 * dac code bits through kit buffers, as in pll_top
@@ -98,16 +99,14 @@ xmib_c2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68
 + v(ph_p2)={vdd-0.15} v(ph_n2)={vdd-0.15} v(ph_p3)={vdd-0.15} v(ph_n3)={vdd-0.15}
 + v(ib_ring)=0.65 v(ib_cp)=0.35 v(ib_dac)=0.65 v(en)={vddl}
 
-.options rshunt=1e12
+* a 10 gohm shunt on every node lets newton through the bandgap npn at -40 c
+.options rshunt=1e10
 .control
 set strict_errorhandling
-op
-let ctl_op = v(ctl)
-print ctl_op
 ac dec 5 1e6 1e8
 set wr_singlescale
 set wr_vecnames
-wrdata model_ctl.txt v(filter) v(ctl)
+wrdata model_ctl.txt i(vfilter) i(vctl)
 .endc
 
 .end

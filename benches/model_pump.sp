@@ -43,7 +43,8 @@ xmib_dac ib_dac ib_dac 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68
 
 .nodeset v(ib_ring)=0.65 v(ib_cp)=0.35 v(ib_dac)=0.65 v(en)={vddl}
 
-.options method=trap rshunt=1e12
+* a 10 gohm shunt on every node lets newton through the bandgap npn at -40 c
+.options method=trap rshunt=1e10
 .control
 set strict_errorhandling
 tran 1p $&stop 0 $&max_step

@@ -187,19 +187,21 @@ def dac_law(codes, levels):
     return float(step), float(levels[0] - step * codes[0])
 
 
-def shunt_rc(frequencies, real, imaginary):
-    """R and C of a node from its impedance, as a resistor shunted by a capacitor.
+def shunt_rc(frequencies, admittance):
+    """R and C of a node from its admittance, as a resistor shunted by a capacitor.
 
-    The admittance at every frequency gives a conductance and a capacitance, and the
-    frequencies must agree on both within 5 %.
+    Every frequency gives a conductance and a capacitance, and the frequencies must agree
+    on both within 5 %.
     """
     frequencies = _finite(frequencies, "frequencies")
-    impedance = _finite(real, "impedance") + 1j * _finite(imaginary, "impedance")
-    if frequencies.shape != impedance.shape or frequencies.size < 2:
-        raise BlockError("frequencies and impedance must be equal-length lists of two or more")
-    if np.any(frequencies <= 0) or np.any(impedance == 0):
-        raise BlockError("frequencies must be positive and the impedance finite")
-    admittance = 1 / impedance
+    try:
+        admittance = np.asarray(admittance, dtype=complex)
+    except (TypeError, ValueError) as error:
+        raise BlockError("admittance is not numeric") from error
+    if frequencies.shape != admittance.shape or frequencies.size < 2:
+        raise BlockError("frequencies and admittance must be equal-length lists of two or more")
+    if np.any(frequencies <= 0) or not np.all(np.isfinite(admittance)):
+        raise BlockError("frequencies must be positive and the admittance finite")
     conductance = admittance.real
     capacitance = admittance.imag / (2 * np.pi * frequencies)
     if np.any(conductance <= 0) or np.any(capacitance <= 0):
@@ -210,14 +212,29 @@ def shunt_rc(frequencies, real, imaginary):
     return float(1 / np.mean(conductance)), float(np.mean(capacitance))
 
 
+def admittances(path):
+    """Frequencies and the admittances of the filter alone and of ctl, from wrdata.
+
+    The file holds the frequency and the real and imaginary parts of each source's
+    current, which flows out of the node for a positive admittance.
+    """
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BlockError(f"{path}: {error}") from error
+    if table.shape[1] != 5 or table.shape[0] < 2:
+        raise BlockError(f"{path}: expected five columns and two or more rows")
+    return table[:, 0], -(table[:, 1] + 1j * table[:, 2]), -(table[:, 3] + 1j * table[:, 4])
+
+
 # divider
 
-def chain_delay(stages):
+def chain_delay(stages, tolerance):
     """Delay through a chain of clocked stages, from the edge times at each stage's output.
 
     stages lists edge times from the input to the output. Each output edge is traced back
     to the latest edge before it at the stage's input, and the delays are summed. The
-    result is the mean over the last output edges, every one of which must trace back.
+    result is the mean over the output edges, whose delays must agree within tolerance.
     """
     stages = [_finite(edges, f"stage {k} edges") for k, edges in enumerate(stages)]
     if len(stages) < 2:
@@ -235,6 +252,8 @@ def chain_delay(stages):
             totals.append(total)
     if not totals:
         raise BlockError("no output edge traces back to the input")
+    if np.ptp(totals) > tolerance:
+        raise BlockError(f"the delays of the output edges differ: {np.round(totals, 12)} s")
     return float(np.mean(totals))
 
 
@@ -258,6 +277,7 @@ LOCK_LEAD, LOCK_READ = 1, 2
 ONE_SIDED = 2e-9
 CURRENT_WINDOW = (0.9e-9, 1.9e-9)
 SETTLED_CHARGE = 0.05e-15
+
 # the fine sweep must cover half a coarse step and the coarse run's 1.3 ps error
 COARSE = np.arange(-22, 22.1, 4) * 1e-12
 FINE_STEP = 0.5e-12
@@ -272,9 +292,12 @@ PUMP_MAX_STEP = 20e-12
 FINE_MAX_STEP = 5e-12
 FINE_PERIOD = 4e-9
 
+# the divided edges before 15 ns differ by 50 ps in delay at the slow corner, so two later ones
+# are read and must agree
 DIVIDER_STEPS = 50
-DIVIDER_STOP = 21e-9
-DIVIDER_FROM = 5e-9
+DIVIDER_STOP = 31e-9
+DIVIDER_FROM = 15e-9
+DIVIDER_SPREAD = 5e-12
 RING_SWING = 0.44
 AC_FREQUENCIES = (1e6, 50e6)
 
@@ -414,32 +437,20 @@ def dac_params(corner, folder, seconds):
     return {"dac_step_v": step, "dac_offset_v": offset}
 
 
-def ctl_params(corner, folder, band, code, seconds):
+def ctl_params(corner, folder, band, code, ctl, seconds):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "model_ctl.inc").write_text(
-        "\n".join(_lines(corner, [f".param code={code} band={band}"])) + "\n")
+        "\n".join(_lines(corner, [f".param code={code} band={band} ctl_level={ctl:.6g}"])) + "\n")
     _timed("ctl", seconds, BENCHES / "model_ctl.sp", folder, "model_ctl")
-    table = _ac_table(folder / "model_ctl.txt")
+    frequencies, filter_alone, node = admittances(folder / "model_ctl.txt")
     low, high = AC_FREQUENCIES
-    inside = (table[:, 0] >= low * 0.999) & (table[:, 0] <= high * 1.001)
-    f = table[inside, 0]
-    r_filter, c_filter = shunt_rc(f, table[inside, 1], table[inside, 2])
-    _, c_node = shunt_rc(f, table[inside, 3], table[inside, 4])
+    inside = (frequencies >= low * 0.999) & (frequencies <= high * 1.001)
+    r_filter, c_filter = shunt_rc(frequencies[inside], filter_alone[inside])
+    _, c_node = shunt_rc(frequencies[inside], node[inside])
     if not c_node > c_filter:
         raise BlockError("ctl holds less capacitance than the filter alone")
     return {"r_filter_ohm": r_filter, "c_filter_f": c_filter, "c_ctl_f": c_node - c_filter}
-
-
-def _ac_table(path):
-    """frequency, then real and imaginary parts of v(filter) and v(ctl), from wrdata."""
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BlockError(f"{path}: {error}") from error
-    if table.shape[1] != 5 or table.shape[0] < 2:
-        raise BlockError(f"{path}: expected five columns and two or more rows")
-    return table
 
 
 def divider_params(corner, folder, seconds):
@@ -461,9 +472,9 @@ def divider_params(corner, folder, seconds):
               crossings(t, wave["v(clk)"], level, "both")]
     divided = crossings(t, wave["v(div)"], level, "rise")
     divided = divided[divided >= DIVIDER_FROM]
-    if divided.size == 0:
-        raise BlockError("the divider gave no divided edge")
-    return {"divider_delay_s": chain_delay(stages + [divided])}
+    if divided.size < 2:
+        raise BlockError(f"the divider gave {divided.size} divided edges after {DIVIDER_FROM} s")
+    return {"divider_delay_s": chain_delay(stages + [divided], DIVIDER_SPREAD)}
 
 
 def measure(corner, folder, all_bands=False):
@@ -476,8 +487,9 @@ def measure(corner, folder, all_bands=False):
                     "ln_curve": values["ln_curve"]})
     values.update(dac_params(corner, folder / "dac", seconds))
     code = int(np.clip(round((ctl - values["dac_offset_v"]) / values["dac_step_v"]), 0, 1023))
-    values.update(ctl_params(corner, folder / "ctl", band, code, seconds))
-    values.update(pump_params(corner, folder, float(np.clip(ctl, 0.25, 0.85)), seconds))
+    ctl = float(np.clip(ctl, 0.25, 0.85))
+    values.update(ctl_params(corner, folder / "ctl", band, code, ctl, seconds))
+    values.update(pump_params(corner, folder, ctl, seconds))
     values.update(divider_params(corner, folder / "divider", seconds))
     params = LoopParams(corner=corner["name"], reference_hz=REFERENCE, n=N, ctl_mid=MID_CTL,
                         **values)

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fieldclock.blocks import (BlockError, _ac_table, analysis_temperature, chain_delay,
+from fieldclock.blocks import (BlockError, admittances, analysis_temperature, chain_delay,
                                clock_pwl, dac_law, drift, lock_ctl, nearest_band, pulse_timing,
                                pump_currents, ring_law, sampler_offset, shunt_rc)
 
@@ -213,37 +213,37 @@ def test_dac_law_fails(codes, levels):
         dac_law(codes, levels)
 
 
-def rc_impedance(frequencies, r, c):
-    return r / (1 + 2j * np.pi * np.asarray(frequencies) * r * c)
+def rc_admittance(frequencies, r, c):
+    return 1 / r + 2j * np.pi * np.asarray(frequencies) * c
 
 
 def test_shunt_rc_known_answer():
     f = np.logspace(6, 8, 11)
-    z = rc_impedance(f, 12e3, 0.66e-12)
-    assert shunt_rc(f, z.real, z.imag) == pytest.approx((12e3, 0.66e-12), rel=1e-9)
-    z = rc_impedance(f, 12e3, 1.32e-12)
-    assert shunt_rc(f, z.real, z.imag)[1] == pytest.approx(1.32e-12, rel=1e-9)
+    assert shunt_rc(f, rc_admittance(f, 12e3, 0.66e-12)) == pytest.approx((12e3, 0.66e-12),
+                                                                         rel=1e-9)
+    assert shunt_rc(f, rc_admittance(f, 12e3, 1.32e-12))[1] == pytest.approx(1.32e-12, rel=1e-9)
+    assert shunt_rc(f, rc_admittance(f, 24e3, 0.66e-12))[0] == pytest.approx(24e3, rel=1e-9)
 
 
 def test_shunt_rc_fails_on_an_inductive_or_frequency_dependent_node():
     f = np.logspace(6, 8, 11)
-    z = rc_impedance(f, 12e3, 0.66e-12)
     with pytest.raises(BlockError):
-        shunt_rc(f, z.real, -z.imag)
-    z = rc_impedance(f, 12e3, 0.66e-12) + 1e3
+        shunt_rc(f, np.conj(rc_admittance(f, 12e3, 0.66e-12)))
     with pytest.raises(BlockError):
-        shunt_rc(f, z.real, z.imag)
+        shunt_rc(f, 1 / (1 / rc_admittance(f, 12e3, 0.66e-12) + 1e3))
+    with pytest.raises(BlockError):
+        shunt_rc(f, -rc_admittance(f, 12e3, 0.66e-12))
 
 
-def test_ac_table_reads_wrdata_and_refuses_a_garbled_file(tmp_path):
-    table = _ac_table(CASES / "ac.txt")
-    assert table.shape == (3, 5)
-    r, c = shunt_rc(table[:, 0], table[:, 1], table[:, 2])
-    assert (r, c) == pytest.approx((12e3, 0.66e-12), rel=1e-4)
+def test_admittances_read_wrdata_and_refuse_a_garbled_file(tmp_path):
+    f, filter_alone, node = admittances(CASES / "ac.txt")
+    assert f.tolist() == [1e6, 1e7, 1e8]
+    assert shunt_rc(f, filter_alone) == pytest.approx((12e3, 0.66e-12), rel=1e-6)
+    assert shunt_rc(f, node) == pytest.approx((12e3, 1.1e-12), rel=1e-6)
     with pytest.raises(BlockError):
-        _ac_table(CASES / "ac_garbled.txt")
+        admittances(CASES / "ac_garbled.txt")
     with pytest.raises(BlockError):
-        _ac_table(tmp_path / "missing.txt")
+        admittances(tmp_path / "missing.txt")
 
 
 # divider
@@ -253,11 +253,19 @@ def test_chain_delay_known_answer():
     first = clock[::2] + 56e-12
     second = first[::4] + 194e-12
     output = second[::4] + 160e-12
-    assert chain_delay([clock, first, second, output]) == pytest.approx(410e-12, abs=1e-15)
+    assert chain_delay([clock, first, second, output], 1e-12) == pytest.approx(410e-12, abs=1e-15)
+
+
+def test_chain_delay_fails_on_unsettled_edges():
+    clock = np.arange(0, 20e-9, 0.3125e-9)
+    output = clock[[20, 52]] + np.array([60e-12, 110e-12])
+    assert chain_delay([clock, output], 60e-12) == pytest.approx(85e-12)
+    with pytest.raises(BlockError):
+        chain_delay([clock, output], 5e-12)
 
 
 def test_chain_delay_fails_without_input_edges():
     with pytest.raises(BlockError):
-        chain_delay([np.array([5e-9]), np.array([1e-9, 2e-9])])
+        chain_delay([np.array([5e-9]), np.array([1e-9, 2e-9])], 1e-12)
     with pytest.raises(BlockError):
-        chain_delay([np.array([1e-9])])
+        chain_delay([np.array([1e-9])], 1e-12)
