@@ -6,7 +6,7 @@ xnrf ibias ibias vss vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64
 xnsk sd ibias vss vss sg13_lv_nmos w=36u l=2u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u ; nine fingers at 0.13 V give 50 uA, and xnpr sits at the same vds, so the ratios track
 xnsa na en sd vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=16.68u pd=8.76u ; 5 mV at 50 uA, which the sink in weak inversion does not notice
 xnsc xn nc na vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; cascode at 3 uA/um holds the sink at 0.13 V for any ctl from 0.25 V
-xhnu nu enb sd vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; takes the sink to dump while disabled
+xhnu nu enb sd vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; takes the sink to dump while disabled, where its drop does not matter
 xnse dump nc nu vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; copy of xnsc, so nc gives and takes the same channel charge when the paths swap
 
 * source, mirrored through a cascoded pmos diode
@@ -16,9 +16,9 @@ xnpm nm nc nr vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xppr pr pb vdda vdda sg13_lv_pmos w=1.25u l=1u as=0.425p ad=0.425p ps=3.18u pd=3.18u ; one 1.25 um finger, vsg 0.68 V at 5 uA/um so pb stays below 1.2 V
 xppk pb pc pr pr sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode from the same pc, so xppr sees the source's vds
 xpsr ps pb vdda vdda sg13_lv_pmos w=11.25u l=1u ng=9 as=2.325p ad=2.325p ps=16.22u pd=16.22u ; nine fingers of xppr, 50 uA
-xhpa pa enb ps vdda sg13_hv_pmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; the drop only takes from xpsr's vsd margin
+xhpa pa enb ps vdda sg13_hv_pmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 60 mV at 50 uA, taken from xpsr's vsd margin and not from the steering pair's
 xpsk xp pc pa pa sg13_lv_pmos w=8u l=0.3u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; leaves 0.4 V for the steering pair at ctl 0.85 V and vdda 1.71 V
-xhpu pu ene ps vdda sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; takes the source to dump while disabled
+xhpu pu ene ps vdda sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; takes the source to dump while disabled, where its drop does not matter
 xpse dump pc pu pu sg13_lv_pmos w=8u l=0.3u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; copy of xpsk
 
 * cascode gate voltages
@@ -52,19 +52,19 @@ xpfk dump pc fp fp sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4
 
 * enable
 xhpe enr en vdda vdda sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; en has no 1.2 V supply here, so a weak hv pmos loads the hv inverter
-xhne enr en vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhne enr en vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; overpowers xhpe with 1.14 V on its gate
 xhpf enh enr vdda vdda sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; the weak stage sees one small gate, so en falling turns the paths round in 2 ns
-xhnf enh enr vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhnf enh enr vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; half of xhpf, the hv nmos being twice as strong
 xhpg enb enh vdda vdda sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the 45 fF of xhpa and xhnu in 0.5 ns
-xhng enb enh vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xhph ene enb vdda vdda sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; one stage later than enb, so xhpa conducts before xhpu opens
-xhnh ene enb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhng enb enh vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of xhpg
+xhph ene enb vdda vdda sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; one stage after enb, so at enable xhpa is on before xhpu turns off
+xhnh ene enb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; half of xhph
 
 * dump load, the follower's dominant pole
 xcd dump vss cap_cmim w=18u l=18u
 
-* pc holds through the swap of the source paths, whose cascodes couple 10 fC into it
-xcpc pc vdda cap_cmim w=26u l=26u
+* pc decoupling
+xcpc pc vdda cap_cmim w=26u l=26u ; 1 pF, because the swap of the source paths at enable moved the bare pc by 0.17 V for several ns
 
 * start near the working point
 .nodeset v(ibias)=0.35 v(pb)=1.13 v(pc)=0.74 v(nc)=0.51 v(xp)=0.66 v(xn)=0.45 v(dump)=0.53

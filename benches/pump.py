@@ -12,7 +12,7 @@ from fieldclock.waves import WaveformError  # noqa: E402
 DECK = Path(__file__).with_suffix(".sp")
 
 # a transient can stall at a pwl breakpoint for one maximum step and run through with a near one
-MAX_STEPS = (4e-12, 3.9e-12, 4.1e-12)
+MAX_STEPS = (3.9e-12, 4e-12, 4.1e-12)
 
 
 def prepare(corner, folder, step):
