@@ -370,7 +370,7 @@ def measure(wave, vdd, vddl):
     figures["restart_pct"] = farthest(percents, 100.0)
 
     idle = cycle_start(reads["idle"])
-    figures["off_leakage_na"] = mean_current(t, into_ctl, idle, idle + PERIOD) * 1e9
+    figures["off_leakage_pa"] = mean_current(t, into_ctl, idle, idle + PERIOD) * 1e12
     figures["off_charge_fc"] = worst([cycle_charge(t, into_ctl, c) for c in reads["off"]]) * 1e15
     figures["pump_off_power_uw"] = vdd * mean_current(t, pump_supply, idle, idle + PERIOD) * 1e6
     return figures

@@ -136,7 +136,7 @@ def test_garbled_dac_sweep_fails(bad):
 
 
 def synthetic_run(up=48e-6, down=50e-6, charge_per_cycle=0.4e-15, down_sign=-1,
-                  restart=(90.0, 97.0), restart_charge=25e-15, leakage=2e-9, off=0.3e-15,
+                  restart=(90.0, 97.0), restart_charge=25e-15, leakage=2e-12, off=0.3e-15,
                   stop_early=0.0):
     """A waveform in the bench's own schedule with known pump currents and charges."""
     offsets, enabled, reads = pump.schedule()
@@ -177,7 +177,7 @@ def test_bench_reads_known_charges_and_currents():
         assert figures[f"pump_power_{name}_uw"] == pytest.approx(108, rel=1e-3)
     assert figures["pfd_power_uw"] == pytest.approx(12, rel=1e-3)
     assert figures["pump_off_power_uw"] == pytest.approx(108, rel=1e-3)
-    assert figures["off_leakage_na"] == pytest.approx(2, abs=0.01)
+    assert figures["off_leakage_pa"] == pytest.approx(2, abs=0.01)
     assert figures["off_charge_fc"] == pytest.approx(0.3, abs=0.01)
 
 
@@ -211,8 +211,8 @@ def test_restart_before_the_pump_settles_fails():
 
 
 def test_off_readings_keep_their_sign():
-    figures = pump.measure(synthetic_run(leakage=-3e-9, off=-0.6e-15), 1.8, 1.2)
-    assert figures["off_leakage_na"] == pytest.approx(-3, abs=0.01)
+    figures = pump.measure(synthetic_run(leakage=-3e-12, off=-0.6e-15), 1.8, 1.2)
+    assert figures["off_leakage_pa"] == pytest.approx(-3, abs=0.01)
     assert figures["off_charge_fc"] == pytest.approx(-0.6, abs=0.01)
 
 
