@@ -29,6 +29,7 @@ GUESS_GHZ = {0: 6.0, LAST_BAND: 1.2}
 PHASE_STEPS = 200
 SETTLE = 6
 CYCLES = 12
+TOLERANCE = 0.02
 
 
 # op stepping and node shunt, tried in this order
@@ -92,6 +93,7 @@ def main():
     started = time.time()
 
     # band from the fastest and slowest band at mid ctl
+    # every mismatch sample searches its own setting, as the band search and the loop do on a part
     ends = [search_point(band, MID_CTL, GUESS_GHZ[band] * 1e9) for band in (0, LAST_BAND)]
     first, last = (ck0_frequency(wave) for wave in simulate(corner, "band", ends))
     band = nearest_band(1 / first, 1 / last, TARGET, LAST_BAND + 1)
@@ -108,6 +110,11 @@ def main():
     wave = simulate(corner, "phases", [point])[0]
     start = SETTLE * period
     table, measured = phase_table(edges(wave), start, CYCLES)
+    if abs(measured * TARGET - 1) > TOLERANCE:
+        raise PhaseError(f"the setting runs at {1 / measured / 1e9:.4f} GHz")
+
+    # duty from the differential crossings, as a cml receiver sees the clock; the single-ended
+    # duty against each pin's own mid-level follows the edge shape and is printed beside it
     result = figures(table, measured)
     quadrature = spacing_errors(table, measured)
     octant = spacing_errors(table, measured, step=1)
