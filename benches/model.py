@@ -12,6 +12,7 @@ from fieldclock import spice  # noqa: E402
 from fieldclock.blocks import BlockError, measure  # noqa: E402
 from fieldclock.ring import RingError  # noqa: E402
 from fieldclock.waves import WaveformError  # noqa: E402
+from model import runs  # noqa: E402
 
 PARAMS_FILE = "loop_params.json"
 
@@ -24,7 +25,7 @@ def block_figures(params, found):
     """Measured parameters in the units of the datasheet."""
     band = found["band"]
     figures = {"band": band, "lock_ctl_v": found["ctl"], "preset_code": found["code"],
-               "f_band_ghz": 1e-9 * 2.718281828459045 ** params.ln_f_band[band],
+               "f_band_ghz": 1e-9 * math.exp(params.ln_f_band[band]),
                "kvco_pct_per_v": 100 * params.ln_slope, "ln_curve_per_v2": params.ln_curve,
                "drift_ppm_per_k": 1e6 * params.drift_per_kelvin,
                "pump_up_ua": 1e6 * params.pump_up_a, "pump_down_ua": 1e6 * params.pump_down_a,
@@ -37,14 +38,12 @@ def block_figures(params, found):
                "divider_delay_ps": 1e12 * params.divider_delay_s}
     for step, name in ((-1, "faster"), (1, "slower")):
         if 0 <= band + step <= 15:
-            figures[f"band_step_{name}_pct"] = 100 * (2.718281828459045 ** (
-                params.ln_f_band[band + step] - params.ln_f_band[band]) - 1)
+            figures[f"band_step_{name}_pct"] = 100 * math.expm1(
+                params.ln_f_band[band + step] - params.ln_f_band[band])
     return figures
 
 
 def lock_time(params):
-    from model import runs
-
     result = runs.lock_time(params)
     if not math.isfinite(result):
         raise ModelError("the model does not lock from every start")
@@ -59,13 +58,14 @@ def main():
     folder = Path(corner["dir"]).resolve()
     all_bands = os.environ.get("MODEL_ALL_BANDS") == "1"
 
-    params, found, seconds = measure(corner, folder, all_bands)
+    found = {}
+    params = measure(corner, folder, all_bands, found)
     params.dump(folder / PARAMS_FILE)
     target = os.environ.get("MODEL_PARAMS_OUT")
     if target:
         params.dump(target)
     figures = block_figures(params, found)
-    figures.update({f"spice_{name}_s": value for name, value in seconds.items()})
+    figures.update({f"spice_{name}_s": value for name, value in found["seconds"].items()})
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)

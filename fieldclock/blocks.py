@@ -379,7 +379,7 @@ def lock_ctl(law):
     return float(min(real, key=lambda c: abs(c - MID_CTL)))
 
 
-def pump_params(corner, folder, ctl, seconds):
+def pump_params(corner, folder, ctl, guess, seconds):
     """Pump currents, net charge, pfd timing and the sampler's decision point at ctl."""
     folder = Path(folder)
     vddl = corner["vddl"]
@@ -387,7 +387,7 @@ def pump_params(corner, folder, ctl, seconds):
 
     def run(name, offsets, period, max_step):
         edges = FIRST_EDGE + period * np.arange(len(offsets))
-        lines = _lines(corner, [f".param ctl_level={ctl:.6g}",
+        lines = _lines(corner, [*guess, f".param ctl_level={ctl:.6g}",
                                 f"vref_in ref_in 0 {clock_pwl(edges, period, vddl)}",
                                 f"vdiv_in div_in 0 {clock_pwl(edges + offsets, period, vddl)}",
                                 f".csparam stop={edges[-1] + period:.6e} max_step={max_step:g}"])
@@ -434,7 +434,21 @@ def dac_params(corner, folder, seconds):
     if "ctl_low" not in printed or "ctl_high" not in printed:
         raise BlockError("the dac deck printed no ctl")
     step, offset = dac_law(DAC_CODES, (printed["ctl_low"], printed["ctl_high"]))
-    return {"dac_step_v": step, "dac_offset_v": offset}
+    return {"dac_step_v": step, "dac_offset_v": offset}, bias_guess(printed)
+
+
+def bias_guess(printed):
+    """.nodeset lines for the bias cell's own nodes, from an operating point that converged.
+
+    The pump deck's operating point from a cold start fails at the fast corner, as the
+    whole deck's does, unless the bandgap starts near its working point.
+    """
+    nodes = {name: value for name, value in printed.items()
+             if name.startswith("xbias.") and name.count(".") == 1}
+    if "xbias.vbg" not in nodes:
+        raise BlockError("the operating point holds no bias node")
+    items = [f"v({name})={value:.6g}" for name, value in sorted(nodes.items())]
+    return [".nodeset " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
 
 
 def ctl_params(corner, folder, band, code, ctl, seconds):
@@ -477,20 +491,26 @@ def divider_params(corner, folder, seconds):
     return {"divider_delay_s": chain_delay(stages + [divided], DIVIDER_SPREAD)}
 
 
-def measure(corner, folder, all_bands=False):
-    """LoopParams of the corner from the block runs, and seconds of ngspice by block."""
+def measure(corner, folder, all_bands=False, details=None):
+    """LoopParams of the corner from the block runs in folder.
+
+    details, a dict if given, receives the chosen band, the lock ctl and DAC code, and the
+    seconds of ngspice spent on each block.
+    """
     folder = Path(folder)
     seconds = {}
     ring = Ring(corner, folder / "ring", seconds)
     band, values = ring_params(ring, all_bands)
     ctl = lock_ctl({"level": values["ln_f_band"][band], "ln_slope": values["ln_slope"],
                     "ln_curve": values["ln_curve"]})
-    values.update(dac_params(corner, folder / "dac", seconds))
+    dac, guess = dac_params(corner, folder / "dac", seconds)
+    values.update(dac)
     code = int(np.clip(round((ctl - values["dac_offset_v"]) / values["dac_step_v"]), 0, 1023))
     ctl = float(np.clip(ctl, 0.25, 0.85))
     values.update(ctl_params(corner, folder / "ctl", band, code, ctl, seconds))
-    values.update(pump_params(corner, folder, ctl, seconds))
+    values.update(pump_params(corner, folder, ctl, guess, seconds))
     values.update(divider_params(corner, folder / "divider", seconds))
-    params = LoopParams(corner=corner["name"], reference_hz=REFERENCE, n=N, ctl_mid=MID_CTL,
-                        **values)
-    return params, {"band": band, "ctl": ctl, "code": code, "ring_jobs": ring.jobs}, seconds
+    if details is not None:
+        details.update(band=band, ctl=ctl, code=code, seconds=seconds)
+    return LoopParams(corner=corner["name"], reference_hz=REFERENCE, n=N, ctl_mid=MID_CTL,
+                      **values)

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fieldclock.blocks import (BlockError, admittances, analysis_temperature, chain_delay,
+from fieldclock.blocks import (BlockError, admittances, analysis_temperature, bias_guess, chain_delay,
                                clock_pwl, dac_law, drift, lock_ctl, nearest_band, pulse_timing,
                                pump_currents, ring_law, sampler_offset, shunt_rc)
 
@@ -211,6 +211,15 @@ def test_dac_law_known_answer_in_both_orders():
 def test_dac_law_fails(codes, levels):
     with pytest.raises(BlockError):
         dac_law(codes, levels)
+
+
+def test_bias_guess_keeps_the_bias_cell_nodes_only():
+    printed = {"xbias.vbg": 1.19, "xbias.gbg": 0.61, "xbias.xr1.n1": 0.3, "ctl_low": 0.4,
+               "xdac.pb": 1.2}
+    lines = bias_guess(printed)
+    assert lines == [".nodeset v(xbias.gbg)=0.61 v(xbias.vbg)=1.19"]
+    with pytest.raises(BlockError):
+        bias_guess({"ctl_low": 0.4})
 
 
 def rc_admittance(frequencies, r, c):
