@@ -13,8 +13,9 @@ from fieldclock.waves import WaveformError, crossings  # noqa: E402
 
 DECK = Path(__file__).with_suffix(".sp")
 
-# the deck steers on bb 3 ns after each reference edge, and the next edge comes 10 ns later
-READ_AFTER = 2.5e-9
+# bb is read just before the next reference edge, as the logic reads it, because near the point
+# the latch can take a decision and drop it again within 3 ns
+READ_AFTER = 9e-9
 PREVIOUS_BEFORE = 1e-9
 LEAD_IN = 1
 MIN_CYCLES = 12
@@ -39,6 +40,8 @@ def measure(t, ref, div, bb, vddl):
     """Skew, decision and previous output of every cycle after the lead-in, and the delay from
     the reference edge to bb where bb changes (NaN where it holds).
 
+    A cycle whose bb changes more than once is undecided.
+
     Skew is the divided-clock edge minus the reference edge at the pfd pins, so a positive
     offset means the loop locks with the divided clock late.
     """
@@ -60,15 +63,15 @@ def measure(t, ref, div, bb, vddl):
                                 f"reference edge at {edge:g} s")
         before = logic_level(np.interp(edge - PREVIOUS_BEFORE, t, bb), vddl)
         after = level(np.interp(edge + READ_AFTER, t, bb), vddl)
+        moved = bb_edges[(bb_edges > edge) & (bb_edges < edge + READ_AFTER)]
+        delays.append(np.nan)
+        if moved.size > 1:
+            after = UNDECIDED
+        elif after != UNDECIDED and after != before:
+            delays[-1] = moved[0] - edge
         skews.append(pair - edge)
         decisions.append(after)
         previous.append(before)
-        delays.append(np.nan)
-        if after != UNDECIDED and after != before:
-            moved = bb_edges[(bb_edges > edge) & (bb_edges < edge + READ_AFTER)]
-            if moved.size != 1:
-                raise WaveformError(f"bb changes {moved.size} times after the edge at {edge:g} s")
-            delays[-1] = moved[0] - edge
     return np.array(skews), np.array(decisions), np.array(previous), np.array(delays)
 
 

@@ -48,12 +48,13 @@ set num_threads=1
 set filetype=binary
 save v(ref) v(div) v(dn) v(bb) v(vddl)
 
-* search settings: most cycles, the span searched around the centre, resolution, decision read time
+* search settings: most cycles, the span searched around the centre, resolution, and the time
+* after each edge at which bb is read
 let cycles = 24
 let centre = -4e-12
 let span = 32e-12
 let resolution = 0.5e-12
-let read = 3e-9
+let read = 9.5e-9
 
 * the sampler's threshold can depend on its previous decision, so each cycle bisects the bracket
 * that belongs to the decision just made, or crosses to the other state once that bracket is

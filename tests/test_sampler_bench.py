@@ -277,3 +277,15 @@ def test_bench_without_corner_settings_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "missing.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "tests" / "cases" / "sampler_cells_missing.spice"))
     assert bench.main() == 1
+
+
+def test_bench_takes_a_dropped_decision_as_undecided():
+    bench = load_bench()
+    skews = np.array([-6, 5, -2.5, -1, 4, 7, -8, 1.5, 2, -9, 3]) * 1e-12
+    decisions = (skews < 0).astype(int)
+    t, ref, div, bb = waveforms(skews, decisions)
+    edge = FIRST + 2 * PERIOD
+    bb[(t > edge + 1.6e-9) & (t < edge + 3.1e-9)] = VDDL
+    read = bench.measure(t, ref, div, bb, VDDL)[1]
+    assert read[1] == UNDECIDED
+    assert np.delete(read, 1).tolist() == np.delete(decisions, 1).tolist()
