@@ -13,10 +13,8 @@ from fieldclock.waves import WaveformError, crossings  # noqa: E402
 
 DECK = Path(__file__).with_suffix(".sp")
 
-# bb is read just before the next reference edge, as the logic reads it, because near the point
-# the latch can take a decision and drop it again within 3 ns
 READ_AFTER = 9e-9
-PREVIOUS_BEFORE = 1e-9
+PREVIOUS_BEFORE = 0.5e-9
 LEAD_IN = 1
 MIN_CYCLES = 12
 PAIR_WINDOW = 0.2e-9
@@ -40,7 +38,8 @@ def measure(t, ref, div, bb, vddl):
     """Skew, decision and previous output of every cycle after the lead-in, and the delay from
     the reference edge to bb where bb changes (NaN where it holds).
 
-    A cycle whose bb changes more than once is undecided.
+    Near the point the latch can take a decision and drop it again, so a cycle counts by the
+    level that the logic reads before the next edge, and such a cycle gives no delay.
 
     Skew is the divided-clock edge minus the reference edge at the pfd pins, so a positive
     offset means the loop locks with the divided clock late.
@@ -65,9 +64,7 @@ def measure(t, ref, div, bb, vddl):
         after = level(np.interp(edge + READ_AFTER, t, bb), vddl)
         moved = bb_edges[(bb_edges > edge) & (bb_edges < edge + READ_AFTER)]
         delays.append(np.nan)
-        if moved.size > 1:
-            after = UNDECIDED
-        elif after != UNDECIDED and after != before:
+        if after != UNDECIDED and after != before and moved.size == 1:
             delays[-1] = moved[0] - edge
         skews.append(pair - edge)
         decisions.append(after)

@@ -279,13 +279,25 @@ def test_bench_without_corner_settings_fails(monkeypatch, tmp_path):
     assert bench.main() == 1
 
 
-def test_bench_takes_a_dropped_decision_as_undecided():
+def test_bench_counts_a_dropped_decision_by_its_final_level():
     bench = load_bench()
     skews = np.array([-6, 5, -2.5, -1, 4, 7, -8, 1.5, 2, -9, 3]) * 1e-12
     decisions = (skews < 0).astype(int)
     t, ref, div, bb = waveforms(skews, decisions)
     edge = FIRST + 2 * PERIOD
     bb[(t > edge + 1.6e-9) & (t < edge + 3.1e-9)] = VDDL
+    read, _, delays = bench.measure(t, ref, div, bb, VDDL)[1:]
+    assert read.tolist() == decisions.tolist()
+    assert np.isnan(delays[1])
+
+
+def test_bench_takes_a_mid_level_decision_as_undecided():
+    bench = load_bench()
+    skews = np.array([-6, 5, -2.5, -1, 4, 7, -8, 1.5, 2, -9, 3]) * 1e-12
+    decisions = (skews < 0).astype(int)
+    t, ref, div, bb = waveforms(skews, decisions)
+    edge = FIRST + 3 * PERIOD
+    bb[(t > edge + 8.5e-9) & (t < edge + 9.2e-9)] = VDDL / 2
     read = bench.measure(t, ref, div, bb, VDDL)[1]
-    assert read[1] == UNDECIDED
-    assert np.delete(read, 1).tolist() == np.delete(decisions, 1).tolist()
+    assert read[2] == UNDECIDED
+    assert np.delete(read, 2).tolist() == np.delete(decisions, 2).tolist()
