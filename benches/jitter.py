@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ring  # noqa: E402
-from fieldclock import spice  # noqa: E402
+from fieldclock import spice, waves  # noqa: E402
 from fieldclock.ring import RingError  # noqa: E402
 from fieldclock.waves import WaveformError, crossings  # noqa: E402
 from model import jitter  # noqa: E402
@@ -33,6 +33,10 @@ ISF_STEPS_PER_CYCLE = 100
 # bias points over the cycle for the node noise
 BIAS_POINTS = 12
 NODE_COUNT = 8
+
+# reference current step for the tail sensitivity, a tenth of the ring's 200 uA
+TAIL_STEP = 20e-6
+TAIL_CYCLES = 36
 
 
 class JitterError(RuntimeError):
@@ -169,9 +173,27 @@ def isf_setting(corner, band, ctl, frequency):
     lines += [f".param ctl={ctl:.6g}",
               f".param kick_peak={KICK_CHARGE / KICK_EDGE:.6g} kick_edge={KICK_EDGE:.6g}",
               f".param kick_start={kick_start:.9g} kick_period={kick_period:.9g}",
+              f".param tail_step=0",
               f".csparam step={step:.6g} stop={stop:.9g}"]
     kicks = kick_start + KICK_EDGE + kick_period * np.arange(KICKS)
     return "\n".join(lines) + "\n", kicks
+
+
+def measure_tail_step(corner, folder, band, ctl, frequency):
+    """Ring frequency with TAIL_STEP added to its reference current, and no kicks."""
+    period = 1 / frequency
+    lines = include_lines(corner) + band_params(band)
+    lines += [f".param ctl={ctl:.6g} tail_step={TAIL_STEP:.6g}",
+              f".param kick_peak=0 kick_edge={KICK_EDGE:.6g} kick_start=1 kick_period=1",
+              f".csparam step={period / ISF_STEPS_PER_CYCLE:.6g} stop={TAIL_CYCLES * period:.9g}"]
+    folder = Path(folder) / "tail"
+    run_deck("jitter_isf.sp", folder, "\n".join(lines) + "\n")
+    wave = spice.read_raw(folder / "isf.raw")
+    try:
+        return waves.frequency(wave["time"], wave["v(ph_p0)"] - wave["v(ph_n0)"], 0.0,
+                               skip=KICK_START_CYCLES)
+    except WaveformError as error:
+        raise JitterError(f"tail step run: {error}") from error
 
 
 def measure_isf(corner, folder, band, ctl, frequency):
@@ -226,19 +248,23 @@ def read_spectrum(path, name):
 
 def measure_node_noise(corner, folder, band, ctl, points):
     lines = include_lines(corner) + band_params(band) + [f".param ctl={ctl:.6g}"]
-    lines.append(f".csparam points={len(points['phase'])}")
+    lines.append(f".csparam points={len(points['phase'])} tail_step={TAIL_STEP:.6g}")
     for index, (high, low) in enumerate(zip(points["force_p"], points["force_n"])):
         lines.append(f".csparam force_p_{index}={high:.6g} force_n_{index}={low:.6g}")
     folder = Path(folder) / "node"
     log = run_deck("jitter_node.sp", folder, "\n".join(lines) + "\n")
     printed = spice.figures(log)
-    spectra = []
+    spectra, steps, resistances = [], [], []
     for index in range(len(points["phase"])):
-        if f"node_v_{index}" not in printed:
-            raise JitterError(f"the node deck printed no operating point for point {index}")
+        for name in (f"node_v_{index}", f"node_step_v_{index}"):
+            if name not in printed:
+                raise JitterError(f"the node deck printed no {name}")
+        steps.append(printed[f"node_step_v_{index}"] - printed[f"node_v_{index}"])
         frequency, density = read_spectrum(folder / f"node{index}.raw", "inoise_spectrum")
+        _, voltage = read_spectrum(folder / f"node{index}.raw", "onoise_spectrum")
         spectra.append(density ** 2)
-    return frequency, np.array(spectra)
+        resistances.append(voltage[0] / density[0])
+    return frequency, np.array(spectra), np.array(steps), np.array(resistances)
 
 
 # ctl noise
@@ -272,30 +298,49 @@ def noise_parts(wave, total, groups=CTL_GROUPS, tolerance=0.02):
     return parts
 
 
-def ctl_setting(corner, band, ctl, code, noise_run):
+SETTLE_TIME = 2e-6
+SETTLE_STEP = 10e-9
+
+
+def ctl_setting(corner, band, ctl, code, mode):
     lines = include_lines(corner) + band_params(band)
-    lines += [f".param code={code} ctl_guess={ctl:.6g}",
-              f".param cp_en_level={corner['vddl'] if noise_run else 0:.6g}",
+    lines += [f".param code={code} ctl_guess={ctl:.6g} ring_on={int(mode == 2)}",
               f".csparam code_a={DAC_CODES[0]} code_b={DAC_CODES[1]} ctl_target={ctl:.6g}",
-              f".csparam vddl_value={corner['vddl']:.6g} noise_run={int(noise_run)}"]
+              f".csparam vddl_value={corner['vddl']:.6g} run_mode={mode}",
+              f".csparam settle_time={SETTLE_TIME:.6g} settle_step={SETTLE_STEP:.6g}"]
     return "\n".join(lines) + "\n"
 
 
-def guess_lines(log):
-    """.nodeset lines from the node voltages that 'print all' wrote after an op."""
-    found = re.findall(r"^([a-z_][\w.]*) = ([-+0-9.eE]+)$", log, re.M)
-    items = [f"v({node})={float(value):.6g}" for node, value in found
-             if node not in ("ctl_low", "ctl_high", "lock_code", "ctl_lock")]
+def voltage_lines(card, values):
+    items = [f"v({node})={value:.6g}" for node, value in values.items()]
     if not items:
-        raise JitterError("the ctl deck printed no operating point")
-    return [".nodeset " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
+        raise JitterError("the ctl deck gave no node voltage")
+    return "\n".join(f"{card} " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)) + "\n"
+
+
+def printed_voltages(log):
+    """Node voltages that 'print all' wrote after an op."""
+    found = re.findall(r"^([a-z_][\w.]*) = ([-+0-9.eE]+)$", log, re.M)
+    return {node: float(value) for node, value in found
+            if node not in ("ctl_low", "ctl_high", "lock_code", "ctl_lock")}
+
+
+def settled_voltages(path):
+    """Last value of every node voltage in a transient's raw file."""
+    wave = spice.read_raw(path)
+    values = {name[2:-1]: float(vector[-1]) for name, vector in wave.items()
+              if name.startswith("v(") and name.endswith(")")}
+    if "ctl" not in values:
+        raise JitterError(f"{path} holds no ctl")
+    return values
 
 
 def measure_ctl_noise(corner, folder, band, ctl):
     folder = Path(folder) / "ctl"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "guess.inc").write_text("\n")
-    log = run_deck("jitter_ctl.sp", folder, ctl_setting(corner, band, ctl, DAC_CODES[0], False))
+    (folder / "pump.inc").write_text("\n")
+    log = run_deck("jitter_ctl.sp", folder, ctl_setting(corner, band, ctl, DAC_CODES[0], 0))
     printed = spice.figures(log)
     for name in ("ctl_low", "ctl_high", "lock_code", "ctl_lock"):
         if name not in printed:
@@ -304,12 +349,19 @@ def measure_ctl_noise(corner, folder, band, ctl):
         raise JitterError("ctl does not rise with the dac code")
     code = int(printed["lock_code"])
 
-    (folder / "guess.inc").write_text("\n".join(guess_lines(log)) + "\n")
-    run_deck("jitter_ctl.sp", folder, ctl_setting(corner, band, ctl, code, True))
+    (folder / "pump.inc").write_text(f".include {BENCHES / 'jitter_ctl_pump.inc'}\n")
+    (folder / "guess.inc").write_text(voltage_lines(".ic", printed_voltages(log)))
+    run_deck("jitter_ctl.sp", folder, ctl_setting(corner, band, ctl, code, 1))
+    settled = settled_voltages(folder / "settle.raw")
+    guess = {node: value for node, value in settled.items()
+             if not node.startswith("xring.") and not node.startswith("ph_")}
+    guess.update({f"ph_{side}{stage}": corner["vdd"] - 0.15 for side in "pn" for stage in range(4)})
+    (folder / "guess.inc").write_text(voltage_lines(".nodeset", guess))
+    run_deck("jitter_ctl.sp", folder, ctl_setting(corner, band, ctl, code, 2))
     frequency, density = read_spectrum(folder / "ctl.raw", "onoise_spectrum")
     parts = noise_parts(spice.read_raw(folder / "ctl.raw"), density ** 2)
     return {"frequency": frequency, "density": density ** 2, "parts": parts,
-            "code": code, "ctl": printed["ctl_lock"]}
+            "code": code, "ctl": settled["ctl"]}
 
 
 # all three at one corner
@@ -330,7 +382,9 @@ def measure_noise(corner, folder, setting=None):
     isf = measure_isf(corner, folder, band, ctl, TARGET)
     frequency = 1 / isf["period"]
     points = bias_points(isf["wave"], isf["kicks"], isf["period"])
-    node_frequency, node_density = measure_node_noise(corner, folder, band, ctl, points)
+    node_frequency, node_density, node_steps, node_resistance = measure_node_noise(
+        corner, folder, band, ctl, points)
+    stepped = measure_tail_step(corner, folder, band, ctl, frequency)
     ctl_noise = measure_ctl_noise(corner, folder, band, ctl)
     noise = {
         "corner": corner["name"], "band": band, "ctl_v": ctl, "ln_slope_per_v": slope,
@@ -341,7 +395,10 @@ def measure_noise(corner, folder, setting=None):
         "node_frequency_hz": node_frequency, "node_a2_per_hz": node_density,
         "ctl_frequency_hz": ctl_noise["frequency"], "ctl_v2_per_hz": ctl_noise["density"],
         "ctl_parts_v2_per_hz": ctl_noise["parts"], "dac_code": ctl_noise["code"],
-        "ctl_lock_v": ctl_noise["ctl"], "seconds": time.time() - started,
+        "ctl_lock_v": ctl_noise["ctl"],
+        "tail_step_a": TAIL_STEP, "tail_step_node_v": node_steps,
+        "node_resistance_ohm": node_resistance, "tail_step_direct_hz": stepped - frequency,
+        "seconds": time.time() - started,
     }
     jitter.checked(noise)
     return noise
@@ -381,6 +438,8 @@ def main():
     print(f"isf_rms_rad_per_fc = {rms * 1e-15:.5f}")
     print(f"isf_dc_rad_per_fc = {dc * 1e-15:.5f}")
     print(f"dac_code = {noise['dac_code']}")
+    print(f"tail_step_direct_mhz = {noise['tail_step_direct_hz'] / 1e6:.2f}")
+    print(f"tail_step_isf_mhz = {jitter.tail_step_hz(noise) / 1e6:.2f}")
     for source, value in parts.items():
         print(f"jitter_{source}_ps = {value:.3f}")
     print(f"jitter_rms_ps = {total:.3f}")

@@ -84,31 +84,12 @@ xfilter ctl 0 loop_filter
 xbias en_i ib_ring ib_ring ib_ring ib_ring ib_buf3 ib_buf2 ib_buf1 ib_buf0 ib_pre ib_pdum
 + ib_c2c ib_cp ib_dac vdda 0 bias
 
-* The pump's steering inputs sit at the pfd's idle levels, driven by kit buffers on vddl. The
-* pfd itself is left out because its dynamic flops have no unique dc state, and with it the
-* deck finds no operating point.
-vs_up up_s 0 0
-rs_up up_s up_in 1k
-xlup up up_in vddl 0 sg13g2_buf_1
-vs_up_b up_b_s 0 {vddl}
-rs_up_b up_b_s up_b_in 1k
-xlup_b up_b up_b_in vddl 0 sg13g2_buf_1
-vs_dn dn_s 0 0
-rs_dn dn_s dn_in 1k
-xldn dn dn_in vddl 0 sg13g2_buf_1
-vs_dn_b dn_b_s 0 {vddl}
-rs_dn_b dn_b_s dn_b_in 1k
-xldn_b dn_b dn_b_in vddl 0 sg13g2_buf_1
-* the pump starts disabled in the first run and is enabled from the dac's operating point
-vs_cp_en cp_en_s 0 {cp_en_level}
-rs_cp_en cp_en_s cp_en 1k
-xlcp_en cp_en_i cp_en vddd 0 sg13g2_buf_1
-xcp dn dn_b up up_b cp_en_i ib_cp ctl vdda 0 charge_pump
+* the pump, which only the noise run includes
+.include pump.inc
 
-* The ring is held off and serves as the load on ctl. Its fine loads then sit at zero drain
-* voltage with their whole channel on the gate, and the deck finds its operating point, which
-* it does not at every code with the ring biased at its balanced point.
-vs_en_ring en_ring_s 0 0
+* The ring is the load on ctl. It is held off in the first two runs, and biased at its balanced
+* operating point for the noise run, where its fine loads sit at their mean bias.
+vs_en_ring en_ring_s 0 {ring_on * vddl}
 rs_en_ring en_ring_s en_ring 1k
 xlen_ring en_ring_i en_ring vddd 0 sg13g2_buf_1
 
@@ -139,16 +120,22 @@ iprobe 0 ctl dc 0 ac 1
 .options rshunt=1e12
 .nodeset v(ib_ring)=0.65 v(ib_cp)=0.65 v(ib_dac)=0.65 v(ctl)={ctl_guess}
 
-* The first run finds the lock code from the dac law of two codes and prints the operating
-* point with the pump enabled. The codes are set by altering the bit sources, not by alterparam
-* and reset, and the pump is enabled last, so that each operating point starts from the one
-* before. A cold start with the pump enabled fails at the slow corner, and .noise always starts
-* cold, so the noise run is a second run at the lock code with the first run's operating point
-* as its guess. Each op's plot is dropped after use, so the loop's vectors stay in the constant
-* plot.
+* Three runs. The first finds the lock code from the dac law of two codes and prints its
+* operating point. The second adds the pump, enabled, starts from that point as .ic and settles
+* for settle_time. The third turns the ring on, takes the settled voltages and the ring nodes
+* near their common mode as .nodeset, and runs .noise, which always finds its own operating
+* point. Every cold start tried with the pump and the ring in place failed at slow or fast. The
+* codes are set by altering the bit sources, not by alterparam and reset, so that each operating
+* point starts from the one before. Each op's plot is dropped after use, so the loop's vectors
+* stay in the constant plot.
 .control
 set strict_errorhandling
-if noise_run = 1
+if run_mode = 1
+  tran $&settle_step $&settle_time
+  write settle.raw
+  quit
+end
+if run_mode = 2
   noise v(ctl) iprobe dec 10 1k 1g 1
   setplot noise1
   write ctl.raw all
@@ -194,7 +181,6 @@ while stage < 2
   end
   let stage = stage + 1
 end
-alter vs_cp_en dc = $&vddl_value
 op
 echo "lock_code = $&code"
 echo "ctl_lock = $&v(ctl)"

@@ -26,6 +26,9 @@ xband3 band3 band_in3 vddl_drive 0 sg13g2_inv_1
 vctl ctl_in 0 {ctl}
 xrctl ctl_in ctl 0 rppd w=1u l=45.9u
 
+* a step of the ring's reference current, zero except in the tail sensitivity run
+itail 0 ib_ring {tail_step}
+
 xbias en ib_ring ib_ring ib_ring ib_ring ib_buf3 ib_buf2 ib_buf1 ib_buf0 ib_pre ib_pdum ib_c2c ib_cp ib_dac vdda_bias 0 bias
 xring ctl band3 band2 band1 band0 en ib_ring ph_p0 ph_p1 ph_p2 ph_p3 ph_n0 ph_n1 ph_n2 ph_n3 vdda_ring vddl_ring 0 ring
 

@@ -25,6 +25,9 @@ xband3 band3 band_in3 vddl_drive 0 sg13g2_inv_1
 * ctl from a source, since its own noise is taken on the ctl bench
 vctl ctl 0 {ctl}
 
+* a step of the ring's reference current, applied after each point's noise run
+itail 0 ib_ring 0
+
 xbias en ib_ring ib_ring ib_ring ib_ring ib_buf3 ib_buf2 ib_buf1 ib_buf0 ib_pre ib_pdum ib_c2c ib_cp ib_dac vdda_bias 0 bias
 xring ctl band3 band2 band1 band0 en ib_ring ph_p0 ph_p1 ph_p2 ph_p3 ph_n0 ph_n1 ph_n2 ph_n3 vdda_ring vddl_ring 0 ring
 
@@ -73,7 +76,7 @@ iprobe 0 ph_p0 dc 0 ac 1
 + v(ib_pre)=0.65 v(ib_pdum)=0.65 v(ib_c2c)=0.65 v(ib_cp)=0.65 v(ib_dac)=0.65 v(en)={vddl}
 
 * setting.inc gives the number of points and force_p_i and force_n_i of point i, whose spectra
-* go to node<i>.raw
+* go to node<i>.raw, and the reference step whose effect on ph_p0 is printed at each point
 .control
 set strict_errorhandling
 let index = 0
@@ -89,6 +92,12 @@ while index < points
   setplot noise1
   write node{$&index}.raw inoise_spectrum onoise_spectrum
   destroy all
+  alter itail dc = $&tail_step
+  op
+  let vnode = v(ph_p0)
+  echo "node_step_v_$&index = $&vnode"
+  destroy all
+  alter itail dc = 0
   let index = index + 1
 end
 .endc

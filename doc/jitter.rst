@@ -31,8 +31,8 @@ secant step on ``ctl``, unless the caller passes the band and ``ctl``.
        cycle
      - noise current density at ``ph_p0`` at each bias point, 1 kHz to 20 GHz
    * - ``benches/jitter_ctl.sp``
-     - loop filter, DAC at the lock code, pump enabled with the PFD idle, bias, and the ring
-       held off as the load on ``ctl``
+     - loop filter, DAC at the lock code, pump enabled with its inputs at the PFD's idle levels,
+       bias, and the ring held off as the load on ``ctl``
      - noise voltage density on ``ctl``, 1 kHz to 1 GHz, with the share of each block
 
 The ISF deck drives 3 fC triangular current pulses of 6 ps base into ``ph_p0``. A pulse comes
@@ -49,10 +49,14 @@ The node deck takes stage 0's input voltages at the 12 bias points from a clean 
 run and holds ``ph_p3`` and ``ph_n3`` there. ``.noise`` is referred to a zero-current source on
 ``ph_p0``, so its input-referred density is the noise current at that node. ``ctl`` comes from
 an ideal source here, because its own noise is taken on the ``ctl`` deck. The ``ctl`` deck sets
-the DAC code from the DAC law of two operating points, enables the pump last and then runs
-``.noise`` with the default solver. The ring is held off in that deck because its balanced
-operating point does not converge at every code. Its fine loads then present their full
-triode gate capacitance to ``ctl``.
+the DAC code from the DAC law of two operating points and enables the pump last. ``.noise``
+always starts its operating point afresh, so a second run at the lock code takes the first
+run's node voltages as ``.nodeset`` and runs ``.noise`` with the default solver. Three parts of
+that deck differ from the loop, each because the operating point was not found otherwise. The
+ring is held off, so its fine loads present their full triode gate capacitance to ``ctl``. Kit
+buffers hold the pump's steering inputs at the PFD's idle levels in place of the PFD, whose
+dynamic flops have no unique DC state. The pump is enabled only from the DAC's operating point.
+At typical the ``ctl`` density was the same with the PFD in place, in a run that converged.
 
 Combination
 -----------
@@ -123,9 +127,13 @@ made by ``make phase-noise``).
 Limits of the estimate
 ----------------------
 
-The ring's low-frequency term rests on the ISF weighted by quasi-static bias points, and it is
-probably pessimistic. At slow, 20 uA added to the ring's 200 uA reference raised the ring from
-3.194 to 3.257 GHz in a ring bench run at band 0 and ``ctl`` = 0.584 V, while the weighted ISF
-predicts about 120 MHz for the same step, 1.9 times the simulated change. Noise of the bias cell
-reaches the tails and the DAC from the same core with opposite effects on frequency, and the
-estimate adds the two in power. Substrate and supply noise are not included.
+The ring's low-frequency term rests on the ISF weighted by quasi-static bias points. It is checked
+at every corner against the ring itself. ``measure_noise`` adds 20 uA to the ring's 200 uA
+reference, a tenth, once in a 36-cycle run of the ISF deck without kicks and once at each bias
+point of the node deck. The ISF deck gives the frequency change directly, and the node deck gives
+the change of current into ``ph_p0`` over the cycle, from which the weighted ISF predicts it.
+
+TAIL_TABLE
+
+Noise of the bias cell reaches the tails and the DAC from the same core with opposite effects on
+frequency, and the estimate adds the two in power. Substrate and supply noise are not included.

@@ -175,6 +175,27 @@ def ring_open(data, f):
     return 2 * single_sided_l
 
 
+def tail_step_hz(noise):
+    """Frequency change that the weighted ISF predicts for the measured reference step.
+
+    At each bias point the step moves ph_p0 by dV through the node's low-frequency resistance,
+    which is a current dV / R into the node. Every node takes the same share, so
+    df = N mean(h dV / R) / (2 pi). The ring bench's own change for the step checks it.
+    """
+    data = checked(noise)
+    try:
+        steps = np.asarray(noise["tail_step_node_v"], dtype=float)
+        resistance = np.asarray(noise["node_resistance_ohm"], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise NoiseDataError("no usable tail step data") from error
+    if steps.shape != data["node_phase_rad"].shape or resistance.shape != steps.shape \
+            or not np.all(np.isfinite(steps)) or not np.all(resistance > 0):
+        raise NoiseDataError("tail step data must hold one finite value for each bias point")
+    sensitivity = isf_value(isf_fit(data["isf_phase_rad"], data["isf_rad_per_c"]),
+                            data["node_phase_rad"])
+    return float(data["node_count"] * np.mean(sensitivity * steps / resistance) / (2 * np.pi))
+
+
 def ctl_open(params, data, f):
     """Phase noise of the ring from ctl noise alone: S_phi = Kvco^2 S_v / f^2."""
     s_v = log_interp(f, data["ctl_frequency_hz"], data["ctl_v2_per_hz"])

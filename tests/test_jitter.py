@@ -113,6 +113,19 @@ def test_flicker_upconverts_through_gamma_dc_only():
     assert shifted > 10 * white
 
 
+def test_tail_step_prediction_from_a_flat_isf():
+    noise = synthetic(amplitude=0.0, dc=3e12)
+    noise["tail_step_node_v"] = np.full(12, -0.006)
+    noise["node_resistance_ohm"] = np.full(12, 300.0)
+    expected = 8 * 3e12 * (-0.006 / 300) / (2 * np.pi)
+    assert jitter.tail_step_hz(noise) == pytest.approx(expected, rel=1e-9)
+    noise["node_resistance_ohm"] = np.full(12, 600.0)
+    assert jitter.tail_step_hz(noise) == pytest.approx(expected / 2, rel=1e-9)
+    del noise["tail_step_node_v"]
+    with pytest.raises(jitter.NoiseDataError):
+        jitter.tail_step_hz(noise)
+
+
 def test_ctl_noise_follows_kvco_squared():
     params = LoopParams(ln_slope=-0.4)
     f = np.array([1e5, 1e6])
