@@ -76,18 +76,19 @@ xkick_n3 quiet ph_n3 cap_cmim w=1.8u l=1.8u
 
 * operating-point pull-downs, released with the kick
 * with ck[1] and ck[3] balanced the prescaler latches stall between states and newton fails at
-* the slow and fast corners, so ck_n1 and ck_n3 are pulled 80 mV down (typical) until the kick;
-* 1 um devices, a third of that, still left some mismatch samples with no op, and every pin
-* carries the same off device afterwards to keep the loads equal
+* the slow and fast corners, so ck_p1 and ck_p3 are pulled 80 mV down (typical) until the kick;
+* that side agrees with the latch state of the prescaler's own starting guess, where pulling the
+* n side or using 1 um devices left some mismatch samples with no op; every pin carries the
+* same off device afterwards to keep the loads equal
 xrelease release kick_in vddl_drive 0 sg13g2_inv_1
-xpull_n1 ck_n1 release 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xpull_n3 ck_n3 release 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpull_p1 ck_p1 release 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpull_p3 ck_p3 release 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xpull_p0 ck_p0 0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xpull_n0 ck_n0 0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xpull_p1 ck_p1 0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpull_n1 ck_n1 0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xpull_p2 ck_p2 0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xpull_n2 ck_n2 0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xpull_p3 ck_p3 0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpull_n3 ck_n3 0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * setting.inc gives the op stepping and a shunt on every node, and the block pins get a
 * starting guess
