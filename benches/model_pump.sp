@@ -19,8 +19,8 @@ xcp dn dn_b up up_b cp_en ib_cp ctl vdda_pump 0 charge_pump
 xsampler ref dn bb_raw vddl_pfd 0 bb_sampler
 xlbb bb bb_raw vddl_drive 0 sg13g2_buf_1
 
-* pump enabled from the operating point, because it needs 0.3 us to reach full current after en rises
-vcp_en cp_en_in 0 {vddl}
+* the enabled pump finds no operating point at -40 C, so en rises 1.5 ns before the first clock edge
+vcp_en cp_en_in 0 pwl(0 0 0.5n 0 0.55n {vddl})
 xcpen cp_en cp_en_in vddl_drive 0 sg13g2_buf_1
 
 * ctl held, so the source current is the pump output
@@ -41,7 +41,12 @@ xmib_pdum ib_pdum ib_pdum 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4
 xmib_c2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmib_dac ib_dac ib_dac 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-.nodeset v(ib_ring)=0.65 v(ib_cp)=0.35 v(ib_dac)=0.65 v(en)={vddl}
+* a starting guess on the bias pins, the idle pfd outputs and the disabled pump lets the
+* operating point converge at -40 C
+.nodeset v(ib_ring)=0.65 v(ib_buf0)=0.65 v(ib_buf1)=0.65 v(ib_buf2)=0.65 v(ib_buf3)=0.65
++ v(ib_pre)=0.65 v(ib_pdum)=0.65 v(ib_c2c)=0.65 v(ib_dac)=0.65 v(ib_cp)=0.35 v(en)={vddl}
++ v(up)=0 v(up_b)={vddl} v(dn)=0 v(dn_b)={vddl} v(cp_en)=0
++ v(xcp.ps)={vdd-0.35} v(xcp.sd)=0.12 v(xcp.pu)={vdd-0.55} v(xcp.nu)=0.15
 
 * a 10 gohm shunt on every node lets newton through the bandgap npn at -40 c
 .options method=trap rshunt=1e10

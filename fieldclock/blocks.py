@@ -270,10 +270,10 @@ LAW_CTL = (0.40, 0.55, 0.70)
 HOT_KELVIN = 10.0
 DAC_CODES = (256, 768)
 
-# pump run: one lock-like lead-in cycle, two read cycles, the divided clock 2 ns late and
-# then 2 ns early, then the sampler's coarse sweep
+# pump run: two lock-like cycles after en rises, two read cycles, the divided clock 2 ns late
+# and then 2 ns early, then the sampler's coarse sweep
 FIRST_EDGE = 2e-9
-LOCK_LEAD, LOCK_READ = 1, 2
+LOCK_LEAD, LOCK_READ = 2, 2
 ONE_SIDED = 2e-9
 CURRENT_WINDOW = (0.9e-9, 1.9e-9)
 SETTLED_CHARGE = 0.05e-15
