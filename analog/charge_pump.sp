@@ -65,8 +65,4 @@ xcd dump vss cap_cmim w=18u l=18u
 
 * pc decoupling
 xcpc pc vdda cap_cmim w=26u l=26u ; 1 pF, because the swap of the source paths at enable moved the bare pc by 0.17 V for several ns
-
-* start near the working point
-.nodeset v(ibias)=0.35 v(pb)=1.13 v(pc)=0.74 v(nc)=0.51 v(xp)=0.66 v(xn)=0.45 v(dump)=0.53
-.nodeset v(fm)=1.15 v(fp)=1.25
 .ends charge_pump

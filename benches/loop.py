@@ -59,6 +59,13 @@ SPUR_CYCLES = 17
 
 SUPPLIES = ("vdda", "vddl", "vddd")
 OPERATING_POINT = "operating_point.inc"
+TOP = spice.ROOT / "analog/pll_top.sp"
+
+# the whole deck's operating point is taken in two halves, each with the other's cells left out
+HALVES = {"oscillator": ("xpfd", "xcp", "xsampler", "xdac"),
+          "loop": ("xring", "xbuf0", "xbuf1", "xbuf2", "xbuf3", "xpre", "xpdum", "xc2c", "xcount")}
+LOOP_NODES = ("xtop.xpfd.", "xtop.xcp.", "xtop.xsampler.", "xtop.xdac.", "xtop.xfilter.",
+              "xtop.ib_cp", "xtop.ib_dac", "xtop.up", "xtop.dn", "xtop.bb_raw", "ctl", "bb")
 
 
 class BenchError(RuntimeError):
@@ -69,16 +76,17 @@ def bits(prefix, value, width):
     return {f"{prefix}{i}": (value >> i) & 1 for i in range(width)}
 
 
-def write_include(folder, corner, params, csparams, guess=None):
+def write_include(folder, corner, params, csparams, guess=None, top=TOP):
     """loop.inc: the corner, the cells, the run's own values and a starting guess."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = [f".include {corner['header']}",
              f".include {corner['netlist']}",
              f".include {spice.STDCELLS}",
-             f".include {spice.ROOT / 'analog/pll_top.sp'}",
+             f".include {top}",
              f".include {BENCHES / 'behavioural/phase_oscillator.sp'}"]
-    lines += [f".param {name}={value:.9g}" for name, value in {"period": PERIOD, **params}.items()]
+    values = {"period": PERIOD, "unbalance": 0, **params}
+    lines += [f".param {name}={value:.9g}" for name, value in values.items()]
     if (folder / OPERATING_POINT).exists():
         lines.append(f".include {folder / OPERATING_POINT}")
     elif guess:
@@ -124,14 +132,61 @@ def seed(deck, folder, corner, params, csparams, guess=None):
     folder = Path(folder)
     (folder / OPERATING_POINT).unlink(missing_ok=True)
     write_include(folder, corner, params, {**csparams, "seeding": 1}, guess)
-    log = run(deck, folder, "seed")
+    write_point(folder, printed_nodes(run(deck, folder, "seed"), deck))
+    write_include(folder, corner, params, csparams)
+
+
+def printed_nodes(log, deck):
     values = re.findall(r"^([a-z_][\w.]*) = ([-+0-9.eE]+)$", log, re.M)
     if not values:
         raise BenchError(f"the operating point of {deck} printed no node")
-    items = [f"v({node})={float(value):.6g}" for node, value in values]
+    return {node: float(value) for node, value in values}
+
+
+def write_point(folder, nodes):
+    items = [f"v({node})={value:.6g}" for node, value in nodes.items()]
     text = [".ic " + " ".join(items[:8])]
     text += ["+ " + " ".join(items[i:i + 8]) for i in range(8, len(items), 8)]
-    (folder / OPERATING_POINT).write_text("\n".join(text) + "\n")
+    (Path(folder) / OPERATING_POINT).write_text("\n".join(text) + "\n")
+
+
+def half_top(folder, name):
+    """pll_top without the cells of the other half, written into folder."""
+    kept, dropping = [], False
+    for line in TOP.read_text().splitlines():
+        if line.startswith("+") and dropping:
+            continue
+        dropping = line.split(" ", 1)[0] in HALVES[name]
+        if not dropping:
+            kept.append(line)
+    path = Path(folder) / f"pll_top_{name}.sp"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def seed_whole(deck, folder, corner, params, csparams, preset, guess):
+    """Initial state of the whole deck, assembled from the operating points of its two halves.
+
+    The whole deck's own op fails at the fast corner with every solver setting tried, while each
+    half converges. The transient then starts from the assembled node voltages as .ic, which
+    leaves only the devices' internal nodes to its op. The oscillator half's ring sits at its
+    balanced point, so its op pulls ck[1] and ck[3] apart to give the prescalers' latches a state.
+    """
+    folder = Path(folder)
+    halves = {}
+    for name in HALVES:
+        part = folder / name
+        part.mkdir(parents=True, exist_ok=True)
+        (part / OPERATING_POINT).unlink(missing_ok=True)
+        compile_logic(part, preset)
+        write_include(part, corner, {**params, "unbalance": int(name == "oscillator")},
+                      {**csparams, "seeding": 1}, guess, half_top(part, name))
+        halves[name] = printed_nodes(run(deck, part, "seed"), f"the {name} half of {deck}")
+    nodes = dict(halves["oscillator"])
+    for node, value in halves["loop"].items():
+        if node not in nodes or node.startswith(LOOP_NODES):
+            nodes[node] = value
+    write_point(folder, nodes)
     write_include(folder, corner, params, csparams)
 
 
@@ -256,9 +311,9 @@ def fit_oscillator(corner, folder, band, code, bias):
     stop = FIT_START + 3 * FIT_DWELL
     Path(folder).mkdir(parents=True, exist_ok=True)
     compile_logic(folder, code)
-    seed("loop_transistor.sp", folder, corner, settings(band, FIT_CTL, times),
-         {"t_open": stop, "t_step": STEP, "t_stop": stop, "fit_from": 0, "start_error": 0},
-         whole_deck_guess(corner, bias))
+    seed_whole("loop_transistor.sp", folder, corner, settings(band, FIT_CTL, times),
+               {"t_open": stop, "t_step": STEP, "t_stop": stop, "fit_from": 0, "start_error": 0},
+               code, whole_deck_guess(corner, bias))
     log = run("loop_transistor.sp", folder, "fit")
     data = spice.read_raw(Path(folder) / "loop.raw")
     t = wave(data, "time")
@@ -398,305 +453,21 @@ def step_errors(params, measured):
     return found
 
 
-# transistor run, started in lock with a small error to correct
-OPEN_TIME = 24e-9
-TRANSISTOR_ERROR = 30e-12
-TRANSISTOR_CYCLES = 18
-# the spur needs a window of more than 16 reference periods to resolve its 100 MHz sidebands
-SPUR_CYCLES = 17
-
-SUPPLIES = ("vdda", "vddl", "vddd")
-OPERATING_POINT = "operating_point.inc"
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def bits(prefix, value, width):
-    return {f"{prefix}{i}": (value >> i) & 1 for i in range(width)}
-
-
-def write_include(folder, corner, params, csparams, guess=None):
-    """loop.inc: the corner, the cells, the run's own values and a starting guess."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = [f".include {corner['header']}",
-             f".include {corner['netlist']}",
-             f".include {spice.STDCELLS}",
-             f".include {spice.ROOT / 'analog/pll_top.sp'}",
-             f".include {BENCHES / 'behavioural/phase_oscillator.sp'}"]
-    lines += [f".param {name}={value:.9g}" for name, value in {"period": PERIOD, **params}.items()]
-    if (folder / OPERATING_POINT).exists():
-        lines.append(f".include {folder / OPERATING_POINT}")
-    elif guess:
-        items = [f"v({node})={value:.6g}" for node, value in guess.items()]
-        lines += [".nodeset " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
-    values = {"seeding": 0, "closing": 0, "vddl_value": corner["vddl"], "vdd_value": corner["vdd"],
-              "half_vddl": corner["vddl"] / 2, "period": PERIOD, "width": PERIOD / 2 - 50e-12,
-              "modulus": N, **csparams}
-    lines += [f".csparam {name}={value:.9g}" for name, value in values.items()]
-    (folder / "loop.inc").write_text("\n".join(lines) + "\n")
-
-
-def settings(band, levels, times=(1.0, 2.0)):
-    """Band, divider and ctl preset: levels before, between and after the two times."""
-    params = {**bits("band", band, 4), **bits("p", P, 4), **bits("s", S, 2)}
-    params.update(ctl_a=levels[0], ctl_b=levels[1], ctl_c=levels[2], t_b=times[0], t_c=times[1])
-    return params
-
-
-def compile_logic(folder, preset):
-    command = ["iverilog", "-g2012", "-o", "loop_logic.vvp", "-s", "loop_logic",
-               f"-Ploop_logic.PRESET={preset}", str(BENCHES / "loop_logic.sv"),
-               str(spice.ROOT / "logic/integral_path.sv")]
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise BenchError("iverilog failed:\n" + done.stdout + done.stderr)
-
-
-def run(deck, folder, name):
-    log = spice.run_file(BENCHES / deck, folder, name)
-    for problem in ("Unable to open", "mismatched XSPICE/co-simulator", "shim failed"):
-        if problem in log:
-            raise BenchError(f"the logic co-simulation failed in {name}: {problem}")
-    return log
-
-
-def seed(deck, folder, corner, params, csparams, guess=None):
-    """Operating point of the deck, kept as .ic for its transient.
-
-    The transient's own operating point fails in the settling deck where a plain op converges
-    (source stepping behaves differently there), so every transient starts from its deck's op.
-    """
-    folder = Path(folder)
-    (folder / OPERATING_POINT).unlink(missing_ok=True)
-    write_include(folder, corner, params, {**csparams, "seeding": 1}, guess)
-    log = run(deck, folder, "seed")
-    values = re.findall(r"^([a-z_][\w.]*) = ([-+0-9.eE]+)$", log, re.M)
-    if not values:
-        raise BenchError(f"the operating point of {deck} printed no node")
-    items = [f"v({node})={float(value):.6g}" for node, value in values]
-    text = [".ic " + " ".join(items[:8])]
-    text += ["+ " + " ".join(items[i:i + 8]) for i in range(8, len(items), 8)]
-    (folder / OPERATING_POINT).write_text("\n".join(text) + "\n")
-    write_include(folder, corner, params, csparams)
-
-
-def operating_point(folder):
-    """Node voltages of a deck's own operating point, as kept by seed."""
-    path = Path(folder) / OPERATING_POINT
-    if not path.exists():
-        raise BenchError(f"{path} is missing")
-    found = re.findall(r"v\(([^()]+)\)=([-+0-9.eE]+)", path.read_text())
-    if not found:
-        raise BenchError(f"{path} holds no node voltage")
-    return {node: float(value) for node, value in found}
-
-
-def prefixed(prefix, nodes):
-    return {prefix + name: value for name, value in nodes.items()}
-
-
-def whole_deck_guess(corner, bias):
-    """Starting guess of the whole deck's operating point.
-
-    The bias cell's own op, the ring and buffer nodes near their common mode and the bias pins near
-    a mirror's gate. Without it the op fails in the ring's HBTs at the slow corner.
-    """
-    guess = prefixed("xtop.xbias.", bias)
-    for i in range(4):
-        for side in "pn":
-            guess[f"xtop.ph_{side}{i}"] = corner["vdd"] - 0.15
-            guess[f"ck_{side}{i}"] = corner["vdd"] - 0.2
-    for pin in ("ib_ring", "ib_buf0", "ib_buf1", "ib_buf2", "ib_buf3", "ib_pre", "ib_pdum",
-                "ib_c2c", "ib_cp", "ib_dac"):
-        guess[f"xtop.{pin}"] = 0.65
-    return guess
-
-
-def wave(data, name):
-    if name not in data:
-        raise BenchError(f"waveform {name} is missing")
-    return data[name]
-
-
-def steps_of(log):
-    points = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
-    seconds = re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
-    if not points or not seconds:
-        raise BenchError("ngspice printed no step count")
-    return int(points.group(1)), float(seconds.group(1))
-
-
-def final_code(data, start, stop, level):
-    """Mean DAC code over [start, stop] from the logic's code bits."""
-    t = wave(data, "time")
-    code = sum((wave(data, f"v(code{i})") > level) * (1 << i) for i in range(10))
-    return two_run.mean_value(t, code.astype(float), start, stop)
-
-
-# band and dac
-
-def choose_band(corner, folder):
-    """Band whose mid-ctl frequency lies nearest the target, by bisection on the ring bench."""
-    found = {}
-
-    def frequency(band):
-        if band not in found:
-            name = ring.label(band, MID_CTL)
-            found[band] = ring.simulate(corner, folder, f"band{band:02d}",
-                                        [(name, band, MID_CTL)])[name]
-        return found[band]
-
-    # code 15 is the slowest band
-    low, high = 0, 15
-    while high - low > 1:
-        band = (low + high) // 2
-        if frequency(band) > TARGET:
-            low = band
-        else:
-            high = band
-    band = min((low, high), key=lambda b: abs(np.log(frequency(b) / TARGET)))
-    return band, frequency(band)
-
-
-def dac_law(corner, folder):
-    """ctl at the two fit codes, from operating points of the dac, filter and bias.
-
-    The bias cell's operating point comes back too, as the starting guess of the larger decks,
-    whose own op otherwise falls into the bandgap's off state.
-    """
-    write_include(folder, corner, {"code": DAC_CODES[0]}, {"code_b": DAC_CODES[1]})
-    log = run("loop_dac.sp", folder, "dac")
-    printed = spice.figures(log)
-    if "ctl_low" not in printed or "ctl_high" not in printed:
-        raise BenchError("the dac deck printed no ctl")
-    law = (printed["ctl_low"], printed["ctl_high"])
-    if not law[1] > law[0]:
-        raise BenchError(f"ctl does not rise with the code: {law}")
-    bias = {name[len("xbias."):]: value for name, value in printed.items()
-            if name.startswith("xbias.") and name.count(".") == 1}
-    if "vbg" not in bias:
-        raise BenchError("the dac deck printed no bias node")
-    return law, bias
-
-
-def code_for(ctl, law):
-    low, high = law
-    share = (ctl - low) / (high - low)
-    return int(np.clip(round(DAC_CODES[0] + share * (DAC_CODES[1] - DAC_CODES[0])), 0, 1023))
-
-
-def ctl_for(code, law):
-    low, high = law
-    return low + (code - DAC_CODES[0]) / (DAC_CODES[1] - DAC_CODES[0]) * (high - low)
-
-
-# oscillator fit on the whole transistor deck
-
-def fit_oscillator(corner, folder, band, code, bias):
-    """Ring frequency and divided count at three ctl presets, open loop, in the whole deck.
-
-    Returns the coefficients of log f as a quadratic in ctl about MID_CTL, and the counts.
-    """
-    times = (FIT_START + FIT_DWELL, FIT_START + 2 * FIT_DWELL)
-    stop = FIT_START + 3 * FIT_DWELL
-    Path(folder).mkdir(parents=True, exist_ok=True)
-    compile_logic(folder, code)
-    seed("loop_transistor.sp", folder, corner, settings(band, FIT_CTL, times),
-         {"t_open": stop, "t_step": STEP, "t_stop": stop, "fit_from": 0, "start_error": 0},
-         whole_deck_guess(corner, bias))
-    log = run("loop_transistor.sp", folder, "fit")
-    data = spice.read_raw(Path(folder) / "loop.raw")
-    t = wave(data, "time")
-    differential = wave(data, "v(ck_p0)") - wave(data, "v(ck_n0)")
-    edges = crossings(t, differential, 0.0, "rise")
-    divided = crossings(t, wave(data, "v(xtop.div)"), corner["vddl"] / 2, "rise")
-    controls, frequencies, counts = [], [], []
-    for i in range(3):
-        start = FIT_START + i * FIT_DWELL + FIT_SETTLE
-        stop = FIT_START + (i + 1) * FIT_DWELL
-        inside = edges[(edges >= start) & (edges <= stop)]
-        if inside.size < 8:
-            raise BenchError(f"the ring does not run at ctl preset {FIT_CTL[i]} V")
-        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
-        controls.append(two_run.mean_value(t, wave(data, "v(ctl)"), start, stop))
-    span = divided[divided >= FIT_START]
-    if span.size >= 2:
-        counts = two_run.ring_counts(t, differential, span)
-    else:
-        raise BenchError("fewer than two divided edges in the fit run")
-    shifted = np.array(controls) - MID_CTL
-    curve, slope, log_f0 = np.polyfit(shifted, np.log(frequencies), 2)
-    if not slope < 0:
-        raise BenchError(f"band {band}: the ring does not slow with ctl")
-    steps, seconds = steps_of(log)
-    return {"log_f0": log_f0, "slope": slope, "curve": curve, "controls": controls,
-            "frequencies": frequencies, "counts": counts, "steps": steps, "seconds": seconds}
-
-
-def ctl_of(frequency, fit):
-    """ctl at which the fitted law gives frequency, on the falling branch."""
-    roots = np.roots([fit["curve"], fit["slope"], fit["log_f0"] - np.log(frequency)])
-    real = [r.real + MID_CTL for r in roots if abs(r.imag) < 1e-12]
-    falling = [c for c in real if fit["slope"] + 2 * fit["curve"] * (c - MID_CTL) < 0]
-    if not falling:
-        raise BenchError(f"the fitted law never reaches {frequency / 1e9:.3f} GHz")
-    return min(falling, key=lambda c: abs(c - MID_CTL))
-
-
-# settling run
-
-def settling_run(corner, folder, band, code, ctl, fit, bias):
-    """Transistor pfd, pump, sampler, dac, filter and bias around the fitted phase oscillator."""
-    close = SETTLE_EDGE + 5e-9
-    params = settings(band, (ctl, ctl, ctl))
-    params.update(log_f0=fit["log_f0"], slope=fit["slope"], curve=fit["curve"], ctl0=MID_CTL,
-                  phase0=(-SETTLE_EDGE / PERIOD) % 1)
-    stop = close + SETTLE_CYCLES * PERIOD
-    Path(folder).mkdir(parents=True, exist_ok=True)
-    compile_logic(folder, code)
-    seed("loop_settling.sp", folder, corner, params,
-         {"t_step": STEP, "t_stop": stop, "t_max": SETTLE_MAX_STEP,
-          "first": (SETTLE_EDGE / PERIOD) % 1 * PERIOD - START_ERROR,
-          "release": SETTLE_EDGE + 4e-9, "close": close}, prefixed("xbias.", bias))
-    log = run("loop_settling.sp", folder, "settling")
-    data = spice.read_raw(Path(folder) / "settling.raw")
-    steps, seconds = steps_of(log)
-
-    t = wave(data, "time")
-    level = corner["vddl"] / 2
-    reference = measure.clock_edges(t, wave(data, "v(ref)"), level, start=close)
-    divided = measure.clock_edges(t, wave(data, "v(div)"), level, start=close - PERIOD / 2)
-    found = measure.lock(reference, divided, bound=measure.LOCK_BOUND + LIMIT_CYCLE)
-    result = {"locked": int(found.locked), "steps": steps, "seconds": seconds}
-    first, _, _ = two_run.correction(reference, divided, t, wave(data, "v(ctl)"), close, PERIOD)
-    result["first_error_ps"] = first * 1e12
-    if found.locked:
-        start, stop = reference[-measure.LOCK_CYCLES], reference[-1]
-        result["settle_us"] = (found.settle_time - close) * 1e6
-        result["static_phase_ps"] = measure.static_phase(reference, divided, start, stop) * 1e12
-        result["code"] = final_code(data, start, stop, level)
-        result["ctl"] = two_run.mean_value(t, wave(data, "v(ctl)"), start, stop)
-    return result
-
-
 # transistor run
 
 def transistor_run(corner, folder, band, code, ctl, static_phase, guess):
-    """The whole deck from its operating point, closed in lock on a divided edge.
+    """The whole deck from its assembled operating point, closed in lock on a divided edge.
 
-    guess is the fit run's operating point, the same deck at another ctl and code, because the
-    whole deck's op from a cruder guess fails at some settled states.
+    guess is the fit run's initial state, the same deck at another ctl and code, as the starting
+    guess of the two halves' ops.
     """
     error = static_phase + TRANSISTOR_ERROR
     stop = OPEN_TIME + 2.5 * PERIOD + (TRANSISTOR_CYCLES + 0.3) * PERIOD
     Path(folder).mkdir(parents=True, exist_ok=True)
     compile_logic(folder, code)
-    seed("loop_transistor.sp", folder, corner, settings(band, (ctl, ctl, ctl)),
-         {"closing": 1, "t_open": OPEN_TIME, "t_step": STEP, "t_stop": stop,
-          "fit_from": OPEN_TIME - 12e-9, "start_error": error}, guess)
+    seed_whole("loop_transistor.sp", folder, corner, settings(band, (ctl, ctl, ctl)),
+               {"closing": 1, "t_open": OPEN_TIME, "t_step": STEP, "t_stop": stop,
+                "fit_from": OPEN_TIME - 12e-9, "start_error": error}, code, guess)
     log = run("loop_transistor.sp", folder, "transistor")
     printed = spice.figures(log)
     if "close" not in printed or "first" not in printed:

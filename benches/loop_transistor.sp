@@ -8,6 +8,13 @@ xtop ref_clk band3 band2 band1 band0 therm14 therm13 therm12 therm11 therm10 the
 + cp_en en_bias en_ring div_clk bb ck_p0 ck_p1 ck_p2 ck_p3 ck_n0 ck_n1 ck_n2 ck_n3 ctl vdda vddl
 + vddd 0 pll_top
 
+* the op of the oscillator half, with the ring at its balanced point, gives the prescalers' latches no
+* state, so 2 kohm on ck_n[1] and ck_n[3] hold their clocks about 110 mV apart there
+.if (unbalance == 1)
+xunbalance1 ck_n1 0 0 rppd w=0.5u l=4u
+xunbalance3 ck_n3 0 0 rppd w=0.5u l=4u
+.endif
+
 * ring start-up kick, opposite edges into ck[0] through 5 ff
 vkick kick_in 0 pwl(0 0 1.5n 0 1.52n {vddl})
 xkick_a kick_a kick_in vddl 0 sg13g2_inv_1
