@@ -76,7 +76,7 @@ xnke k k2 vss vss sg13_lv_nmos w=3.3u l=0.13u as=1.122p ad=1.122p ps=7.28u pd=7.
 xpkg kb k2b vddl vddl sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; balances k2b
 xnkg kb k2b vss vss sg13_lv_nmos w=3.3u l=0.13u as=1.122p ad=1.122p ps=7.28u pd=7.28u
 
-* data path from dn, the front and three stages
+* data path from dn, the front and four stages
 xpdf df dn vddl vddl sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; same front as the clock path
 xndf df dn vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xpdt dg vss dn vddl sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u

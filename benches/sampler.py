@@ -8,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fieldclock import spice  # noqa: E402
+from fieldclock.pump import mean_current  # noqa: E402
 from fieldclock.sampler import UNDECIDED, logic_level, search_point  # noqa: E402
 from fieldclock.waves import WaveformError, crossings  # noqa: E402
 
@@ -81,6 +82,14 @@ def clock_to_output(skews, delays, point):
     return float(delays[np.argmax(distance)]), float(np.nanmax(delays))
 
 
+def supply_power(t, current, vddl, ref):
+    """Mean power drawn from vddl over the whole cycles between the first and last reference edge."""
+    edges = crossings(t, ref, vddl / 2, "rise")
+    if edges.size < 2:
+        raise WaveformError("fewer than two reference edges")
+    return -vddl * mean_current(t, current, edges[0], edges[-1])
+
+
 def prepare(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(f".include {Path(corner['header']).resolve()}\n")
@@ -109,6 +118,7 @@ def main():
                                                      wave["v(bb)"], corner["vddl"])
         offset, memory = search_point(skews, decisions, previous, RESOLUTION, MAX_ERRORS, NEAR)
         clear, slowest = clock_to_output(skews, delays, offset)
+        power = supply_power(wave["time"], wave["i(vddl)"], corner["vddl"], wave["v(ref)"])
     except (spice.SimulationError, WaveformError, OSError, KeyError) as error:
         print(f"sampler bench failed: {error}", file=sys.stderr)
         return 1
@@ -123,6 +133,7 @@ def main():
     print(f"# {len(skews) + LEAD_IN} cycles, {time.time() - begin:.0f} s")
     print(f"offset_ps = {offset * 1e12:.3f}")
     print(f"clock_to_output_ps = {clear * 1e12:.1f}")
+    print(f"pfd_sampler_power_uw = {power * 1e6:.1f}")
     return 0
 
 

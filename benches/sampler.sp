@@ -46,7 +46,7 @@ xrbias vdda ib_cp 0 rppd w=1u l=113u ; 29 kohm gives the pump's reference diode 
 .control
 set num_threads=1
 set filetype=binary
-save v(ref) v(div) v(dn) v(bb) v(vddl)
+save v(ref) v(div) v(dn) v(bb) v(vddl) i(vddl)
 
 * search settings: most cycles, the span searched around the centre, resolution, and the time
 * after each edge at which bb is read

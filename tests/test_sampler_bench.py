@@ -301,3 +301,14 @@ def test_bench_takes_a_mid_level_decision_as_undecided():
     read = bench.measure(t, ref, div, bb, VDDL)[1]
     assert read[2] == UNDECIDED
     assert np.delete(read, 2).tolist() == np.delete(decisions, 2).tolist()
+
+
+def test_supply_power_over_whole_cycles():
+    bench = load_bench()
+    skews = np.zeros(11)
+    t, ref, _, _ = waveforms(skews, np.zeros(11, dtype=int))
+    current = np.where((t % PERIOD) < PERIOD / 4, -40e-6, 0.0)
+    assert bench.supply_power(t, current, VDDL, ref) == pytest.approx(VDDL * 10e-6, rel=1e-3)
+    assert bench.supply_power(t, -current, VDDL, ref) == pytest.approx(-VDDL * 10e-6, rel=1e-3)
+    with pytest.raises(WaveformError):
+        bench.supply_power(t, current, VDDL, np.zeros_like(ref))
