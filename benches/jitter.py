@@ -440,6 +440,7 @@ def main():
     print(f"dac_code = {noise['dac_code']}")
     print(f"tail_step_direct_mhz = {noise['tail_step_direct_hz'] / 1e6:.2f}")
     print(f"tail_step_isf_mhz = {jitter.tail_step_hz(noise) / 1e6:.2f}")
+    print(f"jitter_isf_only_ps = {jitter.estimate(params, noise, calibrate=False)[0]:.3f}")
     for source, value in parts.items():
         print(f"jitter_{source}_ps = {value:.3f}")
     print(f"jitter_rms_ps = {total:.3f}")

@@ -153,13 +153,32 @@ def bandwidth_hz(params):
 
 # phase noise by source, S_phi in rad^2/Hz at the output
 
-def ring_open(data, f):
+def tail_calibration(noise):
+    """Ratio of the ring's own response to the reference step to the weighted ISF's prediction.
+
+    The low-frequency excess at the nodes flows only while a node's side of the pair conducts,
+    so it is tail current, and at offsets far below the oscillation its effect is the slow
+    frequency response to the tail current, which the step measures on the ring itself.
+    """
+    try:
+        direct = float(noise["tail_step_direct_hz"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise NoiseDataError("no ring response to the reference step") from error
+    predicted = tail_step_hz(noise)
+    ratio = direct / predicted if predicted else math.nan
+    if not 0.1 < ratio < 10:
+        raise NoiseDataError(f"the weighted ISF predicts {predicted:.3g} Hz for the reference step "
+                             f"where the ring moves {direct:.3g} Hz")
+    return ratio
+
+
+def ring_open(data, f, calibration=1.0):
     """Free-running ring: every node's white noise on its own, the low-frequency excess in step.
 
     L(f) = N_nodes mean(Gamma^2 i_w^2) / (8 pi^2 q_max^2 f^2) for the white part, with Gamma / q_max
     from the kicks and i_w^2 the node density at the oscillation frequency at each bias point.
     The excess over i_w^2 at low frequency comes from the tail mirror and bias, which all tails
-    share, so it adds coherently over the nodes through Gamma dc.
+    share, so it adds coherently over the nodes through Gamma dc, scaled by calibration.
     """
     coefficients = isf_fit(data["isf_phase_rad"], data["isf_rad_per_c"])
     sensitivity = isf_value(coefficients, data["node_phase_rad"])
@@ -170,7 +189,8 @@ def ring_open(data, f):
                        for row, level in zip(spectra, white)])
     nodes = data["node_count"]
     white_term = nodes * np.mean(sensitivity ** 2 * white)
-    flicker_term = (nodes * np.mean(sensitivity[:, None] * np.sqrt(excess), axis=0)) ** 2
+    flicker_term = (calibration * nodes
+                    * np.mean(sensitivity[:, None] * np.sqrt(excess), axis=0)) ** 2
     single_sided_l = (white_term + flicker_term) / (8 * np.pi ** 2 * f ** 2)
     return 2 * single_sided_l
 
@@ -232,15 +252,20 @@ def offsets(low=OFFSETS[0], high=OFFSETS[1]):
     return np.logspace(math.log10(low), math.log10(high), int(decades * POINTS_PER_DECADE) + 1)
 
 
-def phase_noise(params, noise, sigma_s, f=None):
-    """Closed-loop S_phi (rad^2/Hz) of each source at offsets f."""
+def phase_noise(params, noise, sigma_s, f=None, calibrate=True):
+    """Closed-loop S_phi (rad^2/Hz) of each source at offsets f.
+
+    With calibrate, the ring's low-frequency term follows the ring's own response to the
+    reference step, otherwise the weighted ISF alone.
+    """
     data = checked(noise)
+    calibration = tail_calibration(noise) if calibrate else 1.0
     f = offsets() if f is None else np.asarray(f, dtype=float)
     gain = open_loop(params, f, sigma_s)
     high_pass = np.abs(1 / (1 + gain)) ** 2
     low_pass = np.abs(gain / (1 + gain)) ** 2
     return f, {
-        "ring": ring_open(data, f) * high_pass,
+        "ring": ring_open(data, f, calibration) * high_pass,
         "ctl": ctl_open(params, data, f) * high_pass,
         "quantisation": quantisation_open(params, f) * high_pass,
         "reference": reference_open(params, f) * low_pass,
@@ -258,7 +283,7 @@ def jitter_rms_ps(params, noise):
     return estimate(params, noise)[0]
 
 
-def estimate(params, noise, iterations=40, start_s=2e-12, tolerance=1e-4):
+def estimate(params, noise, calibrate=True, iterations=40, start_s=2e-12, tolerance=1e-4):
     """Random jitter estimate in ps rms from 10 kHz to 50 MHz, and its parts by source.
 
     The bang-bang path's gain depends on the rms error it sees, so the estimate is iterated until
@@ -266,7 +291,7 @@ def estimate(params, noise, iterations=40, start_s=2e-12, tolerance=1e-4):
     """
     sigma_s = start_s
     for _ in range(iterations):
-        f, parts = phase_noise(params, noise, sigma_s)
+        f, parts = phase_noise(params, noise, sigma_s, calibrate=calibrate)
         total = rms_ps(params, f, sum(parts.values()))
         if abs(total * 1e-12 - sigma_s) < tolerance * sigma_s:
             break

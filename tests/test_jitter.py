@@ -18,11 +18,18 @@ F0 = 3.2e9
 
 
 def synthetic(amplitude=1e13, dc=0.0, white=1e-22, corner_hz=0.0, ctl=1e-16, nodes=8):
-    """ISF amplitude * sin(x) + dc in rad/C, node density white * (1 + corner / f), flat ctl."""
+    """ISF amplitude * sin(x) + dc in rad/C, node density white * (1 + corner / f), flat ctl.
+
+    The ring's response to the reference step equals the weighted ISF's prediction.
+    """
     kicks = np.linspace(0, 2 * np.pi, 24, endpoint=False) + 0.1
     points = np.linspace(0, 2 * np.pi, 12, endpoint=False)
     frequency = np.logspace(3, 10.3, 74)
+    steps = -0.006 * (1 + np.sin(points))
     return {
+        "tail_step_node_v": steps, "node_resistance_ohm": np.full(points.size, 300.0),
+        "tail_step_direct_hz": nodes * np.mean((amplitude * np.sin(points) + dc) * steps / 300.0)
+        / (2 * np.pi),
         "frequency_hz": F0, "node_count": nodes,
         "isf_phase_rad": kicks, "isf_rad_per_c": amplitude * np.sin(kicks) + dc,
         "node_phase_rad": points, "node_frequency_hz": frequency,
@@ -126,6 +133,29 @@ def test_tail_step_prediction_from_a_flat_isf():
         jitter.tail_step_hz(noise)
 
 
+def test_tail_calibration_scales_only_the_low_frequency_term():
+    params = LoopParams()
+    noise = synthetic(dc=2e12, corner_hz=1e7)
+    f = np.array([1e5])
+    data = jitter.checked(noise)
+    assert jitter.tail_calibration(noise) == pytest.approx(1.0, rel=1e-9)
+    whole = jitter.ring_open(data, f)
+    white = jitter.ring_open(jitter.checked(synthetic(dc=2e12)), f)
+    half = jitter.ring_open(data, f, 0.5)
+    assert half - white == pytest.approx((whole - white) / 4, rel=1e-3)
+    noise["tail_step_direct_hz"] /= 2
+    assert jitter.tail_calibration(noise) == pytest.approx(0.5, rel=1e-9)
+    assert jitter.estimate(params, noise)[1]["ring"] < \
+        jitter.estimate(params, noise, calibrate=False)[1]["ring"]
+
+
+def test_tail_calibration_of_the_wrong_sign_fails():
+    noise = synthetic(dc=2e12)
+    noise["tail_step_direct_hz"] *= -1
+    with pytest.raises(jitter.NoiseDataError):
+        jitter.jitter_rms_ps(LoopParams(), noise)
+
+
 def test_ctl_noise_follows_kvco_squared():
     params = LoopParams(ln_slope=-0.4)
     f = np.array([1e5, 1e6])
@@ -160,7 +190,7 @@ def test_more_ctl_noise_gives_more_jitter():
 # missing and garbled data
 
 @pytest.mark.parametrize("key", ["isf_rad_per_c", "node_a2_per_hz", "ctl_v2_per_hz",
-                                 "frequency_hz", "node_count"])
+                                 "frequency_hz", "node_count", "tail_step_direct_hz"])
 def test_missing_entry_fails(key):
     noise = synthetic()
     del noise[key]
