@@ -18,11 +18,11 @@ MID_CTL = 0.55
 SECANT = (0.40, 0.70)
 LAST_BAND = 15
 
-# search runs: start-up edges skipped, then at least 6 periods at about 50 steps a period
+# search runs: start-up edges skipped, then at least 6 periods at 20 to 100 steps a period
 SEARCH_STEPS = 50
 SEARCH_PERIODS = 16
 SEARCH_SKIP = 4
-GUESS_GHZ = {0: 6.0, LAST_BAND: 1.2}
+GUESS_GHZ = {0: 6.0, LAST_BAND: 1.0}
 
 # phase run: 200 steps a period, 6 periods of start-up, then 12 measured periods, a whole
 # number of the prescaler's divide-by-4 cycles, and 3 to spare for a setting a little slow
