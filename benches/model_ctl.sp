@@ -60,14 +60,14 @@ xlbin0 bin0_i bin0_s vddd 0 sg13g2_buf_1
 xdac therm14_i therm13_i therm12_i therm11_i therm10_i therm9_i therm8_i therm7_i therm6_i therm5_i therm4_i therm3_i therm2_i therm1_i therm0_i
 + bin5_i bin4_i bin3_i bin2_i bin1_i bin0_i ib_dac ctl vdda 0 idac
 
-* pump idle: clocks low, enabled
+* pump idle with its clocks low, and disabled, because the enabled pump finds no operating point at -40 C
 vref_in ref_in 0 0
 vdiv_in div_in 0 0
 xref ref ref_in vddl 0 sg13g2_buf_2
 xdiv div div_in vddl 0 sg13g2_buf_2
 xpfd ref div up up_b dn dn_b vddl 0 pfd
 xcp dn dn_b up up_b cp_en ib_cp ctl vdda 0 charge_pump
-vcp_en cp_en_in 0 {vddl}
+vcp_en cp_en_in 0 0
 xcpen cp_en cp_en_in vddd 0 sg13g2_buf_1
 
 * ring at the band under test, its fine loads on ctl
@@ -95,9 +95,13 @@ xmib_pre ib_pre ib_pre 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68
 xmib_pdum ib_pdum ib_pdum 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmib_c2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* a starting guess on the ring nodes, the bias pins, the idle pfd outputs and the disabled pump
 .nodeset v(ph_p0)={vdd-0.15} v(ph_n0)={vdd-0.15} v(ph_p1)={vdd-0.15} v(ph_n1)={vdd-0.15}
 + v(ph_p2)={vdd-0.15} v(ph_n2)={vdd-0.15} v(ph_p3)={vdd-0.15} v(ph_n3)={vdd-0.15}
-+ v(ib_ring)=0.65 v(ib_cp)=0.35 v(ib_dac)=0.65 v(en)={vddl}
++ v(ib_ring)=0.65 v(ib_buf0)=0.65 v(ib_buf1)=0.65 v(ib_buf2)=0.65 v(ib_buf3)=0.65
++ v(ib_pre)=0.65 v(ib_pdum)=0.65 v(ib_c2c)=0.65 v(ib_dac)=0.65 v(ib_cp)=0.35 v(en)={vddl}
++ v(up)=0 v(up_b)={vddl} v(dn)=0 v(dn_b)={vddl} v(cp_en)=0
++ v(xcp.ps)={vdd-0.35} v(xcp.sd)=0.12 v(xcp.pu)={vdd-0.55} v(xcp.nu)=0.15
 
 * a 10 gohm shunt on every node lets newton through the bandgap npn at -40 c
 .options rshunt=1e10

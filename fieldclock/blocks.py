@@ -440,8 +440,8 @@ def dac_params(corner, folder, seconds):
 def bias_guess(printed):
     """.nodeset lines for the bias cell's own nodes, from an operating point that converged.
 
-    The pump deck's operating point from a cold start fails at the fast corner, as the
-    whole deck's does, unless the bandgap starts near its working point.
+    The operating points of the pump and ctl decks from a cold start fail, as the whole
+    deck's does, unless the bandgap starts near its working point.
     """
     nodes = {name: value for name, value in printed.items()
              if name.startswith("xbias.") and name.count(".") == 1}
@@ -451,11 +451,12 @@ def bias_guess(printed):
     return [".nodeset " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
 
 
-def ctl_params(corner, folder, band, code, ctl, seconds):
+def ctl_params(corner, folder, band, code, ctl, guess, seconds):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "model_ctl.inc").write_text(
-        "\n".join(_lines(corner, [f".param code={code} band={band} ctl_level={ctl:.6g}"])) + "\n")
+        "\n".join(_lines(corner, [*guess, f".param code={code} band={band} ctl_level={ctl:.6g}"]))
+        + "\n")
     _timed("ctl", seconds, BENCHES / "model_ctl.sp", folder, "model_ctl")
     frequencies, filter_alone, node = admittances(folder / "model_ctl.txt")
     low, high = AC_FREQUENCIES
@@ -507,7 +508,7 @@ def measure(corner, folder, all_bands=False, details=None):
     values.update(dac)
     code = int(np.clip(round((ctl - values["dac_offset_v"]) / values["dac_step_v"]), 0, 1023))
     ctl = float(np.clip(ctl, 0.25, 0.85))
-    values.update(ctl_params(corner, folder / "ctl", band, code, ctl, seconds))
+    values.update(ctl_params(corner, folder / "ctl", band, code, ctl, guess, seconds))
     values.update(pump_params(corner, folder, ctl, guess, seconds))
     values.update(divider_params(corner, folder / "divider", seconds))
     if details is not None:
