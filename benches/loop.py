@@ -165,7 +165,7 @@ def half_top(folder, name):
 
 
 def seed_whole(deck, folder, corner, params, csparams, preset, guess):
-    """Initial state of the whole deck, assembled from the operating points of its two halves.
+    """Initial state of the whole deck: its own op, or else one assembled from its two halves.
 
     The whole deck's own op fails at the fast corner with every solver setting tried, while each
     half converges. The transient then starts from the assembled node voltages as .ic, which
@@ -173,6 +173,12 @@ def seed_whole(deck, folder, corner, params, csparams, preset, guess):
     balanced point, so its op pulls ck[1] and ck[3] apart to give the prescalers' latches a state.
     """
     folder = Path(folder)
+    try:
+        seed(deck, folder, corner, params, csparams, guess)
+        return "whole"
+    except spice.SimulationError as error:
+        print(f"{folder.name}: the whole deck's op failed, so its halves are taken: "
+              f"{str(error).splitlines()[0]}", file=sys.stderr)
     halves = {}
     for name in HALVES:
         part = folder / name
@@ -188,6 +194,7 @@ def seed_whole(deck, folder, corner, params, csparams, preset, guess):
             nodes[node] = value
     write_point(folder, nodes)
     write_include(folder, corner, params, csparams)
+    return "halves"
 
 
 def operating_point(folder):
@@ -311,9 +318,9 @@ def fit_oscillator(corner, folder, band, code, bias):
     stop = FIT_START + 3 * FIT_DWELL
     Path(folder).mkdir(parents=True, exist_ok=True)
     compile_logic(folder, code)
-    seed_whole("loop_transistor.sp", folder, corner, settings(band, FIT_CTL, times),
-               {"t_open": stop, "t_step": STEP, "t_stop": stop, "fit_from": 0, "start_error": 0},
-               code, whole_deck_guess(corner, bias))
+    start = seed_whole("loop_transistor.sp", folder, corner, settings(band, FIT_CTL, times),
+                       {"t_open": stop, "t_step": STEP, "t_stop": stop, "fit_from": 0,
+                        "start_error": 0}, code, whole_deck_guess(corner, bias))
     log = run("loop_transistor.sp", folder, "fit")
     data = spice.read_raw(Path(folder) / "loop.raw")
     t = wave(data, "time")
@@ -340,7 +347,8 @@ def fit_oscillator(corner, folder, band, code, bias):
         raise BenchError(f"band {band}: the ring does not slow with ctl")
     steps, seconds = steps_of(log)
     return {"log_f0": log_f0, "slope": slope, "curve": curve, "controls": controls,
-            "frequencies": frequencies, "counts": counts, "steps": steps, "seconds": seconds}
+            "frequencies": frequencies, "counts": counts, "steps": steps, "seconds": seconds,
+            "op_halves": int(start == "halves")}
 
 
 def ctl_of(frequency, fit):
@@ -465,16 +473,16 @@ def transistor_run(corner, folder, band, code, ctl, static_phase, guess):
     stop = OPEN_TIME + 2.5 * PERIOD + (TRANSISTOR_CYCLES + 0.3) * PERIOD
     Path(folder).mkdir(parents=True, exist_ok=True)
     compile_logic(folder, code)
-    seed_whole("loop_transistor.sp", folder, corner, settings(band, (ctl, ctl, ctl)),
-               {"closing": 1, "t_open": OPEN_TIME, "t_step": STEP, "t_stop": stop,
-                "fit_from": OPEN_TIME - 12e-9, "start_error": error}, code, guess)
+    start = seed_whole("loop_transistor.sp", folder, corner, settings(band, (ctl, ctl, ctl)),
+                       {"closing": 1, "t_open": OPEN_TIME, "t_step": STEP, "t_stop": stop,
+                        "fit_from": OPEN_TIME - 12e-9, "start_error": error}, code, guess)
     log = run("loop_transistor.sp", folder, "transistor")
     printed = spice.figures(log)
     if "close" not in printed or "first" not in printed:
         raise BenchError("the transistor run printed no closing time")
     data = spice.read_raw(Path(folder) / "loop.raw")
     steps, seconds = steps_of(log)
-    return data, printed["close"], printed["divided"], steps, seconds
+    return data, printed["close"], printed["divided"], steps, seconds, int(start == "halves")
 
 
 def judge(data, corner, close, code):
@@ -527,7 +535,7 @@ def main():
     figures.update(fit_kvco_mhz_per_v=np.exp(fit["log_f0"]) * fit["slope"] / 1e6,
                    fit_count_ok=int(two_run.count_ok(fit["counts"], N)),
                    preset_code=code, preset_ctl_v=ctl_for(code, law),
-                   fit_seconds_per_step=fit["seconds"] / fit["steps"])
+                   fit_seconds_per_step=fit["seconds"] / fit["steps"], fit_op_halves=fit["op_halves"])
     for control, frequency in zip(fit["controls"], fit["frequencies"]):
         figures[f"fit_ctl{control * 1000:03.0f}_ghz"] = frequency / 1e9
 
@@ -536,22 +544,22 @@ def main():
     figures.update({f"settling_{name}": value for name, value in settling.items()})
     figures["settling_seconds_per_step"] = settling["seconds"] / settling["steps"]
 
-    # the model from the block benches, against the settling run on the two steps
-    if step_run:
-        params, _, _ = measure_blocks(corner, root / "blocks", False)
-        params.dump(root / "loop_params.json")
-        figures.update(step_errors(params, step_run))
-
     transistor = None
     if settling["locked"]:
         settled_code = int(round(settling["code"]))
-        data, close, divided, steps, seconds = transistor_run(
+        data, close, divided, steps, seconds, halves = transistor_run(
             corner, root / "transistor", band, settled_code, settling["ctl"],
             settling["static_phase_ps"] * 1e-12, operating_point(root / "fit"))
         transistor = judge(data, corner, close, settled_code)
         figures.update({f"transistor_{name}": value for name, value in transistor.items()})
         figures.update(transistor_steps=steps, transistor_seconds_per_step=seconds / steps,
-                       transistor_open_ghz=N / divided / 1e9)
+                       transistor_open_ghz=N / divided / 1e9, transistor_op_halves=halves)
+
+    # the model from the block benches, against the settling run on the two steps
+    if step_run:
+        params, _, _ = measure_blocks(corner, root / "blocks", False)
+        params.dump(root / "loop_params.json")
+        figures.update(step_errors(params, step_run))
 
     locked = bool(settling["locked"] and transistor and transistor["count_ok"]
                   and transistor["sign_ok"])
