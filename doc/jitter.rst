@@ -32,7 +32,7 @@ secant step on ``ctl``, unless the caller passes the band and ``ctl``.
      - noise current density at ``ph_p0`` at each bias point, 1 kHz to 20 GHz
    * - ``benches/jitter_ctl.sp``
      - loop filter, DAC at the lock code, pump enabled with its inputs at the PFD's idle levels,
-       bias, and the ring held off as the load on ``ctl``
+       bias, and the ring biased as the load on ``ctl``
      - noise voltage density on ``ctl``, 1 kHz to 1 GHz, with the share of each block
 
 The ISF deck drives 3 fC triangular current pulses of 6 ps base into ``ph_p0``. A pulse comes
@@ -48,15 +48,17 @@ and within 2 % of its peak at any phase.
 The node deck takes stage 0's input voltages at the 12 bias points from a clean cycle of the ISF
 run and holds ``ph_p3`` and ``ph_n3`` there. ``.noise`` is referred to a zero-current source on
 ``ph_p0``, so its input-referred density is the noise current at that node. ``ctl`` comes from
-an ideal source here, because its own noise is taken on the ``ctl`` deck. The ``ctl`` deck sets
-the DAC code from the DAC law of two operating points and enables the pump last. ``.noise``
-always starts its operating point afresh, so a second run at the lock code takes the first
-run's node voltages as ``.nodeset`` and runs ``.noise`` with the default solver. Three parts of
-that deck differ from the loop, each because the operating point was not found otherwise. The
-ring is held off, so its fine loads present their full triode gate capacitance to ``ctl``. Kit
-buffers hold the pump's steering inputs at the PFD's idle levels in place of the PFD, whose
-dynamic flops have no unique DC state. The pump is enabled only from the DAC's operating point.
-At typical the ``ctl`` density was the same with the PFD in place, in a run that converged.
+an ideal source here, because its own noise is taken on the ``ctl`` deck.
+
+The ``ctl`` deck runs three times. The first run sets the DAC code from the DAC law of two
+operating points. The second adds the pump (``benches/jitter_ctl_pump.inc``), starts from the
+first run's node voltages and settles for 2 us. The third turns the ring on, takes the settled
+voltages as ``.nodeset`` and runs ``.noise`` with the default solver. Three parts of that deck
+differ from the loop, each because its operating point was not found otherwise. The ring is off
+in the first two runs. Kit buffers hold the pump's steering inputs at the PFD's idle levels in
+place of the PFD, whose dynamic flops have no unique DC state. The pump enters only once the DAC
+holds ``ctl``. At typical the ``ctl`` density was the same with the PFD in place, in an earlier
+run that converged.
 
 Combination
 -----------
@@ -74,8 +76,19 @@ free-running phase noise is
 
 The white part adds in power over the nodes, as in the per-node form
 :math:`\Gamma_{rms}^2 \overline{i_n^2} / (8 \pi^2 q_{max}^2 f^2)`, with the cyclostationary
-weighting of the bias points. The excess comes from the tail mirror and the bias cell, which all
-four tails share, so it adds in amplitude over the nodes through the dc part of the weighted ISF.
+weighting of the bias points. The excess flows only while the node's side of the pair conducts,
+so it is noise of the tail current from the tail mirror and the bias cell, which all four tails
+share. It therefore adds in amplitude over the nodes through the dc part of the weighted ISF.
+
+At offsets far below the oscillation, tail noise acts as a slow change of the tail current, and
+the ring's own response to such a change is simulated directly. ``measure_noise`` adds 20 uA to
+the ring's 200 uA reference, once in a 36-cycle run of the ISF deck without kicks and once at
+each bias point of the node deck. The ISF deck gives the frequency change, and the node deck
+gives the change of current into ``ph_p0`` over the cycle, from which the weighted ISF predicts
+the same change as :math:`N \overline{h\, \Delta i} / 2\pi`. The excess term is scaled by the
+ratio of the two (``tail_calibration``), which must lie between 0.1 and 10, so the estimate
+follows the ring where the quasi-static weighting and the ring disagree. The estimate without
+this scaling is printed beside it as ``jitter_isf_only_ps``.
 
 The ``ctl`` noise gives :math:`S_\phi = K_{vco}^2 S_v / f^2`. The DAC's first-order sigma-delta
 leaves :math:`I_{lsb}^2 / 12` of white error over the reference rate, shaped by
@@ -107,33 +120,91 @@ Results
 Schematic with estimated wire loads and the model, ``python3 benches/jitter.py CORNER
 build/jitter/CORNER`` at each corner, which runs ``measure_noise`` with the corner headers of
 ``fieldclock.spice`` and evaluates the model with the defaults of ``LoopParams`` (50 uA, 12 kOhm,
-0.66 pF, N = 32) and the Kvco of its own search. The ``model`` bench evaluates the same function
-with the loop fitted from the block benches.
+0.66 pF, N = 32) and the Kvco of its own search. The ``model`` bench does not call
+``measure_noise`` yet, so no figure here uses the loop fitted from the block benches. Each run
+took the minutes in the last row on one thread, with other simulations sharing the machine.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
 
-The slow corner misses the 8 ps limit of the specification. Both large terms come from
-low-frequency noise of the bias cell and the mirrors below it. On ``ctl`` the bias cell gives
-0.60 uV/rtHz at 100 kHz against 0.24 uV/rtHz from the DAC's own sources and 17 nV/rtHz from the
-filter resistor, because ``ctl`` is the DAC's whole current times 12 kOhm. Without the bias cell's
-share the ``ctl`` term falls to 3.6 ps. In the ring the same noise reaches the four tails through
-their shared mirror. With the excess removed and only the white node noise left, the ring term
-is 1.9 ps. The closed loop peaks near 500 kHz, where the bang-bang path's linear gain at this
-jitter puts its zero close to the 4.4 MHz proportional bandwidth (``doc/plots/phase_noise_slow.png``,
-made by ``make phase-noise``).
+   * - Figure
+     - typical
+     - slow
+   * - band, ctl (V)
+     - 4, 0.551
+     - 0, 0.579
+   * - oscillation frequency in the ISF run, GHz
+     - 3.201
+     - 3.199
+   * - Kvco, MHz/V
+     - -1761
+     - -1476
+   * - proportional bandwidth, MHz
+     - 5.25
+     - 4.41
+   * - ISF rms and dc, rad/fC
+     - 0.0071, 0.00045
+     - 0.0095, 0.00037
+   * - white node noise, pA/rtHz
+     - 9.8 to 16.7
+     - 9.3 to 15.1
+   * - ctl noise at 100 kHz and 1 MHz, nV/rtHz
+     - 512, 254
+     - 646, 245
+   * - DAC code
+     - 509
+     - 571
+   * - ring, ps
+     - 1.76
+     - 3.48
+   * - ctl node, ps
+     - 5.47
+     - 5.70
+   * - sigma-delta and bang-bang, ps
+     - 0.89
+     - 0.86
+   * - reference side (allowance), ps
+     - 1.22
+     - 1.12
+   * - **random jitter, ps rms (limit 8 at slow)**
+     - **5.94**
+     - **6.82**
+   * - without the tail scaling, ps rms
+     - 5.83
+     - 9.25
+   * - ring's own change for the 20 uA reference step, MHz
+     - +16.6
+     - +63.1
+   * - the same change predicted by the weighted ISF, MHz
+     - +4.6
+     - +128.7
+   * - measure_noise time, minutes
+     - 4.1
+     - 3.6
+
+At fast the ``ctl`` deck's noise run finds no operating point, so there is no figure there. A
+test of the same deck at fast converged once with ``ctl`` 20 uV away from the setting that then
+failed in the full run, which puts that operating point on a knife edge. The row of the
+specification is judged at slow only.
+
+At slow the estimate is 6.8 ps rms against the specification's limit of 8 ps, and it misses the
+5 ps stretch. The largest term is ``ctl`` noise, and most of it is low-frequency noise of the bias
+cell. Since ``ctl`` is the DAC's whole current times 12 kOhm, the bias cell gives 0.60 uV/rtHz at
+100 kHz on ``ctl``, against 0.24 uV/rtHz from the DAC's own sources and 17 nV/rtHz from the
+filter resistor. Without the bias cell's share the ``ctl`` term is 3.5 ps and the total 5.0 ps.
+The same noise reaches the four ring tails through their shared mirror. With only the white node
+noise left, the ring term is 1.9 ps. The closed loop peaks near 500 kHz, where the bang-bang
+path's linear gain at this jitter puts its zero close to the 4.4 MHz proportional bandwidth
+(``doc/plots/phase_noise_slow.png``, made by ``make phase-noise``).
 
 .. image:: plots/phase_noise_slow.png
 
 Limits of the estimate
 ----------------------
 
-The ring's low-frequency term rests on the ISF weighted by quasi-static bias points. It is checked
-at every corner against the ring itself. ``measure_noise`` adds 20 uA to the ring's 200 uA
-reference, a tenth, once in a 36-cycle run of the ISF deck without kicks and once at each bias
-point of the node deck. The ISF deck gives the frequency change directly, and the node deck gives
-the change of current into ``ph_p0`` over the cycle, from which the weighted ISF predicts it.
-
-TAIL_TABLE
-
-Noise of the bias cell reaches the tails and the DAC from the same core with opposite effects on
-frequency, and the estimate adds the two in power. Substrate and supply noise are not included.
+The weighted ISF and the ring's own step disagree by a factor of 2 at slow, where the ISF is
+high, and of 3.6 at typical, where it is low, so the quasi-static weighting alone is not a
+reliable measure of tail noise in this ring. The white part of the ring term does not rest on
+that weighting. Noise of the bias cell reaches the tails and the DAC from the same core with
+opposite effects on frequency, and the estimate adds the two in power. The reference side is an
+allowance and not a simulation. Substrate and supply noise are not included.
