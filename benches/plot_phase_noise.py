@@ -33,7 +33,7 @@ def main():
                   label=f"total, {total:.2f} ps rms")
     axes.set_xlabel("offset from 3.2 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"closed-loop phase noise estimate, {noise['corner']} corner, schematic",
+    axes.set_title(f"closed-loop phase noise estimate at {noise['corner']}, schematic and model",
                    fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, loc="lower left")
