@@ -188,9 +188,59 @@ to 12.8 ps by the last cycle.
      - 26.5
      - no figure
 
-The pump needs about 0.3 us after ``cp_en`` rises to reach its full current. A loop closed together
-with the pump's enable therefore starts with a weak proportional path, and acquisition after the
-band search takes longer than it need. The loop bench holds ``cp_en`` high from the operating point.
+Charge pump
+-----------
+
+While ``cp_en`` is low the pump keeps its bias, its cascode gates and the dump follower running.
+Switches below the output cascodes send the source and sink currents through a second pair of
+cascodes into the dump node, so ``ctl`` receives only the charge that the steering switches couple
+in. When ``cp_en`` rises, both currents return to the steering pairs within about 1 ns, and the first
+reference cycle carries its full charge. The pump bench raises ``cp_en`` 1.5 ns after a reference
+edge and compares the first cycle, at 0.5 ns of phase error and ``ctl`` 0.25 V, with the same cycle
+after three lock-like cycles. The figures come from ``signoff sim signoff/pll.toml pump`` on the
+schematic, with the bias cell and the PFD as transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pump bench, schematic
+     - typical
+     - slow
+     - fast
+   * - net charge per cycle at ``ctl`` 0.25 / 0.55 / 0.85 V, fC
+     - -0.36 / -0.29 / 0.04
+     - 0.61 / -0.25 / -0.01
+     - -0.37 / 0.03 / 0.35
+   * - source / sink current at ``ctl`` 0.55 V, uA
+     - 50.1 / 51.6
+     - 44.3 / 44.7
+     - 56.3 / 58.1
+   * - first cycle after ``cp_en`` rises, source / sink, %
+     - 102.5 / 98.3
+     - 104.1 / 96.2
+     - 101.2 / 99.3
+   * - charge into ``ctl`` per cycle, disabled, PFD running, fC
+     - -0.36
+     - 0.30
+     - -0.46
+   * - pump supply at ``ctl`` 0.55 V, enabled / disabled, uW
+     - 194 / 188
+     - 163 / 150
+     - 230 / 227
+
+With the PFD idle, the disabled pump leaks well under 1 nA into ``ctl``, and the simulated figures
+lie at the simulator's 1 pA tolerance. The disabled pump draws its full supply current. The loop
+bench still holds ``cp_en`` high from the operating point.
+
+Random jitter
+-------------
+
+Random jitter from 10 kHz to 50 MHz is an estimate from the schematic and the phase-domain model,
+not a simulation of the running loop (``doc/jitter.rst``). With the default loop parameters it is
+6.8 ps rms at slow, against the limit of 8 ps, and 5.9 ps at typical, from
+``python3 benches/jitter.py CORNER build/jitter/CORNER``. The largest term is low-frequency noise of
+the bias cell, which reaches ``ctl`` through the DAC's full-scale current and the ring through its
+tail mirror. The reference buffer, PFD and divider are carried as a 1 ps allowance.
 
 The bias cell's bandgap reaches its working point about 1.0 us after the supplies and ``en_bias``
 rise at typical, well inside the sequencer's 200-cycle wait.
