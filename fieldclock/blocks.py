@@ -379,7 +379,7 @@ def lock_ctl(law):
     return float(min(real, key=lambda c: abs(c - MID_CTL)))
 
 
-def pump_params(corner, folder, ctl, guess, seconds):
+def pump_params(corner, folder, ctl, seconds):
     """Pump currents, net charge, pfd timing and the sampler's decision point at ctl."""
     folder = Path(folder)
     vddl = corner["vddl"]
@@ -387,7 +387,7 @@ def pump_params(corner, folder, ctl, guess, seconds):
 
     def run(name, offsets, period, max_step):
         edges = FIRST_EDGE + period * np.arange(len(offsets))
-        lines = _lines(corner, [*guess, f".param ctl_level={ctl:.6g}",
+        lines = _lines(corner, [f".param ctl_level={ctl:.6g}",
                                 f"vref_in ref_in 0 {clock_pwl(edges, period, vddl)}",
                                 f"vdiv_in div_in 0 {clock_pwl(edges + offsets, period, vddl)}",
                                 f".csparam stop={edges[-1] + period:.6e} max_step={max_step:g}"])
@@ -440,8 +440,9 @@ def dac_params(corner, folder, seconds):
 def bias_guess(printed):
     """.nodeset lines for the bias cell's own nodes, from an operating point that converged.
 
-    The operating points of the pump and ctl decks from a cold start fail, as the whole
-    deck's does, unless the bandgap starts near its working point.
+    The ctl deck's operating point from a cold start fails, as the whole deck's does,
+    unless the bandgap starts near its working point. The pump deck converges without it,
+    and fails with it at the fast corner.
     """
     nodes = {name: value for name, value in printed.items()
              if name.startswith("xbias.") and name.count(".") == 1}
@@ -509,7 +510,7 @@ def measure(corner, folder, all_bands=False, details=None):
     code = int(np.clip(round((ctl - values["dac_offset_v"]) / values["dac_step_v"]), 0, 1023))
     ctl = float(np.clip(ctl, 0.25, 0.85))
     values.update(ctl_params(corner, folder / "ctl", band, code, ctl, guess, seconds))
-    values.update(pump_params(corner, folder, ctl, guess, seconds))
+    values.update(pump_params(corner, folder, ctl, seconds))
     values.update(divider_params(corner, folder / "divider", seconds))
     if details is not None:
         details.update(band=band, ctl=ctl, code=code, seconds=seconds)
