@@ -22,7 +22,7 @@ LAST_BAND = 15
 SEARCH_STEPS = 50
 SEARCH_PERIODS = 16
 SEARCH_SKIP = 4
-GUESS_GHZ = {0: 6.0, LAST_BAND: 1.0}
+GUESS_GHZ = {0: 4.0, LAST_BAND: 1.0}
 
 # phase run: 200 steps a period, 6 periods of start-up, then 12 measured periods, a whole
 # number of the prescaler's divide-by-4 cycles, and 3 to spare for a setting a little slow
