@@ -286,3 +286,48 @@ Sampler first cut
 
 A 1.35 V drain-source voltage at the fast corner
    A pMOS current source saw 1.35 V. It is cascoded.
+
+Pump restarted about 0.3 us after enable
+   The enable clamps starved the bias, the cascode gates and the dump follower, and the self-biased
+   cascode restarted slowly, so the first cycles after ``cp_en`` rose carried no source current. The
+   pump now keeps its bias and follower alive and steers both currents into the dump node while
+   disabled.
+
+Output cascodes switched by their gates
+   Pulling the output cascode gates to their sources while disabled moved ``pc`` and ``nc`` by about
+   0.12 V at enable, and ``nc`` recovers through about 80 kohm, so the first cycle carried 92 %.
+   The cascode gates stay on ``pc`` and ``nc``, and switches below them pick between the steering pair
+   and a copy of the cascode into the dump node.
+
+Slow disable and a break-before-make source path
+   A weak hv pMOS load took about 10 ns to raise ``enb``, and pulses during the change put 6.5 fC into
+   ``ctl``. The dump-path switch followed ``en`` directly, so the swap moved ``pc`` by 0.17 V and the
+   first up pulse was 5 % large. The weak stage drives one small inverter, full-swing hv inverters
+   drive the switches, the dump-path switch takes ``ene`` one stage later, and ``pc`` carries 1 pF.
+
+Pump nodesets broke the fast corner
+   The pump cell's own nodesets held Newton away from the operating point of every larger deck at
+   -40 C, and without them the pump bench lost its fast corner. The cell carries no nodeset, and each
+   bench sets its own starting guess.
+
+Random jitter
+-------------
+
+Charge kicks stopped the ring
+   A pulse width of 0 in ngspice lasts the whole run, so the first kick was a 1 mA step that collapsed
+   the oscillation. The kicks have a 1 fs width.
+
+Kick fit residual of 51 ps
+   Start-up crossings were inside the fit, and the period drifts as the bank's bottom plates settle.
+   The fit starts four periods before the first kick and carries a drift term, and its residual is
+   0.03 ps.
+
+No operating point in the ctl noise deck
+   The deck failed with the ring at its balanced point, with the PFD in place and with the pump enabled
+   from the start, and ``.noise`` always starts cold. The deck runs in three parts (DAC law, pump added
+   from ``.ic`` and settled, noise run from ``.nodeset``), with the PFD outputs held by kit buffers. It
+   still fails at the fast corner.
+
+Quasi-static ISF misjudges tail noise
+   The ISF's prediction of the frequency change for a 20 uA tail step was off by 2 times at slow and
+   3.6 times at typical. The low-frequency ring term is scaled by the ring's own response to that step.
