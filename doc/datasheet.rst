@@ -90,6 +90,49 @@ process, 125 C and 1.71 V it spans 1.204 to 5.590 GHz, from the same bench with 
 The phase buffers sit at a common mode of ``vdda`` - 0.2 V with 0.41 V single-ended swing and a
 20 to 80 % differential rise of 34 ps at typical and 3.2 GHz.
 
+Phase spacing and duty cycle
+----------------------------
+
+The phases bench runs the ring, the bias, the four buffers with their 50 fF pins, the prescaler
+and its converter on ``ck[1]`` and the dummy prescaler on ``ck[3]`` at the 3.2 GHz setting that
+it finds at the corner. The quadrature spacing is the time from each of the eight phases to the
+one 90 degrees later, less 90 degrees, and the duty cycle is the high time of each pin against its
+complement, both averaged over 12 cycles at 200 steps a cycle. The nominal figures are from
+``signoff sim signoff/pll.toml phases`` at each corner (schematic with estimated wire loads). The
+mismatch figures are from the same deck run with the kit's mismatch sections, seeds 1 to 30 at
+typical and 1 to 15 at slow and fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - quadrature spacing error, largest and smallest, deg
+     - 0.055, -0.055
+     - 0.142, -0.147
+     - 0.022, -0.022
+   * - duty cycle, lowest and highest, %
+     - 49.999, 50.001
+     - 49.995, 50.005
+     - 50.000, 50.000
+   * - under mismatch, largest spacing error, mean and sigma, deg
+     - 3.61, 1.32
+     - 4.05, 1.05
+     - 3.21, 0.81
+   * - under mismatch, lowest duty cycle, mean and sigma, %
+     - 48.51, 0.56
+     - 48.28, 0.50
+     - 48.67, 0.40
+
+The prescaler loads delay ``ck[1]`` and ``ck[3]`` by about 1 degree against ``ck[0]`` and
+``ck[2]``, which leaves the quadrature spacing within 0.15 degrees because both quadrature sets are
+loaded alike. Under mismatch the spacing rows are not met at any corner, and the duty rows are not
+met at typical and slow. The spread comes from the kit's HBT mismatch, which gives every device its
+own emitter-area spread whatever its size, and the ring and buffer pairs add about equally. At
+slow, 2 of 15 samples found no operating point.
+
 Divider
 -------
 

@@ -120,6 +120,26 @@ Bands 0 and 1 did not overlap at slow process and -40 C
    step. The bank LSB went from 37 to 33 fF and the fixed capacitor from 25 to 40 fF, and the overlap
    there is 18.6 %.
 
+Balanced prescaler clocks at the operating point
+   With the ring at its balanced point ``ck[1]`` and ``ck[3]`` are balanced too, and the prescaler's
+   latches have no well-posed state, so gmin and source stepping fail at slow and fast. The phases
+   bench pulls ``ck_p[1]`` and ``ck_p[3]`` down through 3 um kit nMOS during the op and releases them
+   with the start-up kick, with identical off devices on every pin. The loop bench's whole deck meets
+   the same failure (Closed loop).
+
+Kick on one stage skewed the phases
+   Start-up caps on stage 0 alone added 0.18 degrees of quadrature error. The kick goes to all eight
+   ring nodes.
+
+Quadrature and duty under mismatch
+   Over 30 samples at typical the largest spacing error is 3.6 degrees mean and 1.3 degrees sigma,
+   and the duty cycle reaches 46.8 % at mean less 3 sigma. Runs with mismatch on one block at a time
+   show the ring's and the buffers' HBT pairs adding about equally, and the kit gives every HBT its
+   own area spread whatever its size. Three sizings were tried: the buffer pair as one Nx = 2 device
+   (4.0 and 2.9 degrees on two seeds), as two Nx = 1 devices (3.6 degrees mean over 30 samples, now
+   in the cell), and as four Nx = 1 devices with the ring pairs as three (2.3, 1.4 and 1.8 degrees on
+   three seeds, band 0 7 % slower). The rows stay open.
+
 Closed loop
 -----------
 
