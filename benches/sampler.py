@@ -102,7 +102,8 @@ def main():
     if not corner["header"] or not corner["netlist"]:
         print("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 1
-    folder = corner["dir"].resolve()
+    # a folder of its own, because signoff's header.spice and cells.spice lie in the run folder
+    folder = corner["dir"].resolve() / "search"
     begin = time.time()
     try:
         prepare(corner, folder)
