@@ -133,6 +133,48 @@ met at typical and slow. The spread comes from the kit's HBT mismatch, which giv
 own emitter-area spread whatever its size, and the ring and buffer pairs add about equally. At
 slow, 2 of 15 samples found no operating point.
 
+Bang-bang sampler
+-----------------
+
+The sampler bench drives the PFD and the sampler from one buffered reference net through kit
+buffers, with the pump as the PFD's load and ``bb`` on its kit buffer. In a single transient it
+moves the divided-clock edge from cycle to cycle onto the decision point, separately after a 1 and
+after a 0, and reports the mean of the two thresholds. The offset is the divided-clock edge minus
+the reference edge at the PFD pins, so a positive offset means the loop locks with the divided
+clock late. Nominal figures are from ``signoff sim signoff/pll.toml sampler`` at each corner, and
+the mismatch figures from seeds 1 to N of the same deck with the kit's mismatch sections
+(schematic with estimated wire loads).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - nominal offset, ps
+     - +0.47
+     - +2.85
+     - +1.85
+   * - offset under mismatch, mean and 3 sigma, ps (seeds)
+     - -1.1, 22.2 (20)
+     - +2.7, 33.5 (14)
+     - +1.6, 15.3 (15)
+   * - reference edge to ``bb``, clear decision, ps
+     - 736
+     - 1058
+     - 527
+   * - PFD and sampler power, uW
+     - 98
+     - 86
+     - 112
+
+The threshold after a 1 lies 1 to 2 ps above the threshold after a 0. Near the decision point
+``bb`` can take up to 2.1 ns to settle at slow, and ``pll_ctrl`` reads it at the next reference
+edge. Runs with mismatch in one part at a time give 4.4 ps sigma from the PFD and 5.0 ps from the
+sampler at typical, most of it from the 0.6/0.4 um input inverters, so the mismatch row is not met
+at typical and slow.
+
 Divider
 -------
 

@@ -330,6 +330,31 @@ Pump nodesets broke the fast corner
    -40 C, and without them the pump bench lost its fast corner. The cell carries no nodeset, and each
    bench sets its own starting guess.
 
+Sampler bench too slow for mismatch samples
+   A 2 ps maximum step over whole 10 ns cycles, with a fresh operating point at every trial, took
+   about 10 minutes a sample. The bench runs one operating point and one transient, steers the
+   divided edge at pauses, and runs with ``reltol=1e-4 trtol=1``, which gave the same decisions as
+   ``reltol=1e-5``.
+
+Open nodes of the load-balancing inverters
+   The outputs of the PFD's and the sampler's dummy inverters connect only to drains, and Newton from
+   zero ran to NaN there. The cells carry nodesets on them.
+
+Sampler threshold memory and dropped decisions
+   The threshold after a 1 sits 1 to 2 ps above the one after a 0, so both are bisected and averaged.
+   Near the point the latch set ``bb`` and dropped it about 3 ns later, so ``bb`` is read just before
+   the next reference edge, as the logic reads it.
+
+Doubled sampler stages raised the spread
+   Doubling the replica flop and the k and d stages raised the offset sigma from 6.4 to 8.1 ps,
+   because the small front inverters drove twice the load. The change was reverted, and a wider k
+   driver centres the decision point.
+
+Sampler offset spread under mismatch
+   At typical the spread comes about equally from the PFD's divider path and the sampler's ten
+   0.6/0.4 um front devices. Widening the front inverters, the PFD's input inverter and its dummy is
+   the next step and is not made.
+
 Random jitter
 -------------
 
