@@ -330,3 +330,23 @@ tail mirror. The reference buffer, PFD and divider are carried as a 1 ps allowan
 The bias cell's bandgap reaches its working point about 1.0 us after the supplies and ``en_bias``
 rise at typical, well inside the sequencer's 200-cycle wait.
 
+
+Control logic
+-------------
+
+The control logic is checked by two Icarus testbenches and by a cocotb testbench that closes the
+logic's loops around the phase-domain model (``logic/tb/test_pll_ctrl_model.py``). In the cocotb
+testbench ``pll_ctrl`` is the top level. At each reference edge the band, DAC code, ``cp_en``,
+``en_ring`` and divider setting are read and the model's loop is advanced by one period. The model's
+divided edges drive ``div_clk``, and its sampler decision reaches ``bb`` 50 ps after the next
+reference edge, so the logic takes it one edge later, as it does from the transistor sampler.
+Register accesses change on the falling reference edge. The ring law comes from the band table
+stated in the testbench for each corner. The cases are start-up at N = 24 to 32 at every corner,
+calibration failure with a ring too slow and too fast, a 1 us reference gap with and without the
+relock bit, hold against a 0.5 % ring step, bypass with hold and open loop, the registers, and band 8
+just below 3.2 GHz on a fast part.
+
+In ``signoff sim signoff/pll.toml logic`` every one of the 35 cocotb cases passed, with the 241 and
+175 checks of the Icarus testbenches. Every start-up case locked 70 to 71 cycles after the loop
+closed, with the phase error within 3.6 ps. Leaving hold restarts the integral path's gear, because
+a ring that drifted by more than about 8 LSB while held would otherwise set ``lost``.
