@@ -6,6 +6,7 @@ with estimated wire loads, with every band's `ln_f_band` measured at `ctl` = 0.5
 reads them to close its loops around the model. They must be regenerated whenever a block that the
 bench measures changes.
 
-`fast.json` is missing. At the fast corner the pump deck's operating point fails at some `ctl`
-levels (0.56 and 0.60 V fail, 0.55, 0.57 and 0.586 V converge), and it failed at the lock level in
-the last run, so the bench stops there without parameters.
+`fast.json` is missing. At the fast corner the pump deck's operating point converges or fails with
+small changes of the `ctl` level and of the run length (0.56 and 0.60 V fail, 0.55 and 0.57 V
+converge), and it failed at the lock level (0.586 V) in the last run, so the bench stops there
+without parameters.
