@@ -71,10 +71,10 @@ xpkc k2 k1 vddl vddl sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd
 xnkc k2 k1 vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 xpkd k2b k1b vddl vddl sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xnkd k2b k1b vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
-xpke k k2 vddl vddl sg13_lv_pmos w=6.8u l=0.13u as=2.312p ad=2.312p ps=14.28u pd=14.28u ; drives the tail and four precharge gates, 9 um, and its edge sets the decision point, near zero at 6.8 um and 14 ps later per doubling
-xnke k k2 vss vss sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u
-xpkg kb k2b vddl vddl sg13_lv_pmos w=6.8u l=0.13u as=2.312p ad=2.312p ps=14.28u pd=14.28u ; balances k2b
-xnkg kb k2b vss vss sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xpke k k2 vddl vddl sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; drives the tail and four precharge gates, 9 um
+xnke k k2 vss vss sg13_lv_nmos w=3.3u l=0.13u as=1.122p ad=1.122p ps=7.28u pd=7.28u
+xpkg kb k2b vddl vddl sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; balances k2b
+xnkg kb k2b vss vss sg13_lv_nmos w=3.3u l=0.13u as=1.122p ad=1.122p ps=7.28u pd=7.28u
 
 * data path from dn, the same front and two more stages
 xpdf df dn vddl vddl sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; same front as the clock path

@@ -61,6 +61,10 @@ SUPPLIES = ("vdda", "vddl", "vddd")
 OPERATING_POINT = "operating_point.inc"
 TOP = spice.ROOT / "analog/pll_top.sp"
 
+# pump bias and follower, as the pump bench starts them
+PUMP_GUESS = {"pb": 1.13, "pc": 0.74, "nc": 0.51, "xp": 0.66, "xn": 0.45, "dump": 0.53, "fm": 1.15,
+              "fp": 1.25}
+
 # the whole deck's operating point is taken in two halves, each with the other's cells left out
 HALVES = {"oscillator": ("xpfd", "xcp", "xsampler", "xdac"),
           "loop": ("xring", "xbuf0", "xbuf1", "xbuf2", "xbuf3", "xpre", "xpdum", "xc2c", "xcount")}
@@ -179,6 +183,8 @@ def seed_whole(deck, folder, corner, params, csparams, preset, guess):
     except spice.SimulationError as error:
         print(f"{folder.name}: the whole deck's op failed, so its halves are taken: "
               f"{str(error).splitlines()[0]}", file=sys.stderr)
+    # the pump's starting guess, which the whole deck needs at typical, fails the loop half at fast
+    guess = {node: value for node, value in guess.items() if not node.startswith("xtop.xcp.")}
     halves = {}
     for name in HALVES:
         part = folder / name
@@ -215,8 +221,9 @@ def prefixed(prefix, nodes):
 def whole_deck_guess(corner, bias):
     """Starting guess of the whole deck's operating point.
 
-    The bias cell's own op, the ring and buffer nodes near their common mode and the bias pins near
-    a mirror's gate. Without it the op fails in the ring's HBTs at the slow corner.
+    The bias cell's own op, the ring and buffer nodes near their common mode, the bias pins near
+    a mirror's gate and the pump's bias and follower nodes. Without it the op fails in the ring's
+    HBTs at the slow corner and in the bias cell at typical.
     """
     guess = prefixed("xtop.xbias.", bias)
     for i in range(4):
@@ -226,6 +233,7 @@ def whole_deck_guess(corner, bias):
     for pin in ("ib_ring", "ib_buf0", "ib_buf1", "ib_buf2", "ib_buf3", "ib_pre", "ib_pdum",
                 "ib_c2c", "ib_cp", "ib_dac"):
         guess[f"xtop.{pin}"] = 0.65
+    guess.update(prefixed("xtop.xcp.", PUMP_GUESS))
     return guess
 
 
