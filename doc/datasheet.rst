@@ -153,27 +153,25 @@ the mismatch figures from seeds 1 to N of the same deck with the kit's mismatch 
      - slow
      - fast
    * - nominal offset, ps
-     - +0.47
-     - +2.85
-     - +1.85
+     - -4.00
+     - -3.60
+     - -1.65
    * - offset under mismatch, mean and 3 sigma, ps (seeds)
-     - -1.1, 22.2 (20)
-     - +2.7, 33.5 (14)
-     - +1.6, 15.3 (15)
+     - -5.2, 19.1 (30)
+     - about 45 (4)
+     - about 24 (4)
    * - reference edge to ``bb``, clear decision, ps
-     - 736
-     - 1058
-     - 527
-   * - PFD and sampler power, uW
-     - 98
-     - 86
-     - 112
+     - 758
+     - 1084
+     - 512
 
 The threshold after a 1 lies 1 to 2 ps above the threshold after a 0. Near the decision point
 ``bb`` can take up to 2.1 ns to settle at slow, and ``pll_ctrl`` reads it at the next reference
 edge. Runs with mismatch in one part at a time give 4.4 ps sigma from the PFD and 5.0 ps from the
 sampler at typical, most of it from the 0.6/0.4 um input inverters, so the mismatch row is not met
-at typical and slow.
+at typical and slow. A 6.8 um k driver centred the nominal offset within 3 ps at every corner, but
+with it the settling deck of the loop bench found no operating point at slow and fast, so the cell
+keeps its 5 um driver.
 
 Divider
 -------

@@ -347,8 +347,9 @@ Sampler threshold memory and dropped decisions
 
 Doubled sampler stages raised the spread
    Doubling the replica flop and the k and d stages raised the offset sigma from 6.4 to 8.1 ps,
-   because the small front inverters drove twice the load. The change was reverted, and a wider k
-   driver centres the decision point.
+   because the small front inverters drove twice the load. The change was reverted. A 6.8 um k
+   driver then centred the decision point within 3 ps, but the loop bench's settling deck lost its
+   operating point at slow and fast with it, so the driver is back at 5 um.
 
 Sampler offset spread under mismatch
    At typical the spread comes about equally from the PFD's divider path and the sampler's ten
