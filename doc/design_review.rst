@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed against the specification before any block was designed, by reading and
 arithmetic. A second reading of the plan added findings 12 to 15, and a review of the first closed
-loop, which read every netlist, the benches and a sign-off run, added findings 16 to 19, and the
-model testbench of the logic found finding 20. Each finding below is a concrete
+loop, which read every netlist, the benches and a sign-off run, added findings 16 to 19, the
+model testbench of the logic found finding 20, and the loop at the fast corner finding 21. Each finding below is a concrete
 failing case of the plan as it stood, with the fix that the design carries and the test or run that
 covers it. A test that belongs to a part not built yet is listed in ``signoff/pending`` under the key
 given here.
@@ -170,3 +170,13 @@ given here.
      - Leaving hold restarts the integral path's gear, so the acquisition gain takes up the drift and
        halves at each reversal as after a search.
      - ``hold`` case of the model testbench
+   * - 21
+     - At the fast corner the whole deck found no operating point with any solver setting. With the
+       ring at its balanced point the prescalers' clocks are balanced too and their latches have no
+       well-posed state, and the pump cell's nodesets held Newton away from the loop side's solution.
+     - high
+     - The pump cell carries no nodeset. Where the whole deck's op fails, it is assembled from the ops
+       of its two halves, the oscillator half with ``ck[1]`` and ``ck[3]`` held 110 mV apart, and the
+       transient starts from it as ``.ic``.
+     - ``loop`` bench at every corner (``fit_op_halves``, ``transistor_op_halves``)
+

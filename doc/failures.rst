@@ -238,6 +238,21 @@ PFD one cycle out of step at loop close
    runs from the first grid edge, and the transistor run's reference is the divided clock through
    two kit buffers until the bench clock takes over.
 
+No operating point of the whole deck at the fast corner
+   Every solver setting failed, also at 27 C with fast models. Each half of the deck converged alone:
+   the ring with its buffers and the divider, and the loop side with the bias. The ring and the
+   divider together failed because the ring's balanced point leaves the prescalers' clocks balanced.
+   The loop side failed because of the pump cell's nodesets. Where the whole deck's op fails, the
+   bench now takes the ops of the two halves, the oscillator half with 2 kohm on ``ck_n[1]`` and
+   ``ck_n[3]``, and starts the transient from the assembled node voltages as ``.ic``. An op with
+   every node held by ``.ic`` leaves only the devices' internal nodes to Newton and converges. A
+   ``uic`` start from the same values failed at once, because the internal nodes start at 0 V.
+
+Operating points that depend on small changes
+   A 6.8 um k driver in the sampler left the settling deck without an operating point at slow and
+   fast, and the pump's starting guess, which the whole deck needs at typical, fails the loop half at
+   fast. The sampler keeps its 5 um driver, and the halves get no guess on the pump.
+
 Divider
 -------
 
