@@ -44,10 +44,15 @@ def block_figures(params, found):
 
 
 def lock_time(params):
-    result = runs.lock_time(params)
-    if not math.isfinite(result):
-        raise ModelError("the model does not lock from every start")
-    return result
+    """Worst lock time (s) and the number of starts that never locked.
+
+    A start that has not locked by the end of its run counts as the run's length, which fails the
+    row, so a loop that never locks still prints a figure.
+    """
+    times = runs.lock_times(params)
+    run_length = runs.LOCK_RUN_CYCLES / params.reference_hz
+    unlocked = sum(not math.isfinite(value) for value in times.values())
+    return min(max(times.values()), run_length), unlocked
 
 
 def main():
@@ -70,7 +75,8 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
     modelled = time.time()
-    result = lock_time(params)
+    result, unlocked = lock_time(params)
+    print(f"unlocked_starts = {unlocked}")
     print(f"lock_time_us = {result * 1e6:.4g}")
     print(f"model_s = {time.time() - modelled:.1f}")
     print(f"run_s = {time.time() - started:.0f}")

@@ -154,7 +154,9 @@ the larger fractional frequency step to a neighbouring band at the lock point's 
 starts from that band with the DAC code whose settled ``ctl`` puts the ring half a band above or
 below the target, ``ctl`` preset to that value, the accumulator loaded with the code and the gear
 at 0. The 36 start phases lie at :math:`(i + 1/2)/36 - 1/2` of a reference period for
-:math:`i = 0 \ldots 35`. ``lock_time_us`` is the worst of the 72 runs.
+:math:`i = 0 \ldots 35`. ``lock_time_us`` is the worst of the 72 runs. A run that has not locked
+by its end counts as the run's length, 10 us, and the ``model`` bench prints the number of such runs
+as ``unlocked_starts``.
 
 Step responses
 --------------
