@@ -90,6 +90,22 @@ Step error blind to a factor of two
    18 %. The error is normalised to the RMS of the measured response, so half or twice the size scores
    50 or 100 %.
 
+Sampler decision point off by 1.3 ps in the model bench
+   A 20 ps maximum step moved the decision point, and an 8 ps coarse grid put a point on the
+   turnover. The fine sweep runs at 5 ps steps on a 4 ns clock period, within 0.05 ps of a 2 ps run,
+   with a 4 ps coarse grid and a 4 ps fine window.
+
+Model bench decks without an operating point
+   At -40 C the bandgap needs the 10 Gohm node shunt, as in the divider deck. The ``ctl`` AC deck holds
+   ``ctl`` with its AC source at the lock level, with the pump disabled and the bandgap started from
+   the DAC deck's operating point. The same bandgap guess broke the pump deck at fast, which starts
+   without it. That deck's op at -40 C still converges at some ``ctl`` levels and not at others, and
+   fails at the lock level, so the model has no fast-corner figure.
+
+Divider delay not settled at slow
+   The two divided edges before 15 ns differed by 50 ps. The bench reads two later edges, which must
+   agree within 5 ps.
+
 Ring and phase buffers
 ----------------------
 
