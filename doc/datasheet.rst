@@ -271,6 +271,50 @@ to 12.8 ps by the last cycle.
      - 26.5
      - no figure
 
+Phase-domain model, lock time and drift
+---------------------------------------
+
+The phase-domain model (``doc/model.rst``) takes its parameters from block runs at each corner,
+made by the ``model`` bench on the schematic with estimated wire loads. The band nearest 3.2 GHz at
+``ctl`` = 0.55 V is found by bisection. Its law comes from ``ctl`` = 0.40, 0.55 and 0.70 V, and its
+drift from the same setting 10 K warmer. Pump currents, net charge per cycle, reset pulse and PFD
+delay are read from lock-like and 2 ns one-sided pulses with ``ctl`` held at the lock level. The
+sampler's decision point comes from a coarse and a fine sweep of the divided edge with nominal
+devices. The DAC law comes from the operating points at codes 256 and 768. R, C and the other
+``ctl`` capacitance come from an AC run from 1 to 50 MHz, and the divider delay from ``ck[1]`` to
+the divided edge at 3.2 GHz.
+
+The figures below are from ``python3 -m model model/corners/CORNER.json``, whose parameters
+``make model-params`` measured at each corner. The loop is locked once the divided edge stays
+within 10 ps of the sampler's decision point, and the lock time is the worst of 36 start phases and
+both signs of half a band of frequency error. The drift is the temperature ramp after lock, at 1 mK
+a cycle, at which the DAC reaches a rail or the phase error leaves that bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model run
+     - typical
+     - slow
+   * - lock band, code and ``ctl``
+     - 4, 509, 0.551 V
+     - 0, 573, 0.580 V
+   * - half a band, %
+     - 6.5
+     - 7.0
+   * - lock time, worst of 72 starts, us
+     - 1.72
+     - 2.04
+   * - limit cycle in tracking, rms, ps
+     - 0.90
+     - 0.85
+   * - heating and cooling tolerated after lock, K
+     - 49.1, 64.6
+     - 58.1, 49.7
+
+The fast corner has no model figures, because the bench's pump deck finds no operating point at
+-40 C at the lock level of ``ctl``.
+
 Charge pump
 -----------
 
