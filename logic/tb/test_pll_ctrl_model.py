@@ -167,7 +167,9 @@ class Harness:
         if reset is not None:
             events.append((fall, dut.rst_n, reset))
         if result.div_edges:
-            half = round(0.5e12 * self.params.n / result.frequency_hz)
+            # an edge still in the divider's delay can leave after the ring has stopped
+            frequency = result.frequency_hz or self.params.n * self.params.reference_hz
+            half = round(0.5e12 * self.params.n / frequency)
             for edge in result.div_edges:
                 rise = start + max(1, round(edge * 1e12))
                 events += [(rise, dut.div_clk, 1), (rise + half, dut.div_clk, 0)]
