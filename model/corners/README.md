@@ -10,3 +10,7 @@ bench measures changes.
 small changes of the `ctl` level and of the run length (0.56 and 0.60 V fail, 0.55 and 0.57 V
 converge), and it failed at the lock level (0.586 V) in the last run, so the bench stops there
 without parameters.
+
+The sampler offsets in both files (3.5 ps at typical and 10.5 ps at slow) were measured with a
+6.8 um k driver in `bb_sampler`, which the cell no longer has. Its 5 um driver moves the nominal
+offset by about -4 ps. The other fields do not depend on the sampler.
