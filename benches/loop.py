@@ -47,7 +47,7 @@ START_ERROR = 200e-12
 SETTLE_MAX_STEP = 250e-12
 
 # then the model's step run: a reference phase step and a frequency step from the locked state
-STEPS_FROM = 60
+STEPS_FROM = 85
 SETTLE_CYCLES = STEPS_FROM + runs.STEP_RUN_EDGES + 2
 
 # transistor run, started in lock with a small error to correct
@@ -356,7 +356,7 @@ def fit_oscillator(corner, folder, band, code, bias):
     steps, seconds = steps_of(log)
     return {"log_f0": log_f0, "slope": slope, "curve": curve, "controls": controls,
             "frequencies": frequencies, "counts": counts, "steps": steps, "seconds": seconds,
-            "op_halves": int(start == "halves")}
+            "op_halves": int(start == "halves"), "point": operating_point(folder)}
 
 
 def ctl_of(frequency, fit):
@@ -370,6 +370,23 @@ def ctl_of(frequency, fit):
 
 
 # settling run
+
+def settling_point(whole):
+    """Node voltages of the whole deck renamed for the settling deck, whose cells sit at the top.
+
+    The ring runs in the whole deck and is held off in the settling deck, and the divider is not
+    there, so their nodes are left to the settling deck's own op.
+    """
+    skipped = ("xtop.xring.", "xtop.ph_", "xtop.xbuf", "xtop.xpre.", "xtop.xpdum.", "xtop.xc2c.",
+               "xtop.xcount.", "xtop.xcck", "xtop.pre_", "xtop.dum_", "xtop.div_cmos", "xtop.mc",
+               "ck_")
+    point = {}
+    for node, value in whole.items():
+        if node.startswith(skipped):
+            continue
+        point[node[len("xtop."):] if node.startswith("xtop.") else node] = value
+    return point
+
 
 def reference_edges(first, close):
     """Reference edges of the settling run: the grid from first, then the model's step run.
@@ -400,9 +417,15 @@ def settling_run(corner, folder, band, code, ctl, fit, bias):
     (folder / "reference.inc").write_text(
         f"vref_steps ref_steps 0 {clock_pwl(edges, PERIOD, corner['vddl'])}\n")
     compile_logic(folder, code)
-    seed("loop_settling.sp", folder, corner, params,
-         {"t_step": STEP, "t_stop": stop, "t_max": SETTLE_MAX_STEP,
-          "release": SETTLE_EDGE + 4e-9, "close": close}, prefixed("xbias.", bias))
+    csparams = {"t_step": STEP, "t_stop": stop, "t_max": SETTLE_MAX_STEP,
+                "release": SETTLE_EDGE + 4e-9, "close": close}
+    try:
+        seed("loop_settling.sp", folder, corner, params, csparams, prefixed("xbias.", bias))
+    except spice.SimulationError as error:
+        print(f"settling: the deck's op failed, so it starts from the fit run's: "
+              f"{str(error).splitlines()[0]}", file=sys.stderr)
+        write_point(folder, settling_point(fit["point"]))
+        write_include(folder, corner, params, csparams)
     log = run("loop_settling.sp", folder, "settling")
     data = spice.read_raw(folder / "settling.raw")
     steps, seconds = steps_of(log)
