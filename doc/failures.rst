@@ -269,6 +269,17 @@ Operating points that depend on small changes
    fast, and the pump's starting guess, which the whole deck needs at typical, fails the loop half at
    fast. The sampler keeps its 5 um driver, and the halves get no guess on the pump.
 
+Step run started before the lock window
+   With the step run 60 cycles after the loop closed, the slow settling run had only 27 cycles
+   within 21 ps before the phase step, against the 32 that lock needs, so it read as not locked
+   although it had settled. The step run starts 85 cycles after the loop closes.
+
+Settling deck without an operating point at typical
+   In one sign-off run the settling deck's op failed in the bandgap's npn at typical with the bias
+   guess, without it and with the pump's guess, while the same deck converged with another band and
+   ``ctl``. Where the settling deck's own op fails, it now starts from the fit run's op of the whole
+   deck as ``.ic``, renamed to the settling deck's nodes, without the ring's and the divider's.
+
 Divider
 -------
 
