@@ -83,6 +83,12 @@ step costs half as much as a whole-deck step, because the DAC, sampler, PFD, bia
 hold about three quarters of the devices. Each deck also solves its operating point first, which
 takes 20 to 90 s.
 
-The loop bench took 30 minutes at typical and 34 minutes at slow in ``signoff sim signoff/pll.toml
-loop``, with the other corner's bench running beside it. At fast the whole deck finds no operating
-point, and the bench stops after about 10 minutes, most of it in the failed operating point.
+The figures of the table come from the runs of 120 settling cycles. The settling run now carries
+the model's step run after the loop has settled: 85 cycles after the loop closes the reference
+takes a 30 ps phase step and then a frequency step of 3e-4, and 120 more cycles are compared with
+the model (``doc/model.rst``). That makes 207 reference cycles, or about 2.1 us.
+
+Where the whole deck's operating point fails, as at the fast corner, the bench takes the operating
+points of its two halves (the oscillator and divider, and the loop side with the bias), which
+takes about 3 minutes more, after the 5 to 10 minutes that the failed operating point costs. The
+model comparison measures the blocks again at the end of the bench, about 6 minutes.
