@@ -79,7 +79,9 @@ Run the tests (unit tests, logic benches, and `signoff run` on every configurati
 
 Other targets: `make ring`, `make pump`, `make divider` (one block bench at `CORNER`, default
 typical), `make tables` (gm/ID and delay tables of the kit's devices at typical, into
-`build/tables/`).
+`build/tables/`), `make model-params` (the model's parameters of every corner with all 16 bands,
+into `model/corners/`, which the logic's model testbench reads) and `make phase-noise` (the random
+jitter estimate at slow and its plot `doc/plots/phase_noise_slow.png`).
 
 ## Documents
 
@@ -88,4 +90,6 @@ typical), `make tables` (gm/ID and delay tables of the kit's devices at typical,
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `doc/simulation_time.rst`: the two-run form of the loop bench and its time per step.
 - `doc/self_heating.rst`: HBTs without their thermal node, and what that changes.
+- `doc/model.rst`: the phase-domain model's equations, lock time, step responses and drift.
+- `doc/jitter.rst`: the random jitter estimate from simulated sensitivities and device noise.
 - `logic/registers.md`: the register map.
