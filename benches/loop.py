@@ -588,7 +588,7 @@ def main():
 
     # the model from the block benches, against the settling run on the two steps
     if step_run:
-        params, _, _ = measure_blocks(corner, root / "blocks", False)
+        params = measure_blocks(corner, root / "blocks")
         params.dump(root / "loop_params.json")
         figures.update(step_errors(params, step_run))
 
