@@ -39,24 +39,32 @@ eight phases 45 degrees apart.
 ## Results
 
 The table gives the figures of `signoff run signoff/pll.toml`, run whole by `.ci/run` in a clean
-clone on 2026-12-21, on the schematic with estimated wire loads. The run ended in SIGNOFF OPEN: every
-row still open stands in `signoff/pending` with its reason. The closed loop is the two-run form of
-`doc/simulation_time.rst`, and its figures come from the transistor run.
+clone of commit 9b4bcfe on 2026-12-21 (about 88 minutes), on the schematic with estimated wire loads. That run ended
+in SIGNOFF FAIL: the loop bench ran its settling and transistor runs at typical and slow and then
+stopped on a call into the block measurement with the wrong return form, so `lock_typical` and
+`power` had no figure, and the planted fault on the model's lock-time row could not be judged
+because that row has no figure at fast. The call is mended in the next commit, and the whole run has not been
+repeated since. Every other row that failed stands in `signoff/pending` with its reason.
 
 | Row | Limit | typical | slow | fast |
 |---|---|---|---|---|
-| lowest ring frequency (band 15, `ctl` 0.85 V) | at most 2.4 GHz | 1.219 | 0.722 | 2.072 |
-| highest ring frequency (band 0, `ctl` 0.25 V) | at least 3.2 GHz | 6.155 | 3.688 | 9.987 |
-| smallest band overlap | at least 10 % | 41.3 | 40.6 | 43.3 |
-| schematic margin at the slow top and fast bottom | 3.45 and 2.25 GHz | | 3.688 | 2.072 |
-| net pump charge a cycle, worst over `ctl` 0.25 / 0.55 / 0.85 V and every corner | +/-1 fC | -0.48 / -0.41 / -0.18 | | |
-| divider counts wrong to 4.7 GHz, every P and S | 0 | 0 | 0 | 0 |
-| divider top frequency with every count right | at least 4.7 GHz | 5.0 | 5.0 | 5.0 |
-| logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 28, 0 | | |
-| transistor loop locks (both runs) | 1 | 1 | 1 | no operating point |
-| static phase error in the transistor run | +/-20 ps | 2.5 | 13.2 | no operating point |
-| reference spur in the transistor run | at most -35 dBc | -52.6 | -52.2 | no operating point |
-| power, buffers loaded | at most 50 mW at typical | 41.3 | | |
+| lowest ring frequency (band 15, `ctl` 0.85 V) | at most 2.4 GHz | 1.219 | 0.722 | 2.071 |
+| highest ring frequency (band 0, `ctl` 0.25 V) | at least 3.2 GHz | 6.153 | 3.687 | 9.984 |
+| smallest band overlap | at least 10 % | 41.3 | 40.6 | 43.4 |
+| net pump charge a cycle at `ctl` 0.25 / 0.55 / 0.85 V | +/-1 fC | -0.36 / -0.29 / 0.04 | 0.61 / -0.25 / -0.01 | -0.37 / 0.03 / 0.35 |
+| first pump cycle after `cp_en` rises | 95 to 105 % | 102.5 | 104.1 | 101.2 |
+| divider counts wrong to 5 GHz, every P and S | 0 | 0 | 0 | 0 |
+| quadrature spacing error, largest and smallest | +/-3 deg | 0.05, -0.06 | 0.14, -0.15 | 0.02, -0.02 |
+| duty cycle, lowest and highest | 47 to 53 % | 50.0, 50.0 | 50.0, 50.0 | 50.0, 50.0 |
+| quadrature spacing error under mismatch, worst 3 sigma of 30 samples | +/-3 deg | 7.58, -7.35 | | |
+| sampler offset under mismatch, worst 3 sigma of 30 samples | +/-20 ps | | -34.2 | |
+| logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 63, 0 | | |
+| lock time from half a band, model | at most 5 us | 1.71 | 2.05 | no figure |
+
+The mismatch rows are open because of the kit's HBT and MOS mismatch in the ring, buffer and
+sampler input stages (`doc/failures.rst`). The model bench stops at fast in its block decks, so its
+lock-time row has no figure there. The loop figures of the settling and transistor runs at typical
+and slow are in `doc/datasheet.rst`, judged after that run from its own waveforms.
 
 ## Use
 
