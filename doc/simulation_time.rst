@@ -92,3 +92,12 @@ Where the whole deck's operating point fails, as at the fast corner, the bench t
 points of its two halves (the oscillator and divider, and the loop side with the bias), which
 takes about 3 minutes more, after the 5 to 10 minutes that the failed operating point costs. The
 model comparison measures the blocks again at the end of the bench, about 6 minutes.
+
+Sign-off run
+------------
+
+The whole ``.ci/run`` in a clean clone of commit 9b4bcfe took 62 minutes on eight cores, with the
+loop bench at each corner as the longest part (its settling run about 15 minutes, its transistor run
+about 20 minutes). That run stopped the loop bench after both runs at typical and slow on a call
+with the wrong return form, which was mended afterwards without a new run, so the loop bench's
+model comparison of about 6 minutes is not in that time.

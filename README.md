@@ -39,7 +39,7 @@ eight phases 45 degrees apart.
 ## Results
 
 The table gives the figures of `signoff run signoff/pll.toml`, run whole by `.ci/run` in a clean
-clone of commit 9b4bcfe on 2026-12-21 (about 88 minutes), on the schematic with estimated wire loads. That run ended
+clone of commit 9b4bcfe on 2026-12-21 (62 minutes), on the schematic with estimated wire loads. That run ended
 in SIGNOFF FAIL: the loop bench ran its settling and transistor runs at typical and slow and then
 stopped on a call into the block measurement with the wrong return form, so `lock_typical` and
 `power` had no figure, and the planted fault on the model's lock-time row could not be judged
