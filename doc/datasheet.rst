@@ -213,15 +213,16 @@ Closed loop
 
 The loop bench closes the PLL at N = 32 in the two-run form of ``doc/simulation_time.rst``. The
 settling run starts from the band and DAC code that the ring fit predicts, with ``ctl`` preset and a
-200 ps phase error, and the transistor run starts from the settled state with a 30 ps error. The
-figures below are from ``signoff sim signoff/pll.toml loop`` at each corner, and static phase, spur
-and power are from the transistor run (schematic with estimated wire loads). At the fast corner the
-whole transistor deck finds no operating point, so the bench stops there without a figure
-(``doc/failures.rst``).
+200 ps phase error, and takes the model's phase and frequency steps after 85 cycles. The transistor
+run starts from the settled state with a 30 ps error. Static phase, spur and power are from the
+transistor run (schematic with estimated wire loads).
 
-The transistor run starts 30 ps from the settled phase, and the static phase error is the mean of its
-last six cycles, so it still holds part of that start error. At slow the error had fallen from 54.6
-to 12.8 ps by the last cycle.
+The figures below come from the settling and transistor runs of the clean-clone sign-off run of
+commit 9b4bcfe. That bench stopped after both runs on a call with the wrong return form, so the
+figures were judged afterwards from the same runs' waveforms with the mended bench code
+(``benches/loop.py``), and the block measurement of the model comparison was run again at the
+corner. At fast the settling run locks, but the transistor run finds no operating point at the
+settled state, so there is no figure.
 
 .. list-table::
    :header-rows: 1
@@ -229,47 +230,46 @@ to 12.8 ps by the last cycle.
    * - Figure
      - typical
      - slow
-     - fast
-   * - band, preset DAC code
-     - 4, 519
-     - 0, 588
-     - no figure
-   * - oscillator gain in the whole deck at ``ctl`` 0.55 V, MHz/V
-     - -1731
-     - -1494
-     - no figure
-   * - settling run: settled after, us
-     - 0.34
-     - 0.37
-     - no figure
-   * - settling run: settled code and ``ctl``
-     - 519.9, 0.557 V
-     - 588.7, 0.589 V
-     - no figure
+   * - band
+     - 4
+     - 0
+   * - settling run: settled after, us, and static phase, ps
+     - 0.34, 0.1
+     - 0.42, -1.1
    * - transistor run: ring cycles in each of 19 divided periods
-     - 32
-     - 32
-     - no figure
+     - 32.000 +/- 0.001
+     - 32.000 +/- 0.002
    * - transistor run: phase error at the first and last cycle, ps
-     - 36.9, -0.8
-     - 54.6, 12.8
-     - no figure
+     - 37.6, 3.6
+     - 52.6, 13.2
    * - transistor run: move of ``ctl``, mV
-     - -2.8
+     - -2.9
      - -8.2
-     - no figure
    * - static phase error over the last six cycles, ps
-     - 2.5
-     - 13.2
-     - no figure
+     - 5.8
+     - 13.7
    * - reference spur, dBc
-     - -52.8
-     - -52.1
-     - no figure
+     - -53.5
+     - -53.0
    * - power of all supplies, buffers loaded, mW
      - 41.3
      - 26.5
-     - no figure
+   * - model against settling run, phase step and frequency step, %
+     - 189, 230
+     - 358, 900
+   * - peak response of the settling run and of the model, phase step, ps
+     - 36.8, 24.6
+     - 34.3, 44.3
+   * - peak response of the settling run and of the model, frequency step, ps
+     - 9.7, 23.7
+     - 7.2, 45.5
+
+The model does not yet follow the transistors on the step responses: on the frequency step it
+answers with two to six times the settling run's peak. The cause is not found yet, and the two
+model rows stay open.
+
+The bias cell's bandgap reaches its working point about 1.0 us after the supplies and ``en_bias``
+rise at typical, well inside the sequencer's 200-cycle wait.
 
 Phase-domain model, lock time and drift
 ---------------------------------------
