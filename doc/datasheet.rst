@@ -369,8 +369,6 @@ not a simulation of the running loop (``doc/jitter.rst``). With the default loop
 the bias cell, which reaches ``ctl`` through the DAC's full-scale current and the ring through its
 tail mirror. The reference buffer, PFD and divider are carried as a 1 ps allowance.
 
-The bias cell's bandgap reaches its working point about 1.0 us after the supplies and ``en_bias``
-rise at typical, well inside the sequencer's 200-cycle wait.
 
 
 Control logic
