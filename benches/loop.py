@@ -476,8 +476,13 @@ def step_run_state(data, reference, divided, step_edge, level, band):
 
 def step_errors(params, measured):
     """Model against settling run on both steps, each response taken about its own mean
-    error over the edges before the phase step."""
-    model = runs.step_run(params, measured["state"])
+    error over the edges before the phase step.
+
+    The model starts from its own locked state. Its ring law comes from the ring deck, which runs
+    about 0.25 % apart from the whole deck's fit at the same ctl, so the settling run's ctl and code
+    would start it out of lock.
+    """
+    model = runs.step_run(params, runs.locked_state(params))
     found = {}
     for name, window in (("phase", slice(runs.PHASE_STEP_EDGE,
                                          runs.PHASE_STEP_EDGE + runs.PHASE_WINDOW)),

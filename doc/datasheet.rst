@@ -255,18 +255,20 @@ settled state, so there is no figure.
      - 41.3
      - 26.5
    * - model against settling run, phase step and frequency step, %
-     - 189, 230
-     - 358, 900
+     - 35, 37
+     - 25, 123
    * - peak response of the settling run and of the model, phase step, ps
-     - 36.8, 24.6
-     - 34.3, 44.3
+     - 36.8, 30.0
+     - 34.3, 28.2
    * - peak response of the settling run and of the model, frequency step, ps
-     - 9.7, 23.7
-     - 7.2, 45.5
+     - 9.7, 11.1
+     - 7.2, 11.1
 
-The model does not yet follow the transistors on the step responses: on the frequency step it
-answers with two to six times the settling run's peak. The cause is not found yet, and the two
-model rows stay open.
+The model starts the step run from its own locked state. Started from the settling run's ``ctl``
+and code it runs out of lock at once, because its ring law, taken from the ring deck, sits about
+0.25 % apart from the whole deck's fit at the same ``ctl``, and the comparison then read 189 to
+900 %. From its own lock the model still misses the 20 % limit on both steps, and the two model
+rows stay open.
 
 The bias cell's bandgap reaches its working point about 1.0 us after the supplies and ``en_bias``
 rise at typical, well inside the sequencer's 200-cycle wait.
