@@ -269,6 +269,12 @@ Operating points that depend on small changes
    fast, and the pump's starting guess, which the whole deck needs at typical, fails the loop half at
    fast. The sampler keeps its 5 um driver, and the halves get no guess on the pump.
 
+Model started out of lock in the step comparison
+   The model took the settling run's ``ctl`` and code, but its ring law from the ring deck sits about
+   0.25 % apart from the whole deck's fit at the same ``ctl``, so it left lock at once and the
+   comparison read 189 to 900 %. The model now takes the steps from its own locked state, which
+   gives 35 and 37 % at typical and 25 and 123 % at slow.
+
 Step run started before the lock window
    With the step run 60 cycles after the loop closed, the slow settling run had only 27 cycles
    within 21 ps before the phase step, against the 32 that lock needs, so it read as not locked

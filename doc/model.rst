@@ -203,7 +203,9 @@ same :math:`K` reference edges is
 
    e = 100\,\frac{\sqrt{\sum_k (m_k - y_k)^2}}{\sqrt{\sum_k y_k^2}}\ \%
 
-A response of the right shape at half or twice the size scores 50 % or 100 %. Responses of unequal
+A response of the right shape at half or twice the size scores 50 % or 100 %. The loop bench runs the
+model's steps from the model's own locked state, with its parameters measured by the block benches
+at the corner, and the settling run's from its own settled state. Responses of unequal
 length, with a value that is not a number, or with a measured response of zero are refused.
 
 Temperature drift
