@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(1, str(Path(__file__).resolve().parent))
 import ring  # noqa: E402
 from fieldclock import measure, spice, two_run  # noqa: E402
-from fieldclock.blocks import BlockError, clock_pwl  # noqa: E402
+from fieldclock.blocks import BlockError, clock_pwl, nearest_band  # noqa: E402
 from fieldclock.blocks import measure as measure_blocks  # noqa: E402
 from model import runs  # noqa: E402
 from model.loop import LoopState  # noqa: E402
@@ -262,25 +262,12 @@ def final_code(data, start, stop, level):
 
 def choose_band(corner, folder):
     """Band whose mid-ctl frequency lies nearest the target, by bisection on the ring bench."""
-    found = {}
-
     def frequency(band):
-        if band not in found:
-            name = ring.label(band, MID_CTL)
-            found[band] = ring.simulate(corner, folder, f"band{band:02d}",
-                                        [(name, band, MID_CTL)])[name]
-        return found[band]
+        name = ring.label(band, MID_CTL)
+        return ring.simulate(corner, folder, f"band{band:02d}", [(name, band, MID_CTL)])[name]
 
-    # code 15 is the slowest band
-    low, high = 0, 15
-    while high - low > 1:
-        band = (low + high) // 2
-        if frequency(band) > TARGET:
-            low = band
-        else:
-            high = band
-    band = min((low, high), key=lambda b: abs(np.log(frequency(b) / TARGET)))
-    return band, frequency(band)
+    band, found = nearest_band(frequency, TARGET)
+    return band, found[band]
 
 
 def dac_law(corner, folder):
