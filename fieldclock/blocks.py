@@ -293,10 +293,11 @@ FINE_MAX_STEP = 5e-12
 FINE_PERIOD = 4e-9
 
 # the divided edges before 15 ns differ by 50 ps in delay at the slow corner, so two later ones
-# are read and must agree
+# are read and must agree; the run lasts two divided periods and 1 ns past 15 ns, since the
+# counter's starting state sets where its edges fall (at fast the second falls at 31.4 ns)
 DIVIDER_STEPS = 50
-DIVIDER_STOP = 31e-9
 DIVIDER_FROM = 15e-9
+DIVIDER_STOP = DIVIDER_FROM + 2 * N / TARGET + 1e-9
 DIVIDER_SPREAD = 5e-12
 RING_SWING = 0.44
 AC_FREQUENCIES = (1e6, 50e6)
