@@ -154,6 +154,15 @@ def sampler_offset(t, ref, div, bb, vddl, nominal, skews, read_after, max_errors
     nominal holds the reference edge of every swept cycle and skews the programmed divided
     edge offsets; the skews used are the ones measured at the pfd pins.
     """
+    measured, decisions = sampler_decisions(t, ref, div, bb, vddl, nominal, skews, read_after)
+    try:
+        return decision_point(measured, decisions, max_errors)
+    except WaveformError as error:
+        raise BlockError(str(error)) from error
+
+
+def sampler_decisions(t, ref, div, bb, vddl, nominal, skews, read_after):
+    """Measured skew at the pfd pins and the sampler's decision, for every swept cycle."""
     level = vddl / 2
     ref_rise = crossings(t, ref, level, "rise")
     div_rise = crossings(t, div, level, "rise")
@@ -165,10 +174,7 @@ def sampler_offset(t, ref, div, bb, vddl, nominal, skews, read_after, max_errors
             raise BlockError(f"a clock edge near {edge * 1e9:.3f} ns is missing")
         measured.append(d - r)
         decisions.append(logic_level(np.interp(edge + read_after, t, bb), vddl))
-    try:
-        return decision_point(measured, decisions, max_errors)
-    except WaveformError as error:
-        raise BlockError(str(error)) from error
+    return measured, decisions
 
 
 # dac and ctl node
@@ -278,10 +284,13 @@ ONE_SIDED = 2e-9
 CURRENT_WINDOW = (0.9e-9, 1.9e-9)
 SETTLED_CHARGE = 0.05e-15
 
-# the fine sweep must cover half a coarse step and the coarse run's 1.3 ps error
+# the fine sweep must cover half a coarse step and the coarse run's 1.3 ps error; one that
+# holds a single decision is followed by the next sweep towards the turnover, and the decision
+# is read from both, as with a weak pump, whose slower sink moves it on the 4 ns clock by about 4 ps
 COARSE = np.arange(-22, 22.1, 4) * 1e-12
 FINE_STEP = 0.5e-12
 FINE_HALF_WIDTH = 4e-12
+FINE_SWEEPS = 3
 READ_AFTER = 3e-9
 ORDER_SEED = 7
 
@@ -416,11 +425,23 @@ def pump_params(corner, folder, ctl, seconds):
     centre = sampler_offset(t, wave["v(ref)"], wave["v(div)"], wave["v(bb)"], vddl,
                             edges[sink_cycle + 2:], coarse, READ_AFTER)
 
-    fine = order.permutation(centre + np.arange(-FINE_HALF_WIDTH, FINE_HALF_WIDTH + FINE_STEP / 2,
-                                                FINE_STEP))
-    wave, edges = run("sampler", np.concatenate([[0.0], fine]), FINE_PERIOD, FINE_MAX_STEP)
-    offset = sampler_offset(wave["time"], wave["v(ref)"], wave["v(div)"], wave["v(bb)"], vddl,
-                            edges[1:], fine, READ_AFTER, max_errors=2)
+    sweep = np.arange(-FINE_HALF_WIDTH, FINE_HALF_WIDTH + FINE_STEP / 2, FINE_STEP)
+    measured, decisions = [], []
+    for attempt in range(FINE_SWEEPS):
+        fine = order.permutation(centre + sweep)
+        wave, edges = run(f"sampler{attempt}" if attempt else "sampler",
+                          np.concatenate([[0.0], fine]), FINE_PERIOD, FINE_MAX_STEP)
+        found = sampler_decisions(wave["time"], wave["v(ref)"], wave["v(div)"], wave["v(bb)"],
+                                  vddl, edges[1:], fine, READ_AFTER)
+        measured += found[0]
+        decisions += found[1]
+        if len(set(decisions)) > 1:
+            break
+        centre += (1 if decisions[0] else -1) * (2 * FINE_HALF_WIDTH + FINE_STEP)
+    try:
+        offset = decision_point(measured, decisions, max_errors=2)
+    except WaveformError as error:
+        raise BlockError(f"fine sampler sweep about {centre * 1e12:.1f} ps: {error}") from error
     return {"pump_up_a": source, "pump_down_a": sink, "pump_net_charge_c": net,
             "reset_s": (up_width + dn_width) / 2, "pfd_delay_s": delay,
             "sampler_offset_s": offset}
