@@ -52,6 +52,10 @@ SETTLE_CYCLES = STEPS_FROM + runs.STEP_RUN_EDGES + 2
 
 # transistor run, started in lock with a small error to correct
 OPEN_TIME = 24e-9
+# the loop half's op fails at the fast corner with ctl preset at the lock ctl and converges at
+# the fit's first ctl, so a transistor run from the halves starts there and steps to the lock
+# ctl, which is within 0.1 mV 10 ns later; the whole deck's op fails at typical with that step
+PRESET_STEP = 1e-9
 TRANSISTOR_ERROR = 30e-12
 TRANSISTOR_CYCLES = 18
 # the spur needs a window of more than 16 reference periods to resolve its 100 MHz sidebands
@@ -168,21 +172,32 @@ def half_top(folder, name):
     return path
 
 
-def seed_whole(deck, folder, corner, params, csparams, preset, guess):
+def seed_whole(deck, folder, corner, params, csparams, preset, guess, half_guess, whole=True,
+               half_params=None):
     """Initial state of the whole deck: its own op, or else one assembled from its two halves.
 
-    The whole deck's own op fails at the fast corner with every solver setting tried, while each
-    half converges. The transient then starts from the assembled node voltages as .ic, which
-    leaves only the devices' internal nodes to its op. The oscillator half's ring sits at its
-    balanced point, so its op pulls ck[1] and ck[3] apart to give the prescalers' latches a state.
+    The whole deck's own op fails at the fast corner with every solver setting tried, after about
+    6 minutes, while each half converges. The transistor run from the halves starts from the
+    assembled node voltages as .ic, which leaves only the devices' internal nodes to its op. The
+    oscillator half's ring sits at its balanced point, so its op pulls ck[1] and ck[3] apart to
+    give the prescalers' latches a state. The loop half fails at typical, where the whole deck
+    converges, so the whole deck goes first unless whole is False. guess is the whole deck's
+    starting guess and half_guess the halves', and half_params, where given, replace params for
+    the halves.
     """
     folder = Path(folder)
-    try:
-        seed(deck, folder, corner, params, csparams, guess)
-        return "whole"
-    except spice.SimulationError as error:
-        print(f"{folder.name}: the whole deck's op failed, so its halves are taken: "
-              f"{str(error).splitlines()[0]}", file=sys.stderr)
+    if whole:
+        try:
+            seed(deck, folder, corner, params, csparams, guess)
+            return "whole"
+        except spice.SimulationError as error:
+            print(f"{folder.name}: the whole deck's op failed, so its halves are taken: "
+                  f"{str(error).splitlines()[0]}", file=sys.stderr)
+    seed_halves(deck, folder, corner, half_params or params, csparams, preset, half_guess)
+    return "halves"
+
+
+def seed_halves(deck, folder, corner, params, csparams, preset, guess):
     # the pump's starting guess, which the whole deck needs at typical, fails the loop half at fast
     guess = {node: value for node, value in guess.items() if not node.startswith("xtop.xcp.")}
     halves = {}
@@ -200,7 +215,6 @@ def seed_whole(deck, folder, corner, params, csparams, preset, guess):
             nodes[node] = value
     write_point(folder, nodes)
     write_include(folder, corner, params, csparams)
-    return "halves"
 
 
 def operating_point(folder):
@@ -313,9 +327,10 @@ def fit_oscillator(corner, folder, band, code, bias):
     stop = FIT_START + 3 * FIT_DWELL
     Path(folder).mkdir(parents=True, exist_ok=True)
     compile_logic(folder, code)
+    guess = whole_deck_guess(corner, bias)
     start = seed_whole("loop_transistor.sp", folder, corner, settings(band, FIT_CTL, times),
                        {"t_open": stop, "t_step": STEP, "t_stop": stop, "fit_from": 0,
-                        "start_error": 0}, code, whole_deck_guess(corner, bias))
+                        "start_error": 0}, code, guess, guess)
     log = run("loop_transistor.sp", folder, "fit")
     data = spice.read_raw(Path(folder) / "loop.raw")
     t = wave(data, "time")
@@ -486,19 +501,24 @@ def step_errors(params, measured):
 
 # transistor run
 
-def transistor_run(corner, folder, band, code, ctl, static_phase, guess):
+def transistor_run(corner, folder, band, code, ctl, static_phase, guess, bias, whole=True):
     """The whole deck from its assembled operating point, closed in lock on a divided edge.
 
     guess is the fit run's initial state, the same deck at another ctl and code, as the starting
-    guess of the two halves' ops.
+    guess of the whole deck's op. The halves take the fit run's own guess, since with every node
+    of the fit's state as a nodeset the loop half fails at the fast corner, and their ctl preset
+    starts at the fit's first ctl and steps to the lock ctl. whole False goes to the halves at
+    once, as where the fit run needed them.
     """
     error = static_phase + TRANSISTOR_ERROR
     stop = OPEN_TIME + 2.5 * PERIOD + (TRANSISTOR_CYCLES + 0.3) * PERIOD
     Path(folder).mkdir(parents=True, exist_ok=True)
     compile_logic(folder, code)
+    stepped = settings(band, (FIT_CTL[0], ctl, ctl), (PRESET_STEP, 2 * PRESET_STEP))
     start = seed_whole("loop_transistor.sp", folder, corner, settings(band, (ctl, ctl, ctl)),
                        {"closing": 1, "t_open": OPEN_TIME, "t_step": STEP, "t_stop": stop,
-                        "fit_from": OPEN_TIME - 12e-9, "start_error": error}, code, guess)
+                        "fit_from": OPEN_TIME - 12e-9, "start_error": error}, code, guess,
+                       whole_deck_guess(corner, bias), whole, stepped)
     log = run("loop_transistor.sp", folder, "transistor")
     printed = spice.figures(log)
     if "close" not in printed or "first" not in printed:
@@ -572,7 +592,8 @@ def main():
         settled_code = int(round(settling["code"]))
         data, close, divided, steps, seconds, halves = transistor_run(
             corner, root / "transistor", band, settled_code, settling["ctl"],
-            settling["static_phase_ps"] * 1e-12, operating_point(root / "fit"))
+            settling["static_phase_ps"] * 1e-12, operating_point(root / "fit"), bias,
+            whole=not fit["op_halves"])
         transistor = judge(data, corner, close, settled_code)
         figures.update({f"transistor_{name}": value for name, value in transistor.items()})
         figures.update(transistor_steps=steps, transistor_seconds_per_step=seconds / steps,

@@ -93,7 +93,8 @@ Step error blind to a factor of two
 Sampler decision point off by 1.3 ps in the model bench
    A 20 ps maximum step moved the decision point, and an 8 ps coarse grid put a point on the
    turnover. The fine sweep runs at 5 ps steps on a 4 ns clock period, within 0.05 ps of a 2 ps run,
-   with a 4 ps coarse grid and a 4 ps fine window.
+   with a 4 ps coarse grid and a 4 ps fine window. It has since moved to the reference period
+   (``doc/model.rst``).
 
 Model bench decks without an operating point
    At -40 C the bandgap needs the 10 Gohm node shunt, as in the divider deck. The ``ctl`` AC deck holds
@@ -192,7 +193,8 @@ No operating point for the whole deck at the fast corner
    starting guess on the ring, buffer and bias pins. At fast no setting found it: the guess,
    ``rshunt`` from 1e8 to 1e10, ``klu``, ``gmin=1e-10``, 100 gmin and source steps, the ring held
    off, and a first op at 27 C all ended in the transient op with a time step too small in the
-   ring's first HBT, after 5 to 8 minutes each. Not mended yet, so the loop has no figure at fast.
+   ring's first HBT, after 5 to 8 minutes each. The bench now takes the operating points of the
+   deck's two halves there (below).
 
 Whole deck's operating point lost at the settled state
    At typical the transistor run's op failed in a clean run where the same bench had converged a
@@ -268,6 +270,17 @@ Operating points that depend on small changes
    A 6.8 um k driver in the sampler left the settling deck without an operating point at slow and
    fast, and the pump's starting guess, which the whole deck needs at typical, fails the loop half at
    fast. The sampler keeps its 5 um driver, and the halves get no guess on the pump.
+
+Loop half without an operating point at the fast corner's settled state
+   At fast the transistor run's loop half failed in the bandgap's npn, while the fit run's loop half
+   converged. Two things differed, and each failed the op alone: ``ctl`` preset at the settled 0.59 V
+   instead of the fit's 0.45 V, and the fit run's whole state as ``.nodeset`` on every node instead of
+   the guess on the bias cell and pins. The transistor run's preset now starts at 0.45 V and steps to
+   the settled ``ctl`` 1 ns into the run, 23 ns before the loop closes, and the halves take the fit
+   run's own guess. Where the fit run needed the halves, the transistor run goes to them at once and
+   saves the 6 minutes that the whole deck's op takes to fail. The halves do not go first at every
+   corner, because at typical the fit run's loop half fails after 3 minutes in the same npn where
+   the whole deck converges in 30 s.
 
 Model started out of lock in the step comparison
    The model took the settling run's ``ctl`` and code, but its ring law from the ring deck sits about
