@@ -39,23 +39,23 @@ given here.
      - high
      - ``bb_sampler`` reads the PFD's ``dn`` at the reference edge, delayed by a replica of the PFD
        flop's clock-to-output delay.
-     - ``loop`` bench, locked at typical and slow from a 200 ps start error (pending at fast:
-       ``lock``); model lock-time run over 36 start phases (``model`` bench)
+     - ``loop`` bench, locked at every corner from a 200 ps start error; model lock-time run over 36
+       start phases (``model`` bench)
    * - 4
      - With the dump node fixed at 0.55 V the steering switches share 7 to 10 fC a cycle with ``ctl``
        at the slow corner, and the spur reaches -30 dBc.
      - high
      - The dump node follows ``ctl`` through a pMOS-input unity-gain amplifier, and pump and DAC sit on
        ``vdda``. The spur is budgeted from the net charge per cycle (1 fC).
-     - ``pump`` bench rows ``pump_charge_low``, ``_mid``, ``_high`` at every corner; ``loop`` spur,
-       -52.2 dBc at slow (pending at fast: ``reference_spur``)
+     - ``pump`` bench rows ``pump_charge_low``, ``_mid``, ``_high`` at every corner; ``loop`` bench
+       row ``reference_spur`` at every corner
    * - 5
      - The static phase goal counted the sampler's systematic offset twice, and with delays 1.4 times
        longer at the slow corner it reached about 27 ps.
      - high
      - The replica delay cancels the systematic offset, the budget is made at the slow corner, and the
        sampler's mismatch row runs at every corner.
-     - ``sampler`` bench (pending: ``sampler``); ``loop`` static phase
+     - ``sampler`` bench (pending: ``sampler_offset``); ``loop`` static phase
    * - 6
      - A stopped reference leaves ``dn`` high and the pump drives ``ctl`` without a break. With the
        pump's senses swapped for the negative ring gain, ``ctl`` rises and the ring slows to the
@@ -159,9 +159,9 @@ given here.
        not read or rerun a bench as a deck.
      - medium
      - The loop, ring and divider benches keep their circuit, sources and analysis in decks under
-       ``benches/`` that run with ``ngspice -b`` beside a small written include. The pump and
-       sampler benches are not converted yet.
-     - ``benches/*.sp`` (pending: ``pump_sampler_decks``)
+       ``benches/`` that run with ``ngspice -b`` beside a small written include, the pump and
+       sampler benches too.
+     - ``benches/*.sp``
    * - 20
      - Released from hold after the ring had drifted by 0.5 % (about 11 LSB), the accumulator resumed
        at the tracking gain of 1/32 LSB a cycle. The sampler then gave one sign for 256 cycles and set
@@ -177,6 +177,7 @@ given here.
      - high
      - The pump cell carries no nodeset. Where the whole deck's op fails, it is assembled from the ops
        of its two halves, the oscillator half with ``ck[1]`` and ``ck[3]`` held 110 mV apart, and the
-       transient starts from it as ``.ic``.
+       transient starts from it as ``.ic``. The halves of the transistor run start with ``ctl`` at the
+       fit's first preset and step it to the settled level 1 ns in.
      - ``loop`` bench at every corner (``fit_op_halves``, ``transistor_op_halves``)
 
