@@ -30,11 +30,16 @@ def block_figures(params, found):
                "drift_ppm_per_k": 1e6 * params.drift_per_kelvin,
                "pump_up_ua": 1e6 * params.pump_up_a, "pump_down_ua": 1e6 * params.pump_down_a,
                "pump_net_charge_fc": 1e15 * params.pump_net_charge_c,
+               "pump_up_overrun_ps": 1e12 * params.pump_up_overrun_s,
+               "pump_up_overrun_gain": params.pump_up_overrun_gain,
+               "pump_down_overrun_ps": 1e12 * params.pump_down_overrun_s,
+               "pump_down_overrun_gain": params.pump_down_overrun_gain,
                "reset_ps": 1e12 * params.reset_s, "pfd_delay_ps": 1e12 * params.pfd_delay_s,
                "r_filter_kohm": 1e-3 * params.r_filter_ohm, "c_filter_pf": 1e12 * params.c_filter_f,
                "c_ctl_pf": 1e12 * params.c_ctl_f, "dac_offset_v": params.dac_offset_v,
                "dac_step_uv": 1e6 * params.dac_step_v,
                "sampler_offset_ps": 1e12 * params.sampler_offset_s,
+               "sampler_memory_ps": 1e12 * params.sampler_memory_s,
                "divider_delay_ps": 1e12 * params.divider_delay_s}
     for step, name in ((-1, "faster"), (1, "slower")):
         if 0 <= band + step <= 15:

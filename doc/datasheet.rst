@@ -281,10 +281,10 @@ made by the ``model`` bench on the schematic with estimated wire loads. The band
 ``ctl`` = 0.55 V is found by bisection. Its law comes from ``ctl`` = 0.40, 0.55 and 0.70 V, and its
 drift from the same setting 10 K warmer. Pump currents, net charge per cycle, reset pulse and PFD
 delay are read from lock-like and 2 ns one-sided pulses with ``ctl`` held at the lock level. The
-sampler's decision point comes from a coarse and a fine sweep of the divided edge with nominal
-devices. The DAC law comes from the operating points at codes 256 and 768. R, C and the other
-``ctl`` capacitance come from an AC run from 1 to 50 MHz, and the divider delay from ``ck[1]`` to
-the divided edge at 3.2 GHz.
+sampler's decision point and memory and the pump overrun come from a coarse and a fine sweep of
+the divided edge with nominal devices. The DAC law comes from the operating points at codes 256
+and 768. R, C and the other ``ctl`` capacitance come from an AC run from 1 to 50 MHz, and the
+divider delay from ``ck[1]`` to the divided edge at 3.2 GHz.
 
 The figures below are from ``python3 -m model model/corners/CORNER.json``, whose parameters
 ``make model-params`` measured at each corner. The loop is locked once the divided edge stays

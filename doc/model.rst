@@ -33,7 +33,7 @@ PFD and charge pump
 
 The PFD has a reference flop (``up``) and a divider flop (``dn``). Each is set by its input edge,
 its output rises ``pfd_delay_s`` later, and once both outputs are high they stay high for
-``reset_s`` and clear together. An edge that reaches a flop already set is lost. The pump current
+``reset_s`` and clear. An edge that reaches a flop already set is lost. The pump current
 into ``ctl`` is
 
 .. list-table::
@@ -60,6 +60,43 @@ is negative. During the reset overlap the model delivers the net charge per cycl
 bench measures at aligned edges, and not the difference of the two currents, so that mismatch
 and charge sharing are counted once.
 
+The two outputs do not clear together. The output of the flop that was set later clears early,
+the more so the longer the other flop has been set, so the pump runs one-sided for longer than
+the skew :math:`\Delta t` between the two edges. The model clears that output early by
+
+.. math::
+
+   x = L \tanh\left(g\,|\Delta t| / L\right)
+
+with :math:`L` = ``pump_up_overrun_s`` and :math:`g` = ``pump_up_overrun_gain`` when the divided
+edge comes first, and ``pump_down_overrun_s`` and ``pump_down_overrun_gain`` when the reference
+edge does. Near lock the charge per cycle therefore grows as :math:`(1 + g)` times the pump
+current for each second of skew, and this is the gain of the proportional path.
+
+The ``model`` bench fits the overrun to the charge per cycle of its fine pump run
+(``model_pump.sp`` at the reference period and a 5 ps maximum step, ``ctl`` held at the lock
+level). The run holds the sampler's staircase (below), whose skews lie within a few picoseconds
+of the decision point, and one cycle at 20, 60 and 150 ps of skew in each sense. The charge at
+aligned edges is fitted together with both overruns, ``pump_up_a`` and ``pump_down_a`` are the
+scale, and a cycle more than 0.05 fC off the fit fails the bench. The model bench at typical on
+the schematic gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge first
+     - :math:`L`
+     - :math:`g`
+   * - divided (``pump_up_overrun_*``)
+     - 21.3 ps
+     - 0.30
+   * - reference (``pump_down_overrun_*``)
+     - 22.3 ps
+     - 0.38
+
+Its worst cycle lies 0.023 fC off the fit, which is 0.46 ps of pump time. Near lock the circuit's
+charge per second of skew is thus 30 to 38 % above the pump current.
+
 Control node and DAC
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -79,8 +116,21 @@ Sampler
 ~~~~~~~
 
 The sampler compares the divided edge with the reference edge. With the skew :math:`t_{div} -
-t_{ref}` its decision is 1 when the skew is less than ``sampler_offset_s``, that is, when the
-divided clock comes first. A decision of 1 raises the DAC code.
+t_{ref}` its decision is 1 when the skew is less than its threshold, that is, when the divided
+clock comes first. A decision of 1 raises the DAC code. The latch tends to repeat its last
+decision, so the threshold lies ``sampler_memory_s`` / 2 above ``sampler_offset_s`` after a 1 and
+as far below it after a 0. The first decision after ``reset`` has no previous one and is taken at
+``sampler_offset_s``. The memory sets how long the tracking limit cycle dwells on each side.
+
+The ``model`` bench measures both thresholds in its fine pump run. A coarse sweep at 4 ps steps
+places the decision point, and the divided edge then steps up through ±4 ps about it in 0.5 ps
+steps and back down. On the way up the sampler holds a 1 until the skew passes the threshold after
+a 1, and on the way down it holds a 0 until the skew falls below the threshold after a 0. A
+decision is the level of ``bb`` 0.5 ns before the next reference edge, where the logic reads it. A
+staircase that leaves a threshold outside is followed by one on that side, three at most.
+``sampler_offset_s`` is the mean of the two thresholds and ``sampler_memory_s`` their difference,
+and the model bench at typical on the schematic gives -0.06 ps and 1.51 ps. The run is at the
+reference period because the decision point moves with the clock period at the slow corner.
 
 Integral path
 ~~~~~~~~~~~~~
@@ -111,10 +161,11 @@ Interfaces
      - Function
    * - ``model.loop.Loop(params)``
      - the analog loop alone, for a logic testbench
-   * - ``loop.reset(band, code, ctl=None, phase_error_s=0.0)``
+   * - ``loop.reset(band, code, ctl=None, phase_error_s=0.0, previous=None)``
      - presets ``ctl`` (the DAC's settled value when None) and places the divided edge
        ``phase_error_s`` after the next reference edge at the preset frequency, so the pump
-       pulse brings a late edge in before it arrives
+       pulse brings a late edge in before it arrives. ``previous`` is the sampler's output
+       before that edge, which sets the threshold of its first decision
    * - ``loop.cycle(band, code, pump_enabled, ring_enabled=True, reference_present=True,
        period_s=None)``
      - one reference period (``period_s`` when given), returning ``div_edges`` (seconds after
@@ -174,7 +225,7 @@ the divided edge due at that edge. The constants are in
      - Value
      - Meaning
    * - ``PHASE_STEP_S``
-     - 30 ps
+     - 60 ps
      - every reference edge from ``PHASE_STEP_EDGE`` on comes this much later
    * - ``PHASE_STEP_EDGE``
      - 8
@@ -183,7 +234,7 @@ the divided edge due at that edge. The constants are in
      - 16
      - reference cycles compared after the phase step
    * - ``FREQUENCY_STEP``
-     - 3e-4
+     - 8e-4
      - fractional rise of the reference frequency
    * - ``FREQUENCY_STEP_EDGE``
      - 40
@@ -192,12 +243,10 @@ the divided edge due at that edge. The constants are in
      - 80
      - reference cycles compared after the frequency step
 
-The frequency step holds the divided edge about 10 ps late until the integral path has moved the
-code by about one LSB, which is about ten times the tracking limit cycle. Each response is the
-phase error at each reference edge of its window less the mean phase error over the
-``PHASE_STEP_EDGE`` edges before the phase step, so that a static offset of either run does not
-count. The error between a model response :math:`m_k` and a measured one :math:`y_k` over the
-same :math:`K` reference edges is
+Each response is the phase error at each reference edge of its window less the mean phase error
+over the ``PHASE_STEP_EDGE`` edges before the phase step, so that a static offset of either run
+does not count. The error between a model response :math:`m_k` and a measured one :math:`y_k`
+over the same :math:`K` reference edges is
 
 .. math::
 
@@ -207,6 +256,31 @@ A response of the right shape at half or twice the size scores 50 % or 100 %. Th
 model's steps from the model's own locked state, with its parameters measured by the block benches
 at the corner, and the settling run's from its own settled state. Responses of unequal
 length, with a value that is not a number, or with a measured response of zero are refused.
+
+The steps are several times the tracking limit cycle, because where the loop stands in that cycle
+at the step changes both responses, so that one settling run and one model run can differ with
+nothing wrong in either. The model's step runs from the states at 24 consecutive reference edges
+of a locked run, with the parameters of the model bench at typical on the schematic, differ as
+follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Steps (model, typical)
+     - Phase step, median and 90th percentile of all pairs
+     - Frequency step, median and 90th percentile of all pairs
+   * - 60 ps, 8e-4
+     - 6.2 %, 12.6 %
+     - 12.6 %, 25.7 %
+   * - 30 ps, 3e-4
+     - 12.6 %, 25.3 %
+     - 49.8 %, 88.2 %
+
+The frequency step holds the divided edge about 20 ps late until the integral path has moved the
+code by about 2.6 LSB. 8e-4 is the largest step after which the error of every start returns
+within the lock bound before the end of ``FREQUENCY_WINDOW``. It returns by cycle 51 with the
+parameters above, and by cycle 69 with the block parameters measured at slow on the sign-off
+netlist and the same overrun and memory. After a step of 9e-4 the slow runs did not all return.
 
 Temperature drift
 -----------------
@@ -221,36 +295,45 @@ so the figure is the static distance of the lock point from the DAC's ends.
 Results
 -------
 
-``python3 -m model tests/cases/loop_params_fast.json`` took about 50 s on one core. The
-parameter file holds the ring law fitted to the schematic ring bench at the fast corner (16
-bands at ``ctl`` 0.25 and 0.85 V, and band 10 at five ``ctl`` values) with every other field at
-its default. It is a test case and not the corner's fitted parameter set, which the model bench
-makes. No fitted parameter set has been run through the model yet.
+The figures below come from ``python3 -m model`` on two parameter files, which took about 40 s
+and 100 s on one core. The test case ``tests/cases/loop_params_fast.json`` holds the ring law
+fitted to the schematic ring bench at the fast corner (16 bands at ``ctl`` 0.25 and 0.85 V, and
+band 10 at five ``ctl`` values) with every other field at its default. The other is the parameter
+file (``loop_params.json``) of the model bench at typical on the schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Test case
+     - Model bench, typical
    * - lock band, code, ``ctl``
      - 10, 574, 0.586 V
+     - 4, 509, 0.551 V
    * - half a band
      - 3.70 %
+     - 6.49 %
    * - lock time, worst of 72 starts
      - 1.22 us
+     - 1.53 us
    * - mean and rms phase error in tracking
      - -0.26 ps, 1.12 ps
+     - -0.36 ps, 1.09 ps
    * - drift tolerated, rise and fall
      - 49.1 K, 51.4 K
+     - 49.1 K, 64.7 K
    * - phase step response, first cycle
-     - -31.9 ps
+     - -61.9 ps
+     - -61.8 ps
    * - frequency step response, peak
-     - 10.0 ps
+     - 26.1 ps
+     - 19.4 ps
 
 Limits
 ------
 
 The model has no noise, and its limit cycle comes from the sampler and the modulator alone. The
 pump currents do not vary with ``ctl``, the DAC changes code without a glitch at the reference
-edge, the divider delay is fixed, and the sampler has no metastable window. One ``ln_slope`` and
+edge, the divider delay is fixed, and the sampler has no metastable window. Its memory is a fixed
+shift of the threshold, whatever the skew of the decision before. One ``ln_slope`` and
 ``ln_curve`` serve every band.

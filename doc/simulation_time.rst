@@ -85,13 +85,14 @@ takes 20 to 90 s.
 
 The figures of the table come from the runs of 120 settling cycles. The settling run now carries
 the model's step run after the loop has settled: 85 cycles after the loop closes the reference
-takes a 30 ps phase step and then a frequency step of 3e-4, and 120 more cycles are compared with
+takes a 60 ps phase step and then a frequency step of 8e-4, and 120 more cycles are compared with
 the model (``doc/model.rst``). That makes 207 reference cycles, or about 2.1 us.
 
 Where the whole deck's operating point fails, as at the fast corner, the bench takes the operating
 points of its two halves (the oscillator and divider, and the loop side with the bias), which
 takes about 3 minutes more, after the 5 to 10 minutes that the failed operating point costs. The
-model comparison measures the blocks again at the end of the bench, about 6 minutes.
+model comparison measures the blocks again at the end of the bench, which took 10.5 minutes of
+ngspice in the model bench at typical, 7.3 of them in the pump and sampler runs.
 
 Sign-off run
 ------------
@@ -100,4 +101,4 @@ The whole ``.ci/run`` in a clean clone of commit 9b4bcfe took 62 minutes on eigh
 loop bench at each corner as the longest part (its settling run about 15 minutes, its transistor run
 about 20 minutes). That run stopped the loop bench after both runs at typical and slow on a call
 with the wrong return form, which was mended afterwards without a new run, so the loop bench's
-model comparison of about 6 minutes is not in that time.
+model comparison is not in that time.

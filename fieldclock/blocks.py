@@ -3,11 +3,12 @@ import time
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from fieldclock import spice
-from fieldclock.pump import mean_current, steady_charge
+from fieldclock.pump import charge, mean_current, steady_charge
 from fieldclock.ring import RingError, oscillation, point_parameters
-from fieldclock.sampler import decision_point, logic_level
+from fieldclock.sampler import decision_point, logic_level, search_point
 from fieldclock.waves import WaveformError, crossings
 from model.params import LoopParams
 
@@ -154,27 +155,140 @@ def sampler_offset(t, ref, div, bb, vddl, nominal, skews, read_after, max_errors
     nominal holds the reference edge of every swept cycle and skews the programmed divided
     edge offsets; the skews used are the ones measured at the pfd pins.
     """
-    measured, decisions = sampler_decisions(t, ref, div, bb, vddl, nominal, skews, read_after)
+    measured, decisions, _ = sampler_decisions(t, ref, div, bb, vddl, nominal, skews, read_after)
     try:
         return decision_point(measured, decisions, max_errors)
     except WaveformError as error:
         raise BlockError(str(error)) from error
 
 
-def sampler_decisions(t, ref, div, bb, vddl, nominal, skews, read_after):
-    """Measured skew at the pfd pins and the sampler's decision, for every swept cycle."""
+def pin_edges(t, ref, div, vddl, nominal, skews):
+    """Reference and divided edge at the pfd pins of every swept cycle."""
     level = vddl / 2
     ref_rise = crossings(t, ref, level, "rise")
     div_rise = crossings(t, div, level, "rise")
-    measured, decisions = [], []
+    pairs = []
     for edge, skew in zip(_finite(nominal, "nominal edges"), _finite(skews, "skews")):
         r = ref_rise[np.argmin(np.abs(ref_rise - edge))] if ref_rise.size else np.inf
         d = div_rise[np.argmin(np.abs(div_rise - edge - skew))] if div_rise.size else np.inf
         if abs(r - edge) > 1e-9 or abs(d - edge - skew) > 1e-9:
             raise BlockError(f"a clock edge near {edge * 1e9:.3f} ns is missing")
+        pairs.append((float(r), float(d)))
+    return pairs
+
+
+def sampler_decisions(t, ref, div, bb, vddl, nominal, skews, read_after):
+    """Measured skew at the pfd pins, the sampler's decision and its output before the edge,
+    for every swept cycle."""
+    measured, decisions, previous = [], [], []
+    for edge, (r, d) in zip(nominal, pin_edges(t, ref, div, vddl, nominal, skews)):
         measured.append(d - r)
         decisions.append(logic_level(np.interp(edge + read_after, t, bb), vddl))
-    return measured, decisions
+        previous.append(logic_level(np.interp(edge - PREVIOUS_BEFORE, t, bb), vddl))
+    return measured, decisions, previous
+
+
+def cycle_charges(t, into_ctl, ref, div, vddl, nominal, skews, period):
+    """Measured skew at the pfd pins and the charge into ctl over the period of every cycle,
+    from 1 ns before its reference edge."""
+    measured, charges = [], []
+    for edge, (r, d) in zip(nominal, pin_edges(t, ref, div, vddl, nominal, skews)):
+        try:
+            charges.append(charge(t, into_ctl, edge - 1e-9, edge - 1e-9 + period))
+        except WaveformError as error:
+            raise BlockError(str(error)) from error
+        measured.append(d - r)
+    return measured, charges
+
+
+def pump_overrun(skews, charges, source, sink, tolerance):
+    """Limit and gain of the pump overrun of each sense, from the charge per cycle against skew.
+
+    skews are the divided edge minus the reference edge at the pfd pins and charges the charge
+    into ctl of each cycle. A cycle with the divided edge first sources for |skew| plus
+    limit tanh(gain |skew| / limit) at the source current, one with the reference edge first
+    sinks as long at the sink current, and every cycle adds the charge of aligned edges, which
+    is fitted with the rest. A fit that leaves more than tolerance (C) on a cycle fails.
+    """
+    skews = _finite(skews, "skews") * 1e12
+    charges = _finite(charges, "charges") * 1e15
+    if skews.ndim != 1 or skews.shape != charges.shape:
+        raise BlockError("skews and charges must be equal-length lists")
+    if not (source > 0 and sink > 0):
+        raise BlockError("the overrun needs a source and a sink current above zero")
+    early = skews < 0
+    for name, chosen in (("up", early), ("down", skews > 0)):
+        if np.unique(np.round(np.abs(skews[chosen]), 1)).size < 3:
+            raise BlockError(f"the {name} overrun needs cycles at three or more skews")
+    current = np.where(early, source, -sink) * 1e3
+    size = np.abs(skews)
+
+    def residual(values):
+        aligned, up_limit, up_gain, down_limit, down_gain = values
+        limit = np.where(early, up_limit, down_limit)
+        gain = np.where(early, up_gain, down_gain)
+        return aligned + current * (size + limit * np.tanh(gain * size / limit)) - charges
+
+    fit = least_squares(residual, [0.0, 20.0, 0.3, 20.0, 0.3],
+                        bounds=([-np.inf, 0.1, 0.0, 0.1, 0.0], [np.inf, 500.0, 5.0, 500.0, 5.0]))
+    worst = float(np.abs(fit.fun).max()) * 1e-15
+    if not fit.success or worst > tolerance:
+        raise BlockError(f"the charge per cycle does not follow the overrun law: a cycle lies "
+                         f"{worst * 1e15:.3f} fC off the fit")
+    _, up_limit, up_gain, down_limit, down_gain = fit.x
+    return {"pump_up_overrun_s": float(up_limit) * 1e-12, "pump_up_overrun_gain": float(up_gain),
+            "pump_down_overrun_s": float(down_limit) * 1e-12,
+            "pump_down_overrun_gain": float(down_gain)}
+
+
+def sampler_threshold(skews, decisions, previous):
+    """Decision point and memory of the sampler from cycles after a 1 and after a 0.
+
+    The point is the mean of the two thresholds and the memory the threshold after a 1 less
+    the one after a 0. Cycles that do not bracket each threshold within SAMPLER_RESOLUTION fail.
+    """
+    try:
+        point, memory = search_point(skews, decisions, previous, SAMPLER_RESOLUTION,
+                                     SAMPLER_ERRORS, SAMPLER_NEAR)
+    except WaveformError as error:
+        raise BlockError(str(error)) from error
+    if memory is None:
+        raise BlockError("the cycles after a 1 and those after a 0 do not each bracket their "
+                         "own threshold")
+    return point, memory
+
+
+def sweep_direction(decisions, previous):
+    """Where the next fine sweep must go: 1 up, -1 down, 0 when both thresholds are bracketed.
+
+    The threshold after a 1 lies above every skew when no cycle after a 1 decided 0, and the
+    one after a 0 below every skew when no cycle after a 0 decided 1.
+    """
+    decisions = np.asarray(decisions)
+    previous = np.asarray(previous)
+    if decisions.size == 0 or decisions.shape != previous.shape:
+        raise BlockError("a sweep needs a decision and a previous level for every cycle")
+    if np.all(decisions == 1):
+        return 1
+    if np.all(decisions == 0):
+        return -1
+    if not np.any(decisions[previous == 1] == 0):
+        return 1
+    if not np.any(decisions[previous == 0] == 1):
+        return -1
+    return 0
+
+
+def staircase(centre, direction):
+    """Fine sweep skews: up then down about centre for direction 1, down then up for -1.
+
+    After the first leg the sampler holds the decision that the second leg needs, so each leg
+    crosses one threshold with the previous decision on its own side.
+    """
+    leg = centre + np.arange(-FINE_HALF_WIDTH, FINE_HALF_WIDTH + FINE_STEP / 2, FINE_STEP)
+    if direction < 0:
+        leg = leg[::-1]
+    return np.concatenate([leg, leg[-2::-1]])
 
 
 # dac and ctl node
@@ -283,23 +397,35 @@ LOCK_LEAD, LOCK_READ = 2, 2
 ONE_SIDED = 2e-9
 CURRENT_WINDOW = (0.9e-9, 1.9e-9)
 SETTLED_CHARGE = 0.05e-15
-
-# the fine sweep must cover half a coarse step and the coarse run's 1.3 ps error; one that
-# holds a single decision is followed by the next sweep towards the turnover, and the decision
-# is read from both, as with a weak pump, whose slower sink moves it on the 4 ns clock by about 4 ps
 COARSE = np.arange(-22, 22.1, 4) * 1e-12
-FINE_STEP = 0.5e-12
-FINE_HALF_WIDTH = 4e-12
-FINE_SWEEPS = 3
 READ_AFTER = 3e-9
 ORDER_SEED = 7
 
 # 20 ps changed the charge per cycle by 0.03 fC and the pfd timing by 3 ps against 2 ps, at
-# an eighth of the run time, but moved the sampler's decision by 1.3 ps, so the fine sweep
-# runs at 5 ps (within 0.05 ps of 2 ps) on a shorter clock period
+# an eighth of the run time, but moved the sampler's decision by 1.3 ps and fitted the overrun
+# with a third less gain, so the fine run steps at 5 ps
 PUMP_MAX_STEP = 20e-12
 FINE_MAX_STEP = 5e-12
-FINE_PERIOD = 4e-9
+
+# the fine run is at the reference period, because at 4 ns the decision at slow lay 2 ps above
+# the one at 10 ns. Its first cycle decided 0 with the divided edge 20 ps early, so a second
+# lead cycle sets the output that the staircase starts from. The staircase covers half a coarse
+# step, the coarse run's 1.3 ps error and half the memory, and one that leaves a threshold
+# outside is followed by one on that side
+FINE_STEP = 0.5e-12
+FINE_HALF_WIDTH = 4e-12
+FINE_SWEEPS = 3
+FINE_LEAD = 20e-12
+
+# the overrun fit takes its small skews from the staircase
+OVERRUN_SKEWS = np.array([20, -20, 60, -60, 150, -150]) * 1e-12
+
+# the logic reads bb just before the next edge, and so does the fine run
+PREVIOUS_BEFORE = 0.5e-9
+FINE_READ_AFTER = PERIOD - PREVIOUS_BEFORE
+SAMPLER_RESOLUTION = 0.75e-12
+SAMPLER_ERRORS = 2
+SAMPLER_NEAR = 2e-12
 
 # the divided edges before 15 ns differ by 50 ps in delay at the slow corner, so two later ones
 # are read and must agree; the run lasts two divided periods and 1 ns past 15 ns, since the
@@ -390,7 +516,8 @@ def lock_ctl(law):
 
 
 def pump_params(corner, folder, ctl, seconds):
-    """Pump currents, net charge, pfd timing and the sampler's decision point at ctl."""
+    """Pump currents, net charge, overrun, pfd timing and the sampler's decision point and
+    memory at ctl."""
     folder = Path(folder)
     vddl = corner["vddl"]
     order = np.random.default_rng(ORDER_SEED)
@@ -425,26 +552,35 @@ def pump_params(corner, folder, ctl, seconds):
     centre = sampler_offset(t, wave["v(ref)"], wave["v(div)"], wave["v(bb)"], vddl,
                             edges[sink_cycle + 2:], coarse, READ_AFTER)
 
-    sweep = np.arange(-FINE_HALF_WIDTH, FINE_HALF_WIDTH + FINE_STEP / 2, FINE_STEP)
-    measured, decisions = [], []
+    direction = 1
+    measured, decisions, previous = [], [], []
     for attempt in range(FINE_SWEEPS):
-        fine = order.permutation(centre + sweep)
-        wave, edges = run(f"sampler{attempt}" if attempt else "sampler",
-                          np.concatenate([[0.0], fine]), FINE_PERIOD, FINE_MAX_STEP)
-        found = sampler_decisions(wave["time"], wave["v(ref)"], wave["v(div)"], wave["v(bb)"],
-                                  vddl, edges[1:], fine, READ_AFTER)
+        fine = staircase(centre, direction)
+        extra = OVERRUN_SKEWS if attempt == 0 else []
+        offsets = np.concatenate([[centre - direction * FINE_LEAD] * 2, fine, extra])
+        wave, edges = run(f"sampler{attempt}" if attempt else "sampler", offsets, PERIOD,
+                          FINE_MAX_STEP)
+        t = wave["time"]
+        found = sampler_decisions(t, wave["v(ref)"], wave["v(div)"], wave["v(bb)"], vddl,
+                                  edges[2:fine.size + 2], fine, FINE_READ_AFTER)
         measured += found[0]
         decisions += found[1]
-        if len(set(decisions)) > 1:
+        previous += found[2]
+        if attempt == 0:
+            skews, charges = cycle_charges(t, wave["i(vctl)"], wave["v(ref)"], wave["v(div)"],
+                                           vddl, edges[2:], offsets[2:], PERIOD)
+            overrun = pump_overrun(skews, charges, source, sink, SETTLED_CHARGE)
+        direction = sweep_direction(decisions, previous)
+        if direction == 0:
             break
-        centre += (1 if decisions[0] else -1) * (2 * FINE_HALF_WIDTH + FINE_STEP)
+        centre += direction * (2 * FINE_HALF_WIDTH + FINE_STEP)
     try:
-        offset = decision_point(measured, decisions, max_errors=2)
-    except WaveformError as error:
+        offset, memory = sampler_threshold(measured, decisions, previous)
+    except BlockError as error:
         raise BlockError(f"fine sampler sweep about {centre * 1e12:.1f} ps: {error}") from error
     return {"pump_up_a": source, "pump_down_a": sink, "pump_net_charge_c": net,
-            "reset_s": (up_width + dn_width) / 2, "pfd_delay_s": delay,
-            "sampler_offset_s": offset}
+            "reset_s": (up_width + dn_width) / 2, "pfd_delay_s": delay, **overrun,
+            "sampler_offset_s": offset, "sampler_memory_s": memory}
 
 
 def dac_params(corner, folder, seconds):

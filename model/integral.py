@@ -22,8 +22,14 @@ def dac_code(params, ctl):
     return int(min(max(round((ctl - params.dac_offset_v) / params.dac_step_v), 0), 1023))
 
 
-def sampler_decision(skew, offset):
-    """1 when the divided edge comes before the reference edge (skew = divided - reference)."""
+def sampler_decision(skew, offset, memory=0.0, previous=None):
+    """1 when the divided edge comes before the reference edge (skew = divided - reference).
+
+    The threshold lies memory / 2 above the offset after a 1 and as far below it after a 0, so
+    the latch tends to repeat its last decision.
+    """
+    if previous is not None:
+        offset += memory / 2 if previous else -memory / 2
     return int(skew < offset)
 
 

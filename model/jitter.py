@@ -3,6 +3,8 @@ import math
 
 import numpy as np
 
+from model.pump import skew_current
+
 OFFSETS = (10e3, 50e6)
 POINTS_PER_DECADE = 50
 HARMONICS = 4
@@ -140,15 +142,14 @@ def bang_bang_gain(params, sigma_s):
 def open_loop(params, f, sigma_s):
     """G(s) = Kvco Z(s) (Icp + Kbb / s) / (N s), with the bang-bang path linear at sigma_s."""
     s = 2j * np.pi * f
-    pump_a = (params.pump_up_a + params.pump_down_a) / 2
-    current = pump_a + bang_bang_gain(params, sigma_s) / s
+    current = skew_current(params) + bang_bang_gain(params, sigma_s) / s
     return kvco_hz_per_v(params) * filter_impedance(params, f) * current / (params.n * s)
 
 
 def bandwidth_hz(params):
-    """Proportional-path bandwidth Icp R Kvco / (2 pi N)."""
-    pump_a = (params.pump_up_a + params.pump_down_a) / 2
-    return pump_a * params.r_filter_ohm * kvco_hz_per_v(params) / (2 * np.pi * params.n)
+    """Proportional-path bandwidth Icp R Kvco / (2 pi N), Icp the charge per second of skew."""
+    gain = skew_current(params) * params.r_filter_ohm * kvco_hz_per_v(params)
+    return gain / (2 * np.pi * params.n)
 
 
 # phase noise by source, S_phi in rad^2/Hz at the output

@@ -34,15 +34,21 @@ class Loop:
         self.period = 1.0 / params.reference_hz
         if params.reset_s <= 0:
             raise ValueError("the PFD needs a reset pulse longer than zero")
+        for limit, gain in ((params.pump_up_overrun_s, params.pump_up_overrun_gain),
+                            (params.pump_down_overrun_s, params.pump_down_overrun_gain)):
+            if not (0 <= limit < params.reset_s and gain >= 0):
+                raise ValueError("a pump overrun must lie within the reset pulse, with a gain of "
+                                 "zero or more")
         self.kelvin = 0.0
         self.time = None
 
-    def reset(self, band, code, ctl=None, phase_error_s=0.0, pump_enabled=True):
+    def reset(self, band, code, ctl=None, phase_error_s=0.0, pump_enabled=True, previous=None):
         """Start with the divided edge phase_error_s after the next reference edge.
 
         A late edge is placed from the frequency at the preset ctl, so the pump pulse that the
         reference edge starts brings it in earlier, as in the circuit. An early edge is replayed
-        from its own time, so its pump pulse before the reference edge counts.
+        from its own time, so its pump pulse before the reference edge counts. previous is the
+        sampler's output before that edge, None where it has none.
         """
         p = self.params
         if abs(phase_error_s) >= self.period / 2:
@@ -67,7 +73,7 @@ class Loop:
             self._run(0.0, band, dac_current(p, code), pump_enabled, True)
         self.time = 0.0
         self.skew = phase_error_s
-        self.bb = sampler_decision(phase_error_s, p.sampler_offset_s)
+        self.bb = sampler_decision(phase_error_s, p.sampler_offset_s, p.sampler_memory_s, previous)
 
     def _fire(self, t, fired):
         while True:
@@ -154,7 +160,7 @@ class Loop:
         else:
             skew = math.inf
         self.skew = skew
-        self.bb = sampler_decision(skew, p.sampler_offset_s)
+        self.bb = sampler_decision(skew, p.sampler_offset_s, p.sampler_memory_s, self.bb)
 
         return CycleResult(div_edges=[e - start for e in fired], bb=self.bb, ctl=self.ctl,
                            frequency_hz=gained / period,
@@ -214,7 +220,7 @@ class ClosedLoop:
     def __init__(self, params, state, primed=False):
         self.params = params
         self.loop = Loop(params)
-        self.loop.reset(state.band, state.code, state.ctl, state.phase_error_s)
+        self.loop.reset(state.band, state.code, state.ctl, state.phase_error_s, previous=state.bb)
         self.band = state.band
         self.path = IntegralPath(accumulator=state.accumulator, residue=state.residue,
                                  last_bb=state.last_bb, primed=primed, gear=state.gear,

@@ -26,6 +26,13 @@ class LoopParams:
     pump_net_charge_c: float = 0.0
     reset_s: float = 150e-12
 
+    # the one-sided pump time outlasts the skew by limit tanh(gain |skew| / limit), up when the
+    # divided edge comes first and down when the reference edge does
+    pump_up_overrun_s: float = 0.0
+    pump_up_overrun_gain: float = 0.0
+    pump_down_overrun_s: float = 0.0
+    pump_down_overrun_gain: float = 0.0
+
     # ctl node: r_filter to ground, shunted by c_filter and c_ctl
     r_filter_ohm: float = 12e3
     c_filter_f: float = 0.66e-12
@@ -39,8 +46,9 @@ class LoopParams:
     tracking_step_lsb: float = 1 / 32
     reference_floor_dbc_hz: float = -105.0
 
-    # sampler and delays
+    # sampler, its threshold after a 1 less that after a 0, and delays
     sampler_offset_s: float = 0.0
+    sampler_memory_s: float = 0.0
     divider_delay_s: float = 0.0
     pfd_delay_s: float = 0.0
 

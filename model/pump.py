@@ -29,11 +29,13 @@ class PhaseDetector:
     """Three-state PFD: a reference flop (up), a divider flop (dn) and a reset.
 
     Each flop is set by its input edge and its output follows after pfd_delay_s. Once both
-    outputs are high they stay high for reset_s and then clear together. An edge that reaches a
-    flop already set is lost, as in the circuit.
+    outputs are high they stay high for reset_s and then clear together, except that the output
+    of the flop set later clears overrun(skew) early. An edge that reaches a flop already set is
+    lost, as in the circuit.
     """
 
     def __init__(self, params):
+        self.params = params
         self.delay = params.pfd_delay_s
         self.reset_time = params.reset_s
         self.clear()
@@ -59,8 +61,13 @@ class PhaseDetector:
 
     def _arm(self):
         if self.reference_set is not None and self.divided_set is not None:
-            both = max(self.reference_set, self.divided_set) + self.delay
-            heapq.heappush(self.events, (both + self.reset_time, "clear"))
+            end = max(self.reference_set, self.divided_set) + self.delay + self.reset_time
+            skew = self.divided_set - self.reference_set
+            if skew > 0:
+                heapq.heappush(self.events, (end - overrun(self.params, skew), "down off"))
+            elif skew < 0:
+                heapq.heappush(self.events, (end - overrun(self.params, skew), "up off"))
+            heapq.heappush(self.events, (end, "clear"))
 
     def next_event(self):
         return self.events[0][0] if self.events else math.inf
@@ -73,9 +80,35 @@ class PhaseDetector:
                 self.up = True
             elif kind == "down":
                 self.down = True
+            elif kind == "up off":
+                self.up = False
+            elif kind == "down off":
+                self.down = False
             else:
                 self.up = self.down = False
                 self.reference_set = self.divided_set = None
+
+
+def overrun(params, skew):
+    """Time by which the one-sided pump current outlasts the skew (divided minus reference).
+
+    The later flop's output clears early, by gain |skew| at small skews and by at most the
+    limit, so the pump runs one-sided for |skew| plus this time.
+    """
+    if skew < 0:
+        limit, gain = params.pump_up_overrun_s, params.pump_up_overrun_gain
+    else:
+        limit, gain = params.pump_down_overrun_s, params.pump_down_overrun_gain
+    if limit == 0.0:
+        return 0.0
+    return limit * math.tanh(gain * abs(skew) / limit)
+
+
+def skew_current(params):
+    """Charge per second of skew at small skews, the mean of the two senses."""
+    up = params.pump_up_a * (1 + params.pump_up_overrun_gain)
+    down = params.pump_down_a * (1 + params.pump_down_overrun_gain)
+    return (up + down) / 2
 
 
 def pump_current(params, up, down, enabled):

@@ -13,9 +13,11 @@ LOCK_RUN_CYCLES = 1000
 START_PHASES = 36
 SETTLE_CYCLES = 1000
 
-# reference steps, both in one run from a locked state
-PHASE_STEP_S = 30e-12
-FREQUENCY_STEP = 3e-4
+# reference steps, both in one run from a locked state, several times the tracking limit cycle
+# so that where the loop stands in that cycle at the step moves the responses little. A larger
+# frequency step leaves the slow corner outside the lock bound at the end of its window
+PHASE_STEP_S = 60e-12
+FREQUENCY_STEP = 8e-4
 PHASE_STEP_EDGE = 8
 PHASE_WINDOW = 16
 FREQUENCY_STEP_EDGE = 40

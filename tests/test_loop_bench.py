@@ -133,7 +133,7 @@ def test_step_errors_of_the_model_against_itself():
     found = loop.step_errors(params, {"state": state, "errors": errors})
     assert found["phase_step_error_pct"] == pytest.approx(0, abs=1e-9)
     assert found["frequency_step_error_pct"] == pytest.approx(0, abs=1e-9)
-    assert found["phase_step_peak_ps"] == pytest.approx(30, rel=0.2)
+    assert found["phase_step_peak_ps"] == pytest.approx(loop.runs.PHASE_STEP_S * 1e12, rel=0.2)
 
 
 def test_step_errors_see_a_doubled_response():

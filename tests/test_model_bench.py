@@ -3,9 +3,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fieldclock.blocks import (BlockError, admittances, analysis_temperature, bias_guess, chain_delay,
-                               clock_pwl, dac_law, drift, lock_ctl, nearest_band, pulse_timing,
-                               pump_currents, ring_law, sampler_offset, shunt_rc)
+from fieldclock.blocks import (FINE_HALF_WIDTH, FINE_READ_AFTER, FINE_STEP, BlockError, admittances,
+                               analysis_temperature, bias_guess, chain_delay, clock_pwl,
+                               cycle_charges, dac_law, drift, lock_ctl, nearest_band, pulse_timing,
+                               pump_currents, pump_overrun, ring_law, sampler_decisions,
+                               sampler_offset, sampler_threshold, shunt_rc, staircase,
+                               sweep_direction)
 
 CASES = Path(__file__).resolve().parent / "cases" / "model_bench"
 
@@ -195,6 +198,152 @@ def test_sampler_fails_on_a_missing_clock():
     t, ref, div, bb, nominal = sampler_run(skews, 0.0)
     with pytest.raises(BlockError):
         sampler_offset(t, ref, np.zeros_like(t), bb, 1.2, nominal, skews, 3e-9)
+
+
+# pump overrun
+
+SOURCE, SINK = 50e-6, 52e-6
+OVERRUN_RUN = np.concatenate([np.arange(-4, 4.1, 0.5), [20, -20, 60, -60, 150, -150]]) * 1e-12
+
+
+def overrun_charges(skews, up, down, aligned=-0.14e-15):
+    """Charge per cycle of a pump whose one-sided time outlasts the skew by L tanh(g |s| / L)."""
+    skews = np.asarray(skews)
+    size = np.abs(skews)
+    limit = np.where(skews < 0, up[0], down[0])
+    gain = np.where(skews < 0, up[1], down[1])
+    current = np.where(skews < 0, SOURCE, -SINK)
+    return aligned + current * (size + limit * np.tanh(gain * size / limit))
+
+
+@pytest.mark.parametrize("up, down", [((21e-12, 0.3), (24e-12, 0.4)),
+                                      ((24e-12, 0.4), (21e-12, 0.3))])
+def test_pump_overrun_known_answer_in_both_senses(up, down):
+    found = pump_overrun(OVERRUN_RUN, overrun_charges(OVERRUN_RUN, up, down), SOURCE, SINK,
+                         0.05e-15)
+    assert found["pump_up_overrun_s"] == pytest.approx(up[0], rel=0.02)
+    assert found["pump_up_overrun_gain"] == pytest.approx(up[1], rel=0.02)
+    assert found["pump_down_overrun_s"] == pytest.approx(down[0], rel=0.02)
+    assert found["pump_down_overrun_gain"] == pytest.approx(down[1], rel=0.02)
+
+
+def test_pump_overrun_is_scaled_by_the_current_of_its_sense():
+    charges = overrun_charges(OVERRUN_RUN, (21e-12, 0.3), (24e-12, 0.4))
+    found = pump_overrun(OVERRUN_RUN, charges, SOURCE / 2, SINK, 1e-15)
+    assert found["pump_up_overrun_gain"] > 1.0
+    assert found["pump_down_overrun_gain"] == pytest.approx(0.4, rel=0.02)
+
+
+@pytest.mark.parametrize("bad", ["nan", "lengths", "one_sense", "wrong_sign", "no_current",
+                                 "text"])
+def test_pump_overrun_fails_on_bad_cycles(bad):
+    skews, source = OVERRUN_RUN.copy(), SOURCE
+    charges = overrun_charges(skews, (21e-12, 0.3), (24e-12, 0.4))
+    if bad == "nan":
+        charges[3] = np.nan
+    elif bad == "lengths":
+        charges = charges[:-1]
+    elif bad == "one_sense":
+        skews, charges = skews[skews < 0], charges[skews < 0]
+    elif bad == "wrong_sign":
+        charges = -charges
+    elif bad == "no_current":
+        source = 0.0
+    elif bad == "text":
+        charges = ["x"] * skews.size
+    with pytest.raises(BlockError):
+        pump_overrun(skews, charges, source, SINK, 0.05e-15)
+
+
+def test_cycle_charges_known_answer():
+    t = np.arange(0, 40e-9, 1e-12)
+    nominal = np.array([2e-9, 12e-9, 22e-9, 32e-9])
+    skews = np.array([0.0, -40e-12, 60e-12, 0.0])
+    ref = sum(ramp_pulse(t, e, 5e-9) for e in nominal)
+    div = sum(ramp_pulse(t, e + s, 5e-9) for e, s in zip(nominal, skews))
+    current = np.zeros_like(t)
+    current[(t >= 12e-9 - 40e-12) & (t < 12e-9 + 10e-12)] = 50e-6
+    current[(t >= 22e-9) & (t < 22e-9 + 80e-12)] = -52e-6
+    measured, charges = cycle_charges(t, current, ref, div, 1.2, nominal[1:3], skews[1:3], 10e-9)
+    assert measured == pytest.approx([-40e-12, 60e-12], abs=0.2e-12)
+    assert charges == pytest.approx([50e-6 * 50e-12, -52e-6 * 80e-12], rel=0.03)
+    with pytest.raises(BlockError):
+        cycle_charges(t, current, ref, np.zeros_like(t), 1.2, nominal[1:3], skews[1:3], 10e-9)
+    # the last cycle's period runs past the end of the run
+    with pytest.raises(BlockError):
+        cycle_charges(t, current, ref, div, 1.2, nominal[2:], skews[2:], 10e-9)
+
+
+# sampler memory
+
+def latch_run(skews, upper, lower, period=10e-9, first=2e-9, vddl=1.2):
+    """A sampler whose threshold is upper after a 1 and lower after a 0, its output starting at 1."""
+    t = np.arange(0, first + period * (len(skews) + 1), 0.2e-12)
+    nominal = first + period * np.arange(len(skews))
+    ref = sum(ramp_pulse(t, e, period / 2) for e in nominal)
+    div = sum(ramp_pulse(t, e + s, period / 2) for e, s in zip(nominal, skews))
+    bb = np.full_like(t, vddl)
+    state = 1
+    for e, s in zip(nominal, skews):
+        state = int(s < (upper if state else lower))
+        bb[t >= e + 1e-9] = vddl * state
+    return t, ref, div, bb, nominal
+
+
+@pytest.mark.parametrize("upper, lower", [(0.6e-12, -0.9e-12), (2.9e-12, 0.8e-12),
+                                          (-0.9e-12, 0.6e-12)])
+def test_sampler_threshold_known_answer(upper, lower):
+    centre = (upper + lower) / 2 + 0.3e-12
+    skews = np.concatenate([[centre - 20e-12], staircase(centre, 1)])
+    t, ref, div, bb, nominal = latch_run(skews, upper, lower)
+    cycles = sampler_decisions(t, ref, div, bb, 1.2, nominal[1:], skews[1:], FINE_READ_AFTER)
+    point, memory = sampler_threshold(*cycles)
+    assert point == pytest.approx((upper + lower) / 2, abs=0.3e-12)
+    assert memory == pytest.approx(upper - lower, abs=0.3e-12)
+
+
+def test_sampler_threshold_needs_both_thresholds_bracketed():
+    centre = 5e-12
+    skews = np.concatenate([[centre - 20e-12], staircase(centre, 1)])
+    t, ref, div, bb, nominal = latch_run(skews, 0.6e-12, -0.9e-12)
+    cycles = sampler_decisions(t, ref, div, bb, 1.2, nominal[1:], skews[1:], FINE_READ_AFTER)
+    with pytest.raises(BlockError):
+        sampler_threshold(*cycles)
+    with pytest.raises(BlockError):
+        sampler_threshold(cycles[0], np.ones(len(cycles[0])), cycles[2])
+    with pytest.raises(BlockError):
+        sampler_decisions(t, ref, np.zeros_like(t), bb, 1.2, nominal[1:], skews[1:],
+                          FINE_READ_AFTER)
+
+
+def test_staircase_runs_up_and_back_or_down_and_back():
+    up = staircase(1e-12, 1)
+    points = int(round(2 * FINE_HALF_WIDTH / FINE_STEP)) + 1
+    assert up.size == 2 * points - 1
+    assert up[0] == up[-1] == pytest.approx(1e-12 - FINE_HALF_WIDTH)
+    assert up[points - 1] == pytest.approx(1e-12 + FINE_HALF_WIDTH)
+    assert np.allclose(np.diff(up[:points]), FINE_STEP)
+    down = staircase(1e-12, -1)
+    assert down[0] == down[-1] == pytest.approx(1e-12 + FINE_HALF_WIDTH)
+    assert np.allclose(np.sort(down), np.sort(up))
+
+
+@pytest.mark.parametrize("decisions, previous, direction", [
+    ([1, 1, 0, 0, 1], [1, 1, 1, 0, 0], 0),
+    ([1, 1, 1, 1], [1, 1, 1, 1], 1),
+    ([0, 0, 0, 0], [0, 0, 0, 0], -1),
+    ([1, 1, 0, 0, 0], [1, 1, 1, 0, 0], -1),
+    ([1, 0, 1, 1, 1], [0, 0, 0, 1, 1], 1),
+])
+def test_sweep_direction(decisions, previous, direction):
+    assert sweep_direction(decisions, previous) == direction
+
+
+def test_sweep_direction_fails_on_a_garbled_sweep():
+    with pytest.raises(BlockError):
+        sweep_direction([1, 0], [1])
+    with pytest.raises(BlockError):
+        sweep_direction([], [])
 
 
 # dac and ctl node

@@ -7,7 +7,7 @@ import pytest
 from model.integral import dac_ctl
 from model.loop import Loop
 from model.params import LoopParams
-from model.pump import ControlNode
+from model.pump import ControlNode, PhaseDetector, overrun, pump_current, skew_current
 
 TARGET = 3.2e9
 PERIOD = 10e-9
@@ -101,6 +101,53 @@ def test_net_charge_moves_ctl_by_its_area():
     assert step * node.capacitance == pytest.approx(-1e-15, rel=0.02)
 
 
+def pulse_charge(params, skew):
+    """Charge into ctl from one pair of edges, the reference edge at 0."""
+    pfd = PhaseDetector(params)
+    pfd.reference_edge(0.0)
+    pfd.divided_edge(skew)
+    t, charge = min(0.0, skew), 0.0
+    while math.isfinite(pfd.next_event()):
+        event = pfd.next_event()
+        charge += pump_current(params, pfd.up, pfd.down, True) * (event - t)
+        t = event
+        pfd.fire(t)
+    return charge
+
+
+OVERRUN = dict(pump_up_a=50e-6, pump_down_a=52e-6, pfd_delay_s=250e-12, reset_s=180e-12,
+               pump_up_overrun_s=22e-12, pump_up_overrun_gain=0.3,
+               pump_down_overrun_s=23e-12, pump_down_overrun_gain=0.4)
+
+
+@pytest.mark.parametrize("skew", [-400e-12, -20e-12, 0.0, 20e-12, 400e-12])
+def test_overrun_adds_to_the_one_sided_time(skew):
+    params = plain(**OVERRUN)
+    if skew < 0:
+        expected = params.pump_up_a * (-skew + 22e-12 * math.tanh(0.3 * -skew / 22e-12))
+    else:
+        expected = -params.pump_down_a * (skew + 23e-12 * math.tanh(0.4 * skew / 23e-12))
+    assert pulse_charge(params, skew) == pytest.approx(expected, rel=1e-9, abs=1e-24)
+
+
+def test_overrun_gain_at_small_skews_and_limit_at_large_ones():
+    params = plain(**OVERRUN)
+    assert overrun(params, -1e-15) == pytest.approx(0.3e-15, rel=1e-6)
+    assert overrun(params, 1e-15) == pytest.approx(0.4e-15, rel=1e-6)
+    assert overrun(params, -2e-9) == pytest.approx(22e-12, rel=1e-9)
+    assert overrun(params, 2e-9) == pytest.approx(23e-12, rel=1e-9)
+    small = 1e-15
+    slope = (pulse_charge(params, small) - pulse_charge(params, -small)) / (2 * small)
+    assert -slope == pytest.approx(skew_current(params), rel=1e-6)
+
+
+def test_overrun_outside_the_reset_pulse_fails():
+    with pytest.raises(ValueError):
+        Loop(plain(**{**OVERRUN, "pump_down_overrun_s": 180e-12}))
+    with pytest.raises(ValueError):
+        Loop(plain(**{**OVERRUN, "pump_up_overrun_gain": -0.1}))
+
+
 def test_sampler_sense():
     params = plain()
     loop = Loop(params)
@@ -118,6 +165,21 @@ def test_sampler_offset_moves_the_decision():
         loop.reset(8, code_of(params, ctl), ctl=ctl, phase_error_s=5e-12)
         loop.cycle(8, code_of(params, ctl), False)
         assert loop.bb == decision
+
+
+def test_sampler_memory_holds_the_last_decision():
+    # 0.4 ps late is a 0 from a fresh start, a 1 after a 1 and a 0 after a 0
+    params = plain(sampler_memory_s=1.2e-12)
+    ctl = locked_ctl(params, 8)
+    loop = Loop(params)
+    loop.reset(8, code_of(params, ctl), ctl=ctl, phase_error_s=0.4e-12)
+    assert loop.bb == 0
+    for previous in (1, 0):
+        loop.reset(8, code_of(params, ctl), ctl=ctl, phase_error_s=0.4e-12)
+        loop.bb = previous
+        loop.cycle(8, code_of(params, ctl), False)
+        assert abs(loop.skew - 0.4e-12) < 0.2e-12
+        assert loop.bb == previous
 
 
 def test_stopped_reference_leaves_the_pump_sourcing():

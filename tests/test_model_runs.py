@@ -129,9 +129,12 @@ def test_step_responses_have_the_right_sign_and_size():
     assert phase[0] == pytest.approx(-runs.PHASE_STEP_S, abs=4e-12)
     assert abs(phase[10]) < 0.2 * runs.PHASE_STEP_S
 
-    # a faster reference leaves the divided edge late until the integral path catches up
-    assert 6e-12 < frequency.max() < 16e-12
-    assert abs(frequency[-5:]).max() < 4e-12
+    # a faster reference leaves the divided edge late, by as much as the pump needs to hold the
+    # ring at the new frequency, until the integral path catches up
+    late = runs.FREQUENCY_STEP / (params.reference_hz * -params.ln_slope * params.r_filter_ohm
+                                  * params.pump_up_a)
+    assert frequency.max() == pytest.approx(late, rel=0.2)
+    assert abs(frequency[-5:]).max() < 0.25 * late
 
 
 def test_response_error_known_answer():
@@ -215,11 +218,13 @@ def test_command_fails_on_missing_or_garbled_parameters(tmp_path, capsys):
     assert "lock_time_us" not in capsys.readouterr().out
 
 
-def test_run_resumes_from_its_own_state():
-    params = fast()
+@pytest.mark.parametrize("memory, cycles", [(0.0, 300), (2e-12, 257)])
+def test_run_resumes_from_its_own_state(memory, cycles):
+    # at 257 cycles the edge is 0.1 ps late and the last decision, a 1, decides the next one
+    params = replace(fast(), sampler_memory_s=memory)
     band, ctl, code = runs.lock_point(params)
     whole = ClosedLoop(params, LoopState(band=band, code=code, ctl=ctl, accumulator=code << 6))
-    whole.run(300)
+    whole.run(cycles)
     resumed = ClosedLoop(params, whole.state(), primed=True)
     first, second = whole.run(100), resumed.run(100)
     assert np.array_equal(first.code, second.code)
