@@ -90,7 +90,8 @@ the model (``doc/model.rst``). That makes 207 reference cycles, or about 2.1 us.
 
 Where the whole deck's operating point fails, as at the fast corner, the bench takes the operating
 points of its two halves (the oscillator and divider, and the loop side with the bias), which
-takes about 3 minutes more, after the 5 to 10 minutes that the failed operating point costs. The
+takes about 2 minutes more, after the 6 minutes that the failed operating point costs. Where the
+fit run needed the halves, the transistor run goes to them at once. The
 model comparison measures the blocks again at the end of the bench, which took 10.5 minutes of
 ngspice in the model bench at typical, 7.3 of them in the pump and sampler runs.
 
