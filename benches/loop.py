@@ -328,7 +328,7 @@ def fit_oscillator(corner, folder, band, code, bias):
     Path(folder).mkdir(parents=True, exist_ok=True)
     compile_logic(folder, code)
     guess = whole_deck_guess(corner, bias)
-    start = seed_whole("loop_transistor.sp", folder, corner, settings(band, FIT_CTL, times),
+    seeded = seed_whole("loop_transistor.sp", folder, corner, settings(band, FIT_CTL, times),
                        {"t_open": stop, "t_step": STEP, "t_stop": stop, "fit_from": 0,
                         "start_error": 0}, code, guess, guess)
     log = run("loop_transistor.sp", folder, "fit")
@@ -358,7 +358,7 @@ def fit_oscillator(corner, folder, band, code, bias):
     steps, seconds = steps_of(log)
     return {"log_f0": log_f0, "slope": slope, "curve": curve, "controls": controls,
             "frequencies": frequencies, "counts": counts, "steps": steps, "seconds": seconds,
-            "op_halves": int(start == "halves"), "point": operating_point(folder)}
+            "op_halves": int(seeded == "halves"), "point": operating_point(folder)}
 
 
 def ctl_of(frequency, fit):
