@@ -282,6 +282,11 @@ Loop half without an operating point at the fast corner's settled state
    corner, because at typical the fit run's loop half fails after 3 minutes in the same npn where
    the whole deck converges in 30 s.
 
+Fit run's op form lost
+   The fit run kept the form of its start (whole deck or halves) in a name that its ctl windows
+   then reused, so ``fit_op_halves`` always read 0 and the transistor run at fast tried the whole
+   deck's op first, 6 minutes lost in the sign-off run of b01cbe7. The form has its own name now.
+
 Model started out of lock in the step comparison
    The model took the settling run's ``ctl`` and code, but its ring law from the ring deck sits about
    0.25 % apart from the whole deck's fit at the same ``ctl``, so it left lock at once and the
