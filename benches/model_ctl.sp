@@ -1,6 +1,6 @@
 * ctl node: loop filter alone, and the filter with the pump, dac and ring gate loads
 
-* corner header, cells, kit standard cells, dac code, band and ctl level, written beside the deck
+* corner header, cells, kit standard cells, guesses, dac code, band and ctl level, written beside the deck
 .include model_ctl.inc
 
 vdda vdda 0 {vdd}
@@ -101,7 +101,6 @@ xmib_c2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68
 + v(ib_ring)=0.65 v(ib_buf0)=0.65 v(ib_buf1)=0.65 v(ib_buf2)=0.65 v(ib_buf3)=0.65
 + v(ib_pre)=0.65 v(ib_pdum)=0.65 v(ib_c2c)=0.65 v(ib_dac)=0.65 v(ib_cp)=0.35 v(en)={vddl}
 + v(up)=0 v(up_b)={vddl} v(dn)=0 v(dn_b)={vddl} v(cp_en)=0
-+ v(xcp.ps)={vdd-0.35} v(xcp.sd)=0.12 v(xcp.pu)={vdd-0.55} v(xcp.nu)=0.15
 
 * a 10 gohm shunt on every node lets newton through the bandgap npn at -40 c
 .options rshunt=1e10

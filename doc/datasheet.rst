@@ -217,12 +217,10 @@ settling run starts from the band and DAC code that the ring fit predicts, with 
 run starts from the settled state with a 30 ps error. Static phase, spur and power are from the
 transistor run (schematic with estimated wire loads).
 
-The figures below come from the settling and transistor runs of the clean-clone sign-off run of
-commit 9b4bcfe. That bench stopped after both runs on a call with the wrong return form, so the
-figures were judged afterwards from the same runs' waveforms with the mended bench code
-(``benches/loop.py``), and the block measurement of the model comparison was run again at the
-corner. At fast the settling run locks, but the transistor run finds no operating point at the
-settled state, so there is no figure.
+The figures below come from the loop bench in the clean-clone sign-off run of commit b01cbe7
+(``.ci/run``), schematic with estimated wire loads. At fast the whole deck's operating point fails,
+so the fit and transistor runs start from the operating points of the deck's two halves
+(``doc/failures.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -230,45 +228,57 @@ settled state, so there is no figure.
    * - Figure
      - typical
      - slow
+     - fast
    * - band
      - 4
      - 0
+     - 10
    * - settling run: settled after, us, and static phase, ps
      - 0.34, 0.1
      - 0.42, -1.1
+     - 0.35, 0.9
    * - transistor run: ring cycles in each of 19 divided periods
      - 32.000 +/- 0.001
      - 32.000 +/- 0.002
+     - 32.000 +/- 0.001
    * - transistor run: phase error at the first and last cycle, ps
      - 37.6, 3.6
      - 52.6, 13.2
+     - 32.8, -0.3
    * - transistor run: move of ``ctl``, mV
      - -2.9
      - -8.2
+     - -1.5
    * - static phase error over the last six cycles, ps
      - 5.8
      - 13.7
+     - 2.1
    * - reference spur, dBc
      - -53.5
      - -53.0
+     - -59.2
    * - power of all supplies, buffers loaded, mW
      - 41.3
      - 26.5
+     - 63.5
    * - model against settling run, phase step and frequency step, %
-     - 35, 37
-     - 25, 123
+     - 12.6, 16.8
+     - 23.3, 48.6
+     - 14.9, 23.2
    * - peak response of the settling run and of the model, phase step, ps
-     - 36.8, 30.0
-     - 34.3, 28.2
+     - 61.1, 61.1
+     - 61.7, 61.1
+     - 64.2, 59.7
    * - peak response of the settling run and of the model, frequency step, ps
-     - 9.7, 11.1
-     - 7.2, 11.1
+     - 23.3, 20.2
+     - 21.8, 26.7
+     - 19.6, 20.6
 
-The model starts the step run from its own locked state. Started from the settling run's ``ctl``
-and code it runs out of lock at once, because its ring law, taken from the ring deck, sits about
-0.25 % apart from the whole deck's fit at the same ``ctl``, and the comparison then read 189 to
-900 %. From its own lock the model still misses the 20 % limit on both steps, and the two model
-rows stay open.
+The step run takes a 60 ps phase step and a frequency step of 8e-4, and the model starts it from its
+own locked state with the pump overrun and sampler memory that the block runs measure
+(``doc/model.rst``). The model meets the 20 % limit on both steps at typical and on the phase step
+at fast. At slow the settling run takes the steps while its integral path is still at gear 6 and
+removing a frequency error, and both model rows stay open.
 
 The bias cell's bandgap reaches its working point about 1.0 us after the supplies and ``en_bias``
 rise at typical, well inside the sequencer's 200-cycle wait.
@@ -314,8 +324,9 @@ a cycle, at which the DAC reaches a rail or the phase error leaves that bound.
      - 49.1, 64.6
      - 58.1, 49.7
 
-The fast corner has no model figures, because the bench's pump deck finds no operating point at
--40 C at the lock level of ``ctl``.
+These model runs predate the pump overrun and sampler memory and have no fast column. The model
+bench in the sign-off run of commit b01cbe7, with both measured, gave a lock time (worst of 72
+starts, every start locked) of 1.53 us at typical, 1.93 us at slow and 1.07 us at fast.
 
 Charge pump
 -----------

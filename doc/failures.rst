@@ -282,6 +282,13 @@ Loop half without an operating point at the fast corner's settled state
    corner, because at typical the fit run's loop half fails after 3 minutes in the same npn where
    the whole deck converges in 30 s.
 
+Ctl deck without an operating point under the weak-pump fault
+   With the pump's output mirrors at one finger, the model bench's ctl deck found no operating point
+   at fast, so the planted fault on ``lock_time`` could not be judged there in the sign-off run of
+   b01cbe7. The pump's starting guess in that deck is what the good pump needs at fast and what stops
+   the weak one. The deck now takes the guess from its include and is run again without it where
+   the op fails.
+
 Fit run's op form lost
    The fit run kept the form of its start (whole deck or halves) in a name that its ctl windows
    then reused, so ``fit_op_halves`` always read 0 and the transistor run at fast tried the whole

@@ -29,8 +29,9 @@ Time per step
 -------------
 
 Each figure is from the loop bench's own printed counts (``transistor_seconds_per_step``,
-``settling_seconds_per_step``, ``fit_seconds_per_step``), taken on the 8-core development machine
-with other benches running beside it, one thread per ngspice run.
+``settling_seconds_per_step``, ``fit_seconds_per_step``, ``settling_seconds``) in the clean-clone
+sign-off run of commit b01cbe7, on the 8-core development machine with every other bench running
+beside it, one thread per ngspice run. The fit run prints no step count.
 
 .. list-table::
    :header-rows: 1
@@ -44,62 +45,80 @@ with other benches running beside it, one thread per ngspice run.
    * - whole deck, open-loop fit
      - typical
      - 36 ns
-     - 5,993
-     - 31 ms
-     - 3.1 minutes
+     - 
+     - 48 ms
+     - 
    * - settling run
      - typical
-     - 1.23 us
-     - 28,393
-     - 14.7 ms
-     - 7.0 minutes
+     - 2.1 us
+     - 48,205
+     - 22 ms
+     - 18.0 minutes
    * - whole deck, transistor run
      - typical
      - 230 ns
-     - 37,422
-     - 26 ms
-     - 16.5 minutes
+     - 37,424
+     - 44 ms
+     - 27.6 minutes
    * - whole deck, open-loop fit
      - slow
      - 36 ns
-     - 5,984
-     - 33 ms
-     - 3.3 minutes
+     - 
+     - 41 ms
+     - 
    * - settling run
      - slow
-     - 1.23 us
-     - 27,107
-     - 16.8 ms
-     - 7.6 minutes
+     - 2.1 us
+     - 45,920
+     - 22 ms
+     - 17.0 minutes
    * - whole deck, transistor run
      - slow
      - 230 ns
-     - 37,369
-     - 29 ms
-     - 17.8 minutes
+     - 37,368
+     - 40 ms
+     - 25.1 minutes
+   * - whole deck, open-loop fit
+     - fast
+     - 36 ns
+     - 
+     - 56 ms
+     - 
+   * - settling run
+     - fast
+     - 2.1 us
+     - 49,742
+     - 21 ms
+     - 17.1 minutes
+   * - whole deck, transistor run
+     - fast
+     - 230 ns
+     - 37,577
+     - 56 ms
+     - 35.0 minutes
 
-The settling run takes about 230 steps a reference cycle against 1,600 for the whole deck, but each
+The settling run takes about 230 steps a reference cycle against 1,600 for the whole deck, and each
 step costs half as much as a whole-deck step, because the DAC, sampler, PFD, bias and kit buffers
 hold about three quarters of the devices. Each deck also solves its operating point first, which
 takes 20 to 90 s.
 
-The figures of the table come from the runs of 120 settling cycles. The settling run now carries
-the model's step run after the loop has settled: 85 cycles after the loop closes the reference
-takes a 60 ps phase step and then a frequency step of 8e-4, and 120 more cycles are compared with
-the model (``doc/model.rst``). That makes 207 reference cycles, or about 2.1 us.
+The settling run carries the model's step run after the loop has settled: 85 cycles after the
+loop closes the reference takes a 60 ps phase step and then a frequency step of 8e-4, and 120 more
+cycles are compared with the model (``doc/model.rst``). That makes 207 reference cycles, or about
+2.1 us.
 
 Where the whole deck's operating point fails, as at the fast corner, the bench takes the operating
 points of its two halves (the oscillator and divider, and the loop side with the bias), which
 takes about 2 minutes more, after the 6 minutes that the failed operating point costs. Where the
-fit run needed the halves, the transistor run goes to them at once. The
-model comparison measures the blocks again at the end of the bench, which took 10.5 minutes of
-ngspice in the model bench at typical, 7.3 of them in the pump and sampler runs.
+fit run needed the halves, the transistor run goes to them at once. The model comparison measures
+the blocks again at the end of the bench, which took 10.5 minutes of ngspice in the model bench at
+typical, 7.3 of them in the pump and sampler runs.
 
 Sign-off run
 ------------
 
-The whole ``.ci/run`` in a clean clone of commit 9b4bcfe took 62 minutes on eight cores, with the
-loop bench at each corner as the longest part (its settling run about 15 minutes, its transistor run
-about 20 minutes). That run stopped the loop bench after both runs at typical and slow on a call
-with the wrong return form, which was mended afterwards without a new run, so the loop bench's
-model comparison is not in that time.
+The whole ``.ci/run`` in a clean clone of commit b01cbe7 took 108 minutes on eight cores (6,450 s).
+The spec stage took 92 minutes, set by the loop bench at fast (92 minutes, 71 at typical and 67 at
+slow), and the fault stage 15 minutes, most of it the model bench on the patched pump. The run
+ended in SIGNOFF FAIL because the patched model bench found no operating point in its ctl deck at
+fast, so the planted fault on ``lock_time`` could not be judged there (``doc/failures.rst``).

@@ -610,13 +610,24 @@ def bias_guess(printed):
     return [".nodeset " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
 
 
+# the disabled pump's starting guess, which the ctl deck's op needs at the fast corner and which
+# stops it there with a pump whose output mirrors are weak, so the op is tried without it too
+PUMP_GUESS = ".nodeset v(xcp.ps)={vdd-0.35} v(xcp.sd)=0.12 v(xcp.pu)={vdd-0.55} v(xcp.nu)=0.15"
+
+
 def ctl_params(corner, folder, band, code, ctl, guess, seconds):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "model_ctl.inc").write_text(
-        "\n".join(_lines(corner, [*guess, f".param code={code} band={band} ctl_level={ctl:.6g}"]))
-        + "\n")
-    _timed("ctl", seconds, BENCHES / "model_ctl.sp", folder, "model_ctl")
+    setting = f".param code={code} band={band} ctl_level={ctl:.6g}"
+    for attempt, pump in enumerate(([PUMP_GUESS], [])):
+        (folder / "model_ctl.inc").write_text(
+            "\n".join(_lines(corner, [*guess, *pump, setting])) + "\n")
+        try:
+            _timed("ctl", seconds, BENCHES / "model_ctl.sp", folder, "model_ctl")
+            break
+        except spice.SimulationError:
+            if attempt:
+                raise
     frequencies, filter_alone, node = admittances(folder / "model_ctl.txt")
     low, high = AC_FREQUENCIES
     inside = (frequencies >= low * 0.999) & (frequencies <= high * 1.001)

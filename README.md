@@ -39,12 +39,11 @@ eight phases 45 degrees apart.
 ## Results
 
 The table gives the figures of `signoff run signoff/pll.toml`, run whole by `.ci/run` in a clean
-clone of commit 9b4bcfe on 2026-12-21 (62 minutes), on the schematic with estimated wire loads. That run ended
-in SIGNOFF FAIL: the loop bench ran its settling and transistor runs at typical and slow and then
-stopped on a call into the block measurement with the wrong return form, so `lock_typical` and
-`power` had no figure, and the planted fault on the model's lock-time row could not be judged
-because that row has no figure at fast. The call is mended in the next commit, and the whole run has not been
-repeated since. Every other row that failed stands in `signoff/pending` with its reason.
+clone of commit b01cbe7 on 2026-12-21, on the schematic with estimated wire loads. That run took 108 minutes
+and ended in SIGNOFF FAIL: the model bench on the planted pump fault (`pump_output_fingers`) found
+no operating point in its ctl deck at fast, so the fault was not judged there. The ctl deck now
+retries without the pump's starting guess. Every row that failed stands in `signoff/pending` with
+its reason.
 
 | Row | Limit | typical | slow | fast |
 |---|---|---|---|---|
@@ -58,13 +57,19 @@ repeated since. Every other row that failed stands in `signoff/pending` with its
 | duty cycle, lowest and highest | 47 to 53 % | 50.0, 50.0 | 50.0, 50.0 | 50.0, 50.0 |
 | quadrature spacing error under mismatch, worst 3 sigma of 30 samples | +/-3 deg | 7.58, -7.35 | | |
 | sampler offset under mismatch, worst 3 sigma of 30 samples | +/-20 ps | | -34.2 | |
+| closed loop on transistors locked (two-run form) | 1 | 1 | 1 | 1 |
+| static phase error in lock | +/-20 ps | 5.8 | 13.7 | 2.1 |
+| reference spur | at most -35 dBc | -53.5 | -53.0 | -59.2 |
+| power, buffers loaded | at most 50 mW at typical | 41.3 | 26.5 | 63.5 |
+| model against settling run, phase step | at most 20 % | 12.6 | 23.3 | 14.9 |
+| model against settling run, frequency step | at most 20 % | 16.8 | 48.6 | 23.2 |
+| lock time from half a band, model | at most 5 us | 1.53 | 1.93 | 1.07 |
 | logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 63, 0 | | |
-| lock time from half a band, model | at most 5 us | 1.71 | 2.05 | no figure |
 
 The mismatch rows are open because of the kit's HBT and MOS mismatch in the ring, buffer and
-sampler input stages (`doc/failures.rst`). The model bench stops at fast in its block decks, so its
-lock-time row has no figure there. The loop figures of the settling and transistor runs at typical
-and slow are in `doc/datasheet.rst`, judged after that run from its own waveforms.
+sampler input stages (`doc/failures.rst`). The model misses the step rows at slow, where the
+settling run takes the steps before its integral path has settled (`doc/datasheet.rst`). The
+jitter row and the logic flow rows have no bench in the sign-off yet.
 
 ## Use
 
