@@ -287,7 +287,8 @@ Ctl deck without an operating point under the weak-pump fault
    at fast, so the planted fault on ``lock_time`` could not be judged there in the sign-off run of
    b01cbe7. The pump's starting guess in that deck is what the good pump needs at fast and what stops
    the weak one. The deck now takes the guess from its include and is run again without it where
-   the op fails.
+   the op fails. With that, ``signoff sim signoff/pll.toml model --corner fast`` on a copy with the
+   fault patch reads a lock time of 5.44 us, and 1.07 us on the good netlist, as in the sign-off run.
 
 Fit run's op form lost
    The fit run kept the form of its start (whole deck or halves) in a name that its ctl windows
