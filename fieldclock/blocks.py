@@ -417,8 +417,10 @@ FINE_HALF_WIDTH = 4e-12
 FINE_SWEEPS = 3
 FINE_LEAD = 20e-12
 
-# the overrun fit takes its small skews from the staircase
+# the overrun fit takes its small skews from the staircase, and no cycle may lie further from it
+# than the settled charge bound
 OVERRUN_SKEWS = np.array([20, -20, 60, -60, 150, -150]) * 1e-12
+OVERRUN_TOLERANCE = 0.05e-15
 
 # the logic reads bb just before the next edge, and so does the fine run
 PREVIOUS_BEFORE = 0.5e-9
@@ -569,7 +571,7 @@ def pump_params(corner, folder, ctl, seconds):
         if attempt == 0:
             skews, charges = cycle_charges(t, wave["i(vctl)"], wave["v(ref)"], wave["v(div)"],
                                            vddl, edges[2:], offsets[2:], PERIOD)
-            overrun = pump_overrun(skews, charges, source, sink, SETTLED_CHARGE)
+            overrun = pump_overrun(skews, charges, source, sink, OVERRUN_TOLERANCE)
         direction = sweep_direction(decisions, previous)
         if direction == 0:
             break
@@ -612,14 +614,14 @@ def bias_guess(printed):
 
 # the disabled pump's starting guess, which the ctl deck's op needs at the fast corner and which
 # stops it there with a pump whose output mirrors are weak, so the op is tried without it too
-PUMP_GUESS = ".nodeset v(xcp.ps)={vdd-0.35} v(xcp.sd)=0.12 v(xcp.pu)={vdd-0.55} v(xcp.nu)=0.15"
+CTL_PUMP_GUESS = ".nodeset v(xcp.ps)={vdd-0.35} v(xcp.sd)=0.12 v(xcp.pu)={vdd-0.55} v(xcp.nu)=0.15"
 
 
 def ctl_params(corner, folder, band, code, ctl, guess, seconds):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     setting = f".param code={code} band={band} ctl_level={ctl:.6g}"
-    for attempt, pump in enumerate(([PUMP_GUESS], [])):
+    for attempt, pump in enumerate(([CTL_PUMP_GUESS], [])):
         (folder / "model_ctl.inc").write_text(
             "\n".join(_lines(corner, [*guess, *pump, setting])) + "\n")
         try:
