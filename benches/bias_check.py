@@ -10,13 +10,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from fieldclock import spice  # noqa: E402
-from fieldclock.bias import drop_time, settle_time, worst  # noqa: E402
+from fieldclock.bias import (PINS, RPPD_PINS, RSIL_PINS, drop_time, loads,  # noqa: E402
+                             settle_time, worst)
 from fieldclock.waves import WaveformError  # noqa: E402
 
-RSIL_PINS = ["ib_ring3", "ib_ring2", "ib_ring1", "ib_ring0", "ib_buf3", "ib_buf2", "ib_buf1",
-             "ib_buf0", "ib_pre", "ib_pdum", "ib_c2c"]
-RPPD_PINS = ["ib_cp", "ib_dac"]
-PINS = RSIL_PINS + RPPD_PINS
 SETTLE = 0.01
 OFF = 0.05
 STEP = 0.05
@@ -36,17 +33,6 @@ def header_value(text, name):
     if not match:
         raise spice.SimulationError(f"header sets no {name}")
     return float(match.group(1))
-
-
-def loads():
-    """Diode-connected references as the blocks hold them, the ring legs joined at one pin."""
-    lines = [f"vam_{pin} {pin} ring 0" for pin in PINS[:4]]
-    lines += [f"vam_{pin} {pin} ld_{pin} 0" for pin in PINS[4:]]
-    lines.append("xqring ring ring 0 0 npn13G2 Nx=4")
-    lines += [f"xq_{pin} ld_{pin} ld_{pin} 0 0 npn13G2 Nx=1" for pin in PINS[4:11]]
-    lines += [f"xm_{pin} ld_{pin} ld_{pin} 0 0 sg13_hv_nmos w=8u l=1u ng=1 "
-              "as=2.72p ad=2.72p ps=16.68u pd=16.68u" for pin in RPPD_PINS]
-    return "\n".join(lines)
 
 
 def common(header, netlist):

@@ -2,6 +2,22 @@ import numpy as np
 
 from fieldclock.waves import WaveformError
 
+RSIL_PINS = ["ib_ring3", "ib_ring2", "ib_ring1", "ib_ring0", "ib_buf3", "ib_buf2", "ib_buf1",
+             "ib_buf0", "ib_pre", "ib_pdum", "ib_c2c"]
+RPPD_PINS = ["ib_cp", "ib_dac"]
+PINS = RSIL_PINS + RPPD_PINS
+
+
+def loads():
+    """Diode-connected references as the blocks hold them, the ring legs joined at one pin."""
+    lines = [f"vam_{pin} {pin} ring 0" for pin in PINS[:4]]
+    lines += [f"vam_{pin} {pin} ld_{pin} 0" for pin in PINS[4:]]
+    lines.append("xqring ring ring 0 0 npn13G2 Nx=4")
+    lines += [f"xq_{pin} ld_{pin} ld_{pin} 0 0 npn13G2 Nx=1" for pin in PINS[4:11]]
+    lines += [f"xm_{pin} ld_{pin} ld_{pin} 0 0 sg13_hv_nmos w=8u l=1u ng=1 "
+              "as=2.72p ad=2.72p ps=16.68u pd=16.68u" for pin in RPPD_PINS]
+    return "\n".join(lines)
+
 
 def _window(t, y, start, stop):
     t = np.asarray(t, dtype=float)
@@ -51,3 +67,9 @@ def worst(values):
         raise WaveformError("nothing to compare")
     name = max(values, key=lambda key: values[key])
     return name, values[name]
+
+
+def ramp_settling(t, y, ramp_end, band):
+    """Time after ramp_end from which y stays within band of its last sample, and that sample."""
+    tw, yw = _window(t, y, ramp_end, np.inf)
+    return settle_time(tw, yw, ramp_end, tw[-1], yw[-1], band), float(yw[-1])

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from fieldclock.bias import drop_time, settle_time, worst
+from fieldclock.bias import PINS, drop_time, loads, ramp_settling, settle_time, worst
 from fieldclock.waves import WaveformError
 
 TAU = 1e-6
@@ -78,3 +78,62 @@ def test_worst_in_both_orders():
     assert worst({"ib_ring0": 1.0, "ib_cp": 2.0}) == ("ib_cp", 2.0)
     with pytest.raises(WaveformError):
         worst({})
+
+
+RAMP_END = 5e-6
+
+
+def ramp_rise(delay, tau, stop=10e-6, points=10001, final=1.045):
+    t = np.linspace(0, stop, points)
+    return t, final * (1 - np.exp(-np.clip(t - delay, 0, None) / tau))
+
+
+def test_ramp_settling_counts_from_the_ramp_end():
+    t, y = ramp_rise(RAMP_END, 0.1e-6)
+    settle, final = ramp_settling(t, y, RAMP_END, 0.01)
+    assert settle == pytest.approx(0.1e-6 * math.log(100), rel=5e-3)
+    assert final == pytest.approx(1.045, rel=1e-6)
+
+
+def test_ramp_settling_of_a_rise_begun_before_the_ramp_end():
+    t, y = ramp_rise(2e-6, 1e-6, stop=30e-6, points=30001)
+    settle, _ = ramp_settling(t, y, RAMP_END, 0.01)
+    assert settle == pytest.approx(2e-6 + 1e-6 * math.log(100) - RAMP_END, rel=5e-3)
+
+
+def test_ramp_settling_from_above():
+    t = np.linspace(0, 10e-6, 10001)
+    y = 1.045 * (1 + 0.5 * np.exp(-np.clip(t - RAMP_END, 0, None) / 0.1e-6))
+    settle, final = ramp_settling(t, y, RAMP_END, 0.01)
+    assert settle == pytest.approx(0.1e-6 * math.log(50), rel=5e-3)
+    assert final == pytest.approx(1.045, rel=1e-6)
+
+
+def test_ramp_settling_is_zero_when_settled_before_the_ramp_end():
+    t, y = ramp_rise(1e-6, 0.1e-6)
+    assert ramp_settling(t, y, RAMP_END, 0.01) == (0.0, pytest.approx(1.045, rel=1e-6))
+
+
+@pytest.mark.parametrize("bad", ["dead", "ends early", "nan", "short", "empty"])
+def test_ramp_settling_fails_on_bad_runs(bad):
+    t, y = ramp_rise(RAMP_END, 0.1e-6)
+    if bad == "dead":
+        y = np.zeros_like(t)
+    elif bad == "ends early":
+        t, y = t[t < 4e-6], y[t < 4e-6]
+    elif bad == "nan":
+        y[-1] = np.nan
+    elif bad == "short":
+        y = y[:-1]
+    else:
+        t, y = np.array([]), np.array([])
+    with pytest.raises(WaveformError):
+        ramp_settling(t, y, RAMP_END, 0.01)
+
+
+def test_loads_cover_every_pin():
+    text = loads()
+    for pin in PINS:
+        assert f"vam_{pin} {pin} " in text
+    assert text.count("npn13G2") == 8
+    assert text.count("sg13_hv_nmos") == 2
