@@ -30,6 +30,7 @@ xdrive en enin vddl 0 sg13g2_buf_1
 xbias en {" ".join(PINS)} vdda 0 bias
 {loads()}
 
+* start from the op at zero supply, because uic puts 0.6 V on vbg in the first step at fast
 .control
 tran 10n {STOP}
 write startup.raw v(xbias.vbg) {meters}
