@@ -3,6 +3,8 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -46,20 +48,31 @@ SETTLE_EDGE = 2.75 * PERIOD
 START_ERROR = 200e-12
 SETTLE_MAX_STEP = 250e-12
 
-# then the model's step run: a reference phase step and a frequency step from the locked state
-STEPS_FROM = 85
-SETTLE_CYCLES = STEPS_FROM + runs.STEP_RUN_EDGES + 2
+# the integral path reaches its tracking gear within about 105 cycles of close and the error
+# settles within 2 ps by about 140 at every corner (model), so the settled window holds the 32
+# cycles from STEADY_FROM, and the model's step run follows it
+STEADY_FROM = 138
+STEADY_CYCLES = measure.LOCK_CYCLES
+STEPS_FROM = STEADY_FROM + STEADY_CYCLES - runs.PHASE_STEP_EDGE
+SPUR_SETTLED = 2e-12
+SPUR_MIN_PERIODS = 16
+TRACKING_GEAR = 7
 
-# transistor run, started in lock with a small error to correct
+# transistor run, started from the settling run's state at the window's first edge; the loop
+# closes between that edge and the next, which is the first one it corrects
 OPEN_TIME = 24e-9
 # the loop half's op fails at the fast corner with ctl preset at the lock ctl and converges at
 # the fit's first ctl, so a transistor run from the halves starts there and steps to the lock
 # ctl, which is within 0.1 mV 10 ns later; the whole deck's op fails at typical with that step
 PRESET_STEP = 1e-9
-TRANSISTOR_ERROR = 30e-12
-TRANSISTOR_CYCLES = 18
-# the spur needs a window of more than 16 reference periods to resolve its 100 MHz sidebands
-SPUR_CYCLES = 17
+CLOSE_AFTER = 4e-9
+TRANSISTOR_CYCLES = 12
+SIGN_CYCLES = 8
+# the cross-check of the spur on the ring itself has 12 periods, against 16 for the datasheet's
+SPUR_CHECK_PERIODS = 12
+# the whole deck's op fails at the fast corner after about 6 minutes with every solver setting
+# tried, while its two halves converge, so that corner goes to the halves at once
+HALVES_FIRST = ("fast",)
 
 SUPPLIES = ("vdda", "vddl", "vddd")
 OPERATING_POINT = "operating_point.inc"
@@ -114,13 +127,58 @@ def settings(band, levels, times=(1.0, 2.0)):
     return params
 
 
-def compile_logic(folder, preset):
+def compile_logic(folder, preset, state=None):
+    """The integral path for the deck, holding state (a LogicState) until close where given."""
     command = ["iverilog", "-g2012", "-o", "loop_logic.vvp", "-s", "loop_logic",
-               f"-Ploop_logic.PRESET={preset}", str(BENCHES / "loop_logic.sv"),
-               str(spice.ROOT / "logic/integral_path.sv")]
+               f"-Ploop_logic.PRESET={preset}"]
+    if state is not None:
+        command += ["-Ploop_logic.HOLD_STATE=1", f"-Ploop_logic.ACCUMULATOR={state.accumulator}",
+                    f"-Ploop_logic.RESIDUE={state.residue}", f"-Ploop_logic.GEAR={state.gear}",
+                    f"-Ploop_logic.LAST_BB={state.last_bb}"]
+    command += [str(BENCHES / "loop_logic.sv"), str(spice.ROOT / "logic/integral_path.sv")]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError("iverilog failed:\n" + done.stdout + done.stderr)
+
+
+@dataclass
+class LogicState:
+    """The integral path after one clock edge, as loop_logic traces it."""
+    time: float
+    accumulator: int
+    residue: int
+    gear: int
+    last_bb: int
+    code: int
+
+
+def logic_state(path, before):
+    """State after the last clock edge at or before the time before (s)."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    found = None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if len(words) != 7:
+            raise BenchError(f"{path}:{number} is not a state line")
+        try:
+            time_ns = float(words[0])
+        except ValueError:
+            raise BenchError(f"{path}:{number} has no time") from None
+        if time_ns * 1e-9 > before:
+            break
+        if "x" in line.lower() or "z" in line.lower():
+            found = None
+            continue
+        values = [int(word) for word in words[1:6]]
+        found = LogicState(time_ns * 1e-9, *values)
+    if found is None:
+        raise BenchError(f"{path} holds no known state before {before:g} s")
+    if not (0 <= found.accumulator <= 0xFFC0 and 0 <= found.residue < 64 and 0 <= found.gear <= 7
+            and found.last_bb in (0, 1) and 0 <= found.code <= 1023):
+        raise BenchError(f"{path}: state out of range: {found}")
+    return found
 
 
 def run(deck, folder, name):
@@ -318,10 +376,11 @@ def ctl_for(code, law):
 
 # oscillator fit on the whole transistor deck
 
-def fit_oscillator(corner, folder, band, code, bias):
+def fit_oscillator(corner, folder, band, code, bias, whole=True):
     """Ring frequency and divided count at three ctl presets, open loop, in the whole deck.
 
     Returns the coefficients of log f as a quadratic in ctl about MID_CTL, and the counts.
+    whole False takes the op of the deck's halves at once.
     """
     times = (FIT_START + FIT_DWELL, FIT_START + 2 * FIT_DWELL)
     stop = FIT_START + 3 * FIT_DWELL
@@ -330,7 +389,7 @@ def fit_oscillator(corner, folder, band, code, bias):
     guess = whole_deck_guess(corner, bias)
     seeded = seed_whole("loop_transistor.sp", folder, corner, settings(band, FIT_CTL, times),
                        {"t_open": stop, "t_step": STEP, "t_stop": stop, "fit_from": 0,
-                        "start_error": 0}, code, guess, guess)
+                        "start_error": 0}, code, guess, guess, whole)
     log = run("loop_transistor.sp", folder, "fit")
     data = spice.read_raw(Path(folder) / "loop.raw")
     t = wave(data, "time")
@@ -401,57 +460,130 @@ def reference_edges(first, close):
     return np.concatenate((grid[:start], steps)), start
 
 
-def settling_run(corner, folder, band, code, ctl, fit, bias):
-    """Transistor pfd, pump, sampler, dac, filter and bias around the fitted phase oscillator.
+class Settling:
+    """The settling run, started in the background. Its state at the settled window's first
+    edge is written while it goes on, so the transistor run can start from it."""
 
-    The loop settles from START_ERROR, then takes the model's reference phase and frequency
-    steps. Lock, static phase and the settled state are judged before the phase step.
-    """
-    close = SETTLE_EDGE + 5e-9
-    params = settings(band, (ctl, ctl, ctl))
-    params.update(log_f0=fit["log_f0"], slope=fit["slope"], curve=fit["curve"], ctl0=MID_CTL,
-                  phase0=(-SETTLE_EDGE / PERIOD) % 1)
-    first = (SETTLE_EDGE / PERIOD) % 1 * PERIOD - START_ERROR
-    edges, start = reference_edges(first, close)
-    stop = edges[-1] + PERIOD / 2
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "reference.inc").write_text(
-        f"vref_steps ref_steps 0 {clock_pwl(edges, PERIOD, corner['vddl'])}\n")
-    compile_logic(folder, code)
-    csparams = {"t_step": STEP, "t_stop": stop, "t_max": SETTLE_MAX_STEP,
-                "release": SETTLE_EDGE + 4e-9, "close": close}
-    try:
-        seed("loop_settling.sp", folder, corner, params, csparams, prefixed("xbias.", bias))
-    except spice.SimulationError as error:
-        print(f"settling: the deck's op failed, so it starts from the fit run's: "
-              f"{str(error).splitlines()[0]}", file=sys.stderr)
-        write_point(folder, settling_point(fit["point"]))
-        write_include(folder, corner, params, csparams)
-    log = run("loop_settling.sp", folder, "settling")
-    data = spice.read_raw(folder / "settling.raw")
-    steps, seconds = steps_of(log)
+    def __init__(self, pool, corner, folder, band, code, ctl, fit, bias):
+        self.corner, self.folder, self.band, self.fit = corner, Path(folder), band, fit
+        close = SETTLE_EDGE + 5e-9
+        params = settings(band, (ctl, ctl, ctl))
+        params.update(log_f0=fit["log_f0"], slope=fit["slope"], curve=fit["curve"], ctl0=MID_CTL,
+                      phase0=(-SETTLE_EDGE / PERIOD) % 1)
+        first = (SETTLE_EDGE / PERIOD) % 1 * PERIOD - START_ERROR
+        edges, start = reference_edges(first, close)
+        self.close, self.edges = close, edges
+        self.steady_edge = start + runs.PHASE_STEP_EDGE - STEADY_CYCLES
+        self.capture = edges[self.steady_edge + 1] + 1e-9
+        folder = self.folder
+        folder.mkdir(parents=True, exist_ok=True)
+        for name in ("capture.raw", "capture.done", "logic_state.txt"):
+            (folder / name).unlink(missing_ok=True)
+        (folder / "reference.inc").write_text(
+            f"vref_steps ref_steps 0 {clock_pwl(edges, PERIOD, corner['vddl'])}\n")
+        compile_logic(folder, code)
+        csparams = {"t_step": STEP, "t_stop": edges[-1] + PERIOD / 2, "t_max": SETTLE_MAX_STEP,
+                    "release": SETTLE_EDGE + 4e-9, "close": close, "t_capture": self.capture}
+        try:
+            seed("loop_settling.sp", folder, corner, params, csparams, prefixed("xbias.", bias))
+        except spice.SimulationError as error:
+            print(f"settling: the deck's op failed, so it starts from the fit run's: "
+                  f"{str(error).splitlines()[0]}", file=sys.stderr)
+            write_point(folder, settling_point(fit["point"]))
+            write_include(folder, corner, params, csparams)
+        self.job = pool.submit(run, "loop_settling.sp", folder, "settling")
 
-    t = wave(data, "time")
-    level = corner["vddl"] / 2
-    reference = measure.clock_edges(t, wave(data, "v(ref)"), level, start=close)
-    divided = measure.clock_edges(t, wave(data, "v(div)"), level, start=close - PERIOD / 2)
-    step_edge = int(np.searchsorted(reference, edges[start + runs.PHASE_STEP_EDGE] - PERIOD / 2))
-    before = reference[:step_edge]
-    found = measure.lock(before, divided[divided < before[-1] + PERIOD / 2],
-                         bound=measure.LOCK_BOUND + LIMIT_CYCLE)
-    result = {"locked": int(found.locked), "steps": steps, "seconds": seconds}
-    first_error, _, _ = two_run.correction(reference, divided, t, wave(data, "v(ctl)"), close, PERIOD)
-    result["first_error_ps"] = first_error * 1e12
-    if found.locked:
-        window_start, window_stop = before[-measure.LOCK_CYCLES], before[-1]
+    def captured(self, poll=5.0):
+        """Start of the transistor run: logic state, ctl and the phase error it corrects first.
+
+        The logic holds the state after the window's first edge and the dac its code, ctl is
+        taken where the transistor run closes, and the error is that of the next edge.
+        """
+        done = self.folder / "capture.done"
+        while not done.exists():
+            if self.job.done():
+                self.job.result()
+                if not done.exists():
+                    raise BenchError("the settling run ended without writing its state")
+            time.sleep(poll)
+        data = spice.read_raw(self.folder / "capture.raw")
+        t = wave(data, "time")
+        level = self.corner["vddl"] / 2
+        reference = measure.clock_edges(t, wave(data, "v(ref)"), level, start=self.close)
+        divided = measure.clock_edges(t, wave(data, "v(div)"), level,
+                                      start=self.close - PERIOD / 2)
+        nominal = self.edges[self.steady_edge]
+        edge = reference[np.argmin(np.abs(reference - nominal))]
+        if abs(edge - nominal) > PERIOD / 4:
+            raise BenchError("the window's first reference edge is missing from the capture")
+        times, errors = measure.phase_error(reference, divided)
+        after = np.nonzero(times > edge + PERIOD / 2)[0]
+        if after.size == 0:
+            raise BenchError("the capture ends before the edge after the window's first")
+        state = logic_state(self.folder / "logic_state.txt", edge + PERIOD / 2)
+        if abs(state.time - edge) > PERIOD / 4:
+            raise BenchError(f"the logic's last clock before capture is at {state.time:g} s, "
+                             f"not at the window's first edge {edge:g} s")
+        return {"state": state, "ctl": float(np.interp(edge + CLOSE_AFTER, t, wave(data, "v(ctl)"))),
+                "error": float(errors[after[0]])}
+
+    def result(self):
+        """Lock, the settled window's static phase, code, gear and spur, and the step run."""
+        log = self.job.result()
+        corner, folder = self.corner, self.folder
+        data = spice.read_raw(folder / "settling.raw")
+        steps, seconds = steps_of(log)
+        t = wave(data, "time")
+        level = corner["vddl"] / 2
+        close = self.close
+        reference = measure.clock_edges(t, wave(data, "v(ref)"), level, start=close)
+        divided = measure.clock_edges(t, wave(data, "v(div)"), level, start=close - PERIOD / 2)
+        nominal = self.edges[self.steady_edge + STEADY_CYCLES]
+        step_edge = int(np.searchsorted(reference, nominal - PERIOD / 2))
+        before = reference[:step_edge]
+        found = measure.lock(before, divided[divided < before[-1] + PERIOD / 2],
+                             bound=measure.LOCK_BOUND + LIMIT_CYCLE)
+        result = {"locked": int(found.locked), "steps": steps, "seconds": seconds}
+        times, errors = measure.phase_error(reference, divided)
+        result["first_error_ps"] = errors[0] * 1e12
+        if not found.locked:
+            return result, None
+
+        window = before[-STEADY_CYCLES:]
         result["settle_us"] = (found.settle_time - close) * 1e6
-        result["static_phase_ps"] = measure.static_phase(reference, divided, window_start,
-                                                         window_stop) * 1e12
-        result["code"] = final_code(data, window_start, window_stop, level)
-        result["ctl"] = two_run.mean_value(t, wave(data, "v(ctl)"), window_start, window_stop)
-        result["step_run"] = step_run_state(data, reference, divided, step_edge, level, band)
-    return result
+        static = measure.static_phase(reference, divided, window[0], window[-1])
+        result["static_phase_ps"] = static * 1e12
+        result["code"] = final_code(data, window[0], window[-1], level)
+        result["ctl"] = two_run.mean_value(t, wave(data, "v(ctl)"), window[0], window[-1])
+        gears = [gear_at(data, edge + PERIOD / 2, level) for edge in window]
+        result["window_gear_min"] = min(gears)
+        result["steady"] = int(min(gears) == TRACKING_GEAR)
+
+        # spur from ctl through the fitted law, over whole periods once the error has settled
+        settled = measure.settled_from(times, errors, static, SPUR_SETTLED, close, window[-1])
+        periods = int(round((window[-1] - settled) / PERIOD)) + 1
+        result["spur_settled_us"] = (settled - close) * 1e6
+        result["spur_periods"] = periods
+        if periods >= SPUR_MIN_PERIODS:
+            spur_start = window[-1] + PERIOD - periods * PERIOD
+            result["spur_dbc"] = measure.fm_spur_dbc(
+                t, law_frequency(self.fit, wave(data, "v(ctl)")), spur_start,
+                spur_start + periods * PERIOD)
+        else:
+            print(f"settling: only {periods} periods settled within {SPUR_SETTLED * 1e12:g} ps "
+                  f"before the phase step, so the spur is not measured", file=sys.stderr)
+        return result, step_run_state(data, reference, divided, step_edge, level, self.band)
+
+
+def law_frequency(fit, ctl):
+    """Ring frequency from ctl by the fitted law, clamped as the phase oscillator clamps it."""
+    shift = np.clip(np.asarray(ctl, dtype=float) - MID_CTL, -0.3, 0.3)
+    return np.exp(fit["log_f0"] + fit["slope"] * shift + fit["curve"] * shift ** 2)
+
+
+def gear_at(data, when, level):
+    t = wave(data, "time")
+    return int(sum((np.interp(when, t, wave(data, f"v(gear{i})")) > level) << i for i in range(3)))
 
 
 def step_run_state(data, reference, divided, step_edge, level, band):
@@ -466,12 +598,10 @@ def step_run_state(data, reference, divided, step_edge, level, band):
         raise BenchError("a reference edge of the step run has no divided edge")
     t = wave(data, "time")
     start = run_edges[0]
-    gear = int(round(sum((np.interp(start - 1e-9, t, wave(data, f"v(gear{i})")) > level) << i
-                         for i in range(3))))
     code = final_code(data, start - measure.LOCK_CYCLES * PERIOD, start, level)
     state = LoopState(band=band, code=int(round(code)),
                       ctl=float(np.interp(start, t, wave(data, "v(ctl)"))),
-                      accumulator=int(round(code * 64)), gear=gear,
+                      accumulator=int(round(code * 64)), gear=gear_at(data, start - 1e-9, level),
                       phase_error_s=float(errors[index[0]]))
     return {"state": state, "errors": errors[index]}
 
@@ -501,54 +631,67 @@ def step_errors(params, measured):
 
 # transistor run
 
-def transistor_run(corner, folder, band, code, ctl, static_phase, guess, bias, whole=True):
-    """The whole deck from its assembled operating point, closed in lock on a divided edge.
+def transistor_run(corner, folder, band, start, guess, bias, whole=True):
+    """The whole deck from its assembled operating point, closed on the settling run's state.
 
-    guess is the fit run's initial state, the same deck at another ctl and code, as the starting
-    guess of the whole deck's op. The halves take the fit run's own guess, since with every node
-    of the fit's state as a nodeset the loop half fails at the fast corner, and their ctl preset
-    starts at the fit's first ctl and steps to the lock ctl. whole False goes to the halves at
-    once, as where the fit run needed them.
+    start is the settling run's capture: the logic holds its state and the dac its code until
+    close, ctl is preset to its level and the reference comes its phase error after the divided
+    edge. guess is the fit run's initial state, the same deck at another ctl and code, as the
+    starting guess of the whole deck's op. The halves take the fit run's own guess, since with
+    every node of the fit's state as a nodeset the loop half fails at the fast corner, and their
+    ctl preset starts at the fit's first ctl and steps to the lock ctl. whole False goes to the
+    halves at once, as where the fit run needed them.
     """
-    error = static_phase + TRANSISTOR_ERROR
+    state, ctl = start["state"], start["ctl"]
     stop = OPEN_TIME + 2.5 * PERIOD + (TRANSISTOR_CYCLES + 0.3) * PERIOD
     Path(folder).mkdir(parents=True, exist_ok=True)
-    compile_logic(folder, code)
+    compile_logic(folder, state.code, state)
     stepped = settings(band, (FIT_CTL[0], ctl, ctl), (PRESET_STEP, 2 * PRESET_STEP))
-    start = seed_whole("loop_transistor.sp", folder, corner, settings(band, (ctl, ctl, ctl)),
-                       {"closing": 1, "t_open": OPEN_TIME, "t_step": STEP, "t_stop": stop,
-                        "fit_from": OPEN_TIME - 12e-9, "start_error": error}, code, guess,
-                       whole_deck_guess(corner, bias), whole, stepped)
+    seeded = seed_whole("loop_transistor.sp", folder, corner, settings(band, (ctl, ctl, ctl)),
+                        {"closing": 1, "t_open": OPEN_TIME, "t_step": STEP, "t_stop": stop,
+                         "fit_from": OPEN_TIME - 12e-9, "start_error": start["error"]},
+                        state.code, guess, whole_deck_guess(corner, bias), whole, stepped)
     log = run("loop_transistor.sp", folder, "transistor")
     printed = spice.figures(log)
     if "close" not in printed or "first" not in printed:
         raise BenchError("the transistor run printed no closing time")
     data = spice.read_raw(Path(folder) / "loop.raw")
     steps, seconds = steps_of(log)
-    return data, printed["close"], printed["divided"], steps, seconds, int(start == "halves")
+    return data, printed["close"], printed["divided"], steps, seconds, int(seeded == "halves")
 
 
-def judge(data, corner, close, code):
-    """Count, sign of the correction, static phase, spur and power of the transistor run."""
+def judge(data, corner, close):
+    """Count, sign of the correction, mean error, spur and power of the transistor run.
+
+    The sign comes from the first SIGN_CYCLES edges after close: the pump pulses must move ctl
+    against the error, and the error must stay within the lock bound.
+    """
     t = wave(data, "time")
     level = corner["vddl"] / 2
-    reference = measure.clock_edges(t, wave(data, "v(xtop.ref)"), level, start=close)
+    every = measure.clock_edges(t, wave(data, "v(xtop.ref)"), level, start=close - PERIOD)
+    reference = every[every >= close]
     divided = measure.clock_edges(t, wave(data, "v(xtop.div)"), level, start=close - PERIOD / 2)
     differential = wave(data, "v(ck_p0)") - wave(data, "v(ck_n0)")
     counts = two_run.ring_counts(t, differential, divided)
-    first, last, ctl_change = two_run.correction(reference, divided, t, wave(data, "v(ctl)"),
-                                                 close, PERIOD)
-    code_change = final_code(data, reference[-2], reference[-1], level) - code
+    times, errors = measure.phase_error(reference, divided)
+    if times.size < SIGN_CYCLES:
+        raise BenchError(f"only {times.size} paired edges after close")
+    first = times[:SIGN_CYCLES]
+    pulses = two_run.pulse_steps(t, wave(data, "v(ctl)"), wave(data, "v(xtop.up)"),
+                                 wave(data, "v(xtop.dn)"), first, level)
+    slope = two_run.step_slope(errors[:SIGN_CYCLES], pulses)
     result = {"count_ok": int(two_run.count_ok(counts, N)), "periods": int(counts.size),
               "count_min": float(counts.min()), "count_max": float(counts.max()),
-              "first_error_ps": first * 1e12, "last_error_ps": last * 1e12,
-              "ctl_change_mv": ctl_change * 1e3, "code_change": code_change,
-              "sign_ok": int(two_run.sign_ok(first, last, ctl_change, code_change))}
+              "first_error_ps": errors[0] * 1e12, "last_error_ps": errors[-1] * 1e12,
+              "mean_error_ps": float(np.mean(errors)) * 1e12,
+              "sign_slope_mv_per_ps": slope * 1e3 * 1e-12,
+              "sign_ok": int(two_run.sign_ok(errors[:SIGN_CYCLES], pulses))}
 
-    start, stop = reference[-SPUR_CYCLES - 1], reference[-1]
-    result["static_phase_ps"] = measure.static_phase(reference, divided, reference[-7],
-                                                     stop) * 1e12
-    result["spur_dbc"] = measure.spur_dbc(t, differential, start, stop)
+    if every.size < SPUR_CHECK_PERIODS + 1:
+        raise BenchError("the transistor run is too short for its spur cross-check")
+    result["spur_dbc"] = measure.spur_dbc(t, differential, every[-SPUR_CHECK_PERIODS - 1],
+                                          every[-1], min_bins=SPUR_CHECK_PERIODS)
+    start, stop = reference[0], reference[-1]
     power = 0.0
     for supply in SUPPLIES:
         volts = corner["vdd"] if supply == "vdda" else corner["vddl"]
@@ -566,51 +709,61 @@ def main():
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     root = Path(corner["dir"]).resolve()
     figures = {}
+    whole = corner["name"] not in HALVES_FIRST
 
-    band, ring_frequency = choose_band(corner, root / "band")
-    law, bias = dac_law(corner, root / "dac")
-    figures.update(band=band, band_mid_ghz=ring_frequency / 1e9,
-                   dac_ctl_low_v=law[0], dac_ctl_high_v=law[1])
+    with ThreadPoolExecutor(3) as pool:
+        law_job = pool.submit(dac_law, corner, root / "dac")
+        band, ring_frequency = choose_band(corner, root / "band")
+        law, bias = law_job.result()
+        figures.update(band=band, band_mid_ghz=ring_frequency / 1e9,
+                       dac_ctl_low_v=law[0], dac_ctl_high_v=law[1])
 
-    fit = fit_oscillator(corner, root / "fit", band, code_for(MID_CTL, law), bias)
-    ctl = ctl_of(TARGET, fit)
-    code = code_for(ctl, law)
-    figures.update(fit_kvco_mhz_per_v=np.exp(fit["log_f0"]) * fit["slope"] / 1e6,
-                   fit_count_ok=int(two_run.count_ok(fit["counts"], N)),
-                   preset_code=code, preset_ctl_v=ctl_for(code, law),
-                   fit_seconds_per_step=fit["seconds"] / fit["steps"], fit_op_halves=fit["op_halves"])
-    for control, frequency in zip(fit["controls"], fit["frequencies"]):
-        figures[f"fit_ctl{control * 1000:03.0f}_ghz"] = frequency / 1e9
+        fit = fit_oscillator(corner, root / "fit", band, code_for(MID_CTL, law), bias, whole)
+        ctl = ctl_of(TARGET, fit)
+        code = code_for(ctl, law)
+        figures.update(fit_kvco_mhz_per_v=np.exp(fit["log_f0"]) * fit["slope"] / 1e6,
+                       fit_count_ok=int(two_run.count_ok(fit["counts"], N)),
+                       preset_code=code, preset_ctl_v=ctl_for(code, law),
+                       fit_seconds_per_step=fit["seconds"] / fit["steps"],
+                       fit_op_halves=fit["op_halves"])
+        for control, frequency in zip(fit["controls"], fit["frequencies"]):
+            figures[f"fit_ctl{control * 1000:03.0f}_ghz"] = frequency / 1e9
 
-    settling = settling_run(corner, root / "settling", band, code, ctl_for(code, law), fit, bias)
-    step_run = settling.pop("step_run", None)
-    figures.update({f"settling_{name}": value for name, value in settling.items()})
-    figures["settling_seconds_per_step"] = settling["seconds"] / settling["steps"]
-
-    transistor = None
-    if settling["locked"]:
-        settled_code = int(round(settling["code"]))
+        # the settling run goes on beside the transistor run, which starts from its state, and
+        # the model's block runs beside both
+        settling = Settling(pool, corner, root / "settling", band, code, ctl_for(code, law), fit,
+                            bias)
+        start = settling.captured()
+        blocks_job = pool.submit(measure_blocks, corner, root / "blocks")
+        figures.update(transistor_start_code=start["state"].code,
+                       transistor_start_gear=start["state"].gear,
+                       transistor_start_ctl_v=start["ctl"],
+                       transistor_start_error_ps=start["error"] * 1e12)
         data, close, divided, steps, seconds, halves = transistor_run(
-            corner, root / "transistor", band, settled_code, settling["ctl"],
-            settling["static_phase_ps"] * 1e-12, operating_point(root / "fit"), bias,
+            corner, root / "transistor", band, start, operating_point(root / "fit"), bias,
             whole=not fit["op_halves"])
-        transistor = judge(data, corner, close, settled_code)
+        transistor = judge(data, corner, close)
         figures.update({f"transistor_{name}": value for name, value in transistor.items()})
         figures.update(transistor_steps=steps, transistor_seconds_per_step=seconds / steps,
                        transistor_open_ghz=N / divided / 1e9, transistor_op_halves=halves)
 
+        found, step_run = settling.result()
+        figures.update({f"settling_{name}": value for name, value in found.items()})
+        figures["settling_seconds_per_step"] = found["seconds"] / found["steps"]
+        params = blocks_job.result()
+
     # the model from the block benches, against the settling run on the two steps
+    params.dump(root / "loop_params.json")
     if step_run:
-        params = measure_blocks(corner, root / "blocks")
-        params.dump(root / "loop_params.json")
         figures.update(step_errors(params, step_run))
 
-    locked = bool(settling["locked"] and transistor and transistor["count_ok"]
-                  and transistor["sign_ok"])
+    locked = bool(found["locked"] and transistor["count_ok"] and transistor["sign_ok"])
     figures["locked"] = int(locked)
-    if transistor:
-        for name in ("static_phase_ps", "spur_dbc", "power_mw"):
-            figures[name] = transistor[name]
+    if found["locked"] and found["steady"]:
+        figures["static_phase_ps"] = found["static_phase_ps"]
+        if "spur_dbc" in found:
+            figures["spur_dbc"] = found["spur_dbc"]
+    figures["power_mw"] = transistor["power_mw"]
     figures["run_s"] = time.time() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -84,7 +84,13 @@ else
   save v(ref) v(div) v(ctl) v(bb) v(xosc.lead) i(vdda) i(vddl) i(vddd) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(gear2) v(gear1) v(gear0)
   alter @vclose[pulse] = [ 0 $&vddl_value $&close 50p 50p 1 2 ]
   alter @vpreset[pulse] = [ $&vdd_value 0 $&release 200p 200p 1 2 ]
+  * the state at t_capture starts the transistor run while this one goes on
+  stop when time > $&t_capture
   tran $&t_step $&t_stop 0 $&t_max
+  write capture.raw
+  shell touch capture.done
+  delete all
+  resume
   rusage all
   write settling.raw
 end

@@ -11,6 +11,7 @@ SPUR_OFFSET = 100e6
 SPUR_POINTS_PER_CYCLE = 16
 SPUR_MIN_BINS = 16
 SPUR_PEAK_BINS = 4
+SPUR_FM_POINTS = 64
 
 
 @dataclass
@@ -137,12 +138,13 @@ def _band_power(spectrum, freq, centre):
     return float(np.sum(spectrum[low:index + SPUR_PEAK_BINS + 1]))
 
 
-def spur_dbc(t, v, start, stop, offset=SPUR_OFFSET):
+def spur_dbc(t, v, start, stop, offset=SPUR_OFFSET, min_bins=SPUR_MIN_BINS):
     """Larger of the two sidebands at carrier +/- offset, in dB below the carrier.
 
     The window is resampled uniformly at SPUR_POINTS_PER_CYCLE points per
     carrier cycle and weighted by a four-term Blackman-Harris window. Each
-    line's power is summed over the window's main lobe.
+    line's power is summed over the window's main lobe, so the sidebands must
+    lie at least min_bins bins from the carrier.
     """
     t, v = _window(t, v, start, stop)
     inside = (t >= start) & (t <= stop)
@@ -156,7 +158,9 @@ def spur_dbc(t, v, start, stop, offset=SPUR_OFFSET):
 
     step = 1 / (carrier * SPUR_POINTS_PER_CYCLE)
     count = int((stop - start) / step)
-    if count * step * offset < SPUR_MIN_BINS:
+    if min_bins < 2 * SPUR_PEAK_BINS + 1:
+        raise ValueError("the sidebands must clear the carrier's main lobe")
+    if count * step * offset < min_bins:
         raise WaveformError("window too short to resolve the sidebands")
     uniform = start + step * np.arange(count)
     samples = np.interp(uniform, t, v)
@@ -176,6 +180,49 @@ def spur_dbc(t, v, start, stop, offset=SPUR_OFFSET):
     if power <= 0:
         raise WaveformError("no carrier in the window")
     return 10 * np.log10(max(lower, upper, 1e-300) / power)
+
+
+def fm_spur_dbc(t, frequency, start, stop, offset=SPUR_OFFSET):
+    """Larger sideband at +/- offset of a carrier whose instantaneous frequency is given, in dBc.
+
+    The phase is the integral of the frequency less its mean over the window, which must span a
+    whole number of offset periods so that every line falls on a bin and no window is needed.
+    """
+    t, frequency = _window(t, frequency, start, stop)
+    periods = (stop - start) * offset
+    count = int(round(periods))
+    if count < 2 or abs(periods - count) > 1e-3:
+        raise WaveformError("the window must span two or more whole periods of the offset")
+    grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+    values = np.interp(grid, t, frequency)
+    cycles = np.concatenate(([0.0], np.cumsum(np.diff(grid) * (values[1:] + values[:-1]) / 2)))
+    cycles -= cycles[-1] * (grid - start) / (stop - start)
+
+    points = count * SPUR_FM_POINTS
+    uniform = start + (stop - start) * np.arange(points) / points
+    spectrum = np.abs(np.fft.fft(np.exp(2j * np.pi * np.interp(uniform, grid, cycles)))) ** 2
+    lower, upper = spectrum[points - count], spectrum[count]
+    if spectrum[0] <= 0:
+        raise WaveformError("no carrier in the window")
+    return 10 * np.log10(max(lower, upper, 1e-300) / spectrum[0])
+
+
+def settled_from(times, errors, level, bound, start, stop):
+    """First paired edge in [start, stop] from which every error stays within bound of level."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.shape != errors.shape or times.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise WaveformError("edge times and errors must be equal-length finite arrays")
+    if not bound > 0:
+        raise ValueError("the settling bound must be positive")
+    inside = (times >= start) & (times <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise WaveformError("fewer than two paired edges in the window")
+    times, errors = times[inside], errors[inside]
+    outside = np.nonzero(np.abs(errors - level) > bound)[0]
+    if outside.size and outside[-1] == errors.size - 1:
+        raise WaveformError("the error is still outside the bound at the end of the window")
+    return float(times[outside[-1] + 1] if outside.size else times[0])
 
 
 def supply_power(t, voltage, current, start, stop):

@@ -40,36 +40,55 @@ def mean_value(t, v, start, stop):
     return float(np.trapezoid(np.interp(grid, t, v), grid) / (stop - start))
 
 
-def correction(reference, divided, t, ctl, close, period):
-    """Phase error at the first and last reference edge after close, and the move of ctl.
+def pulse_steps(t, ctl, up, dn, reference, level, guard=30e-12, window=1e-9):
+    """Move of ctl across the pump pulse that each reference edge starts.
 
-    ctl is averaged over the reference period before close and over the last
-    whole reference period.
+    The pulse runs from the first rise of up or dn near the edge to the later of their falls,
+    and ctl is read guard before and after it.
     """
-    times, errors = measure.phase_error(reference, divided)
-    after = times >= close
-    if np.count_nonzero(after) < 2:
-        raise WaveformError("fewer than two paired edges after the loop closes")
-    times, errors = times[after], errors[after]
-    reference = np.asarray(reference, dtype=float)
-    reference = reference[reference >= close]
-    if reference.size < 2:
-        raise WaveformError("no whole reference period after the loop closes")
-    before = mean_value(t, ctl, close - period, close)
-    last = mean_value(t, ctl, reference[-2], reference[-1])
-    return float(errors[0]), float(errors[-1]), last - before
+    t = np.asarray(t, dtype=float)
+    rises = [crossings(t, wave, level, "rise") for wave in (up, dn)]
+    falls = [crossings(t, wave, level, "fall") for wave in (up, dn)]
+    steps = []
+    for edge in np.asarray(reference, dtype=float):
+        starts, stops = [], []
+        for rise, fall in zip(rises, falls):
+            near = rise[np.abs(rise - edge) <= window]
+            if near.size == 0:
+                raise WaveformError(f"no pump pulse at the reference edge {edge:g} s")
+            after = fall[(fall > near[0]) & (fall <= near[0] + 2 * window)]
+            if after.size == 0:
+                raise WaveformError(f"a pump pulse at {edge:g} s does not end")
+            starts.append(near[0])
+            stops.append(after[0])
+        before, after = min(starts) - guard, max(stops) + guard
+        if before < t[0] or after > t[-1]:
+            raise WaveformError(f"the pump pulse at {edge:g} s lies outside the waveform")
+        steps.append(np.interp(after, t, ctl) - np.interp(before, t, ctl))
+    return np.array(steps)
 
 
-def sign_ok(first_error, last_error, ctl_change, code_change=0):
-    """True when the phase error shrinks and ctl moves to cancel it.
+def step_slope(errors, steps, min_spread=0.5e-12):
+    """Slope of the ctl steps against the phase errors that caused them, in V/s.
 
-    A positive error (divided clock late) means a slow ring, which a lower
-    ctl and a lower code speed up. The code may stay where it is.
+    A constant charge, such as the pump's mismatch, falls into the intercept.
     """
-    values = np.array([first_error, last_error, ctl_change, code_change], dtype=float)
-    if not np.all(np.isfinite(values)):
-        raise WaveformError("correction figures must be finite")
-    if first_error == 0:
-        raise WaveformError("a start error of zero has no sign")
-    shrinks = abs(last_error) < abs(first_error)
-    return bool(shrinks and ctl_change * first_error < 0 and code_change * first_error <= 0)
+    errors = np.asarray(errors, dtype=float)
+    steps = np.asarray(steps, dtype=float)
+    if errors.shape != steps.shape or errors.ndim != 1 or errors.size < 4:
+        raise WaveformError("the slope needs four or more errors with their steps")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(steps))):
+        raise WaveformError("errors and steps must be finite")
+    if np.ptp(errors) < min_spread:
+        raise WaveformError("the errors are too alike to give the correction's sign")
+    return float(np.polyfit(errors, steps, 1)[0])
+
+
+def sign_ok(errors, steps, bound=measure.LOCK_BOUND):
+    """True when the pump pulses move ctl against the error and the error stays held.
+
+    A positive error (divided clock late) means a slow ring, which a lower ctl speeds up, so the
+    steps fall as the error rises.
+    """
+    held = bool(np.all(np.abs(np.asarray(errors, dtype=float)) <= bound))
+    return step_slope(errors, steps) < 0 and held

@@ -149,3 +149,47 @@ def test_step_errors_refuse_a_short_run():
     params, state, errors = locked_model_run()
     with pytest.raises(ValueError):
         loop.step_errors(params, {"state": state, "errors": errors[:-10]})
+
+
+# logic state traced by the settling run
+
+TRACE = """5.0000 32768 0 0 0 X 1
+1005.0000 33128 30 6 0 517 1
+1015.0000 33130 6 7 1 518 0
+1025.0000 33128 48 7 0 517 1
+"""
+
+
+def test_logic_state_after_the_last_edge_before_a_time(tmp_path):
+    path = tmp_path / "logic_state.txt"
+    path.write_text(TRACE)
+    state = loop.logic_state(path, 1020e-9)
+    assert (state.accumulator, state.residue, state.gear, state.last_bb, state.code) == \
+        (33130, 6, 7, 1, 518)
+    assert state.time == pytest.approx(1015e-9)
+    earlier = loop.logic_state(path, 1010e-9)
+    assert (earlier.accumulator, earlier.gear, earlier.code) == (33128, 6, 517)
+
+
+@pytest.mark.parametrize("text", ["", TRACE.splitlines()[0] + "\n", "1005.0 33128 30 6\n",
+                                  "1005.0 33128 30 6 0 1024 1\n", "now 33128 30 6 0 517 1\n"])
+def test_logic_state_refuses_missing_or_garbled_traces(tmp_path, text):
+    path = tmp_path / "logic_state.txt"
+    path.write_text(text)
+    with pytest.raises(loop.BenchError):
+        loop.logic_state(path, 2e-6)
+
+
+def test_logic_state_needs_its_file(tmp_path):
+    with pytest.raises(loop.BenchError):
+        loop.logic_state(tmp_path / "missing.txt", 1e-6)
+
+
+# ring frequency through the fitted law
+
+def test_law_frequency_of_a_known_law():
+    fit = {"log_f0": np.log(3.2e9), "slope": -0.5, "curve": 0.1}
+    frequency = loop.law_frequency(fit, np.array([0.55, 0.65, 1.2]))
+    assert frequency[0] == pytest.approx(3.2e9)
+    assert frequency[1] == pytest.approx(3.2e9 * np.exp(-0.05 + 0.001))
+    assert frequency[2] == pytest.approx(3.2e9 * np.exp(-0.15 + 0.009))

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 from scipy.special import jv
 
-from fieldclock.measure import (LOCK_BOUND, LOCK_CYCLES, clock_edges, lock, phase_error,
-                                spur_dbc, static_phase, supply_power)
+from fieldclock.measure import (LOCK_BOUND, LOCK_CYCLES, clock_edges, fm_spur_dbc, lock,
+                                phase_error, settled_from, spur_dbc, static_phase, supply_power)
 from fieldclock.waves import WaveformError
 
 PERIOD = 10e-9
@@ -205,6 +205,97 @@ def test_spur_fails_on_unusable_input(bad):
         v[100] = np.nan
     with pytest.raises(WaveformError):
         spur_dbc(t, v, start, stop)
+
+
+def test_short_window_resolves_with_fewer_bins():
+    t, v = phase_modulated(0.02, stop=0.2e-6)
+    expected = 20 * np.log10(jv(1, 0.02) / jv(0, 0.02))
+    assert spur_dbc(t, v, 0.02e-6, 0.145e-6, min_bins=12) == pytest.approx(expected, abs=0.5)
+    with pytest.raises(WaveformError):
+        spur_dbc(t, v, 0.02e-6, 0.145e-6)
+    with pytest.raises(ValueError):
+        spur_dbc(t, v, 0.02e-6, 0.145e-6, min_bins=4)
+
+
+# spur from the instantaneous frequency
+
+def frequency_modulated(first, second, sign=1.0, stop=400e-9):
+    """Phase first sin(wt) + second sin(2wt) at 100 MHz on the carrier, as a frequency."""
+    t = uneven_time(stop, 20e-12)
+    w = 2 * np.pi * 100e6
+    deviation = first * 100e6 * np.cos(w * t) + 2 * second * 100e6 * np.cos(2 * w * t)
+    return t, CARRIER + sign * deviation
+
+
+def jacobi_anger(first, second, line):
+    """Amplitude of line (in multiples of the modulation) of exp(j phase)."""
+    return abs(sum(jv(n, first) * jv((line - n) // 2, second) for n in range(-9, 10)
+                   if (line - n) % 2 == 0))
+
+
+def test_sinusoidal_fm_gives_bessel_sidebands():
+    t, f = frequency_modulated(0.02, 0.0)
+    expected = 20 * np.log10(jv(1, 0.02) / jv(0, 0.02))
+    assert fm_spur_dbc(t, f, 20e-9, 340e-9) == pytest.approx(expected, abs=0.05)
+
+
+def test_twice_the_deviation_is_six_db_up():
+    t, f = frequency_modulated(0.01, 0.0)
+    small = fm_spur_dbc(t, f, 20e-9, 340e-9)
+    t, f = frequency_modulated(0.02, 0.0)
+    assert fm_spur_dbc(t, f, 20e-9, 340e-9) - small == pytest.approx(6.02, abs=0.05)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_larger_fm_sideband_is_taken_from_either_side(sign):
+    # the second harmonic puts the lower line 1.7 dB above the upper one, and a negated
+    # deviation exchanges them
+    t, f = frequency_modulated(0.02, 0.2, sign)
+    lines = [jacobi_anger(0.02, 0.2, line) for line in (-1, 0, 1)]
+    expected = 20 * np.log10(max(lines[0], lines[2]) / lines[1])
+    assert lines[0] > 1.2 * lines[2]
+    assert fm_spur_dbc(t, f, 20e-9, 340e-9) == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("bad", ["outside", "fraction", "short", "nan", "length"])
+def test_fm_spur_fails_on_unusable_input(bad):
+    t, f = frequency_modulated(0.02, 0.0)
+    start, stop = 20e-9, 340e-9
+    if bad == "outside":
+        stop = 500e-9
+    elif bad == "fraction":
+        stop = 345e-9
+    elif bad == "short":
+        stop = start + 10e-9
+    elif bad == "nan":
+        f[100] = np.nan
+    else:
+        f = f[:-1]
+    with pytest.raises(WaveformError):
+        fm_spur_dbc(t, f, start, stop)
+
+
+# settling of the error
+
+def test_settled_from_the_last_edge_outside_the_bound():
+    times = PERIOD * np.arange(10)
+    errors = np.array([9, -6, 4, -3, 2.5, 1.5, -1, 0.5, 1, -0.5]) * 1e-12
+    assert settled_from(times, errors, 0.0, 2e-12, 0.0, 1.0) == pytest.approx(5 * PERIOD)
+    assert settled_from(times, -errors, 0.0, 2e-12, 0.0, 1.0) == pytest.approx(5 * PERIOD)
+    assert settled_from(times, errors + 1e-12, 1e-12, 2e-12, 0.0, 1.0) == pytest.approx(5 * PERIOD)
+    assert settled_from(times, errors, 0.0, 3.5e-12, 0.0, 1.0) == pytest.approx(3 * PERIOD)
+
+
+def test_settled_from_fails_when_still_outside():
+    times = PERIOD * np.arange(10)
+    errors = np.full(10, 1e-12)
+    errors[-1] = 5e-12
+    with pytest.raises(WaveformError):
+        settled_from(times, errors, 0.0, 2e-12, 0.0, 1.0)
+    with pytest.raises(WaveformError):
+        settled_from(times, errors[:-1], 0.0, 2e-12, 0.0, 1.0)
+    with pytest.raises(WaveformError):
+        settled_from(times, errors, 0.0, 2e-12, 5.0, 6.0)
 
 
 # power

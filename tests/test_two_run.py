@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from fieldclock.two_run import correction, count_ok, mean_value, ring_counts, sign_ok
+from fieldclock.two_run import (count_ok, mean_value, pulse_steps, ring_counts, sign_ok,
+                                step_slope)
 from fieldclock.waves import WaveformError
 
 RING = 3.2e9
@@ -72,52 +73,77 @@ def test_counting_rejects_garbled_edges():
 
 # correction sign
 
-def test_late_divided_clock_needs_lower_ctl():
-    assert sign_ok(30e-12, 5e-12, -2e-3, -1)
-    assert sign_ok(30e-12, -5e-12, -2e-3, 0)
+# ctl steps of 50 uA into 1 pF, less a constant mismatch charge of 0.1 mV
+GAIN = -50e-6 / 1e-12
+ERRORS = np.array([3.0, 1.5, -0.5, 2.0, 0.5, -1.0]) * 1e-12
 
 
-def test_early_divided_clock_needs_higher_ctl():
-    assert sign_ok(-30e-12, -5e-12, 2e-3, 1)
+def test_steps_against_the_error_give_a_negative_slope():
+    steps = GAIN * ERRORS - 1e-4
+    assert step_slope(ERRORS, steps) == pytest.approx(GAIN)
+    assert sign_ok(ERRORS, steps)
+    assert sign_ok(-ERRORS, GAIN * -ERRORS + 1e-4)
 
 
-def test_swapped_sign_is_caught():
-    assert not sign_ok(30e-12, 5e-12, 2e-3, 0)
-    assert not sign_ok(-30e-12, -5e-12, -2e-3, 0)
-    assert not sign_ok(30e-12, 5e-12, -2e-3, 1)
+def test_swapped_pump_is_caught():
+    assert not sign_ok(ERRORS, -GAIN * ERRORS - 1e-4)
+    assert not sign_ok(-ERRORS, -GAIN * -ERRORS + 1e-4)
 
 
-def test_growing_error_is_caught():
-    assert not sign_ok(30e-12, 40e-12, -2e-3, 0)
-    assert not sign_ok(-30e-12, 40e-12, 2e-3, 0)
+def test_runaway_error_is_caught():
+    errors = ERRORS + np.array([0, 5, 10, 15, 20, 25]) * 1e-12
+    assert not sign_ok(errors, GAIN * errors)
+    assert not sign_ok(-errors, GAIN * -errors)
 
 
-def test_sign_rejects_garbled_figures():
+def test_sign_rejects_garbled_or_flat_errors():
     with pytest.raises(WaveformError):
-        sign_ok(0.0, 5e-12, -2e-3)
+        sign_ok(np.full(6, 2e-12), GAIN * np.full(6, 2e-12))
     with pytest.raises(WaveformError):
-        sign_ok(30e-12, np.nan, -2e-3)
+        sign_ok(ERRORS[:3], GAIN * ERRORS[:3])
     with pytest.raises(WaveformError):
-        sign_ok(30e-12, 5e-12, np.inf)
+        sign_ok(ERRORS, np.append(GAIN * ERRORS[:-1], np.nan))
+    with pytest.raises(WaveformError):
+        sign_ok(ERRORS, GAIN * ERRORS[:-1])
 
 
-# correction from waveforms
+# pump pulses from waveforms
 
-def test_correction_of_a_decaying_error():
-    close = 20.5e-9
-    reference = PERIOD * (1 + np.arange(12))
-    errors = 30e-12 * 0.5 ** np.clip(np.arange(12) - 2, 0, None)
-    divided = reference + errors
-    t = np.linspace(0, reference[-1] + 1e-9, 20001)
-    ctl = np.where(t < close, 0.55, 0.552 - 0.003 * (1 - np.exp(-(t - close) / 5e-9)))
-    first, last, change = correction(reference, divided, t, ctl, close, PERIOD)
-    assert first == pytest.approx(30e-12)
-    assert last == pytest.approx(30e-12 * 0.5 ** 9)
-    before = mean_value(t, ctl, close - PERIOD, close)
-    expected = mean_value(t, ctl, reference[-2], reference[-1]) - before
-    assert change == pytest.approx(expected, rel=1e-6)
-    assert change == pytest.approx(-1e-3, abs=2e-5)
-    assert sign_ok(first, last, change)
+def pulse_train(errors, reset=150e-12, level=1.2):
+    """up rises at each reference edge and dn at the divided edge, both fall a reset later, and
+    ctl steps by GAIN times the error at the end of each pulse."""
+    reference = PERIOD * (1 + np.arange(errors.size))
+    t = np.linspace(0, reference[-1] + 2e-9, 400001)
+    up = np.zeros_like(t)
+    dn = np.zeros_like(t)
+    ctl = np.full_like(t, 0.55)
+    for edge, error in zip(reference, errors):
+        late = edge + max(error, 0)
+        up[(t >= edge) & (t < late + reset)] = level
+        dn[(t >= edge + error) & (t < late + reset)] = level
+        ctl[t >= late + reset] += GAIN * error
+    return t, ctl, up, dn, reference
+
+
+def test_pulse_steps_of_known_pulses():
+    t, ctl, up, dn, reference = pulse_train(ERRORS)
+    steps = pulse_steps(t, ctl, up, dn, reference, 0.6)
+    assert np.allclose(steps, GAIN * ERRORS, atol=1e-7)
+    assert sign_ok(ERRORS, steps)
+
+
+def test_pulse_steps_with_up_and_dn_exchanged():
+    t, ctl, up, dn, reference = pulse_train(-ERRORS)
+    steps = pulse_steps(t, ctl, dn, up, reference, 0.6)
+    assert np.allclose(steps, GAIN * -ERRORS, atol=1e-7)
+
+
+def test_pulse_steps_need_every_pulse():
+    t, ctl, up, dn, reference = pulse_train(ERRORS)
+    with pytest.raises(WaveformError):
+        pulse_steps(t, ctl, up, np.zeros_like(dn), reference, 0.6)
+    with pytest.raises(WaveformError):
+        pulse_steps(t, ctl, up, dn, np.append(reference, reference[-1] + PERIOD), 0.6)
 
 
 def test_mean_value_of_a_ramp():
@@ -125,12 +151,9 @@ def test_mean_value_of_a_ramp():
     assert mean_value(t, 2 * t, 0.2, 0.6) == pytest.approx(0.8)
 
 
-def test_correction_rejects_short_runs():
-    reference = PERIOD * (1 + np.arange(3))
+def test_mean_value_rejects_short_runs():
     t = np.linspace(0, 40e-9, 401)
     ctl = np.full_like(t, 0.55)
-    with pytest.raises(WaveformError):
-        correction(reference, reference + 1e-12, t, ctl, 25e-9, PERIOD)
     with pytest.raises(WaveformError):
         mean_value(t, ctl, 30e-9, 50e-9)
     with pytest.raises(WaveformError):
