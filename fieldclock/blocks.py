@@ -1,5 +1,8 @@
 import re
+import threading
 import time
+from concurrent.futures import FIRST_EXCEPTION, Future, wait
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -380,6 +383,10 @@ def chain_delay(stages, tolerance):
 # block runs at the corner
 
 BENCHES = spice.ROOT / "benches"
+
+# three corners share 8 cores in the fault stage
+SPICE_JOBS = 4
+
 REFERENCE = 100e6
 PERIOD = 1 / REFERENCE
 P, S = 8, 0
@@ -446,28 +453,97 @@ def _lines(corner, extra=()):
             f".include {spice.STDCELLS}", *extra]
 
 
-def _timed(what, seconds, deck, folder, name):
-    started = time.time()
-    log = spice.run_file(deck, folder, name)
-    seconds[what] = seconds.get(what, 0.0) + time.time() - started
-    return log
+class Runs:
+    """ngspice runs of one measure call, at most jobs at once, and the seconds of each block.
+
+    Calls handed to start run in threads of their own. The first call that fails stops the
+    runs not yet begun, and its error is the one that results raises.
+    """
+
+    def __init__(self, jobs=SPICE_JOBS):
+        self.seconds = {}
+        self._slots = threading.BoundedSemaphore(jobs)
+        self._lock = threading.Lock()
+        self._threads = []
+        self._error = None
+
+    def run(self, what, deck, folder, name):
+        with self._slots:
+            if self._error is not None:
+                raise BlockError(f"{name} not run, because another run failed")
+            started = time.time()
+            try:
+                return spice.run_file(deck, folder, name)
+            finally:
+                with self._lock:
+                    self.seconds[what] = self.seconds.get(what, 0.0) + time.time() - started
+
+    def start(self, call, *args):
+        """Future of call(*args), run in a thread of its own."""
+        future = Future()
+
+        def body():
+            try:
+                future.set_result(call(*args))
+            except Exception as error:
+                with self._lock:
+                    if self._error is None:
+                        self._error = error
+                future.set_exception(error)
+
+        thread = threading.Thread(target=body, daemon=True)
+        with self._lock:
+            self._threads.append(thread)
+        thread.start()
+        return future
+
+    def results(self, *futures):
+        """Results of futures in their order. After a failure the first error of any call is
+        raised once every one of futures has ended."""
+        wait(futures, return_when=FIRST_EXCEPTION)
+        if any(future.done() and future.exception() for future in futures):
+            wait(futures)
+            raise self._error
+        return [future.result() for future in futures]
+
+    def together(self, *calls):
+        """Results of calls run side by side, in their order."""
+        return self.results(*[self.start(call) for call in calls])
+
+    def join(self):
+        """Wait for every thread started, so that no ngspice run outlives the caller."""
+        for thread in list(self._threads):
+            thread.join()
 
 
 class Ring:
-    """Ring frequencies at (band, ctl) points, one ngspice job a call, remembered."""
+    """Ring frequencies at (band, ctl) points, one ngspice job a batch, remembered."""
 
-    def __init__(self, corner, folder, seconds):
-        self.corner, self.folder, self.seconds = corner, Path(folder), seconds
+    def __init__(self, corner, folder, runs):
+        self.corner, self.folder, self.runs = corner, Path(folder), runs
         self.found = {}
         self.jobs = 0
 
     def run(self, points, kelvin=0.0):
         """Frequencies of (band, ctl) points not yet known, at the corner plus kelvin."""
-        points = [p for p in points if (p, kelvin) not in self.found]
-        if not points:
-            return
-        self.jobs += 1
-        folder = self.folder / f"ring{self.jobs:02d}"
+        self.batches([(points, kelvin)])
+
+    def batches(self, batches):
+        """Run every (points, kelvin) batch with a point not yet known as its own job, side
+        by side."""
+        jobs = []
+        for points, kelvin in batches:
+            points = [p for p in points if (p, kelvin) not in self.found]
+            if points:
+                self.jobs += 1
+                folder = self.folder / f"ring{self.jobs:02d}"
+                jobs.append(partial(self._job, folder, points, kelvin))
+        if len(jobs) == 1:
+            jobs[0]()
+        elif jobs:
+            self.runs.together(*jobs)
+
+    def _job(self, folder, points, kelvin):
         folder.mkdir(parents=True, exist_ok=True)
         for old in folder.glob("*.raw"):
             old.unlink()
@@ -475,7 +551,7 @@ class Ring:
         temperature = [f".temp {self.corner['temp'] + kelvin:g}"] if kelvin else []
         text = [f"* {self.corner['name']}"] + _lines(self.corner, temperature)
         (folder / "setting.inc").write_text("\n".join(text + point_parameters(labelled)) + "\n")
-        log = _timed("ring", self.seconds, BENCHES / "ring.sp", folder, "ring")
+        log = self.runs.run("ring", BENCHES / "ring.sp", folder, "ring")
         temperature = analysis_temperature(log)
         if abs(temperature - self.corner["temp"] - kelvin) > 1e-6:
             raise BlockError(f"the ring ran at {temperature} C, not {self.corner['temp'] + kelvin} C")
@@ -496,7 +572,8 @@ def ring_params(ring, all_bands=False):
     band, _ = nearest_band(lambda b: ring.frequency(b, MID_CTL), TARGET)
     neighbours = [b for b in (band - 1, band + 1) if 0 <= b <= 15]
     others = [b for b in range(16) if b != band and b not in neighbours] if all_bands else []
-    ring.run([(band, ctl) for ctl in LAW_CTL] + [(b, MID_CTL) for b in neighbours + others])
+    ring.batches([([(band, ctl) for ctl in LAW_CTL] + [(b, MID_CTL) for b in neighbours + others],
+                   0.0), ([(band, MID_CTL)], HOT_KELVIN)])
     level, slope, curve = ring_law(LAW_CTL, [ring.frequency(band, c) for c in LAW_CTL], MID_CTL)
     hot = ring.frequency(band, MID_CTL, HOT_KELVIN)
     ln_f_band = [float("nan")] * 16
@@ -517,7 +594,7 @@ def lock_ctl(law):
     return float(min(real, key=lambda c: abs(c - MID_CTL)))
 
 
-def pump_params(corner, folder, ctl, seconds):
+def pump_params(corner, folder, ctl, runs):
     """Pump currents, net charge, overrun, pfd timing and the sampler's decision point and
     memory at ctl."""
     folder = Path(folder)
@@ -533,7 +610,7 @@ def pump_params(corner, folder, ctl, seconds):
         run_folder = folder / name
         run_folder.mkdir(parents=True, exist_ok=True)
         (run_folder / "model_pump.inc").write_text("\n".join(lines) + "\n")
-        _timed("pump", seconds, BENCHES / "model_pump.sp", run_folder, "model_pump")
+        runs.run("pump", BENCHES / "model_pump.sp", run_folder, "model_pump")
         return spice.read_raw(run_folder / "model_pump.raw"), edges
 
     coarse = order.permutation(COARSE)
@@ -585,12 +662,12 @@ def pump_params(corner, folder, ctl, seconds):
             "sampler_offset_s": offset, "sampler_memory_s": memory}
 
 
-def dac_params(corner, folder, seconds):
+def dac_params(corner, folder, runs):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = _lines(corner, [f".param code={DAC_CODES[0]}", f".csparam code_b={DAC_CODES[1]}"])
     (folder / "loop.inc").write_text("\n".join(lines) + "\n")
-    printed = spice.figures(_timed("dac", seconds, BENCHES / "loop_dac.sp", folder, "dac"))
+    printed = spice.figures(runs.run("dac", BENCHES / "loop_dac.sp", folder, "dac"))
     if "ctl_low" not in printed or "ctl_high" not in printed:
         raise BlockError("the dac deck printed no ctl")
     step, offset = dac_law(DAC_CODES, (printed["ctl_low"], printed["ctl_high"]))
@@ -616,21 +693,38 @@ def bias_guess(printed):
 # stops it there with a pump whose output mirrors are weak, so the op is tried without it too
 CTL_PUMP_GUESS = ".nodeset v(xcp.ps)={vdd-0.35} v(xcp.sd)=0.12 v(xcp.pu)={vdd-0.55} v(xcp.nu)=0.15"
 
+# at fast a good pump needs the guess and a weak one fails with it, so both forms start at once
+# there rather than the second after the first has failed, and the guess's result is taken
+# where it converged, as the retry would
+CTL_BOTH_FORMS = ("fast",)
 
-def ctl_params(corner, folder, band, code, ctl, guess, seconds):
-    folder = Path(folder)
+
+def _ctl_attempt(corner, folder, lines, runs):
+    """None when the ctl deck ran in folder, or the simulation error where it did not."""
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "model_ctl.inc").write_text("\n".join(_lines(corner, lines)) + "\n")
+    try:
+        runs.run("ctl", BENCHES / "model_ctl.sp", folder, "model_ctl")
+    except spice.SimulationError as error:
+        return error
+    return None
+
+
+def ctl_params(corner, folder, band, code, ctl, guess, runs):
+    folder = Path(folder)
     setting = f".param code={code} band={band} ctl_level={ctl:.6g}"
-    for attempt, pump in enumerate(([CTL_PUMP_GUESS], [])):
-        (folder / "model_ctl.inc").write_text(
-            "\n".join(_lines(corner, [*guess, *pump, setting])) + "\n")
-        try:
-            _timed("ctl", seconds, BENCHES / "model_ctl.sp", folder, "model_ctl")
-            break
-        except spice.SimulationError:
-            if attempt:
-                raise
-    frequencies, filter_alone, node = admittances(folder / "model_ctl.txt")
+    forms = [(folder, [*guess, CTL_PUMP_GUESS, setting]),
+             (folder / "without_pump_guess", [*guess, setting])]
+    if corner["name"] in CTL_BOTH_FORMS:
+        errors = runs.together(*[partial(_ctl_attempt, corner, *form, runs) for form in forms])
+    else:
+        errors = [_ctl_attempt(corner, *forms[0], runs)]
+        if errors[0] is not None:
+            errors.append(_ctl_attempt(corner, *forms[1], runs))
+    converged = [form for form, error in zip(forms, errors) if error is None]
+    if not converged:
+        raise errors[-1]
+    frequencies, filter_alone, node = admittances(converged[0][0] / "model_ctl.txt")
     low, high = AC_FREQUENCIES
     inside = (frequencies >= low * 0.999) & (frequencies <= high * 1.001)
     r_filter, c_filter = shunt_rc(frequencies[inside], filter_alone[inside])
@@ -640,7 +734,7 @@ def ctl_params(corner, folder, band, code, ctl, guess, seconds):
     return {"r_filter_ohm": r_filter, "c_filter_f": c_filter, "c_ctl_f": c_node - c_filter}
 
 
-def divider_params(corner, folder, seconds):
+def divider_params(corner, folder, runs):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     period = 1 / TARGET
@@ -648,7 +742,7 @@ def divider_params(corner, folder, seconds):
                             f".csparam period={period:.6e} steps={DIVIDER_STEPS} "
                             f"stop={DIVIDER_STOP:.6e}"])
     (folder / "model_divider.inc").write_text("\n".join(lines) + "\n")
-    _timed("divider", seconds, BENCHES / "model_divider.sp", folder, "model_divider")
+    runs.run("divider", BENCHES / "model_divider.sp", folder, "model_divider")
     wave = spice.read_raw(folder / "model_divider.raw")
     t, level = wave["time"], corner["vddl"] / 2
 
@@ -671,19 +765,27 @@ def measure(corner, folder, all_bands=False, details=None):
     seconds of ngspice spent on each block.
     """
     folder = Path(folder)
-    seconds = {}
-    ring = Ring(corner, folder / "ring", seconds)
-    band, values = ring_params(ring, all_bands)
-    ctl = lock_ctl({"level": values["ln_f_band"][band], "ln_slope": values["ln_slope"],
-                    "ln_curve": values["ln_curve"]})
-    dac, guess = dac_params(corner, folder / "dac", seconds)
-    values.update(dac)
-    code = int(np.clip(round((ctl - values["dac_offset_v"]) / values["dac_step_v"]), 0, 1023))
-    ctl = float(np.clip(ctl, 0.25, 0.85))
-    values.update(ctl_params(corner, folder / "ctl", band, code, ctl, guess, seconds))
-    values.update(pump_params(corner, folder, ctl, seconds))
-    values.update(divider_params(corner, folder / "divider", seconds))
+    runs = Runs()
+    ring = Ring(corner, folder / "ring", runs)
+    try:
+        # the divider runs beside both stages, since the pump and sampler runs are the longest chain
+        divider = runs.start(divider_params, corner, folder / "divider", runs)
+        (band, values), (dac, guess) = runs.together(
+            partial(ring_params, ring, all_bands), partial(dac_params, corner, folder / "dac", runs))
+        ctl = lock_ctl({"level": values["ln_f_band"][band], "ln_slope": values["ln_slope"],
+                        "ln_curve": values["ln_curve"]})
+        values.update(dac)
+        code = int(np.clip(round((ctl - values["dac_offset_v"]) / values["dac_step_v"]), 0, 1023))
+        ctl = float(np.clip(ctl, 0.25, 0.85))
+        node, pump = runs.together(
+            partial(ctl_params, corner, folder / "ctl", band, code, ctl, guess, runs),
+            partial(pump_params, corner, folder, ctl, runs))
+        values.update(node)
+        values.update(pump)
+        values.update(*runs.results(divider))
+    finally:
+        runs.join()
     if details is not None:
-        details.update(band=band, ctl=ctl, code=code, seconds=seconds)
+        details.update(band=band, ctl=ctl, code=code, seconds=dict(sorted(runs.seconds.items())))
     return LoopParams(corner=corner["name"], reference_hz=REFERENCE, n=N, ctl_mid=MID_CTL,
                       **values)

@@ -1,14 +1,18 @@
+import shutil
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from fieldclock.blocks import (FINE_HALF_WIDTH, FINE_READ_AFTER, FINE_STEP, BlockError, admittances,
-                               analysis_temperature, bias_guess, chain_delay, clock_pwl,
-                               cycle_charges, dac_law, drift, lock_ctl, nearest_band, pulse_timing,
-                               pump_currents, pump_overrun, ring_law, sampler_decisions,
-                               sampler_offset, sampler_threshold, shunt_rc, staircase,
-                               sweep_direction)
+from fieldclock import blocks, spice
+from fieldclock.blocks import (FINE_HALF_WIDTH, FINE_READ_AFTER, FINE_STEP, BlockError, Runs,
+                               admittances, analysis_temperature, bias_guess, chain_delay,
+                               clock_pwl, ctl_params, cycle_charges, dac_law, drift, lock_ctl,
+                               nearest_band, pulse_timing, pump_currents, pump_overrun, ring_law,
+                               sampler_decisions, sampler_offset, sampler_threshold, shunt_rc,
+                               staircase, sweep_direction)
 
 CASES = Path(__file__).resolve().parent / "cases" / "model_bench"
 
@@ -427,3 +431,101 @@ def test_chain_delay_fails_without_input_edges():
         chain_delay([np.array([5e-9]), np.array([1e-9, 2e-9])], 1e-12)
     with pytest.raises(BlockError):
         chain_delay([np.array([1e-9])], 1e-12)
+
+
+# runs side by side
+
+class FakeSpice:
+    """Stands in for spice.run_file: counts the runs at once and fails the names in failing."""
+
+    def __init__(self, failing=(), pause=0.05):
+        self.failing, self.pause = set(failing), pause
+        self.names, self.running, self.most = [], 0, 0
+        self.lock = threading.Lock()
+
+    def __call__(self, deck, folder, name):
+        with self.lock:
+            self.names.append(name)
+            self.running += 1
+            self.most = max(self.most, self.running)
+        time.sleep(self.pause)
+        with self.lock:
+            self.running -= 1
+        if name in self.failing:
+            raise spice.SimulationError(f"{name} found no operating point")
+        return name
+
+
+def test_runs_keep_to_their_slots_and_add_up_the_seconds(monkeypatch):
+    fake = FakeSpice()
+    monkeypatch.setattr(blocks.spice, "run_file", fake)
+    runs = Runs(jobs=3)
+    names = [f"run{k}" for k in range(9)]
+    calls = [lambda name=name: runs.run("pump" if name < "run5" else "ring", None, None, name)
+             for name in names]
+    started = time.time()
+    assert runs.together(*calls) == names
+    assert fake.most == 3
+    assert runs.seconds["pump"] == pytest.approx(5 * fake.pause, rel=0.5)
+    assert runs.seconds["ring"] == pytest.approx(4 * fake.pause, rel=0.5)
+    assert time.time() - started < 6 * fake.pause
+
+
+def test_runs_raise_the_first_failure_and_begin_no_more(monkeypatch):
+    fake = FakeSpice(failing={"first"})
+    monkeypatch.setattr(blocks.spice, "run_file", fake)
+    runs = Runs(jobs=2)
+
+    def chain():
+        runs.run("pump", None, None, "first")
+        runs.run("pump", None, None, "second")
+
+    def later():
+        time.sleep(3 * fake.pause)
+        runs.run("dac", None, None, "later")
+
+    with pytest.raises(spice.SimulationError, match="first"):
+        runs.together(chain, later)
+    runs.join()
+    assert fake.names == ["first"]
+    assert runs.seconds["pump"] > 0 and "dac" not in runs.seconds
+
+
+class FakeCtl(FakeSpice):
+    """The ctl deck, which fails where its include holds the pump's guess and guess_fails."""
+
+    def __init__(self, guess_fails):
+        super().__init__()
+        self.guess_fails = guess_fails
+
+    def __call__(self, deck, folder, name):
+        guessed = "xcp.ps" in (folder / "model_ctl.inc").read_text()
+        super().__call__(deck, folder, "guess" if guessed else "plain")
+        if guessed and self.guess_fails:
+            raise spice.SimulationError("no operating point")
+        shutil.copy(CASES / "ac.txt", folder / "model_ctl.txt")
+        return ""
+
+
+@pytest.mark.parametrize("corner, guess_fails, runs_made", [
+    ("typical", False, ["guess"]), ("typical", True, ["guess", "plain"]),
+    ("fast", False, ["guess", "plain"]), ("fast", True, ["guess", "plain"])])
+def test_ctl_deck_takes_the_guess_where_it_converges(monkeypatch, tmp_path, corner, guess_fails,
+                                                      runs_made):
+    fake = FakeCtl(guess_fails)
+    monkeypatch.setattr(blocks.spice, "run_file", fake)
+    settings = {"name": corner, "header": "header.spice", "netlist": "cells.spice"}
+    runs = Runs()
+    found = ctl_params(settings, tmp_path / "ctl", 7, 512, 0.55, [], runs)
+    assert sorted(fake.names) == runs_made
+    assert fake.most == (2 if corner == "fast" else 1)
+    assert found["r_filter_ohm"] == pytest.approx(12e3, rel=1e-6)
+    assert found["c_ctl_f"] == pytest.approx(0.44e-12, rel=1e-5)
+    assert (tmp_path / "ctl" / "model_ctl.txt").exists() != guess_fails
+
+
+def test_ctl_deck_fails_when_neither_form_converges(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks.spice, "run_file", FakeSpice(failing={"model_ctl"}))
+    settings = {"name": "fast", "header": "header.spice", "netlist": "cells.spice"}
+    with pytest.raises(spice.SimulationError):
+        ctl_params(settings, tmp_path / "ctl", 7, 512, 0.55, [], Runs())
