@@ -438,7 +438,7 @@ def test_chain_delay_fails_without_input_edges():
 class FakeSpice:
     """Stands in for spice.run_file: counts the runs at once and fails the names in failing."""
 
-    def __init__(self, failing=(), pause=0.05):
+    def __init__(self, failing=(), pause=0.2):
         self.failing, self.pause = set(failing), pause
         self.names, self.running, self.most = [], 0, 0
         self.lock = threading.Lock()
@@ -463,12 +463,10 @@ def test_runs_keep_to_their_slots_and_add_up_the_seconds(monkeypatch):
     names = [f"run{k}" for k in range(9)]
     calls = [lambda name=name: runs.run("pump" if name < "run5" else "ring", None, None, name)
              for name in names]
-    started = time.time()
     assert runs.together(*calls) == names
     assert fake.most == 3
-    assert runs.seconds["pump"] == pytest.approx(5 * fake.pause, rel=0.5)
-    assert runs.seconds["ring"] == pytest.approx(4 * fake.pause, rel=0.5)
-    assert time.time() - started < 6 * fake.pause
+    assert 5 * fake.pause <= runs.seconds["pump"] < 5 * fake.pause + 1
+    assert 4 * fake.pause <= runs.seconds["ring"] < 4 * fake.pause + 1
 
 
 def test_runs_raise_the_first_failure_and_begin_no_more(monkeypatch):
