@@ -58,18 +58,20 @@ SPUR_SETTLED = 2e-12
 SPUR_MIN_PERIODS = 16
 TRACKING_GEAR = 7
 
-# transistor run, started from the settling run's state at the window's first edge; the loop
-# closes between that edge and the next, which is the first one it corrects
+# transistor run, started from the settling run's state at the CAPTURE_FROM'th edge after close,
+# about twice the settling run's lock time; the loop closes between that edge and the next, which
+# is the first one it corrects
+CAPTURE_FROM = 90
 OPEN_TIME = 24e-9
 # the loop half's op fails at the fast corner with ctl preset at the lock ctl and converges at
 # the fit's first ctl, so a transistor run from the halves starts there and steps to the lock
 # ctl, which is within 0.1 mV 10 ns later; the whole deck's op fails at typical with that step
 PRESET_STEP = 1e-9
 CLOSE_AFTER = 4e-9
-TRANSISTOR_CYCLES = 12
+TRANSISTOR_CYCLES = 10
 SIGN_CYCLES = 8
-# the cross-check of the spur on the ring itself has 12 periods, against 16 for the datasheet's
-SPUR_CHECK_PERIODS = 12
+# the cross-check of the spur on the ring itself has 10 periods, against 16 for the datasheet's
+SPUR_CHECK_PERIODS = 10
 # the whole deck's op fails at the fast corner after about 6 minutes with every solver setting
 # tried, while its two halves converge, so that corner goes to the halves at once
 HALVES_FIRST = ("fast",)
@@ -461,8 +463,8 @@ def reference_edges(first, close):
 
 
 class Settling:
-    """The settling run, started in the background. Its state at the settled window's first
-    edge is written while it goes on, so the transistor run can start from it."""
+    """The settling run, started in the background. Its state at the CAPTURE_FROM'th edge after
+    close is written while it goes on, so the transistor run can start from it."""
 
     def __init__(self, pool, corner, folder, band, code, ctl, fit, bias):
         self.corner, self.folder, self.band, self.fit = corner, Path(folder), band, fit
@@ -474,7 +476,8 @@ class Settling:
         edges, start = reference_edges(first, close)
         self.close, self.edges = close, edges
         self.steady_edge = start + runs.PHASE_STEP_EDGE - STEADY_CYCLES
-        self.capture = edges[self.steady_edge + 1] + 1e-9
+        self.capture_edge = int(np.searchsorted(edges, close + CAPTURE_FROM * PERIOD))
+        self.capture = edges[self.capture_edge + 1] + 1e-9
         folder = self.folder
         folder.mkdir(parents=True, exist_ok=True)
         for name in ("capture.raw", "capture.done", "logic_state.txt"):
@@ -496,8 +499,8 @@ class Settling:
     def captured(self, poll=5.0):
         """Start of the transistor run: logic state, ctl and the phase error it corrects first.
 
-        The logic holds the state after the window's first edge and the dac its code, ctl is
-        taken where the transistor run closes, and the error is that of the next edge.
+        The logic holds the state after the capture edge and the dac its code, ctl is taken where
+        the transistor run closes, and the error is that of the next edge.
         """
         done = self.folder / "capture.done"
         while not done.exists():
@@ -512,18 +515,18 @@ class Settling:
         reference = measure.clock_edges(t, wave(data, "v(ref)"), level, start=self.close)
         divided = measure.clock_edges(t, wave(data, "v(div)"), level,
                                       start=self.close - PERIOD / 2)
-        nominal = self.edges[self.steady_edge]
+        nominal = self.edges[self.capture_edge]
         edge = reference[np.argmin(np.abs(reference - nominal))]
         if abs(edge - nominal) > PERIOD / 4:
-            raise BenchError("the window's first reference edge is missing from the capture")
+            raise BenchError("the capture edge is missing from the capture")
         times, errors = measure.phase_error(reference, divided)
         after = np.nonzero(times > edge + PERIOD / 2)[0]
         if after.size == 0:
-            raise BenchError("the capture ends before the edge after the window's first")
+            raise BenchError("the capture ends before the edge after the capture edge")
         state = logic_state(self.folder / "logic_state.txt", edge + PERIOD / 2)
         if abs(state.time - edge) > PERIOD / 4:
             raise BenchError(f"the logic's last clock before capture is at {state.time:g} s, "
-                             f"not at the window's first edge {edge:g} s")
+                             f"not at the capture edge {edge:g} s")
         return {"state": state, "ctl": float(np.interp(edge + CLOSE_AFTER, t, wave(data, "v(ctl)"))),
                 "error": float(errors[after[0]])}
 
