@@ -35,10 +35,14 @@ REFERENCE_PARAMS = LoopParams(reference_hz=REFERENCE)
 FIT_CTL = (0.45, 0.55, 0.65)
 DAC_CODES = (384, 640)
 
-# whole-deck fit: ring start-up, then each ctl for a settle and a count window
+# whole-deck fit: ring start-up, then each ctl for a settle and a count window, then one bench
+# edge with the divided clock's reference gated off, whose delay to the pfd the transistor run
+# takes out of its first edge
 FIT_START = 12e-9
 FIT_DWELL = 8e-9
 FIT_SETTLE = 2e-9
+PROBE_AFTER = 2e-9
+PROBE_TAIL = 1.5e-9
 
 # settling run: divided edges on the reference grid until the loop closes, and the reference
 # START_ERROR ahead of them from the first edge on
@@ -55,6 +59,7 @@ STEADY_FROM = 138
 STEADY_CYCLES = measure.LOCK_CYCLES
 STEPS_FROM = STEADY_FROM + STEADY_CYCLES - runs.PHASE_STEP_EDGE
 SPUR_SETTLED = 2e-12
+SPUR_AVERAGE = 16
 SPUR_MIN_PERIODS = 16
 TRACKING_GEAR = 7
 
@@ -108,14 +113,15 @@ def write_include(folder, corner, params, csparams, guess=None, top=TOP):
              f".include {spice.STDCELLS}",
              f".include {top}",
              f".include {BENCHES / 'behavioural/phase_oscillator.sp'}"]
-    values = {"period": PERIOD, "unbalance": 0, **params}
+    values = {"period": PERIOD, "unbalance": 0, "probe_at": 1, "hold_off": 1, **params}
     lines += [f".param {name}={value:.9g}" for name, value in values.items()]
     if (folder / OPERATING_POINT).exists():
         lines.append(f".include {folder / OPERATING_POINT}")
     elif guess:
         items = [f"v({node})={value:.6g}" for node, value in guess.items()]
         lines += [".nodeset " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
-    values = {"seeding": 0, "closing": 0, "vddl_value": corner["vddl"], "vdd_value": corner["vdd"],
+    values = {"seeding": 0, "closing": 0, "ref_delay": 0, "vddl_value": corner["vddl"],
+              "vdd_value": corner["vdd"],
               "half_vddl": corner["vddl"] / 2, "period": PERIOD, "width": PERIOD / 2 - 50e-12,
               "modulus": N, **csparams}
     lines += [f".csparam {name}={value:.9g}" for name, value in values.items()]
@@ -385,13 +391,15 @@ def fit_oscillator(corner, folder, band, code, bias, whole=True):
     whole False takes the op of the deck's halves at once.
     """
     times = (FIT_START + FIT_DWELL, FIT_START + 2 * FIT_DWELL)
-    stop = FIT_START + 3 * FIT_DWELL
+    end = FIT_START + 3 * FIT_DWELL
+    probe = end + PROBE_AFTER
+    params = {**settings(band, FIT_CTL, times), "hold_off": end, "probe_at": probe}
     Path(folder).mkdir(parents=True, exist_ok=True)
     compile_logic(folder, code)
     guess = whole_deck_guess(corner, bias)
-    seeded = seed_whole("loop_transistor.sp", folder, corner, settings(band, FIT_CTL, times),
-                       {"t_open": stop, "t_step": STEP, "t_stop": stop, "fit_from": 0,
-                        "start_error": 0}, code, guess, guess, whole)
+    seeded = seed_whole("loop_transistor.sp", folder, corner, params,
+                        {"t_open": probe + PROBE_TAIL, "t_step": STEP, "t_stop": probe + PROBE_TAIL,
+                         "fit_from": 0, "start_error": 0}, code, guess, guess, whole)
     log = run("loop_transistor.sp", folder, "fit")
     data = spice.read_raw(Path(folder) / "loop.raw")
     t = wave(data, "time")
@@ -407,7 +415,11 @@ def fit_oscillator(corner, folder, band, code, bias, whole=True):
             raise BenchError(f"the ring does not run at ctl preset {FIT_CTL[i]} V")
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
         controls.append(two_run.mean_value(t, wave(data, "v(ctl)"), start, stop))
-    span = divided[divided >= FIT_START]
+    arrivals = crossings(t, wave(data, "v(xtop.ref)"), corner["vddl"] / 2, "rise")
+    arrivals = arrivals[arrivals > probe]
+    if arrivals.size == 0 or arrivals[0] > probe + PROBE_TAIL / 2:
+        raise BenchError("the bench edge at the end of the fit run did not reach the pfd")
+    span = divided[(divided >= FIT_START) & (divided <= end)]
     if span.size >= 2:
         counts = two_run.ring_counts(t, differential, span)
     else:
@@ -419,7 +431,8 @@ def fit_oscillator(corner, folder, band, code, bias, whole=True):
     steps, seconds = steps_of(log)
     return {"log_f0": log_f0, "slope": slope, "curve": curve, "controls": controls,
             "frequencies": frequencies, "counts": counts, "steps": steps, "seconds": seconds,
-            "op_halves": int(seeded == "halves"), "point": operating_point(folder)}
+            "op_halves": int(seeded == "halves"), "point": operating_point(folder),
+            "ref_delay": float(arrivals[0] - probe)}
 
 
 def ctl_of(frequency, fit):
@@ -487,14 +500,19 @@ class Settling:
         compile_logic(folder, code)
         csparams = {"t_step": STEP, "t_stop": edges[-1] + PERIOD / 2, "t_max": SETTLE_MAX_STEP,
                     "release": SETTLE_EDGE + 4e-9, "close": close, "t_capture": self.capture}
+        self.job = pool.submit(self.start, params, csparams, bias)
+
+    def start(self, params, csparams, bias):
+        folder = self.folder
         try:
-            seed("loop_settling.sp", folder, corner, params, csparams, prefixed("xbias.", bias))
+            seed("loop_settling.sp", folder, self.corner, params, csparams,
+                 prefixed("xbias.", bias))
         except spice.SimulationError as error:
             print(f"settling: the deck's op failed, so it starts from the fit run's: "
                   f"{str(error).splitlines()[0]}", file=sys.stderr)
-            write_point(folder, settling_point(fit["point"]))
-            write_include(folder, corner, params, csparams)
-        self.job = pool.submit(run, "loop_settling.sp", folder, "settling")
+            write_point(folder, settling_point(self.fit["point"]))
+            write_include(folder, self.corner, params, csparams)
+        return run("loop_settling.sp", folder, "settling")
 
     def captured(self, poll=5.0):
         """Start of the transistor run: logic state, ctl and the phase error it corrects first.
@@ -562,8 +580,12 @@ class Settling:
         result["window_gear_min"] = min(gears)
         result["steady"] = int(min(gears) == TRACKING_GEAR)
 
-        # spur from ctl through the fitted law, over whole periods once the error has settled
-        settled = measure.settled_from(times, errors, static, SPUR_SETTLED, close, window[-1])
+        # spur from ctl through the fitted law, over whole periods once the close transient has
+        # settled, which the error's mean over SPUR_AVERAGE cycles shows through the limit cycle
+        kept = times < window[-1] + PERIOD / 2
+        average = np.convolve(errors[kept], np.ones(SPUR_AVERAGE) / SPUR_AVERAGE, "valid")
+        settled = measure.settled_from(times[kept][:average.size], average, static, SPUR_SETTLED,
+                                       close, window[-1])
         periods = int(round((window[-1] - settled) / PERIOD)) + 1
         result["spur_settled_us"] = (settled - close) * 1e6
         result["spur_periods"] = periods
@@ -634,33 +656,52 @@ def step_errors(params, measured):
 
 # transistor run
 
-def transistor_run(corner, folder, band, start, guess, bias, whole=True):
-    """The whole deck from its assembled operating point, closed on the settling run's state.
+class Transistor:
+    """The whole deck closed on the settling run's state.
 
-    start is the settling run's capture: the logic holds its state and the dac its code until
-    close, ctl is preset to its level and the reference comes its phase error after the divided
-    edge. guess is the fit run's initial state, the same deck at another ctl and code, as the
-    starting guess of the whole deck's op. The halves take the fit run's own guess, since with
-    every node of the fit's state as a nodeset the loop half fails at the fast corner, and their
-    ctl preset starts at the fit's first ctl and steps to the lock ctl. whole False goes to the
-    halves at once, as where the fit run needed them.
+    Its operating point is taken while the settling run goes on, with ctl preset where the fit
+    puts the lock. d_cosim has no outputs at the operating point and ctl is held by the preset
+    switch, so the op needs neither the state nor the final ctl, and the transient starts from
+    it with ctl preset at the settling run's level, which the switch reaches within a few ns of
+    the 24 ns open-loop start. guess is the fit run's initial state, the same deck at another ctl
+    and code, as the starting guess of the whole deck's op. The halves take the fit run's own
+    guess, since with every node of the fit's state as a nodeset the loop half fails at the fast
+    corner, and their ctl preset starts at the fit's first ctl and steps to the lock ctl. whole
+    False goes to the halves at once, as where the fit run needed them.
     """
-    state, ctl = start["state"], start["ctl"]
-    stop = OPEN_TIME + 2.5 * PERIOD + (TRANSISTOR_CYCLES + 0.3) * PERIOD
-    Path(folder).mkdir(parents=True, exist_ok=True)
-    compile_logic(folder, state.code, state)
-    stepped = settings(band, (FIT_CTL[0], ctl, ctl), (PRESET_STEP, 2 * PRESET_STEP))
-    seeded = seed_whole("loop_transistor.sp", folder, corner, settings(band, (ctl, ctl, ctl)),
-                        {"closing": 1, "t_open": OPEN_TIME, "t_step": STEP, "t_stop": stop,
-                         "fit_from": OPEN_TIME - 12e-9, "start_error": start["error"]},
-                        state.code, guess, whole_deck_guess(corner, bias), whole, stepped)
-    log = run("loop_transistor.sp", folder, "transistor")
-    printed = spice.figures(log)
-    if "close" not in printed or "first" not in printed:
-        raise BenchError("the transistor run printed no closing time")
-    data = spice.read_raw(Path(folder) / "loop.raw")
-    steps, seconds = steps_of(log)
-    return data, printed["close"], printed["divided"], steps, seconds, int(seeded == "halves")
+
+    def __init__(self, corner, folder, band, ctl, code, ref_delay, guess, bias, whole=True):
+        self.corner, self.folder, self.band = corner, Path(folder), band
+        self.stop = OPEN_TIME + 2.5 * PERIOD + (TRANSISTOR_CYCLES + 0.3) * PERIOD
+        self.csparams = {"closing": 1, "t_open": OPEN_TIME, "t_step": STEP, "t_stop": self.stop,
+                         "fit_from": OPEN_TIME - 12e-9, "start_error": 0, "ref_delay": ref_delay}
+        self.folder.mkdir(parents=True, exist_ok=True)
+        compile_logic(self.folder, code)
+        seeded = seed_whole("loop_transistor.sp", self.folder, corner, self.presets(ctl, True),
+                            self.csparams, code, guess, whole_deck_guess(corner, bias), whole,
+                            self.presets(ctl, False))
+        self.halves = seeded == "halves"
+
+    def presets(self, ctl, whole):
+        if whole:
+            return settings(self.band, (ctl, ctl, ctl))
+        return settings(self.band, (FIT_CTL[0], ctl, ctl), (PRESET_STEP, 2 * PRESET_STEP))
+
+    def run(self, start):
+        """Transient from start, the settling run's capture: the logic holds its state and the
+        dac its code until close, ctl is preset to its level and the reference comes its phase
+        error after the divided edge."""
+        state = start["state"]
+        compile_logic(self.folder, state.code, state)
+        write_include(self.folder, self.corner, self.presets(start["ctl"], not self.halves),
+                      {**self.csparams, "start_error": start["error"]})
+        log = run("loop_transistor.sp", self.folder, "transistor")
+        printed = spice.figures(log)
+        if not {"close", "first", "divided", "late"} <= printed.keys():
+            raise BenchError("the transistor run printed no closing time")
+        data = spice.read_raw(self.folder / "loop.raw")
+        steps, seconds = steps_of(log)
+        return data, printed, steps, seconds, int(self.halves)
 
 
 def judge(data, corner, close):
@@ -728,7 +769,7 @@ def main():
                        fit_count_ok=int(two_run.count_ok(fit["counts"], N)),
                        preset_code=code, preset_ctl_v=ctl_for(code, law),
                        fit_seconds_per_step=fit["seconds"] / fit["steps"],
-                       fit_op_halves=fit["op_halves"])
+                       fit_op_halves=fit["op_halves"], fit_ref_delay_ps=fit["ref_delay"] * 1e12)
         for control, frequency in zip(fit["controls"], fit["frequencies"]):
             figures[f"fit_ctl{control * 1000:03.0f}_ghz"] = frequency / 1e9
 
@@ -736,19 +777,22 @@ def main():
         # the model's block runs beside both
         settling = Settling(pool, corner, root / "settling", band, code, ctl_for(code, law), fit,
                             bias)
+        transistor_deck = Transistor(corner, root / "transistor", band, ctl_for(code, law), code,
+                                     fit["ref_delay"], operating_point(root / "fit"), bias,
+                                     whole=not fit["op_halves"])
         start = settling.captured()
         blocks_job = pool.submit(measure_blocks, corner, root / "blocks")
         figures.update(transistor_start_code=start["state"].code,
                        transistor_start_gear=start["state"].gear,
                        transistor_start_ctl_v=start["ctl"],
                        transistor_start_error_ps=start["error"] * 1e12)
-        data, close, divided, steps, seconds, halves = transistor_run(
-            corner, root / "transistor", band, start, operating_point(root / "fit"), bias,
-            whole=not fit["op_halves"])
-        transistor = judge(data, corner, close)
+        data, printed, steps, seconds, halves = transistor_deck.run(start)
+        transistor = judge(data, corner, printed["close"])
         figures.update({f"transistor_{name}": value for name, value in transistor.items()})
         figures.update(transistor_steps=steps, transistor_seconds_per_step=seconds / steps,
-                       transistor_open_ghz=N / divided / 1e9, transistor_op_halves=halves)
+                       transistor_open_ghz=N / printed["divided"] / 1e9,
+                       transistor_first_edge_late_ps=printed["late"] * 1e12,
+                       transistor_op_halves=halves)
 
         found, step_run = settling.result()
         figures.update({f"settling_{name}": value for name, value in found.items()})

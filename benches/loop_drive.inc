@@ -35,7 +35,7 @@ rs_cp_en cp_en_s cp_en 1k
 
 * events that the control block moves, a delay of 1 s keeps a source at its first level
 vclose close_s 0 pulse(0 {vddl} 1 50p 50p 1 2)
-vref ref_s 0 pulse(0 {vddl} 1 50p 50p {period / 2 - 50p} {period})
+vref ref_s 0 pulse(0 {vddl} {probe_at} 50p 50p {period / 2 - 50p} {period})
 
 * ctl preset through an hv nmos switch, released before the loop closes
 vctl ctl_set 0 pwl(0 {ctl_a} {t_b} {ctl_a} {t_b + 200p} {ctl_b} {t_c} {ctl_b} {t_c + 200p} {ctl_c})

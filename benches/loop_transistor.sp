@@ -24,7 +24,7 @@ xkick_n kick_b ck_n0 cap_cmim w=1.8u l=1.8u
 
 * until the loop closes the reference is the divided clock through two kit buffers, which keeps
 * the pfd and pump in lock-like pulses, then hold falls and the bench clock takes over
-vhold hold_s 0 pulse({vddl} 0 1 50p 50p 1 2)
+vhold hold_s 0 pulse({vddl} 0 {hold_off} 50p 50p 1 2)
 xdelay_a div_a div_clk vddl 0 sg13g2_buf_1
 xdelay_b div_b div_a vddl 0 sg13g2_buf_1
 xgate div_ref div_b hold_s vddl 0 sg13g2_and2_1
@@ -56,7 +56,8 @@ else
     meas tran edge when v(xtop.div)=$&half_vddl rise=last
     let divided = (ring_b - ring_a) / 32 * modulus
     let release = edge + divided + 3n
-    let first = edge + 2 * divided - start_error
+    * ref_delay, measured at the end of the fit run, is the bench edge's way to the pfd
+    let first = edge + 2 * divided - start_error - ref_delay
     let check = first + 2n
     alter @vref[pulse] = [ 0 $&vddl_value $&first 50p 50p $&width $&period ]
     alter @vhold[pulse] = [ $&vddl_value 0 $&release 50p 50p 1 2 ]

@@ -160,7 +160,7 @@ def spur_dbc(t, v, start, stop, offset=SPUR_OFFSET, min_bins=SPUR_MIN_BINS):
     count = int((stop - start) / step)
     if min_bins < 2 * SPUR_PEAK_BINS + 1:
         raise ValueError("the sidebands must clear the carrier's main lobe")
-    if count * step * offset < min_bins:
+    if (stop - start) * offset < min_bins - 1e-3:
         raise WaveformError("window too short to resolve the sidebands")
     uniform = start + step * np.arange(count)
     samples = np.interp(uniform, t, v)
