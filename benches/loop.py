@@ -51,6 +51,11 @@ PROBE_TAIL = 1.5e-9
 SETTLE_EDGE = 2.75 * PERIOD
 START_ERROR = 200e-12
 SETTLE_MAX_STEP = 250e-12
+# the phase oscillator's divided edge is a steep function of its phase, and a 250 ps time step can
+# jump across it and move it by up to 20 ps, so PWL corners every 10 ps within 150 ps of each
+# reference edge bound the step wherever a divided edge can fall in the settled and step runs
+COMB_HALF_WIDTH = 150e-12
+COMB_SPACING = 10e-12
 
 # the integral path reaches its tracking gear within about 105 cycles of close and the error
 # settles within 2 ps by about 140 at every corner (model), so the settled window holds the 32
@@ -475,6 +480,16 @@ def reference_edges(first, close):
     return np.concatenate((grid[:start], steps)), start
 
 
+def breakpoint_comb(edges, half_width=COMB_HALF_WIDTH, spacing=COMB_SPACING):
+    """PWL text with a corner every spacing within half_width of each edge, at 0 and 1 mV."""
+    offsets = spacing * np.arange(-round(half_width / spacing), round(half_width / spacing) + 1)
+    times = (np.asarray(edges, dtype=float)[:, None] + offsets[None, :]).ravel()
+    if not np.all(np.isfinite(times)) or times[0] <= 0 or np.any(np.diff(times) <= 0):
+        raise BenchError("the comb's edges must be positive and further apart than its width")
+    values = 1e-3 * (np.arange(times.size) % 2)
+    return "pwl(0 0 " + " ".join(f"{t:.9e} {v:g}" for t, v in zip(times, values)) + ")"
+
+
 class Settling:
     """The settling run, started in the background. Its state at the CAPTURE_FROM'th edge after
     close is written while it goes on, so the transistor run can start from it."""
@@ -496,7 +511,8 @@ class Settling:
         for name in ("capture.raw", "capture.done", "logic_state.txt"):
             (folder / name).unlink(missing_ok=True)
         (folder / "reference.inc").write_text(
-            f"vref_steps ref_steps 0 {clock_pwl(edges, PERIOD, corner['vddl'])}\n")
+            f"vref_steps ref_steps 0 {clock_pwl(edges, PERIOD, corner['vddl'])}\n"
+            f"vcomb comb 0 {breakpoint_comb(edges)}\nrcomb comb 0 1k\n")
         compile_logic(folder, code)
         csparams = {"t_step": STEP, "t_stop": edges[-1] + PERIOD / 2, "t_max": SETTLE_MAX_STEP,
                     "release": SETTLE_EDGE + 4e-9, "close": close, "t_capture": self.capture}

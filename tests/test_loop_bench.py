@@ -193,3 +193,23 @@ def test_law_frequency_of_a_known_law():
     assert frequency[0] == pytest.approx(3.2e9)
     assert frequency[1] == pytest.approx(3.2e9 * np.exp(-0.05 + 0.001))
     assert frequency[2] == pytest.approx(3.2e9 * np.exp(-0.15 + 0.009))
+
+
+# time-step comb of the settling run
+
+def test_comb_corners_around_each_edge():
+    text = loop.breakpoint_comb([10e-9, 20e-9], half_width=30e-12, spacing=10e-12)
+    numbers = [float(word) for word in text[len("pwl("):-1].split()]
+    times = numbers[2::2]
+    assert numbers[:2] == [0.0, 0.0]
+    assert times == pytest.approx([9.97e-9, 9.98e-9, 9.99e-9, 10e-9, 10.01e-9, 10.02e-9, 10.03e-9,
+                                   19.97e-9, 19.98e-9, 19.99e-9, 20e-9, 20.01e-9, 20.02e-9,
+                                   20.03e-9], abs=1e-15)
+    assert set(numbers[3::2]) == {0.0, 1e-3}
+
+
+@pytest.mark.parametrize("edges", [[10e-9, 10.05e-9], [20e-9, 10e-9], [0.0, 10e-9],
+                                   [10e-9, np.nan]])
+def test_comb_refuses_edges_closer_than_its_width(edges):
+    with pytest.raises(loop.BenchError):
+        loop.breakpoint_comb(edges, half_width=30e-12, spacing=10e-12)
