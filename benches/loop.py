@@ -53,14 +53,14 @@ START_ERROR = 200e-12
 SETTLE_MAX_STEP = 250e-12
 # the phase oscillator's divided edge is a steep function of its phase, and a 250 ps time step can
 # jump across it and move it by up to 20 ps, so PWL corners every 10 ps within 150 ps of each
-# reference edge bound the step wherever a divided edge can fall in the settled and step runs
+# reference edge of the step run bound the step wherever its divided edges fall
 COMB_HALF_WIDTH = 150e-12
 COMB_SPACING = 10e-12
 
-# the integral path reaches its tracking gear within about 105 cycles of close and the error
-# settles within 2 ps by about 140 at every corner (model), so the settled window holds the 32
-# cycles from STEADY_FROM, and the model's step run follows it
-STEADY_FROM = 138
+# the integral path reaches its tracking gear 77 to 102 cycles after close (settling runs at fast
+# and slow), so the settled window holds the 32 cycles from STEADY_FROM, and the model's step run
+# follows it
+STEADY_FROM = 120
 STEADY_CYCLES = measure.LOCK_CYCLES
 STEPS_FROM = STEADY_FROM + STEADY_CYCLES - runs.PHASE_STEP_EDGE
 SPUR_SETTLED = 2e-12
@@ -512,7 +512,7 @@ class Settling:
             (folder / name).unlink(missing_ok=True)
         (folder / "reference.inc").write_text(
             f"vref_steps ref_steps 0 {clock_pwl(edges, PERIOD, corner['vddl'])}\n"
-            f"vcomb comb 0 {breakpoint_comb(edges)}\nrcomb comb 0 1k\n")
+            f"vcomb comb 0 {breakpoint_comb(edges[start:])}\nrcomb comb 0 1k\n")
         compile_logic(folder, code)
         csparams = {"t_step": STEP, "t_stop": edges[-1] + PERIOD / 2, "t_max": SETTLE_MAX_STEP,
                     "release": SETTLE_EDGE + 4e-9, "close": close, "t_capture": self.capture}
