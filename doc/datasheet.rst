@@ -167,11 +167,16 @@ the mismatch figures from seeds 1 to N of the same deck with the kit's mismatch 
 
 The threshold after a 1 lies 1 to 2 ps above the threshold after a 0. Near the decision point
 ``bb`` can take up to 2.1 ns to settle at slow, and ``pll_ctrl`` reads it at the next reference
-edge. Runs with mismatch in one part at a time give 4.4 ps sigma from the PFD and 5.0 ps from the
-sampler at typical, most of it from the 0.6/0.4 um input inverters, so the mismatch row is not met
-at typical and slow. A 6.8 um k driver centred the nominal offset within 3 ps at every corner, but
-with it the settling deck of the loop bench found no operating point at slow and fast, so the cell
-keeps its 5 um driver.
+edge. A budget of 1-sigma shifts of each device's threshold, mobility, width and length in a
+one-edge testbench, which reproduces the 30 mismatch samples within 0.5 ps, puts most of the
+spread on the 0.6/0.4 um input inverters of the PFD's divider input and the sampler's reference
+input (2.7 ps sigma each), on the PFD's fd inverter (2.3 ps) and on the minimum-length pMOS that
+raise the divider path's flop output and ``dn`` (1.4 to 2.3 ps), where the kit's absolute 2 nm
+length spread dominates. Sized for matching from that budget, with those devices 2 to 4 times wider
+and the rising-edge pMOS 0.2 um long in the PFD, the replica and the sampler's first stages, the row
+read -11.9/+11.5 ps at typical, -17.3/+15.8 ps at slow and -5.7/+10.9 ps at fast (30 seeds each).
+With that sampler the loop bench's fit run found no operating point for the loop half at fast, so
+the cell keeps its earlier sizes and the row stays open (``doc/failures.rst``).
 
 Divider
 -------
@@ -213,9 +218,16 @@ Closed loop
 
 The loop bench closes the PLL at N = 32 in the two-run form of ``doc/simulation_time.rst``. The
 settling run starts from the band and DAC code that the ring fit predicts, with ``ctl`` preset and a
-200 ps phase error, and takes the model's phase and frequency steps after 85 cycles. The transistor
-run starts from the settled state with a 30 ps error. Static phase, spur and power are from the
-transistor run (schematic with estimated wire loads).
+200 ps phase error. Its static phase is the mean error over the 32 cycles before the model's step
+run, which starts 162 cycles after close, and the bench checks that the integral path sits at its
+tracking gear there. The reference spur is taken from the settling run's ``ctl`` through the fitted
+oscillator law, over whole reference periods from the edge where the error's 16-cycle mean has
+come within 2 ps of the static phase to the phase step, at least 16 periods. The transistor run
+starts from the settling run's whole integral state, ``ctl`` and phase error at its 90th cycle
+after close and runs ten closed cycles. It shows the count of 32 ring cycles in every divided
+period and the correction's sign, which is the slope of the ``ctl`` steps across its first eight
+pump pulses against their phase errors. Its ring spectrum gives a cross-check of the spur, and its
+supplies give the power (schematic with estimated wire loads).
 
 The figures below come from the loop bench in the clean-clone sign-off run of commit b01cbe7
 (``.ci/run``), schematic with estimated wire loads. At fast the whole deck's operating point fails,

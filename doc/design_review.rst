@@ -4,7 +4,9 @@ Design review
 The plan was reviewed against the specification before any block was designed, by reading and
 arithmetic. A second reading of the plan added findings 12 to 15, and a review of the first closed
 loop, which read every netlist, the benches and a sign-off run, added findings 16 to 19, the
-model testbench of the logic found finding 20, and the loop at the fast corner finding 21. Each finding below is a concrete
+model testbench of the logic found finding 20, and the loop at the fast corner finding 21. A review
+of the loop at every corner, which read the netlists, the loop and model benches and the sign-off
+run of 652fef5, added findings 22 to 28. Each finding below is a concrete
 failing case of the plan as it stood, with the fix that the design carries and the test or run that
 covers it. A test that belongs to a part not built yet is listed in ``signoff/pending`` under the key
 given here.
@@ -180,4 +182,69 @@ given here.
        transient starts from it as ``.ic``. The halves of the transistor run start with ``ctl`` at the
        fit's first preset and step it to the settled level 1 ns in.
      - ``loop`` bench at every corner (``fit_op_halves``, ``transistor_op_halves``)
+   * - 22
+     - The transistor run loaded the rounded code with the fraction cleared and started 30 ps off.
+       In 18 cycles the tracking gear moved at most 0.56 LSB (about 10 ps of phase a LSB), so at slow
+       it settled at 13.8 ps, the fitted law's error held by the proportional path, and
+       ``static_phase_loop`` read 13.7 ps.
+     - high
+     - The transistor run starts from the settling run's whole integral state, ``ctl`` and phase
+       error. ``static_phase_loop`` is the settling run's mean error over 32 cycles at the tracking
+       gear, whose PFD, pump, sampler, DAC and filter are transistors. The transistor run's own mean
+       error is printed beside it.
+     - ``loop`` bench at every corner (``settling_static_phase_ps``, ``settling_steady``,
+       ``transistor_mean_error_ps``); ``tests/test_loop_logic.py`` for the held state
+   * - 23
+     - ``sign_ok`` compared ``ctl`` before close with the last period, after the correction had died
+       away, and its code test could fail a correct loop by one modulator LSB.
+     - medium
+     - The sign is the slope of the ``ctl`` steps across the first eight pump pulses against their
+       phase errors, which must be negative, with the errors held within the lock bound.
+     - ``tests/test_two_run.py`` with pulse trains of both signs and swapped ``up`` and ``dn``;
+       ``loop`` bench ``transistor_sign_ok``
+   * - 24
+     - The spur window opened at close, while the pump still removed the forced error.
+     - medium
+     - The spur comes from the settling run's ``ctl`` through the fitted law over whole periods from
+       the edge where the error's 16-cycle mean is within 2 ps of the static phase, at least 16
+       periods. The transistor run's ring spectrum is printed as a cross-check.
+     - ``tests/test_measure.py`` known FM sidebands from Bessel functions, both sides; ``loop``
+       bench ``reference_spur``
+   * - 25
+     - The sampler offset under mismatch reached -34.2/+23.1 ps (3 sigma, 30 samples) at slow from
+       minimum-size devices in the replica and PFD paths, so the static phase goal read 47.9 ps
+       against 20.
+     - high
+     - Not fixed yet. A budget of 1-sigma shifts per device found the input inverters, the fd
+       inverter and the minimum-length rising-edge pMOS. Sized for matching from it the row was met
+       at every corner, but with that sampler the loop half's operating point fails at fast, so the
+       cell keeps its earlier sizes until the loop decks' operating point is made robust.
+     - ``sampler`` bench, 30 samples at every corner (pending: ``sampler_offset``)
+   * - 26
+     - At slow the settling run took the model's steps at gear 6 while its integral path still
+       removed a frequency error, and the model rows read 23.3 and 48.6 %.
+     - medium
+     - The step run starts 162 cycles after close, after 32 cycles at the tracking gear, which the
+       bench checks (``settling_steady``).
+     - ``loop`` bench rows ``model_phase_step`` and ``model_frequency_step`` at every corner
+   * - 27
+     - Nothing in the sign-off held the bias cell's start-up, and the larger decks' operating points
+       depend on their starting guess at -40 C.
+     - medium
+     - The ``bias`` bench ramps ``vdda`` and ``en`` over 5 us with every pin on its block's diode
+       load. ``bias_startup`` holds the settling within 1 % to 1 us, half the sequencer's 2 us
+       wait, and ``bias_vbg`` holds ``vbg`` to 1.0 to 1.1 V. Each retry that stays for an operating
+       point is listed in ``doc/failures.rst``.
+     - ``bias`` bench rows ``bias_startup`` and ``bias_vbg`` at every corner;
+       ``tests/test_bias.py``
+   * - 28
+     - The clean-clone sign-off run took 78 of CI's 120 minutes, 56 of them the loop bench at fast
+       and 22 the model bench rerun under the planted pump fault, before the drawn ring and the
+       logic flow are added.
+     - medium
+     - The loop bench runs its settling and transistor runs side by side (the transistor run starts
+       from a state that the settling run writes while it goes on), takes the transistor op while
+       the settling run runs and goes to the deck's halves at once at fast. The model bench runs its
+       independent block decks side by side.
+     - ``doc/simulation_time.rst`` from the clean-clone run
 

@@ -29,6 +29,13 @@ DC sweeps landed on a false state
    3 % high. The bench now takes a fresh operating point at every pin voltage and temperature, and
    other benches read this cell from operating points or transients.
 
+Bandgap settles 0.7 us after a supply ramp at slow
+   With ``vdda`` and ``en`` ramped together over 5 us, ``vbg`` is 0.909 V at the ramp's end at slow
+   and comes within 1 % of its final value 0.71 us later, set by the amplifier's 1 MHz loop with
+   its 1.9 pF compensation. It is within 1 % by the ramp's end at typical and fast. The sequencer
+   waits 200 reference cycles (2 us) after ``en_bias``, and ``bias_startup`` holds the settling to
+   half of that.
+
 Loose tolerance hid the bandgap's drift
    At the default ``reltol`` the output moved by +/-12 mV between points of a temperature sweep. The
    static deck runs at ``reltol=1e-5``.
@@ -312,6 +319,82 @@ Settling deck without an operating point at typical
    ``ctl``. Where the settling deck's own op fails, it now starts from the fit run's op of the whole
    deck as ``.ic``, renamed to the settling deck's nodes, without the ring's and the divider's.
 
+Transistor run held away from its lock point
+   The transistor run loaded the rounded settled code with the accumulator's fraction cleared and
+   started 30 ps off the settled phase. In its 18 cycles the tracking gear moved the code by at most
+   0.56 LSB, about 6 ps of proportional-path phase, so its last cycles held the rounding and the
+   fitted law's error. At slow the static phase read 13.7 ps where the settling run read -1.1 ps.
+   The transistor run now starts from the settling run's state at its 90th cycle after close: the
+   logic is compiled with the accumulator, modulator residue, gear and last decision, which it holds
+   until the loop closes, the DAC keeps that cycle's code, ``ctl`` is preset to the settling run's
+   level and the reference comes that run's phase error after the divided edge. ``loop_logic``
+   traces the integral path's state at every clock into ``logic_state.txt``, and the settling deck
+   writes its waveforms so far and goes on, so the transistor run starts while the settling run
+   still runs. Static phase comes from 32 cycles of the settling run at the tracking gear.
+
+Correction sign read after it had died away
+   The sign test compared ``ctl`` before close with ``ctl`` in the last period, when the 30 ps had
+   decayed to well under 1 ps, so it saw the preset against the settled level, and its code test
+   could fail a correct loop by one modulator step. The sign now comes from the first eight pump
+   pulses after close. ``ctl`` is read 30 ps before the first rise of ``up`` or ``dn`` and 30 ps
+   after the later fall, and the slope of these steps against the phase errors must be negative.
+   A constant charge, such as the pump's mismatch, falls into the fit's intercept. The errors must
+   also stay within the 20 ps lock bound.
+
+Spur taken inside the close transient
+   The spur window opened at close, while the pump still removed the forced 30 ps and the preset
+   switch had just opened. The spur now comes from the settling run's ``ctl`` through the fitted law,
+   over whole reference periods from the edge at which the error's 16-cycle mean has come within
+   2 ps of the static phase to the phase step. The plain error dithers by 2 to 3 ps at the tracking
+   gear, so a bound on each cycle's error never let the window open. The transistor run's ring
+   spectrum over its last 10 periods is printed beside it.
+
+First bench edge kicked the loop before close
+   The transistor deck measures the first bench reference edge at the PFD and moves the later ones
+   by that delay, so the first edge itself came about 150 ps late (-154 ps at typical, -121 ps at
+   fast), and its pump pulse and sampler decision disturbed the start by about 6 ps. The fit run now
+   gates off the divided clock's reference after its last window and sends one bench edge, whose
+   delay to the PFD the transistor run takes out of its first edge.
+
+Model steps taken during acquisition
+   At slow the settling run took the phase and frequency steps 85 cycles after close, at gear 6,
+   while its integral path still removed a frequency error, and the model rows read 23.3 and 48.6 %.
+   The model reaches the tracking gear 91 to 105 cycles after close and settles within 2 ps by 141.
+   The step run now starts 162 cycles after close, after 32 cycles at the tracking gear, which the
+   bench checks.
+
+Divided edge moved by the time step
+   With the step run taken after the tracking gear, the slow corner still missed the phase-step row
+   (23.6 %), because the settling run's error at the step edge read -77.7 ps for a 60 ps step and the
+   model's -61.1 ps. The phase oscillator's divided edge came 16 ps early against its own phase node
+   at that edge. The edge is a steep function of the phase, and where it falls away from a reference
+   edge, which holds a PWL corner, a 77 ps time step jumped across it. A test deck of the oscillator
+   alone moved its edge by up to 24 ps with a corner 100 ps away, and not at all with the corner on
+   the edge. The settling run now carries a PWL source with corners every 10 ps within 150 ps of
+   each reference edge, which bounds the step wherever a divided edge falls once the loop has
+   settled, for about 13 % more steps. Tighter ``reltol`` also cured it in the test deck, but for the
+   whole run, and ngspice does not take a new ``reltol`` after ``resume``.
+
+A stop condition fired again after resume
+   ngspice's ``stop when`` stays armed after ``resume``, so a deck that writes its waveforms at the
+   capture and resumes stops again at the next time point. The settling deck deletes the condition
+   before it resumes.
+
+Retries that stay in the benches
+   These retries are kept, each because the deck's operating point depends on the corner or the
+   design in a way not mended yet. The root of the loop decks' ones is the bias cell's bandgap npn
+   at -40 C, whose op depends on the starting guess.
+
+   - Loop bench: the whole deck's op, or else the ops of its two halves (typical and slow converge
+     whole, fast goes to the halves at once because its whole op fails after 6 minutes).
+   - Loop bench: the settling deck's own op, or else the fit run's op renamed to its nodes (the
+     settling deck's op failed at typical in some runs).
+   - Model bench: the ctl deck with the pump's starting guess, or else without it (at fast both
+     start at once, because the good pump needs the guess there and a weak pump fails with it).
+   - Phases bench: further source-stepping settings where the op or a time step fails.
+   - Pump bench: a second maximum time step where a transient stops with a time step too small at
+     a PWL breakpoint.
+
 Divider
 -------
 
@@ -429,6 +512,24 @@ Sampler offset spread under mismatch
    At typical the spread comes about equally from the PFD's divider path and the sampler's ten
    0.6/0.4 um front devices. Widening the front inverters, the PFD's input inverter and its dummy is
    the next step and is not made.
+
+Sampler offset spread from minimum-size devices
+   Under mismatch the sampler offset read -24.3/+13.9 ps (mean -/+ 3 sigma, 30 samples) at typical
+   and missed the row at slow. A linear budget from 1-sigma shifts of each device's threshold,
+   mobility, width and length in a one-edge testbench, which reproduces the 30 samples within
+   0.5 ps, put 2.7 ps sigma on each of the 0.4 um input inverters of the PFD's divider input and the
+   sampler's reference input, 2.3 ps on the PFD's fd inverter and 1.4 to 2.3 ps on the
+   minimum-length pMOS that raise qd and dn, where the kit's 2 nm length spread dominates. With the
+   input inverters, flop output inverters, output pre-drivers and sampler fronts 2 to 4 times wider
+   and the pMOS on the rising edges of the divider path, its replica and the sampler's first stages
+   0.2 um long, the row read -11.9/+11.5 ps at typical, -17.3/+15.8 ps at slow and -5.7/+10.9 ps at
+   fast, with nominal offsets within 3 ps (attempt 1). The pump testbench then needed the sampler's
+   input inverter on ``ref`` to balance the PFD's wider copy of it on ``div``. With that sampler the
+   loop bench's fit run found no operating point for the loop half at fast, reported at the
+   bandgap npn with NaN in the sampler's nodes, while the new PFD with the old sampler converged.
+   Moving the sampler's nodesets to the state the op reaches and putting back any one group of its
+   devices did not help. The PFD and the sampler keep their earlier sizes until the loop decks'
+   operating point no longer depends on the starting guess.
 
 Random jitter
 -------------

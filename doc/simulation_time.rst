@@ -15,15 +15,19 @@ buffers as transistors, with the integral path in d_cosim. The ring and divider 
 phase-domain block (``benches/behavioural/phase_oscillator.sp``). It integrates the phase of the
 divided clock from ``ctl`` and emits only the divided clock, so no GHz waveform sets the time step.
 Its law of frequency against ``ctl`` is fitted at the corner, in the chosen band, from the whole
-transistor deck run open loop at three ``ctl`` presets, and the same run checks the divided count.
-The ring cell itself stays in the deck, held off, as the load on ``ctl``.
+transistor deck run open loop at three ``ctl`` presets, and the same run checks the divided count
+and measures the delay of a bench reference edge to the PFD. The ring cell itself stays in the deck,
+held off, as the load on ``ctl``.
 
-The transistor run is the whole deck, started from its operating point at the settled band, DAC
-code and ``ctl``, with the integral path walked to its tracking gear. The bench reference takes
-over from a lock-like reference 30 ps after the settled phase, and the loop runs closed for 18
-reference cycles. It must count 32 ring cycles in every divided period and correct the 30 ps with
-``ctl`` moving the right way. ``locked`` is 1 only when the settling run locks and the transistor
-run passes both checks. Static phase, spur and power come from the transistor run.
+The settling run writes its waveforms and the integral path's state at its 90th cycle after close
+and goes on. The transistor run, the whole deck, starts from that state: the logic holds the
+accumulator, residue, gear and last decision until the loop closes, the DAC holds that cycle's code,
+``ctl`` is preset to the settling run's level and the bench reference comes that run's phase error
+after the divided edge. Its operating point is taken while the settling run runs up to the capture.
+It runs 24 ns open, hands the reference over in about 2.5 periods and runs ten closed cycles. It
+must count 32 ring cycles in every divided period and move ``ctl`` against the error at its first
+eight pump pulses. ``locked`` is 1 only when the settling run locks and the transistor run passes
+both checks. Static phase and spur come from the settling run, power from the transistor run.
 
 Time per step
 -------------
