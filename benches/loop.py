@@ -600,8 +600,12 @@ class Settling:
         # settled, which the error's mean over SPUR_AVERAGE cycles shows through the limit cycle
         kept = times < window[-1] + PERIOD / 2
         average = np.convolve(errors[kept], np.ones(SPUR_AVERAGE) / SPUR_AVERAGE, "valid")
-        settled = measure.settled_from(times[kept][:average.size], average, static, SPUR_SETTLED,
-                                       close, window[-1])
+        try:
+            settled = measure.settled_from(times[kept][:average.size], average, static,
+                                           SPUR_SETTLED, close, window[-1])
+        except WaveformError as error:
+            print(f"settling: no spur window: {error}", file=sys.stderr)
+            return result, step_run_state(data, reference, divided, step_edge, level, self.band)
         periods = int(round((window[-1] - settled) / PERIOD)) + 1
         result["spur_settled_us"] = (settled - close) * 1e6
         result["spur_periods"] = periods
