@@ -229,7 +229,7 @@ period and the correction's sign, which is the slope of the ``ctl`` steps across
 pump pulses against their phase errors. Its ring spectrum gives a cross-check of the spur, and its
 supplies give the power (schematic with estimated wire loads).
 
-The figures below come from the loop bench in the clean-clone sign-off run of commit b01cbe7
+The figures below come from the loop bench in the clean-clone sign-off run of commit de9b88c
 (``.ci/run``), schematic with estimated wire loads. At fast the whole deck's operating point fails,
 so the fit and transistor runs start from the operating points of the deck's two halves
 (``doc/failures.rst``).
@@ -245,55 +245,70 @@ so the fit and transistor runs start from the operating points of the deck's two
      - 4
      - 0
      - 10
-   * - settling run: settled after, us, and static phase, ps
-     - 0.34, 0.1
-     - 0.42, -1.1
-     - 0.35, 0.9
-   * - transistor run: ring cycles in each of 19 divided periods
+   * - settling run: settled after, us
+     - 0.34
+     - 0.42
+     - 0.35
+   * - static phase, settling run over 32 cycles at the tracking gear, ps
+     - -0.29
+     - 0.82
+     - 0.77
+   * - reference spur, settling run's ``ctl`` through the fitted law, dBc (periods)
+     - -66.7 (83)
+     - -69.7 (68)
+     - -73.7 (104)
+   * - transistor run: start gear and start error, ps
+     - 7, -1.3
+     - 6, 2.7
+     - 7, 1.2
+   * - transistor run: ring cycles in every divided period
      - 32.000 +/- 0.001
-     - 32.000 +/- 0.002
+     - 32.000 +/- 0.004
      - 32.000 +/- 0.001
-   * - transistor run: phase error at the first and last cycle, ps
-     - 37.6, 3.6
-     - 52.6, 13.2
-     - 32.8, -0.3
-   * - transistor run: move of ``ctl``, mV
-     - -2.9
-     - -8.2
-     - -1.5
-   * - static phase error over the last six cycles, ps
-     - 5.8
-     - 13.7
-     - 2.1
-   * - reference spur, dBc
-     - -53.5
-     - -53.0
-     - -59.2
+   * - transistor run: slope of the first eight ``ctl`` steps against the error, mV/ps
+     - -0.084
+     - -0.068
+     - -0.099
+   * - transistor run: first, last and mean phase error, ps
+     - -3.6, 2.0, -0.1
+     - 9.2, 11.1, 11.6
+     - -1.3, 4.2, 3.7
+   * - transistor run: ring spectrum spur over 10 periods, dBc
+     - -56.3
+     - -52.6
+     - -53.9
    * - power of all supplies, buffers loaded, mW
      - 41.3
      - 26.5
      - 63.5
    * - model against settling run, phase step and frequency step, %
-     - 12.6, 16.8
-     - 23.3, 48.6
-     - 14.9, 23.2
+     - 15.2, 22.1
+     - 12.0, 28.5
+     - 7.5, 28.4
    * - peak response of the settling run and of the model, phase step, ps
-     - 61.1, 61.1
-     - 61.7, 61.1
-     - 64.2, 59.7
+     - 58.4, 61.1
+     - 58.0, 61.1
+     - 59.6, 59.7
    * - peak response of the settling run and of the model, frequency step, ps
-     - 23.3, 20.2
-     - 21.8, 26.7
-     - 19.6, 20.6
+     - 23.9, 20.2
+     - 24.0, 26.7
+     - 23.4, 20.6
 
-The step run takes a 60 ps phase step and a frequency step of 8e-4, and the model starts it from its
-own locked state with the pump overrun and sampler memory that the block runs measure
-(``doc/model.rst``). The model meets the 20 % limit on both steps at typical and on the phase step
-at fast. At slow the settling run takes the steps while its integral path is still at gear 6 and
-removing a frequency error, and both model rows stay open.
+The reference spur row is taken from ``ctl`` through the fitted law, which leaves out what moves
+the ring other than ``ctl``. The ring's own spectrum in the transistor run reads 13 to 20 dB higher,
+over 10 periods right after close. Both are well under the -35 dBc limit. At slow the transistor
+run's error settles near 11 ps, the fitted law's frequency error held by the proportional path, and
+its static phase is therefore taken from the settling run. The step run takes a 60 ps phase step and
+a frequency step of 8e-4 from 144 cycles after close, and the model starts it from its own locked
+state (``doc/model.rst``). The phase-step row is met at every corner. The frequency-step row is not,
+because the comparison moves by 10 to 20 % with where the bang-bang limit cycle stands at the step:
+at slow it read 14.9 % with the steps 18 cycles later.
 
-The bias cell's bandgap reaches its working point about 1.0 us after the supplies and ``en_bias``
-rise at typical, well inside the sequencer's 200-cycle wait.
+The bias cell starts from a supply ramp. In the ``bias`` testbench ``vdda``, ``vddl`` and
+``en_bias`` rise together from 0 over 5 us with every output pin on a diode load like its block's.
+``vbg`` is within 1 % of its final value by the ramp's end at typical and fast, and 0.71 us after it
+at slow, against the ``bias_startup`` row's 1 us, half the sequencer's 200-cycle wait. ``vbg`` is
+1.046, 1.050 and 1.043 V at typical, slow and fast (sign-off run of de9b88c).
 
 Phase-domain model, lock time and drift
 ---------------------------------------

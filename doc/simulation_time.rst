@@ -33,9 +33,10 @@ Time per step
 -------------
 
 Each figure is from the loop bench's own printed counts (``transistor_seconds_per_step``,
-``settling_seconds_per_step``, ``fit_seconds_per_step``, ``settling_seconds``) in the clean-clone
-sign-off run of commit b01cbe7, on the 8-core development machine with every other bench running
-beside it, one thread per ngspice run. The fit run prints no step count.
+``transistor_steps``, ``settling_seconds_per_step``, ``settling_seconds``, ``fit_seconds_per_step``)
+in the clean-clone sign-off run of commit de9b88c, on the 8-core development machine with every
+other bench running beside it, one thread per ngspice run. Those runs shared the cores with up to
+14 other ngspice runs, so each step took about 1.6 times as long as in a run of the bench alone.
 
 .. list-table::
    :header-rows: 1
@@ -48,81 +49,135 @@ beside it, one thread per ngspice run. The fit run prints no step count.
      - Computer time
    * - whole deck, open-loop fit
      - typical
-     - 36 ns
-     - 
-     - 48 ms
-     - 
+     - 39.5 ns
+     - about 6,000
+     - 38 ms
+     - about 4 minutes
    * - settling run
      - typical
-     - 2.1 us
-     - 48,205
-     - 22 ms
-     - 18.0 minutes
+     - 3.0 us
+     - 77,612
+     - 30 ms
+     - 39.1 minutes
    * - whole deck, transistor run
      - typical
-     - 230 ns
-     - 37,424
-     - 44 ms
-     - 27.6 minutes
+     - 152 ns
+     - 24,582
+     - 62 ms
+     - 25.3 minutes
    * - whole deck, open-loop fit
      - slow
-     - 36 ns
-     - 
-     - 41 ms
-     - 
+     - 39.5 ns
+     - about 6,000
+     - 31 ms
+     - about 3 minutes
    * - settling run
      - slow
-     - 2.1 us
-     - 45,920
-     - 22 ms
-     - 17.0 minutes
+     - 3.0 us
+     - 74,814
+     - 29 ms
+     - 35.6 minutes
    * - whole deck, transistor run
      - slow
-     - 230 ns
-     - 37,368
-     - 40 ms
-     - 25.1 minutes
+     - 152 ns
+     - 24,550
+     - 62 ms
+     - 25.3 minutes
    * - whole deck, open-loop fit
      - fast
-     - 36 ns
-     - 
-     - 56 ms
-     - 
+     - 39.5 ns
+     - about 6,000
+     - 51 ms
+     - about 5 minutes
    * - settling run
      - fast
-     - 2.1 us
-     - 49,742
-     - 21 ms
-     - 17.1 minutes
+     - 3.0 us
+     - 79,055
+     - 29 ms
+     - 38.3 minutes
    * - whole deck, transistor run
      - fast
-     - 230 ns
-     - 37,577
-     - 56 ms
-     - 35.0 minutes
+     - 152 ns
+     - 24,710
+     - 82 ms
+     - 33.7 minutes
 
-The settling run takes about 230 steps a reference cycle against 1,600 for the whole deck, and each
+The settling run takes about 260 steps a reference cycle against 1,600 for the whole deck, and each
 step costs half as much as a whole-deck step, because the DAC, sampler, PFD, bias and kit buffers
-hold about three quarters of the devices. Each deck also solves its operating point first, which
-takes 20 to 90 s.
+hold about three quarters of the devices. The time-step comb of the step run adds about 130 steps to
+each of its cycles. Each deck also solves its operating point first, which takes 20 to 90 s, and
+the transistor run's is taken while the settling run runs up to its capture.
 
-The settling run carries the model's step run after the loop has settled: 85 cycles after the
+The settling run carries the model's step run after the loop has settled: 144 cycles after the
 loop closes the reference takes a 60 ps phase step and then a frequency step of 8e-4, and 120 more
-cycles are compared with the model (``doc/model.rst``). That makes 207 reference cycles, or about
-2.1 us.
+cycles are compared with the model (``doc/model.rst``). That makes about 290 reference cycles, or
+2.9 us.
 
 Where the whole deck's operating point fails, as at the fast corner, the bench takes the operating
 points of its two halves (the oscillator and divider, and the loop side with the bias), which
-takes about 2 minutes more, after the 6 minutes that the failed operating point costs. Where the
-fit run needed the halves, the transistor run goes to them at once. The model comparison measures
-the blocks again at the end of the bench, which took 10.5 minutes of ngspice in the model bench at
-typical, 7.3 of them in the pump and sampler runs.
+takes about 1 minute. At fast the bench goes to the halves at once. The model comparison measures
+the blocks again while the settling and transistor runs go on, at most four ngspice runs at a time.
 
 Sign-off run
 ------------
 
-The whole ``.ci/run`` in a clean clone of commit b01cbe7 took 108 minutes on eight cores (6,450 s).
-The spec stage took 92 minutes, set by the loop bench at fast (92 minutes, 71 at typical and 67 at
-slow), and the fault stage 15 minutes, most of it the model bench on the patched pump. The run
-ended in SIGNOFF FAIL because the patched model bench found no operating point in its ctl deck at
-fast, so the planted fault on ``lock_time`` could not be judged there (``doc/failures.rst``).
+The whole ``.ci/run`` in a clean clone of commit de9b88c took 81 minutes on eight cores (4,847 s),
+with an empty HOME. The spec stage took 61 minutes and the fault stage 19 minutes. The run ended in
+SIGNOFF FAIL because the pending list still held the phase-step row, which the run met at every
+corner, and the list was mended after it. Wall minutes of each bench in that run, from its run
+folder's start to its end, with every bench running beside the others:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - typical
+     - slow
+     - fast
+   * - ``loop``
+     - 50.6
+     - 44.1
+     - 52.7
+   * - ``model``
+     - 12.2
+     - 12.3
+     - 12.7
+   * - ``divider``
+     - 9.0
+     - 8.8
+     - 10.5
+   * - ``ring``
+     - 6.1
+     - 5.7
+     - 8.8
+   * - ``pump``
+     - 5.2
+     - 5.6
+     - 5.0
+   * - ``phases``, one nominal run
+     - 3.5 at most
+     - 2.5
+     - 3.0
+   * - ``phases``, 30 mismatch samples, sum of their runs
+     - 70.5
+     -
+     -
+   * - ``sampler``, 30 mismatch samples, sum of their runs
+     - 32.9
+     - 30.8
+     - 56.2
+   * - ``bias``
+     - 0.1
+     - 0.1
+     - 0.0
+   * - ``logic`` (no corner)
+     - 2.1
+     -
+     -
+
+Up to 15 ngspice runs shared the eight cores for most of the spec stage, so the stage is set by the
+computer time of all benches together rather than by the loop bench alone, which ran 28 to 35
+minutes at slow beside two or three other runs. The fault stage reruns the model bench at every corner
+under the weak pump, and that bench's time is set by its pump run and first fine sampler run, which
+must follow one another. The 60 minutes that the spec stage and the fault stage together are meant
+to take are not reached yet.

@@ -39,37 +39,40 @@ eight phases 45 degrees apart.
 ## Results
 
 The table gives the figures of `signoff run signoff/pll.toml`, run whole by `.ci/run` in a clean
-clone of commit b01cbe7 on 2026-12-21, on the schematic with estimated wire loads. That run took 108 minutes
-and ended in SIGNOFF FAIL: the model bench on the planted pump fault (`pump_output_fingers`) found
-no operating point in its ctl deck at fast, so the fault was not judged there. The ctl deck now
-retries without the pump's starting guess. Every row that failed stands in `signoff/pending` with
-its reason.
+clone of commit de9b88c on 2026-12-21, on the schematic with estimated wire loads. That run took 81
+minutes and ended in SIGNOFF FAIL, because the pending list still held the model's phase-step row,
+which it met at every corner. The list has been mended since. Every other row that failed stands in
+`signoff/pending` with its reason.
 
 | Row | Limit | typical | slow | fast |
 |---|---|---|---|---|
 | lowest ring frequency (band 15, `ctl` 0.85 V) | at most 2.4 GHz | 1.219 | 0.722 | 2.071 |
 | highest ring frequency (band 0, `ctl` 0.25 V) | at least 3.2 GHz | 6.153 | 3.687 | 9.984 |
 | smallest band overlap | at least 10 % | 41.3 | 40.6 | 43.4 |
-| net pump charge a cycle at `ctl` 0.25 / 0.55 / 0.85 V | +/-1 fC | -0.36 / -0.29 / 0.04 | 0.61 / -0.25 / -0.01 | -0.37 / 0.03 / 0.35 |
+| net pump charge a cycle at `ctl` 0.25 / 0.55 / 0.85 V | +/-1 fC | -0.37 / -0.29 / 0.03 | 0.61 / -0.25 / -0.01 | -0.37 / 0.03 / 0.35 |
 | first pump cycle after `cp_en` rises | 95 to 105 % | 102.5 | 104.1 | 101.2 |
 | divider counts wrong to 5 GHz, every P and S | 0 | 0 | 0 | 0 |
 | quadrature spacing error, largest and smallest | +/-3 deg | 0.05, -0.06 | 0.14, -0.15 | 0.02, -0.02 |
 | duty cycle, lowest and highest | 47 to 53 % | 50.0, 50.0 | 50.0, 50.0 | 50.0, 50.0 |
 | quadrature spacing error under mismatch, worst 3 sigma of 30 samples | +/-3 deg | 7.58, -7.35 | | |
-| sampler offset under mismatch, worst 3 sigma of 30 samples | +/-20 ps | | -34.2 | |
+| sampler offset under mismatch, mean -/+ 3 sigma of 30 samples | +/-20 ps | -24.3, 13.9 | -34.2, 23.1 | -15.3, 10.7 |
 | closed loop on transistors locked (two-run form) | 1 | 1 | 1 | 1 |
-| static phase error in lock | +/-20 ps | 5.8 | 13.7 | 2.1 |
-| reference spur | at most -35 dBc | -53.5 | -53.0 | -59.2 |
+| static phase error in steady lock (settling run) | +/-20 ps | -0.29 | 0.82 | 0.77 |
+| reference spur (settling run's `ctl` through the fitted law) | at most -35 dBc | -66.7 | -69.7 | -73.7 |
 | power, buffers loaded | at most 50 mW at typical | 41.3 | 26.5 | 63.5 |
-| model against settling run, phase step | at most 20 % | 12.6 | 23.3 | 14.9 |
-| model against settling run, frequency step | at most 20 % | 16.8 | 48.6 | 23.2 |
+| model against settling run, phase step | at most 20 % | 15.2 | 12.0 | 7.5 |
+| model against settling run, frequency step | at most 20 % | 22.1 | 28.5 | 28.4 |
 | lock time from half a band, model | at most 5 us | 1.53 | 1.93 | 1.07 |
+| bias start-up after a 5 us supply ramp, within 1 % | at most 1 us | 0 | 0.71 | 0 |
+| bandgap voltage | 1.0 to 1.1 V | 1.046 | 1.050 | 1.043 |
 | logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 63, 0 | | |
 
 The mismatch rows are open because of the kit's HBT and MOS mismatch in the ring, buffer and
-sampler input stages (`doc/failures.rst`). The model misses the step rows at slow, where the
-settling run takes the steps before its integral path has settled (`doc/datasheet.rst`). The
-jitter row and the logic flow rows have no bench in the sign-off yet.
+sampler input stages (`doc/failures.rst`). A sampler sized for matching met its row at every corner
+but left the loop half without an operating point at fast, so it is not in the design yet. The
+model misses the frequency-step row at every corner by where the bang-bang limit cycle stands at
+the step (`doc/datasheet.rst`). The jitter row and the logic flow rows have no bench in the
+sign-off yet.
 
 ## Use
 
@@ -83,8 +86,8 @@ Set up and run the main job, the typical lock run with its lock-transient plot
 
     make setup lock
 
-The loop bench takes about 30 minutes at typical on one thread per run. The plot shows the
-settling run and the transistor run side by side, with the loop's closing time marked.
+The loop bench takes about 30 to 50 minutes a corner, with up to four ngspice runs at once. The plot
+shows the settling run and the transistor run side by side, with the loop's closing time marked.
 
 Run the tests (unit tests, logic benches, and `signoff run` on every configuration in `signoff/`):
 
