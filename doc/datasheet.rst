@@ -219,7 +219,7 @@ Closed loop
 The loop bench closes the PLL at N = 32 in the two-run form of ``doc/simulation_time.rst``. The
 settling run starts from the band and DAC code that the ring fit predicts, with ``ctl`` preset and a
 200 ps phase error. Its static phase is the mean error over the 32 cycles before the model's step
-run, which starts 162 cycles after close, and the bench checks that the integral path sits at its
+run, which starts 144 cycles after close, and the bench checks that the integral path sits at its
 tracking gear there. The reference spur is taken from the settling run's ``ctl`` through the fitted
 oscillator law, over whole reference periods from the edge where the error's 16-cycle mean has
 come within 2 ps of the static phase to the phase step, at least 16 periods. The transistor run

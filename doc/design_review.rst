@@ -224,7 +224,7 @@ given here.
      - At slow the settling run took the model's steps at gear 6 while its integral path still
        removed a frequency error, and the model rows read 23.3 and 48.6 %.
      - medium
-     - The step run starts 162 cycles after close, after 32 cycles at the tracking gear, which the
+     - The step run starts 144 cycles after close, after 32 cycles at the tracking gear, which the
        bench checks (``settling_steady``).
      - ``loop`` bench rows ``model_phase_step`` and ``model_frequency_step`` at every corner
    * - 27

@@ -359,9 +359,10 @@ First bench edge kicked the loop before close
 Model steps taken during acquisition
    At slow the settling run took the phase and frequency steps 85 cycles after close, at gear 6,
    while its integral path still removed a frequency error, and the model rows read 23.3 and 48.6 %.
-   The model reaches the tracking gear 91 to 105 cycles after close and settles within 2 ps by 141.
-   The step run now starts 162 cycles after close, after 32 cycles at the tracking gear, which the
-   bench checks.
+   The settling runs reach the tracking gear 77 cycles after close at fast and 102 at slow. The
+   step run now starts 144 cycles after close, after 32 cycles at the tracking gear, which the bench
+   checks. The phase-step row is met at every corner since, and the frequency-step row is not
+   (``signoff/pending``).
 
 Divided edge moved by the time step
    With the step run taken after the tracking gear, the slow corner still missed the phase-step row
@@ -370,10 +371,11 @@ Divided edge moved by the time step
    at that edge. The edge is a steep function of the phase, and where it falls away from a reference
    edge, which holds a PWL corner, a 77 ps time step jumped across it. A test deck of the oscillator
    alone moved its edge by up to 24 ps with a corner 100 ps away, and not at all with the corner on
-   the edge. The settling run now carries a PWL source with corners every 10 ps within 150 ps of
-   each reference edge, which bounds the step wherever a divided edge falls once the loop has
-   settled, for about 13 % more steps. Tighter ``reltol`` also cured it in the test deck, but for the
-   whole run, and ngspice does not take a new ``reltol`` after ``resume``.
+   the edge. The step run now carries a PWL source with corners every 10 ps within 150 ps of each of
+   its reference edges, which bounds the time step wherever its divided edges fall, for about 130
+   more steps a cycle there. With it the slow corner read 8.3 % on the phase step. Tighter ``reltol``
+   also cured it in the test deck, but for the whole run, and ngspice does not take a new ``reltol``
+   after ``resume``.
 
 A stop condition fired again after resume
    ngspice's ``stop when`` stays armed after ``resume``, so a deck that writes its waveforms at the
