@@ -373,7 +373,8 @@ Divided edge moved by the time step
    alone moved its edge by up to 24 ps with a corner 100 ps away, and not at all with the corner on
    the edge. The step run now carries a PWL source with corners every 10 ps within 150 ps of each of
    its reference edges, which bounds the time step wherever its divided edges fall, for about 130
-   more steps a cycle there. With it the slow corner read 8.3 % on the phase step. Tighter ``reltol``
+   more steps a cycle there. The slow corner then read 8.3 % on the phase step with the comb over the
+   whole run, and 12.0 % in the sign-off run of de9b88c with the comb over the step run. Tighter ``reltol``
    also cured it in the test deck, but for the whole run, and ngspice does not take a new ``reltol``
    after ``resume``.
 
