@@ -144,8 +144,8 @@ given here.
      - At 29.4 ms a step the closed transistor loop needs 80 to 110 minutes a corner.
      - high
      - Two-run form at every corner. The settling run replaces the ring and divider by one
-       phase-domain block fitted in the whole deck at the corner, and the whole deck then runs 18
-       cycles from the settled state.
+       phase-domain block fitted in the whole deck at the corner, and the whole deck then runs ten
+       closed cycles from the settling run's state (finding 22).
      - ``loop`` bench, ``doc/simulation_time.rst``
    * - 18
      - At typical 2 of 12 divider settings read as miscounting at 3.2 GHz, the operating point, while

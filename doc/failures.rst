@@ -235,11 +235,14 @@ Integral path restarted in acquisition in the transistor run
    Loading the settled code left the accumulator at gear 0, and 4 LSB steps swung the phase error
    from -108 to +136 ps within 18 cycles. Before the loop closes the transistor deck gives the
    integral path twelve clocks with an alternating sign and the code held, which walks it to the
-   tracking gear.
+   tracking gear. The transistor run now holds the settling run's own gear and accumulator instead,
+   and the twelve clocks remain in the deck without effect on that state.
 
 Spur window longer than the transistor run
    ``measure.spur_dbc`` needs a window of more than 16 reference periods to resolve the 100 MHz
-   sidebands. The transistor run closes for 18 cycles and the spur is taken over the last 17.
+   sidebands. The transistor run closed for 18 cycles and the spur was taken over the last 17. The
+   spur row now comes from the settling run, and the transistor run's ten-period spectrum is a
+   cross-check.
 
 Co-simulation ran silently without its image
    d_cosim went on when its ``.vvp`` file was missing. The loop bench fails when the log reports a
@@ -311,7 +314,8 @@ Model started out of lock in the step comparison
 Step run started before the lock window
    With the step run 60 cycles after the loop closed, the slow settling run had only 27 cycles
    within 21 ps before the phase step, against the 32 that lock needs, so it read as not locked
-   although it had settled. The step run starts 85 cycles after the loop closes.
+   although it had settled. The step run started 85 cycles after the loop closed, and now starts
+   144 cycles after it.
 
 Settling deck without an operating point at typical
    In one sign-off run the settling deck's op failed in the bandgap's npn at typical with the bias
