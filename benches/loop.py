@@ -480,14 +480,12 @@ def reference_edges(first, close):
     return np.concatenate((grid[:start], steps)), start
 
 
-def breakpoint_comb(edges, half_width=COMB_HALF_WIDTH, spacing=COMB_SPACING):
-    """PWL text with a corner every spacing within half_width of each edge, at 0 and 1 mV."""
-    offsets = spacing * np.arange(-round(half_width / spacing), round(half_width / spacing) + 1)
-    times = (np.asarray(edges, dtype=float)[:, None] + offsets[None, :]).ravel()
-    if not np.all(np.isfinite(times)) or times[0] <= 0 or np.any(np.diff(times) <= 0):
-        raise BenchError("the comb's edges must be positive and further apart than its width")
-    values = 1e-3 * (np.arange(times.size) % 2)
-    return "pwl(0 0 " + " ".join(f"{t:.9e} {v:g}" for t, v in zip(times, values)) + ")"
+def comb(edges):
+    """The settling run's time-step comb over the step run's reference edges."""
+    try:
+        return spice.breakpoint_comb(edges, COMB_HALF_WIDTH, COMB_HALF_WIDTH, COMB_SPACING)
+    except ValueError as error:
+        raise BenchError(str(error)) from error
 
 
 class Settling:
@@ -512,7 +510,7 @@ class Settling:
             (folder / name).unlink(missing_ok=True)
         (folder / "reference.inc").write_text(
             f"vref_steps ref_steps 0 {clock_pwl(edges, PERIOD, corner['vddl'])}\n"
-            f"vcomb comb 0 {breakpoint_comb(edges[start:])}\nrcomb comb 0 1k\n")
+            f"vcomb comb 0 {comb(edges[start:])}\nrcomb comb 0 1k\n")
         compile_logic(folder, code)
         csparams = {"t_step": STEP, "t_stop": edges[-1] + PERIOD / 2, "t_max": SETTLE_MAX_STEP,
                     "release": SETTLE_EDGE + 4e-9, "close": close, "t_capture": self.capture}

@@ -202,7 +202,9 @@ LOCKED = 3
 ONE_SIDED = 2e-9
 CURRENT_WINDOW = (0.9e-9, 1.9e-9)
 SETTLED_CHARGE = 0.05e-15
-MIN_CURRENT = 10e-6
+# a pump that moves less than this into ctl at a one-sided pulse is taken as missing or garbled;
+# a weak pump above it is measured, and the current rows judge it
+PRESENT_CURRENT = 1e-6
 LEVELS = (("low", 0.25, 3), ("mid", 0.55, 4), ("high", 0.85, 4))
 READ = 2
 
@@ -315,7 +317,7 @@ def restart_percent(t, into_ctl, read):
     """Charge of the first cycle after en rises, in percent of the same cycle after lock-like ones."""
     steady_charge(t, into_ctl, [cycle_start(c) for c in read["locked"]], PERIOD, SETTLED_CHARGE)
     reference = cycle_charge(t, into_ctl, read["reference"])
-    if abs(reference) < MIN_CURRENT * RESTART_ERROR / 2:
+    if abs(reference) < PRESENT_CURRENT * RESTART_ERROR / 2:
         raise WaveformError(f"reference charge of {reference:.3g} C is too small to compare")
     return 100 * cycle_charge(t, into_ctl, read["first"]) / reference, reference
 
@@ -348,7 +350,7 @@ def measure(wave, vdd, vddl):
         sink = -mean_current(t, into_ctl, sink_edge + CURRENT_WINDOW[0], sink_edge + CURRENT_WINDOW[1])
         source = mean_current(t, into_ctl, source_edge + CURRENT_WINDOW[0],
                               source_edge + CURRENT_WINDOW[1])
-        if sink < MIN_CURRENT or source < MIN_CURRENT:
+        if sink < PRESENT_CURRENT or source < PRESENT_CURRENT:
             raise WaveformError(f"pump currents at ctl {read['volts']} V are {source:.3g} A "
                                 f"up and {sink:.3g} A down: missing, or of the wrong sign")
         figures[f"charge_{name}_fc"] = q * 1e15
@@ -358,6 +360,11 @@ def measure(wave, vdd, vddl):
         figures[f"pump_power_{name}_uw"] = vdd * mean_current(t, pump_supply, *window) * 1e6
         if name == "mid":
             figures["pfd_power_uw"] = vddl * mean_current(t, pfd_supply, *window) * 1e6
+
+    currents = [figures[f"i_{side}_{read['name']}_ua"] for read in reads["levels"]
+                for side in ("up", "dn")]
+    figures["current_min_ua"] = min(currents)
+    figures["current_max_ua"] = max(currents)
 
     percents = []
     for name, sign in (("up", 1), ("dn", -1)):

@@ -173,3 +173,20 @@ def figures(text):
             except ValueError:
                 pass
     return found
+
+
+def breakpoint_comb(edges, before, after, spacing):
+    """PWL text with a corner every spacing from before each edge to after it, at 0 and 1 mV.
+
+    ngspice steps onto every corner of a PWL source, so on a dummy node the comb bounds the time
+    step near the edges and leaves it free between them. The windows must not overlap.
+    """
+    offsets = spacing * np.arange(-round(before / spacing), round(after / spacing) + 1)
+    times = (np.asarray(edges, dtype=float)[:, None] + offsets[None, :]).ravel()
+    if not np.all(np.isfinite(times)) or times.size == 0 or times[0] <= 0 \
+            or np.any(np.diff(times) <= 0):
+        raise ValueError("the comb's edges must be positive, in order and further apart than "
+                         "its windows")
+    values = 1e-3 * (np.arange(times.size) % 2)
+    return "pwl(0 0 " + " ".join(f"{t:.9e} {v:g}" for t, v in zip(times, values)) + ")"
+

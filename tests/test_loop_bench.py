@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
+from fieldclock import spice  # noqa: E402
 
 
 def code_waves(codes, times):
@@ -198,7 +199,7 @@ def test_law_frequency_of_a_known_law():
 # time-step comb of the settling run
 
 def test_comb_corners_around_each_edge():
-    text = loop.breakpoint_comb([10e-9, 20e-9], half_width=30e-12, spacing=10e-12)
+    text = spice.breakpoint_comb([10e-9, 20e-9], 30e-12, 30e-12, 10e-12)
     numbers = [float(word) for word in text[len("pwl("):-1].split()]
     times = numbers[2::2]
     assert numbers[:2] == [0.0, 0.0]
@@ -208,8 +209,19 @@ def test_comb_corners_around_each_edge():
     assert set(numbers[3::2]) == {0.0, 1e-3}
 
 
-@pytest.mark.parametrize("edges", [[10e-9, 10.05e-9], [20e-9, 10e-9], [0.0, 10e-9],
-                                   [10e-9, np.nan]])
-def test_comb_refuses_edges_closer_than_its_width(edges):
+def test_comb_window_before_and_after_differ():
+    text = spice.breakpoint_comb([10e-9], 10e-12, 30e-12, 10e-12)
+    times = [float(word) for word in text[len("pwl("):-1].split()][2::2]
+    assert times == pytest.approx([9.99e-9, 10e-9, 10.01e-9, 10.02e-9, 10.03e-9], abs=1e-15)
+
+
+def test_settling_comb_reports_a_bench_error():
     with pytest.raises(loop.BenchError):
-        loop.breakpoint_comb(edges, half_width=30e-12, spacing=10e-12)
+        loop.comb([20e-9, 10e-9])
+
+
+@pytest.mark.parametrize("edges", [[10e-9, 10.05e-9], [20e-9, 10e-9], [0.0, 10e-9],
+                                   [10e-9, np.nan], []])
+def test_comb_refuses_edges_closer_than_its_width(edges):
+    with pytest.raises(ValueError):
+        spice.breakpoint_comb(edges, 30e-12, 30e-12, 10e-12)

@@ -181,6 +181,19 @@ def test_bench_reads_known_charges_and_currents():
     assert figures["off_charge_fc"] == pytest.approx(0.3, abs=0.01)
 
 
+@pytest.mark.parametrize("up, down, low, high", [(48e-6, 50e-6, 48, 50), (50e-6, 48e-6, 48, 50),
+                                                 (5.6e-6, 5.4e-6, 5.4, 5.6)])
+def test_extreme_currents_in_both_orders_and_a_weak_pump(up, down, low, high):
+    figures = pump.measure(synthetic_run(up=up, down=down), 1.8, 1.2)
+    assert figures["current_min_ua"] == pytest.approx(low, abs=0.1)
+    assert figures["current_max_ua"] == pytest.approx(high, abs=0.1)
+
+
+def test_missing_pump_current_fails():
+    with pytest.raises(WaveformError):
+        pump.measure(synthetic_run(up=0.5e-6), 1.8, 1.2)
+
+
 def test_restart_reads_the_first_cycle_against_the_reference():
     figures = pump.measure(synthetic_run(restart=(50.0, 97.0)), 1.8, 1.2)
     assert figures["restart_up_pct"] == pytest.approx(50, abs=0.5)
