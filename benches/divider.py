@@ -22,7 +22,9 @@ RING_SWING = 0.44
 BIT_EDGE = 50e-12
 POWER_FREQUENCY = 3.2e9
 CIN_PERIODS = 64
-PARALLEL = 2
+# the divider bench comes last in the sign-off's order, when cores come free, so three runs go
+# side by side and the six runs take two rounds
+PARALLEL = 3
 
 # the counter can start anywhere in its 8 states, so case 0 gets 8 prescaler periods first
 START_CYCLES = 8 * 5 + 4
@@ -47,7 +49,7 @@ def plan():
     """(frequency, cases) of every run.
 
     Runs take whole frequencies, and the last frequency is split in two when that leaves
-    an even number of runs, so both workers finish together.
+    a whole number of rounds, so the workers finish together.
     """
     runs = [(freq, CASES) for freq in FREQUENCIES]
     if len(runs) % PARALLEL:
@@ -128,7 +130,7 @@ def measure(changes, cases, raw, vddl):
 
 
 def run_all(corner, folder, runs):
-    """Every run, two at a time; the first failure cancels the runs not yet started."""
+    """Every run, PARALLEL at a time; the first failure cancels the runs not yet started."""
     with ThreadPoolExecutor(PARALLEL) as pool:
         jobs = [pool.submit(transient, corner, freq, cases, folder) for freq, cases in runs]
         done, _ = wait(jobs, return_when=FIRST_EXCEPTION)

@@ -11,7 +11,7 @@ from scipy.optimize import least_squares
 from fieldclock import spice
 from fieldclock.pump import charge, mean_current, steady_charge
 from fieldclock.ring import RingError, oscillation, point_parameters
-from fieldclock.sampler import decision_point, logic_level, search_point
+from fieldclock.sampler import logic_level, search_point
 from fieldclock.waves import WaveformError, crossings
 from model.params import LoopParams
 
@@ -150,19 +150,6 @@ def pump_currents(t, into_ctl, source_start, sink_start, window):
         raise BlockError(f"pump currents {source:.3g} A source and {sink:.3g} A sink: missing, "
                          f"or of the wrong sign")
     return source, sink
-
-
-def sampler_offset(t, ref, div, bb, vddl, nominal, skews, read_after, max_errors=0):
-    """Skew of the divided edge against the reference at which the sampler turns over.
-
-    nominal holds the reference edge of every swept cycle and skews the programmed divided
-    edge offsets; the skews used are the ones measured at the pfd pins.
-    """
-    measured, decisions, _ = sampler_decisions(t, ref, div, bb, vddl, nominal, skews, read_after)
-    try:
-        return decision_point(measured, decisions, max_errors)
-    except WaveformError as error:
-        raise BlockError(str(error)) from error
 
 
 def pin_edges(t, ref, div, vddl, nominal, skews):
@@ -398,30 +385,35 @@ HOT_KELVIN = 10.0
 DAC_CODES = (256, 768)
 
 # pump run: two lock-like cycles after en rises, two read cycles, the divided clock 2 ns late
-# and then 2 ns early, then the sampler's coarse sweep
+# and then 2 ns early. The fine sampler run goes beside it
 FIRST_EDGE = 2e-9
 LOCK_LEAD, LOCK_READ = 2, 2
 ONE_SIDED = 2e-9
 CURRENT_WINDOW = (0.9e-9, 1.9e-9)
 SETTLED_CHARGE = 0.05e-15
-COARSE = np.arange(-22, 22.1, 4) * 1e-12
-READ_AFTER = 3e-9
-ORDER_SEED = 7
 
 # 20 ps changed the charge per cycle by 0.03 fC and the pfd timing by 3 ps against 2 ps, at
 # an eighth of the run time, but moved the sampler's decision by 1.3 ps and fitted the overrun
-# with a third less gain, so the fine run steps at 5 ps
+# with a third less gain, so the fine run steps at 5 ps where anything moves: from 200 ps
+# before each reference edge (the largest overrun skew is 150 ps) to 1.2 ns after it, past the
+# pump pulse and the sampler's longest clock-to-output delay, and around each falling clock
+# edge. A time-step comb holds it there and the step may grow to 50 ps between
 PUMP_MAX_STEP = 20e-12
-FINE_MAX_STEP = 5e-12
+FINE_MAX_STEP = 50e-12
+FINE_COMB_STEP = 5e-12
+FINE_RISE_WINDOW = (200e-12, 1.2e-9)
+FINE_FALL_WINDOW = (50e-12, 300e-12)
 
 # the fine run is at the reference period, because at 4 ns the decision at slow lay 2 ps above
 # the one at 10 ns. Its first cycle decided 0 with the divided edge 20 ps early, so a second
-# lead cycle sets the output that the staircase starts from. The staircase covers half a coarse
-# step, the coarse run's 1.3 ps error and half the memory, and one that leaves a threshold
-# outside is followed by one on that side
+# lead cycle sets the output that the staircase starts from. The first staircase is centred on
+# the matched sampler's zero offset and spans 4 ps either way, past the nominal decision points
+# (-0.1 to 1.4 ps) and half their memory (1 to 2 ps); one that leaves a threshold outside is
+# followed by one on that side, so four reach 29 ps
+FINE_CENTRE = 0.0
 FINE_STEP = 0.5e-12
 FINE_HALF_WIDTH = 4e-12
-FINE_SWEEPS = 3
+FINE_SWEEPS = 4
 FINE_LEAD = 20e-12
 
 # the overrun fit takes its small skews from the staircase, and no cycle may lie further from it
@@ -599,13 +591,19 @@ def pump_params(corner, folder, ctl, runs):
     memory at ctl."""
     folder = Path(folder)
     vddl = corner["vddl"]
-    order = np.random.default_rng(ORDER_SEED)
 
-    def run(name, offsets, period, max_step):
+    def run(name, offsets, period, max_step, comb=False):
         edges = FIRST_EDGE + period * np.arange(len(offsets))
+        extra = []
+        if comb:
+            rises = spice.breakpoint_comb(edges, *FINE_RISE_WINDOW, FINE_COMB_STEP)
+            falls = spice.breakpoint_comb(edges + period / 2, *FINE_FALL_WINDOW, FINE_COMB_STEP)
+            extra = [f"vcomb_rise comb_rise 0 {rises}", "rcomb_rise comb_rise 0 1k",
+                     f"vcomb_fall comb_fall 0 {falls}", "rcomb_fall comb_fall 0 1k"]
         lines = _lines(corner, [f".param ctl_level={ctl:.6g}",
                                 f"vref_in ref_in 0 {clock_pwl(edges, period, vddl)}",
                                 f"vdiv_in div_in 0 {clock_pwl(edges + offsets, period, vddl)}",
+                                *extra,
                                 f".csparam stop={edges[-1] + period:.6e} max_step={max_step:g}"])
         run_folder = folder / name
         run_folder.mkdir(parents=True, exist_ok=True)
@@ -613,10 +611,37 @@ def pump_params(corner, folder, ctl, runs):
         runs.run("pump", BENCHES / "model_pump.sp", run_folder, "model_pump")
         return spice.read_raw(run_folder / "model_pump.raw"), edges
 
-    coarse = order.permutation(COARSE)
     lock = [0.0] * (LOCK_LEAD + LOCK_READ)
-    wave, edges = run("pump", np.array(lock + [ONE_SIDED, -ONE_SIDED] + list(coarse)), PERIOD,
-                      PUMP_MAX_STEP)
+    pump_run = runs.start(run, "pump", np.array(lock + [ONE_SIDED, -ONE_SIDED]), PERIOD,
+                          PUMP_MAX_STEP)
+    centre = FINE_CENTRE
+    direction = 1
+    measured, decisions, previous = [], [], []
+    for attempt in range(FINE_SWEEPS):
+        fine = staircase(centre, direction)
+        extra = OVERRUN_SKEWS if attempt == 0 else []
+        offsets = np.concatenate([[centre - direction * FINE_LEAD] * 2, fine, extra])
+        wave, edges = run(f"sampler{attempt}" if attempt else "sampler", offsets, PERIOD,
+                          FINE_MAX_STEP, comb=True)
+        t = wave["time"]
+        found = sampler_decisions(t, wave["v(ref)"], wave["v(div)"], wave["v(bb)"], vddl,
+                                  edges[2:fine.size + 2], fine, FINE_READ_AFTER)
+        measured += found[0]
+        decisions += found[1]
+        previous += found[2]
+        if attempt == 0:
+            skews, charges = cycle_charges(t, wave["i(vctl)"], wave["v(ref)"], wave["v(div)"],
+                                           vddl, edges[2:], offsets[2:], PERIOD)
+        direction = sweep_direction(decisions, previous)
+        if direction == 0:
+            break
+        centre += direction * (2 * FINE_HALF_WIDTH + FINE_STEP)
+    try:
+        offset, memory = sampler_threshold(measured, decisions, previous)
+    except BlockError as error:
+        raise BlockError(f"fine sampler sweep about {centre * 1e12:.1f} ps: {error}") from error
+
+    (wave, edges), = runs.results(pump_run)
     t, into_ctl = wave["time"], wave["i(vctl)"]
     reads = edges[LOCK_LEAD:LOCK_LEAD + LOCK_READ]
     try:
@@ -628,49 +653,22 @@ def pump_params(corner, folder, ctl, runs):
     sink_cycle = LOCK_LEAD + LOCK_READ
     source, sink = pump_currents(t, into_ctl, edges[sink_cycle + 1] - ONE_SIDED,
                                  edges[sink_cycle], CURRENT_WINDOW)
-    centre = sampler_offset(t, wave["v(ref)"], wave["v(div)"], wave["v(bb)"], vddl,
-                            edges[sink_cycle + 2:], coarse, READ_AFTER)
-
-    direction = 1
-    measured, decisions, previous = [], [], []
-    for attempt in range(FINE_SWEEPS):
-        fine = staircase(centre, direction)
-        extra = OVERRUN_SKEWS if attempt == 0 else []
-        offsets = np.concatenate([[centre - direction * FINE_LEAD] * 2, fine, extra])
-        wave, edges = run(f"sampler{attempt}" if attempt else "sampler", offsets, PERIOD,
-                          FINE_MAX_STEP)
-        t = wave["time"]
-        found = sampler_decisions(t, wave["v(ref)"], wave["v(div)"], wave["v(bb)"], vddl,
-                                  edges[2:fine.size + 2], fine, FINE_READ_AFTER)
-        measured += found[0]
-        decisions += found[1]
-        previous += found[2]
-        if attempt == 0:
-            skews, charges = cycle_charges(t, wave["i(vctl)"], wave["v(ref)"], wave["v(div)"],
-                                           vddl, edges[2:], offsets[2:], PERIOD)
-            overrun = pump_overrun(skews, charges, source, sink, OVERRUN_TOLERANCE)
-        direction = sweep_direction(decisions, previous)
-        if direction == 0:
-            break
-        centre += direction * (2 * FINE_HALF_WIDTH + FINE_STEP)
-    try:
-        offset, memory = sampler_threshold(measured, decisions, previous)
-    except BlockError as error:
-        raise BlockError(f"fine sampler sweep about {centre * 1e12:.1f} ps: {error}") from error
+    overrun = pump_overrun(skews, charges, source, sink, OVERRUN_TOLERANCE)
     return {"pump_up_a": source, "pump_down_a": sink, "pump_net_charge_c": net,
             "reset_s": (up_width + dn_width) / 2, "pfd_delay_s": delay, **overrun,
             "sampler_offset_s": offset, "sampler_memory_s": memory}
 
 
-def dac_params(corner, folder, runs):
+def dac_params(corner, folder, runs, codes=DAC_CODES):
+    """DAC law through the ctl of two codes, and the bias cell's op as a starting guess."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    lines = _lines(corner, [f".param code={DAC_CODES[0]}", f".csparam code_b={DAC_CODES[1]}"])
+    lines = _lines(corner, [f".param code={codes[0]}", f".csparam code_b={codes[1]}"])
     (folder / "loop.inc").write_text("\n".join(lines) + "\n")
     printed = spice.figures(runs.run("dac", BENCHES / "loop_dac.sp", folder, "dac"))
     if "ctl_low" not in printed or "ctl_high" not in printed:
         raise BlockError("the dac deck printed no ctl")
-    step, offset = dac_law(DAC_CODES, (printed["ctl_low"], printed["ctl_high"]))
+    step, offset = dac_law(codes, (printed["ctl_low"], printed["ctl_high"]))
     return {"dac_step_v": step, "dac_offset_v": offset}, bias_guess(printed)
 
 
@@ -789,3 +787,30 @@ def measure(corner, folder, all_bands=False, details=None):
         details.update(band=band, ctl=ctl, code=code, seconds=dict(sorted(runs.seconds.items())))
     return LoopParams(corner=corner["name"], reference_hz=REFERENCE, n=N, ctl_mid=MID_CTL,
                       **values)
+
+
+# the dac law around the lock code: a frequency step of 8e-4 moves the code by about 2.5, and the
+# law through codes 4 either side holds the dac's error at the lock point, which the two distant
+# codes of the model bench's law miss by up to half an LSB
+LOCAL_DAC_SPAN = 4
+
+
+def loop_side(corner, folder, band, code, ctl):
+    """Parameters of the loop side at the lock point, for the model against the settling run:
+    the pump, pfd and sampler at ctl, the filter and the ctl node, and the dac law around code.
+
+    The ring and divider of the settling run are its fitted law, which the caller supplies, so
+    they are not measured here. Returns the values and the seconds of each block.
+    """
+    folder = Path(folder)
+    runs = Runs()
+    low, high = max(code - LOCAL_DAC_SPAN, 0), min(code + LOCAL_DAC_SPAN, 1023)
+    try:
+        dac, guess = dac_params(corner, folder / "dac", runs, (low, high))
+        node, pump = runs.together(
+            partial(ctl_params, corner, folder / "ctl", band, code, ctl, guess, runs),
+            partial(pump_params, corner, folder, ctl, runs))
+    finally:
+        runs.join()
+    return {**dac, **node, **pump}, dict(sorted(runs.seconds.items()))
+

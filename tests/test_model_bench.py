@@ -11,7 +11,7 @@ from fieldclock.blocks import (FINE_HALF_WIDTH, FINE_READ_AFTER, FINE_STEP, Bloc
                                admittances, analysis_temperature, bias_guess, chain_delay,
                                clock_pwl, ctl_params, cycle_charges, dac_law, drift, lock_ctl,
                                nearest_band, pulse_timing, pump_currents, pump_overrun, ring_law,
-                               sampler_decisions, sampler_offset, sampler_threshold, shunt_rc,
+                               sampler_decisions, sampler_threshold, shunt_rc,
                                staircase, sweep_direction)
 
 CASES = Path(__file__).resolve().parent / "cases" / "model_bench"
@@ -183,25 +183,20 @@ def sampler_run(skews, offset, period=4e-9, first=2e-9, vddl=1.2):
 
 
 @pytest.mark.parametrize("offset", [1.3e-12, -2.1e-12])
-def test_sampler_offset_known_answer(offset):
+def test_sampler_decisions_known_answer(offset):
     skews = np.random.default_rng(7).permutation(np.arange(-4e-12, 4.1e-12, 0.5e-12))
     t, ref, div, bb, nominal = sampler_run(skews, offset)
-    found = sampler_offset(t, ref, div, bb, 1.2, nominal, skews, 3e-9)
-    assert found == pytest.approx(offset, abs=0.3e-12)
-
-
-def test_sampler_of_the_wrong_sense_fails():
-    skews = np.arange(-4e-12, 4.1e-12, 1e-12)
-    t, ref, div, bb, nominal = sampler_run(skews, 0.0)
-    with pytest.raises(BlockError):
-        sampler_offset(t, ref, div, 1.2 - bb, 1.2, nominal, skews, 3e-9)
+    measured, decisions, previous = sampler_decisions(t, ref, div, bb, 1.2, nominal, skews, 3e-9)
+    assert measured == pytest.approx(list(skews), abs=0.05e-12)
+    assert decisions == [int(s < offset) for s in skews]
+    assert previous[1:] == decisions[:-1]
 
 
 def test_sampler_fails_on_a_missing_clock():
     skews = np.arange(-4e-12, 4.1e-12, 1e-12)
     t, ref, div, bb, nominal = sampler_run(skews, 0.0)
     with pytest.raises(BlockError):
-        sampler_offset(t, ref, np.zeros_like(t), bb, 1.2, nominal, skews, 3e-9)
+        sampler_decisions(t, ref, np.zeros_like(t), bb, 1.2, nominal, skews, 3e-9)
 
 
 # pump overrun
