@@ -14,7 +14,7 @@ sys.path.insert(1, str(Path(__file__).resolve().parent))
 import ring  # noqa: E402
 from fieldclock import measure, spice, two_run  # noqa: E402
 from fieldclock.blocks import BlockError, clock_pwl, nearest_band  # noqa: E402
-from fieldclock.blocks import measure as measure_blocks  # noqa: E402
+from fieldclock.blocks import loop_side  # noqa: E402
 from model import runs  # noqa: E402
 from model.loop import LoopState  # noqa: E402
 from model.params import LoopParams  # noqa: E402
@@ -163,6 +163,7 @@ class LogicState:
     gear: int
     last_bb: int
     code: int
+    bb: int
 
 
 def logic_state(path, before):
@@ -184,12 +185,12 @@ def logic_state(path, before):
         if "x" in line.lower() or "z" in line.lower():
             found = None
             continue
-        values = [int(word) for word in words[1:6]]
+        values = [int(word) for word in words[1:7]]
         found = LogicState(time_ns * 1e-9, *values)
     if found is None:
         raise BenchError(f"{path} holds no known state before {before:g} s")
     if not (0 <= found.accumulator <= 0xFFC0 and 0 <= found.residue < 64 and 0 <= found.gear <= 7
-            and found.last_bb in (0, 1) and 0 <= found.code <= 1023):
+            and found.last_bb in (0, 1) and 0 <= found.code <= 1023 and found.bb in (0, 1)):
         raise BenchError(f"{path}: state out of range: {found}")
     return found
 
@@ -603,7 +604,8 @@ class Settling:
                                            SPUR_SETTLED, close, window[-1])
         except WaveformError as error:
             print(f"settling: no spur window: {error}", file=sys.stderr)
-            return result, step_run_state(data, reference, divided, step_edge, level, self.band)
+            return result, step_run_state(data, reference, divided, step_edge,
+                                           folder / "logic_state.txt", self.band)
         periods = int(round((window[-1] - settled) / PERIOD)) + 1
         result["spur_settled_us"] = (settled - close) * 1e6
         result["spur_periods"] = periods
@@ -615,7 +617,8 @@ class Settling:
         else:
             print(f"settling: only {periods} periods settled within {SPUR_SETTLED * 1e12:g} ps "
                   f"before the phase step, so the spur is not measured", file=sys.stderr)
-        return result, step_run_state(data, reference, divided, step_edge, level, self.band)
+        return result, step_run_state(data, reference, divided, step_edge,
+                                           folder / "logic_state.txt", self.band)
 
 
 def law_frequency(fit, ctl):
@@ -629,8 +632,13 @@ def gear_at(data, when, level):
     return int(sum((np.interp(when, t, wave(data, f"v(gear{i})")) > level) << i for i in range(3)))
 
 
-def step_run_state(data, reference, divided, step_edge, level, band):
-    """Loop state at the step run's first edge and the phase error at each of its edges."""
+def step_run_state(data, reference, divided, step_edge, trace, band):
+    """Loop state at the step run's first edge and the phase error at each of its edges.
+
+    The integral path's state is the one traced after the clock edge before the first edge, the
+    code the dac held over that cycle, and bb the decision that the logic takes at the first
+    edge; ctl and the phase error are the run's own at that edge.
+    """
     first = step_edge - runs.PHASE_STEP_EDGE
     times, errors = measure.phase_error(reference, divided)
     run_edges = reference[first:first + runs.STEP_RUN_EDGES]
@@ -639,13 +647,16 @@ def step_run_state(data, reference, divided, step_edge, level, band):
     index = np.searchsorted(times, run_edges)
     if np.any(index >= times.size) or np.any(np.abs(times[index] - run_edges) > 1e-12):
         raise BenchError("a reference edge of the step run has no divided edge")
-    t = wave(data, "time")
     start = run_edges[0]
-    code = final_code(data, start - measure.LOCK_CYCLES * PERIOD, start, level)
-    state = LoopState(band=band, code=int(round(code)),
-                      ctl=float(np.interp(start, t, wave(data, "v(ctl)"))),
-                      accumulator=int(round(code * 64)), gear=gear_at(data, start - 1e-9, level),
-                      phase_error_s=float(errors[index[0]]))
+    before = logic_state(trace, start - PERIOD / 2)
+    taken = logic_state(trace, start + PERIOD / 2)
+    if abs(taken.time - start) > PERIOD / 4 or abs(before.time - (start - PERIOD)) > PERIOD / 4:
+        raise BenchError(f"the logic's clocks at {before.time:g} and {taken.time:g} s are not "
+                         f"those of the step run's first edge at {start:g} s and the one before")
+    t = wave(data, "time")
+    state = LoopState(band=band, code=before.code,
+                      ctl=float(np.interp(start, t, wave(data, "v(ctl)"))), accumulator=before.accumulator, residue=before.residue, gear=before.gear,
+                      last_bb=before.last_bb, phase_error_s=float(errors[index[0]]), bb=taken.bb)
     return {"state": state, "errors": errors[index]}
 
 
@@ -653,11 +664,11 @@ def step_errors(params, measured):
     """Model against settling run on both steps, each response taken about its own mean
     error over the edges before the phase step.
 
-    The model starts from its own locked state. Its ring law comes from the ring deck, which runs
-    about 0.25 % apart from the whole deck's fit at the same ctl, so the settling run's ctl and code
-    would start it out of lock.
+    The model starts from the settling run's state at the step run's first edge (integral path,
+    code, ctl and phase error), with the ring and divider law that the settling run runs on, so
+    both stand at the same point of the bang-bang limit cycle when the steps come.
     """
-    model = runs.step_run(params, runs.locked_state(params))
+    model = runs.step_run(params, measured["state"])
     found = {}
     for name, window in (("phase", slice(runs.PHASE_STEP_EDGE,
                                          runs.PHASE_STEP_EDGE + runs.PHASE_WINDOW)),
@@ -670,6 +681,16 @@ def step_errors(params, measured):
         found[f"{name}_step_peak_ps"] = float(np.max(np.abs(responses[1]))) * 1e12
         found[f"{name}_step_model_peak_ps"] = float(np.max(np.abs(responses[0]))) * 1e12
     return found
+
+
+def model_params(corner, fit, band, loop_side):
+    """The model for the comparison: the settling run's fitted ring law in its band, no divider
+    delay (the phase oscillator has none), and the loop side's measured parameters."""
+    bands = [float("nan")] * 16
+    bands[band] = float(fit["log_f0"])
+    return LoopParams(corner=corner["name"], reference_hz=REFERENCE, n=N, ctl_mid=MID_CTL,
+                      ln_f_band=bands, ln_slope=float(fit["slope"]), ln_curve=float(fit["curve"]),
+                      divider_delay_s=0.0, **loop_side)
 
 
 # transistor run
@@ -799,7 +820,7 @@ def main():
                                      fit["ref_delay"], operating_point(root / "fit"), bias,
                                      whole=not fit["op_halves"])
         start = settling.captured()
-        blocks_job = pool.submit(measure_blocks, corner, root / "blocks")
+        side_job = pool.submit(loop_side, corner, root / "blocks", band, code, ctl_for(code, law))
         figures.update(transistor_start_code=start["state"].code,
                        transistor_start_gear=start["state"].gear,
                        transistor_start_ctl_v=start["ctl"],
@@ -815,9 +836,11 @@ def main():
         found, step_run = settling.result()
         figures.update({f"settling_{name}": value for name, value in found.items()})
         figures["settling_seconds_per_step"] = found["seconds"] / found["steps"]
-        params = blocks_job.result()
+        side, side_seconds = side_job.result()
+        figures.update({f"spice_{name}_s": value for name, value in side_seconds.items()})
 
-    # the model from the block benches, against the settling run on the two steps
+    # the model of the settling run, against it on the two steps
+    params = model_params(corner, fit, band, side)
     params.dump(root / "loop_params.json")
     if step_run:
         figures.update(step_errors(params, step_run))

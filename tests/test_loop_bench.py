@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -142,8 +144,72 @@ def test_step_errors_see_a_doubled_response():
     baseline = np.mean(errors[:loop.runs.PHASE_STEP_EDGE])
     doubled = baseline + 2 * (np.asarray(errors) - baseline)
     found = loop.step_errors(params, {"state": state, "errors": doubled})
-    assert found["phase_step_error_pct"] > 40
-    assert found["frequency_step_error_pct"] > 40
+    assert found["phase_step_error_pct"] == pytest.approx(50, abs=1e-6)
+    assert found["frequency_step_error_pct"] == pytest.approx(50, abs=1e-6)
+
+
+def test_step_errors_start_the_model_from_the_measured_state():
+    params, state, _ = locked_model_run()
+    for shift in (4e-12, -4e-12):
+        moved = replace(state, phase_error_s=state.phase_error_s + shift,
+                        accumulator=state.accumulator + 7, last_bb=1 - state.last_bb)
+        errors = loop.runs.step_run(params, moved)
+        found = loop.step_errors(params, {"state": moved, "errors": errors})
+        assert found["frequency_step_error_pct"] == pytest.approx(0, abs=1e-9)
+        assert found["phase_step_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_model_params_take_the_fitted_law_in_the_band():
+    fit = {"log_f0": 21.89, "slope": -0.54, "curve": -0.12}
+    side = {"pump_up_a": 48e-6, "dac_offset_v": 0.251, "dac_step_v": 5.9e-4}
+    params = loop.model_params({"name": "slow"}, fit, 4, side)
+    assert params.ln_f_band[4] == 21.89 and params.ln_slope == -0.54 and params.ln_curve == -0.12
+    assert all(np.isnan(params.ln_f_band[b]) for b in range(16) if b != 4)
+    assert params.divider_delay_s == 0.0 and params.pump_up_a == 48e-6
+    assert params.corner == "slow" and params.n == loop.N
+    assert loop.runs.Ring(params).frequency(4, loop.MID_CTL) == pytest.approx(np.exp(21.89))
+
+
+def step_run_case(tmp_path, clock_late=35e-12, drop=None):
+    """A settling run's step-run edges with known errors, ctl and a logic trace whose
+    state after each clock is numbered by the clock."""
+    first = 5e-9
+    reference = first + loop.PERIOD * np.arange(300)
+    errors = 1e-12 * np.sin(np.arange(300))
+    divided = reference + errors
+    lines = []
+    for k, edge in enumerate(reference):
+        if k == drop:
+            continue
+        lines.append(f"{(edge + clock_late) * 1e9:.4f} {32768 + k} {k % 64} 7 {k % 2} {500 + k % 7} "
+                     f"{(k + 1) % 2}")
+    path = tmp_path / "logic_state.txt"
+    path.write_text("\n".join(lines) + "\n")
+    t = np.linspace(0, reference[-1] + loop.PERIOD, 20001)
+    data = {"time": t, "v(ctl)": 0.5 + 1e-3 * t / t[-1]}
+    return data, reference, divided, path, errors
+
+
+def test_step_run_state_is_the_traced_state_before_the_first_edge(tmp_path):
+    data, reference, divided, path, errors = step_run_case(tmp_path)
+    step_edge = 150
+    found = loop.step_run_state(data, reference, divided, step_edge, path, 4)
+    first = step_edge - loop.runs.PHASE_STEP_EDGE
+    state = found["state"]
+    before = first - 1
+    assert (state.accumulator, state.residue, state.gear, state.last_bb, state.code) == \
+        (32768 + before, before % 64, 7, before % 2, 500 + before % 7)
+    assert state.bb == (first + 1) % 2 and state.band == 4
+    assert state.phase_error_s == pytest.approx(errors[first], abs=1e-16)
+    assert state.ctl == pytest.approx(0.5 + 1e-3 * reference[first] / data["time"][-1], abs=1e-7)
+    assert np.allclose(found["errors"], errors[first:first + loop.runs.STEP_RUN_EDGES], atol=1e-16)
+
+
+@pytest.mark.parametrize("drop", [141, 142])
+def test_step_run_state_refuses_a_trace_without_those_clocks(tmp_path, drop):
+    data, reference, divided, path, _ = step_run_case(tmp_path, drop=drop)
+    with pytest.raises(loop.BenchError):
+        loop.step_run_state(data, reference, divided, 150, path, 4)
 
 
 def test_step_errors_refuse_a_short_run():
