@@ -787,6 +787,7 @@ def judge(data, corner, close):
 
 def main():
     started = time.time()
+    spice.NICENESS = 0
     corner = spice.corner()
     if not corner["header"] or not corner["netlist"]:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")

@@ -318,8 +318,8 @@ made by the ``model`` bench on the schematic with estimated wire loads. The band
 ``ctl`` = 0.55 V is found by bisection. Its law comes from ``ctl`` = 0.40, 0.55 and 0.70 V, and its
 drift from the same setting 10 K warmer. Pump currents, net charge per cycle, reset pulse and PFD
 delay are read from lock-like and 2 ns one-sided pulses with ``ctl`` held at the lock level. The
-sampler's decision point and memory and the pump overrun come from a coarse and a fine sweep of
-the divided edge with nominal devices. The DAC law comes from the operating points at codes 256
+sampler's decision point and memory and the pump overrun come from a fine sweep of the divided
+edge about zero skew with nominal devices, run beside the pump run. The DAC law comes from the operating points at codes 256
 and 768. R, C and the other ``ctl`` capacitance come from an AC run from 1 to 50 MHz, and the
 divider delay from ``ck[1]`` to the divided edge at 3.2 GHz.
 
@@ -382,6 +382,10 @@ schematic, with the bias cell and the PFD as transistors.
      - 50.1 / 51.6
      - 44.3 / 44.7
      - 56.3 / 58.1
+   * - lowest / highest current at the three ``ctl`` levels, uA (37.5 to 62.5)
+     - 49.9 / 51.6
+     - 42.4 / 44.7
+     - 56.2 / 58.1
    * - first cycle after ``cp_en`` rises, source / sink, %
      - 102.5 / 98.3
      - 104.1 / 96.2
@@ -395,7 +399,8 @@ schematic, with the bias cell and the PFD as transistors.
      - 163 / 150
      - 230 / 227
 
-With the PFD idle, the disabled pump leaks well under 1 nA into ``ctl``, and the simulated figures
+The proportional bandwidth is 4 MHz at 50 uA, and the current rows hold the pump within a quarter of
+that either way at every corner. With the PFD idle, the disabled pump leaks well under 1 nA into ``ctl``, and the simulated figures
 lie at the simulator's 1 pA tolerance. The disabled pump draws its full supply current. The loop
 bench still holds ``cp_en`` high from the operating point.
 

@@ -74,8 +74,12 @@ edge does. Near lock the charge per cycle therefore grows as :math:`(1 + g)` tim
 current for each second of skew, and this is the gain of the proportional path.
 
 The ``model`` bench fits the overrun to the charge per cycle of its fine pump run
-(``model_pump.sp`` at the reference period and a 5 ps maximum step, ``ctl`` held at the lock
-level). The run holds the sampler's staircase (below), whose skews lie within a few picoseconds
+(``model_pump.sp`` at the reference period, ``ctl`` held at the lock level). A time-step comb of
+PWL corners every 5 ps holds the step at 5 ps from 200 ps before each reference edge to 1.2 ns
+after it and around each falling clock edge, and the step may grow to 50 ps between. The comb
+moved the sampler's decision point by 0.03 ps and the overrun by 0.05 ps against a 5 ps maximum
+step over the whole run, and took 14 % fewer steps, because the circuit itself takes steps below
+1 ps in the first nanosecond after each edge. The run holds the sampler's staircase (below), whose skews lie within a few picoseconds
 of the decision point, and one cycle at 20, 60 and 150 ps of skew in each sense. The charge at
 aligned edges is fitted together with both overruns, ``pump_up_a`` and ``pump_down_a`` are the
 scale, and a cycle more than 0.05 fC off the fit fails the bench. The model bench at typical on
@@ -122,14 +126,16 @@ decision, so the threshold lies ``sampler_memory_s`` / 2 above ``sampler_offset_
 as far below it after a 0. The first decision after ``reset`` has no previous one and is taken at
 ``sampler_offset_s``. The memory sets how long the tracking limit cycle dwells on each side.
 
-The ``model`` bench measures both thresholds in its fine pump run. A coarse sweep at 4 ps steps
-places the decision point, and the divided edge then steps up through ±4 ps about it in 0.5 ps
-steps and back down. On the way up the sampler holds a 1 until the skew passes the threshold after
+The ``model`` bench measures both thresholds in its fine pump run, which runs beside the pump run
+that gives the currents and the PFD's timing. The divided edge steps up through ±4 ps about zero
+skew, the matched sampler's decision point, in 0.5 ps steps and back down. On the way up the sampler holds a 1 until the skew passes the threshold after
 a 1, and on the way down it holds a 0 until the skew falls below the threshold after a 0. A
 decision is the level of ``bb`` 0.5 ns before the next reference edge, where the logic reads it. A
-staircase that leaves a threshold outside is followed by one on that side, three at most.
-``sampler_offset_s`` is the mean of the two thresholds and ``sampler_memory_s`` their difference,
-and the model bench at typical on the schematic gives -0.06 ps and 1.51 ps. The run is at the
+staircase that leaves a threshold outside is followed by one on that side, four at most, which
+reach 29 ps. ``sampler_offset_s`` is the mean of the two thresholds and ``sampler_memory_s`` their
+difference. The model bench at typical on the schematic gives -0.22 ps and 1.50 ps, and at slow
+1.47 ps and 2.00 ps (runs of the model bench alone on the netlists of the clean-clone sign-off run
+of de9b88c). The run is at the
 reference period because the decision point moves with the clock period at the slow corner.
 
 Integral path
@@ -252,10 +258,18 @@ over the same :math:`K` reference edges is
 
    e = 100\,\frac{\sqrt{\sum_k (m_k - y_k)^2}}{\sqrt{\sum_k y_k^2}}\ \%
 
-A response of the right shape at half or twice the size scores 50 % or 100 %. The loop bench runs the
-model's steps from the model's own locked state, with its parameters measured by the block benches
-at the corner, and the settling run's from its own settled state. Responses of unequal
-length, with a value that is not a number, or with a measured response of zero are refused.
+A response of the right shape at half or twice the size scores 50 % or 100 %. Responses of
+unequal length, with a value that is not a number, or with a measured response of zero are refused.
+
+The loop bench starts the model's step run from the settling run's state at the step run's first
+edge: the accumulator with its fraction, the modulator residue, the gear and last decision that
+the logic traced after the clock before that edge, the code the DAC held, the decision the logic
+takes at the edge, and the run's ``ctl`` and phase error there. The model runs on the same ring
+and divider law as the settling run (the fitted law in the chosen band, no divider delay, as the
+phase oscillator has none). Its PFD, pump, sampler, filter and ``ctl`` node come from the pump,
+fine sampler and AC runs of the model bench, taken at the settling run's lock ``ctl``, and its
+DAC law runs through the codes four either side of the lock code, which holds the DAC's error
+there. Both loops therefore stand at the same point of the limit cycle when the steps come.
 
 The steps are several times the tracking limit cycle, because where the loop stands in that cycle
 at the step changes both responses, so that one settling run and one model run can differ with

@@ -10,6 +10,10 @@ STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 ROOT = Path(__file__).resolve().parent.parent
 
+# ngspice runs yield to those of the loop bench, the sign-off's longest chain, which sets this to
+# 0 for its own; on an idle machine the priority changes nothing
+NICENESS = 10
+
 
 class SimulationError(RuntimeError):
     pass
@@ -109,7 +113,8 @@ def run_file(deck, folder, name="deck", timeout=None):
     log = folder / f"{name}.log"
     env = dict(os.environ, PDK_ROOT=str(PDK.parent), PDK="ihp-sg13g2")
     with open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder,
+        priority = ["nice", "-n", str(NICENESS)] if NICENESS else []
+        proc = subprocess.run([*priority, "ngspice", "-b", str(Path(deck).resolve())], cwd=folder,
                               stdout=out, stderr=subprocess.STDOUT, env=env, timeout=timeout)
     text = log.read_text(errors="replace")
     lines = text.splitlines()
