@@ -382,6 +382,22 @@ Divided edge moved by the time step
    also cured it in the test deck, but for the whole run, and ngspice does not take a new ``reltol``
    after ``resume``.
 
+Model and settling run at different points of the limit cycle
+   With the model started from its own locked state, where the bang-bang limit cycle stood at the
+   steps differed between the model and the settling run, and the frequency step read 22.1, 28.5 and
+   28.4 % in the sign-off run of de9b88c. Replayed on that run's saved waveforms and logic trace,
+   the model started from the settling run's traced state with the ring deck's law left lock at once,
+   because that law runs about 0.25 % from the whole deck's fit. With the fitted law it drifted 0.5 ps
+   a cycle before the steps, because the DAC law through codes 256 and 768 sits 0.27 mV (half an
+   LSB) above the DAC's output at the lock code. The model now runs on the settling run's own law
+   and a DAC law through the codes four either side of the lock code, and starts from the traced
+   state (attempt 4 on the frequency step). The replay then read 5.1, 7.3 and 7.9 % on the phase
+   step and 22.3, 10.4 and 50.4 % on the frequency step at typical, slow and fast. The frequency
+   step is chaotic in small changes: at typical a 37 uV move of the DAC offset took it from 8.0 to
+   22.3 %, and a 20 % change of the pump current or dropping the sampler's memory moved it by 10 to
+   30 points at each corner. At fast the model's response peaks at 17.7 ps against 23.4 ps, and no
+   single parameter closed that gap while keeping the phase step.
+
 A stop condition fired again after resume
    ngspice's ``stop when`` stays armed after ``resume``, so a deck that writes its waveforms at the
    capture and resumes stops again at the next time point. The settling deck deletes the condition

@@ -586,9 +586,26 @@ def lock_ctl(law):
     return float(min(real, key=lambda c: abs(c - MID_CTL)))
 
 
-def pump_params(corner, folder, ctl, runs):
+def pump_deck(runs, folder, lines, guess):
+    """model_pump.sp in folder with lines as its include, and the guess added where its
+    operating point fails without."""
+    (folder / "model_pump.inc").write_text("\n".join(lines) + "\n")
+    try:
+        runs.run("pump", BENCHES / "model_pump.sp", folder, "model_pump")
+    except spice.SimulationError as error:
+        if not guess or "operating point" not in str(error):
+            raise
+        (folder / "model_pump.inc").write_text("\n".join([*lines, *guess]) + "\n")
+        runs.run("pump", BENCHES / "model_pump.sp", folder, "model_pump")
+
+
+def pump_params(corner, folder, ctl, runs, guess=()):
     """Pump currents, net charge, overrun, pfd timing and the sampler's decision point and
-    memory at ctl."""
+    memory at ctl.
+
+    Each run's op is tried without a guess first and then from the bias cell's op in guess,
+    because at the fast corner either form fails at some ctl levels.
+    """
     folder = Path(folder)
     vddl = corner["vddl"]
 
@@ -607,8 +624,7 @@ def pump_params(corner, folder, ctl, runs):
                                 f".csparam stop={edges[-1] + period:.6e} max_step={max_step:g}"])
         run_folder = folder / name
         run_folder.mkdir(parents=True, exist_ok=True)
-        (run_folder / "model_pump.inc").write_text("\n".join(lines) + "\n")
-        runs.run("pump", BENCHES / "model_pump.sp", run_folder, "model_pump")
+        pump_deck(runs, run_folder, lines, guess)
         return spice.read_raw(run_folder / "model_pump.raw"), edges
 
     lock = [0.0] * (LOCK_LEAD + LOCK_READ)
@@ -676,8 +692,8 @@ def bias_guess(printed):
     """.nodeset lines for the bias cell's own nodes, from an operating point that converged.
 
     The ctl deck's operating point from a cold start fails, as the whole deck's does,
-    unless the bandgap starts near its working point. The pump deck converges without it,
-    and fails with it at the fast corner.
+    unless the bandgap starts near its working point. At the fast corner the pump deck
+    converges without it at some ctl levels and only with it at others.
     """
     nodes = {name: value for name, value in printed.items()
              if name.startswith("xbias.") and name.count(".") == 1}
@@ -708,9 +724,14 @@ def _ctl_attempt(corner, folder, lines, runs):
     return None
 
 
-def ctl_params(corner, folder, band, code, ctl, guess, runs):
-    folder = Path(folder)
-    setting = f".param code={code} band={band} ctl_level={ctl:.6g}"
+# at the fast corner the ctl deck's op failed with both forms at one ctl level and converged 5 mV
+# either side, where R, C and the node's capacitance read the same within 0.2 %
+CTL_NUDGES = (0.0, -5e-3, 5e-3)
+
+
+def _ctl_forms(corner, folder, band, code, level, guess, runs):
+    """The ctl deck's forms that converged at level, and the last error."""
+    setting = f".param code={code} band={band} ctl_level={level:.6g}"
     forms = [(folder, [*guess, CTL_PUMP_GUESS, setting]),
              (folder / "without_pump_guess", [*guess, setting])]
     if corner["name"] in CTL_BOTH_FORMS:
@@ -719,9 +740,18 @@ def ctl_params(corner, folder, band, code, ctl, guess, runs):
         errors = [_ctl_attempt(corner, *forms[0], runs)]
         if errors[0] is not None:
             errors.append(_ctl_attempt(corner, *forms[1], runs))
-    converged = [form for form, error in zip(forms, errors) if error is None]
-    if not converged:
-        raise errors[-1]
+    return [form for form, error in zip(forms, errors) if error is None], errors[-1]
+
+
+def ctl_params(corner, folder, band, code, ctl, guess, runs):
+    folder = Path(folder)
+    for nudge in CTL_NUDGES:
+        here = folder / f"ctl_{nudge * 1e3:+.0f}mv" if nudge else folder
+        converged, error = _ctl_forms(corner, here, band, code, ctl + nudge, guess, runs)
+        if converged:
+            break
+    else:
+        raise error
     frequencies, filter_alone, node = admittances(converged[0][0] / "model_ctl.txt")
     low, high = AC_FREQUENCIES
     inside = (frequencies >= low * 0.999) & (frequencies <= high * 1.001)
@@ -777,7 +807,7 @@ def measure(corner, folder, all_bands=False, details=None):
         ctl = float(np.clip(ctl, 0.25, 0.85))
         node, pump = runs.together(
             partial(ctl_params, corner, folder / "ctl", band, code, ctl, guess, runs),
-            partial(pump_params, corner, folder, ctl, runs))
+            partial(pump_params, corner, folder, ctl, runs, guess))
         values.update(node)
         values.update(pump)
         values.update(*runs.results(divider))
@@ -809,7 +839,7 @@ def loop_side(corner, folder, band, code, ctl):
         dac, guess = dac_params(corner, folder / "dac", runs, (low, high))
         node, pump = runs.together(
             partial(ctl_params, corner, folder / "ctl", band, code, ctl, guess, runs),
-            partial(pump_params, corner, folder, ctl, runs))
+            partial(pump_params, corner, folder, ctl, runs, guess))
     finally:
         runs.join()
     return {**dac, **node, **pump}, dict(sorted(runs.seconds.items()))

@@ -522,3 +522,70 @@ def test_ctl_deck_fails_when_neither_form_converges(monkeypatch, tmp_path):
     settings = {"name": "fast", "header": "header.spice", "netlist": "cells.spice"}
     with pytest.raises(spice.SimulationError):
         ctl_params(settings, tmp_path / "ctl", 7, 512, 0.55, [], Runs())
+
+
+class FailsAtLevel(FakeSpice):
+    """The ctl deck, which fails with both forms at the ctl levels in failing (V)."""
+
+    def __init__(self, failing):
+        super().__init__(pause=0.0)
+        self.levels, self.failing_levels = [], failing
+
+    def __call__(self, deck, folder, name):
+        text = (folder / "model_ctl.inc").read_text()
+        level = float(text.split("ctl_level=")[1].split()[0])
+        self.levels.append(level)
+        if any(abs(level - bad) < 1e-6 for bad in self.failing_levels):
+            raise spice.SimulationError("no operating point")
+        shutil.copy(CASES / "ac.txt", folder / "model_ctl.txt")
+        return ""
+
+
+@pytest.mark.parametrize("failing, reached", [((0.55,), 0.545), ((0.55, 0.545), 0.555)])
+def test_ctl_deck_moves_ctl_where_its_op_fails(monkeypatch, tmp_path, failing, reached):
+    fake = FailsAtLevel(failing)
+    monkeypatch.setattr(blocks.spice, "run_file", fake)
+    settings = {"name": "typical", "header": "header.spice", "netlist": "cells.spice"}
+    found = ctl_params(settings, tmp_path / "ctl", 7, 512, 0.55, [], Runs())
+    assert fake.levels[-1] == pytest.approx(reached)
+    assert found["r_filter_ohm"] == pytest.approx(12e3, rel=1e-6)
+
+
+def test_ctl_deck_fails_when_no_level_converges(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks.spice, "run_file", FailsAtLevel((0.55, 0.545, 0.555)))
+    settings = {"name": "typical", "header": "header.spice", "netlist": "cells.spice"}
+    with pytest.raises(spice.SimulationError):
+        ctl_params(settings, tmp_path / "ctl", 7, 512, 0.55, [], Runs())
+
+
+class FailsWithout:
+    """Stands in for spice.run_file: the op fails unless the include holds the guess."""
+
+    def __init__(self, message="the operating point could not be simulated"):
+        self.message, self.includes = message, []
+
+    def __call__(self, deck, folder, name):
+        text = (Path(folder) / "model_pump.inc").read_text()
+        self.includes.append(text)
+        if ".nodeset" not in text:
+            raise spice.SimulationError(f"ngspice failed in {deck}:\n{self.message}")
+        return name
+
+
+def test_pump_deck_retries_from_the_guess(monkeypatch, tmp_path):
+    fake = FailsWithout()
+    monkeypatch.setattr(blocks.spice, "run_file", fake)
+    blocks.pump_deck(Runs(), tmp_path, [".param ctl_level=0.59"], [".nodeset v(xbias.vbg)=1.04"])
+    assert len(fake.includes) == 2
+    assert ".nodeset" not in fake.includes[0] and ".nodeset v(xbias.vbg)=1.04" in fake.includes[1]
+
+
+@pytest.mark.parametrize("message, guess", [("Timestep too small; time = 2e-08", [".nodeset v(a)=1"]),
+                                            ("the operating point could not be simulated", [])])
+def test_pump_deck_does_not_retry_other_failures(monkeypatch, tmp_path, message, guess):
+    fake = FailsWithout(message)
+    monkeypatch.setattr(blocks.spice, "run_file", fake)
+    with pytest.raises(spice.SimulationError):
+        blocks.pump_deck(Runs(), tmp_path, [".param ctl_level=0.59"], guess)
+    assert len(fake.includes) == 1
+
