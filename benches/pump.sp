@@ -36,12 +36,13 @@ xmib_c2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=
 xmib_dac ib_dac ib_dac 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * a starting guess on the bias pins, the pfd outputs and the pump lets the operating point
-* converge at -40 C
+* converge at -40 C. The dump switches' inner nodes pu and nu get none, because the disabled pump
+* holds them near ps and sd, and a guess away from there stopped a weak pump's op at fast
 .options method=trap rshunt=1e12
 .nodeset v(ib_ring)=0.65 v(ib_buf0)=0.65 v(ib_buf1)=0.65 v(ib_buf2)=0.65 v(ib_buf3)=0.65
 + v(ib_pre)=0.65 v(ib_pdum)=0.65 v(ib_c2c)=0.65 v(ib_dac)=0.65 v(ibias)=0.35 v(en)={vddl}
 + v(up)=0 v(up_b)={vddl} v(dn)=0 v(dn_b)={vddl}
-+ v(xcp.ps)={vdd-0.35} v(xcp.sd)=0.12 v(xcp.pu)={vdd-0.55} v(xcp.nu)=0.15
++ v(xcp.ps)={vdd-0.35} v(xcp.sd)=0.12
 + v(xcp.pb)=1.13 v(xcp.pc)=0.74 v(xcp.nc)=0.51 v(xcp.xp)=0.66 v(xcp.xn)=0.45
 + v(xcp.dump)=0.53 v(xcp.fm)=1.15 v(xcp.fp)=1.25
 .tran 1p {stop} 0 {step}

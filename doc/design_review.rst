@@ -218,15 +218,21 @@ given here.
      - Not fixed yet. A budget of 1-sigma shifts per device found the input inverters, the fd
        inverter and the minimum-length rising-edge pMOS. Sized for matching from it the row was met
        at every corner, but with that sampler the loop half's operating point fails at fast, so the
-       cell keeps its earlier sizes until the loop decks' operating point is made robust.
+       cell keeps its earlier sizes until the loop decks' operating point is made robust. A second
+       attempt traced that op to the pump's idle dump nodes, which hold the op at -40 C to
+       ngspice's transient fallback (``doc/failures.rst``).
      - ``sampler`` bench, 30 samples at every corner (pending: ``sampler_offset``)
    * - 26
      - At slow the settling run took the model's steps at gear 6 while its integral path still
        removed a frequency error, and the model rows read 23.3 and 48.6 %.
      - medium
      - The step run starts 144 cycles after close, after 32 cycles at the tracking gear, which the
-       bench checks (``settling_steady``).
-     - ``loop`` bench rows ``model_phase_step`` and ``model_frequency_step`` at every corner
+       bench checks (``settling_steady``). The model starts from the settling run's traced state at
+       the step run's first edge and runs on its fitted law, with the DAC law through the codes
+       four either side of the lock code.
+     - ``loop`` bench rows ``model_phase_step`` and ``model_frequency_step`` at every corner;
+       ``tests/test_loop_bench.py`` state from a synthetic trace, and a model started from a moved
+       state against itself
    * - 27
      - Nothing in the sign-off held the bias cell's start-up, and the larger decks' operating points
        depend on their starting guess at -40 C.

@@ -308,8 +308,9 @@ Fit run's op form lost
 Model started out of lock in the step comparison
    The model took the settling run's ``ctl`` and code, but its ring law from the ring deck sits about
    0.25 % apart from the whole deck's fit at the same ``ctl``, so it left lock at once and the
-   comparison read 189 to 900 %. The model now takes the steps from its own locked state, which
-   gives 35 and 37 % at typical and 25 and 123 % at slow.
+   comparison read 189 to 900 %. The model then took the steps from its own locked state, which
+   gave 35 and 37 % at typical and 25 and 123 % at slow, and now runs on the settling run's fitted
+   law from its traced state (below).
 
 Step run started before the lock window
    With the step run 60 cycles after the loop closed, the slow settling run had only 27 cycles
@@ -414,6 +415,11 @@ Retries that stay in the benches
      settling deck's op failed at typical in some runs).
    - Model bench: the ctl deck with the pump's starting guess, or else without it (at fast both
      start at once, because the good pump needs the guess there and a weak pump fails with it).
+   - Model and loop bench: the pump deck's op without a guess, or else from the bias cell's op of
+     the DAC deck (at fast either form fails at some ``ctl`` levels).
+   - Model and loop bench: the ctl deck at the lock ``ctl``, or else 5 mV below or above it (at
+     fast both forms failed at 0.5916 V and converged at 0.5866 and 0.5966 V, with R, C and the
+     node's capacitance the same within 0.2 %).
    - Phases bench: further source-stepping settings where the op or a time step fails.
    - Pump bench: a second maximum time step where a transient stops with a time step too small at
      a PWL breakpoint.
@@ -553,6 +559,21 @@ Sampler offset spread from minimum-size devices
    Moving the sampler's nodesets to the state the op reaches and putting back any one group of its
    devices did not help. The PFD and the sampler keep their earlier sizes until the loop decks'
    operating point no longer depends on the starting guess.
+
+Operating points at -40 C held by the transient fallback
+   With the earlier cells the fit run's loop half at fast reaches its op only through ngspice's
+   last fallback, the transient op: Newton, both gmin steppings and source stepping fail, and the
+   transient op starts from the state that source stepping left. Whether that last step lands
+   depends on small changes anywhere in the deck (attempt 2 on the matched sampler). With the
+   matched PFD and sampler it stops with a time step too small in the bias cell's npn after 100 s.
+   Newton fails even with the converged solution of the earlier deck as a nodeset on all 425 nodes,
+   and converges at once with the pump removed, or with the pump's dump-sink path (``xhnu``,
+   ``xnse``) removed. With the pump enabled, its nodes ``nu`` and ``pu`` sit between an off switch
+   and a conducting device and are held only by leakage and the 10 Gohm shunt. The pump bench at
+   fast fails its op with the matched PFD too, and with the earlier PFD once the sampler's input
+   inverter is added on ``ref``, unless its drain-only output carries a nodeset. A start-up path or
+   bleed on the pump's idle dump nodes, or an op taken with the pump disabled and then enabled,
+   is the next step, before the matched sizes go back.
 
 Random jitter
 -------------
