@@ -516,6 +516,14 @@ Pump nodesets broke the fast corner
    -40 C, and without them the pump bench lost its fast corner. The cell carries no nodeset, and each
    bench sets its own starting guess.
 
+Weak-pump fault without an operating point at fast
+   Under the planted fault with one finger in each output mirror, the pump bench found no operating
+   point at fast, so the sign-off could not judge the fault there. The bench's guess put the dump
+   switches' inner nodes ``pu`` and ``nu`` at 0.55 V below ``vdda`` and 0.15 V, while the disabled
+   pump at the op holds them near ``ps`` and ``sd``. Without those two guesses the faulted bench
+   converges at every corner (5.0 to 6.4 uA), and the good pump's figures are unchanged to the
+   last printed digit.
+
 Sampler bench too slow for mismatch samples
    A 2 ps maximum step over whole 10 ns cycles, with a fresh operating point at every trial, took
    about 10 minutes a sample. The bench runs one operating point and one transient, steers the
