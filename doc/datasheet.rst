@@ -229,7 +229,7 @@ period and the correction's sign, which is the slope of the ``ctl`` steps across
 pump pulses against their phase errors. Its ring spectrum gives a cross-check of the spur, and its
 supplies give the power (schematic with estimated wire loads).
 
-The figures below come from the loop bench in the clean-clone sign-off run of commit de9b88c
+The figures below come from the loop bench in the clean-clone sign-off run of commit 29ea906
 (``.ci/run``), schematic with estimated wire loads. At fast the whole deck's operating point fails,
 so the fit and transistor runs start from the operating points of the deck's two halves
 (``doc/failures.rst``).
@@ -282,33 +282,35 @@ so the fit and transistor runs start from the operating points of the deck's two
      - 26.5
      - 63.5
    * - model against settling run, phase step and frequency step, %
-     - 15.2, 22.1
-     - 12.0, 28.5
-     - 7.5, 28.4
+     - 7.0, 19.5
+     - 7.2, 10.4
+     - 8.0, 50.9
    * - peak response of the settling run and of the model, phase step, ps
-     - 58.4, 61.1
-     - 58.0, 61.1
-     - 59.6, 59.7
+     - 58.4, 57.7
+     - 58.0, 57.1
+     - 59.6, 57.5
    * - peak response of the settling run and of the model, frequency step, ps
-     - 23.9, 20.2
-     - 24.0, 26.7
-     - 23.4, 20.6
+     - 23.9, 20.7
+     - 24.0, 23.9
+     - 23.4, 17.6
 
 The reference spur row is taken from ``ctl`` through the fitted law, which leaves out what moves
 the ring other than ``ctl``. The ring's own spectrum in the transistor run reads 13 to 20 dB higher,
 over 10 periods right after close. Both are well under the -35 dBc limit. At slow the transistor
 run's error settles near 11 ps, the fitted law's frequency error held by the proportional path, and
 its static phase is therefore taken from the settling run. The step run takes a 60 ps phase step and
-a frequency step of 8e-4 from 144 cycles after close, and the model starts it from its own locked
-state (``doc/model.rst``). The phase-step row is met at every corner. The frequency-step row is not,
-because the comparison moves by 10 to 20 % with where the bang-bang limit cycle stands at the step:
-at slow it read 14.9 % with the steps 18 cycles later.
+a frequency step of 8e-4 from 144 cycles after close. The model starts it from the settling run's
+state at its first edge and runs on the settling run's fitted law (``doc/model.rst``). The
+phase-step row is met at every corner with 12 points of margin. The frequency-step row is met at
+typical and slow and missed at fast, where the model's response peaks 6 ps below the settling
+run's. Small changes of the model's parameters move that comparison by 10 to 30 points, because
+the bang-bang loop's response after the step depends on each decision.
 
 The bias cell starts from a supply ramp. In the ``bias`` testbench ``vdda``, ``vddl`` and
 ``en_bias`` rise together from 0 over 5 us with every output pin on a diode load like its block's.
 ``vbg`` is within 1 % of its final value by the ramp's end at typical and fast, and 0.71 us after it
 at slow, against the ``bias_startup`` row's 1 us, half the sequencer's 200-cycle wait. ``vbg`` is
-1.046, 1.050 and 1.043 V at typical, slow and fast (sign-off run of de9b88c).
+1.046, 1.050 and 1.043 V at typical, slow and fast (sign-off run of 29ea906).
 
 Phase-domain model, lock time and drift
 ---------------------------------------

@@ -39,17 +39,17 @@ eight phases 45 degrees apart.
 ## Results
 
 The table gives the figures of `signoff run signoff/pll.toml`, run whole by `.ci/run` in a clean
-clone of commit de9b88c on 2026-12-21, on the schematic with estimated wire loads. That run took 81
-minutes and ended in SIGNOFF FAIL, because the pending list still held the model's phase-step row,
-which it met at every corner. The list has been mended since. Every other row that failed stands in
-`signoff/pending` with its reason.
+clone of commit 29ea906 on 2026-12-22, on the schematic with estimated wire loads. That run took
+43.8 minutes on eight cores (`doc/simulation_time.rst`) and ended in SIGNOFF OPEN. Every row that
+failed stands in `signoff/pending` with its reason.
 
 | Row | Limit | typical | slow | fast |
 |---|---|---|---|---|
 | lowest ring frequency (band 15, `ctl` 0.85 V) | at most 2.4 GHz | 1.219 | 0.722 | 2.071 |
 | highest ring frequency (band 0, `ctl` 0.25 V) | at least 3.2 GHz | 6.153 | 3.687 | 9.984 |
 | smallest band overlap | at least 10 % | 41.3 | 40.6 | 43.4 |
-| net pump charge a cycle at `ctl` 0.25 / 0.55 / 0.85 V | +/-1 fC | -0.37 / -0.29 / 0.03 | 0.61 / -0.25 / -0.01 | -0.37 / 0.03 / 0.35 |
+| net pump charge a cycle at `ctl` 0.25 / 0.55 / 0.85 V | +/-1 fC | -0.36 / -0.29 / 0.04 | 0.61 / -0.25 / -0.01 | -0.37 / 0.03 / 0.35 |
+| pump current, lowest and highest over `ctl` | 37.5 to 62.5 uA | 49.9, 51.6 | 42.4, 44.7 | 56.2, 58.1 |
 | first pump cycle after `cp_en` rises | 95 to 105 % | 102.5 | 104.1 | 101.2 |
 | divider counts wrong to 5 GHz, every P and S | 0 | 0 | 0 | 0 |
 | quadrature spacing error, largest and smallest | +/-3 deg | 0.05, -0.06 | 0.14, -0.15 | 0.02, -0.02 |
@@ -60,8 +60,8 @@ which it met at every corner. The list has been mended since. Every other row th
 | static phase error in steady lock (settling run) | +/-20 ps | -0.29 | 0.82 | 0.77 |
 | reference spur (settling run's `ctl` through the fitted law) | at most -35 dBc | -66.7 | -69.7 | -73.7 |
 | power, buffers loaded | at most 50 mW at typical | 41.3 | 26.5 | 63.5 |
-| model against settling run, phase step | at most 20 % | 15.2 | 12.0 | 7.5 |
-| model against settling run, frequency step | at most 20 % | 22.1 | 28.5 | 28.4 |
+| model against settling run, phase step | at most 20 % | 7.0 | 7.2 | 8.0 |
+| model against settling run, frequency step | at most 20 % | 19.5 | 10.4 | 50.9 |
 | lock time from half a band, model | at most 5 us | 1.53 | 1.93 | 1.07 |
 | bias start-up after a 5 us supply ramp, within 1 % | at most 1 us | 0 | 0.71 | 0 |
 | bandgap voltage | 1.0 to 1.1 V | 1.046 | 1.050 | 1.043 |
@@ -69,9 +69,9 @@ which it met at every corner. The list has been mended since. Every other row th
 
 The mismatch rows are open because of the kit's HBT and MOS mismatch in the ring, buffer and
 sampler input stages (`doc/failures.rst`). A sampler sized for matching met its row at every corner
-but left the loop half without an operating point at fast, so it is not in the design yet. The
-model misses the frequency-step row at every corner by where the bang-bang limit cycle stands at
-the step (`doc/datasheet.rst`). The jitter row and the logic flow rows have no bench in the
+but left the loop half and the pump bench without an operating point at fast, so it is not in the
+design yet. The model misses the frequency-step row at fast, where its response peaks 6 ps below
+the settling run's (`doc/datasheet.rst`). The jitter row and the logic flow rows have no bench in the
 sign-off yet.
 
 ## Use
@@ -86,7 +86,7 @@ Set up and run the main job, the typical lock run with its lock-transient plot
 
     make setup lock
 
-The loop bench takes about 30 to 50 minutes a corner, with up to four ngspice runs at once. The plot
+The loop bench takes about 20 to 25 minutes a corner, with up to four ngspice runs at once. The plot
 shows the settling run and the transistor run side by side, with the loop's closing time marked.
 
 Run the tests (unit tests, logic benches, and `signoff run` on every configuration in `signoff/`):
