@@ -655,7 +655,8 @@ def step_run_state(data, reference, divided, step_edge, trace, band):
                          f"those of the step run's first edge at {start:g} s and the one before")
     t = wave(data, "time")
     state = LoopState(band=band, code=before.code,
-                      ctl=float(np.interp(start, t, wave(data, "v(ctl)"))), accumulator=before.accumulator, residue=before.residue, gear=before.gear,
+                      ctl=float(np.interp(start, t, wave(data, "v(ctl)"))),
+                      accumulator=before.accumulator, residue=before.residue, gear=before.gear,
                       last_bb=before.last_bb, phase_error_s=float(errors[index[0]]), bb=taken.bb)
     return {"state": state, "errors": errors[index]}
 

@@ -36,8 +36,8 @@ xmib_c2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=
 xmib_dac ib_dac ib_dac 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * a starting guess on the bias pins, the pfd outputs and the pump lets the operating point
-* converge at -40 C. The dump switches' inner nodes pu and nu get none, because the disabled pump
-* holds them near ps and sd, and a guess away from there stopped a weak pump's op at fast
+* converge at -40 C. The dump switches' inner nodes pu and nu get none, which the disabled pump sets
+* itself, because a guess there stopped the op of a pump with weak output mirrors at fast
 .options method=trap rshunt=1e12
 .nodeset v(ib_ring)=0.65 v(ib_buf0)=0.65 v(ib_buf1)=0.65 v(ib_buf2)=0.65 v(ib_buf3)=0.65
 + v(ib_pre)=0.65 v(ib_pdum)=0.65 v(ib_c2c)=0.65 v(ib_dac)=0.65 v(ibias)=0.35 v(en)={vddl}

@@ -253,9 +253,7 @@ given here.
        the settling run runs and goes to the deck's halves at once at fast. Every other ngspice run
        starts at nice 10, so the loop bench's runs, the longest chain, keep their cores. The loop
        bench measures only the pump, sampler, filter and DAC at its lock point. The model bench
-       runs its block decks side by side, with the fine sampler run beside the pump run. The
-       planted weak-pump fault is judged by new pump current rows in the pump bench, not by the
-       model bench's lock time.
-     - ``doc/simulation_time.rst`` from the clean-clone run; ``tests/test_spice_run.py``;
-       ``pump`` bench rows ``pump_current_low`` and ``pump_current_high``
+       runs its block decks side by side, with the fine sampler run beside the pump run, so its
+       rerun under the planted weak-pump fault takes about 6 minutes a corner.
+     - ``doc/simulation_time.rst`` from the clean-clone run; ``tests/test_spice_run.py``
 

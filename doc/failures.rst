@@ -517,10 +517,13 @@ Pump nodesets broke the fast corner
    bench sets its own starting guess.
 
 Weak-pump fault without an operating point at fast
-   Under the planted fault with one finger in each output mirror, the pump bench found no operating
-   point at fast, so the sign-off could not judge the fault there. The bench's guess put the dump
-   switches' inner nodes ``pu`` and ``nu`` at 0.55 V below ``vdda`` and 0.15 V, while the disabled
-   pump at the op holds them near ``ps`` and ``sd``. Without those two guesses the faulted bench
+   With the planted fault of one finger in each output mirror judged by the pump bench's current
+   rows, the bench found no operating point at fast, so the sign-off could not judge the fault
+   there. The fault is judged by the model's lock time again, because one circuit fault must move
+   a row of the model, and the bench keeps the fix. The bench's guess put the
+   dump switches' inner nodes ``pu`` and ``nu`` at 0.55 V below ``vdda`` and 0.15 V. The good
+   pump's op at typical puts them at 1.32 V and 0.14 V through its dump switches, and the weak
+   pump's op at fast could not start from the guess. Without those two guesses the faulted bench
    converges at every corner (5.0 to 6.4 uA), and the good pump's figures are unchanged to the
    last printed digit.
 
