@@ -229,7 +229,7 @@ period and the correction's sign, which is the slope of the ``ctl`` steps across
 pump pulses against their phase errors. Its ring spectrum gives a cross-check of the spur, and its
 supplies give the power (schematic with estimated wire loads).
 
-The figures below come from the loop bench in the clean-clone sign-off run of commit 29ea906
+The figures below come from the loop bench in the clean-clone sign-off run of commit e5b3d71
 (``.ci/run``), schematic with estimated wire loads. At fast the whole deck's operating point fails,
 so the fit and transistor runs start from the operating points of the deck's two halves
 (``doc/failures.rst``).
@@ -310,7 +310,7 @@ The bias cell starts from a supply ramp. In the ``bias`` testbench ``vdda``, ``v
 ``en_bias`` rise together from 0 over 5 us with every output pin on a diode load like its block's.
 ``vbg`` is within 1 % of its final value by the ramp's end at typical and fast, and 0.71 us after it
 at slow, against the ``bias_startup`` row's 1 us, half the sequencer's 200-cycle wait. ``vbg`` is
-1.046, 1.050 and 1.043 V at typical, slow and fast (sign-off run of 29ea906).
+1.046, 1.050 and 1.043 V at typical, slow and fast (sign-off run of e5b3d71).
 
 Phase-domain model, lock time and drift
 ---------------------------------------

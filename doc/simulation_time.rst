@@ -33,7 +33,7 @@ Time per step
 -------------
 
 The figures are from the loop bench's printed counts and ngspice's own step counts and elapsed
-times, in the clean-clone sign-off run of commit 29ea906 on the 8-core development machine, one
+times, in the clean-clone sign-off run of commit e5b3d71 on the 8-core development machine, one
 thread per ngspice run. Computer time is the user and system time of each ngspice process, read
 from ``/proc`` every 3 s during that run.
 
@@ -51,69 +51,70 @@ from ``/proc`` every 3 s during that run.
      - typical
      - 39.5 ns
      - 6,568
-     - 24 ms
-     - 3.1 minutes
-     - 3.2 minutes
+     - 29 ms
+     - 3.7 minutes
+     - 3.8 minutes
    * - settling run
      - typical
      - 2.9 us
      - 77,612
-     - 12.4 ms
-     - 16.1 minutes
-     - 15.9 minutes
+     - 14.4 ms
+     - 18.8 minutes
+     - 19.3 minutes
    * - whole deck, transistor run
      - typical
      - 152 ns
      - 24,582
-     - 25.5 ms
-     - 11.2 minutes
-     - 9.9 minutes
+     - 28.6 ms
+     - 12.6 minutes
+     - 11.1 minutes
    * - whole deck, open-loop fit
      - slow
      - 39.5 ns
      - 6,556
-     - 24 ms
-     - 3.1 minutes
-     - 3.8 minutes
+     - 29 ms
+     - 3.7 minutes
+     - 4.5 minutes
    * - settling run
      - slow
      - 2.9 us
      - 74,814
-     - 13.0 ms
-     - 16.3 minutes
-     - 14.5 minutes
+     - 15.1 ms
+     - 18.9 minutes
+     - 17.0 minutes
    * - whole deck, transistor run
      - slow
      - 152 ns
      - 24,550
-     - 25.3 ms
-     - 10.8 minutes
-     - 10.3 minutes
+     - 28.3 ms
+     - 12.1 minutes
+     - 11.5 minutes
    * - whole deck, open-loop fit
      - fast
      - 39.5 ns
      - 6,598
-     - 34 ms
-     - 3.8 minutes
-     - 4.1 minutes
+     - 41 ms
+     - 4.6 minutes
+     - 5.1 minutes
    * - settling run
      - fast
      - 2.9 us
      - 79,055
-     - 12.6 ms
-     - 16.6 minutes
-     - 14.7 minutes
+     - 15.0 ms
+     - 19.8 minutes
+     - 17.8 minutes
    * - whole deck, transistor run
      - fast
      - 152 ns
      - 24,710
-     - 33.6 ms
-     - 14.0 minutes
-     - 12.8 minutes
+     - 37.5 ms
+     - 15.5 minutes
+     - 14.4 minutes
 
 The fit's computer time holds its operating point and, at slow and fast, that of the deck's
 halves. Run alone, the loop bench at typical took 10.6 ms a step in the settling run and 18.8 ms in
-the transistor run, and 18.8 minutes in all.
+the transistor run, and 18.8 minutes in all. The longest single simulation of the sign-off is the
+settling run at fast, 19.8 minutes.
 
 The settling run takes about 260 steps a reference cycle against 1,600 for the whole deck, and each
 step costs half as much as a whole-deck step, because the DAC, sampler, PFD, bias and kit buffers
@@ -148,12 +149,15 @@ priority changes nothing.
 Sign-off run
 ------------
 
-The whole ``.ci/run`` in a clean clone of commit 29ea906 took 43.8 minutes on eight cores
-(2,627 s), with an empty HOME, and ended in SIGNOFF OPEN. Set-up and tests took 0.5 minutes, the
-spec stage 37.8 minutes and the fault stage 5.5 minutes (3 of 3 faults caught). The table gives
-each bench's wall minutes, from its run folder's start to its end with every bench running beside
-the others, and its computer minutes, the user and system time of its processes read from
-``/proc`` every 3 s. Runs shorter than 3 s are missed, which leaves out the bias bench.
+The whole ``.ci/run`` in a clean clone of commit e5b3d71 took 54.1 minutes on eight cores
+(3,245 s), with an empty HOME, and ended in SIGNOFF OPEN. Set-up and tests took 0.6 minutes, the
+spec stage 41.5 minutes and the fault stage 12.0 minutes (3 of 3 faults caught). The same code
+without the model bench's rerun under the weak-pump fault (commit 29ea906, whose fault was judged
+by the pump bench) took 43.8 minutes, with the spec stage at 37.8 minutes, and its block runs
+took about 15 % less time per step on the same machine. The table gives each bench's wall minutes
+in the run of e5b3d71, from its run folder's start to its end with every bench running beside the
+others, and its computer minutes, the user and system time of its processes read from ``/proc``
+every 3 s. Runs shorter than 3 s are missed, which leaves out the bias bench.
 
 .. list-table::
    :header-rows: 1
@@ -162,36 +166,37 @@ the others, and its computer minutes, the user and system time of its processes 
      - Wall, typical / slow / fast
      - Computer, typical / slow / fast
    * - ``loop``
-     - 22.0 / 21.1 / 24.3
-     - 34.0 / 33.9 / 41.1
+     - 26.2 / 24.7 / 28.7
+     - 39.6 / 38.8 / 47.6
    * - ``model``
-     - 8.7 / 8.7 / 9.2
-     - 7.0 / 7.1 / 9.7
+     - 9.3 / 9.2 / 9.4
+     - 7.3 / 7.5 / 10.2
    * - ``divider``
-     - 7.0 / 6.9 / 6.0
-     - 11.8 / 12.0 / 14.2
+     - 7.1 / 7.1 / 5.6
+     - 12.3 / 12.4 / 13.1
    * - ``ring``
-     - 4.6 / 3.8 / 6.9
-     - 5.4 / 4.6 / 8.5
+     - 5.1 / 4.3 / 8.3
+     - 6.1 / 5.1 / 10.1
    * - ``pump``
-     - 4.9 / 4.7 / 4.9
-     - 8.1 / 8.3 / 8.3
+     - 5.0 / 5.0 / 5.1
+     - 3.0 / 3.1 / 3.1
    * - ``sampler``, 30 mismatch samples, sum of their runs
-     - 23.5 / 53.5 / 24.5
-     - 17.6 / 18.2 / 16.8
+     - 29.5 / 54.0 / 31.9
+     - 22.4 / 20.3 / 18.9
    * - ``phases``, 30 mismatch samples at typical and one nominal run a corner, sum
-     - 28.2 / 0.8 / 0.9
-     - 24.4 / 0.7 / 0.8
+     - 29.8 / 0.9 / 1.0
+     - 25.3 / 0.7 / 0.8
    * - ``bias``
-     - 0.0 / 0.1 / 0.0
+     - 0.0 / 0.0 / 0.0
      - not read
    * - ``logic`` (no corner)
-     - 0.9
-     - 1.4
+     - 1.0
+     - 0.8
 
-The spec stage used 294 computer minutes of the 302 that its 37.8 minutes on eight cores hold. The
-loop benches ended 22 to 24 minutes into it, and the divider bench, whose rows come last in the
+The spec stage used 308 computer minutes of the 332 that its 41.5 minutes on eight cores hold. The
+loop benches ended 25 to 29 minutes into it, and the divider bench, whose rows come last in the
 sign-off's order, ended it. The slow sampler samples ran while the loop benches held most cores,
-so their wall time is twice that of the other corners for the same computer time. The fault stage
-reruns the pump bench at every corner under each of the two pump faults (8.1 computer minutes
-each) and the logic bench under the accumulator fault.
+so their wall time is nearly twice that of the other corners for the same computer time. The fault
+stage reruns the model bench at every corner under the weak-pump fault (21.8 computer minutes, the
+lock-time row must move), the pump bench at every corner under the source-finger fault (7.9) and
+the logic bench under the accumulator fault (0.6).

@@ -39,8 +39,8 @@ eight phases 45 degrees apart.
 ## Results
 
 The table gives the figures of `signoff run signoff/pll.toml`, run whole by `.ci/run` in a clean
-clone of commit 29ea906 on 2026-12-22, on the schematic with estimated wire loads. That run took
-43.8 minutes on eight cores (`doc/simulation_time.rst`) and ended in SIGNOFF OPEN. Every row that
+clone of commit e5b3d71 on 2026-12-22, on the schematic with estimated wire loads. That run took
+54.1 minutes on eight cores (`doc/simulation_time.rst`) and ended in SIGNOFF OPEN. Every row that
 failed stands in `signoff/pending` with its reason.
 
 | Row | Limit | typical | slow | fast |
@@ -86,7 +86,7 @@ Set up and run the main job, the typical lock run with its lock-transient plot
 
     make setup lock
 
-The loop bench takes about 20 to 25 minutes a corner, with up to four ngspice runs at once. The plot
+The loop bench takes about 20 to 30 minutes a corner, with up to four ngspice runs at once. The plot
 shows the settling run and the transistor run side by side, with the loop's closing time marked.
 
 Run the tests (unit tests, logic benches, and `signoff run` on every configuration in `signoff/`):
