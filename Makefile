@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC_TBS := $(wildcard logic/tb/*_tb.sv)
 BUILD := build
 
-.PHONY: setup test unit pytest logic signoff lock tables ring pump divider crossings phase-noise model-params clean
+.PHONY: setup test unit pytest logic signoff lock tables ring pump divider crossings phase-noise model-params layout clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -63,3 +63,10 @@ model-params:
 
 clean:
 	rm -rf $(BUILD)
+
+# drawn ring, from the kit's KLayout cells
+layout: $(BUILD)/layout/ring.gds
+
+$(BUILD)/layout/ring.gds: layout/ring.py
+	@mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/ring.py

@@ -29,14 +29,21 @@ xmdrv3b_n bank3 bank3_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p
 xmdrv3b_p bank3 bank3_b vddl vddl sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * stage 0, inputs crossed to close the ring
-* self-heating as a fixed rise: 0.6 mw a device times rth 4.2 kk/w at typical
-xq0a ph_n0 ph_n3 tail0 vss npn13G2 Nx=3 selft=0 dtemp=2.6  $ ikf 6.75 ma leaves 1.5 ma in low injection, lower rb than nx=2
-xq0b ph_p0 ph_p3 tail0 vss npn13G2 Nx=3 selft=0 dtemp=2.6
+* each switching device is four npn13G2 units, because the kit draws its 10 % area spread once per
+* instance whatever Nx, so only separate units average it
+* self-heating as a fixed rise: 0.3 mw a unit times rth 11.5 kk/w at typical
+xq0a0 ph_n0 ph_n3 tail0 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq0a1 ph_n0 ph_n3 tail0 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq0a2 ph_n0 ph_n3 tail0 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq0a3 ph_n0 ph_n3 tail0 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq0b0 ph_p0 ph_p3 tail0 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq0b1 ph_p0 ph_p3 tail0 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq0b2 ph_p0 ph_p3 tail0 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq0b3 ph_p0 ph_p3 tail0 vss npn13G2 Nx=1 selft=0 dtemp=3.4
 xmt0 tail0 tail_gate vss vss sg13_lv_nmos w=90u l=2u ng=15 as=18p ad=18p ps=102u pd=102u  $ 1.5 ma, vdsat 0.31 v under a 0.68 v tail node at 1.71 v and -40 c
 xr0p vdda ph_p0 vss rsil w=1u l=42u  $ 300 ohm, 0.3 v swing at ctl 0.85 v with the fine load
 xmp0p ph_p0 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u  $ 23 to 33 % fine range, minimum length because at 0.8 um its channel charge tracks ctl and cancels the tuning at band 0
 xcf0p ph_p0 vss cap_cmim w=5.15u l=5.15u  $ 40 ff fixed, puts band 0 near 6.2 ghz with a defined capacitor
-xcw0p ph_p0 vss cparasitic c=25f  $ wire estimate: about 150 um of metal2 to metal4 at 0.17 ff/um
 xcb0p0 ph_p0 bank_p0_0 cap_cmim w=4.65u l=4.65u  $ lsb 33 ff, a 15 % step at band 0
 xms0p0 bank_p0_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ about 90 ohm on, 3 ps with the lsb
 xmu0p0 bank_p0_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ over 100 kohm, holds an off switch at vddl
@@ -52,7 +59,6 @@ xmu0p3 bank_p0_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.0
 xr0n vdda ph_n0 vss rsil w=1u l=42u
 xmp0n ph_n0 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
 xcf0n ph_n0 vss cap_cmim w=5.15u l=5.15u
-xcw0n ph_n0 vss cparasitic c=25f
 xcb0n0 ph_n0 bank_n0_0 cap_cmim w=4.65u l=4.65u
 xms0n0 bank_n0_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmu0n0 bank_n0_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -67,13 +73,18 @@ xms0n3 bank_n0_3 bank3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p p
 xmu0n3 bank_n0_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * stage 1
-xq1a ph_n1 ph_p0 tail1 vss npn13G2 Nx=3 selft=0 dtemp=2.6
-xq1b ph_p1 ph_n0 tail1 vss npn13G2 Nx=3 selft=0 dtemp=2.6
+xq1a0 ph_n1 ph_p0 tail1 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq1a1 ph_n1 ph_p0 tail1 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq1a2 ph_n1 ph_p0 tail1 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq1a3 ph_n1 ph_p0 tail1 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq1b0 ph_p1 ph_n0 tail1 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq1b1 ph_p1 ph_n0 tail1 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq1b2 ph_p1 ph_n0 tail1 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq1b3 ph_p1 ph_n0 tail1 vss npn13G2 Nx=1 selft=0 dtemp=3.4
 xmt1 tail1 tail_gate vss vss sg13_lv_nmos w=90u l=2u ng=15 as=18p ad=18p ps=102u pd=102u
 xr1p vdda ph_p1 vss rsil w=1u l=42u
 xmp1p ph_p1 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
 xcf1p ph_p1 vss cap_cmim w=5.15u l=5.15u
-xcw1p ph_p1 vss cparasitic c=25f
 xcb1p0 ph_p1 bank_p1_0 cap_cmim w=4.65u l=4.65u
 xms1p0 bank_p1_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmu1p0 bank_p1_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -89,7 +100,6 @@ xmu1p3 bank_p1_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.0
 xr1n vdda ph_n1 vss rsil w=1u l=42u
 xmp1n ph_n1 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
 xcf1n ph_n1 vss cap_cmim w=5.15u l=5.15u
-xcw1n ph_n1 vss cparasitic c=25f
 xcb1n0 ph_n1 bank_n1_0 cap_cmim w=4.65u l=4.65u
 xms1n0 bank_n1_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmu1n0 bank_n1_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -104,13 +114,18 @@ xms1n3 bank_n1_3 bank3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p p
 xmu1n3 bank_n1_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * stage 2
-xq2a ph_n2 ph_p1 tail2 vss npn13G2 Nx=3 selft=0 dtemp=2.6
-xq2b ph_p2 ph_n1 tail2 vss npn13G2 Nx=3 selft=0 dtemp=2.6
+xq2a0 ph_n2 ph_p1 tail2 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq2a1 ph_n2 ph_p1 tail2 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq2a2 ph_n2 ph_p1 tail2 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq2a3 ph_n2 ph_p1 tail2 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq2b0 ph_p2 ph_n1 tail2 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq2b1 ph_p2 ph_n1 tail2 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq2b2 ph_p2 ph_n1 tail2 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq2b3 ph_p2 ph_n1 tail2 vss npn13G2 Nx=1 selft=0 dtemp=3.4
 xmt2 tail2 tail_gate vss vss sg13_lv_nmos w=90u l=2u ng=15 as=18p ad=18p ps=102u pd=102u
 xr2p vdda ph_p2 vss rsil w=1u l=42u
 xmp2p ph_p2 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
 xcf2p ph_p2 vss cap_cmim w=5.15u l=5.15u
-xcw2p ph_p2 vss cparasitic c=25f
 xcb2p0 ph_p2 bank_p2_0 cap_cmim w=4.65u l=4.65u
 xms2p0 bank_p2_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmu2p0 bank_p2_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -126,7 +141,6 @@ xmu2p3 bank_p2_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.0
 xr2n vdda ph_n2 vss rsil w=1u l=42u
 xmp2n ph_n2 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
 xcf2n ph_n2 vss cap_cmim w=5.15u l=5.15u
-xcw2n ph_n2 vss cparasitic c=25f
 xcb2n0 ph_n2 bank_n2_0 cap_cmim w=4.65u l=4.65u
 xms2n0 bank_n2_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmu2n0 bank_n2_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -141,13 +155,18 @@ xms2n3 bank_n2_3 bank3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p p
 xmu2n3 bank_n2_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * stage 3
-xq3a ph_n3 ph_p2 tail3 vss npn13G2 Nx=3 selft=0 dtemp=2.6
-xq3b ph_p3 ph_n2 tail3 vss npn13G2 Nx=3 selft=0 dtemp=2.6
+xq3a0 ph_n3 ph_p2 tail3 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq3a1 ph_n3 ph_p2 tail3 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq3a2 ph_n3 ph_p2 tail3 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq3a3 ph_n3 ph_p2 tail3 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq3b0 ph_p3 ph_n2 tail3 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq3b1 ph_p3 ph_n2 tail3 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq3b2 ph_p3 ph_n2 tail3 vss npn13G2 Nx=1 selft=0 dtemp=3.4
+xq3b3 ph_p3 ph_n2 tail3 vss npn13G2 Nx=1 selft=0 dtemp=3.4
 xmt3 tail3 tail_gate vss vss sg13_lv_nmos w=90u l=2u ng=15 as=18p ad=18p ps=102u pd=102u
 xr3p vdda ph_p3 vss rsil w=1u l=42u
 xmp3p ph_p3 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
 xcf3p ph_p3 vss cap_cmim w=5.15u l=5.15u
-xcw3p ph_p3 vss cparasitic c=25f
 xcb3p0 ph_p3 bank_p3_0 cap_cmim w=4.65u l=4.65u
 xms3p0 bank_p3_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmu3p0 bank_p3_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -163,7 +182,6 @@ xmu3p3 bank_p3_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.0
 xr3n vdda ph_n3 vss rsil w=1u l=42u
 xmp3n ph_n3 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
 xcf3n ph_n3 vss cap_cmim w=5.15u l=5.15u
-xcw3n ph_n3 vss cparasitic c=25f
 xcb3n0 ph_n3 bank_n3_0 cap_cmim w=4.65u l=4.65u
 xms3n0 bank_n3_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmu3n0 bank_n3_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -1,0 +1,240 @@
+import os
+
+import pya
+
+UNITS = 4
+FIXED_CAP = 5.15
+BANK_CAPS = [(4.65, 4.65), (4.65, 9.3), (9.3, 9.3), (9.3, 18.6)]
+SWITCHES = [(5.0, 1), (10.0, 2), (20.0, 4), (40.0, 8)]
+PULL_UP = ("pmos", 0.15, 2.0)
+FINE = ("pmosHV", 26.0, 0.4, 4)
+LOAD = (1.0, 42.0)
+TAIL_CHUNK = (18.0, 2.0, 3)
+REFERENCE = (6.0, 2.0, 1)
+TAIL_ORDER = [[2, 3, 1, 1, 0, 2, 0, 1, 3, 0], [0, 3, 2, 1, 0, 3, 2, 3, 1, 2]]
+NODE_WIDTH = 22.0
+PAIR_ORDER = ["abba", "baab"] if UNITS == 4 else ["ab", "ba"]
+
+KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "tgo": (44, 0), "psd": (14, 0),
+          "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
+          "v1": (19, 0), "v2": (29, 0), "v3": (49, 0), "v4": (66, 0)}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+KIT_NAMES = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5", "tm1": "TopMetal1"}
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+pcells = {}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    cell.shapes(layout.layer(*LAYERS[layer])).insert(box)
+
+
+def hwire(cell, layer, x1, x2, y, width):
+    rect(cell, layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(cell, layer, x, y1, y2, width):
+    rect(cell, layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def label(cell, layer, text, x, y):
+    number = LAYERS[layer][0]
+    cell.shapes(layout.layer(number, 25)).insert(pya.DText(text, snap(x), snap(y)))
+
+
+def device(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", params)
+    return pcells[key]
+
+
+def place(cell, child, x, y, rotation=0, mirror=False):
+    cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(rotation, mirror, snap(x), snap(y))))
+
+
+def via(cell, x, y, bottom, top):
+    """Square 0.4 um pads and one cut on each level, which keeps every pad above the minimum area."""
+    levels = METALS.index(top) - METALS.index(bottom)
+    for offset in range(levels + 1):
+        rect(cell, METALS[METALS.index(bottom) + offset], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    for offset in range(levels):
+        cut = "v" + str(METALS.index(bottom) + offset + 1)
+        rect(cell, cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def top_via(cell, x, y):
+    place(cell, device("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1,
+                       vt1_columns=2, vt1_rows=2), x, y)
+
+
+def shapes_of(child, layer):
+    found = []
+    for shape in child.begin_shapes_rec(layout.layer(*LAYERS[layer])):
+        box = shape.shape().dbbox().transformed(shape.dtrans())
+        found.append(box)
+    return sorted(found, key=lambda box: box.left)
+
+
+def mos(cell, kind, w, l, ng, x, y):
+    """A PCell transistor with its gates strapped below and its sources and drains on M2 bars above.
+
+    Returns the gate bar (M1) and the source and drain bars (M2) as (x1, x2, y)."""
+    child = device(kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
+    place(cell, child, x, y)
+    stripes = [box for box in shapes_of(child, "m1") if box.height() > 0.2]
+    gates = shapes_of(child, "poly")
+    rect(cell, "poly", x + gates[0].left - 0.1, y - 0.6, x + gates[-1].right + 0.1, y - 0.1)
+    contacts = [x + (gate.left + gate.right) / 2 for gate in gates]
+    for cx in contacts:
+        rect(cell, "cont", cx - 0.08, y - 0.48, cx + 0.08, y - 0.32)
+    gate = (contacts[0] - 0.2, contacts[-1] + 0.2, y - 0.4)
+    hwire(cell, "m1", gate[0], gate[1], gate[2], 0.26)
+    top = y + max(box.top for box in stripes)
+    bars = {}
+    for parity, name, height in ((0, "s", 0.6), (1, "d", 1.4)):
+        picked = [x + (box.left + box.right) / 2 for box in stripes[parity::2]]
+        for sx in picked:
+            vwire(cell, "m1", sx, top - 0.1, top + height, 0.16)
+            via(cell, sx, top + height, "m1", "m2")
+        bars[name] = (picked[0] - 0.2, picked[-1] + 0.2, top + height)
+        hwire(cell, "m2", bars[name][0], bars[name][1], bars[name][2], 0.4)
+    return {"g": gate, **bars}
+
+
+def tap(cell, kind, x, y):
+    place(cell, device(kind, w="1u", l="1u"), x, y)
+    return x + 0.5, y + 0.5
+
+
+def node_load():
+    """One ring node: load resistor, fine pMOS, fixed MIM and the switched bank with its pull-ups."""
+    cell = layout.create_cell("node_load")
+    width = NODE_WIDTH
+
+    # bottom rails
+    rails = {"vss": (1.5, 2.0), "bank0": (3.3, 0.4), "bank1": (4.1, 0.4), "bank2": (4.9, 0.4),
+             "bank3": (5.7, 0.4), "vddl": (6.5, 0.6)}
+    for y, thickness in rails.values():
+        hwire(cell, "m3", 0, width, y, thickness)
+
+    # switches and pull-ups
+    columns = [1.2, 5.4, 9.6, 13.8]
+    switch_y, pull_y = 8.6, 16.2
+    bank_x = []
+    for bit, ((w, ng), cx) in enumerate(zip(SWITCHES, columns)):
+        switch = mos(cell, "nmos", w, 0.13, ng, cx, switch_y)
+        pull = mos(cell, PULL_UP[0], PULL_UP[1], PULL_UP[2], 1, cx, pull_y)
+        gate_x = cx - 0.65
+        bx = cx + 2.2
+        bank_x.append(bx)
+        sx = switch["s"][0] + 0.2
+        hwire(cell, "m1", gate_x, switch["g"][1], switch["g"][2], 0.26)
+        hwire(cell, "m1", gate_x, pull["g"][1], pull["g"][2], 0.26)
+        vwire(cell, "m4", gate_x, rails[f"bank{bit}"][0], pull["g"][2], 0.3)
+        via(cell, gate_x, rails[f"bank{bit}"][0], "m3", "m4")
+        via(cell, gate_x, switch["g"][2], "m1", "m4")
+        via(cell, gate_x, pull["g"][2], "m1", "m4")
+        hwire(cell, "m2", min(switch["d"][0], bx), max(switch["d"][1], bx), switch["d"][2], 0.4)
+        hwire(cell, "m2", min(pull["d"][0], bx), pull["d"][1], pull["d"][2], 0.4)
+        via(cell, bx, switch["d"][2], "m2", "m4")
+        via(cell, bx, pull["d"][2], "m2", "m4")
+        vwire(cell, "m4", sx, rails["vss"][0], switch["s"][2], 0.3)
+        via(cell, sx, rails["vss"][0], "m3", "m4")
+        via(cell, sx, switch["s"][2], "m2", "m4")
+        hwire(cell, "m2", pull["s"][0], pull["s"][1] + 0.5, pull["s"][2], 0.4)
+    source_y = pull["s"][2]
+    ntap = tap(cell, "ntap1", 19.4, pull_y - 0.35)
+    rect(cell, "nwell", columns[0] - 0.35, pull_y - 0.75, 20.65, pull_y + 1.0)
+    rect(cell, "psd", columns[0] - 0.18, pull_y - 0.225, columns[-1] + 2.92, pull_y + 0.525)
+    vwire(cell, "m1", ntap[0], ntap[1], source_y, 0.4)
+    hwire(cell, "m2", columns[0], ntap[0], source_y, 0.4)
+    via(cell, ntap[0], source_y, "m1", "m2")
+    vwire(cell, "m4", 20.9, rails["vddl"][0], source_y, 0.3)
+    hwire(cell, "m2", ntap[0], 20.9, source_y, 0.4)
+    via(cell, 20.9, rails["vddl"][0], "m3", "m4")
+    via(cell, 20.9, source_y, "m2", "m4")
+    for px in (3.0, 7.2, 11.4):
+        ptap = tap(cell, "ptap1", px, switch_y - 2.4 + 0.0)
+        via(cell, ptap[0], ptap[1], "m1", "m4")
+
+    # bank and fixed capacitors, lsb nearest the switches
+    y = pull_y + 3.4
+    for bit, (w, l) in enumerate(BANK_CAPS):
+        place(cell, device("cmim", w=f"{w:g}u", l=f"{l:g}u"), 0.9, y)
+        bx = bank_x[bit]
+        vwire(cell, "m4", bx, switch_y, y - 0.3, 0.3)
+        if bx > 0.9 + w + 0.4:
+            hwire(cell, "m5", 0.9 + w, bx + 0.2, y - 0.3, 0.6)
+        via(cell, bx, y - 0.3, "m4", "m5")
+        y += l + 1.9
+    place(cell, device("cmim", w=f"{FIXED_CAP:g}u", l=f"{FIXED_CAP:g}u"), 0.9, y)
+    via(cell, 0.9 + FIXED_CAP + 0.35, y, "m4", "m5")
+    fixed_plate = (0.9 + FIXED_CAP + 0.35, y)
+    land = y + FIXED_CAP + 2.3
+
+    # top rails
+    top_rails = {"vss": (land + 1.2, 0.8), "vdda": (land + 2.6, 1.2), "ctl": (land + 3.8, 0.4)}
+    for rail_y, thickness in top_rails.values():
+        hwire(cell, "m3", 0, width, rail_y, thickness)
+    height = land + 4.4
+    vwire(cell, "m4", fixed_plate[0], fixed_plate[1], top_rails["vss"][0], 0.3)
+    via(cell, fixed_plate[0], top_rails["vss"][0], "m3", "m4")
+
+    # load resistor, vdda at its lower end
+    resistor_y = land - 6.6 - LOAD[1]
+    place(cell, device("rsil", w=f"{LOAD[0]:g}u", l=f"{LOAD[1]:g}u"), 12.0, resistor_y)
+    lower, upper = resistor_y - 0.2, resistor_y + LOAD[1] + 0.2
+    via(cell, 12.5, lower, "m1", "m4")
+    hwire(cell, "m4", 12.5, 13.8, lower, 0.4)
+    vwire(cell, "m4", 13.8, lower, top_rails["vdda"][0], 0.4)
+    via(cell, 13.8, top_rails["vdda"][0], "m3", "m4")
+    via(cell, 12.5, upper, "m1", "m4")
+    vwire(cell, "m4", 12.5, upper, land, 0.4)
+
+    # fine pmos
+    kind, w, l, ng = FINE
+    hv_y = land - 1.4 - w / ng
+    fine = mos(cell, kind, w, l, ng, 15.5, hv_y)
+    ntap = tap(cell, "ntap1", 19.7, hv_y + 1.0)
+    rect(cell, "nwell", 14.88, hv_y - 0.62, 21.35, hv_y + w / ng + 0.62)
+    rect(cell, "tgo", 14.88, hv_y - 0.62, 21.35, hv_y + w / ng + 0.62)
+    via(cell, ntap[0], ntap[1], "m1", "m4")
+    vwire(cell, "m4", ntap[0], ntap[1], top_rails["vdda"][0], 0.4)
+    via(cell, ntap[0], top_rails["vdda"][0], "m3", "m4")
+    hwire(cell, "m2", fine["s"][0], 19.2, fine["s"][2], 0.4)
+    via(cell, 19.2, fine["s"][2], "m2", "m4")
+    vwire(cell, "m4", 19.2, fine["s"][2], top_rails["vdda"][0], 0.4)
+    via(cell, 19.2, top_rails["vdda"][0], "m3", "m4")
+    hwire(cell, "m1", 15.1, fine["g"][1], fine["g"][2], 0.26)
+    via(cell, 15.1, fine["g"][2], "m1", "m4")
+    vwire(cell, "m4", 15.1, fine["g"][2], top_rails["ctl"][0], 0.3)
+    via(cell, 15.1, top_rails["ctl"][0], "m3", "m4")
+
+    # node: capacitor top plates on TopMetal1, down to the node bar on M3 and the port on M4
+    vwire(cell, "tm1", 3.0, 19.6, land, 2.1)
+    top_via(cell, 3.0, land)
+    via(cell, 3.0, land, "m3", "m5")
+    hwire(cell, "m3", 3.0, fine["d"][1], land, 0.6)
+    via(cell, 12.5, land, "m3", "m4")
+    via(cell, fine["d"][1] - 0.2, land, "m2", "m3")
+    vwire(cell, "m4", 3.0, land, height, 0.6)
+    return cell, height
+
+
+def main(path):
+    top = layout.create_cell("ring")
+    load, *_ = node_load()
+    place(top, load, 0, 0)
+    layout.write(path)
+
+
+main(globals().get("output", "build/layout/ring.gds"))
