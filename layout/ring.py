@@ -230,10 +230,121 @@ def node_load():
     return cell, height
 
 
+def npn_cell():
+    source = pya.Layout()
+    source.read(KIT + "/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
+    cell = layout.create_cell("npn13G2")
+    cell.copy_tree(source.cell("npn13G2"))
+    return cell
+
+
+def stub(cell, x, y_from, y_to, track):
+    """M2 stub from an npn13G2 terminal bar on M1 to its M3 track, narrow to clear the emitter's M2."""
+    rect(cell, "v1", x - 0.095, y_from - 0.095, x + 0.095, y_from + 0.095)
+    low, high = sorted((y_from, track))
+    rect(cell, "m2", x - 0.1, low - 0.145, x + 0.1, high + 0.145)
+    rect(cell, "v2", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+
+
+def pair(cell, npn, left, right, units_x, y0, slots, tail_x):
+    """A stage's two devices as interleaved units; slots gives the M4 column of each of its four nets."""
+    tracks = {"ca": 1.9, "cb": 2.7, "ba": -1.9, "bb": -2.7}
+    for row, order in enumerate(PAIR_ORDER):
+        y = y0 + 7.11 * row
+        for column, side in enumerate(order):
+            x = units_x + 6.7 * column
+            place(cell, npn, x, y)
+            stub(cell, x, y + 1.13, y + tracks["c" + side], y + tracks["c" + side])
+            stub(cell, x, y - 1.14, y + tracks["b" + side], y + tracks["b" + side])
+        for net, offset in tracks.items():
+            hwire(cell, "m3", left, right, y + offset, 0.5)
+            via(cell, slots[net], y + offset, "m3", "m4")
+        hwire(cell, "m2", units_x, tail_x, y, 1.2)
+        via(cell, tail_x, y, "m2", "m4")
+    return y0 + 7.11 * (len(PAIR_ORDER) - 1)
+
+
+def tail_row(cell, x, y, order, tails_y, vss_y):
+    """One row of the tail mirror: chunks of the four tails in the given order, then the reference."""
+    w, l, ng = TAIL_CHUNK
+    for tail in order:
+        chunk = mos(cell, "nmos", w, l, ng, x, y)
+        dx = (chunk["d"][0] + chunk["d"][1]) / 2
+        rect(cell, "m2", dx - 0.2, chunk["d"][2], dx + 0.2, tails_y[tail])
+        via(cell, dx, tails_y[tail], "m2", "m3")
+        for sx in (chunk["s"][0] + 0.2, chunk["s"][1] - 0.2):
+            via(cell, sx, chunk["s"][2], "m2", "m3")
+        x += ng * (l + 0.38) + 0.3 + 0.9
+    hwire(cell, "m3", 0, x, vss_y, 0.4)
+    return x
+
+
 def main(path):
     top = layout.create_cell("ring")
-    load, *_ = node_load()
-    place(top, load, 0, 0)
+    load, height = node_load()
+    npn = npn_cell()
+    slice_width = 2 * NODE_WIDTH
+    span = 2 * slice_width
+    units_x = NODE_WIDTH - 6.7 * (UNITS - 1) / 2
+
+    # bottom row: stages 0 and 1, loads below their pairs
+    for index in range(4):
+        place(top, load, NODE_WIDTH * index, 0)
+    bottom = height + 3.4
+    pair(top, npn, 0.5, slice_width - 0.5, units_x, bottom,
+         {"ca": 3.0, "cb": 25.0, "ba": 5.0, "bb": 27.0}, 38.0)
+    pair(top, npn, slice_width + 0.5, span - 0.5, slice_width + units_x, bottom,
+         {"ca": 47.0, "cb": 69.0, "ba": 71.0, "bb": 49.0}, 82.0)
+    bottom_top = bottom + 7.11
+
+    # tail mirror between the rows of stages
+    rows = [bottom_top + 5.3, bottom_top + 17.3]
+    tracks = {}
+    for row, y in enumerate(rows):
+        tails_y = [y + 8.3 + 0.7 * tail for tail in range(4)]
+        tracks[row] = tails_y
+        end = tail_row(top, 0.5, y, TAIL_ORDER[row], tails_y, y + 6.6)
+        hwire(top, "m1", 0.5, end - 0.9, y - 0.4, 0.26)
+        for tail, tail_y in enumerate(tails_y):
+            hwire(top, "m3", 0.5, end, tail_y, 0.4)
+    band_top = rows[1] + 10.9
+
+    # top row: stages 3 and 2, loads above their pairs
+    top_bottom = band_top + 3.4
+    pair(top, npn, 0.5, slice_width - 0.5, units_x, top_bottom,
+         {"ca": 5.0, "cb": 27.0, "ba": 25.0, "bb": 3.0}, 40.0)
+    pair(top, npn, slice_width + 0.5, span - 0.5, slice_width + units_x, top_bottom,
+         {"ca": 49.0, "cb": 71.0, "ba": 69.0, "bb": 47.0}, 84.0)
+    upper = top_bottom + 7.11
+    ports = upper + 3.4
+    for index in range(4):
+        place(top, load, NODE_WIDTH * index + 2.0, ports + height, mirror=True)
+
+    # node columns on M4, and the links between the rows on M5
+    for x in (3.0, 25.0):
+        vwire(top, "m4", x, height, bottom_top + 1.9, 0.6)
+    for x, to in ((47.0, upper - 2.7), (69.0, upper - 1.9)):
+        vwire(top, "m4", x, height, to, 0.6)
+    for x, low in ((5.0, bottom - 1.9), (27.0, bottom - 2.7)):
+        vwire(top, "m4", x, low, ports, 0.6)
+    for x in (49.0, 71.0):
+        vwire(top, "m4", x, top_bottom + 1.9, ports, 0.6)
+    for x, offset in ((49.0, -2.7), (71.0, -1.9)):
+        vwire(top, "m4", x, bottom + offset, bottom_top + offset, 0.6)
+    for x, offset, to in ((3.0, -2.7, upper + 0.2), (25.0, -1.9, upper + 1.2)):
+        vwire(top, "m4", x, top_bottom + offset, to, 0.6)
+    for start, end, y in ((3.0, 49.0, bottom - 1.0), (25.0, 71.0, bottom + 1.0),
+                          (49.0, 3.0, upper), (71.0, 25.0, upper + 1.0)):
+        hwire(top, "m5", min(start, end), max(start, end), y, 0.6)
+        via(top, start, y, "m4", "m5")
+        via(top, end, y, "m4", "m5")
+
+    # tails
+    for x, tail, start in ((38.0, 0, bottom), (82.0, 1, bottom), (84.0, 2, upper), (40.0, 3, upper)):
+        ends = [start, tracks[0][tail], tracks[1][tail]]
+        vwire(top, "m4", x, min(ends), max(ends), 0.6)
+        for row in (0, 1):
+            via(top, x, tracks[row][tail], "m3", "m4")
     layout.write(path)
 
 
