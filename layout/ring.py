@@ -13,6 +13,17 @@ TAIL_CHUNK = (18.0, 2.0, 3)
 REFERENCE = (6.0, 2.0, 1)
 TAIL_ORDER = [[2, 3, 1, 1, 0, 2, 0, 1, 3, 0], [0, 3, 2, 1, 0, 3, 2, 3, 1, 2]]
 NODE_WIDTH = 22.0
+EDGE = {net: -1.5 - 1.3 * index for index, net in
+        enumerate(["vss", "vdda", "vddl", "ctl", "bank0", "bank1", "bank2", "bank3", "tail_gate", "ibias"])}
+LOGIC = [("nmos", 0.5, 1, "en", "vss", "en_b"), ("nmos", 1.0, 1, "en", "tail_gate", "ibias"),
+         ("nmos", 1.0, 1, "en_b", "vss", "tail_gate")]
+LOGIC += [("nmos", 0.5, 1, f"band{bit}", "vss", f"bank{bit}_b") for bit in range(4)]
+LOGIC += [("nmos", 2.0, 2, f"bank{bit}_b", "vss", f"bank{bit}") for bit in range(4)]
+LOGIC += [("pmos", 1.0, 1, "en", "vddl", "en_b"), ("pmos", 1.0, 1, "en_b", "tail_gate", "ibias")]
+LOGIC += [("pmos", 1.0, 1, f"band{bit}", "vddl", f"bank{bit}_b") for bit in range(4)]
+LOGIC += [("pmos", 4.0, 2, f"bank{bit}_b", "vddl", f"bank{bit}") for bit in range(4)]
+LOGIC_NETS = ["vss", "vddl", "en", "en_b", "ibias", "tail_gate"] + [f"band{bit}" for bit in range(4)] + \
+    [f"bank{bit}_b" for bit in range(4)] + [f"bank{bit}" for bit in range(4)]
 PAIR_ORDER = ["abba", "baab"] if UNITS == 4 else ["ab", "ba"]
 
 KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
@@ -264,8 +275,17 @@ def pair(cell, npn, left, right, units_x, y0, slots, tail_x):
     return y0 + 7.11 * (len(PAIR_ORDER) - 1)
 
 
-def tail_row(cell, x, y, order, tails_y, vss_y):
-    """One row of the tail mirror: chunks of the four tails in the given order, then the reference."""
+def tail_row(cell, x, y, order, tails_y, vss_y, ibias_x):
+    """One row of the tail mirror: half the reference, then chunks of the four tails in the given order."""
+    w, l, ng = REFERENCE
+    reference = mos(cell, "nmos", w, l, ng, x, y)
+    via(cell, reference["s"][0] + 0.2, reference["s"][2], "m2", "m3")
+    hwire(cell, "m1", ibias_x, reference["g"][1], reference["g"][2], 0.26)
+    via(cell, ibias_x, reference["g"][2], "m1", "m4")
+    hwire(cell, "m2", ibias_x, reference["d"][1], reference["d"][2], 0.4)
+    via(cell, ibias_x, reference["d"][2], "m2", "m4")
+    x += ng * (l + 0.38) + 0.3 + 0.9
+    gate_start = x
     w, l, ng = TAIL_CHUNK
     for tail in order:
         chunk = mos(cell, "nmos", w, l, ng, x, y)
@@ -276,7 +296,44 @@ def tail_row(cell, x, y, order, tails_y, vss_y):
             via(cell, sx, chunk["s"][2], "m2", "m3")
         x += ng * (l + 0.38) + 0.3 + 0.9
     hwire(cell, "m3", 0, x, vss_y, 0.4)
-    return x
+    hwire(cell, "m1", gate_start + 1.0, x - 0.9, y - 0.4, 0.26)
+    return gate_start + 1.2, x
+
+
+def logic(cell, y):
+    """Enable, reference switch and bank drivers in one row, joined by M3 tracks below it."""
+    tracks = {net: y - 1.6 - 0.8 * index for index, net in enumerate(LOGIC_NETS)}
+    x, well = 1.5, None
+    for kind, w, ng, gate_net, source_net, drain_net in LOGIC:
+        if kind == "pmos" and well is None:
+            x += 2.0
+            well = x - 1.4
+        device = mos(cell, kind, w, 0.13, ng, x, y)
+        right = x + ng * 0.51 + 0.3
+        ends = {gate_net: (x - 1.0, device["g"], "m1"), source_net: (x - 0.3, device["s"], "m2"),
+                drain_net: (right + 0.4, device["d"], "m2")}
+        for net, (vx, bar, metal) in ends.items():
+            hwire(cell, metal, vx, bar[1] if vx < bar[0] else bar[0], bar[2], 0.26 if metal == "m1" else 0.4)
+            via(cell, vx, bar[2], metal, "m4")
+            vwire(cell, "m4", vx, tracks[net], bar[2], 0.3)
+            via(cell, vx, tracks[net], "m3", "m4")
+        x = right + 2.1
+    ntap = tap(cell, "ntap1", x, y)
+    rect(cell, "nwell", well, y - 0.75, x + 1.3, y + 4.6)
+    via(cell, ntap[0], ntap[1], "m1", "m4")
+    vwire(cell, "m4", ntap[0], tracks["vddl"], ntap[1], 0.3)
+    via(cell, ntap[0], tracks["vddl"], "m3", "m4")
+    ptap = tap(cell, "ptap1", 1.0, y + 3.0)
+    via(cell, ptap[0], ptap[1], "m1", "m4")
+    vwire(cell, "m4", ptap[0], tracks["vss"], ptap[1], 0.3)
+    via(cell, ptap[0], tracks["vss"], "m3", "m4")
+    for net, track in tracks.items():
+        hwire(cell, "m3", EDGE.get(net, -15.0), x + 1.3, track, 0.4)
+        if net in EDGE:
+            via(cell, EDGE[net], track, "m3", "m4")
+        elif not net.endswith("_b") and net[:4] != "bank":
+            label(cell, "m3", net, -14.8, track)
+    return min(tracks.values())
 
 
 def main(path):
@@ -298,15 +355,20 @@ def main(path):
     bottom_top = bottom + 7.11
 
     # tail mirror between the rows of stages
-    rows = [bottom_top + 5.3, bottom_top + 17.3]
+    rows = [bottom_top + 5.3, bottom_top + 18.3]
     tracks = {}
     for row, y in enumerate(rows):
         tails_y = [y + 8.3 + 0.7 * tail for tail in range(4)]
         tracks[row] = tails_y
-        end = tail_row(top, 0.5, y, TAIL_ORDER[row], tails_y, y + 6.6)
-        hwire(top, "m1", 0.5, end - 0.9, y - 0.4, 0.26)
+        gate_x, end = tail_row(top, 0.5, y, TAIL_ORDER[row], tails_y, y + 6.6, EDGE["ibias"])
         for tail, tail_y in enumerate(tails_y):
             hwire(top, "m3", 0.5, end, tail_y, 0.4)
+        via(top, gate_x, y - 0.4, "m1", "m3")
+        hwire(top, "m3", EDGE["tail_gate"], gate_x, y - 1.2, 0.4)
+        vwire(top, "m3", gate_x, y - 1.2, y - 0.4, 0.4)
+        via(top, EDGE["tail_gate"], y - 1.2, "m3", "m4")
+        hwire(top, "m3", EDGE["vss"], 0.5, y + 6.6, 0.4)
+        via(top, EDGE["vss"], y + 6.6, "m3", "m4")
     band_top = rows[1] + 10.9
 
     # top row: stages 3 and 2, loads above their pairs
@@ -345,6 +407,26 @@ def main(path):
         vwire(top, "m4", x, min(ends), max(ends), 0.6)
         for row in (0, 1):
             via(top, x, tracks[row][tail], "m3", "m4")
+    # supplies, bias and bank lines up the left edge
+    lowest = logic(top, -8.0)
+    origin = ports + height
+    rails = {"vss": [1.5, height - 3.2], "bank0": [3.3], "bank1": [4.1], "bank2": [4.9], "bank3": [5.7],
+             "vddl": [6.5], "vdda": [height - 1.8], "ctl": [height - 0.6]}
+    for net, x in EDGE.items():
+        vwire(top, "m4", x, lowest - 0.3, origin, 0.8)
+        for y in rails.get(net, []):
+            for rail_y, start in ((y, 0.0), (origin - y, 2.0)):
+                hwire(top, "m3", x, start, rail_y, 0.4)
+                via(top, x, rail_y, "m3", "m4")
+        if net in ("vss", "vdda", "vddl", "ctl", "ibias"):
+            label(top, "m4", net, x, lowest)
+
+    # phase labels on the node columns
+    for name, x, y in (("ph_n0", 3.0, height + 1.0), ("ph_p0", 25.0, height + 1.0),
+                       ("ph_n1", 47.0, height + 1.0), ("ph_p1", 69.0, height + 1.0),
+                       ("ph_n2", 49.0, ports - 1.0), ("ph_p2", 71.0, ports - 1.0),
+                       ("ph_n3", 5.0, ports - 1.0), ("ph_p3", 27.0, ports - 1.0)):
+        label(top, "m4", name, x, y)
     layout.write(path)
 
 
