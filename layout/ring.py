@@ -98,10 +98,12 @@ def shapes_of(child, layer):
 def mos(cell, kind, w, l, ng, x, y):
     """A PCell transistor with its gates strapped below and its sources and drains on M2 bars above.
 
-    Returns the gate bar (M1) and the source and drain bars (M2) as (x1, x2, y)."""
+    Returns the gate bar (M1) and the source and drain bars (M2) as (x1, x2, y). The lv pMOS PCell
+    draws each Metal1 stripe twice, so stripes are taken once per x."""
     child = device(kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
     place(cell, child, x, y)
-    stripes = [box for box in shapes_of(child, "m1") if box.height() > 0.2]
+    stripes = {round(box.center().x, 3): box for box in shapes_of(child, "m1") if box.height() > 0.2}
+    stripes = [stripes[key] for key in sorted(stripes)]
     gates = shapes_of(child, "poly")
     rect(cell, "poly", x + gates[0].left - 0.1, y - 0.6, x + gates[-1].right + 0.1, y - 0.1)
     contacts = [x + (gate.left + gate.right) / 2 for gate in gates]
@@ -174,8 +176,8 @@ def node_load():
     via(cell, 20.9, rails["vddl"][0], "m3", "m4")
     via(cell, 20.9, source_y, "m2", "m4")
     for px in (3.0, 7.2, 11.4):
-        ptap = tap(cell, "ptap1", px, switch_y - 2.4 + 0.0)
-        via(cell, ptap[0], ptap[1], "m1", "m4")
+        ptap = tap(cell, "ptap1", px, rails["vss"][0] - 0.5)
+        via(cell, ptap[0], ptap[1], "m1", "m3")
 
     # bank and fixed capacitors, lsb nearest the switches
     y = pull_y + 3.4
@@ -306,8 +308,9 @@ def logic(cell, y):
     x, well = 1.5, None
     for kind, w, ng, gate_net, source_net, drain_net in LOGIC:
         if kind == "pmos" and well is None:
-            x += 2.0
-            well = x - 1.4
+            well = x + 0.6
+            ntaps = [tap(cell, "ntap1", x + 0.9, y)]
+            x += 3.4
         device = mos(cell, kind, w, 0.13, ng, x, y)
         right = x + ng * 0.51 + 0.3
         ends = {gate_net: (x - 1.0, device["g"], "m1"), source_net: (x - 0.3, device["s"], "m2"),
@@ -318,12 +321,13 @@ def logic(cell, y):
             vwire(cell, "m4", vx, tracks[net], bar[2], 0.3)
             via(cell, vx, tracks[net], "m3", "m4")
         x = right + 2.1
-    ntap = tap(cell, "ntap1", x, y)
+    ntaps.append(tap(cell, "ntap1", x, y))
     rect(cell, "nwell", well, y - 0.75, x + 1.3, y + 4.6)
-    via(cell, ntap[0], ntap[1], "m1", "m4")
-    vwire(cell, "m4", ntap[0], tracks["vddl"], ntap[1], 0.3)
-    via(cell, ntap[0], tracks["vddl"], "m3", "m4")
-    ptap = tap(cell, "ptap1", 1.0, y + 3.0)
+    for ntap in ntaps:
+        via(cell, ntap[0], ntap[1], "m1", "m4")
+        vwire(cell, "m4", ntap[0], tracks["vddl"], ntap[1], 0.3)
+        via(cell, ntap[0], tracks["vddl"], "m3", "m4")
+    ptap = tap(cell, "ptap1", 0.7, y + 3.0)
     via(cell, ptap[0], ptap[1], "m1", "m4")
     vwire(cell, "m4", ptap[0], tracks["vss"], ptap[1], 0.3)
     via(cell, ptap[0], tracks["vss"], "m3", "m4")
