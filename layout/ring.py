@@ -387,9 +387,7 @@ def main(path):
         place(top, load, NODE_WIDTH * index + 2.0, ports + height, mirror=True)
 
     # node columns on M4, and the links between the rows on M5
-    for x in (3.0, 25.0):
-        vwire(top, "m4", x, height, bottom_top + 1.9, 0.6)
-    for x, to in ((47.0, upper - 2.7), (69.0, upper - 1.9)):
+    for x, to in ((3.0, bottom_top + 1.9), (25.0, bottom_top + 2.7), (47.0, upper - 2.7), (69.0, upper - 1.9)):
         vwire(top, "m4", x, height, to, 0.6)
     for x, low in ((5.0, bottom - 1.9), (27.0, bottom - 2.7)):
         vwire(top, "m4", x, low, ports, 0.6)
