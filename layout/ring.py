@@ -259,8 +259,11 @@ def stub(cell, x, y_from, y_to, track):
     rect(cell, "v2", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
 
 
-def pair(cell, npn, left, right, units_x, y0, slots, tail_x):
-    """A stage's two devices as interleaved units; slots gives the M4 column of each of its four nets."""
+def pair(cell, npn, units_x, y0, slots, tail_x):
+    """A stage's two devices as interleaved units; slots gives the M4 column of each of its four nets.
+
+    Each M3 track runs only from its column to its own units, because the p and n tracks of a
+    stage lie 0.3 um apart and their coupling counts twice on a differential node."""
     tracks = {"ca": 1.9, "cb": 2.7, "ba": -1.9, "bb": -2.7}
     for row, order in enumerate(PAIR_ORDER):
         y = y0 + 7.11 * row
@@ -270,7 +273,8 @@ def pair(cell, npn, left, right, units_x, y0, slots, tail_x):
             stub(cell, x, y + 1.13, y + tracks["c" + side], y + tracks["c" + side])
             stub(cell, x, y - 1.14, y + tracks["b" + side], y + tracks["b" + side])
         for net, offset in tracks.items():
-            hwire(cell, "m3", left, right, y + offset, 0.5)
+            ends = [slots[net]] + [units_x + 6.7 * column for column, side in enumerate(order) if side == net[1]]
+            hwire(cell, "m3", min(ends) - 0.3, max(ends) + 0.3, y + offset, 0.5)
             via(cell, slots[net], y + offset, "m3", "m4")
         hwire(cell, "m2", units_x, tail_x, y, 1.2)
         via(cell, tail_x, y, "m2", "m4")
@@ -352,9 +356,9 @@ def main(path):
     for index in range(4):
         place(top, load, NODE_WIDTH * index, 0)
     bottom = height + 3.4
-    pair(top, npn, 0.5, slice_width - 0.5, units_x, bottom,
+    pair(top, npn, units_x, bottom,
          {"ca": 3.0, "cb": 25.0, "ba": 5.0, "bb": 27.0}, 38.0)
-    pair(top, npn, slice_width + 0.5, span - 0.5, slice_width + units_x, bottom,
+    pair(top, npn, slice_width + units_x, bottom,
          {"ca": 47.0, "cb": 69.0, "ba": 71.0, "bb": 49.0}, 82.0)
     bottom_top = bottom + 7.11
 
@@ -377,9 +381,9 @@ def main(path):
 
     # top row: stages 3 and 2, loads above their pairs
     top_bottom = band_top + 3.4
-    pair(top, npn, 0.5, slice_width - 0.5, units_x, top_bottom,
+    pair(top, npn, units_x, top_bottom,
          {"ca": 5.0, "cb": 27.0, "ba": 25.0, "bb": 3.0}, 40.0)
-    pair(top, npn, slice_width + 0.5, span - 0.5, slice_width + units_x, top_bottom,
+    pair(top, npn, slice_width + units_x, top_bottom,
          {"ca": 49.0, "cb": 71.0, "ba": 69.0, "bb": 47.0}, 84.0)
     upper = top_bottom + 7.11
     ports = upper + 3.4
