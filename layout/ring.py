@@ -13,6 +13,8 @@ TAIL_CHUNK = (18.0, 2.0, 3)
 REFERENCE = (6.0, 2.0, 1)
 TAIL_ORDER = [[2, 3, 1, 1, 0, 2, 0, 1, 3, 0], [0, 3, 2, 1, 0, 3, 2, 3, 1, 2]]
 NODE_WIDTH = 22.0
+RIGHT = 4 * NODE_WIDTH + 2.0
+OUTPUT_WIDTH = 0.3
 EDGE = {net: -1.5 - 1.3 * index for index, net in
         enumerate(["vss", "vdda", "vddl", "ctl", "bank0", "bank1", "bank2", "bank3", "tail_gate", "ibias"])}
 LOGIC = [("nmos", 0.5, 1, "en", "vss", "en_b"), ("nmos", 1.0, 1, "en", "tail_gate", "ibias"),
@@ -401,11 +403,21 @@ def main(path):
         vwire(top, "m4", x, bottom + offset, bottom_top + offset, 0.6)
     for x, offset, to in ((3.0, -2.7, upper + 0.2), (25.0, -1.9, upper + 1.2)):
         vwire(top, "m4", x, top_bottom + offset, to, 0.6)
-    for start, end, y in ((3.0, 49.0, bottom - 1.0), (25.0, 71.0, bottom + 1.0),
-                          (49.0, 3.0, upper), (71.0, 25.0, upper + 1.0)):
+    links = {"ph_n0": (3.0, 49.0, bottom - 1.6), "ph_p0": (25.0, 71.0, bottom + 4.2),
+             "ph_n2": (49.0, 3.0, upper - 4.9), "ph_p2": (71.0, 25.0, upper + 0.9)}
+    for start, end, y in links.values():
         hwire(top, "m5", min(start, end), max(start, end), y, 0.6)
         via(top, start, y, "m4", "m5")
         via(top, end, y, "m4", "m5")
+
+    # phase outputs to the right edge on M5, the links' own tracks where there is one
+    outputs = {name: (max(start, end), y) for name, (start, end, y) in links.items()}
+    outputs.update({"ph_n3": (5.0, bottom_top + 6.0), "ph_n1": (47.0, bottom_top + 12.0),
+                    "ph_p3": (27.0, bottom_top + 18.0), "ph_p1": (69.0, bottom_top + 24.0)})
+    for name, (x, y) in outputs.items():
+        hwire(top, "m5", x, RIGHT, y, OUTPUT_WIDTH)
+        via(top, x, y, "m4", "m5")
+        label(top, "m5", name, RIGHT - 0.2, y)
 
     # tails
     for x, tail, start in ((38.0, 0, bottom), (82.0, 1, bottom), (84.0, 2, upper), (40.0, 3, upper)):
@@ -427,12 +439,6 @@ def main(path):
         if net in ("vss", "vdda", "vddl", "ctl", "ibias"):
             label(top, "m4", net, x, lowest)
 
-    # phase labels on the node columns
-    for name, x, y in (("ph_n0", 3.0, height + 1.0), ("ph_p0", 25.0, height + 1.0),
-                       ("ph_n1", 47.0, height + 1.0), ("ph_p1", 69.0, height + 1.0),
-                       ("ph_n2", 49.0, ports - 1.0), ("ph_p2", 71.0, ports - 1.0),
-                       ("ph_n3", 5.0, ports - 1.0), ("ph_p3", 27.0, ports - 1.0)):
-        label(top, "m4", name, x, y)
     layout.write(path)
 
 
