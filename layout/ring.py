@@ -15,6 +15,7 @@ TAIL_ORDER = [[2, 3, 1, 1, 0, 2, 0, 1, 3, 0], [0, 3, 2, 1, 0, 3, 2, 3, 1, 2]]
 NODE_WIDTH = 22.0
 RIGHT = 4 * NODE_WIDTH + 2.0
 OUTPUT_WIDTH = 0.3
+INNER, OUTER = 1.9, 3.0
 EDGE = {net: -1.5 - 1.3 * index for index, net in
         enumerate(["vss", "vdda", "vddl", "ctl", "bank0", "bank1", "bank2", "bank3", "tail_gate", "ibias"])}
 LOGIC = [("nmos", 0.5, 1, "en", "vss", "en_b"), ("nmos", 1.0, 1, "en", "tail_gate", "ibias"),
@@ -266,7 +267,7 @@ def pair(cell, npn, units_x, y0, slots, tail_x):
 
     Each M3 track runs only from its column to its own units, because the p and n tracks of a
     stage lie 0.3 um apart and their coupling counts twice on a differential node."""
-    tracks = {"ca": 1.9, "cb": 2.7, "ba": -1.9, "bb": -2.7}
+    tracks = {"ca": INNER, "cb": OUTER, "ba": -INNER, "bb": -OUTER}
     for row, order in enumerate(PAIR_ORDER):
         y = y0 + 7.11 * row
         for column, side in enumerate(order):
@@ -393,15 +394,15 @@ def main(path):
         place(top, load, NODE_WIDTH * index + 2.0, ports + height, mirror=True)
 
     # node columns on M4, and the links between the rows on M5
-    for x, to in ((3.0, bottom_top + 1.9), (25.0, bottom_top + 2.7), (47.0, upper - 2.7), (69.0, upper - 1.9)):
+    for x, to in ((3.0, bottom_top + INNER), (25.0, bottom_top + OUTER), (47.0, upper - OUTER), (69.0, upper - INNER)):
         vwire(top, "m4", x, height, to, 0.6)
-    for x, low in ((5.0, bottom - 1.9), (27.0, bottom - 2.7)):
+    for x, low in ((5.0, bottom - INNER), (27.0, bottom - OUTER)):
         vwire(top, "m4", x, low, ports, 0.6)
     for x in (49.0, 71.0):
-        vwire(top, "m4", x, top_bottom + 1.9, ports, 0.6)
-    for x, offset in ((49.0, -2.7), (71.0, -1.9)):
+        vwire(top, "m4", x, top_bottom + INNER, ports, 0.6)
+    for x, offset in ((49.0, -OUTER), (71.0, -INNER)):
         vwire(top, "m4", x, bottom + offset, bottom_top + offset, 0.6)
-    for x, offset, to in ((3.0, -2.7, upper + 0.2), (25.0, -1.9, upper + 1.2)):
+    for x, offset, to in ((3.0, -OUTER, upper + 0.2), (25.0, -INNER, upper + 1.2)):
         vwire(top, "m4", x, top_bottom + offset, to, 0.6)
     links = {"ph_n0": (3.0, 49.0, bottom - 1.6), "ph_p0": (25.0, 71.0, bottom + 4.2),
              "ph_n2": (49.0, 3.0, upper - 4.9), "ph_p2": (71.0, 25.0, upper + 0.9)}
