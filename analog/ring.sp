@@ -43,7 +43,7 @@ xq0b3 ph_p0 ph_p3 tail0 vss npn13G2 Nx=1 selft=0 dtemp=3.4
 xmt0 tail0 tail_gate vss vss sg13_lv_nmos w=90u l=2u ng=15 as=18p ad=18p ps=102u pd=102u  $ 1.5 ma, vdsat 0.31 v under a 0.68 v tail node at 1.71 v and -40 c
 xr0p vdda ph_p0 vss rsil w=1u l=42u  $ 300 ohm, 0.3 v swing at ctl 0.85 v with the fine load
 xmp0p ph_p0 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u  $ 23 to 33 % fine range, minimum length because at 0.8 um its channel charge tracks ctl and cancels the tuning at band 0
-xcf0p ph_p0 vss cap_cmim w=5.15u l=5.15u  $ 40 ff fixed, puts band 0 near 6.2 ghz with a defined capacitor
+xcf0p ph_p0 vss cap_cmim w=3.6u l=3.6u  $ 20 ff fixed, sized against the extracted wiring for 3.45 ghz at slow with a defined capacitor
 xcb0p0 ph_p0 bank_p0_0 cap_cmim w=4.65u l=4.65u  $ lsb 33 ff, a 15 % step at band 0
 xms0p0 bank_p0_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ about 90 ohm on, 3 ps with the lsb
 xmu0p0 bank_p0_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ over 100 kohm, holds an off switch at vddl
@@ -58,7 +58,7 @@ xms0p3 bank_p0_3 bank3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p p
 xmu0p3 bank_p0_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xr0n vdda ph_n0 vss rsil w=1u l=42u
 xmp0n ph_n0 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
-xcf0n ph_n0 vss cap_cmim w=5.15u l=5.15u
+xcf0n ph_n0 vss cap_cmim w=3.6u l=3.6u
 xcb0n0 ph_n0 bank_n0_0 cap_cmim w=4.65u l=4.65u
 xms0n0 bank_n0_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmu0n0 bank_n0_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -84,7 +84,7 @@ xq1b3 ph_p1 ph_n0 tail1 vss npn13G2 Nx=1 selft=0 dtemp=3.4
 xmt1 tail1 tail_gate vss vss sg13_lv_nmos w=90u l=2u ng=15 as=18p ad=18p ps=102u pd=102u
 xr1p vdda ph_p1 vss rsil w=1u l=42u
 xmp1p ph_p1 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
-xcf1p ph_p1 vss cap_cmim w=5.15u l=5.15u
+xcf1p ph_p1 vss cap_cmim w=3.6u l=3.6u
 xcb1p0 ph_p1 bank_p1_0 cap_cmim w=4.65u l=4.65u
 xms1p0 bank_p1_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmu1p0 bank_p1_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -99,7 +99,7 @@ xms1p3 bank_p1_3 bank3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p p
 xmu1p3 bank_p1_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xr1n vdda ph_n1 vss rsil w=1u l=42u
 xmp1n ph_n1 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
-xcf1n ph_n1 vss cap_cmim w=5.15u l=5.15u
+xcf1n ph_n1 vss cap_cmim w=3.6u l=3.6u
 xcb1n0 ph_n1 bank_n1_0 cap_cmim w=4.65u l=4.65u
 xms1n0 bank_n1_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmu1n0 bank_n1_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -125,7 +125,7 @@ xq2b3 ph_p2 ph_n1 tail2 vss npn13G2 Nx=1 selft=0 dtemp=3.4
 xmt2 tail2 tail_gate vss vss sg13_lv_nmos w=90u l=2u ng=15 as=18p ad=18p ps=102u pd=102u
 xr2p vdda ph_p2 vss rsil w=1u l=42u
 xmp2p ph_p2 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
-xcf2p ph_p2 vss cap_cmim w=5.15u l=5.15u
+xcf2p ph_p2 vss cap_cmim w=3.6u l=3.6u
 xcb2p0 ph_p2 bank_p2_0 cap_cmim w=4.65u l=4.65u
 xms2p0 bank_p2_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmu2p0 bank_p2_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -140,7 +140,7 @@ xms2p3 bank_p2_3 bank3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p p
 xmu2p3 bank_p2_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xr2n vdda ph_n2 vss rsil w=1u l=42u
 xmp2n ph_n2 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
-xcf2n ph_n2 vss cap_cmim w=5.15u l=5.15u
+xcf2n ph_n2 vss cap_cmim w=3.6u l=3.6u
 xcb2n0 ph_n2 bank_n2_0 cap_cmim w=4.65u l=4.65u
 xms2n0 bank_n2_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmu2n0 bank_n2_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -166,7 +166,7 @@ xq3b3 ph_p3 ph_n2 tail3 vss npn13G2 Nx=1 selft=0 dtemp=3.4
 xmt3 tail3 tail_gate vss vss sg13_lv_nmos w=90u l=2u ng=15 as=18p ad=18p ps=102u pd=102u
 xr3p vdda ph_p3 vss rsil w=1u l=42u
 xmp3p ph_p3 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
-xcf3p ph_p3 vss cap_cmim w=5.15u l=5.15u
+xcf3p ph_p3 vss cap_cmim w=3.6u l=3.6u
 xcb3p0 ph_p3 bank_p3_0 cap_cmim w=4.65u l=4.65u
 xms3p0 bank_p3_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmu3p0 bank_p3_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -181,7 +181,7 @@ xms3p3 bank_p3_3 bank3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p p
 xmu3p3 bank_p3_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xr3n vdda ph_n3 vss rsil w=1u l=42u
 xmp3n ph_n3 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
-xcf3n ph_n3 vss cap_cmim w=5.15u l=5.15u
+xcf3n ph_n3 vss cap_cmim w=3.6u l=3.6u
 xcb3n0 ph_n3 bank_n3_0 cap_cmim w=4.65u l=4.65u
 xms3n0 bank_n3_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmu3n0 bank_n3_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -3,7 +3,7 @@ import os
 import pya
 
 UNITS = 4
-FIXED_CAP = 5.15
+FIXED_CAP = 3.6
 BANK_CAPS = [(4.65, 4.65), (4.65, 9.3), (9.3, 9.3), (9.3, 18.6)]
 SWITCHES = [(5.0, 1), (10.0, 2), (20.0, 4), (40.0, 8)]
 PULL_UP = ("pmos", 0.15, 2.0)
