@@ -2,8 +2,10 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC_TBS := $(wildcard logic/tb/*_tb.sv)
 BUILD := build
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 
-.PHONY: setup test unit pytest logic signoff lock tables ring pump divider crossings phase-noise model-params layout clean
+.PHONY: setup test unit pytest logic signoff lock tables ring pump divider crossings phase-noise model-params layout layout-plot clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -23,7 +25,7 @@ $(BUILD)/logic/%.log: logic/tb/%_tb.sv $(wildcard logic/*.sv)
 	vvp -n $(BUILD)/logic/$*.vvp | tee $@.tmp
 	@mv $@.tmp $@
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -32,7 +34,7 @@ signoff:
 	@cat signoff/pending
 
 # typical lock run with its lock-transient plot
-lock:
+lock: layout
 	signoff sim signoff/pll.toml loop --corner typical
 	mkdir -p doc/plots
 	$(PYTHON) benches/plot_lock.py $(BUILD)/signoff/pll.sim.loop/spec/loop/typical doc/plots/lock_typical.png
@@ -46,13 +48,13 @@ phase-noise:
 tables:
 	$(PYTHON) -m fieldclock.tables
 
-ring pump divider:
+ring pump divider: layout
 	signoff sim signoff/pll.toml $@ --corner $(or $(CORNER),typical)
 
 # model parameters of every corner with all 16 bands measured, for the logic bench
 # signoff sim exits non-zero while a row of the bench is unmeasured, so the file itself shows
 # whether the measurement ran
-model-params:
+model-params: layout
 	@mkdir -p model/corners
 	@for corner in typical slow fast; do \
 	  rm -f model/corners/$$corner.json; \
@@ -70,3 +72,7 @@ layout: $(BUILD)/layout/ring.gds
 $(BUILD)/layout/ring.gds: layout/ring.py
 	@mkdir -p $(BUILD)/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/ring.py
+
+layout-plot: $(BUILD)/layout/ring.gds
+	@mkdir -p doc/plots
+	$(PYTHON_EXE) layout/plot.py $< doc/plots/ring_layout.png
