@@ -1,4 +1,4 @@
-* ring, phase buffers and bias, one transient for each band and ctl point
+* ring, phase buffers and their loads as in pll_top, bias, one transient for each band and ctl point
 
 * corner header, cells, kit standard cells and the list of points, written beside the deck
 .include setting.inc
@@ -6,9 +6,11 @@
 * supplies, one source a block for its power
 vdda_ring vdda_ring 0 {vdd}
 vdda_buf vdda_buf 0 {vdd}
+vdda_pre vdda_pre 0 {vdd}
 vdda_bias vdda_bias 0 {vdd}
 vddl_ring vddl_ring 0 {vddl}
 vddl_drive vddl_drive 0 {vddl}
+vddd vddd 0 {vddl}
 
 * enables and band bits through kit inverters
 ven_in en_in 0 0
@@ -29,10 +31,7 @@ xrctl ctl_in ctl 0 rppd w=1u l=45.9u
 xbias en ib_ring ib_ring ib_ring ib_ring ib_buf3 ib_buf2 ib_buf1 ib_buf0 ib_pre ib_pdum ib_c2c ib_cp ib_dac vdda_bias 0 bias
 xring ctl band3 band2 band1 band0 en ib_ring ph_p0 ph_p1 ph_p2 ph_p3 ph_n0 ph_n1 ph_n2 ph_n3 vdda_ring vddl_ring 0 ring
 
-* bias outputs of other blocks into diode loads
-xmib_pre ib_pre ib_pre 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmib_pdum ib_pdum ib_pdum 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmib_c2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* pump and dac bias outputs into diode loads
 xmib_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmib_dac ib_dac ib_dac 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -50,11 +49,15 @@ xbuf3 ph_p3 ph_n3 ck_p3 ck_n3 ib_buf3 vdda_buf 0 phase_buffer
 xload_p3 ck_p3 0 cap_cmim w=5.75u l=5.75u
 xload_n3 ck_n3 0 cap_cmim w=5.75u l=5.75u
 
-* prescaler and dummy prescaler inputs, 15 fF estimate until the prescaler exists
-xpre_p1 ck_p1 0 cap_cmim w=3.1u l=3.1u
-xpre_n1 ck_n1 0 cap_cmim w=3.1u l=3.1u
-xpre_p3 ck_p3 0 cap_cmim w=3.1u l=3.1u
-xpre_n3 ck_n3 0 cap_cmim w=3.1u l=3.1u
+* divider input on ck[1], dummy prescaler on ck[3]
+* the counter is left out, so mc is held low through a kit buffer and the prescaler divides by one
+* modulus throughout
+vmc_in mc_in 0 0
+xmc mc mc_in vddd 0 sg13g2_buf_1
+xpre ck_p1 ck_n1 mc pre_p pre_n ib_pre vdda_pre vddd 0 prescaler
+xc2c pre_p pre_n div_cmos ib_c2c vdda_pre vddd 0 cml_to_cmos
+xcount_load count_in div_cmos vddd 0 sg13g2_inv_1
+xpdum ck_p3 ck_n3 0 dum_p dum_n ib_pdum vdda_pre vddd 0 prescaler
 
 * start-up kick, opposite edges into stage 0 through 5 fF
 vkick kick_in 0 pwl 0 0 20p 0 40p {vddl}
@@ -62,6 +65,20 @@ xkick_a kick_a kick_in vddl_drive 0 sg13g2_inv_1
 xkick_b kick_b kick_a vddl_drive 0 sg13g2_inv_1
 xkick_p kick_a ph_p0 cap_cmim w=1.8u l=1.8u
 xkick_n kick_b ph_n0 cap_cmim w=1.8u l=1.8u
+
+* operating-point pull-downs, released with the kick
+* with ck[1] and ck[3] balanced the prescaler latches stall between states, so ck_p1 and ck_p3 are
+* pulled down until the kick, on the side that agrees with the prescaler's own starting guess;
+* every other buffer pin carries the same off device to keep the loads equal
+xrelease release kick_in vddl_drive 0 sg13g2_inv_1
+xpull_p1 ck_p1 release 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpull_p3 ck_p3 release 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpull_p0 ck_p0 0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpull_n0 ck_n0 0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpull_n1 ck_n1 0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpull_p2 ck_p2 0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpull_n2 ck_n2 0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpull_n3 ck_n3 0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * a 1 Tohm shunt on every node and a starting guess on the block pins let the
 * operating point converge at both ends of the temperature range
