@@ -7,22 +7,26 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fieldclock import spice
-from fieldclock.ring import (RingError, band_overlap, cml_levels, mean_power, oscillation,
-                             point_parameters, setting_for, span)
+from fieldclock.ring import (RingError, band_overlap, cml_levels, instance_nets, lv_devices,
+                             lv_stress, mean_power, oscillation, point_parameters, setting_for,
+                             span, stress_probes, worst_stress)
 
 DECK = Path(__file__).resolve().with_suffix(".sp")
 SLOW_CTL, FAST_CTL = 0.85, 0.25
 SWEEP = (0.40, 0.55, 0.70)
 TARGET = 3.2e9
 BANDS = range(16)
+RING = "xring"
+RUNS = ("bands_fast", "bands_slow", "sweep", "target")
 
 
-def setting(corner, points):
-    """setting.inc, which the deck includes: corner header, cells and the points to run."""
+def setting(corner, points, probes):
+    """setting.inc, which the deck includes: corner header, cells, saves and the points to run."""
     lines = [f"* {corner['name']}",
              f".include {Path(corner['header']).resolve()}",
              f".include {Path(corner['netlist']).resolve()}",
              f".include {spice.STDCELLS}"]
+    lines += [f".save {vector}" for vector in sorted(set(probes.values()) - {None})]
     return "\n".join(lines + point_parameters(points, len(BANDS))) + "\n"
 
 
@@ -42,13 +46,13 @@ def measure(folder, name):
     return frequency, wave
 
 
-def simulate(corner, folder, name, points):
+def simulate(corner, folder, name, points, probes):
     """Run (label, band, ctl) points in one ngspice job in folder/name, frequencies by label."""
     run_folder = Path(folder) / name
     run_folder.mkdir(parents=True, exist_ok=True)
     for old in run_folder.glob("*.raw"):
         old.unlink()
-    (run_folder / "setting.inc").write_text(setting(corner, points))
+    (run_folder / "setting.inc").write_text(setting(corner, points, probes))
     spice.run(DECK.read_text(), run_folder, DECK.stem)
     for index, (point, _, _) in enumerate(points):
         (run_folder / f"point{index}.raw").rename(run_folder / f"{point}.raw")
@@ -62,10 +66,14 @@ def main():
     folder = corner["dir"].resolve()
     started = time.time()
 
+    # lv devices of the ring in use, schematic or extracted, and the nets their stress needs
+    pins, devices = lv_devices(Path(corner["netlist"]).read_text(), "ring")
+    probes = stress_probes(pins, devices, instance_nets(DECK.read_text(), RING), RING)
+
     halves = [[(label(band, ctl), band, ctl) for band in part for ctl in (FAST_CTL, SLOW_CTL)]
               for part in (range(0, 8), range(8, 16))]
     with ThreadPoolExecutor(2) as pool:
-        results = list(pool.map(lambda pair: simulate(corner, folder, *pair),
+        results = list(pool.map(lambda pair: simulate(corner, folder, *pair, probes),
                                 [("bands_fast", halves[0]), ("bands_slow", halves[1])]))
     frequency = {**results[0], **results[1]}
 
@@ -85,14 +93,14 @@ def main():
     # band whose mid-range lies nearest the target, as the band search picks it
     chosen = min(BANDS, key=lambda band: abs((ranges[band][0] * ranges[band][1]) ** 0.5 - TARGET))
     sweep = [(label(chosen, ctl), chosen, ctl) for ctl in SWEEP]
-    swept = simulate(corner, folder, "sweep", sweep)
+    swept = simulate(corner, folder, "sweep", sweep, probes)
     controls = [FAST_CTL, *SWEEP, SLOW_CTL]
     values = [frequency[label(chosen, FAST_CTL)], *(swept[name] for name, _, _ in sweep),
               frequency[label(chosen, SLOW_CTL)]]
     ctl_target, gain = setting_for(controls, values, TARGET)
 
     check = [("target", chosen, round(ctl_target, 4))]
-    simulate(corner, folder, "target", check)
+    simulate(corner, folder, "target", check, probes)
     f_check, wave = measure(folder / "target", "target")
     t = wave["time"]
     levels = cml_levels(t, wave["v(ck_p0)"], wave["v(ck_n0)"])
@@ -111,6 +119,16 @@ def main():
     print(f"buffer_rise_ps = {levels['rise'] * 1e12:.2f}")
     print(f"ring_power_mw = {ring_power * 1e3:.3f}")
     print(f"buffer_power_mw = {buffer_power * 1e3:.3f}")
+
+    # voltage stress over every run of the bench
+    runs = [path for name in RUNS for path in sorted((folder / name).glob("*.raw"))]
+    table = lv_stress(devices, probes, (spice.read_raw(path) for path in runs))
+    volts, device, pair = worst_stress(table)
+    rows = sorted(table.items(), key=lambda item: -max(item[1]))
+    (folder / "lv_stress.txt").write_text("".join(
+        f"{name} {vdg:.4f} {vgs:.4f} {vds:.4f}\n" for name, (vdg, vgs, vds) in rows))
+    print(f"lv_stress_max_v = {volts:.4f}")
+    print(f"# lv stress {volts:.3f} V {pair} on {device}, {len(runs)} runs", file=sys.stderr)
     print(f"run_s = {time.time() - started:.0f}")
 
 

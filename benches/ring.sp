@@ -1,6 +1,7 @@
 * ring, phase buffers and their loads as in pll_top, bias, one transient for each band and ctl point
 
-* corner header, cells, kit standard cells and the list of points, written beside the deck
+* corner header, cells, kit standard cells, the ring's inner nets to save and the list of points,
+* written beside the deck
 .include setting.inc
 
 * supplies, one source a block for its power
@@ -120,9 +121,7 @@ while index < points
   let stop = 6e-9 * (1 + 0.2 * band)
   let step = stop / 2500
   tran $&step $&stop 0 $&step
-  write point{$&index}.raw v(ph_p0) v(ph_n0) v(ph_p1) v(ph_n1) v(ph_p2) v(ph_n2) v(ph_p3) v(ph_n3)
-+ v(ck_p0) v(ck_n0) v(ck_p1) v(ck_n1) v(ck_p2) v(ck_n2) v(ck_p3) v(ck_n3)
-+ vdda_ring#branch vdda_buf#branch vddl_ring#branch
+  write point{$&index}.raw
   destroy all
   let index = index + 1
 end

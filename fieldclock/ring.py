@@ -176,3 +176,131 @@ def point_parameters(points, bands=16):
             raise RingError(f"{label}: ctl is not finite")
         lines.append(f".csparam band_{index}={int(band)} ctl_{index}={ctl!r}")
     return lines
+
+
+LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def _statements(text):
+    """Netlist lines in lower case, continuations joined, comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(" $", 1)[0].split("\t$", 1)[0].split(";", 1)[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise RingError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def lv_devices(text, cell="ring"):
+    """Pins of subcircuit cell and its sg13_lv MOS as (name, model, drain, gate, source, bulk).
+
+    Reads a schematic or a flat extracted netlist alike, as instance (x) or element (m) lines.
+    """
+    statements = _statements(text)
+    starts = [i for i, line in enumerate(statements)
+              if line.split()[:2] == [".subckt", cell.lower()]]
+    if len(starts) != 1:
+        raise RingError(f"subcircuit {cell} found {len(starts)} times in the netlist")
+    pins = [token for token in statements[starts[0]].split()[2:] if "=" not in token]
+    devices = []
+    depth = 0
+    for line in statements[starts[0] + 1:]:
+        keyword = line.split()[0]
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            if depth == 0:
+                break
+            depth -= 1
+        elif depth == 0 and keyword[0] in "xm":
+            fields = [token for token in line.split() if "=" not in token]
+            models = [token for token in fields[1:] if token in LV_MODELS]
+            if not models:
+                continue
+            if len(fields) != 6 or fields[5] not in LV_MODELS:
+                raise RingError(f"{keyword}: an sg13_lv device needs four nets and its model")
+            devices.append((fields[0], fields[5], *fields[1:5]))
+    else:
+        raise RingError(f"subcircuit {cell} has no .ends")
+    if not devices:
+        raise RingError(f"subcircuit {cell} holds no sg13_lv device")
+    names = [device[0] for device in devices]
+    if len(set(names)) != len(names):
+        raise RingError(f"device names repeat in {cell}")
+    return pins, devices
+
+
+def instance_nets(text, instance):
+    """Nets on instance's pins in a deck, in pin order."""
+    found = [[token for token in line.split() if "=" not in token][1:-1]
+             for line in _statements(text) if line.split()[0] == instance.lower()]
+    if len(found) != 1 or not found[0]:
+        raise RingError(f"instance {instance} found {len(found)} times in the deck")
+    return found[0]
+
+
+def stress_probes(pins, devices, nets, instance="xring"):
+    """Vector of every net the devices touch: the bench net on a pin, instance.net inside.
+
+    A pin on ground maps to None, which reads as 0 V.
+    """
+    if len(pins) != len(nets):
+        raise RingError(f"{len(pins)} pins but {len(nets)} nets on {instance}")
+    outside = dict(zip(pins, nets))
+    probes = {}
+    for device in devices:
+        for net in device[2:5]:
+            bench = outside.get(net)
+            if bench is None:
+                probes[net] = f"v({instance}.{net})"
+            else:
+                probes[net] = None if bench in ("0", "gnd") else f"v({bench})"
+    return probes
+
+
+def lv_stress(devices, probes, waves):
+    """Largest absolute drain-gate, gate-source and drain-source voltage of every device.
+
+    waves is a list of dicts of vector name to array, one a run, all read. Returns device name
+    to (vdg, vgs, vds) in volts.
+    """
+    worst = {device[0]: np.zeros(3) for device in devices}
+    count = 0
+    for wave in waves:
+        count += 1
+        level = {}
+        for net, vector in probes.items():
+            if vector is None:
+                level[net] = 0.0
+            elif vector not in wave:
+                raise RingError(f"{vector} is not in the saved waves")
+            else:
+                level[net] = _finite(wave[vector], vector)
+        for name, _, drain, gate, source, _ in devices:
+            d, g, s = level[drain], level[gate], level[source]
+            peaks = [np.max(np.abs(np.asarray(a - b, dtype=float))) for a, b in
+                     ((d, g), (g, s), (d, s))]
+            worst[name] = np.maximum(worst[name], peaks)
+    if not count:
+        raise RingError("no waves for the stress")
+    return {name: tuple(float(v) for v in values) for name, values in worst.items()}
+
+
+STRESS_PAIRS = ("vdg", "vgs", "vds")
+
+
+def worst_stress(table):
+    """Largest entry of a device to (vdg, vgs, vds) table as (volts, device, pair)."""
+    if not table:
+        raise RingError("no devices in the stress table")
+    rows = [(float(value), name, pair) for name, values in table.items()
+            for value, pair in zip(_finite(values, name), STRESS_PAIRS)]
+    if len(rows) != 3 * len(table):
+        raise RingError("a stress entry is not (vdg, vgs, vds)")
+    return max(rows)

@@ -3,8 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fieldclock.ring import (RingError, band_overlap, cml_levels, mean_power, oscillation,
-                             point_parameters, setting_for, span)
+from fieldclock.ring import (RingError, band_overlap, cml_levels, instance_nets, lv_devices,
+                             lv_stress, mean_power, oscillation, point_parameters, setting_for,
+                             span, stress_probes, worst_stress)
 
 
 def differential(freq, cycles=30, points=64, amplitude=0.15, common=1.65):
@@ -245,3 +246,114 @@ def test_deck_reads_the_names_written():
     for name in ("while index < points", "band_{$&index}", "ctl_{$&index}", "point{$&index}.raw",
                  ".include setting.inc"):
         assert name in deck
+
+
+# lv stress
+
+CASES = Path(__file__).parent / "cases"
+
+
+def stress_waves(swing=0.2, vddl=1.26):
+    """Bank node at vddl with a swing on it, bank bit low: the switch is off."""
+    t = np.linspace(0, 2e-9, 401)
+    return {"time": t, "v(xring.bank_p)": vddl + swing * np.sin(2 * np.pi * 3e9 * t),
+            "v(bank)": np.zeros_like(t), "v(vddl_ring)": np.full_like(t, vddl)}
+
+
+def stress_setup(name="ring_stress.sp"):
+    pins, devices = lv_devices((CASES / name).read_text())
+    probes = stress_probes(pins, devices, ["ph_p0", "bank", "vddl_ring", "0"])
+    return devices, probes
+
+
+def test_lv_devices_of_the_ring_alone():
+    pins, devices = lv_devices((CASES / "ring_stress.sp").read_text())
+    assert pins == ["ph", "bank", "vddl", "vss"]
+    assert devices == [("xms", "sg13_lv_nmos", "bank_p", "bank", "vss", "vss"),
+                       ("xmu", "sg13_lv_pmos", "bank_p", "bank", "vddl", "vddl")]
+
+
+def test_probes_map_pins_outside_and_nets_inside():
+    _, probes = stress_setup()
+    assert probes == {"bank_p": "v(xring.bank_p)", "bank": "v(bank)", "vss": None,
+                      "vddl": "v(vddl_ring)"}
+
+
+def test_stress_known_answer():
+    devices, probes = stress_setup()
+    table = lv_stress(devices, probes, [stress_waves()])
+    assert table["xms"] == pytest.approx((1.46, 0.0, 1.46), abs=1e-3)
+    assert table["xmu"] == pytest.approx((1.46, 1.26, 0.2), abs=1e-3)
+
+
+def test_stress_takes_the_worst_run():
+    devices, probes = stress_setup()
+    low, high = stress_waves(swing=0.1), stress_waves(swing=0.3)
+    for order in ([low, high], [high, low]):
+        assert lv_stress(devices, probes, order)["xms"][0] == pytest.approx(1.56, abs=1e-3)
+
+
+def test_worst_device_in_both_orders():
+    first = {"xms": (1.2, 0.1, 1.0), "xmu": (0.9, 1.3, 0.2)}
+    second = dict(reversed(list(first.items())))
+    assert worst_stress(first) == (1.3, "xmu", "vgs")
+    assert worst_stress(second) == (1.3, "xmu", "vgs")
+
+
+def test_flat_extracted_netlist_reads_alike():
+    pins, devices = lv_devices((CASES / "ring_stress_flat.sp").read_text())
+    probes = stress_probes(pins, devices, ["ph_p0", "bank", "vddl_ring", "0"])
+    assert [device[0] for device in devices] == ["m$1", "m$2"]
+    assert probes["x1_n"] == "v(xring.x1_n)"
+
+
+def test_instance_nets_of_the_bench_ring():
+    deck = (Path(__file__).parent.parent / "benches" / "ring.sp").read_text()
+    nets = instance_nets(deck, "xring")
+    assert nets[0] == "ctl" and nets[-3:] == ["vdda_ring", "vddl_ring", "0"]
+
+
+def test_missing_net_fails():
+    devices, probes = stress_setup()
+    waves = stress_waves()
+    del waves["v(xring.bank_p)"]
+    with pytest.raises(RingError, match="bank_p"):
+        lv_stress(devices, probes, [waves])
+
+
+def test_garbled_wave_fails():
+    devices, probes = stress_setup()
+    waves = stress_waves()
+    waves["v(xring.bank_p)"][10] = np.nan
+    with pytest.raises(RingError):
+        lv_stress(devices, probes, [waves])
+
+
+def test_no_runs_fail():
+    devices, probes = stress_setup()
+    with pytest.raises(RingError, match="no waves"):
+        lv_stress(devices, probes, iter([]))
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(RingError, match="found 0 times"):
+        lv_devices("* no ring here\n.subckt other a b\n.ends other\n")
+    with pytest.raises(RingError, match="no .ends"):
+        lv_devices(".subckt ring a b\nxm a b b b sg13_lv_nmos w=1u l=0.13u\n")
+    with pytest.raises(RingError, match="four nets"):
+        lv_devices(".subckt ring a b\nxm a b b sg13_lv_nmos w=1u l=0.13u\n.ends ring\n")
+    with pytest.raises(RingError, match="no sg13_lv"):
+        lv_devices(".subckt ring a b\nr1 a b 1k\n.ends ring\n")
+
+
+def test_pin_count_must_match():
+    pins, devices = lv_devices((CASES / "ring_stress.sp").read_text())
+    with pytest.raises(RingError, match="pins"):
+        stress_probes(pins, devices, ["ph_p0", "bank", "0"])
+
+
+def test_garbled_stress_table_fails():
+    with pytest.raises(RingError):
+        worst_stress({})
+    with pytest.raises(RingError):
+        worst_stress({"xms": (1.0, float("nan"), 0.5)})
