@@ -90,6 +90,104 @@ process, 125 C and 1.71 V it spans 1.204 to 5.590 GHz, from the same bench with 
 The phase buffers sit at a common mode of ``vdda`` - 0.2 V with 0.41 V single-ended swing and a
 20 to 80 % differential rise of 34 ps at typical and 3.2 GHz.
 
+The ring bench loads ``ck[1]`` with the prescaler and its converter and ``ck[3]`` with the dummy
+prescaler, as ``pll_top`` does. The modulus input is held low by a kit buffer, and ``ck_p1`` and
+``ck_p3`` are pulled down until the start-up kick so that the prescaler latches find their
+operating point. Against the 15 fF capacitors that stood in for these loads before, the range
+figures moved by less than 0.1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow, 15 fF
+     - slow, prescalers
+     - fast, 15 fF
+     - fast, prescalers
+   * - lowest frequency, GHz
+     - 0.7221
+     - 0.7221
+     - 2.0714
+     - 2.0712
+   * - highest frequency, GHz
+     - 3.6866
+     - 3.6839
+     - 9.9838
+     - 9.9762
+   * - smallest band overlap, %
+     - 40.61
+     - 40.60
+     - 43.36
+     - 43.35
+
+The 15 fF columns are from commit acc8dd7 and the prescaler columns from commit c21d00e, each
+``signoff sim signoff/pll.toml ring --corner fast`` or ``--corner slow`` (schematic with
+estimated wire loads). Typical was not rerun with the prescaler loads.
+
+Voltage stress in the ring
+--------------------------
+
+Every sg13_lv device in the ring must stay within the kit's thin-oxide limit of 1.65 V, which the
+SG13G2 Process Specification gives for NMOS and PMOS (sections 2.1 and 2.2, process control
+parameters). The kit's lv MOS model parameters are stated up to 1.5 V drain to source, which
+every device here also meets. The ring bench takes the largest absolute drain-gate, gate-source
+and drain-source voltage of each device over the whole transient of every band and ``ctl`` point
+it runs, and reports the largest as ``lv_stress_max_v``. The device list is read from the ring
+netlist in use, so an extracted ring is measured the same way as long as its inner nets keep the
+schematic's names.
+
+The off bank switches carry the largest stress. Their pull-ups hold the switch drains at
+``vddl``, and the node swing couples onto them through the MIM, so the drain sits up to 0.14 V
+above ``vddl`` at fast. The figures below are from commit c21d00e,
+``signoff sim signoff/pll.toml ring --corner fast``, on the schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device group
+     - Vdg, V
+     - Vgs, V
+     - Vds, V
+     - Rating, V
+   * - bank switches (``xms*``)
+     - 1.399
+     - 1.260
+     - 1.399
+     - 1.65
+   * - bank pull-ups (``xmu*``)
+     - 1.399
+     - 1.262
+     - 1.289
+     - 1.65
+   * - bank drivers (``xmdrv*``)
+     - 1.262
+     - 1.260
+     - 1.262
+     - 1.65
+   * - enable inverter (``xmen_n``, ``xmen_p``)
+     - 1.260
+     - 1.260
+     - 1.260
+     - 1.65
+   * - tail gate switches (``xmpass_n``, ``xmpass_p``, ``xmoff``)
+     - 0.643
+     - 0.643
+     - 0.643
+     - 1.65
+   * - tail reference (``xmref``)
+     - 0.000
+     - 0.642
+     - 0.642
+     - 1.65
+   * - tails (``xmt*``)
+     - 0.314
+     - 0.643
+     - 0.956
+     - 1.65
+
+At slow the largest figure is 1.285 V (``vddl`` 1.14 V). The bench holds ``en`` high and takes a fresh
+operating point at every point, so band changes and the enable edge are not covered.
+
 Phase spacing and duty cycle
 ----------------------------
 
