@@ -16,7 +16,8 @@ from model import jitter  # noqa: E402
 from model.params import LoopParams  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
-CELLS = ("ring", "phase_buffer", "bias", "pfd", "charge_pump", "idac", "loop_filter")
+CELLS = ("ring", "phase_buffer", "prescaler", "cml_to_cmos", "bias", "pfd", "charge_pump", "idac",
+         "loop_filter")
 TARGET = 3.2e9
 MID_CTL = 0.55
 CTL_RANGE = (0.25, 0.85)

@@ -20,13 +20,13 @@ RING = "xring"
 RUNS = ("bands_fast", "bands_slow", "sweep", "target")
 
 
-def setting(corner, points, probes):
+def setting(corner, points, probes=None):
     """setting.inc, which the deck includes: corner header, cells, saves and the points to run."""
     lines = [f"* {corner['name']}",
              f".include {Path(corner['header']).resolve()}",
              f".include {Path(corner['netlist']).resolve()}",
              f".include {spice.STDCELLS}"]
-    lines += [f".save {vector}" for vector in sorted(set(probes.values()) - {None})]
+    lines += [f".save {vector}" for vector in sorted(set((probes or {}).values()) - {None})]
     return "\n".join(lines + point_parameters(points, len(BANDS))) + "\n"
 
 
@@ -46,7 +46,7 @@ def measure(folder, name):
     return frequency, wave
 
 
-def simulate(corner, folder, name, points, probes):
+def simulate(corner, folder, name, points, probes=None):
     """Run (label, band, ctl) points in one ngspice job in folder/name, frequencies by label."""
     run_folder = Path(folder) / name
     run_folder.mkdir(parents=True, exist_ok=True)
