@@ -185,7 +185,8 @@ above ``vddl`` at fast. The figures below are from commit c21d00e,
      - 0.956
      - 1.65
 
-At slow the largest figure is 1.285 V (``vddl`` 1.14 V). The bench holds ``en`` high and takes a fresh
+At slow the largest figure is 1.285 V (``vddl`` 1.14 V). The row ``ring_lv_stress`` holds
+``lv_stress_max_v`` to 1.65 V at fast. The bench holds ``en`` high and takes a fresh
 operating point at every point, so band changes and the enable edge are not covered.
 
 Phase spacing and duty cycle
