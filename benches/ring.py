@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -8,10 +9,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fieldclock import spice
 from fieldclock.ring import (RingError, band_overlap, cml_levels, instance_nets, lv_devices,
-                             lv_stress, mean_power, oscillation, point_parameters, setting_for,
+                             lv_stress, mean_power, missing_cells, oscillation, point_parameters, setting_for,
                              span, stress_probes, worst_stress)
 
+ROOT = Path(__file__).resolve().parent.parent
 DECK = Path(__file__).resolve().with_suffix(".sp")
+LOADS = ("phase_buffer", "prescaler", "cml_to_cmos", "bias")
 SLOW_CTL, FAST_CTL = 0.85, 0.25
 SWEEP = (0.40, 0.55, 0.70)
 TARGET = 3.2e9
@@ -21,11 +24,20 @@ RUNS = ("bands_fast", "bands_slow", "sweep", "target")
 
 
 def setting(corner, points, probes=None):
-    """setting.inc, which the deck includes: corner header, cells, saves and the points to run."""
+    """setting.inc, which the deck includes: corner header, cells, saves and the points to run.
+
+    Load cells that the sign-off's netlist does not hold, as in the ring's own configuration,
+    come from their schematics.
+    """
+    netlist = Path(corner["netlist"]).resolve()
+    if missing_cells(netlist.read_text(), ["ring"]):
+        raise RingError(f"{netlist} holds no ring")
     lines = [f"* {corner['name']}",
              f".include {Path(corner['header']).resolve()}",
-             f".include {Path(corner['netlist']).resolve()}",
+             f".include {netlist}",
              f".include {spice.STDCELLS}"]
+    lines += [f".include {ROOT / 'analog' / cell}.sp"
+              for cell in missing_cells(netlist.read_text(), LOADS)]
     lines += [f".save {vector}" for vector in sorted(set((probes or {}).values()) - {None})]
     return "\n".join(lines + point_parameters(points, len(BANDS))) + "\n"
 
@@ -59,12 +71,26 @@ def simulate(corner, folder, name, points, probes=None):
     return {point: measure(run_folder, point)[0] for point, _, _ in points}
 
 
+def ends(corner, folder):
+    """Range alone: the slowest band at the slow end of ctl and the fastest at the fast end."""
+    points = [(label(BANDS[-1], SLOW_CTL), BANDS[-1], SLOW_CTL), (label(0, FAST_CTL), 0, FAST_CTL)]
+    frequency = simulate(corner, folder, "range", points)
+    print(f"f_low_ghz = {frequency[points[0][0]] / 1e9:.4f}")
+    print(f"f_high_ghz = {frequency[points[1][0]] / 1e9:.4f}")
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--range", action="store_true", help="the two ends of the range only")
+    options = parser.parse_args()
     corner = spice.corner()
     if not corner["header"] or not corner["netlist"]:
         raise RingError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     folder = corner["dir"].resolve()
     started = time.time()
+    if options.range:
+        ends(corner, folder)
+        return
 
     # lv devices of the ring in use, schematic or extracted, and the nets their stress needs
     pins, devices = lv_devices(Path(corner["netlist"]).read_text(), "ring")

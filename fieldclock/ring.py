@@ -197,6 +197,18 @@ def _statements(text):
     return lines
 
 
+def missing_cells(text, cells):
+    """Cells of the list that the netlist defines no subcircuit for, in the list's order."""
+    defined = set()
+    for line in _statements(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            if len(words) < 2:
+                raise RingError("a .subckt line without a name")
+            defined.add(words[1])
+    return [cell for cell in cells if cell.lower() not in defined]
+
+
 def lv_devices(text, cell="ring"):
     """Pins of subcircuit cell and its sg13_lv MOS as (name, model, drain, gate, source, bulk).
 

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from fieldclock.ring import (RingError, band_overlap, cml_levels, instance_nets, lv_devices,
-                             lv_stress, mean_power, oscillation, point_parameters, setting_for,
-                             span, stress_probes, worst_stress)
+                             lv_stress, mean_power, missing_cells, oscillation, point_parameters,
+                             setting_for, span, stress_probes, worst_stress)
 
 
 def differential(freq, cycles=30, points=64, amplitude=0.15, common=1.65):
@@ -357,3 +357,19 @@ def test_garbled_stress_table_fails():
         worst_stress({})
     with pytest.raises(RingError):
         worst_stress({"xms": (1.0, float("nan"), 0.5)})
+
+
+def test_missing_cells_in_list_order():
+    text = ".subckt ring a b\n.ends\n.SUBCKT Bias c\n+ d\n.ends\n"
+    assert missing_cells(text, ["phase_buffer", "bias", "prescaler"]) == ["phase_buffer",
+                                                                         "prescaler"]
+    assert missing_cells(text, ["ring", "bias"]) == []
+
+
+def test_missing_cells_ignores_comments():
+    assert missing_cells("* .subckt ring a\n", ["ring"]) == ["ring"]
+
+
+def test_missing_cells_refuses_a_nameless_subcircuit():
+    with pytest.raises(RingError):
+        missing_cells(".subckt\n", ["ring"])
