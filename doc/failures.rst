@@ -164,6 +164,86 @@ Quadrature and duty under mismatch
    in the cell), and as four Nx = 1 devices with the ring pairs as three (2.3, 1.4 and 1.8 degrees on
    three seeds, band 0 7 % slower). The rows stay open.
 
+Follower pull-up pumped up the off bank node
+   An nMOS follower from ``vddl`` with its gate on the bank bit's complement was tried as the pull-up
+   of the off bank switches, to sit their drains a threshold below ``vddl``. It can only source
+   current, so it clamps the node's low point, and the swing pumps the node up until its peak sits
+   near the clamp level plus the whole swing. In a one-bit deck at fast with a 0.22 V sine for 3 us,
+   the MSB node's peak climbed from 1.16 to 1.26 V and was still rising. The ring bench's 6 to 9 ns
+   windows would have shown only the start. The pMOS pull-ups stay, at 1.40 V largest stress against
+   the 1.65 V limit.
+
+Deck edited under a running bench
+   ``benches/ring.py`` reads ``benches/ring.sp`` again for each of its runs, so a bench that started
+   before an edit ran its later points on the new deck. Figures that compare two decks are taken
+   from separate exports of each commit.
+
+Ring layout
+-----------
+
+Pair units placed twice in a row
+   The row order string already held the four units, and repeating it by half the unit count put
+   eight units in a row over the next stage (CntB.g2, CntB.h1). One unit is placed per letter of the
+   order.
+
+Tail fingers overlapping
+   The step to the next chunk of a tail was taken from the end of its source bar, not from the
+   device's width, which put 612 contacts over gates (Cnt.j). The step is now the fingers' pitch plus
+   a 0.9 um gap.
+
+MIMs too close
+   Stacked MIMs 1.5 um apart left 0.3 um between their Metal5 plates, where wide Metal5 needs 0.6 um
+   (M5.f). The MIM pitch is the capacitor's length plus 1.9 um.
+
+TopMetal1 spine notches
+   A TopVia1 landing wider than the TopMetal1 spine, placed close to the fixed MIM, left notches
+   under 1.64 um and TopMetal1 within 0.6 um of the MIM (TM1.b, MIM.e). The spine is as wide as the
+   landing (2.1 um), and the landing sits 2.3 um above that MIM.
+
+ntap inside thick-gate oxide
+   The ntap of the fine loads' well needs 0.62 um of NWell and 0.27 um of ThickGateOx around its
+   active area (NW.e1, TGO.a). Both boxes were widened.
+
+pSD gap between pull-ups
+   Pull-ups at a 4.2 um pitch left a 0.30 um gap in pSD, under the 0.31 um rule (pSD.b). One pSD box
+   covers the row.
+
+Metal4 columns too close
+   Columns 0.5 um apart with 0.4 um via landings broke the 0.21 um Metal4 spacing (M4.b). Columns are
+   at least 0.61 um apart, and the 0.8 um supply columns sit on a 1.3 um pitch.
+
+lv pMOS source and drain shorted
+   The kit's lv pMOS PCell draws each Metal1 stripe twice. The script split stripes into sources and
+   drains by alternation, so each bar took both kinds, and every lv pMOS had its source on its drain
+   (24 M1.b errors on the 4 um drivers as well). Each stripe is now taken once for each x.
+
+vddl shorted to vss
+   The three ptaps of every node load sat on the ``vddl`` Metal3 rail, so ``vddl`` reached the
+   substrate through 24 taps and LVS found the two ports shorted. The ptaps sit on the ``vss`` rail.
+
+Stage 0 units with open collectors
+   The ``ph_p0`` Metal4 column stopped at the inner collector track of the upper unit row, and LVS
+   counted nine devices where the schematic has eight. The column reaches the outer track.
+
+Logic pMOS far from a well tie
+   The only ntap sat at the far end of the logic row's pMOS well (LU.a, 20 um). An ntap tied to
+   ``vddl`` was added at the well's start.
+
+Via3 spacing at the logic row's ptap
+   The ptap's via stack sat 0.3 um from the first nMOS source stack (V3.b). The ptap shares the
+   source's Metal4 column and via.
+
+Partner coupling doubled the node wiring
+   Collector and base tracks ran the whole 43 um half-width 0.3 um from the partner's track, which
+   gave 26 to 30 fF from each p node to its n node out of about 60 fF of wiring, and the coupling
+   counts about twice on a differential node. The tracks run only from their column to their own
+   units, with the outer ones 1.1 um from the inner ones, which leaves 3.7 to 5.2 fF of coupling.
+
+Extracted ring short of the top at slow
+   With the 40 fF fixed MIM of the schematic, the extracted ring reached 3.27 GHz at slow against
+   the 3.45 GHz margin row. The four-unit pairs and 36 fF of measured wiring on each node, against
+   the 25 fF estimate, slowed band 0. The fixed MIM went to 20 fF.
+
 Closed loop
 -----------
 
