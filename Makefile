@@ -5,7 +5,7 @@ BUILD := build
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 
-.PHONY: setup test unit pytest logic signoff lock tables ring pump divider crossings phase-noise model-params layout layout-plot clean
+.PHONY: setup test unit pytest logic signoff lock tables ring pump divider crossings phase-noise model-params layout wiring layout-plot clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -72,6 +72,11 @@ layout: $(BUILD)/layout/ring.gds
 $(BUILD)/layout/ring.gds: layout/ring.py
 	@mkdir -p $(BUILD)/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/ring.py
+
+# wiring capacitance of each ring node, from the sign-off's extraction
+wiring: $(BUILD)/layout/ring.gds
+	signoff extract signoff/ring.toml ring
+	$(PYTHON) layout/wiring.py $(BUILD)/extracted/ring.spice
 
 layout-plot: $(BUILD)/layout/ring.gds
 	@mkdir -p doc/plots

@@ -44,31 +44,31 @@ xmt0 tail0 tail_gate vss vss sg13_lv_nmos w=90u l=2u ng=15 as=18p ad=18p ps=102u
 xr0p vdda ph_p0 vss rsil w=1u l=42u  $ 300 ohm, 0.3 v swing at ctl 0.85 v with the fine load
 xmp0p ph_p0 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u  $ 23 to 33 % fine range, minimum length because at 0.8 um its channel charge tracks ctl and cancels the tuning at band 0
 xcf0p ph_p0 vss cap_cmim w=3.6u l=3.6u  $ 20 ff fixed, sized against the extracted wiring for 3.45 ghz at slow with a defined capacitor
-xcb0p0 ph_p0 bank_p0_0 cap_cmim w=4.65u l=4.65u  $ lsb 33 ff, a 15 % step at band 0
+xcb0p0 ph_p0 bank_p0_0 cap_cmim w=4.8u l=4.8u  $ lsb 35 ff, scaled with the rest of the bank for 2.25 ghz at the bottom at fast
 xms0p0 bank_p0_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ about 90 ohm on, 3 ps with the lsb
 xmu0p0 bank_p0_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ over 100 kohm, holds an off switch at vddl
-xcb0p1 ph_p0 bank_p0_1 cap_cmim w=4.65u l=9.3u
+xcb0p1 ph_p0 bank_p0_1 cap_cmim w=4.8u l=9.6u
 xms0p1 bank_p0_1 bank1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmu0p1 bank_p0_1 bank1 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb0p2 ph_p0 bank_p0_2 cap_cmim w=9.3u l=9.3u
+xcb0p2 ph_p0 bank_p0_2 cap_cmim w=9.6u l=9.6u
 xms0p2 bank_p0_2 bank2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xmu0p2 bank_p0_2 bank2 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb0p3 ph_p0 bank_p0_3 cap_cmim w=9.3u l=18.6u
+xcb0p3 ph_p0 bank_p0_3 cap_cmim w=9.6u l=19.2u
 xms0p3 bank_p0_3 bank3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xmu0p3 bank_p0_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xr0n vdda ph_n0 vss rsil w=1u l=42u
 xmp0n ph_n0 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
 xcf0n ph_n0 vss cap_cmim w=3.6u l=3.6u
-xcb0n0 ph_n0 bank_n0_0 cap_cmim w=4.65u l=4.65u
+xcb0n0 ph_n0 bank_n0_0 cap_cmim w=4.8u l=4.8u
 xms0n0 bank_n0_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmu0n0 bank_n0_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb0n1 ph_n0 bank_n0_1 cap_cmim w=4.65u l=9.3u
+xcb0n1 ph_n0 bank_n0_1 cap_cmim w=4.8u l=9.6u
 xms0n1 bank_n0_1 bank1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmu0n1 bank_n0_1 bank1 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb0n2 ph_n0 bank_n0_2 cap_cmim w=9.3u l=9.3u
+xcb0n2 ph_n0 bank_n0_2 cap_cmim w=9.6u l=9.6u
 xms0n2 bank_n0_2 bank2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xmu0n2 bank_n0_2 bank2 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb0n3 ph_n0 bank_n0_3 cap_cmim w=9.3u l=18.6u
+xcb0n3 ph_n0 bank_n0_3 cap_cmim w=9.6u l=19.2u
 xms0n3 bank_n0_3 bank3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xmu0n3 bank_n0_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
@@ -85,31 +85,31 @@ xmt1 tail1 tail_gate vss vss sg13_lv_nmos w=90u l=2u ng=15 as=18p ad=18p ps=102u
 xr1p vdda ph_p1 vss rsil w=1u l=42u
 xmp1p ph_p1 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
 xcf1p ph_p1 vss cap_cmim w=3.6u l=3.6u
-xcb1p0 ph_p1 bank_p1_0 cap_cmim w=4.65u l=4.65u
+xcb1p0 ph_p1 bank_p1_0 cap_cmim w=4.8u l=4.8u
 xms1p0 bank_p1_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmu1p0 bank_p1_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb1p1 ph_p1 bank_p1_1 cap_cmim w=4.65u l=9.3u
+xcb1p1 ph_p1 bank_p1_1 cap_cmim w=4.8u l=9.6u
 xms1p1 bank_p1_1 bank1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmu1p1 bank_p1_1 bank1 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb1p2 ph_p1 bank_p1_2 cap_cmim w=9.3u l=9.3u
+xcb1p2 ph_p1 bank_p1_2 cap_cmim w=9.6u l=9.6u
 xms1p2 bank_p1_2 bank2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xmu1p2 bank_p1_2 bank2 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb1p3 ph_p1 bank_p1_3 cap_cmim w=9.3u l=18.6u
+xcb1p3 ph_p1 bank_p1_3 cap_cmim w=9.6u l=19.2u
 xms1p3 bank_p1_3 bank3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xmu1p3 bank_p1_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xr1n vdda ph_n1 vss rsil w=1u l=42u
 xmp1n ph_n1 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
 xcf1n ph_n1 vss cap_cmim w=3.6u l=3.6u
-xcb1n0 ph_n1 bank_n1_0 cap_cmim w=4.65u l=4.65u
+xcb1n0 ph_n1 bank_n1_0 cap_cmim w=4.8u l=4.8u
 xms1n0 bank_n1_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmu1n0 bank_n1_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb1n1 ph_n1 bank_n1_1 cap_cmim w=4.65u l=9.3u
+xcb1n1 ph_n1 bank_n1_1 cap_cmim w=4.8u l=9.6u
 xms1n1 bank_n1_1 bank1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmu1n1 bank_n1_1 bank1 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb1n2 ph_n1 bank_n1_2 cap_cmim w=9.3u l=9.3u
+xcb1n2 ph_n1 bank_n1_2 cap_cmim w=9.6u l=9.6u
 xms1n2 bank_n1_2 bank2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xmu1n2 bank_n1_2 bank2 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb1n3 ph_n1 bank_n1_3 cap_cmim w=9.3u l=18.6u
+xcb1n3 ph_n1 bank_n1_3 cap_cmim w=9.6u l=19.2u
 xms1n3 bank_n1_3 bank3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xmu1n3 bank_n1_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
@@ -126,31 +126,31 @@ xmt2 tail2 tail_gate vss vss sg13_lv_nmos w=90u l=2u ng=15 as=18p ad=18p ps=102u
 xr2p vdda ph_p2 vss rsil w=1u l=42u
 xmp2p ph_p2 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
 xcf2p ph_p2 vss cap_cmim w=3.6u l=3.6u
-xcb2p0 ph_p2 bank_p2_0 cap_cmim w=4.65u l=4.65u
+xcb2p0 ph_p2 bank_p2_0 cap_cmim w=4.8u l=4.8u
 xms2p0 bank_p2_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmu2p0 bank_p2_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb2p1 ph_p2 bank_p2_1 cap_cmim w=4.65u l=9.3u
+xcb2p1 ph_p2 bank_p2_1 cap_cmim w=4.8u l=9.6u
 xms2p1 bank_p2_1 bank1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmu2p1 bank_p2_1 bank1 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb2p2 ph_p2 bank_p2_2 cap_cmim w=9.3u l=9.3u
+xcb2p2 ph_p2 bank_p2_2 cap_cmim w=9.6u l=9.6u
 xms2p2 bank_p2_2 bank2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xmu2p2 bank_p2_2 bank2 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb2p3 ph_p2 bank_p2_3 cap_cmim w=9.3u l=18.6u
+xcb2p3 ph_p2 bank_p2_3 cap_cmim w=9.6u l=19.2u
 xms2p3 bank_p2_3 bank3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xmu2p3 bank_p2_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xr2n vdda ph_n2 vss rsil w=1u l=42u
 xmp2n ph_n2 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
 xcf2n ph_n2 vss cap_cmim w=3.6u l=3.6u
-xcb2n0 ph_n2 bank_n2_0 cap_cmim w=4.65u l=4.65u
+xcb2n0 ph_n2 bank_n2_0 cap_cmim w=4.8u l=4.8u
 xms2n0 bank_n2_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmu2n0 bank_n2_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb2n1 ph_n2 bank_n2_1 cap_cmim w=4.65u l=9.3u
+xcb2n1 ph_n2 bank_n2_1 cap_cmim w=4.8u l=9.6u
 xms2n1 bank_n2_1 bank1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmu2n1 bank_n2_1 bank1 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb2n2 ph_n2 bank_n2_2 cap_cmim w=9.3u l=9.3u
+xcb2n2 ph_n2 bank_n2_2 cap_cmim w=9.6u l=9.6u
 xms2n2 bank_n2_2 bank2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xmu2n2 bank_n2_2 bank2 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb2n3 ph_n2 bank_n2_3 cap_cmim w=9.3u l=18.6u
+xcb2n3 ph_n2 bank_n2_3 cap_cmim w=9.6u l=19.2u
 xms2n3 bank_n2_3 bank3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xmu2n3 bank_n2_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
@@ -167,31 +167,31 @@ xmt3 tail3 tail_gate vss vss sg13_lv_nmos w=90u l=2u ng=15 as=18p ad=18p ps=102u
 xr3p vdda ph_p3 vss rsil w=1u l=42u
 xmp3p ph_p3 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
 xcf3p ph_p3 vss cap_cmim w=3.6u l=3.6u
-xcb3p0 ph_p3 bank_p3_0 cap_cmim w=4.65u l=4.65u
+xcb3p0 ph_p3 bank_p3_0 cap_cmim w=4.8u l=4.8u
 xms3p0 bank_p3_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmu3p0 bank_p3_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb3p1 ph_p3 bank_p3_1 cap_cmim w=4.65u l=9.3u
+xcb3p1 ph_p3 bank_p3_1 cap_cmim w=4.8u l=9.6u
 xms3p1 bank_p3_1 bank1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmu3p1 bank_p3_1 bank1 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb3p2 ph_p3 bank_p3_2 cap_cmim w=9.3u l=9.3u
+xcb3p2 ph_p3 bank_p3_2 cap_cmim w=9.6u l=9.6u
 xms3p2 bank_p3_2 bank2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xmu3p2 bank_p3_2 bank2 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb3p3 ph_p3 bank_p3_3 cap_cmim w=9.3u l=18.6u
+xcb3p3 ph_p3 bank_p3_3 cap_cmim w=9.6u l=19.2u
 xms3p3 bank_p3_3 bank3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xmu3p3 bank_p3_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xr3n vdda ph_n3 vss rsil w=1u l=42u
 xmp3n ph_n3 ctl vdda vdda sg13_hv_pmos w=26u l=0.4u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
 xcf3n ph_n3 vss cap_cmim w=3.6u l=3.6u
-xcb3n0 ph_n3 bank_n3_0 cap_cmim w=4.65u l=4.65u
+xcb3n0 ph_n3 bank_n3_0 cap_cmim w=4.8u l=4.8u
 xms3n0 bank_n3_0 bank0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmu3n0 bank_n3_0 bank0 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb3n1 ph_n3 bank_n3_1 cap_cmim w=4.65u l=9.3u
+xcb3n1 ph_n3 bank_n3_1 cap_cmim w=4.8u l=9.6u
 xms3n1 bank_n3_1 bank1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmu3n1 bank_n3_1 bank1 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb3n2 ph_n3 bank_n3_2 cap_cmim w=9.3u l=9.3u
+xcb3n2 ph_n3 bank_n3_2 cap_cmim w=9.6u l=9.6u
 xms3n2 bank_n3_2 bank2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xmu3n2 bank_n3_2 bank2 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcb3n3 ph_n3 bank_n3_3 cap_cmim w=9.3u l=18.6u
+xcb3n3 ph_n3 bank_n3_3 cap_cmim w=9.6u l=19.2u
 xms3n3 bank_n3_3 bank3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xmu3n3 bank_n3_3 bank3 vddl vddl sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
