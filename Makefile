@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC_TBS := $(wildcard logic/tb/*_tb.sv)
 BUILD := build
 
-.PHONY: setup test unit pytest logic signoff lock tables ring pump divider crossings phase-noise model-params clean
+.PHONY: setup test unit pytest logic signoff lock tables ring pump divider crossings phase-noise model-params phases-budget clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -60,6 +60,10 @@ model-params:
 	    signoff sim signoff/pll.toml model --corner $$corner --out $(BUILD)/model-params/$$corner; \
 	  test -s model/corners/$$corner.json || exit 1; \
 	done
+
+# phases bench at typical with mismatch on one group of devices at a time, seeds 1 to 20
+phases-budget:
+	$(PYTHON) benches/phases_budget.py --out $(BUILD)/phases_budget
 
 clean:
 	rm -rf $(BUILD)
