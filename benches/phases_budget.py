@@ -13,8 +13,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fieldclock import spice  # noqa: E402
-from fieldclock.budget import (FIGURES, GROUPS, BudgetError, cells_netlist,  # noqa: E402
-                               hbt_split, resize_pairs, spacing_sigma, statistics)
+from fieldclock.budget import (FIGURES, GROUPS, SPACINGS, BudgetError,  # noqa: E402
+                               cells_netlist, hbt_split, resize_pairs, spacing_sigma, split_residue,
+                               statistics)
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ["python3", "benches/phases.py"]
@@ -125,11 +126,17 @@ def check_split(folder):
             raise BudgetError(f"split card differs from the kit at seed {seed}: {found}")
 
 
-def run_sample(folder, cells, seed, hbt):
-    """One bench run in its own folder; returns its figures and nominal band frequencies."""
+def run_sample(folder, cells, seed, hbt, run=True):
+    """One bench run in its own folder; returns its figures and nominal band frequencies.
+
+    A folder that already holds a result is not run again. With run False a missing result
+    is returned as None.
+    """
     result_file = folder / "result.json"
     if result_file.exists():
         return json.loads(result_file.read_text())
+    if not run:
+        return None
     folder.mkdir(parents=True, exist_ok=True)
     title = f"typical sample {seed}" if seed is not None else "typical"
     header(folder / "header.spice", title, seed, hbt)
@@ -156,19 +163,35 @@ def run_sample(folder, cells, seed, hbt):
     return result
 
 
-def summarize(name, results):
+def summarize(results):
+    results = [result for result in results if result is not None]
     samples = [result for result in results if result["seed"] is not None]
     ran = [result for result in samples if result["ok"]]
     entry = {"samples": len(samples), "failed": [r["seed"] for r in samples if not r["ok"]]}
     nominal = [result for result in results if result["seed"] is None and result["ok"]]
     if nominal:
         entry["nominal"] = {key: nominal[0].get(key) for key in
-                            ("band0_ghz", "band15_ghz") + FIGURES}
+                            ("band0_ghz", "band15_ghz") + FIGURES + SPACINGS}
     if len(ran) >= 2:
         entry["figures"] = statistics(ran)
         entry["spacing_sigma_deg"] = spacing_sigma(ran)
         entry["minutes"] = round(sum(r["seconds"] for r in samples) / 60, 1)
     return entry
+
+
+def split_residues(summary, by_seed):
+    residues = {}
+    for name in summary:
+        whole = name[:-len("_offset")]
+        nominal = summary.get(whole, {}).get("nominal")
+        if not name.endswith("_offset") or not nominal or f"{whole}_capacitance" not in by_seed:
+            continue
+        try:
+            residues[whole] = split_residue(by_seed[name], by_seed[f"{whole}_capacitance"],
+                                            by_seed[whole], nominal)
+        except BudgetError as error:
+            print(f"# {whole}: {error}", file=sys.stderr)
+    return residues
 
 
 def report(summary):
@@ -195,6 +218,8 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "build/phases_budget")
     parser.add_argument("--samples", type=int, default=len(SEEDS))
     parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--no-run", action="store_true",
+                        help="summarize the results already in the run folders")
     args = parser.parse_args()
     out = args.out.resolve()
     seeds = list(range(1, args.samples + 1))
@@ -202,7 +227,7 @@ def main():
     # netlists and model copies
     jobs, owners = [], []
     for part in args.parts:
-        if part == "split":
+        if part == "split" and not args.no_run:
             check_split(out / "models")
         for name, group, variants, hbt, nominal in SETS[part]:
             library = hbt_library(out / "models" / hbt, (hbt,)) if hbt else None
@@ -218,20 +243,33 @@ def main():
     # runs, four ngspice jobs at a time
     started = time.time()
     with ThreadPoolExecutor(args.workers) as pool:
-        results = list(pool.map(lambda job: run_sample(*job), jobs))
+        results = list(pool.map(lambda job: run_sample(*job, run=not args.no_run), jobs))
 
-    summary = {}
+    summary, by_seed = {}, {}
     for name in dict.fromkeys(owners):
-        summary[name] = summarize(name, [r for r, owner in zip(results, owners) if owner == name])
+        mine = [r for r, owner in zip(results, owners) if owner == name]
+        summary[name] = summarize(mine)
+        by_seed[name] = {r["seed"]: r for r in mine if r and r["ok"] and r["seed"] is not None}
+    residues = split_residues(summary, by_seed)
+    files = [job[0] / "result.json" for job in jobs if (job[0] / "result.json").exists()]
+    span = [(path.stat().st_mtime, json.loads(path.read_text())["seconds"]) for path in files]
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip()
     record = {"commit": commit, "command": " ".join(sys.argv), "seeds": seeds,
-              "wall_minutes": round((time.time() - started) / 60, 1), "sets": summary}
+              "wall_minutes": round((time.time() - started) / 60, 1),
+              "results_span_minutes": round((max(end for end, _ in span) - min(
+                  end - seconds for end, seconds in span)) / 60, 1) if span else 0,
+              "sets": summary,
+              "split_residue": residues}
     (out / f"summary_{'_'.join(args.parts)}.json").write_text(json.dumps(record, indent=1) + "\n")
     report(summary)
+    for whole, residue in residues.items():
+        print(f"# {whole}: offset + capacitance - nominal - whole, rms {residue['rms_deg']:.3f} "
+              f"deg over {residue['samples']} samples")
     failed = sum(len(entry["failed"]) for entry in summary.values())
     print(f"# commit {commit}, {len(jobs)} runs, {failed} failed, "
-          f"{record['wall_minutes']} min wall", file=sys.stderr)
+          f"{record['wall_minutes']} min wall, results over {record['results_span_minutes']} min",
+          file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -59,7 +59,7 @@ def parse_instance(line):
     body, _ = split_comment(line)
     tokens = body.split()
     positional = [token for token in tokens if "=" not in token]
-    params = [token.split("=", 1) for token in tokens if "=" in token]
+    params = [tuple(token.split("=", 1)) for token in tokens if "=" in token]
     if len(positional) < 2:
         raise BudgetError(f"instance line without a device: {line!r}")
     return positional[0], positional[1:-1], positional[-1], params
@@ -298,3 +298,21 @@ def hbt_split(text, parts):
     shell = lines[begin:draw + 1] + [f"xsplit c b e bn npn13G2_split {passed} qa={{qarea}}",
                       ".ends npn13G2"]
     return "\n".join(lines[:begin] + shell + [""] + body + lines[end + 1:]) + "\n"
+
+
+def split_residue(offset, capacitance, whole, nominal):
+    """RMS of offset + capacitance - nominal - whole over the seeds that all three ran.
+
+    Each argument but nominal maps a seed to that sample's figures. The split runs draw the same
+    area factors as the whole run of the same seed, so a residue well under the spacing sigma
+    shows that the two parts add sample by sample.
+    """
+    seeds = set(offset) & set(capacitance) & set(whole)
+    if not seeds:
+        raise BudgetError("no seed ran in all three sets")
+    try:
+        errors = [offset[seed][key] + capacitance[seed][key] - nominal[key] - whole[seed][key]
+                  for seed in seeds for key in SPACINGS]
+    except KeyError as error:
+        raise BudgetError(f"a sample has no {error.args[0]}") from error
+    return {"samples": len(seeds), "rms_deg": float(np.sqrt(np.mean(np.square(errors))))}
