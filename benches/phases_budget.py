@@ -85,6 +85,8 @@ def hbt_library(folder, parts):
                         re.M | re.S)
     if not section:
         raise BudgetError("cornerHBT.lib has no hbt_typ_mismatch section")
+    # the copy is included by its absolute path, because a bare name would be found in the
+    # kit's folder first wherever the kit's .spiceinit sets the source path
     text = section.group(0).replace(".include sg13g2_hbt_mod_mismatch.lib", f".include {card}")
     if str(card) not in text:
         raise BudgetError("hbt_typ_mismatch does not include sg13g2_hbt_mod_mismatch.lib")
@@ -222,6 +224,7 @@ def main():
                         help="summarize the results already in the run folders")
     args = parser.parse_args()
     out = args.out.resolve()
+    out.mkdir(parents=True, exist_ok=True)
     seeds = list(range(1, args.samples + 1))
 
     # netlists and model copies

@@ -96,8 +96,10 @@ Run the tests (unit tests, logic benches, and `signoff run` on every configurati
 Other targets: `make ring`, `make pump`, `make divider` (one block bench at `CORNER`, default
 typical), `make tables` (gm/ID and delay tables of the kit's devices at typical, into
 `build/tables/`), `make model-params` (the model's parameters of every corner with all 16 bands,
-into `model/corners/`, which the logic's model testbench reads) and `make phase-noise` (the random
-jitter estimate at slow and its plot `doc/plots/phase_noise_slow.png`).
+into `model/corners/`, which the logic's model testbench reads), `make phase-noise` (the random
+jitter estimate at slow and its plot `doc/plots/phase_noise_slow.png`) and `make phases-budget`
+(the phases bench at typical with mismatch on one group of devices at a time, about 95 minutes on
+four cores, into `build/phases_budget/`).
 
 ## Documents
 
@@ -108,4 +110,5 @@ jitter estimate at slow and its plot `doc/plots/phase_noise_slow.png`).
 - `doc/self_heating.rst`: HBTs without their thermal node, and what that changes.
 - `doc/model.rst`: the phase-domain model's equations, lock time, step responses and drift.
 - `doc/jitter.rst`: the random jitter estimate from simulated sensitivities and device noise.
+- `doc/mismatch.rst`: the quadrature and duty spread under mismatch by device group and pair size.
 - `logic/registers.md`: the register map.
