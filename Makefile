@@ -5,7 +5,7 @@ BUILD := build
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 
-.PHONY: setup test unit pytest logic signoff lock tables ring pump divider crossings phase-noise model-params layout wiring layout-plot clean
+.PHONY: setup test unit pytest logic signoff lock tables ring pump divider crossings phase-noise model-params phases-budget layout wiring layout-plot clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -62,6 +62,10 @@ model-params: layout
 	    signoff sim signoff/pll.toml model --corner $$corner --out $(BUILD)/model-params/$$corner; \
 	  test -s model/corners/$$corner.json || exit 1; \
 	done
+
+# phases bench at typical with mismatch on one group of devices at a time, seeds 1 to 20
+phases-budget:
+	$(PYTHON) benches/phases_budget.py --out $(BUILD)/phases_budget
 
 clean:
 	rm -rf $(BUILD)
