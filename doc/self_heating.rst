@@ -2,8 +2,8 @@ Self-heating of the HBTs
 ========================
 
 Every ``npn13G2`` in ``analog/`` is instantiated with ``selft=0`` and a fixed ``dtemp``. The kit's
-thermal node is therefore off, and each device instead runs at a constant rise above the corner
-temperature. The rise is the device's dissipation at the typical corner times the model's thermal
+thermal node is therefore off in the schematics, and each device instead runs at a constant rise
+above the corner temperature. The rise is the device's dissipation at the typical corner times the model's thermal
 resistance, ``rth = 3260 (4/Nx)^0.9`` K/W.
 
 .. list-table::
@@ -15,15 +15,15 @@ resistance, ``rth = 3260 (4/Nx)^0.9`` K/W.
      - ``rth``
      - ``dtemp``
    * - ``ring``
-     - ``Nx=3``
-     - 0.605 mW
-     - 4.2 kK/W
-     - 2.6 K
+     - ``Nx=1``, four a side
+     - 0.30 mW
+     - 11.3 kK/W
+     - 3.4 K
    * - ``phase_buffer``
-     - ``Nx=2``
-     - 0.726 mW
-     - 6.1 kK/W
-     - 4.4 K
+     - ``Nx=1``, two a side
+     - 0.37 mW
+     - 11.3 kK/W
+     - 4.2 K
    * - ``prescaler``
      - ``Nx=1``
      - 0.08 to 0.27 mW
@@ -39,6 +39,12 @@ resistance, ``rth = 3260 (4/Nx)^0.9`` K/W.
      - a few microwatts
      - 11.3 and 1.7 kK/W
      - 0
+
+The drawn ring is simulated from its extraction, whose ``npn13G2`` instances carry only ``Nx``. Its
+32 devices therefore run with the kit's default ``selft=1`` and their own thermal nodes. The ring,
+phases, model and loop benches found their operating points with them at every corner in the
+sign-off run. The comparison below was made on the schematic ring with ``Nx=3`` pairs, before the
+ring was drawn.
 
 Reason
 ------
