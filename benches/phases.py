@@ -66,10 +66,7 @@ def simulate(corner, name, points):
             if attempt + 1 == len(STEPPING) or not ("operating point" in text
                                                     or "Timestep too small" in text):
                 raise
-            lines = text.splitlines()
-            cause = next((line for line in reversed(lines)
-                          if "operating point" in line or "Timestep too small" in line), lines[-1])
-            print(f"# {name}: stepping '{STEPPING[attempt + 1]}' after: {cause.strip()}",
+            print(f"# {name}: stepping '{STEPPING[attempt + 1]}' after a failed run",
                   file=sys.stderr)
     return [spice.read_raw(folder / f"point{index}.raw") for index in range(len(points))]
 

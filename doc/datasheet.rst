@@ -189,6 +189,85 @@ At slow the largest figure is 1.285 V (``vddl`` 1.14 V). The row ``ring_lv_stres
 ``lv_stress_max_v`` to 1.65 V at fast. The bench holds ``en`` high and takes a fresh
 operating point at every point, so band changes and the enable edge are not covered.
 
+Ring layout
+-----------
+
+The ring is the one drawn block. ``layout/ring.py`` places the kit's own cells (``npn13G2`` from the
+kit's cell library, and the ``rsil``, ``cap_cmim``, ``sg13_lv_nmos``, ``sg13_lv_pmos`` and
+``sg13_hv_pmos`` PCells with their taps) and draws every wire as an explicit shape. ``make layout``
+writes ``build/layout/ring.gds``, and ``make layout-plot`` draws ``doc/plots/ring_layout.png``.
+
+.. image:: plots/ring_layout.png
+   :width: 240
+
+The cell is 105.0 by 238.5 um (25,045 um\ :sup:`2`). The four stages sit in a 2 by 2 ring, stages 0
+and 1 below and stages 3 and 2 above, with the node loads (rsil, fine load, fixed MIM and bank)
+outside the pairs. Each side of a pair is four ``Nx=1`` units in ABBA order. The vertical links run
+on Metal4 and the four horizontal links on Metal5 are each 46 um long, so both polarities of the
+crossed feedback see the same wiring. The tail mirror sits in two rows between the stages, ordered
+so that each tail's centroid lies near the middle. The supplies, bias and bank lines come up the
+left edge, and each phase leaves on Metal5 at the right edge.
+
+The extraction (capacitance only, Magic through ``signoff extract signoff/ring.toml ring``) gives
+the wiring capacitance of each ring node below, from ``make wiring`` at commit a5cf71b. It replaces
+the 25 fF estimate of the schematic. The three p nodes of stages 0 to 2 carry about 5 fF less than
+the rest, partly because each n output runs 22 um further to the edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - to ``vss``, fF
+     - to other nets, fF
+     - total, fF
+   * - ``ph_p0`` / ``ph_n0``
+     - 13.8 / 15.8
+     - 19.0 / 22.0
+     - 32.8 / 37.7
+   * - ``ph_p1`` / ``ph_n1``
+     - 13.6 / 15.2
+     - 18.3 / 22.5
+     - 31.9 / 37.6
+   * - ``ph_p2`` / ``ph_n2``
+     - 13.4 / 16.0
+     - 19.2 / 21.7
+     - 32.7 / 37.7
+   * - ``ph_p3`` / ``ph_n3``
+     - 14.8 / 16.7
+     - 22.9 / 21.9
+     - 37.7 / 38.6
+
+The fixed MIM on each node went from 40 to 20 fF and the bank grew by 6.5 % to hold both ring
+margins on the extracted ring. The table gives the ends of the range from the range bench of
+``signoff/ring.toml`` (band 15 at ``ctl`` 0.85 V, band 0 at 0.25 V) at commit 93eac3d, on the
+extracted ring and on the bare schematic of the same devices (``--schematic``), with the phase
+buffers, prescalers and bias as schematic loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - extracted, GHz
+     - bare schematic, GHz
+     - extracted / bare at the top
+   * - typical
+     - 1.255 to 5.974
+     - 1.244 to 8.057
+     - 0.74
+   * - slow
+     - 0.735 to 3.611
+     - 0.735 to 4.776
+     - 0.76
+   * - fast
+     - 2.158 to 9.507
+     - 2.122 to 13.133
+     - 0.72
+
+The bottom of the range, where the bank dominates each node, moves by less than 2 % with the
+extraction, and the top by a quarter. The sign-off checks the layout with zero errors in the kit's
+KLayout deck and an LVS match against ``analog/ring.sp`` (Magic and netgen). Antenna and density
+rules are not run on this cell.
+
 Phase spacing and duty cycle
 ----------------------------
 

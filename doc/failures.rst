@@ -156,13 +156,21 @@ Kick on one stage skewed the phases
    ring nodes.
 
 Quadrature and duty under mismatch
-   Over 30 samples at typical the largest spacing error is 3.6 degrees mean and 1.3 degrees sigma,
-   and the duty cycle reaches 46.8 % at mean less 3 sigma. Runs with mismatch on one block at a time
-   show the ring's and the buffers' HBT pairs adding about equally, and the kit gives every HBT its
-   own area spread whatever its size. Three sizings were tried: the buffer pair as one Nx = 2 device
-   (4.0 and 2.9 degrees on two seeds), as two Nx = 1 devices (3.6 degrees mean over 30 samples, now
-   in the cell), and as four Nx = 1 devices with the ring pairs as three (2.3, 1.4 and 1.8 degrees on
-   three seeds, band 0 7 % slower). The rows stay open.
+   Over 30 samples at typical the largest spacing error was 3.6 degrees mean and 1.3 degrees sigma,
+   and the duty cycle reached 46.8 % at mean less 3 sigma. Three sizings were tried first: the buffer
+   pair as one Nx = 2 device (4.0 and 2.9 degrees on two seeds), as two Nx = 1 devices (3.6 degrees
+   mean over 30 samples, now in the cell), and as four Nx = 1 devices with the ring pairs as three
+   (2.3, 1.4 and 1.8 degrees on three seeds, band 0 7 % slower). Runs with mismatch on one group at a
+   time (``doc/mismatch.rst``) then put the whole spread on the HBT pairs' Vbe offset, 7.6 degrees at
+   3 sigma from the ring pairs alone and 4.7 degrees from the buffer pairs, with 0.5 degrees from
+   their capacitance. Four Nx = 1 units in the ring pairs cut the ring's part to 2.7 degrees for
+   3.2 % of band 0, which the fixed MIM bought back. Four in the buffers would cut theirs to 2.7
+   degrees but cost 6.9 % of band 0, more than the extracted ring's top at slow (3.61 against the
+   3.45 GHz margin) can give, so the buffers keep two units. With four-unit ring pairs on the
+   extracted ring the duty rows are met (47.5 and 52.5 % at 3 sigma) and the spacing reads 6.4
+   degrees at 3 sigma against 3 degrees. About eight units a side in both pairs would reach it. A
+   circuit less sensitive to the pairs' offset, such as a larger swing or emitter degeneration, was
+   not tried.
 
 Follower pull-up pumped up the off bank node
    An nMOS follower from ``vddl`` with its gate on the bank bit's complement was tried as the pull-up
