@@ -98,9 +98,12 @@ given here.
    * - 11
      - A top target of 5.6 GHz left too little margin for extraction at the slow corner.
      - medium
-     - The typical target is 6.2 GHz with estimated wire loads, and the schematic must reach 3.45 GHz
-       at the slow corner and 2.25 GHz at the fast corner.
-     - ``ring`` bench rows ``ring_margin_slow`` and ``ring_margin_fast``
+     - The typical target is 6.2 GHz with estimated wire loads, and the ring must reach 3.45 GHz at
+       the slow corner and 2.25 GHz at the fast corner. Since the ring is drawn, both rows judge the
+       extracted ring. Its wiring (32 to 39 fF a node against the 25 fF estimate) and the four-unit
+       pairs were bought back with a 20 fF fixed MIM in place of 40 fF and a bank 6.5 % larger.
+     - ``ring`` bench rows ``ring_margin_slow`` and ``ring_margin_fast`` on the extracted ring;
+       ``signoff/ring.toml`` rows ``range_low`` and ``range_high``
    * - 12
      - A fast part near 10 C (RC 0.73 of typical) rejects band 8 at 3.19 GHz and then tries band 4 at
        about 4.5 GHz. A divider tested only to 4 GHz may drop edges there, the count looks slow and the

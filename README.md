@@ -76,8 +76,8 @@ sign-off yet.
 
 ## Use
 
-A fresh machine needs the chip tool set (ngspice 45, Icarus Verilog, Yosys, Verilator), the IHP
-SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the machine
+A fresh machine needs the chip tool set (ngspice 45, Icarus Verilog, Yosys, Verilator, KLayout,
+Magic and netgen), the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is installed on the machine
 and judges every figure. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF
 OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
 
@@ -89,11 +89,15 @@ Set up and run the main job, the typical lock run with its lock-transient plot
 The loop bench takes about 20 to 30 minutes a corner, with up to four ngspice runs at once. The plot
 shows the settling run and the transistor run side by side, with the loop's closing time marked.
 
-Run the tests (unit tests, logic benches, and `signoff run` on every configuration in `signoff/`):
+Run the tests (unit tests, logic benches, and `signoff run` on every configuration in `signoff/`:
+`signoff/pll.toml` for every block and the loop, `signoff/ring.toml` for the drawn ring's DRC, LVS
+and range):
 
     make setup test
 
-Other targets: `make ring`, `make pump`, `make divider` (one block bench at `CORNER`, default
+Other targets: `make layout` (the ring's GDS into `build/layout/`, which every sign-off and bench
+target makes first), `make wiring` (the extracted wiring capacitance of each ring node), `make
+layout-plot` (`doc/plots/ring_layout.png`), `make ring`, `make pump`, `make divider` (one block bench at `CORNER`, default
 typical), `make tables` (gm/ID and delay tables of the kit's devices at typical, into
 `build/tables/`), `make model-params` (the model's parameters of every corner with all 16 bands,
 into `model/corners/`, which the logic's model testbench reads), `make phase-noise` (the random
@@ -111,4 +115,5 @@ four cores, into `build/phases_budget/`).
 - `doc/model.rst`: the phase-domain model's equations, lock time, step responses and drift.
 - `doc/jitter.rst`: the random jitter estimate from simulated sensitivities and device noise.
 - `doc/mismatch.rst`: the quadrature and duty spread under mismatch by device group and pair size.
+- `layout/ring.py`: the ring's layout script.
 - `logic/registers.md`: the register map.
