@@ -9,7 +9,8 @@ over 30 mismatch samples at typical. The limits are the specification's +/-3 deg
 53 %. The spread is broken down below by device group, by the number of unit HBTs in the ring
 and buffer pairs, and into the HBT pairs' offset and capacitance.
 
-Every figure here is from the schematic with estimated wire loads, at typical (tt, 1.8 V and
+Every figure here up to the design section is from the schematic of e5b3d71 with estimated wire
+loads, at typical (tt, 1.8 V and
 1.2 V, 27 C), with seeds 1 to 20. Sigma is the sample sigma (n - 1), as the sign-off takes it.
 
 Method
@@ -170,7 +171,7 @@ Pair units
 ----------
 
 Mismatch on the resized pair only, seeds 1 to 20. Today's sizes are the group runs above. The
-band frequencies are nominal runs at ``ctl`` 0.55 V, and the change is against today's cells
+band frequencies are nominal runs at ``ctl`` 0.55 V, and the change is against the cells of e5b3d71
 (5.308 and 1.433 GHz).
 
 .. list-table::
@@ -185,7 +186,7 @@ band frequencies are nominal runs at ``ctl`` 0.55 V, and the change is against t
      - Single spacing sigma, deg
      - Band 0, GHz
      - Band 15, GHz
-   * - ring, 1 x Nx=3 (today)
+   * - ring, 1 x Nx=3 (e5b3d71)
      - 3
      - 3.27 / 1.43
      - 7.57
@@ -230,7 +231,7 @@ band frequencies are nominal runs at ``ctl`` 0.55 V, and the change is against t
      - 2.44
      - 5.310 (0.0 %)
      - 1.433 (0.0 %)
-   * - buffer, 2 x Nx=1 (today)
+   * - buffer, 2 x Nx=1 (e5b3d71, kept)
      - 2
      - 2.26 / 0.81
      - 4.68
@@ -260,7 +261,7 @@ and four units a side slow band 0 by 6.9 %.
 Offset and capacitance
 ----------------------
 
-Mismatch on the ring pairs at today's size (1 x Nx=3), with ``qarea`` applied to one part of the
+Mismatch on the ring pairs at the size of e5b3d71 (1 x Nx=3), with ``qarea`` applied to one part of the
 model card only, seeds 1 to 20.
 
 .. list-table::
@@ -306,7 +307,7 @@ Reading
 
 Taking the groups as independent, their single-spacing sigmas add in quadrature, and the largest
 spacing's mean + 3 sigma is about 3.1 times the total. The lowest duty's mean - 3 sigma lies about
-5.5 of its own sigmas below 50 %. For today's sizes this gives 2.96 degrees, 9.2 degrees and 46.3 %
+5.5 of its own sigmas below 50 %. For the sizes of e5b3d71 this gives 2.96 degrees, 9.2 degrees and 46.3 %
 against the sign-off's measured 2.63 degrees, 7.58 degrees and 46.84 %, so the estimates below lean
 to the pessimistic side. They are estimates from the tables above and were not run.
 
@@ -344,7 +345,7 @@ to the pessimistic side. They are estimates from the tables above and were not r
      - 48.8
      - not run
 
-The duty row comes within 47 to 53 % with the ring pairs as four units of ``Nx=1`` and today's
+The duty row comes within 47 to 53 % with the ring pairs as four units of ``Nx=1`` and the present
 buffers, at 3.2 % of band 0, but with little margin. Both pairs as four units give about 48.4 %
 at the low end, with margin. The +/-3 degree spacing row is not reached by four units in both
 pairs, which leave about 3.8 degrees. It would take about eight units a side in both the ring and
@@ -355,6 +356,48 @@ slow and at ``ctl`` 0.25 V, which was not run, the ring's four units fit and the
 Because the spread is offset and not capacitance, a circuit that makes the delay less sensitive to
 the pairs' ``Vbe`` offset, such as a larger swing or emitter degeneration, acts on the same term
 without adding units. Neither was run here.
+
+Design
+------
+
+The ring pairs are four ``Nx=1`` units a side in the drawn ring, which cuts the ring's part of the
+spread by about 2.8 for 3.2 % of band 0. The fixed MIM on each node went from 40 to 20 fF, which
+paid for the units and for the extracted wiring. The buffer pairs keep two units. Four would cost
+6.9 % of band 0, and the extracted ring's top at slow stands only 4.7 % above its 3.45 GHz margin
+(3.61 GHz) with the fixed MIM already halved.
+
+On the extracted ring, 30 samples at typical
+(``signoff sim signoff/pll.toml phases --corner typical --samples 30`` at commit a5cf71b) gave the
+figures below. The duty rows are met. The spacing rows are not, in line with the estimate above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - mean
+     - sigma
+     - mean - 3 sigma
+     - mean + 3 sigma
+   * - largest spacing error, deg
+     - 3.14
+     - 1.10
+     - -0.16
+     - 6.43
+   * - smallest spacing error, deg
+     - -3.19
+     - 1.05
+     - -6.35
+     - -0.04
+   * - lowest duty, %
+     - 48.94
+     - 0.47
+     - 47.53
+     - 50.35
+   * - highest duty, %
+     - 51.06
+     - 0.47
+     - 49.65
+     - 52.47
 
 Runs
 ----
@@ -371,7 +414,7 @@ holds a result.
    * - Part
      - Bench runs
      - Failed
-   * - groups, seeds 1 to 20, and today's nominal run
+   * - groups, seeds 1 to 20, and the nominal run
      - 121
      - 0
    * - units, seeds 1 to 20, and a nominal run each
