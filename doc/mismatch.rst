@@ -10,8 +10,7 @@ over 30 mismatch samples at typical. The limits are the specification's +/-3 deg
 and buffer pairs, and into the HBT pairs' offset and capacitance.
 
 Every figure here up to the design section is from the schematic of e5b3d71 with estimated wire
-loads, at typical (tt, 1.8 V and
-1.2 V, 27 C), with seeds 1 to 20. Sigma is the sample sigma (n - 1), as the sign-off takes it.
+loads, at typical (tt, 1.8 V and 1.2 V, 27 C), with seeds 1 to 20. Sigma is the sample sigma (n - 1), as the sign-off takes it.
 
 Method
 ------
