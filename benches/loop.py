@@ -32,7 +32,14 @@ LIMIT_CYCLE = 1e-12
 
 MID_CTL = 0.55
 REFERENCE_PARAMS = LoopParams(reference_hz=REFERENCE)
-FIT_CTL = (0.45, 0.55, 0.65)
+START_CTL = 0.45
+
+# fit presets 0.1 V apart about the ctl that the band's frequency at MID_CTL points to, through
+# the ring's relative gain near 3.2 GHz (-0.43 to -0.48 per volt from the ring bench at the three
+# corners), so that the lock point lies between them and the fitted law is not extrapolated
+FIT_SPACING = 0.1
+FIT_CENTRES = (0.35, 0.75)
+RELATIVE_GAIN = -0.45
 DAC_CODES = (384, 640)
 
 # whole-deck fit: ring start-up, then each ctl for a settle and a count window, then one bench
@@ -390,7 +397,16 @@ def ctl_for(code, law):
 
 # oscillator fit on the whole transistor deck
 
-def fit_oscillator(corner, folder, band, code, bias, whole=True):
+def fit_controls(band_frequency):
+    """Three ctl presets for the fit, centred on the ctl expected for the target in the band."""
+    if not band_frequency > 0:
+        raise BenchError("the band's frequency must be positive")
+    centre = MID_CTL + np.log(TARGET / band_frequency) / RELATIVE_GAIN
+    centre = round(min(max(centre, FIT_CENTRES[0]), FIT_CENTRES[1]), 3)
+    return (round(centre - FIT_SPACING, 3), centre, round(centre + FIT_SPACING, 3))
+
+
+def fit_oscillator(corner, folder, band, code, bias, presets, whole=True):
     """Ring frequency and divided count at three ctl presets, open loop, in the whole deck.
 
     Returns the coefficients of log f as a quadratic in ctl about MID_CTL, and the counts.
@@ -399,7 +415,7 @@ def fit_oscillator(corner, folder, band, code, bias, whole=True):
     times = (FIT_START + FIT_DWELL, FIT_START + 2 * FIT_DWELL)
     end = FIT_START + 3 * FIT_DWELL
     probe = end + PROBE_AFTER
-    params = {**settings(band, FIT_CTL, times), "hold_off": end, "probe_at": probe}
+    params = {**settings(band, presets, times), "hold_off": end, "probe_at": probe}
     Path(folder).mkdir(parents=True, exist_ok=True)
     compile_logic(folder, code)
     guess = whole_deck_guess(corner, bias)
@@ -418,7 +434,7 @@ def fit_oscillator(corner, folder, band, code, bias, whole=True):
         stop = FIT_START + (i + 1) * FIT_DWELL
         inside = edges[(edges >= start) & (edges <= stop)]
         if inside.size < 8:
-            raise BenchError(f"the ring does not run at ctl preset {FIT_CTL[i]} V")
+            raise BenchError(f"the ring does not run at ctl preset {presets[i]} V")
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
         controls.append(two_run.mean_value(t, wave(data, "v(ctl)"), start, stop))
     arrivals = crossings(t, wave(data, "v(xtop.ref)"), corner["vddl"] / 2, "rise")
@@ -725,7 +741,7 @@ class Transistor:
     def presets(self, ctl, whole):
         if whole:
             return settings(self.band, (ctl, ctl, ctl))
-        return settings(self.band, (FIT_CTL[0], ctl, ctl), (PRESET_STEP, 2 * PRESET_STEP))
+        return settings(self.band, (START_CTL, ctl, ctl), (PRESET_STEP, 2 * PRESET_STEP))
 
     def run(self, start):
         """Transient from start, the settling run's capture: the logic holds its state and the
@@ -803,7 +819,8 @@ def main():
         figures.update(band=band, band_mid_ghz=ring_frequency / 1e9,
                        dac_ctl_low_v=law[0], dac_ctl_high_v=law[1])
 
-        fit = fit_oscillator(corner, root / "fit", band, code_for(MID_CTL, law), bias, whole)
+        fit = fit_oscillator(corner, root / "fit", band, code_for(MID_CTL, law), bias,
+                             fit_controls(ring_frequency), whole)
         ctl = ctl_of(TARGET, fit)
         code = code_for(ctl, law)
         figures.update(fit_kvco_mhz_per_v=np.exp(fit["log_f0"]) * fit["slope"] / 1e6,

@@ -291,3 +291,22 @@ def test_settling_comb_reports_a_bench_error():
 def test_comb_refuses_edges_closer_than_its_width(edges):
     with pytest.raises(ValueError):
         spice.breakpoint_comb(edges, 30e-12, 30e-12, 10e-12)
+
+
+def test_fit_controls_centred_on_the_expected_ctl():
+    assert loop.fit_controls(loop.TARGET) == pytest.approx((0.45, 0.55, 0.65))
+    fast_band = loop.fit_controls(loop.TARGET * 1.045)
+    assert fast_band[1] == pytest.approx(0.55 + np.log(1 / 1.045) / loop.RELATIVE_GAIN, abs=1e-3)
+    assert fast_band[1] > 0.64
+    assert loop.fit_controls(loop.TARGET / 1.045)[1] < 0.46
+
+
+def test_fit_controls_clipped_to_the_ctl_range():
+    assert loop.fit_controls(loop.TARGET * 2) == pytest.approx((0.65, 0.75, 0.85))
+    assert loop.fit_controls(loop.TARGET / 2) == pytest.approx((0.25, 0.35, 0.45))
+
+
+@pytest.mark.parametrize("frequency", [0.0, -1e9, float("nan")])
+def test_fit_controls_refuse_a_bad_frequency(frequency):
+    with pytest.raises(loop.BenchError):
+        loop.fit_controls(frequency)
