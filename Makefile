@@ -5,7 +5,7 @@ BUILD := build
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 
-.PHONY: setup test unit pytest logic signoff lock tables ring pump divider crossings phase-noise model-params phases-budget layout wiring layout-plot clean
+.PHONY: setup test unit pytest logic signoff lock tables ring pump divider crossings phase-noise model-params phases-budget layout extracted wiring layout-plot clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -25,7 +25,7 @@ $(BUILD)/logic/%.log: logic/tb/%_tb.sv $(wildcard logic/*.sv)
 	vvp -n $(BUILD)/logic/$*.vvp | tee $@.tmp
 	@mv $@.tmp $@
 
-signoff: layout
+signoff: extracted
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -34,7 +34,7 @@ signoff: layout
 	@cat signoff/pending
 
 # typical lock run with its lock-transient plot
-lock: layout
+lock: extracted
 	signoff sim signoff/pll.toml loop --corner typical
 	mkdir -p doc/plots
 	$(PYTHON) benches/plot_lock.py $(BUILD)/signoff/pll.sim.loop/spec/loop/typical doc/plots/lock_typical.png
@@ -48,13 +48,13 @@ phase-noise:
 tables:
 	$(PYTHON) -m fieldclock.tables
 
-ring pump divider: layout
+ring pump divider: extracted
 	signoff sim signoff/pll.toml $@ --corner $(or $(CORNER),typical)
 
 # model parameters of every corner with all 16 bands measured, for the logic bench
 # signoff sim exits non-zero while a row of the bench is unmeasured, so the file itself shows
 # whether the measurement ran
-model-params: layout
+model-params: extracted
 	@mkdir -p model/corners
 	@for corner in typical slow fast; do \
 	  rm -f model/corners/$$corner.json; \
@@ -77,9 +77,17 @@ $(BUILD)/layout/ring.gds: layout/ring.py
 	@mkdir -p $(BUILD)/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/ring.py
 
+# the extracted ring with the schematic's fixed self-heating rise on its HBTs, which extraction
+# drops, and whose thermal nodes stopped the whole loop deck's operating point at slow
+extracted: $(BUILD)/extracted/ring_thermal.spice
+
+$(BUILD)/extracted/ring_thermal.spice: $(BUILD)/layout/ring.gds layout/thermal.py analog/ring.sp
+	signoff extract layout/extract.toml ring
+	$(PYTHON) layout/thermal.py analog/ring.sp $(BUILD)/extracted/ring.spice $@
+
 # wiring capacitance of each ring node, from the sign-off's extraction
 wiring: $(BUILD)/layout/ring.gds
-	signoff extract signoff/ring.toml ring
+	signoff extract layout/extract.toml ring
 	$(PYTHON) layout/wiring.py $(BUILD)/extracted/ring.spice
 
 layout-plot: $(BUILD)/layout/ring.gds
