@@ -40,11 +40,14 @@ resistance, ``rth = 3260 (4/Nx)^0.9`` K/W.
      - 11.3 and 1.7 kK/W
      - 0
 
-The drawn ring is simulated from its extraction, whose ``npn13G2`` instances carry only ``Nx``. Its
-32 devices therefore run with the kit's default ``selft=1`` and their own thermal nodes. The ring,
-phases, model and loop benches found their operating points with them at every corner in the
-sign-off run. The comparison below was made on the schematic ring with ``Nx=3`` pairs, before the
-ring was drawn.
+The drawn ring is simulated from its extraction, whose ``npn13G2`` instances carry only ``Nx``.
+With the kit's default ``selft=1`` on its 32 devices, the whole loop deck found no operating point
+at slow in the sign-off run of commit ee25a5b (ngspice stopped on a ring unit's VBIC instance).
+``make extracted`` therefore adds the schematic's ``selft=0`` and ``dtemp`` to every extracted
+HBT (``layout/thermal.py``, which refuses a schematic whose units disagree), and both sign-off
+configurations simulate that netlist through their ``extracted`` key. At slow the range moved from
+0.735 to 3.611 GHz with the thermal nodes to 0.734 to 3.603 GHz without them. The comparison below
+was made on the schematic ring with ``Nx=3`` pairs, before the ring was drawn.
 
 Reason
 ------
