@@ -255,6 +255,21 @@ Extracted ring short of the top at slow
 Closed loop
 -----------
 
+Fit extrapolated to the lock point at typical
+   On the extracted ring the band search's band at typical runs at 3.34 GHz at mid ``ctl``, so the
+   loop locks at 0.644 V. The whole-deck fit measured the ring at 0.47, 0.54 and 0.62 V, and the
+   fitted law put the open transistor run 0.16 % slow at the lock point. The divided edge then
+   drifted by 10 ps a cycle, every error in the first eight cycles had one sign, and the check that
+   ``ctl`` moves against the error failed (``locked`` 0 in the sign-off run of ee25a5b). The fit's
+   presets are now 0.1 V apart about the ``ctl`` that the band's frequency points to through the
+   ring's relative gain (``fit_controls`` in ``benches/loop.py``).
+
+Thermal nodes of the extracted HBTs
+   Extraction keeps only ``Nx`` on each ``npn13G2``, so the extracted ring ran with the kit's
+   thermal nodes. The whole loop deck and its halves found no operating point at slow in the run of
+   ee25a5b. The extracted netlist now carries the schematic's ``selft=0`` and ``dtemp``
+   (``doc/self_heating.rst``).
+
 Whole transistor deck too slow for one run
    The whole deck ran at 29 ms a step at typical, so the 100-cycle closed loop with its band sweep
    and code fit would take 110 minutes. The loop bench now takes the two-run form at every corner: a
