@@ -186,6 +186,12 @@ Deck edited under a running bench
    before an edit ran its later points on the new deck. Figures that compare two decks are taken
    from separate exports of each commit.
 
+Ring bench past its time limit at fast
+   With the prescaler loads and the extracted ring the ring bench takes about 20 minutes alone at
+   fast. In the sign-off run of cd381ff its ngspice runs, which start at nice 10, shared the cores
+   with the three loop benches and had not finished the band runs when the default 30-minute limit
+   stopped them, so the ring rows were not measured at fast. The bench now has 60 minutes.
+
 Ring layout
 -----------
 
@@ -269,6 +275,15 @@ Thermal nodes of the extracted HBTs
    thermal nodes. The whole loop deck and its halves found no operating point at slow in the run of
    ee25a5b. The extracted netlist now carries the schematic's ``selft=0`` and ``dtemp``
    (``doc/self_heating.rst``).
+
+Spur window not found at slow
+   In the sign-off run of cd381ff the settling run at slow locked (static phase 0.03 ps, tracking
+   gear in the steady window), but the 16-cycle mean of its phase error wandered by up to 8 ps
+   before the phase step, so it never stayed within the 2 ps of the static phase that the spur
+   window asks for, and the spur row was not measured at slow. On the schematic (run of e5b3d71)
+   the same mean settled within 2 ps for 68 periods. The transistor run's ring spectrum read
+   -53.2 dBc at slow. The cause of the wider wander on the extracted ring is not found yet, and
+   the row fails until it is.
 
 Whole transistor deck too slow for one run
    The whole deck ran at 29 ms a step at typical, so the 100-cycle closed loop with its band sweep
