@@ -2,8 +2,9 @@ fieldclock datasheet
 ====================
 
 fieldclock multiplies a 100 MHz reference by N = 4P + S (24 to 32) and delivers 2.4 to 3.2 GHz in
-100 MHz steps as eight CML phases 45 degrees apart. Every figure here is from the schematic with
-estimated wire loads, from the run named beside it.
+100 MHz steps as eight CML phases 45 degrees apart. The ring is simulated from its extracted layout
+(capacitance only) and every other block from its schematic with estimated wire loads. Each figure
+names the run that made it, and figures from runs before the ring was drawn say so.
 
 Ports
 -----
@@ -50,7 +51,12 @@ a sampler decision of 1 (divided clock first) raises the DAC code.
 Measured figures
 ----------------
 
-Schematic with estimated wire loads, ``signoff sim signoff/pll.toml ring`` at each corner.
+Extracted ring, ``signoff sim signoff/pll.toml ring`` at each corner. Typical and slow are from the
+clean-clone sign-off run of commit cd381ff. At fast that run stopped the bench at its 30-minute
+limit, so the range and overlap at fast come from the run of ee25a5b (the same ring, with the
+extracted HBTs' thermal nodes on) and the band, gain, power and stress from ``signoff sim`` at commit
+35f4f56, whose bank was 6.5 % smaller. The schematic column gives the run of acc8dd7 (one ``Nx=3`` device a side, 40 fF
+fixed MIM and 25 fF wire estimates).
 
 .. list-table::
    :header-rows: 1
@@ -59,30 +65,45 @@ Schematic with estimated wire loads, ``signoff sim signoff/pll.toml ring`` at ea
      - typical
      - slow
      - fast
+     - schematic (acc8dd7), typical / slow / fast
    * - lowest frequency (band 15, ``ctl`` 0.85 V), GHz
-     - 1.218
-     - 0.722
-     - 2.069
+     - 1.255
+     - 0.734
+     - 2.158
+     - 1.218 / 0.722 / 2.069
    * - highest frequency (band 0, ``ctl`` 0.25 V), GHz
-     - 6.154
-     - 3.691
-     - 9.973
+     - 5.965
+     - 3.603
+     - 9.507
+     - 6.154 / 3.691 / 9.973
    * - smallest band overlap, % of the narrower band
-     - 41.3
-     - 40.6
-     - 43.2
+     - 48.6
+     - 46.9
+     - 50.6
+     - 41.3 / 40.6 / 43.2
    * - band and ``ctl`` for 3.2 GHz
-     - 4, 0.552 V
-     - 0, 0.584 V
-     - 10, 0.584 V
+     - 4, 0.638 V
+     - 0, 0.548 V
+     - 12, 0.519 V
+     - 4 / 0 / 10
    * - oscillator gain near 3.2 GHz, MHz/V
-     - -1674
-     - -1405
-     - -1728
+     - -1587
+     - -1423
+     - -1542
+     - -1674 / -1405 / -1728
    * - ring and buffer power, mW
      - 11.2 and 14.7
      - 7.2 and 9.4
      - 17.2 and 22.7
+     - 11.2 and 14.7 / 7.2 and 9.4 / 17.2 and 22.7
+
+The loop is designed from the measured gain. The proportional bandwidth Icp R Kvco / (2 pi N), with
+50 uA into 12 kohm and N = 32, is 4.7, 4.2 and 4.9 MHz at typical, slow and fast from the loop
+bench's own fit of the whole deck at its lock point (-1655, -1408 and -1626 MHz/V, run of cd381ff),
+against 5.0, 4.2 and 5.2 MHz on the schematic. The extraction moved the gain towards the 4 MHz
+design value, so the pump current and the filter resistor are unchanged.
+
+The following paragraphs are from runs on the schematic before the ring was drawn.
 
 At slow process and -40 C the ring spans 1.183 to 5.985 GHz with an 18.6 % overlap, and at fast
 process, 125 C and 1.71 V it spans 1.204 to 5.590 GHz, from the same bench with ``--at``.
@@ -185,7 +206,9 @@ above ``vddl`` at fast. The figures below are from commit c21d00e,
      - 0.956
      - 1.65
 
-At slow the largest figure is 1.285 V (``vddl`` 1.14 V). The row ``ring_lv_stress`` holds
+At slow the largest figure is 1.285 V (``vddl`` 1.14 V). On the extracted ring the largest figure is
+1.394 V at fast (commit 35f4f56, ``signoff sim``), 1.341 V at typical and 1.281 V at slow (sign-off
+run of cd381ff), on a bank pull-up at typical and a bank switch at slow. The row ``ring_lv_stress`` holds
 ``lv_stress_max_v`` to 1.65 V at fast. The bench holds ``en`` high and takes a fresh
 operating point at every point, so band changes and the enable edge are not covered.
 
