@@ -208,9 +208,9 @@ above ``vddl`` at fast. The figures below are from commit c21d00e,
 
 At slow the largest figure is 1.285 V (``vddl`` 1.14 V). On the extracted ring the largest figure is
 1.394 V at fast (commit 35f4f56, ``signoff sim``), 1.341 V at typical and 1.281 V at slow (sign-off
-run of cd381ff), on a bank pull-up at typical and a bank switch at slow. The row ``ring_lv_stress`` holds
-``lv_stress_max_v`` to 1.65 V at fast. The bench holds ``en`` high and takes a fresh
-operating point at every point, so band changes and the enable edge are not covered.
+run of cd381ff), on a bank pull-up at typical and a bank switch at slow. The row
+``ring_lv_stress`` holds ``lv_stress_max_v`` to 1.65 V at fast. The bench holds ``en`` high and
+takes a fresh operating point at every point, so band changes and the enable edge are not covered.
 
 Ring layout
 -----------
