@@ -430,9 +430,9 @@ period and the correction's sign, which is the slope of the ``ctl`` steps across
 pump pulses against their phase errors. Its ring spectrum gives a cross-check of the spur, and its
 supplies give the power (schematic with estimated wire loads).
 
-The figures below come from the loop bench in the clean-clone sign-off run of commit e5b3d71
-(``.ci/run``), schematic with estimated wire loads. At fast the whole deck's operating point fails,
-so the fit and transistor runs start from the operating points of the deck's two halves
+The figures below come from the loop bench in the clean-clone sign-off run of commit cd381ff
+(``.ci/run``), extracted ring and schematic other blocks. At fast the whole deck's operating point
+fails, so the fit and transistor runs start from the operating points of the deck's two halves
 (``doc/failures.rst``).
 
 .. list-table::
@@ -445,55 +445,60 @@ so the fit and transistor runs start from the operating points of the deck's two
    * - band
      - 4
      - 0
-     - 10
+     - 11
    * - settling run: settled after, us
-     - 0.34
-     - 0.42
-     - 0.35
+     - 0.37
+     - 0.43
+     - 0.37
    * - static phase, settling run over 32 cycles at the tracking gear, ps
-     - -0.29
-     - 0.82
-     - 0.77
+     - -0.71
+     - 0.03
+     - 1.06
    * - reference spur, settling run's ``ctl`` through the fitted law, dBc (periods)
-     - -66.7 (83)
-     - -69.7 (68)
-     - -73.7 (104)
+     - -70.4 (105)
+     - not measured
+     - -74.8 (93)
    * - transistor run: start gear and start error, ps
-     - 7, -1.3
-     - 6, 2.7
-     - 7, 1.2
+     - 7, 0.0
+     - 6, 3.8
+     - 7, 1.0
    * - transistor run: ring cycles in every divided period
-     - 32.000 +/- 0.001
-     - 32.000 +/- 0.004
-     - 32.000 +/- 0.001
+     - 31.9994 to 32.0011
+     - 31.9998 to 32.0029
+     - 31.9994 to 32.0004
    * - transistor run: slope of the first eight ``ctl`` steps against the error, mV/ps
-     - -0.084
-     - -0.068
-     - -0.099
+     - -0.093
+     - -0.062
+     - -0.107
    * - transistor run: first, last and mean phase error, ps
-     - -3.6, 2.0, -0.1
-     - 9.2, 11.1, 11.6
-     - -1.3, 4.2, 3.7
+     - -1.3, 14.3, 9.5
+     - 7.6, 15.4, 12.1
+     - -4.5, 3.0, -0.3
    * - transistor run: ring spectrum spur over 10 periods, dBc
-     - -56.3
-     - -52.6
-     - -53.9
+     - -50.4
+     - -53.2
+     - -57.3
    * - power of all supplies, buffers loaded, mW
      - 41.3
      - 26.5
      - 63.5
    * - model against settling run, phase step and frequency step, %
-     - 7.0, 19.5
-     - 7.2, 10.4
-     - 8.0, 50.9
+     - 15.5, 31.7
+     - 5.2, 51.2
+     - 3.8, 10.1
    * - peak response of the settling run and of the model, phase step, ps
-     - 58.4, 57.7
-     - 58.0, 57.1
-     - 59.6, 57.5
+     - 58.0, 58.1
+     - 60.0, 58.8
+     - 60.8, 59.8
    * - peak response of the settling run and of the model, frequency step, ps
-     - 23.9, 20.7
-     - 24.0, 23.9
-     - 23.4, 17.6
+     - 21.6, 19.8
+     - 15.6, 18.8
+     - 20.4, 19.8
+
+The spur at slow was not measured because the settling run's 16-cycle mean error never stayed
+within 2 ps of its static phase before the step (``doc/failures.rst``), and the row fails there.
+The rest of this section describes the schematic run of e5b3d71, whose figures were 7.0, 7.2 and
+8.0 % on the phase step and 19.5, 10.4 and 50.9 % on the frequency step.
 
 The reference spur row is taken from ``ctl`` through the fitted law, which leaves out what moves
 the ring other than ``ctl``. The ring's own spectrum in the transistor run reads 13 to 20 dB higher,
