@@ -294,6 +294,14 @@ rules are not run on this cell.
 Phase spacing and duty cycle
 ----------------------------
 
+On the extracted ring (sign-off run of cd381ff) the nominal spacing error is 1.10 and -1.30
+degrees at typical, 1.62 and -1.86 at slow and 0.93 and -0.91 at fast, and the duty cycle stays
+within 49.9 to 50.1 %. Against the schematic's 0.02 to 0.15 degrees, this is the wiring's own
+imbalance: ``ph_p0``, ``ph_p1`` and ``ph_p2`` carry about 5 fF less than the other five nodes
+(Ring layout). Under mismatch, 30 samples at typical give 3.14 and -3.19 degrees mean with 1.10
+and 1.05 degrees sigma, and the duty cycle 47.5 and 52.5 % at 3 sigma (``doc/mismatch.rst``). The
+rest of this section is from the schematic before the ring was drawn.
+
 The phases bench runs the ring, the bias, the four buffers with their 50 fF pins, the prescaler
 and its converter on ``ck[1]`` and the dummy prescaler on ``ck[3]`` at the 3.2 GHz setting that
 it finds at the corner. The quadrature spacing is the time from each of the eight phases to the

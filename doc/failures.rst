@@ -258,6 +258,13 @@ Extracted ring short of the top at slow
    the 3.45 GHz margin row. The four-unit pairs and 36 fF of measured wiring on each node, against
    the 25 fF estimate, slowed band 0. The fixed MIM went to 20 fF.
 
+Systematic spacing error from unequal node wiring
+   On the extracted ring the nominal spacing error reads up to 1.86 degrees at slow against 0.15 on
+   the schematic. The p nodes of stages 0 to 2 carry about 5 fF less wiring than the other five
+   nodes, partly because each n output runs 22 um further to the cell's edge. The error stays
+   within the 3 degree row but adds to the mismatch spread. Equal output runs and node columns are
+   the next layout change.
+
 Closed loop
 -----------
 

@@ -39,40 +39,39 @@ eight phases 45 degrees apart.
 ## Results
 
 The table gives the figures of `signoff run signoff/pll.toml`, run whole by `.ci/run` in a clean
-clone of commit e5b3d71 on 2026-12-22, on the schematic with estimated wire loads. That run took
-54.1 minutes on eight cores (`doc/simulation_time.rst`) and ended in SIGNOFF OPEN. Every row that
-failed stands in `signoff/pending` with its reason.
+clone of commit cd381ff on 2026-12-22, with the ring simulated from its extracted layout and every
+other block from its schematic with estimated wire loads. That run ended in SIGNOFF FAIL. The ring
+bench at fast stopped at its 30-minute limit beside the loop benches (its range at fast below comes
+from the run of ee25a5b, the same ring with its HBTs' thermal nodes on), and the settling run at slow
+found no window for its spur (`doc/failures.rst`). Every other row that failed stands in
+`signoff/pending` with its reason. `signoff/ring.toml` judges the drawn ring alone (`doc/datasheet.rst`,
+Ring layout).
 
 | Row | Limit | typical | slow | fast |
 |---|---|---|---|---|
-| lowest ring frequency (band 15, `ctl` 0.85 V) | at most 2.4 GHz | 1.219 | 0.722 | 2.071 |
-| highest ring frequency (band 0, `ctl` 0.25 V) | at least 3.2 GHz | 6.153 | 3.687 | 9.984 |
-| smallest band overlap | at least 10 % | 41.3 | 40.6 | 43.4 |
+| lowest ring frequency (band 15, `ctl` 0.85 V) | at most 2.4 GHz | 1.255 | 0.734 | 2.158 |
+| highest ring frequency (band 0, `ctl` 0.25 V) | at least 3.2 GHz | 5.965 | 3.603 | 9.507 |
+| smallest band overlap | at least 10 % | 48.6 | 46.9 | 50.6 |
 | net pump charge a cycle at `ctl` 0.25 / 0.55 / 0.85 V | +/-1 fC | -0.36 / -0.29 / 0.04 | 0.61 / -0.25 / -0.01 | -0.37 / 0.03 / 0.35 |
 | pump current, lowest and highest over `ctl` | 37.5 to 62.5 uA | 49.9, 51.6 | 42.4, 44.7 | 56.2, 58.1 |
 | first pump cycle after `cp_en` rises | 95 to 105 % | 102.5 | 104.1 | 101.2 |
-| divider counts wrong to 5 GHz, every P and S | 0 | 0 | 0 | 0 |
-| quadrature spacing error, largest and smallest | +/-3 deg | 0.05, -0.06 | 0.14, -0.15 | 0.02, -0.02 |
-| duty cycle, lowest and highest | 47 to 53 % | 50.0, 50.0 | 50.0, 50.0 | 50.0, 50.0 |
-| quadrature spacing error under mismatch, worst 3 sigma of 30 samples | +/-3 deg | 7.58, -7.35 | | |
-| sampler offset under mismatch, mean -/+ 3 sigma of 30 samples | +/-20 ps | -24.3, 13.9 | -34.2, 23.1 | -15.3, 10.7 |
+| quadrature spacing error, largest and smallest | +/-3 deg | 1.10, -1.30 | 1.62, -1.86 | 0.93, -0.91 |
+| duty cycle, lowest and highest | 47 to 53 % | 49.9, 50.1 | 49.9, 50.1 | 50.0, 50.0 |
+| quadrature spacing error under mismatch, worst 3 sigma of 30 samples | +/-3 deg | 6.43, -6.35 | | |
+| duty cycle under mismatch, mean -/+ 3 sigma of 30 samples | 47 to 53 % | 47.5, 52.5 | | |
 | closed loop on transistors locked (two-run form) | 1 | 1 | 1 | 1 |
-| static phase error in steady lock (settling run) | +/-20 ps | -0.29 | 0.82 | 0.77 |
-| reference spur (settling run's `ctl` through the fitted law) | at most -35 dBc | -66.7 | -69.7 | -73.7 |
+| static phase error in steady lock (settling run) | +/-20 ps | -0.71 | 0.03 | 1.06 |
+| reference spur (settling run's `ctl` through the fitted law) | at most -35 dBc | -70.4 | not measured | -74.8 |
 | power, buffers loaded | at most 50 mW at typical | 41.3 | 26.5 | 63.5 |
-| model against settling run, phase step | at most 20 % | 7.0 | 7.2 | 8.0 |
-| model against settling run, frequency step | at most 20 % | 19.5 | 10.4 | 50.9 |
-| lock time from half a band, model | at most 5 us | 1.53 | 1.93 | 1.07 |
-| bias start-up after a 5 us supply ramp, within 1 % | at most 1 us | 0 | 0.71 | 0 |
-| bandgap voltage | 1.0 to 1.1 V | 1.046 | 1.050 | 1.043 |
-| logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 63, 0 | | |
+| model against settling run, phase step | at most 20 % | 15.5 | 5.2 | 3.8 |
+| model against settling run, frequency step | at most 20 % | 31.7 | 51.2 | 10.1 |
+| lock time from half a band, model | at most 5 us | 1.62 | 1.74 | see below |
 
-The mismatch rows are open because of the kit's HBT and MOS mismatch in the ring, buffer and
-sampler input stages (`doc/failures.rst`). A sampler sized for matching met its row at every corner
-but left the loop half and the pump bench without an operating point at fast, so it is not in the
-design yet. The model misses the frequency-step row at fast, where its response peaks 6 ps below
-the settling run's (`doc/datasheet.rst`). The jitter row and the logic flow rows have no bench in the
-sign-off yet.
+The pump rows are those of e5b3d71 to the last digit. The quadrature rows under mismatch miss
+because of the kit's HBT Vbe spread in the ring and buffer pairs (`doc/mismatch.rst`), the sampler
+offset row because of the PFD's and sampler's input devices, and the model's frequency-step row
+because the bang-bang loop's response after the step depends on each decision. The jitter row and
+the logic flow rows have no bench in the sign-off yet.
 
 ## Use
 
