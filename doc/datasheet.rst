@@ -53,9 +53,10 @@ Measured figures
 
 Extracted ring, ``signoff sim signoff/pll.toml ring`` at each corner. Typical and slow are from the
 clean-clone sign-off run of commit cd381ff. At fast that run stopped the bench at its 30-minute
-limit, so the range and overlap at fast come from the run of ee25a5b (the same ring, with the
-extracted HBTs' thermal nodes on) and the band, gain, power and stress from ``signoff sim`` at commit
-35f4f56, whose bank was 6.5 % smaller. The schematic column gives the run of acc8dd7 (one ``Nx=3`` device a side, 40 fF
+limit, so the range at fast comes from ``signoff run signoff/ring.toml`` at commit ad86773 (the same
+ring netlist), the overlap from the run of ee25a5b (the same ring with the extracted HBTs' thermal
+nodes on), and the band, gain, power and stress from ``signoff sim`` at commit 35f4f56, whose bank
+was 6.5 % smaller. The schematic column gives the run of acc8dd7 (one ``Nx=3`` device a side, 40 fF
 fixed MIM and 25 fF wire estimates).
 
 .. list-table::
@@ -74,7 +75,7 @@ fixed MIM and 25 fF wire estimates).
    * - highest frequency (band 0, ``ctl`` 0.25 V), GHz
      - 5.965
      - 3.603
-     - 9.507
+     - 9.501
      - 6.154 / 3.691 / 9.973
    * - smallest band overlap, % of the narrower band
      - 48.6
@@ -298,8 +299,8 @@ On the extracted ring (sign-off run of cd381ff) the nominal spacing error is 1.1
 degrees at typical, 1.62 and -1.86 at slow and 0.93 and -0.91 at fast, and the duty cycle stays
 within 49.9 to 50.1 %. Against the schematic's 0.02 to 0.15 degrees, this is the wiring's own
 imbalance: ``ph_p0``, ``ph_p1`` and ``ph_p2`` carry about 5 fF less than the other five nodes
-(Ring layout). Under mismatch, 30 samples at typical give 3.14 and -3.19 degrees mean with 1.10
-and 1.05 degrees sigma, and the duty cycle 47.5 and 52.5 % at 3 sigma (``doc/mismatch.rst``). The
+(Ring layout). Under mismatch, 30 samples at typical give 3.16 and -3.21 degrees mean with 1.10
+and 1.07 degrees sigma, and the duty cycle 47.5 and 52.5 % at 3 sigma (``doc/mismatch.rst``). The
 rest of this section is from the schematic before the ring was drawn.
 
 The phases bench runs the ring, the bias, the four buffers with their 50 fF pins, the prescaler

@@ -167,7 +167,7 @@ Quadrature and duty under mismatch
    3.2 % of band 0, which the fixed MIM bought back. Four in the buffers would cut theirs to 2.7
    degrees but cost 6.9 % of band 0, more than the extracted ring's top at slow (3.61 against the
    3.45 GHz margin) can give, so the buffers keep two units. With four-unit ring pairs on the
-   extracted ring the duty rows are met (47.5 and 52.5 % at 3 sigma) and the spacing reads 6.4
+   extracted ring the duty rows are met (47.5 and 52.5 % at 3 sigma) and the spacing reads 6.5
    degrees at 3 sigma against 3 degrees. About eight units a side in both pairs would reach it. A
    circuit less sensitive to the pairs' offset, such as a larger swing or emitter degeneration, was
    not tried.

@@ -365,9 +365,8 @@ paid for the units and for the extracted wiring. The buffer pairs keep two units
 6.9 % of band 0, and the extracted ring's top at slow stands only 4.7 % above its 3.45 GHz margin
 (3.61 GHz) with the fixed MIM already halved.
 
-On the extracted ring, 30 samples at typical
-(``signoff sim signoff/pll.toml phases --corner typical --samples 30`` at commit a5cf71b) gave the
-figures below. The duty rows are met. The spacing rows are not, in line with the estimate above.
+On the extracted ring, 30 samples at typical in the clean-clone sign-off run of commit cd381ff gave
+the figures below. The duty rows are met. The spacing rows are not, in line with the estimate above.
 
 .. list-table::
    :header-rows: 1
@@ -378,25 +377,25 @@ figures below. The duty rows are met. The spacing rows are not, in line with the
      - mean - 3 sigma
      - mean + 3 sigma
    * - largest spacing error, deg
-     - 3.14
+     - 3.16
      - 1.10
-     - -0.16
-     - 6.43
+     - -0.15
+     - 6.47
    * - smallest spacing error, deg
-     - -3.19
-     - 1.05
-     - -6.35
-     - -0.04
+     - -3.21
+     - 1.07
+     - -6.41
+     - -0.01
    * - lowest duty, %
-     - 48.94
+     - 48.93
      - 0.47
-     - 47.53
+     - 47.51
      - 50.35
    * - highest duty, %
-     - 51.06
+     - 51.07
      - 0.47
      - 49.65
-     - 52.47
+     - 52.49
 
 Runs
 ----

@@ -42,7 +42,8 @@ The table gives the figures of `signoff run signoff/pll.toml`, run whole by `.ci
 clone of commit cd381ff on 2026-12-22, with the ring simulated from its extracted layout and every
 other block from its schematic with estimated wire loads. That run ended in SIGNOFF FAIL. The ring
 bench at fast stopped at its 30-minute limit beside the loop benches (its range at fast below comes
-from the run of ee25a5b, the same ring with its HBTs' thermal nodes on), and the settling run at slow
+from `signoff run signoff/ring.toml` at ad86773 on the same ring netlist, and its overlap from the
+run of ee25a5b), and the settling run at slow
 found no window for its spur (`doc/failures.rst`). Every other row that failed stands in
 `signoff/pending` with its reason. `signoff/ring.toml` judges the drawn ring alone (`doc/datasheet.rst`,
 Ring layout).
@@ -50,14 +51,14 @@ Ring layout).
 | Row | Limit | typical | slow | fast |
 |---|---|---|---|---|
 | lowest ring frequency (band 15, `ctl` 0.85 V) | at most 2.4 GHz | 1.255 | 0.734 | 2.158 |
-| highest ring frequency (band 0, `ctl` 0.25 V) | at least 3.2 GHz | 5.965 | 3.603 | 9.507 |
+| highest ring frequency (band 0, `ctl` 0.25 V) | at least 3.2 GHz | 5.965 | 3.603 | 9.501 |
 | smallest band overlap | at least 10 % | 48.6 | 46.9 | 50.6 |
 | net pump charge a cycle at `ctl` 0.25 / 0.55 / 0.85 V | +/-1 fC | -0.36 / -0.29 / 0.04 | 0.61 / -0.25 / -0.01 | -0.37 / 0.03 / 0.35 |
 | pump current, lowest and highest over `ctl` | 37.5 to 62.5 uA | 49.9, 51.6 | 42.4, 44.7 | 56.2, 58.1 |
 | first pump cycle after `cp_en` rises | 95 to 105 % | 102.5 | 104.1 | 101.2 |
 | quadrature spacing error, largest and smallest | +/-3 deg | 1.10, -1.30 | 1.62, -1.86 | 0.93, -0.91 |
 | duty cycle, lowest and highest | 47 to 53 % | 49.9, 50.1 | 49.9, 50.1 | 50.0, 50.0 |
-| quadrature spacing error under mismatch, worst 3 sigma of 30 samples | +/-3 deg | 6.43, -6.35 | | |
+| quadrature spacing error under mismatch, worst 3 sigma of 30 samples | +/-3 deg | 6.47, -6.41 | | |
 | duty cycle under mismatch, mean -/+ 3 sigma of 30 samples | 47 to 53 % | 47.5, 52.5 | | |
 | closed loop on transistors locked (two-run form) | 1 | 1 | 1 | 1 |
 | static phase error in steady lock (settling run) | +/-20 ps | -0.71 | 0.03 | 1.06 |
