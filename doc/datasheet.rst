@@ -263,9 +263,10 @@ the rest, partly because each n output runs 22 um further to the edge.
 
 The fixed MIM on each node went from 40 to 20 fF and the bank grew by 6.5 % to hold both ring
 margins on the extracted ring. The table gives the ends of the range from the range bench of
-``signoff/ring.toml`` (band 15 at ``ctl`` 0.85 V, band 0 at 0.25 V) at commit 93eac3d, on the
-extracted ring and on the bare schematic of the same devices (``--schematic``), with the phase
-buffers, prescalers and bias as schematic loads.
+``signoff/ring.toml`` (band 15 at ``ctl`` 0.85 V, band 0 at 0.25 V), on the extracted ring in
+``signoff run signoff/ring.toml`` at commit ad86773 and on the bare schematic of the same devices
+(``signoff sim ... --schematic`` at commit 93eac3d), with the phase buffers, prescalers and bias as
+schematic loads.
 
 .. list-table::
    :header-rows: 1
@@ -275,21 +276,23 @@ buffers, prescalers and bias as schematic loads.
      - bare schematic, GHz
      - extracted / bare at the top
    * - typical
-     - 1.255 to 5.974
+     - 1.255 to 5.965
      - 1.244 to 8.057
      - 0.74
    * - slow
-     - 0.735 to 3.611
+     - 0.734 to 3.603
      - 0.735 to 4.776
-     - 0.76
+     - 0.75
    * - fast
-     - 2.158 to 9.507
+     - 2.158 to 9.501
      - 2.122 to 13.133
      - 0.72
 
 The bottom of the range, where the bank dominates each node, moves by less than 2 % with the
-extraction, and the top by a quarter. The sign-off checks the layout with zero errors in the kit's
-KLayout deck and an LVS match against ``analog/ring.sp`` (Magic and netgen). Antenna and density
+extraction, and the top by a quarter. ``signoff run signoff/ring.toml`` at ad86773 ended in SIGNOFF
+PASS: zero errors in the kit's KLayout deck, an LVS match against ``analog/ring.sp`` (Magic and
+netgen), the range rows at every corner on the extracted ring, and the uncrossed-feedback layout
+fault caught by LVS. Antenna and density
 rules are not run on this cell.
 
 Phase spacing and duty cycle
