@@ -149,6 +149,49 @@ priority changes nothing.
 Sign-off run
 ------------
 
+The clean-clone sign-off run of commit cd381ff simulated the extracted ring. Its settling runs
+took 19.4 to 19.7 ms a step (77,662 steps, 25.5 minutes at typical, and 25.6 minutes at fast, the
+longest single simulation of that run), its open-loop fits 33 to 47 ms and its transistor runs 32
+to 47 ms, against 14 to 15, 29 to 41 and 28 to 38 ms in the run of e5b3d71 described above. The
+extracted ring holds 355 devices, every MOS finger its own, and 642 wiring capacitors, and the ring
+bench now loads ``ck[1]`` and ``ck[3]`` with the prescalers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (run of cd381ff)
+     - Wall, typical / slow / fast
+     - Computer, typical / slow / fast
+   * - ``loop``
+     - 35.6 / 32.3 / 39.6
+     - 54.1 / 50.7 / 61.3
+   * - ``ring``
+     - 28.3 / 17.0 / stopped at 30
+     - 22.8 / 19.5 / 27.6
+   * - ``model``
+     - 12.1 / 11.7 / 17.2
+     - 10.7 / 10.2 / 24.8
+   * - ``divider``
+     - 7.6 / 7.9 / 7.4
+     - 13.3 / 13.5 / 15.1
+   * - ``pump``
+     - 4.5 / 5.1 / 5.2
+     - 3.1 / 3.1 / 3.3
+   * - ``sampler``, 30 mismatch samples, sum of their runs
+     - 35.1 / 55.8 / 24.8
+     - 20.3 / 21.9 / 20.9
+   * - ``phases``, 30 mismatch samples at typical and one nominal run a corner, sum
+     - 55.8 / 1.8 / 2.0
+     - 50.7 / 1.6 / 1.8
+   * - ``logic`` (no corner)
+     - 1.0
+     - 0.8
+
+The spec stage took 61.4 minutes (3,686 s). The ring bench at fast, whose ngspice runs start at
+nice 10, had not finished its band runs beside the three loop benches when the default 30-minute
+limit stopped it. It now has 60 minutes. ``signoff run signoff/ring.toml`` (DRC, LVS, extraction,
+the range bench at three corners and the layout fault) takes 2.1 minutes alone.
+
 The whole ``.ci/run`` in a clean clone of commit e5b3d71 took 54.1 minutes on eight cores
 (3,245 s), with an empty HOME, and ended in SIGNOFF OPEN. Set-up and tests took 0.6 minutes, the
 spec stage 41.5 minutes and the fault stage 12.0 minutes (3 of 3 faults caught). The same code
