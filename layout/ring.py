@@ -352,7 +352,6 @@ def main(path):
     load, height = node_load()
     npn = npn_cell()
     slice_width = 2 * NODE_WIDTH
-    span = 2 * slice_width
     units_x = NODE_WIDTH - 6.7 * (UNITS - 1) / 2
 
     # bottom row: stages 0 and 1, loads below their pairs
