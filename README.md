@@ -66,7 +66,12 @@ Ring layout).
 | power, buffers loaded | at most 50 mW at typical | 41.3 | 26.5 | 63.5 |
 | model against settling run, phase step | at most 20 % | 15.5 | 5.2 | 3.8 |
 | model against settling run, frequency step | at most 20 % | 31.7 | 51.2 | 10.1 |
-| lock time from half a band, model | at most 5 us | 1.62 | 1.74 | see below |
+| lock time from half a band, model | at most 5 us | 1.62 | 1.74 | 1.04 |
+| divider counts wrong to 5 GHz, every P and S | 0 | 0 | 0 | 0 |
+| sampler offset under mismatch, mean -/+ 3 sigma of 30 samples | +/-20 ps | -24.3, 13.9 | -34.2, 23.1 | -15.3, 10.7 |
+| bias start-up after a 5 us supply ramp, within 1 % | at most 1 us | 0 | 0.71 | 0 |
+| bandgap voltage | 1.0 to 1.1 V | 1.046 | 1.050 | 1.043 |
+| logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 63, 0 | | |
 
 The pump rows are those of e5b3d71 to the last digit. The quadrature rows under mismatch miss
 because of the kit's HBT Vbe spread in the ring and buffer pairs (`doc/mismatch.rst`), the sampler
