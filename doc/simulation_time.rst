@@ -187,7 +187,11 @@ bench now loads ``ck[1]`` and ``ck[3]`` with the prescalers.
      - 1.0
      - 0.8
 
-The spec stage took 61.4 minutes (3,686 s). The ring bench at fast, whose ngspice runs start at
+The whole ``.ci/run`` took 80.3 minutes (4,816 s) on eight cores with an empty HOME and ended in
+SIGNOFF FAIL (``doc/failures.rst``). The spec stage took 61.4 minutes (3,686 s) and the fault stage
+18.2 minutes (1,092 s, 3 of 3 faults caught), of which the model bench's rerun under the weak-pump
+fault took 36.5 computer minutes over the three corners. Because ``signoff/pll.toml`` failed, the
+Makefile stopped before ``signoff/ring.toml``. The ring bench at fast, whose ngspice runs start at
 nice 10, had not finished its band runs beside the three loop benches when the default 30-minute
 limit stopped it. It now has 60 minutes. ``signoff run signoff/ring.toml`` (DRC, LVS, extraction,
 the range bench at three corners and the layout fault) takes 2.1 minutes alone.
