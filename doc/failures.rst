@@ -289,8 +289,11 @@ Spur window not found at slow
    before the phase step, so it never stayed within the 2 ps of the static phase that the spur
    window asks for, and the spur row was not measured at slow. On the schematic (run of e5b3d71)
    the same mean settled within 2 ps for 68 periods. The transistor run's ring spectrum read
-   -53.2 dBc at slow. The cause of the wider wander on the extracted ring is not found yet, and
-   the row fails until it is.
+   -53.2 dBc at slow. In 16-cycle blocks from the 40th cycle after close the mean error reads
+   -8.8, 7.3, -1.9, 3.8, -4.6, -4.5 and 2.7 ps at slow, against at most 2.2 ps either way at
+   typical and 4.5 ps at fast, and the integral path sat at gear 6 at the 90th cycle at slow
+   against the tracking gear 7 at typical and fast. The gear schedule at slow is the first place
+   to look. The cause is not found yet, and the row fails until it is.
 
 Whole transistor deck too slow for one run
    The whole deck ran at 29 ms a step at typical, so the 100-cycle closed loop with its band sweep
