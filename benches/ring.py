@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fieldclock import spice
 from fieldclock.ring import (RingError, band_overlap, cml_levels, instance_nets, lv_devices,
-                             lv_stress, mean_power, missing_cells, oscillation, point_parameters, setting_for,
-                             span, stress_probes, worst_stress)
+                             lv_stress, mean_power, missing_cells, oscillation, point_parameters,
+                             setting_for, span, stress_probes, worst_stress)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = Path(__file__).resolve().with_suffix(".sp")
@@ -30,14 +30,14 @@ def setting(corner, points, probes=None):
     come from their schematics.
     """
     netlist = Path(corner["netlist"]).resolve()
-    if missing_cells(netlist.read_text(), ["ring"]):
+    missing = missing_cells(netlist.read_text(), ["ring", *LOADS])
+    if "ring" in missing:
         raise RingError(f"{netlist} holds no ring")
     lines = [f"* {corner['name']}",
              f".include {Path(corner['header']).resolve()}",
              f".include {netlist}",
              f".include {spice.STDCELLS}"]
-    lines += [f".include {ROOT / 'analog' / cell}.sp"
-              for cell in missing_cells(netlist.read_text(), LOADS)]
+    lines += [f".include {ROOT / 'analog' / cell}.sp" for cell in missing]
     lines += [f".save {vector}" for vector in sorted(set((probes or {}).values()) - {None})]
     return "\n".join(lines + point_parameters(points, len(BANDS))) + "\n"
 

@@ -92,6 +92,19 @@ def in_group(patterns, cell, device, name):
                for pattern_cell, pattern_device, pattern_name in patterns)
 
 
+def in_cells(lines):
+    """Each line with its first word and the subcircuit it sits in (None outside and on .ends)."""
+    cell = None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            cell = words[1].lower()
+        elif head == ".ends":
+            cell = None
+        yield line, cell, head
+
+
 def keep_mismatch(text, group):
     """Cell netlist text with mm_ok=0 on every kit device outside the group.
 
@@ -99,14 +112,8 @@ def keep_mismatch(text, group):
     instances that keep their mismatch.
     """
     patterns = group_patterns(group)
-    out, kept, cell = [], 0, None
-    for line in logical_lines(text):
-        words = line.split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt":
-            cell = words[1].lower()
-        elif head == ".ends":
-            cell = None
+    out, kept = [], 0
+    for line, cell, head in in_cells(logical_lines(text)):
         if not (cell and head.startswith("x")):
             out.append(line)
             continue
@@ -138,14 +145,8 @@ def resize_pairs(text, cell, pattern, units, nx):
     """
     if units < 1 or nx < 1:
         raise BudgetError("units and Nx must be at least 1")
-    lines, current, sides = logical_lines(text), None, {}
-    for index, line in enumerate(lines):
-        words = line.split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt":
-            current = words[1].lower()
-        elif head == ".ends":
-            current = None
+    lines, sides = logical_lines(text), {}
+    for index, (line, current, head) in enumerate(in_cells(lines)):
         if current != cell or not head.startswith("x"):
             continue
         name, nodes, device, params = parse_instance(line)
