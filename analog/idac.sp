@@ -5,7 +5,7 @@
 * reference: one unit is 48.8 nA, 1/1024 of ibias, so ctl spans 0.25 to 0.85 V on 12 kohm
 xnrf ibias ibias vss vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; diode for the 50 uA from ibias, 0.4 V
 xnpr nr ibias vss vss sg13_lv_nmos w=2.05u l=2u as=0.697p ad=0.697p ps=4.78u pd=4.78u ; 6.25 uA, 2.5 % over 1/8 to centre code 0 on 0.25 V
-xnpk pb vlog nr vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode from the logic rail keeps xnpr under 1.3 V
+xnpk pb vcas nr vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode keeps xnpr under 1.3 V, its gate on a quiet rail: on vlog, the inverters' sag moved pb and every unit with each code change
 xpd pb pb vdda vdda sg13_lv_pmos w=38.4u l=4u ng=128 as=7.386p ad=7.296p ps=88.24u pd=87.04u ; 128 units of 0.3/4 um, 0.16 uA/um at vsg 0.44 V (moderate inversion)
 
 * cascode gate and the rail of the switch inverters
@@ -14,6 +14,9 @@ xppc pc pc vdda vdda sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.
 xnrl vlog ibias vss vss sg13_lv_nmos w=0.64u l=2u as=0.2176p ad=0.2176p ps=1.96u pd=1.96u ; 2 uA
 xprl vlog vlog vdda vdda sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; vsg 0.63 V, a 1.17 V rail that tracks vdda and keeps the inverters under 1.3 V
 xcl vlog vss cap_cmim w=8u l=8u ; holds the rail while a code changes
+xnrc vcas ibias vss vss sg13_lv_nmos w=0.64u l=2u as=0.2176p ad=0.2176p ps=1.96u pd=1.96u ; 2 uA
+xprc vcas vcas vdda vdda sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; copy of xprl, a rail at vlog's level that only the reference cascode's gate loads
+xcc vcas vss cap_cmim w=8u l=8u ; holds vcas against the kick of pb through the cascode
 
 * offset, 427 units steered to ctl for good
 xpso so pb vdda vdda sg13_lv_pmos w=128.1u l=4u ng=427 as=24.38p ad=24.38p ps=291u pd=291u ; 20.8 uA, 0.25 V on 12 kohm
@@ -189,5 +192,5 @@ xpib0 nb0 bin0 vlog vlog sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 xnib0 nb0 bin0 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * start near the working point
-.nodeset v(ibias)=0.4 v(pb)=1.37 v(pc)=0.75 v(vlog)=1.17
+.nodeset v(ibias)=0.4 v(pb)=1.37 v(pc)=0.75 v(vlog)=1.17 v(vcas)=1.17
 .ends idac

@@ -287,13 +287,28 @@ Spur window not found at slow
    In the sign-off run of cd381ff the settling run at slow locked (static phase 0.03 ps, tracking
    gear in the steady window), but the 16-cycle mean of its phase error wandered by up to 8 ps
    before the phase step, so it never stayed within the 2 ps of the static phase that the spur
-   window asks for, and the spur row was not measured at slow. On the schematic (run of e5b3d71)
-   the same mean settled within 2 ps for 68 periods. The transistor run's ring spectrum read
-   -53.2 dBc at slow. In 16-cycle blocks from the 40th cycle after close the mean error reads
-   -8.8, 7.3, -1.9, 3.8, -4.6, -4.5 and 2.7 ps at slow, against at most 2.2 ps either way at
-   typical and 4.5 ps at fast, and the integral path sat at gear 6 at the 90th cycle at slow
-   against the tracking gear 7 at typical and fast. The gear schedule at slow is the first place
-   to look. The cause is not found yet, and the row fails until it is.
+   window asks for, and the spur row was not measured at slow. The replay of that run's waveform and
+   logic trace showed the cause in the DAC, not in the gear schedule: the loop sat at code 527.4 to
+   528.4, where the first-order modulator toggles the binary carry from 527 to 528 (five bits), and
+   the phase error stayed flat at -6.5 ps while the accumulator rose through half a code, then rose
+   by 10 ps over the next half. The pump alone is linear there (0.059 fC/ps from -16 to +16 ps at
+   ctl 0.554 V, a pump and PFD transient at slow), and the DAC's static steps are even (DNL under
+   0.05 LSB, ``benches/idac.py`` at slow). A transient of the DAC alone at slow, ctl held at
+   0.554 V and the code bits driven by the modulator's pattern through kit buffers (a deck run
+   outside the project's benches), gave 45.452 uA at code 527, 45.497 uA at 528 and 45.359 uA with
+   the two alternating every cycle: each toggle cost 1.16 fC, 2.4 LSB-cycles, so the averaged DAC
+   output fell as the fraction rose towards one half and the integral path's gain changed sign. An
+   ammeter on every steering switch put 0.46 fC of the loss in the always-on offset path and
+   0.55 fC in the eight on segments, units that did not switch at all: the reference cascode
+   ``xnpk`` had its gate on ``vlog``, the rail of the switch inverters, which sagged by up to 27 mV
+   at each code change, so the reference current and ``pb`` moved every unit. The cascode gate now
+   has its own rail ``vcas``, a copy of the ``vlog`` generator that nothing else loads (2 uA).
+   In the same transient the loss fell to 0.13 fC a toggle, the binary units' own cascode nodes:
+   45.453, 45.458, 45.464, 45.482 and 45.500 uA at fractions 0, 1/4, 1/2, 3/4 and 1, monotonic.
+   At ctl 0.75 V the same carry still loses 0.45 fC a toggle (45.450 uA at 527 against 45.428 uA
+   alternating, 45.319 uA before the change), because the switches' shared node swings further
+   between the dump at ``vss`` and ``ctl``; that carry is monotonic only below about 0.7 V until the
+   dump side is held at ``ctl``, which is the DAC's next change.
 
 Whole transistor deck too slow for one run
    The whole deck ran at 29 ms a step at typical, so the 100-cycle closed loop with its band sweep
