@@ -308,7 +308,11 @@ Spur window not found at slow
    At ctl 0.75 V the same carry still loses 0.45 fC a toggle (45.450 uA at 527 against 45.428 uA
    alternating, 45.319 uA before the change), because the switches' shared node swings further
    between the dump at ``vss`` and ``ctl``; that carry is monotonic only below about 0.7 V until the
-   dump side is held at ``ctl``, which is the DAC's next change.
+   dump side is held at ``ctl``, which is the DAC's next change. With the quiet cascode rail the loop
+   bench at slow (``benches/loop.py`` run alone on the extracted ring at 98792ee, outside the
+   sign-off) locked at code 527.6 with a static phase of 0.94 ps, found 38 periods within 2 ps and
+   read a spur of -64.4 dBc; its model frequency step read 7.9 % and phase step 4.8 %. A whole
+   sign-off run of this change has not been made yet.
 
 Whole transistor deck too slow for one run
    The whole deck ran at 29 ms a step at typical, so the 100-cycle closed loop with its band sweep
