@@ -1,6 +1,7 @@
-* ctl node: loop filter alone, and the filter with the pump, dac and ring gate loads
+* ctl node: loop filter alone, and the filter with the pump and dac; the ring's gate loads on ctl
+* come from model_ctl_ring.sp at the same level, and the two admittances add, since vctl holds ctl
 
-* corner header, cells, kit standard cells, guesses, dac code, band and ctl level, written beside the deck
+* corner header, cells, kit standard cells, guesses, dac code and ctl level, written beside the deck
 .include model_ctl.inc
 
 vdda vdda 0 {vdd}
@@ -70,23 +71,12 @@ xcp dn dn_b up up_b cp_en ib_cp ctl vdda 0 charge_pump
 vcp_en cp_en_in 0 0
 xcpen cp_en cp_en_in vddd 0 sg13g2_buf_1
 
-* ring at the band under test, its fine loads on ctl
-vband_in3 band_in3 0 {(floor(band / 8) % 2) * vddl}
-vband_in2 band_in2 0 {(floor(band / 4) % 2) * vddl}
-vband_in1 band_in1 0 {(floor(band / 2) % 2) * vddl}
-vband_in0 band_in0 0 {(band % 2) * vddl}
-xband3 band3 band_in3 vddd 0 sg13g2_buf_2
-xband2 band2 band_in2 vddd 0 sg13g2_buf_2
-xband1 band1 band_in1 vddd 0 sg13g2_buf_2
-xband0 band0 band_in0 vddd 0 sg13g2_buf_2
-xring ctl band3 band2 band1 band0 en ib_ring ph_p0 ph_p1 ph_p2 ph_p3 ph_n0 ph_n1 ph_n2 ph_n3 vdda
-+ vddl 0 ring
-
-* bias, its other outputs into diode loads
+* bias, its outputs into diode loads, four ring outputs into one diode of four fingers
 ven en_in 0 {vddl}
 xen en en_in vddd 0 sg13g2_buf_1
 xbias en ib_ring ib_ring ib_ring ib_ring ib_buf3 ib_buf2 ib_buf1 ib_buf0 ib_pre ib_pdum ib_c2c ib_cp
 + ib_dac vdda 0 bias
+xmib_ring ib_ring ib_ring 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 xmib_buf0 ib_buf0 ib_buf0 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmib_buf1 ib_buf1 ib_buf1 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmib_buf2 ib_buf2 ib_buf2 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -95,10 +85,8 @@ xmib_pre ib_pre ib_pre 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68
 xmib_pdum ib_pdum ib_pdum 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmib_c2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* a starting guess on the ring nodes, the bias pins, the idle pfd outputs and the disabled pump
-.nodeset v(ph_p0)={vdd-0.15} v(ph_n0)={vdd-0.15} v(ph_p1)={vdd-0.15} v(ph_n1)={vdd-0.15}
-+ v(ph_p2)={vdd-0.15} v(ph_n2)={vdd-0.15} v(ph_p3)={vdd-0.15} v(ph_n3)={vdd-0.15}
-+ v(ib_ring)=0.65 v(ib_buf0)=0.65 v(ib_buf1)=0.65 v(ib_buf2)=0.65 v(ib_buf3)=0.65
+* a starting guess on the bias pins, the idle pfd outputs and the disabled pump
+.nodeset v(ib_ring)=0.65 v(ib_buf0)=0.65 v(ib_buf1)=0.65 v(ib_buf2)=0.65 v(ib_buf3)=0.65
 + v(ib_pre)=0.65 v(ib_pdum)=0.65 v(ib_c2c)=0.65 v(ib_dac)=0.65 v(ib_cp)=0.35 v(en)={vddl}
 + v(up)=0 v(up_b)={vddl} v(dn)=0 v(dn_b)={vddl} v(cp_en)=0
 
@@ -106,6 +94,10 @@ xmib_c2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68
 .options rshunt=1e10
 .control
 set strict_errorhandling
+* the disabled pump leaves nodes that only the node shunts hold (xcp.pa at 0.07 V at fast), and
+* at -40 C newton, gmin and source stepping fail at some ctl levels and not at others; the
+* last resort, a transient from the sources' dc levels, then needs a 1 ns step, not 100 ns
+optran 1 1 1 1n 10u 0
 ac dec 5 1e6 1e8
 set wr_singlescale
 set wr_vecnames

@@ -540,8 +540,8 @@ drift from the same setting 10 K warmer. Pump currents, net charge per cycle, re
 delay are read from lock-like and 2 ns one-sided pulses with ``ctl`` held at the lock level. The
 sampler's decision point and memory and the pump overrun come from a fine sweep of the divided
 edge about zero skew with nominal devices, run beside the pump run. The DAC law comes from the operating points at codes 256
-and 768. R, C and the other ``ctl`` capacitance come from an AC run from 1 to 50 MHz, and the
-divider delay from ``ck[1]`` to the divided edge at 3.2 GHz.
+and 768. R, C and the other ``ctl`` capacitance come from AC runs from 1 to 50 MHz with ``ctl`` held, one of
+the loop side and one of the ring's loads, whose admittances add, and the divider delay from ``ck[1]`` to the divided edge at 3.2 GHz.
 
 The figures below are from ``python3 -m model model/corners/CORNER.json``, whose parameters
 ``make model-params`` measured at each corner. The loop is locked once the divided edge stays

@@ -447,6 +447,27 @@ Ctl deck without an operating point under the weak-pump fault
    the op fails. With that, ``signoff sim signoff/pll.toml model --corner fast`` on a copy with the
    fault patch reads a lock time of 5.44 us, and 1.07 us on the good netlist, as in the sign-off run.
 
+Pump and ctl decks without an operating point at fast, again
+   In the sign-off run of aa68ff1 the loop bench at fast stopped in the pump deck at the lock
+   ``ctl`` of 0.5578 V, and under the weak-pump fault the model bench's ctl deck failed with both
+   forms at all three of its levels (0.5469 to 0.5569 V). The disabled pump leaves ``xcp.pa``, the
+   node between the enable switch ``xhpa`` and the source cascode, held only by the 10 Gohm node
+   shunts (0.07 V at fast). At -40 C Newton, gmin and source stepping then converged at some
+   ``ctl`` levels and not at others a few mV away: the pump deck at 0.5528, 0.558 and 0.5628 V and
+   not at 0.5578 or 0.5 V. Without the sampler the pump deck converged, and so did the ctl deck
+   without the pump. A ``.nodeset`` on the floating nodes mended one level and broke others, and
+   ``rshunt`` of 1e8 or 1e9 only changed which levels failed. ngspice's last resort, an operating
+   point from a transient at the sources' DC levels, failed with its default 100 ns step and
+   converged at all nine levels from 0.3 to 0.85 V with a 1 ns step (``optran 1 1 1 1n 10u 0``).
+   The pump run's charge per cycle from that start agreed with a converged op's within 0.002 fC
+   from the second cycle, and the run reads from the third. In the ctl deck the running ring made
+   that transient slow, so the ring's loads on ``ctl`` now have a deck of their own
+   (``benches/model_ctl_ring.sp``) at the same level, and the two admittances add, since ``vctl``
+   holds ``ctl``. At fast and 0.5469 V the split gave 443.45 fF on ``ctl`` beside the filter against
+   443.44 fF from the whole deck, with the filter's R and C the same. The pump is unchanged: the
+   floating node is the enable switch's drain while the pump is off, and ``pump_restart`` measures
+   the enable.
+
 Fit run's op form lost
    The fit run kept the form of its start (whole deck or halves) in a name that its ctl windows
    then reused, so ``fit_op_halves`` always read 0 and the transistor run at fast tried the whole
@@ -563,10 +584,12 @@ Retries that stay in the benches
    - Model bench: the ctl deck with the pump's starting guess, or else without it (at fast both
      start at once, because the good pump needs the guess there and a weak pump fails with it).
    - Model and loop bench: the pump deck's op without a guess, or else from the bias cell's op of
-     the DAC deck (at fast either form fails at some ``ctl`` levels).
+     the DAC deck (at fast either form fails at some ``ctl`` levels), and in each form the
+     transient operating point with a 1 ns step where Newton, gmin and source stepping fail.
    - Model and loop bench: the ctl deck at the lock ``ctl``, or else 5 mV below or above it (at
      fast both forms failed at 0.5916 V and converged at 0.5866 and 0.5966 V, with R, C and the
-     node's capacitance the same within 0.2 %).
+     node's capacitance the same within 0.2 %). Its loop side also takes the transient operating
+     point with a 1 ns step, and a level where the ring's own deck fails counts as failed.
    - Phases bench: further source-stepping settings where the op or a time step fails.
    - Pump bench: a second maximum time step where a transient stops with a time step too small at
      a PWL breakpoint.

@@ -337,6 +337,26 @@ def admittances(path):
     return table[:, 0], -(table[:, 1] + 1j * table[:, 2]), -(table[:, 3] + 1j * table[:, 4])
 
 
+def ring_admittance(path, frequencies):
+    """The admittance of the ring's loads on ctl from the ring deck's wrdata, at frequencies.
+
+    The file holds the frequency and the real and imaginary parts of vctl's current, at the
+    same frequencies as the loop side's file.
+    """
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BlockError(f"{path}: {error}") from error
+    if table.shape[1] != 3 or table.shape[0] < 2:
+        raise BlockError(f"{path}: expected three columns and two or more rows")
+    if table.shape[0] != len(frequencies) or not np.allclose(table[:, 0], frequencies, rtol=1e-6):
+        raise BlockError(f"{path}: the frequencies differ from the loop side's")
+    admittance = -(table[:, 1] + 1j * table[:, 2])
+    if not np.all(np.isfinite(admittance)):
+        raise BlockError(f"{path}: the admittance is not finite")
+    return admittance
+
+
 # divider
 
 def chain_delay(stages, tolerance):
@@ -729,17 +749,36 @@ def _ctl_attempt(corner, folder, lines, runs):
 CTL_NUDGES = (0.0, -5e-3, 5e-3)
 
 
+def _ring_attempt(corner, folder, lines, runs):
+    """None when the ring's deck ran in folder, or the simulation error where it did not."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "model_ctl_ring.inc").write_text("\n".join(_lines(corner, lines)) + "\n")
+    try:
+        runs.run("ctl", BENCHES / "model_ctl_ring.sp", folder, "model_ctl_ring")
+    except spice.SimulationError as error:
+        return error
+    return None
+
+
 def _ctl_forms(corner, folder, band, code, level, guess, runs):
-    """The ctl deck's forms that converged at level, and the last error."""
+    """The ctl deck's forms that converged at level, and the last error.
+
+    The ring's deck runs beside them at the same level, and a level where it fails has no form.
+    """
     setting = f".param code={code} band={band} ctl_level={level:.6g}"
     forms = [(folder, [*guess, CTL_PUMP_GUESS, setting]),
              (folder / "without_pump_guess", [*guess, setting])]
+    ring = partial(_ring_attempt, corner, folder / "ring", [*guess, setting], runs)
     if corner["name"] in CTL_BOTH_FORMS:
-        errors = runs.together(*[partial(_ctl_attempt, corner, *form, runs) for form in forms])
+        *errors, ring_error = runs.together(
+            *[partial(_ctl_attempt, corner, *form, runs) for form in forms], ring)
     else:
-        errors = [_ctl_attempt(corner, *forms[0], runs)]
-        if errors[0] is not None:
+        first, ring_error = runs.together(partial(_ctl_attempt, corner, *forms[0], runs), ring)
+        errors = [first]
+        if first is not None:
             errors.append(_ctl_attempt(corner, *forms[1], runs))
+    if ring_error is not None:
+        return [], ring_error
     return [form for form, error in zip(forms, errors) if error is None], errors[-1]
 
 
@@ -752,7 +791,8 @@ def ctl_params(corner, folder, band, code, ctl, guess, runs):
             break
     else:
         raise error
-    frequencies, filter_alone, node = admittances(converged[0][0] / "model_ctl.txt")
+    frequencies, filter_alone, loop_side = admittances(converged[0][0] / "model_ctl.txt")
+    node = loop_side + ring_admittance(here / "ring" / "model_ctl_ring.txt", frequencies)
     low, high = AC_FREQUENCIES
     inside = (frequencies >= low * 0.999) & (frequencies <= high * 1.001)
     r_filter, c_filter = shunt_rc(frequencies[inside], filter_alone[inside])

@@ -10,7 +10,8 @@ from fieldclock import blocks, spice
 from fieldclock.blocks import (FINE_HALF_WIDTH, FINE_READ_AFTER, FINE_STEP, BlockError, Runs,
                                admittances, analysis_temperature, bias_guess, chain_delay,
                                clock_pwl, ctl_params, cycle_charges, dac_law, drift, lock_ctl,
-                               nearest_band, pulse_timing, pump_currents, pump_overrun, ring_law,
+                               nearest_band, pulse_timing, pump_currents, pump_overrun,
+                               ring_admittance, ring_law,
                                sampler_decisions, sampler_threshold, shunt_rc,
                                staircase, sweep_direction)
 
@@ -396,7 +397,7 @@ def test_admittances_read_wrdata_and_refuse_a_garbled_file(tmp_path):
     f, filter_alone, node = admittances(CASES / "ac.txt")
     assert f.tolist() == [1e6, 1e7, 1e8]
     assert shunt_rc(f, filter_alone) == pytest.approx((12e3, 0.66e-12), rel=1e-6)
-    assert shunt_rc(f, node) == pytest.approx((12e3, 1.1e-12), rel=1e-6)
+    assert shunt_rc(f, node) == pytest.approx((12e3, 0.70e-12), rel=1e-6)
     with pytest.raises(BlockError):
         admittances(CASES / "ac_garbled.txt")
     with pytest.raises(BlockError):
@@ -484,6 +485,14 @@ def test_runs_raise_the_first_failure_and_begin_no_more(monkeypatch):
     assert runs.seconds["pump"] > 0 and "dac" not in runs.seconds
 
 
+def ring_deck(folder, name):
+    """The ring's ctl deck: its wrdata, 0.40 pF of the 0.44 pF that ctl holds beside the filter."""
+    if name != "model_ctl_ring":
+        return False
+    shutil.copy(CASES / "ac_ring.txt", folder / "model_ctl_ring.txt")
+    return True
+
+
 class FakeCtl(FakeSpice):
     """The ctl deck, which fails where its include holds the pump's guess and guess_fails."""
 
@@ -492,6 +501,10 @@ class FakeCtl(FakeSpice):
         self.guess_fails = guess_fails
 
     def __call__(self, deck, folder, name):
+        if name == "model_ctl_ring":
+            super().__call__(deck, folder, name)
+            ring_deck(folder, name)
+            return ""
         guessed = "xcp.ps" in (folder / "model_ctl.inc").read_text()
         super().__call__(deck, folder, "guess" if guessed else "plain")
         if guessed and self.guess_fails:
@@ -510,8 +523,9 @@ def test_ctl_deck_takes_the_guess_where_it_converges(monkeypatch, tmp_path, corn
     settings = {"name": corner, "header": "header.spice", "netlist": "cells.spice"}
     runs = Runs()
     found = ctl_params(settings, tmp_path / "ctl", 7, 512, 0.55, [], runs)
-    assert sorted(fake.names) == runs_made
-    assert fake.most == (2 if corner == "fast" else 1)
+    assert sorted(name for name in fake.names if name != "model_ctl_ring") == runs_made
+    assert fake.names.count("model_ctl_ring") == 1
+    assert fake.most == (3 if corner == "fast" else 2)
     assert found["r_filter_ohm"] == pytest.approx(12e3, rel=1e-6)
     assert found["c_ctl_f"] == pytest.approx(0.44e-12, rel=1e-5)
     assert (tmp_path / "ctl" / "model_ctl.txt").exists() != guess_fails
@@ -525,19 +539,23 @@ def test_ctl_deck_fails_when_neither_form_converges(monkeypatch, tmp_path):
 
 
 class FailsAtLevel(FakeSpice):
-    """The ctl deck, which fails with both forms at the ctl levels in failing (V)."""
+    """The ctl decks: the loop side's fails with both forms at the ctl levels in failing (V),
+    and the ring's at those in ring_failing."""
 
-    def __init__(self, failing):
+    def __init__(self, failing, ring_failing=()):
         super().__init__(pause=0.0)
-        self.levels, self.failing_levels = [], failing
+        self.levels = []
+        self.failing_levels = {"model_ctl": failing, "model_ctl_ring": ring_failing}
 
     def __call__(self, deck, folder, name):
-        text = (folder / "model_ctl.inc").read_text()
+        text = (folder / f"{name}.inc").read_text()
         level = float(text.split("ctl_level=")[1].split()[0])
-        self.levels.append(level)
-        if any(abs(level - bad) < 1e-6 for bad in self.failing_levels):
+        if name == "model_ctl":
+            self.levels.append(level)
+        if any(abs(level - bad) < 1e-6 for bad in self.failing_levels[name]):
             raise spice.SimulationError("no operating point")
-        shutil.copy(CASES / "ac.txt", folder / "model_ctl.txt")
+        if not ring_deck(folder, name):
+            shutil.copy(CASES / "ac.txt", folder / "model_ctl.txt")
         return ""
 
 
@@ -549,6 +567,33 @@ def test_ctl_deck_moves_ctl_where_its_op_fails(monkeypatch, tmp_path, failing, r
     found = ctl_params(settings, tmp_path / "ctl", 7, 512, 0.55, [], Runs())
     assert fake.levels[-1] == pytest.approx(reached)
     assert found["r_filter_ohm"] == pytest.approx(12e3, rel=1e-6)
+
+
+def test_ctl_deck_moves_ctl_where_the_ring_deck_fails(monkeypatch, tmp_path):
+    fake = FailsAtLevel((), ring_failing=(0.55,))
+    monkeypatch.setattr(blocks.spice, "run_file", fake)
+    settings = {"name": "typical", "header": "header.spice", "netlist": "cells.spice"}
+    found = ctl_params(settings, tmp_path / "ctl", 7, 512, 0.55, [], Runs())
+    assert fake.levels == pytest.approx([0.55, 0.545])
+    assert found["c_ctl_f"] == pytest.approx(0.44e-12, rel=1e-5)
+
+
+def test_ctl_deck_adds_the_ring_and_refuses_a_garbled_ring_file(monkeypatch, tmp_path):
+    f, _, loop_side = admittances(CASES / "ac.txt")
+    ring = ring_admittance(CASES / "ac_ring.txt", f)
+    assert shunt_rc(f, loop_side)[1] == pytest.approx(0.70e-12, rel=1e-6)
+    assert np.allclose(ring.imag / (2 * np.pi * f), 0.40e-12, rtol=1e-6)
+    assert shunt_rc(f, loop_side + ring) == pytest.approx((12e3, 1.1e-12), rel=1e-6)
+    with pytest.raises(BlockError, match="frequencies differ"):
+        ring_admittance(CASES / "ac_ring.txt", f[:2])
+    with pytest.raises(BlockError, match="frequencies differ"):
+        ring_admittance(CASES / "ac_ring.txt", f * 2)
+    with pytest.raises(BlockError):
+        ring_admittance(CASES / "ac.txt", f)
+    with pytest.raises(BlockError):
+        ring_admittance(CASES / "ac_garbled.txt", f)
+    with pytest.raises(BlockError):
+        ring_admittance(tmp_path / "missing.txt", f)
 
 
 def test_ctl_deck_fails_when_no_level_converges(monkeypatch, tmp_path):
