@@ -442,10 +442,11 @@ period and the correction's sign, which is the slope of the ``ctl`` steps across
 pump pulses against their phase errors. Its ring spectrum gives a cross-check of the spur, and its
 supplies give the power (schematic with estimated wire loads).
 
-The figures below come from the loop bench in the clean-clone sign-off run of commit cd381ff
+The figures below come from the loop bench in the clean-clone sign-off run of commit 9655bb4
 (``.ci/run``), extracted ring and schematic other blocks. At fast the whole deck's operating point
 fails, so the fit and transistor runs start from the operating points of the deck's two halves
-(``doc/failures.rst``).
+(``doc/failures.rst``). The run of cd381ff, before the DAC's reference cascode had its own rail, is
+in brackets where it differs.
 
 .. list-table::
    :header-rows: 1
@@ -459,56 +460,57 @@ fails, so the fit and transistor runs start from the operating points of the dec
      - 0
      - 11
    * - settling run: settled after, us
-     - 0.37
-     - 0.43
+     - 0.36 (0.37)
+     - 0.41 (0.43)
      - 0.37
    * - static phase, settling run over 32 cycles at the tracking gear, ps
-     - -0.71
-     - 0.03
-     - 1.06
+     - -1.05 (-0.71)
+     - 0.08 (0.03)
+     - 0.90 (1.06)
    * - reference spur, settling run's ``ctl`` through the fitted law, dBc (periods)
-     - -70.4 (105)
-     - not measured
-     - -74.8 (93)
+     - -66.9 (103)
+     - -65.0 (71), (not measured)
+     - -72.7 (94)
    * - transistor run: start gear and start error, ps
-     - 7, 0.0
-     - 6, 3.8
-     - 7, 1.0
+     - 7, -0.4
+     - 6, -1.0
+     - 7, 0.6
    * - transistor run: ring cycles in every divided period
-     - 31.9994 to 32.0011
-     - 31.9998 to 32.0029
-     - 31.9994 to 32.0004
+     - 31.9994 to 32.0010
+     - 31.9993 to 32.0031
+     - 31.9995 to 32.0006
    * - transistor run: slope of the first eight ``ctl`` steps against the error, mV/ps
-     - -0.093
-     - -0.062
-     - -0.107
+     - -0.097
+     - -0.061
+     - -0.105
    * - transistor run: first, last and mean phase error, ps
-     - -1.3, 14.3, 9.5
-     - 7.6, 15.4, 12.1
-     - -4.5, 3.0, -0.3
+     - -3.5, 3.9, -0.1
+     - 1.1, 10.4, 4.6
+     - -4.2, 1.2, -1.5
    * - transistor run: ring spectrum spur over 10 periods, dBc
-     - -50.4
-     - -53.2
-     - -57.3
+     - -55.6
+     - -58.1
+     - -56.6
    * - power of all supplies, buffers loaded, mW
      - 41.3
      - 26.5
      - 63.5
    * - model against settling run, phase step and frequency step, %
-     - 15.5, 31.7
-     - 5.2, 51.2
-     - 3.8, 10.1
+     - 8.5, 23.3 (15.5, 31.7)
+     - 6.8, 17.7 (5.2, 51.2)
+     - 4.1, 10.0 (3.8, 10.1)
    * - peak response of the settling run and of the model, phase step, ps
-     - 58.0, 58.1
-     - 60.0, 58.8
-     - 60.8, 59.8
+     - 57.4, 58.1
+     - 59.9, 59.7
+     - 59.6, 60.3
    * - peak response of the settling run and of the model, frequency step, ps
-     - 21.6, 19.8
-     - 15.6, 18.8
-     - 20.4, 19.8
+     - 24.4, 22.0
+     - 27.0, 25.5
+     - 23.3, 21.8
 
-The spur at slow was not measured because the settling run's 16-cycle mean error never stayed
-within 2 ps of its static phase before the step (``doc/failures.rst``), and the row fails there.
+In the run of cd381ff the spur at slow was not measured, because the settling run's 16-cycle mean
+error never stayed within 2 ps of its static phase before the step: the DAC lost charge at each
+carry of its first-order modulator, and the integral gain changed sign there (``doc/failures.rst``).
 The rest of this section describes the schematic run of e5b3d71, whose figures were 7.0, 7.2 and
 8.0 % on the phase step and 19.5, 10.4 and 50.9 % on the frequency step.
 

@@ -311,8 +311,11 @@ Spur window not found at slow
    dump side is held at ``ctl``, which is the DAC's next change. With the quiet cascode rail the loop
    bench at slow (``benches/loop.py`` run alone on the extracted ring at 98792ee, outside the
    sign-off) locked at code 527.6 with a static phase of 0.94 ps, found 38 periods within 2 ps and
-   read a spur of -64.4 dBc; its model frequency step read 7.9 % and phase step 4.8 %. A whole
-   sign-off run of this change has not been made yet.
+   read a spur of -64.4 dBc; its model frequency step read 7.9 % and phase step 4.8 %. In the
+   clean-clone sign-off run of 9655bb4 the settling run at slow locked at code 527.5 with a static
+   phase of 0.08 ps, found 71 periods within 2 ps and read -65.0 dBc, with the model's frequency and
+   phase steps at 17.7 and 6.8 %. The solo run's header and cells were not kept, so why its figures
+   differ from the sign-off run's was not traced.
 
 Whole transistor deck too slow for one run
    The whole deck ran at 29 ms a step at typical, so the 100-cycle closed loop with its band sweep
@@ -466,7 +469,10 @@ Pump and ctl decks without an operating point at fast, again
    holds ``ctl``. At fast and 0.5469 V the split gave 443.45 fF on ``ctl`` beside the filter against
    443.44 fF from the whole deck, with the filter's R and C the same. The pump is unchanged: the
    floating node is the enable switch's drain while the pump is off, and ``pump_restart`` measures
-   the enable.
+   the enable. In the clean-clone sign-off run of 9655bb4 the loop bench at fast locked (spur
+   -72.7 dBc, static phase 0.90 ps), its pump deck converging through the transient op, and under
+   the weak-pump fault the model bench read a lock time of 6.73 us at fast and 10 us (no lock in the
+   run) at slow and typical, so the fault is caught at every corner.
 
 Fit run's op form lost
    The fit run kept the form of its start (whole deck or halves) in a name that its ctl windows

@@ -149,6 +149,47 @@ priority changes nothing.
 Sign-off run
 ------------
 
+The clean-clone sign-off run of commit 9655bb4 (``.ci/run`` with an empty HOME on the 8-core
+development machine) took 88.7 minutes (5,324 s) and ended green: ``signoff/pll.toml`` in SIGNOFF
+OPEN, with every failed row on the pending list and 3 of 3 faults caught, and ``signoff/ring.toml``
+in SIGNOFF PASS. Set-up and tests took 0.6 minutes, the spec stage 69.6 minutes (4,175 s), the
+fault stage 17.1 minutes (1,028 s) and ``signoff/ring.toml`` about 1.5 minutes. That is over the 75
+minutes that the extracted ring in the loop is given. The same settling run at typical, the same
+deck with the same figures to the last digit, took 16.0 ms a step in the run of aa68ff1 and 23.1 ms
+in this one, so the machine ran about 40 % slower; the run of aa68ff1 took 85.6 minutes with the
+loop bench at fast stopped early. The cut that is left to make is in computer time, since the spec
+stage keeps all eight cores busy until the model benches start: the ring bench's band runs take
+2,500 steps a point whatever the corner, which is 36 to 49 measured cycles at fast where 8 are
+needed, and the loop benches' three chains take about half of all computer time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (run of 9655bb4), wall minutes
+     - typical / slow / fast
+   * - ``loop``
+     - 37.5 / 37.4 / 44.0
+   * - ``ring``
+     - 39.8 / 36.6 / 47.2
+   * - ``model``
+     - 12.0 / 11.7 / 14.4
+   * - ``divider``
+     - 7.7 / 7.7 / 6.7
+   * - ``pump``
+     - 5.3 / 5.3 / 5.5
+   * - ``sampler``, 30 mismatch samples, sum of their runs
+     - 73.8 / 33.0 / 23.4
+   * - ``phases``, 30 mismatch samples at typical, sum, and one nominal run a corner
+     - 64.6; 2.1 / 2.0 / 2.4
+   * - ``model`` under the weak-pump fault
+     - 7.3 / 7.0 / 10.1
+
+The walls run from each run folder's start to its end with every bench running beside the others;
+computer time was not sampled in this run. The sign-off starts the benches in the order of the rows
+that use them, eight at a time, so the model benches started 54 minutes into the spec stage, after
+the sampler and phases samples, and ended it. Splitting the model's ctl deck into the loop side
+and the ring (``doc/failures.rst``) took its ctl runs at fast from 420 s to 113 s of ngspice time.
+
 The clean-clone sign-off run of commit cd381ff simulated the extracted ring. Its settling runs
 took 19.4 to 19.7 ms a step (77,662 steps, 25.5 minutes at typical, and 25.6 minutes at fast, the
 longest single simulation of that run), its open-loop fits 33 to 47 ms and its transistor runs 32

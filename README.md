@@ -39,14 +39,10 @@ eight phases 45 degrees apart.
 ## Results
 
 The table gives the figures of `signoff run signoff/pll.toml`, run whole by `.ci/run` in a clean
-clone of commit cd381ff on 2026-12-22, with the ring simulated from its extracted layout and every
-other block from its schematic with estimated wire loads. That run ended in SIGNOFF FAIL. The ring
-bench at fast stopped at its 30-minute limit beside the loop benches (its range at fast below comes
-from `signoff run signoff/ring.toml` at ad86773 on the same ring netlist, and its overlap from the
-run of ee25a5b), and the settling run at slow
-found no window for its spur (`doc/failures.rst`). Every other row that failed stands in
-`signoff/pending` with its reason. `signoff/ring.toml` judges the drawn ring alone (`doc/datasheet.rst`,
-Ring layout).
+clone of commit 9655bb4 on 2026-12-22, with the ring simulated from its extracted layout and every
+other block from its schematic with estimated wire loads. Every row that failed in that run stands
+in `signoff/pending` with its reason, and the spec stage ended OPEN. `signoff/ring.toml` judges the
+drawn ring alone (`doc/datasheet.rst`, Ring layout).
 
 | Row | Limit | typical | slow | fast |
 |---|---|---|---|---|
@@ -61,11 +57,11 @@ Ring layout).
 | quadrature spacing error under mismatch, worst 3 sigma of 30 samples | +/-3 deg | 6.47, -6.41 | | |
 | duty cycle under mismatch, mean -/+ 3 sigma of 30 samples | 47 to 53 % | 47.5, 52.5 | | |
 | closed loop on transistors locked (two-run form) | 1 | 1 | 1 | 1 |
-| static phase error in steady lock (settling run) | +/-20 ps | -0.71 | 0.03 | 1.06 |
-| reference spur (settling run's `ctl` through the fitted law) | at most -35 dBc | -70.4 | not measured | -74.8 |
+| static phase error in steady lock (settling run) | +/-20 ps | -1.05 | 0.08 | 0.90 |
+| reference spur (settling run's `ctl` through the fitted law) | at most -35 dBc | -66.9 | -65.0 | -72.7 |
 | power, buffers loaded | at most 50 mW at typical | 41.3 | 26.5 | 63.5 |
-| model against settling run, phase step | at most 20 % | 15.5 | 5.2 | 3.8 |
-| model against settling run, frequency step | at most 20 % | 31.7 | 51.2 | 10.1 |
+| model against settling run, phase step | at most 20 % | 8.5 | 6.8 | 4.1 |
+| model against settling run, frequency step | at most 20 % | 23.3 | 17.7 | 10.0 |
 | lock time from half a band, model | at most 5 us | 1.62 | 1.74 | 1.04 |
 | divider counts wrong to 5 GHz, every P and S | 0 | 0 | 0 | 0 |
 | sampler offset under mismatch, mean -/+ 3 sigma of 30 samples | +/-20 ps | -24.3, 13.9 | -34.2, 23.1 | -15.3, 10.7 |
