@@ -51,12 +51,9 @@ a sampler decision of 1 (divided clock first) raises the DAC code.
 Measured figures
 ----------------
 
-Extracted ring, ``signoff sim signoff/pll.toml ring`` at each corner. Typical and slow are from the
-clean-clone sign-off run of commit cd381ff. At fast that run stopped the bench at its 30-minute
-limit, so the range at fast comes from ``signoff run signoff/ring.toml`` at commit ad86773 (the same
-ring netlist), the overlap from the run of ee25a5b (the same ring with the extracted HBTs' thermal
-nodes on), and the band, gain, power and stress from ``signoff sim`` at commit 35f4f56, whose bank
-was 6.5 % smaller. The schematic column gives the run of acc8dd7 (one ``Nx=3`` device a side, 40 fF
+Extracted ring, the ring bench of ``signoff/pll.toml`` at each corner in the clean-clone sign-off
+run of commit 9655bb4, whose typical and slow figures are those of the run of cd381ff to the last
+digit. The schematic column gives the run of acc8dd7 (one ``Nx=3`` device a side, 40 fF
 fixed MIM and 25 fF wire estimates).
 
 .. list-table::
@@ -80,17 +77,17 @@ fixed MIM and 25 fF wire estimates).
    * - smallest band overlap, % of the narrower band
      - 48.6
      - 46.9
-     - 50.6
+     - 50.5
      - 41.3 / 40.6 / 43.2
    * - band and ``ctl`` for 3.2 GHz
      - 4, 0.638 V
      - 0, 0.548 V
-     - 12, 0.519 V
+     - 11, 0.552 V
      - 4 / 0 / 10
    * - oscillator gain near 3.2 GHz, MHz/V
      - -1587
      - -1423
-     - -1542
+     - -1634
      - -1674 / -1405 / -1728
    * - ring and buffer power, mW
      - 11.2 and 14.7
@@ -208,8 +205,7 @@ above ``vddl`` at fast. The figures below are from commit c21d00e,
      - 1.65
 
 At slow the largest figure is 1.285 V (``vddl`` 1.14 V). On the extracted ring the largest figure is
-1.394 V at fast (commit 35f4f56, ``signoff sim``), 1.341 V at typical and 1.281 V at slow (sign-off
-run of cd381ff), on a bank pull-up at typical and a bank switch at slow. The row
+1.395 V at fast, 1.341 V at typical and 1.281 V at slow (sign-off run of 9655bb4), on a bank pull-up at typical and a bank switch at slow. The row
 ``ring_lv_stress`` holds ``lv_stress_max_v`` to 1.65 V at fast. The bench holds ``en`` high and
 takes a fresh operating point at every point, so band changes and the enable edge are not covered.
 

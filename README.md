@@ -48,7 +48,7 @@ drawn ring alone (`doc/datasheet.rst`, Ring layout).
 |---|---|---|---|---|
 | lowest ring frequency (band 15, `ctl` 0.85 V) | at most 2.4 GHz | 1.255 | 0.734 | 2.158 |
 | highest ring frequency (band 0, `ctl` 0.25 V) | at least 3.2 GHz | 5.965 | 3.603 | 9.501 |
-| smallest band overlap | at least 10 % | 48.6 | 46.9 | 50.6 |
+| smallest band overlap | at least 10 % | 48.6 | 46.9 | 50.5 |
 | net pump charge a cycle at `ctl` 0.25 / 0.55 / 0.85 V | +/-1 fC | -0.36 / -0.29 / 0.04 | 0.61 / -0.25 / -0.01 | -0.37 / 0.03 / 0.35 |
 | pump current, lowest and highest over `ctl` | 37.5 to 62.5 uA | 49.9, 51.6 | 42.4, 44.7 | 56.2, 58.1 |
 | first pump cycle after `cp_en` rises | 95 to 105 % | 102.5 | 104.1 | 101.2 |
