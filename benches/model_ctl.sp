@@ -71,12 +71,15 @@ xcp dn dn_b up up_b cp_en ib_cp ctl vdda 0 charge_pump
 vcp_en cp_en_in 0 0
 xcpen cp_en cp_en_in vddd 0 sg13g2_buf_1
 
-* bias, its outputs into diode loads, four ring outputs into one diode of four fingers
+* bias, its outputs into diode loads, one for each of the four ring outputs on ib_ring
 ven en_in 0 {vddl}
 xen en en_in vddd 0 sg13g2_buf_1
 xbias en ib_ring ib_ring ib_ring ib_ring ib_buf3 ib_buf2 ib_buf1 ib_buf0 ib_pre ib_pdum ib_c2c ib_cp
 + ib_dac vdda 0 bias
-xmib_ring ib_ring ib_ring 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+xmib_ring0 ib_ring ib_ring 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmib_ring1 ib_ring ib_ring 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmib_ring2 ib_ring ib_ring 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmib_ring3 ib_ring ib_ring 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmib_buf0 ib_buf0 ib_buf0 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmib_buf1 ib_buf1 ib_buf1 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmib_buf2 ib_buf2 ib_buf2 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -95,8 +98,9 @@ xmib_c2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68
 .control
 set strict_errorhandling
 * the disabled pump leaves nodes that only the node shunts hold (xcp.pa at 0.07 V at fast), and
-* at -40 C newton, gmin and source stepping fail at some ctl levels and not at others; the
-* last resort, a transient from the sources' dc levels, then needs a 1 ns step, not 100 ns
+* at -40 C newton, gmin and source stepping fail at some ctl levels and not at others (the deck
+* without the pump converged); the last resort, a transient from the sources' dc levels, then
+* needs a 1 ns step, not 100 ns
 optran 1 1 1 1n 10u 0
 ac dec 5 1e6 1e8
 set wr_singlescale

@@ -52,10 +52,12 @@ xmib_dac ib_dac ib_dac 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68
 .options method=trap rshunt=1e10
 .control
 set strict_errorhandling
-* the disabled pump leaves nodes that only the node shunts hold, and at -40 C newton, gmin and
-* source stepping fail at some ctl levels and not at others; the last resort, a transient from the
-* sources' dc levels, then needs a 1 ns step, not 100 ns. At fast its charge per cycle agreed with
-* a converged op's within 0.002 fC from the second cycle on, and the first cycle read is the third
+* at -40 C newton, gmin and source stepping fail at some ctl levels and not at others: the
+* disabled pump leaves nodes that only the node shunts hold, the sampler's output latch converges
+* to its balanced point (both sides 0.60 V), and the deck without the sampler converged. The last
+* resort, a transient from the sources' dc levels, then needs a 1 ns step, not 100 ns. At fast its
+* charge per cycle agreed with a converged op's within 0.002 fC from the second cycle on, and the
+* first cycle read is the third
 optran 1 1 1 1n 10u 0
 tran 1p $&stop 0 $&max_step
 write model_pump.raw i(vctl) v(ref) v(div) v(up) v(dn) v(bb)

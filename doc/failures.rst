@@ -458,7 +458,8 @@ Pump and ctl decks without an operating point at fast, again
    shunts (0.07 V at fast). At -40 C Newton, gmin and source stepping then converged at some
    ``ctl`` levels and not at others a few mV away: the pump deck at 0.5528, 0.558 and 0.5628 V and
    not at 0.5578 or 0.5 V. Without the sampler the pump deck converged, and so did the ctl deck
-   without the pump. A ``.nodeset`` on the floating nodes mended one level and broke others, and
+   without the pump. In a converged op of the pump deck the sampler's output latch sat at its
+   balanced point, both sides at 0.60 V, although the cell's nodeset asks for one state. A ``.nodeset`` on the floating nodes mended one level and broke others, and
    ``rshunt`` of 1e8 or 1e9 only changed which levels failed. ngspice's last resort, an operating
    point from a transient at the sources' DC levels, failed with its default 100 ns step and
    converged at all nine levels from 0.3 to 0.85 V with a 1 ns step (``optran 1 1 1 1n 10u 0``).
@@ -467,9 +468,12 @@ Pump and ctl decks without an operating point at fast, again
    that transient slow, so the ring's loads on ``ctl`` now have a deck of their own
    (``benches/model_ctl_ring.sp``) at the same level, and the two admittances add, since ``vctl``
    holds ``ctl``. At fast and 0.5469 V the split gave 443.45 fF on ``ctl`` beside the filter against
-   443.44 fF from the whole deck, with the filter's R and C the same. The pump is unchanged: the
+   443.44 fF from the whole deck, with the filter's R and C the same, and at typical and slow the
+   split model bench (run alone at this commit) read 445.207 and 412.136 fF, as the whole deck did
+   in the sign-off run of 9655bb4. The pump is unchanged: the
    floating node is the enable switch's drain while the pump is off, and ``pump_restart`` measures
-   the enable. In the clean-clone sign-off run of 9655bb4 the loop bench at fast locked (spur
+   the enable. A small switch that holds ``xcp.pa`` while the pump is off would mend the root in
+   the circuit; it changes the pump rows and waits for a sign-off run of its own. In the clean-clone sign-off run of 9655bb4 the loop bench at fast locked (spur
    -72.7 dBc, static phase 0.90 ps), its pump deck converging through the transient op, and under
    the weak-pump fault the model bench read a lock time of 6.73 us at fast and 10 us (no lock in the
    run) at slow and typical, so the fault is caught at every corner.

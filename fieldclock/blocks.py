@@ -733,12 +733,13 @@ CTL_PUMP_GUESS = ".nodeset v(xcp.ps)={vdd-0.35} v(xcp.sd)=0.12 v(xcp.pu)={vdd-0.
 CTL_BOTH_FORMS = ("fast",)
 
 
-def _ctl_attempt(corner, folder, lines, runs):
-    """None when the ctl deck ran in folder, or the simulation error where it did not."""
+def _ctl_attempt(corner, folder, lines, runs, deck="model_ctl"):
+    """None when a ctl deck (the loop side's, or model_ctl_ring for the ring's) ran in folder,
+    or the simulation error where it did not."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "model_ctl.inc").write_text("\n".join(_lines(corner, lines)) + "\n")
+    (folder / f"{deck}.inc").write_text("\n".join(_lines(corner, lines)) + "\n")
     try:
-        runs.run("ctl", BENCHES / "model_ctl.sp", folder, "model_ctl")
+        runs.run("ctl", BENCHES / f"{deck}.sp", folder, deck)
     except spice.SimulationError as error:
         return error
     return None
@@ -749,17 +750,6 @@ def _ctl_attempt(corner, folder, lines, runs):
 CTL_NUDGES = (0.0, -5e-3, 5e-3)
 
 
-def _ring_attempt(corner, folder, lines, runs):
-    """None when the ring's deck ran in folder, or the simulation error where it did not."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "model_ctl_ring.inc").write_text("\n".join(_lines(corner, lines)) + "\n")
-    try:
-        runs.run("ctl", BENCHES / "model_ctl_ring.sp", folder, "model_ctl_ring")
-    except spice.SimulationError as error:
-        return error
-    return None
-
-
 def _ctl_forms(corner, folder, band, code, level, guess, runs):
     """The ctl deck's forms that converged at level, and the last error.
 
@@ -768,7 +758,8 @@ def _ctl_forms(corner, folder, band, code, level, guess, runs):
     setting = f".param code={code} band={band} ctl_level={level:.6g}"
     forms = [(folder, [*guess, CTL_PUMP_GUESS, setting]),
              (folder / "without_pump_guess", [*guess, setting])]
-    ring = partial(_ring_attempt, corner, folder / "ring", [*guess, setting], runs)
+    ring = partial(_ctl_attempt, corner, folder / "ring", [*guess, setting], runs,
+                   "model_ctl_ring")
     if corner["name"] in CTL_BOTH_FORMS:
         *errors, ring_error = runs.together(
             *[partial(_ctl_attempt, corner, *form, runs) for form in forms], ring)
