@@ -469,7 +469,7 @@ Pump and ctl decks without an operating point at fast, again
    (``benches/model_ctl_ring.sp``) at the same level, and the two admittances add, since ``vctl``
    holds ``ctl``. At fast and 0.5469 V the split gave 443.45 fF on ``ctl`` beside the filter against
    443.44 fF from the whole deck, with the filter's R and C the same, and at typical and slow the
-   split model bench (run alone at this commit) read 445.207 and 412.136 fF, as the whole deck did
+   split model bench (run alone on the code of 95239b2) read 445.207 and 412.136 fF, as the whole deck did
    in the sign-off run of 9655bb4. The pump is unchanged: the
    floating node is the enable switch's drain while the pump is off, and ``pump_restart`` measures
    the enable. A small switch that holds ``xcp.pa`` while the pump is off would mend the root in
