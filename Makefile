@@ -34,10 +34,14 @@ signoff: extracted
 	@cat signoff/pending
 
 # typical lock run with its lock-transient plot
+# signoff sim exits non-zero on a missed row as well as on a failed bench, so the plot step decides:
+# it fails only where the loop bench printed no figures, and the verdict is printed again after it
+LOCK_RUN := $(BUILD)/signoff/pll.sim.loop
 lock: extracted
-	signoff sim signoff/pll.toml loop --corner typical
-	mkdir -p doc/plots
-	$(PYTHON) benches/plot_lock.py $(BUILD)/signoff/pll.sim.loop/spec/loop/typical doc/plots/lock_typical.png
+	@mkdir -p doc/plots $(BUILD)
+	-signoff sim signoff/pll.toml loop --corner typical 2>&1 | tee $(BUILD)/lock.log
+	$(PYTHON) benches/plot_lock.py $(LOCK_RUN)/spec/loop/typical doc/plots/lock_typical.png
+	@tail -n 1 $(BUILD)/lock.log
 
 # phase noise by source at slow, from the jitter decks and the model
 phase-noise:

@@ -22,6 +22,21 @@ def closing_time(path):
     return values["close"]
 
 
+def bench_figures(folder):
+    """The loop bench's printed figures, which it prints only once every run has finished.
+
+    A missed row still leaves them, while a failed operating point, a crash or missing
+    waveforms leave none.
+    """
+    log = Path(folder) / "command.log"
+    if not log.is_file():
+        raise SystemExit(f"{log} is missing, so the loop bench never ran")
+    found = spice.figures(log.read_text(errors="replace"))
+    if "locked" not in found or "run_s" not in found:
+        raise SystemExit(f"{log} holds no closing figures, so the loop bench did not finish")
+    return found
+
+
 def trace(folder, raw, reference_name, divided_name):
     data = spice.read_raw(Path(folder) / raw)
     t = data["time"]
@@ -33,6 +48,7 @@ def trace(folder, raw, reference_name, divided_name):
 
 
 def main(folder, picture):
+    found = bench_figures(folder)
     figure, axes = plt.subplots(3, 2, sharex="col", figsize=(9, 6))
     for column, (name, raw, reference, divided, record) in enumerate(RUNS):
         t, edges, error, ctl, code = trace(Path(folder) / name, raw, reference, divided)
@@ -49,9 +65,11 @@ def main(folder, picture):
     axes[2, 0].set_ylabel("DAC code")
     figure.tight_layout()
     figure.savefig(picture, dpi=80)
+    return found
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: plot_lock.py RUN_FOLDER PICTURE")
-    main(sys.argv[1], sys.argv[2])
+    found = main(sys.argv[1], sys.argv[2])
+    print(f"lock plot {sys.argv[2]}: locked = {found['locked']:g}")
