@@ -23,7 +23,7 @@ RING = "xring"
 RUNS = ("bands_fast", "bands_slow", "sweep", "target")
 
 
-def setting(corner, points, probes=None):
+def setting(corner, points, probes=None, chained=False):
     """setting.inc, which the deck includes: corner header, cells, saves and the points to run.
 
     Load cells that the sign-off's netlist does not hold, as in the ring's own configuration,
@@ -39,7 +39,7 @@ def setting(corner, points, probes=None):
              f".include {spice.STDCELLS}"]
     lines += [f".include {ROOT / 'analog' / cell}.sp" for cell in missing]
     lines += [f".save {vector}" for vector in sorted(set((probes or {}).values()) - {None})]
-    return "\n".join(lines + point_parameters(points, len(BANDS))) + "\n"
+    return "\n".join(lines + point_parameters(points, len(BANDS), chained)) + "\n"
 
 
 def label(band, ctl):
@@ -58,13 +58,15 @@ def measure(folder, name):
     return frequency, wave
 
 
-def simulate(corner, folder, name, points, probes=None):
-    """Run (label, band, ctl) points in one ngspice job in folder/name, frequencies by label."""
+def simulate(corner, folder, name, points, probes=None, chained=False):
+    """Run (label, band, ctl) points in one ngspice job in folder/name, frequencies by label.
+
+    chained points must come in order of falling frequency (point_parameters)."""
     run_folder = Path(folder) / name
     run_folder.mkdir(parents=True, exist_ok=True)
     for old in run_folder.glob("*.raw"):
         old.unlink()
-    (run_folder / "setting.inc").write_text(setting(corner, points, probes))
+    (run_folder / "setting.inc").write_text(setting(corner, points, probes, chained))
     spice.run(DECK.read_text(), run_folder, DECK.stem)
     for index, (point, _, _) in enumerate(points):
         (run_folder / f"point{index}.raw").rename(run_folder / f"{point}.raw")
@@ -96,11 +98,11 @@ def main():
     pins, devices = lv_devices(Path(corner["netlist"]).read_text(), "ring")
     probes = stress_probes(pins, devices, instance_nets(DECK.read_text(), RING), RING)
 
-    halves = [[(label(band, ctl), band, ctl) for band in part for ctl in (FAST_CTL, SLOW_CTL)]
-              for part in (range(0, 8), range(8, 16))]
+    # one job a ctl end, every band from the fastest, so each point is chained on the one before
+    ends_of_ctl = [[(label(band, ctl), band, ctl) for band in BANDS] for ctl in (FAST_CTL, SLOW_CTL)]
     with ThreadPoolExecutor(2) as pool:
-        results = list(pool.map(lambda pair: simulate(corner, folder, *pair, probes),
-                                [("bands_fast", halves[0]), ("bands_slow", halves[1])]))
+        results = list(pool.map(lambda pair: simulate(corner, folder, *pair, probes, chained=True),
+                                [("bands_fast", ends_of_ctl[0]), ("bands_slow", ends_of_ctl[1])]))
     frequency = {**results[0], **results[1]}
 
     (low_label, f_low), (high_label, f_high) = span(frequency)
@@ -119,7 +121,7 @@ def main():
     # band whose mid-range lies nearest the target, as the band search picks it
     chosen = min(BANDS, key=lambda band: abs((ranges[band][0] * ranges[band][1]) ** 0.5 - TARGET))
     sweep = [(label(chosen, ctl), chosen, ctl) for ctl in SWEEP]
-    swept = simulate(corner, folder, "sweep", sweep, probes)
+    swept = simulate(corner, folder, "sweep", sweep, probes, chained=True)
     controls = [FAST_CTL, *SWEEP, SLOW_CTL]
     values = [frequency[label(chosen, FAST_CTL)], *(swept[name] for name, _, _ in sweep),
               frequency[label(chosen, SLOW_CTL)]]

@@ -102,9 +102,11 @@ save v(ph_p0) v(ph_n0) v(ph_p1) v(ph_n1) v(ph_p2) v(ph_n2) v(ph_p3) v(ph_n3)
 + vdda_ring#branch vdda_buf#branch vddl_ring#branch
 
 let index = 0
+set period = 0
 while index < points
   let band = band_{$&index}
   let ctl = ctl_{$&index}
+  let chain = chain_{$&index}
 
   * a set band bit drives its inverter's input low
   let level = vddl * (1 - (band - 2 * floor(band / 2)))
@@ -117,11 +119,31 @@ while index < points
   alter vband_in3 = $&level
   alter vctl = $&ctl
 
-  * slower bands get a longer window, 2500 steps in every one
-  let stop = 6e-9 * (1 + 0.2 * band)
-  let step = stop / 2500
+  * a chained point runs no faster than the one before, so its window holds at least 16 of its
+  * periods where the ratio is under 1.5, at 50 steps a period of the point before
+  if chain = 1
+    let stop = 16 * 1.5 * $period
+    let step = $period / 50
+  else
+    let stop = 6e-9 * (1 + 0.2 * band)
+    let step = stop / 2500
+  end
   tran $&step $&stop 0 $&step
   write point{$&index}.raw
+
+  * period over four cycles of the window's second half, where the next point is chained on it
+  let next = index + 1
+  let following = 0
+  if next < points
+    let following = chain_{$&next}
+  end
+  if following = 1
+    let half = stop / 2
+    meas tran rise_first when v(ph_p0)=v(ph_n0) rise=1 td=$&half
+    meas tran rise_fifth when v(ph_p0)=v(ph_n0) rise=5 td=$&half
+    let measured = (rise_fifth - rise_first) / 4
+    set period = $&measured
+  end
   destroy all
   let index = index + 1
 end

@@ -151,8 +151,13 @@ def mean_power(t, current, volts, settle=0.3):
     return float(energy / (t[window][-1] - t[window][0]))
 
 
-def point_parameters(points, bands=16):
-    """.csparam lines that hand a list of (label, band, ctl) points to benches/ring.sp."""
+def point_parameters(points, bands=16, chained=False):
+    """.csparam lines that hand a list of (label, band, ctl) points to benches/ring.sp.
+
+    chained runs every point after the first on a window and time step set from the period
+    that the deck measured at the point before, so each point must run no faster than the one
+    before it.
+    """
     points = list(points)
     if not points:
         raise RingError("no points to run")
@@ -174,7 +179,8 @@ def point_parameters(points, bands=16):
             raise RingError(f"{label}: band {band!r} is not a code from 0 to {bands - 1}")
         if not np.isfinite(ctl):
             raise RingError(f"{label}: ctl is not finite")
-        lines.append(f".csparam band_{index}={int(band)} ctl_{index}={ctl!r}")
+        chain = int(bool(chained) and index > 0)
+        lines.append(f".csparam band_{index}={int(band)} ctl_{index}={ctl!r} chain_{index}={chain}")
     return lines
 
 

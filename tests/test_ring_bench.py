@@ -213,14 +213,21 @@ def test_power_rejects_garbled_current(bad):
 def test_point_parameters_known_answer():
     lines = point_parameters([("b00_250", 0, 0.25), ("b15_850", 15, 0.85), ("target", 4, 0.552)])
     assert lines == [".csparam points=3",
-                     ".csparam band_0=0 ctl_0=0.25",
-                     ".csparam band_1=15 ctl_1=0.85",
-                     ".csparam band_2=4 ctl_2=0.552"]
+                     ".csparam band_0=0 ctl_0=0.25 chain_0=0",
+                     ".csparam band_1=15 ctl_1=0.85 chain_1=0",
+                     ".csparam band_2=4 ctl_2=0.552 chain_2=0"]
 
 
 def test_point_parameters_keep_the_order_given():
     lines = point_parameters([("b15_850", 15, 0.85), ("b00_250", 0, 0.25)])
-    assert lines[1:] == [".csparam band_0=15 ctl_0=0.85", ".csparam band_1=0 ctl_1=0.25"]
+    assert lines[1:] == [".csparam band_0=15 ctl_0=0.85 chain_0=0",
+                         ".csparam band_1=0 ctl_1=0.25 chain_1=0"]
+
+
+def test_chained_points_follow_the_first():
+    lines = point_parameters([("b00_250", 0, 0.25), ("b01_250", 1, 0.25), ("b02_250", 2, 0.25)],
+                             chained=True)
+    assert [line.split()[-1] for line in lines[1:]] == ["chain_0=0", "chain_1=1", "chain_2=1"]
 
 
 @pytest.mark.parametrize("points", [
@@ -244,7 +251,7 @@ def test_point_parameters_reject_garbled_points(points):
 def test_deck_reads_the_names_written():
     deck = (Path(__file__).resolve().parent.parent / "benches" / "ring.sp").read_text()
     for name in ("while index < points", "band_{$&index}", "ctl_{$&index}", "point{$&index}.raw",
-                 ".include setting.inc"):
+                 "chain_{$&index}", "chain_{$&next}", ".include setting.inc"):
         assert name in deck
 
 
