@@ -74,6 +74,10 @@ xmib_c2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68
 xosc ctl close_s div vddd 0 phase_oscillator f_ref={1 / period} n={4 * (8 * p3 + 4 * p2 + 2 * p1 + p0)
 + + 2 * s1 + s0} log_f0={log_f0} slope={slope} curve={curve} ctl0={ctl0} phase0={phase0}
 
+* the div_clk buffer is the divided clock's other load in pll_top, and without it the pfd saw
+* an edge 8 ps faster, which moved the lock point by about 4 ps
+xldiv div_clk div vddd 0 sg13g2_buf_1
+
 .options method=trap rshunt=1e10
 .control
 if seeding

@@ -4,17 +4,21 @@ sampler testbench: pfd and bang-bang sampler, divided-clock edge steered onto th
 .include header.spice
 .include cells.spice
 
-* clocks at the kit buffers' inputs, the divided edge moved by the search below
+* clocks into the kit buffers through 100 ohm, as the loop decks drive the reference, the divided
+* edge moved by the search below
 .param period=10n first=1n edge=50p
-vref ref_clk 0 pulse(0 {vddl} {first} {edge} {edge} {period / 2 - edge} {period})
-vdiv div_drive 0 pulse(0 {vddl} {first} {edge} {edge} {period / 2 - edge} {period})
+vref ref_source 0 pulse(0 {vddl} {first} {edge} {edge} {period / 2 - edge} {period})
+vdiv div_source 0 pulse(0 {vddl} {first} {edge} {edge} {period / 2 - edge} {period})
+rref ref_source ref_clk 100
+rdiv div_source div_drive 100
 
 * supplies, the bench drivers on their own
 vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
 vddl_drive vddl_drive 0 {vddl}
 
-* one buffered reference net for the pfd and the sampler, as in pll_top
+* one buffered reference net for the pfd and the sampler, and the divided clock on a buffer like the
+* counter's output with the div_clk buffer as its other load, as in pll_top
 xlref ref ref_clk vddl_drive 0 sg13g2_buf_2
 xldrive div div_drive vddl_drive 0 sg13g2_buf_2
 xldiv div_clk div vddl_drive 0 sg13g2_buf_1

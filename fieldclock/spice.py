@@ -195,3 +195,48 @@ def breakpoint_comb(edges, before, after, spacing):
     values = 1e-3 * (np.arange(times.size) % 2)
     return "pwl(0 0 " + " ".join(f"{t:.9e} {v:g}" for t, v in zip(times, values)) + ")"
 
+
+
+def net_pins(text, net, subckt=None):
+    """Subcircuit instances on net, as sorted (cell, node position) pairs.
+
+    Only the instances at the top of the deck count, or those inside subckt where it is given.
+    Parameters are dropped first, braced ones with their spaces.
+    """
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("a continuation line comes first")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    inside, found, seen = None, [], subckt is None
+    net = net.lower()
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            if len(words) < 2:
+                raise ValueError("a .subckt line without a name")
+            inside = words[1]
+            seen |= inside == subckt
+            continue
+        if words[0] == ".ends":
+            inside = None
+            continue
+        if inside != subckt or not words[0].startswith("x"):
+            continue
+        bare = re.sub(r"\S+\s*=\s*\{[^}]*\}", " ", line.lower())
+        words = [w for w in bare.split() if "=" not in w and w != "params:"]
+        if len(words) < 3:
+            raise ValueError(f"instance line without nodes and a cell: {line.strip()}")
+        cell, nodes = words[-1], words[1:-1]
+        found += [(cell, index) for index, node in enumerate(nodes) if node == net]
+    if not seen:
+        raise ValueError(f"no .subckt {subckt}")
+    if not found:
+        raise ValueError(f"no instance on net {net}")
+    return sorted(found)
