@@ -345,14 +345,17 @@ slow, 2 of 15 samples found no operating point.
 Bang-bang sampler
 -----------------
 
-The sampler bench drives the PFD and the sampler from one buffered reference net through kit
-buffers, with the pump as the PFD's load and ``bb`` on its kit buffer. In a single transient it
-moves the divided-clock edge from cycle to cycle onto the decision point, separately after a 1 and
-after a 0, and reports the mean of the two thresholds. The offset is the divided-clock edge minus
-the reference edge at the PFD pins, so a positive offset means the loop locks with the divided
-clock late. Nominal figures are from ``signoff sim signoff/pll.toml sampler`` at each corner, and
-the mismatch figures from seeds 1 to N of the same deck with the kit's mismatch sections
-(schematic with estimated wire loads).
+The sampler bench drives the PFD and the sampler as ``pll_top`` does. The reference buffer
+(``sg13g2_buf_2``) carries the PFD and the sampler, and a ``sg13g2_buf_2`` like the counter's output
+carries the PFD and the ``div_clk`` buffer. Both buffers are fed through 100 ohm, the pump is the
+PFD's load and ``bb`` sits on its kit buffer. In a single transient the bench moves the
+divided-clock edge from cycle to cycle onto the decision point, separately after a 1 and after a 0,
+and reports the mean of the two thresholds. The offset is the divided-clock edge minus the
+reference edge at the PFD's ``ref`` and ``div`` pins, both rising through half of ``vddl``, so a
+positive offset means the loop locks with the divided clock late. Nominal figures are from
+``signoff sim signoff/pll.toml sampler`` at each corner on commit 31a0a93, and the mismatch figures
+from seeds 1 to N of the deck before it, which fed the buffers without the 100 ohm (schematic with
+estimated wire loads).
 
 .. list-table::
    :header-rows: 1
@@ -362,9 +365,9 @@ the mismatch figures from seeds 1 to N of the same deck with the kit's mismatch 
      - slow
      - fast
    * - nominal offset, ps
-     - -4.00
-     - -3.60
-     - -1.65
+     - -4.05
+     - -3.56
+     - -1.62
    * - offset under mismatch, mean and 3 sigma, ps (seeds)
      - -5.2, 19.1 (30)
      - about 45 (4)
@@ -527,6 +530,45 @@ The bias cell starts from a supply ramp. In the ``bias`` testbench ``vdda``, ``v
 ``vbg`` is within 1 % of its final value by the ramp's end at typical and fast, and 0.71 us after it
 at slow, against the ``bias_startup`` row's 1 us, half the sequencer's 200-cycle wait. ``vbg`` is
 1.046, 1.050 and 1.043 V at typical, slow and fast (sign-off run of e5b3d71).
+
+Static phase error
+------------------
+
+The static phase is the divided-clock edge minus the reference edge at the PFD's ``ref`` and
+``div`` pins, each taken where it rises through half of ``vddl``. The sampler bench and the loop
+bench's settling run both read it there, and both load those pins as ``pll_top`` does: ``ref`` with
+the PFD and the sampler behind the reference buffer, and ``div`` with the PFD and the ``div_clk``
+buffer behind a ``sg13g2_buf_2`` like the counter's output. The integral path holds the loop where
+the sampler's decisions balance, so the settling run's static phase is the sampler's decision point
+plus the mean that the bang-bang limit cycle adds to it.
+
+The static phase goal adds the magnitude of the loop's static phase at its worst corner to the
+magnitude of the sampler row, the worse of the mean plus and minus 3 sigma of 30 mismatch samples.
+The nominal decision point is part of both figures, so the goal counts it twice and lies above the
+static phase of the worst sample by about its magnitude.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, typical corner
+     - ps
+   * - sampler bench, nominal offset
+     - -4.05
+   * - sampler bench without the ``div_clk`` buffer on ``div``
+     - -0.20
+   * - settling run, static phase over 32 cycles at the tracking gear
+     - -5.17
+   * - settling run without the ``div_clk`` buffer on ``div``
+     - -0.78
+
+The sampler figures are from ``signoff sim signoff/pll.toml sampler --corner typical`` on commit
+31a0a93 and the same deck with the buffer removed (schematic with estimated wire loads). The
+settling runs were made by hand from the loop bench's own band search, DAC law, whole-deck fit and
+settling run, with one fit for both decks, on the deck of 31a0a93 and on that of 12d3073 (extracted
+ring, schematic other blocks). They give the limit cycle's share as -1.1 and -0.6 ps. The
+transistor run and the model comparison were not run with them, and slow and fast were not rerun.
+The closed-loop table above predates the buffer, and the same hand run without it read -0.78 ps
+where the sign-off run of 9655bb4 read -1.05 ps.
 
 Phase-domain model, lock time and drift
 ---------------------------------------

@@ -582,6 +582,21 @@ A stop condition fired again after resume
    capture and resumes stops again at the next time point. The settling deck deletes the condition
    before it resumes.
 
+Loop locked 3 to 4 ps away from the sampler's decision point
+   In the sign-off run of 9655bb4 the sampler bench's nominal offset read -4.00, -3.60 and -1.65 ps
+   at typical, slow and fast and the settling run's static phase -1.05, 0.08 and 0.90 ps, although
+   the integral path holds the loop where the sampler's decisions balance. Both read the edges at
+   the PFD's ``ref`` and ``div`` pins at half of ``vddl``. The settling deck's phase-domain
+   oscillator drove ``div`` without the ``div_clk`` buffer that ``pll_top`` hangs on it beside the
+   PFD, so its edge rose in 29 ps (10 to 90 %) instead of 37 ps, and the slower edge takes longer
+   from its mid-level crossing through the PFD's input inverters. Without that buffer the sampler
+   bench read -0.20, 1.75 and 1.11 ps, 3.9, 5.3 and 2.7 ps later, and 0.03 ps at typical with the
+   loop's reference drive and oscillator edge as well. The source impedance and edge shape in front
+   of the kit buffers moved it by 0.1 ps. The settling deck now carries the buffer, and its static
+   phase at typical moved from -0.78 to -5.17 ps. The sampler bench feeds both kit buffers through
+   100 ohm like the loop decks' reference, and a test compares the cells on ``ref`` and ``div`` in
+   the benches with those in ``pll_top``.
+
 Retries that stay in the benches
    These retries are kept, each because the deck's operating point depends on the corner or the
    design in a way not mended yet. The root of the loop decks' ones is the bias cell's bandgap npn
