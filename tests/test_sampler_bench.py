@@ -312,3 +312,37 @@ def test_supply_power_over_whole_cycles():
     assert bench.supply_power(t, -current, VDDL, ref) == pytest.approx(-VDDL * 10e-6, rel=1e-3)
     with pytest.raises(WaveformError):
         bench.supply_power(t, current, VDDL, np.zeros_like(ref))
+
+
+@pytest.mark.parametrize("missing", ["v(ref)", "v(div)", "v(bb)"])
+def test_bench_without_a_pfd_pin_fails(monkeypatch, tmp_path, missing):
+    bench = load_bench()
+    skews = np.linspace(-10, 10, bench.MIN_CYCLES) * 1e-12
+    t, ref, div, bb = waveforms(skews, (skews < 0).astype(int))
+    wave = {"time": t, "v(ref)": ref, "v(div)": div, "v(bb)": bb,
+            "i(vddl)": np.full(t.shape, -1e-5)}
+    del wave[missing]
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench.spice, "run", lambda *args: "")
+    monkeypatch.setattr(bench.spice, "read_raw", lambda path: wave)
+    assert bench.main() == 1
+
+
+def test_bench_reads_the_pfd_pins(monkeypatch, tmp_path, capsys):
+    bench = load_bench()
+    skews = np.array([-6, 5, -2.5, -1, 4, 7, -8, 1.5, 2, -9, 3, -3.5, -2, -3, -2.5]) * 1e-12
+    decisions = (skews < -2.75e-12).astype(int)
+    skews[-1] = -2.6e-12
+    decisions[-1] = 0
+    t, ref, div, bb = waveforms(skews, decisions)
+    wave = {"time": t, "v(ref)": ref, "v(div)": div, "v(bb)": bb,
+            "i(vddl)": np.full(t.shape, -1e-5)}
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench.spice, "run", lambda *args: "")
+    monkeypatch.setattr(bench.spice, "read_raw", lambda path: wave)
+    assert bench.main() == 0
+    assert "offset_ps = -2.800" in capsys.readouterr().out
