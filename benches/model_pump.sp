@@ -9,9 +9,11 @@ vdda_bias vdda_bias 0 {vdd}
 vddl_pfd vddl_pfd 0 {vddl}
 vddl_drive vddl_drive 0 {vddl}
 
-* one reference net for the pfd and the sampler, as in pll_top
+* one reference net for the pfd and the sampler, and the div_clk buffer on the divided clock, as
+* in pll_top
 xref ref ref_in vddl_drive 0 sg13g2_buf_2
 xdiv div div_in vddl_drive 0 sg13g2_buf_2
+xldiv div_clk div vddl_drive 0 sg13g2_buf_1
 
 * pump senses swapped as in pll_top
 xpfd ref div up up_b dn dn_b vddl_pfd 0 pfd

@@ -127,16 +127,19 @@ as far below it after a 0. The first decision after ``reset`` has no previous on
 ``sampler_offset_s``. The memory sets how long the tracking limit cycle dwells on each side.
 
 The ``model`` bench measures both thresholds in its fine pump run, which runs beside the pump run
-that gives the currents and the PFD's timing. The divided edge steps up through ±4 ps about zero
-skew, the matched sampler's decision point, in 0.5 ps steps and back down. On the way up the sampler holds a 1 until the skew passes the threshold after
-a 1, and on the way down it holds a 0 until the skew falls below the threshold after a 0. A
-decision is the level of ``bb`` 0.5 ns before the next reference edge, where the logic reads it. A
-staircase that leaves a threshold outside is followed by one on that side, four at most, which
-reach 29 ps. ``sampler_offset_s`` is the mean of the two thresholds and ``sampler_memory_s`` their
-difference. The model bench at typical on the schematic gives -0.22 ps and 1.50 ps, and at slow
-1.47 ps and 2.00 ps (runs of the model bench alone on the netlists of the clean-clone sign-off run
-of de9b88c). The run is at the
-reference period because the decision point moves with the clock period at the slow corner.
+that gives the currents and the PFD's timing. The PFD's ``div`` pin carries the ``div_clk``
+buffer as in ``pll_top``. The divided edge steps up through ±4 ps about -7 ps of skew at the
+sources, near -3.3 ps at the PFD pins, in 0.5 ps steps and back down. On the way up the sampler
+holds a 1 until the skew passes the threshold after a 1, and on the way down it holds a 0 until the
+skew falls below the threshold after a 0. A decision is the level of ``bb`` 0.5 ns before the next
+reference edge, where the logic reads it, and its skew is read at the PFD pins. A staircase that
+leaves a threshold outside is followed by one on that side, four at most, which reach from 33 ps
+early to 26 ps late. ``sampler_offset_s`` is the mean of the two thresholds and
+``sampler_memory_s`` their difference. At typical on the schematic with ``ctl`` at 0.642 V the fine
+run gives -4.55 ps and 1.50 ps, and -0.72 ps and 1.51 ps without the ``div_clk`` buffer (the
+pump-parameter function of ``fieldclock/blocks.py`` run alone on commit 31a0a93 with the deck
+changed by hand). The run is at the reference period because the decision point moves with the
+clock period at the slow corner.
 
 Integral path
 ~~~~~~~~~~~~~

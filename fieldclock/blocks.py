@@ -426,11 +426,12 @@ FINE_FALL_WINDOW = (50e-12, 300e-12)
 
 # the fine run is at the reference period, because at 4 ns the decision at slow lay 2 ps above
 # the one at 10 ns. Its first cycle decided 0 with the divided edge 20 ps early, so a second
-# lead cycle sets the output that the staircase starts from. The first staircase is centred on
-# the matched sampler's zero offset and spans 4 ps either way, past the nominal decision points
-# (-0.1 to 1.4 ps) and half their memory (1 to 2 ps); one that leaves a threshold outside is
-# followed by one on that side, so four reach 29 ps
-FINE_CENTRE = 0.0
+# lead cycle sets the output that the staircase starts from. The first staircase spans 4 ps either
+# way about -7 ps at the sources, which the div_clk buffer's load on div puts near -3.3 ps at the
+# pfd pins at typical. That covers the nominal decision points (-4.5 ps at typical, -1.6 to
+# -4.1 ps in the sampler bench) and half their memory (1 to 2 ps). One that leaves a threshold
+# outside is followed by one on that side, so four reach from 33 ps early to 26 ps late
+FINE_CENTRE = -7e-12
 FINE_STEP = 0.5e-12
 FINE_HALF_WIDTH = 4e-12
 FINE_SWEEPS = 4

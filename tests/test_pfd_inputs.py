@@ -9,9 +9,10 @@ TOP = (ROOT / "analog" / "pll_top.sp").read_text()
 
 # each deck's own driver of the divided clock, which the loads leave out
 DIVIDER = {"pll_top": ("counter", 8), "sampler": ("sg13g2_buf_2", 0),
-           "loop_settling": ("phase_oscillator", 2)}
+           "loop_settling": ("phase_oscillator", 2), "model_pump": ("sg13g2_buf_2", 0)}
 DECKS = {"sampler": ROOT / "benches" / "sampler.sp",
-         "loop_settling": ROOT / "benches" / "loop_settling.sp"}
+         "loop_settling": ROOT / "benches" / "loop_settling.sp",
+         "model_pump": ROOT / "benches" / "model_pump.sp"}
 
 KNOWN = """known deck
 * xcomment a b cell
