@@ -540,7 +540,8 @@ bench's settling run both read it there, and both load those pins as ``pll_top``
 the PFD and the sampler behind the reference buffer, and ``div`` with the PFD and the ``div_clk``
 buffer behind a ``sg13g2_buf_2`` like the counter's output. The integral path holds the loop where
 the sampler's decisions balance, so the settling run's static phase is the sampler's decision point
-plus the mean that the bang-bang limit cycle adds to it.
+plus the mean that the bang-bang limit cycle adds to it. The model bench's fine sampler run reads
+the same pins with the same loads (``doc/model.rst``).
 
 The static phase goal adds the magnitude of the loop's static phase at its worst corner to the
 magnitude of the sampler row, the worse of the mean plus and minus 3 sigma of 30 mismatch samples.
@@ -579,7 +580,7 @@ made by the ``model`` bench on the schematic with estimated wire loads. The band
 drift from the same setting 10 K warmer. Pump currents, net charge per cycle, reset pulse and PFD
 delay are read from lock-like and 2 ns one-sided pulses with ``ctl`` held at the lock level. The
 sampler's decision point and memory and the pump overrun come from a fine sweep of the divided
-edge about zero skew with nominal devices, run beside the pump run. The DAC law comes from the operating points at codes 256
+edge about the decision point with nominal devices, run beside the pump run. The DAC law comes from the operating points at codes 256
 and 768. R, C and the other ``ctl`` capacitance come from AC runs from 1 to 50 MHz with ``ctl`` held, one of
 the loop side and one of the ring's loads, whose admittances add, and the divider delay from ``ck[1]`` to the divided edge at 3.2 GHz.
 

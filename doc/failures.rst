@@ -593,7 +593,8 @@ Loop locked 3 to 4 ps away from the sampler's decision point
    bench read -0.20, 1.75 and 1.11 ps, 3.9, 5.3 and 2.7 ps later, and 0.03 ps at typical with the
    loop's reference drive and oscillator edge as well. The source impedance and edge shape in front
    of the kit buffers moved it by 0.1 ps. The settling deck now carries the buffer, and its static
-   phase at typical moved from -0.78 to -5.17 ps. The sampler bench feeds both kit buffers through
+   phase at typical moved from -0.78 to -5.17 ps. The model bench's pump deck lacked it too, and
+   its fine run moved from -0.72 to -4.55 ps. The sampler bench feeds both kit buffers through
    100 ohm like the loop decks' reference, and a test compares the cells on ``ref`` and ``div`` in
    the benches with those in ``pll_top``.
 
