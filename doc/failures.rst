@@ -34,11 +34,31 @@ Bandgap settles 0.7 us after a supply ramp at slow
    and comes within 1 % of its final value 0.71 us later, set by the amplifier's 1 MHz loop with
    its 1.9 pF compensation. It is within 1 % by the ramp's end at typical and fast. The sequencer
    waits 200 reference cycles (2 us) after ``en_bias``, and ``bias_startup`` holds the settling to
-   half of that.
+   half of that. With the weaker start-up sense (below) the settling at slow is 0.045 us.
 
 Loose tolerance hid the bandgap's drift
    At the default ``reltol`` the output moved by +/-12 mV between points of a temperature sweep. The
    static deck runs at ``reltol=1e-5``.
+
+Start-up released below the working range at -40 C
+   At the fast corner an op-only copy of the pump testbench with the PFD of c943794 found no
+   operating point (2d4c0ed, schematic). Newton ran to NaN in the PFD, both gmin steppings and
+   source stepping failed, and the transient op stopped with a time step too small in ``xq1``. The
+   bias cell alone converges by Newton, but with Newton skipped its dynamic gmin stepping stalled at
+   54 nS, also with ideal sources on ``en`` and the output pins. It passed at -20 and 27 C. With a
+   50 to 100 nS shunt on every node the cell rested at a ``vbg`` of 0.58 to 0.60 V, with ``qa`` at
+   0.55 to 0.58 V, the amplifier's tail off and ``gbg`` at 1.19 V held only by leakage, because the
+   2/0.45 um start-up sense ``xmsd`` let go of the pull at 0.56 V while the npn needs 0.78 V at
+   -40 C. A core nodeset at the -40 C voltages, no nodeset, and stronger start-up or level-shift
+   pull-ups left the stall in place. The sense is now 0.3/4 um, so the pull holds until ``vbg``
+   passes about 0.87, 0.85 and 0.78 V at fast, typical and slow, and ``su`` rests at 77, 71 and 59 mV
+   with ``xmsk`` off. The cell then passes gmin stepping at every corner, and the pump testbench
+   with that PFD converges through dynamic gmin stepping at fast and slow without the transient op
+   (7c6b958, schematic). ``benches/bias_check.py``, whose static deck at fast ended in the same
+   failed transient op in ``xq1`` with the earlier sense, now runs at every corner and crossing. The
+   output currents moved by less than 0.1 % wherever both cells converged, ``vbg`` by less than
+   0.02 %, and the settling after the supply ramp at slow fell from 0.705 to 0.045 us (``bias``
+   bench).
 
 Control logic
 -------------
@@ -765,6 +785,11 @@ Operating points at -40 C held by the transient fallback
    inverter is added on ``ref``, unless its drain-only output carries a nodeset. A start-up path or
    bleed on the pump's idle dump nodes, or an op taken with the pump disabled and then enabled,
    is the next step, before the matched sizes go back.
+   With the bias cell's start-up mended (``Start-up released below the working range at -40 C``)
+   the pump testbench with the matched PFD converges through dynamic gmin stepping at fast and
+   slow, and its charge rows then read -1.29 fC at fast (low ``ctl``) and -1.51 and -1.31 fC at slow
+   (mid and high ``ctl``), without the sampler's input inverter on ``ref`` (7c6b958, schematic). The
+   loop bench was not run on the matched cells.
 
 Random jitter
 -------------
