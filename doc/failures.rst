@@ -472,8 +472,8 @@ Pump and ctl decks without an operating point at fast, again
    split model bench (run alone on the code of 95239b2) read 445.207 and 412.136 fF, as the whole deck did
    in the sign-off run of 9655bb4. The pump is unchanged: the
    floating node is the enable switch's drain while the pump is off, and ``pump_restart`` measures
-   the enable. A small switch that holds ``xcp.pa`` while the pump is off would mend the root in
-   the circuit; it changes the pump rows and waits for a sign-off run of its own. In the clean-clone sign-off run of 9655bb4 the loop bench at fast locked (spur
+   the enable. A small switch that holds ``xcp.pa`` while the pump is off was tried later and did
+   not steady the op (``Idle holds in the pump``, below). In the clean-clone sign-off run of 9655bb4 the loop bench at fast locked (spur
    -72.7 dBc, static phase 0.90 ps), its pump deck converging through the transient op, and under
    the weak-pump fault the model bench read a lock time of 6.73 us at fast and 10 us (no lock in the
    run) at slow and typical, so the fault is caught at every corner.
@@ -585,7 +585,8 @@ A stop condition fired again after resume
 Retries that stay in the benches
    These retries are kept, each because the deck's operating point depends on the corner or the
    design in a way not mended yet. The root of the loop decks' ones is the bias cell's bandgap npn
-   at -40 C, whose op depends on the starting guess.
+   at -40 C, whose op depends on the starting guess. Holding the pump's idle nodes made none of
+   them unneeded (``Idle holds in the pump``).
 
    - Loop bench: the whole deck's op, or else the ops of its two halves (typical and slow converge
      whole, fast goes to the halves at once because its whole op fails after 6 minutes).
@@ -762,9 +763,41 @@ Operating points at -40 C held by the transient fallback
    ``xnse``) removed. With the pump enabled, its nodes ``nu`` and ``pu`` sit between an off switch
    and a conducting device and are held only by leakage and the 10 Gohm shunt. The pump bench at
    fast fails its op with the matched PFD too, and with the earlier PFD once the sampler's input
-   inverter is added on ``ref``, unless its drain-only output carries a nodeset. A start-up path or
-   bleed on the pump's idle dump nodes, or an op taken with the pump disabled and then enabled,
-   is the next step, before the matched sizes go back.
+   inverter is added on ``ref``, unless its drain-only output carries a nodeset.
+
+Idle holds in the pump
+   Three minimum hv nMOS switches held the pump's idle nodes at ``dump``, where the cascode above
+   each carries no current: ``pa`` while the pump was disabled, ``nu`` and ``pu`` while it was
+   enabled. On the code of 12d3073 the pump bench (schematic) met every row with them at typical
+   and slow (net charge -0.36, -0.29 and 0.04 fC and 0.61, -0.25 and -0.01 fC, restart 102.5 and
+   104.2 %, off charge -0.35 and 0.31 fC), but at fast its op failed at every step, the transient
+   op included, in the bias cell's npn ``xq1``, where the pump without holds converges through
+   gmin stepping. A fourth switch on ``na`` brought the fast op back, but the off charge read
+   -1.14 fC at fast and -0.82 fC at typical, because ``xnsc`` then conducts from ``ctl`` into the
+   held node during the disabled pump's pulses. Holding ``pa`` and ``na`` at the cascodes'
+   drains instead, or with 5 um long switches, failed the fast op again. The loop half of the
+   loop bench's fit run at fast, which converges through the transient op without holds, failed
+   in the same npn with the three holds, with the earlier and with the matched PFD and sampler.
+
+   In op-only decks at fast, plain Newton from the starting guess runs to NaN even in the PFD
+   with its kit buffers alone, so every deck here needs gmin or source stepping. With an ideal
+   50 uA source in place of the bias cell, the pump, PFD and sampler converge through source
+   stepping with or without the holds, and every failed transient op of a deck with the bias
+   cell stopped in ``xq1``. Which step lands depends on the whole deck and its bias cell at
+   -40 C, not on the pump's idle nodes. The pump keeps no hold, and the benches keep their
+   retries (``Retries that stay in the benches``).
+
+Matched PFD and sampler at fast, third attempt
+   On the code of 12d3073 with the PFD and sampler of attempt 1 (schematic), the pump bench at
+   fast converged through source stepping with the sampler's input inverter on ``ref`` and met
+   every row (net charge -0.37, 0.12 and 0.19 fC at ``ctl`` 0.25, 0.55 and 0.85 V, restart
+   101.3 %, off charge -0.50 fC), and the sampler bench read a nominal offset of 2.98 ps at fast
+   and -17.3/+15.8 ps (mean -/+ 3 sigma, 30 samples) at slow, as in attempt 1. The loop bench's
+   fit run at fast again found no op for its loop half: every step failed, the transient op in
+   the bias cell's npn ``xq1``, 5 minutes into the bench. The model bench at fast finished (lock
+   time 1.1 us, sampler decision point 5.2 ps), its pump and sampler decks reaching their op
+   through the transient op and its ctl decks through source stepping. The PFD and sampler keep
+   their earlier sizes.
 
 Random jitter
 -------------
