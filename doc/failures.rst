@@ -793,12 +793,11 @@ Matched PFD and sampler at fast, third attempt
    every row (net charge -0.37, 0.12 and 0.19 fC at ``ctl`` 0.25, 0.55 and 0.85 V, restart
    101.3 %, off charge -0.50 fC), and the sampler bench read a nominal offset of 2.98 ps at fast
    and -17.3/+15.8, -11.9/+11.5 and -5.7/+10.9 ps (mean -/+ 3 sigma, 30 samples) at slow,
-   typical and fast, as in attempt 1. The loop bench's
-   fit run at fast again found no op for its loop half: every step failed, the transient op in
-   the bias cell's npn ``xq1``, 5 minutes into the bench. The model bench at fast finished (lock
-   time 1.1 us, sampler decision point 5.2 ps), its pump and sampler decks reaching their op
-   through the transient op and its ctl decks through source stepping. The PFD and sampler keep
-   their earlier sizes.
+   typical and fast, as in attempt 1. The loop bench's fit run at fast again found no op for its
+   loop half: every step failed, the transient op in the bias cell's npn ``xq1``, 5 minutes into
+   the bench. The model bench at fast finished (lock time 1.1 us, sampler decision point 5.2 ps),
+   its pump and sampler decks reaching their op through the transient op and its ctl decks
+   through source stepping. The PFD and sampler keep their earlier sizes.
 
 Random jitter
 -------------
