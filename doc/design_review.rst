@@ -6,7 +6,9 @@ arithmetic. A second reading of the plan added findings 12 to 15, and a review o
 loop, which read every netlist, the benches and a sign-off run, added findings 16 to 19, the
 model testbench of the logic found finding 20, and the loop at the fast corner finding 21. A review
 of the loop at every corner, which read the netlists, the loop and model benches and the sign-off
-run of 652fef5, added findings 22 to 28. Each finding below is a concrete
+run of 652fef5, added findings 22 to 28, and a review of the drawn ring in the loop, which read the
+netlists, benches, model and raw waveforms of the sign-off run of 12d3073, added findings 29 to 34.
+Each finding below is a concrete
 failing case of the plan as it stood, with the fix that the design carries and the test or run that
 covers it. A test that belongs to a part not built yet is listed in ``signoff/pending`` under the key
 given here.
@@ -259,4 +261,66 @@ given here.
        runs its block decks side by side, with the fine sampler run beside the pump run, so its
        rerun under the planted weak-pump fault takes about 6 minutes a corner.
      - ``doc/simulation_time.rst`` from the clean-clone run; ``tests/test_spice_run.py``
-
+   * - 29
+     - Every DAC segment dumped its unit to ``vss``, so its switch node swung by about ``ctl`` at
+       every toggle. At ``ctl`` 0.75 V the 527/528 carry lost 0.45 fC a toggle against 0.49 fC for
+       one LSB held a cycle, so the averaged output fell as the fraction rose and the integral gain
+       reversed over half a code.
+     - high
+     - The dump switches steer into a node held at ``ctl`` by a copy of the pump's dump follower
+       inside the DAC. The row ``dac_carry_step`` holds the smallest averaged step through the
+       modulator's carries to half an LSB a code. It is not met at ``ctl`` 0.85 V, where the
+       ``ctl`` switches' own channel charge is left (``doc/failures.rst``, DAC).
+     - ``idac`` bench at every corner, carries 511/512, 527/528 and 639/640 at ``ctl`` 0.25, 0.55
+       and 0.85 V (pending: ``dac_carry_step``); ``tests/test_idac_bench.py``
+   * - 30
+     - The pump's ``pa``, ``nu`` and ``pu`` are held only by leakage and 10 Gohm shunts in some
+       states, and at -40 C decks with the pump reached their operating point only through
+       ngspice's transient fallback. The PFD and sampler sized for matching met the sampler offset
+       at every corner and were put back for that alone.
+     - high
+     - Holds on the three nodes lost the fast pump bench's op in the bandgap npn, so they were not
+       kept. The cause there was the bias cell's start-up sense, which let go at ``vbg`` 0.56 V
+       while the npn needs 0.78 V at -40 C. With a weak sense the pump bench converges through
+       gmin stepping at every corner. The loop half of the loop bench still finds no op at fast
+       with the matched PFD and sampler, so the cells keep their earlier sizes and the benches keep
+       their retries.
+     - ``pump`` and ``bias`` benches at every corner; ``sampler`` bench, 30 samples at every corner
+       (pending: ``sampler_offset``)
+   * - 31
+     - The sampler bench's nominal offset (-4.00/-3.60/-1.65 ps) and the loop's static phase
+       (-1.05/0.08/0.90 ps) named different decision points.
+     - medium
+     - Both were read at the PFD's ``ref`` and ``div`` pins already. The settling deck drove
+       ``div`` without the ``div_clk`` buffer that ``pll_top`` hangs on that net, so its edge was
+       faster. The settling deck and the model's pump deck now carry it, and the sampler bench
+       drives both kit buffers through 100 ohm.
+     - ``tests/test_pfd_inputs.py`` (the cells on ``ref`` and ``div`` in every bench against
+       ``pll_top``); ``loop`` and ``sampler`` benches at every corner
+   * - 32
+     - The lock-time row is a model figure in acquisition, but the model was compared with the
+       transistors only in tracking, 144 cycles after close.
+     - medium
+     - The loop bench runs the model from the settling run's own state at close in gear 0 and
+       compares the first 100 cycles, held to 20 % by ``model_acquisition``. It is met at typical
+       and missed at slow, where the model's error falls about 0.5 ps a cycle faster over the
+       first edges (``doc/model.rst``).
+     - ``loop`` bench at every corner (pending: ``model_acquisition``);
+       ``tests/test_model_runs.py``, ``tests/test_loop_bench.py``
+   * - 33
+     - The jitter estimate read 6.82 ps at slow with a tail calibration scale and 9.25 ps without
+       it, and the bias noise was added in power although it reaches the tails and the DAC with
+       opposite signs.
+     - high
+     - Not fixed yet. The excess is to be split by device from ``.noise`` at on and off bias
+       points, and the bias path's correlated transfer measured in one transient.
+     - model bench jitter at slow (pending: ``jitter``)
+   * - 34
+     - The quadrature rows under mismatch (6.47/-6.41 deg at 3 sigma) were called out of reach from
+       the unit count alone. A larger swing and equal output runs were not tried, and each n output
+       runs 22 um further than its p output, which gives 1.1/-1.3 deg nominal at typical.
+     - high
+     - Not fixed yet. Equal output runs, a sizing with the ring tails raised 1.3 to 1.5 times and
+       30 samples at typical and slow on the extracted ring are the next attempt.
+     - ``phases`` bench on the extracted ring (pending: ``quadrature_max_mismatch``,
+       ``quadrature_min_mismatch``)
