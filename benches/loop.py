@@ -580,7 +580,8 @@ class Settling:
                 "error": float(errors[after[0]])}
 
     def result(self):
-        """Lock, the settled window's static phase, code, gear and spur, and the step run."""
+        """Lock, the settled window's static phase, code, gear and spur, the step run and the
+        acquisition."""
         log = self.job.result()
         corner, folder = self.corner, self.folder
         data = spice.read_raw(folder / "settling.raw")
@@ -590,6 +591,7 @@ class Settling:
         close = self.close
         reference = measure.clock_edges(t, wave(data, "v(ref)"), level, start=close)
         divided = measure.clock_edges(t, wave(data, "v(div)"), level, start=close - PERIOD / 2)
+        acquisition = acquisition_state(data, close, level, folder / "logic_state.txt", self.band)
         nominal = self.edges[self.steady_edge + STEADY_CYCLES]
         step_edge = int(np.searchsorted(reference, nominal - PERIOD / 2))
         before = reference[:step_edge]
@@ -599,7 +601,7 @@ class Settling:
         times, errors = measure.phase_error(reference, divided)
         result["first_error_ps"] = errors[0] * 1e12
         if not found.locked:
-            return result, None
+            return result, None, acquisition
 
         window = before[-STEADY_CYCLES:]
         result["settle_us"] = (found.settle_time - close) * 1e6
@@ -621,7 +623,7 @@ class Settling:
         except WaveformError as error:
             print(f"settling: no spur window: {error}", file=sys.stderr)
             return result, step_run_state(data, reference, divided, step_edge,
-                                           folder / "logic_state.txt", self.band)
+                                          folder / "logic_state.txt", self.band), acquisition
         periods = int(round((window[-1] - settled) / PERIOD)) + 1
         result["spur_settled_us"] = (settled - close) * 1e6
         result["spur_periods"] = periods
@@ -634,7 +636,7 @@ class Settling:
             print(f"settling: only {periods} periods settled within {SPUR_SETTLED * 1e12:g} ps "
                   f"before the phase step, so the spur is not measured", file=sys.stderr)
         return result, step_run_state(data, reference, divided, step_edge,
-                                           folder / "logic_state.txt", self.band)
+                                      folder / "logic_state.txt", self.band), acquisition
 
 
 def law_frequency(fit, ctl):
@@ -648,33 +650,62 @@ def gear_at(data, when, level):
     return int(sum((np.interp(when, t, wave(data, f"v(gear{i})")) > level) << i for i in range(3)))
 
 
-def step_run_state(data, reference, divided, step_edge, trace, band):
-    """Loop state at the step run's first edge and the phase error at each of its edges.
+def run_state(data, reference, divided, first, count, trace, band):
+    """Loop state at reference edge first and the phase error at each of count edges from it.
 
     The integral path's state is the one traced after the clock edge before the first edge, the
     code the dac held over that cycle, and bb the decision that the logic takes at the first
     edge; ctl and the phase error are the run's own at that edge.
     """
-    first = step_edge - runs.PHASE_STEP_EDGE
     times, errors = measure.phase_error(reference, divided)
-    run_edges = reference[first:first + runs.STEP_RUN_EDGES]
-    if run_edges.size < runs.STEP_RUN_EDGES:
-        raise BenchError("the settling run ends before the step run does")
+    run_edges = reference[first:first + count]
+    if first < 0 or run_edges.size < count:
+        raise BenchError(f"the settling run ends before the {count} edges from edge {first}")
     index = np.searchsorted(times, run_edges)
     if np.any(index >= times.size) or np.any(np.abs(times[index] - run_edges) > 1e-12):
-        raise BenchError("a reference edge of the step run has no divided edge")
+        raise BenchError(f"a reference edge of the {count} from edge {first} has no divided edge")
     start = run_edges[0]
     before = logic_state(trace, start - PERIOD / 2)
     taken = logic_state(trace, start + PERIOD / 2)
     if abs(taken.time - start) > PERIOD / 4 or abs(before.time - (start - PERIOD)) > PERIOD / 4:
         raise BenchError(f"the logic's clocks at {before.time:g} and {taken.time:g} s are not "
-                         f"those of the step run's first edge at {start:g} s and the one before")
+                         f"those of the edge at {start:g} s and the one before")
     t = wave(data, "time")
     state = LoopState(band=band, code=before.code,
                       ctl=float(np.interp(start, t, wave(data, "v(ctl)"))),
                       accumulator=before.accumulator, residue=before.residue, gear=before.gear,
                       last_bb=before.last_bb, phase_error_s=float(errors[index[0]]), bb=taken.bb)
-    return {"state": state, "errors": errors[index]}
+    return {"state": state, "errors": errors[index], "edges": run_edges}
+
+
+def step_run_state(data, reference, divided, step_edge, trace, band):
+    """Loop state at the step run's first edge and the phase error at each of its edges."""
+    return run_state(data, reference, divided, step_edge - runs.PHASE_STEP_EDGE,
+                     runs.STEP_RUN_EDGES, trace, band)
+
+
+def acquisition_state(data, close, level, trace, band):
+    """The settling run at close and its phase error at each reference edge of the acquisition.
+
+    At close the integral path holds the preset at gear 0, ctl has been free since the preset
+    switch opened, and the divided clock is still on its grid, so its error is that of the last
+    reference edge before close. The edges run from the first one after close, one more than the
+    compared cycles, so that their periods are known.
+    """
+    t = wave(data, "time")
+    if not t[0] <= close <= t[-1]:
+        raise BenchError("the settling run's waveform does not hold close")
+    reference = measure.clock_edges(t, wave(data, "v(ref)"), level, start=close - PERIOD)
+    divided = measure.clock_edges(t, wave(data, "v(div)"), level, start=close - 1.5 * PERIOD)
+    if not reference[0] < close < reference[1]:
+        raise BenchError("the settling run has no reference edge in the period before close")
+    found = run_state(data, reference, divided, 1, runs.ACQUISITION_CYCLES + 1, trace, band)
+    times, errors = measure.phase_error(reference, divided)
+    if abs(times[0] - reference[0]) > 1e-12:
+        raise BenchError("the reference edge before close has no divided edge")
+    found.update(close=close, close_ctl=float(np.interp(close, t, wave(data, "v(ctl)"))),
+                 close_error=float(errors[0]))
+    return found
 
 
 def step_errors(params, measured):
@@ -708,6 +739,38 @@ def model_params(corner, fit, band, loop_side):
     return LoopParams(corner=corner["name"], reference_hz=REFERENCE, n=N, ctl_mid=MID_CTL,
                       ln_f_band=bands, ln_slope=float(fit["slope"]), ln_curve=float(fit["curve"]),
                       divider_delay_s=0.0, **loop_side)
+
+
+def acquisition_errors(params, measured):
+    """Model against the settling run over the first cycles after close, from its state there.
+
+    The model starts at close from the settling run's ctl and phase error there and the traced
+    integral path at gear 0, reaches the first reference edge on its own, and runs on the
+    settling run's reference periods. Both settle times are the first edge after which the error
+    stays within runs.SETTLE_BOUND_S of the measured sampler threshold, from close.
+    """
+    cycles = runs.ACQUISITION_CYCLES
+    edges = np.asarray(measured["edges"], dtype=float)
+    errors = np.asarray(measured["errors"], dtype=float)
+    if edges.size != cycles + 1 or errors.size != cycles + 1:
+        raise ValueError(f"the acquisition needs {cycles + 1} edges after close")
+    close = measured["close"]
+    start = runs.acquisition_start(params, measured["state"], measured["close_ctl"],
+                                   measured["close_error"], edges[0] - close)
+    model = runs.acquisition_run(params, start, np.diff(edges))
+    found = {"acquisition_error_pct": runs.response_error_pct(model, errors[:cycles]),
+             "acquisition_peak_ps": float(np.max(np.abs(errors[:cycles]))) * 1e12,
+             "acquisition_model_peak_ps": float(np.max(np.abs(model))) * 1e12,
+             "acquisition_first_ps": errors[0] * 1e12,
+             "acquisition_model_first_ps": model[0] * 1e12}
+    for name, run_errors in (("settle", errors[:cycles]), ("model_settle", model)):
+        edge = runs.settle_edge(run_errors, params.sampler_offset_s)
+        if edge is None:
+            print(f"acquisition: the {name.replace('_', ' ')} run does not settle within "
+                  f"{runs.SETTLE_BOUND_S * 1e12:g} ps in {cycles} cycles", file=sys.stderr)
+        else:
+            found[f"acquisition_{name}_ns"] = (edges[edge] - close) * 1e9
+    return found
 
 
 # transistor run
@@ -852,15 +915,16 @@ def main():
                        transistor_first_edge_late_ps=printed["late"] * 1e12,
                        transistor_op_halves=halves)
 
-        found, step_run = settling.result()
+        found, step_run, acquisition = settling.result()
         figures.update({f"settling_{name}": value for name, value in found.items()})
         figures["settling_seconds_per_step"] = found["seconds"] / found["steps"]
         side, side_seconds = side_job.result()
         figures.update({f"spice_{name}_s": value for name, value in side_seconds.items()})
 
-    # the model of the settling run, against it on the two steps
+    # the model of the settling run, against it in acquisition and on the two steps
     params = model_params(corner, fit, band, side)
     params.dump(root / "loop_params.json")
+    figures.update(acquisition_errors(params, acquisition))
     if step_run:
         figures.update(step_errors(params, step_run))
 

@@ -1,9 +1,11 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 
-from model.integral import dac_code, dac_ctl
+from model.integral import dac_code, dac_ctl, dac_current
 from model.loop import ClosedLoop, LoopState, simulate
+from model.pump import ControlNode
 from model.ring import Ring
 
 # lock
@@ -23,6 +25,11 @@ PHASE_WINDOW = 16
 FREQUENCY_STEP_EDGE = 40
 FREQUENCY_WINDOW = 80
 STEP_RUN_EDGES = FREQUENCY_STEP_EDGE + FREQUENCY_WINDOW
+
+# acquisition from a preset phase error, against the settling run
+ACQUISITION_CYCLES = 100
+SETTLE_BOUND_S = 2e-12
+SETTLED_CYCLES = 16
 
 # temperature ramp after lock
 RAMP_K_PER_CYCLE = 1e-3
@@ -166,6 +173,41 @@ def phase_step_response(params, state):
 def frequency_step_response(params, state):
     """Phase error (s) per reference cycle over FREQUENCY_WINDOW from the frequency step."""
     return step_run(params, state)[FREQUENCY_STEP_EDGE:STEP_RUN_EDGES]
+
+
+def acquisition_start(params, state, ctl, error_s, lead_s):
+    """State at the first reference edge after close, lead_s after it.
+
+    At close the divided clock is error_s late on the reference and ctl stands at ctl. No edge
+    comes before the first reference edge, so ctl relaxes towards the DAC's level and the ring
+    runs free from it, and its phase gained over n times the reference moves the divided edge.
+    The integral path, code and decision come from state.
+    """
+    if not 0 < lead_s < 1 / params.reference_hz:
+        raise ValueError("the first reference edge must come within a period after close")
+    node = ControlNode(params)
+    current = dac_current(params, state.code)
+    target = params.n * params.reference_hz
+    gained = Ring(params).advance(state.band, node, ctl, current, lead_s)
+    moved = (gained - target * lead_s) / target
+    return replace(state, ctl=float(node.voltage(ctl, current, lead_s)),
+                   phase_error_s=error_s - moved)
+
+
+def acquisition_run(params, state, periods):
+    """Phase error at each reference edge from state, the integral path not yet primed, as after
+    close. periods gives the reference period after each edge."""
+    periods = np.asarray(periods, dtype=float)
+    if periods.ndim != 1 or periods.size == 0 or not np.all(periods > 0):
+        raise ValueError("an acquisition run needs one positive period for each edge")
+    loop = ClosedLoop(params, state)
+    return loop.run(periods.size, periods=periods).phase_error_s
+
+
+def settle_edge(errors, offset_s, bound=SETTLE_BOUND_S, cycles=SETTLED_CYCLES):
+    """First edge after which the error stays within bound of offset_s, None where that leaves
+    fewer than cycles edges."""
+    return lock_edge(np.asarray(errors, dtype=float) - offset_s, bound, cycles)
 
 
 def drift_run(params, state, direction, rate=RAMP_K_PER_CYCLE, limit=RAMP_LIMIT_K):

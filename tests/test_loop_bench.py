@@ -218,6 +218,140 @@ def test_step_errors_refuse_a_short_run():
         loop.step_errors(params, {"state": state, "errors": errors[:-10]})
 
 
+# acquisition from close, against the model
+
+CLOSE = loop.SETTLE_EDGE + 5e-9
+CLOSE_ERROR = 200e-12
+
+
+def clock(edges, grid):
+    """A 1.2 V clock rising 1 ps either side of each edge and falling half a period later."""
+    times, levels = [0.0], [0.0]
+    for edge in edges:
+        for at, level in ((-1e-12, 0.0), (1e-12, 1.2), (loop.PERIOD / 2 - 1e-12, 1.2),
+                          (loop.PERIOD / 2 + 1e-12, 0.0)):
+            times.append(edge + at)
+            levels.append(level)
+    return np.interp(grid, times, levels)
+
+
+def acquisition_case(tmp_path, scale=1.0, after=None, drop=None, before_close=True):
+    """A settling run from close whose errors are the model's own run from its state there,
+    times scale, with a logic trace at gear 0 and ctl rising 1 mV a microsecond from the DAC's
+    level."""
+    params = fast_params()
+    band, _, code = loop.runs.lock_point(params)
+    level = params.dac_offset_v + params.dac_step_v * code
+    after = loop.runs.ACQUISITION_CYCLES + 1 if after is None else after
+    first = (loop.SETTLE_EDGE / loop.PERIOD) % 1 * loop.PERIOD - CLOSE_ERROR
+    reference = first + loop.PERIOD * np.arange(3 + after)
+    closing = int(np.searchsorted(reference, CLOSE))
+
+    state = loop.LoopState(band=band, code=code, ctl=0.0, accumulator=code << 6, residue=0,
+                           gear=0, last_bb=(closing - 1) % 2, bb=(closing + 1) % 2)
+    close_ctl = level + 1e3 * CLOSE
+    start = loop.runs.acquisition_start(params, state, close_ctl, CLOSE_ERROR,
+                                        reference[closing] - CLOSE)
+    model = loop.runs.acquisition_run(params, start, np.full(after, loop.PERIOD))
+    divided = np.concatenate([reference[:closing] + CLOSE_ERROR,
+                              reference[closing:] + scale * model])
+    if drop is not None:
+        divided = np.delete(divided, drop)
+    if not before_close:
+        reference, divided = reference[closing:], divided[closing:]
+
+    lines = [f"{(edge + 35e-12) * 1e9:.4f} {code << 6} 0 0 {k % 2} {code} {(k + 1) % 2}"
+             for k, edge in enumerate(reference)]
+    trace = tmp_path / "logic_state.txt"
+    trace.write_text("\n".join(lines) + "\n")
+    corners = np.concatenate([edges + at for edges in (reference, divided)
+                              for at in (-1e-12, 1e-12, loop.PERIOD / 2 - 1e-12,
+                                         loop.PERIOD / 2 + 1e-12)])
+    grid = np.unique(np.concatenate([[0.0, reference[-1] + loop.PERIOD], corners]))
+    data = {"time": grid, "v(ref)": clock(reference, grid), "v(div)": clock(divided, grid),
+            "v(ctl)": level + 1e3 * grid}
+    return params, data, trace, state, model
+
+
+def fast_params():
+    return loop.LoopParams.load(Path(__file__).parent / "cases/loop_params_fast.json")
+
+
+def test_acquisition_state_is_the_run_at_close(tmp_path):
+    params, data, trace, state, model = acquisition_case(tmp_path)
+    found = loop.acquisition_state(data, CLOSE, 0.6, trace, state.band)
+    assert found["close"] == CLOSE
+    level = params.dac_offset_v + params.dac_step_v * state.code
+    assert found["close_ctl"] == pytest.approx(level + 1e3 * CLOSE, abs=1e-9)
+    assert found["close_error"] == pytest.approx(CLOSE_ERROR, abs=1e-15)
+    assert found["edges"].size == loop.runs.ACQUISITION_CYCLES + 1
+    assert CLOSE < found["edges"][0] < CLOSE + loop.PERIOD
+    assert np.allclose(found["errors"], model, atol=1e-15)
+    taken = found["state"]
+    assert (taken.band, taken.code, taken.accumulator, taken.residue, taken.gear,
+            taken.last_bb, taken.bb) == (state.band, state.code, state.accumulator, 0, 0,
+                                         state.last_bb, state.bb)
+
+
+def test_acquisition_errors_of_the_model_against_itself(tmp_path):
+    params, data, trace, state, model = acquisition_case(tmp_path)
+    found = loop.acquisition_errors(params, loop.acquisition_state(data, CLOSE, 0.6, trace,
+                                                                   state.band))
+    assert found["acquisition_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert found.get("acquisition_settle_ns") == found.get("acquisition_model_settle_ns")
+    assert found["acquisition_peak_ps"] == pytest.approx(found["acquisition_model_peak_ps"])
+    assert found["acquisition_first_ps"] == pytest.approx(model[0] * 1e12, abs=1e-3)
+    assert 100e-12 < model[0] < CLOSE_ERROR
+
+
+@pytest.mark.parametrize("scale, error", [(2.0, 50.0), (0.5, 100.0), (-1.0, 200.0)])
+def test_acquisition_errors_see_a_scaled_or_swapped_response(tmp_path, scale, error):
+    params, data, trace, state, _ = acquisition_case(tmp_path, scale=scale)
+    found = loop.acquisition_errors(params, loop.acquisition_state(data, CLOSE, 0.6, trace,
+                                                                   state.band))
+    assert found["acquisition_error_pct"] == pytest.approx(error, rel=1e-6)
+
+
+def test_acquisition_settle_time_from_close(tmp_path):
+    # a quarter of the model's error stays within 2 ps from the last edge where the model's
+    # exceeds 8 ps, and the first edge comes 4.8 ns after close
+    params, data, trace, state, model = acquisition_case(tmp_path, scale=0.25)
+    found = loop.acquisition_errors(params, loop.acquisition_state(data, CLOSE, 0.6, trace,
+                                                                   state.band))
+    compared = model[:loop.runs.ACQUISITION_CYCLES] - params.sampler_offset_s
+    edge = np.flatnonzero(np.abs(compared) > 8e-12)[-1] + 1
+    assert 10 < edge < loop.runs.ACQUISITION_CYCLES - loop.runs.SETTLED_CYCLES
+    assert found["acquisition_settle_ns"] == pytest.approx(4.8 + 10 * edge, abs=1e-6)
+    assert found["acquisition_peak_ps"] == pytest.approx(
+        found["acquisition_model_peak_ps"] / 4, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", [{"after": loop.runs.ACQUISITION_CYCLES}, {"drop": 40},
+                                  {"drop": 3}, {"before_close": False}])
+def test_acquisition_state_refuses_a_short_or_broken_run(tmp_path, case):
+    params, data, trace, state, _ = acquisition_case(tmp_path, **case)
+    with pytest.raises(loop.BenchError):
+        loop.acquisition_state(data, CLOSE, 0.6, trace, state.band)
+
+
+def test_acquisition_state_needs_close_in_the_run(tmp_path):
+    params, data, trace, state, _ = acquisition_case(tmp_path)
+    with pytest.raises(loop.BenchError):
+        loop.acquisition_state(data, data["time"][-1] + 1e-9, 0.6, trace, state.band)
+    lines = trace.read_text().splitlines()
+    trace.write_text("\n".join(lines[:2] + lines[3:]) + "\n")
+    with pytest.raises(loop.BenchError):
+        loop.acquisition_state(data, CLOSE, 0.6, trace, state.band)
+
+
+def test_acquisition_errors_refuse_a_short_comparison(tmp_path):
+    params, data, trace, state, _ = acquisition_case(tmp_path)
+    found = loop.acquisition_state(data, CLOSE, 0.6, trace, state.band)
+    found.update(edges=found["edges"][:-1], errors=found["errors"][:-1])
+    with pytest.raises(ValueError):
+        loop.acquisition_errors(params, found)
+
+
 # logic state traced by the settling run
 
 TRACE = """5.0000 32768 0 0 0 X 1

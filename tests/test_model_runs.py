@@ -167,6 +167,73 @@ def test_response_error_refuses_bad_input(model, measured):
         runs.response_error_pct(model, measured)
 
 
+# acquisition from close
+
+def acquisition_state(params):
+    band, _, code = runs.lock_point(params)
+    return LoopState(band=band, code=code, ctl=0.0, accumulator=code << 6, gear=0, bb=0)
+
+
+@pytest.mark.parametrize("lead", [2e-9, 4.8e-9])
+def test_acquisition_start_runs_the_ring_free_until_the_first_edge(lead):
+    # the ring runs 0.2 % fast at the DAC's own level, so the divided edge comes 0.2 % of the lead
+    # earlier, and a ctl above that level relaxes towards it with the node's time constant
+    params = plain()
+    state = acquisition_state(params)
+    level = dac_ctl(params, state.code)
+    fast = replace(params, ln_f_band=[value - params.ln_slope * (level - params.ctl_mid)
+                                      + math.log(1.002) for value in params.ln_f_band])
+    start = runs.acquisition_start(fast, state, level, 200e-12, lead)
+    assert start.phase_error_s == pytest.approx(200e-12 - 0.002 * lead, abs=1e-15)
+    assert start.ctl == pytest.approx(level, abs=1e-12)
+    assert (start.code, start.gear, start.accumulator, start.bb) == \
+        (state.code, 0, state.accumulator, 0)
+
+    tau = params.r_filter_ohm * (params.c_filter_f + params.c_ctl_f)
+    raised = runs.acquisition_start(fast, state, level + 0.01, 200e-12, lead)
+    assert raised.ctl == pytest.approx(level + 0.01 * math.exp(-lead / tau), abs=1e-12)
+    assert raised.phase_error_s > start.phase_error_s
+
+
+@pytest.mark.parametrize("lead", [0.0, -1e-9, PERIOD])
+def test_acquisition_start_needs_an_edge_within_a_period(lead):
+    params = plain()
+    with pytest.raises(ValueError):
+        runs.acquisition_start(params, acquisition_state(params), 0.55, 200e-12, lead)
+
+
+def test_acquisition_run_corrects_a_late_start_at_its_own_edge():
+    params = fast()
+    state = acquisition_state(params)
+    late = replace(state, ctl=dac_ctl(params, state.code), phase_error_s=200e-12)
+    early = replace(late, phase_error_s=-200e-12)
+    late_errors = runs.acquisition_run(params, late, np.full(runs.ACQUISITION_CYCLES, PERIOD))
+    early_errors = runs.acquisition_run(params, early, np.full(runs.ACQUISITION_CYCLES, PERIOD))
+    assert late_errors.size == runs.ACQUISITION_CYCLES
+    assert 150e-12 < late_errors[0] < 200e-12
+    assert early_errors[0] == pytest.approx(-200e-12, abs=1e-15)
+    assert late_errors[1] < late_errors[0] and early_errors[1] > early_errors[0]
+    for errors in (late_errors, early_errors):
+        assert runs.settle_edge(errors, params.sampler_offset_s, bound=10e-12) is not None
+
+
+@pytest.mark.parametrize("periods", [[], [PERIOD, 0.0], [[PERIOD, PERIOD]], [PERIOD, np.nan]])
+def test_acquisition_run_refuses_bad_periods(periods):
+    params = fast()
+    state = replace(acquisition_state(params), ctl=0.55, phase_error_s=100e-12)
+    with pytest.raises(ValueError):
+        runs.acquisition_run(params, state, periods)
+
+
+def test_settle_edge_about_the_offset():
+    errors = np.array([175, -131, 48, -35, 12, 2.8, -0.6, 1.5] + [0.8, -0.5] * 10) * 1e-12
+    assert runs.settle_edge(errors, 0.0) == 6
+    assert runs.settle_edge(errors, 1e-12) == 5
+    assert runs.settle_edge(errors, -1e-12) == 8
+    assert runs.settle_edge(errors[:20], 0.0) is None
+    assert runs.settle_edge(errors[:12], 0.0, cycles=4) == 6
+
+
 # temperature
 
 def near_rail(code):
