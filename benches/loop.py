@@ -63,6 +63,10 @@ SETTLE_MAX_STEP = 250e-12
 # reference edge of the step run bound the step wherever its divided edges fall
 COMB_HALF_WIDTH = 150e-12
 COMB_SPACING = 10e-12
+# in acquisition the divided edge lies up to 200 ps from the reference edge, and one that led it
+# by 50 to 130 ps moved by up to 34 ps under a 96 ps step at typical, so the cycles compared with
+# the model carry a wider comb
+ACQUISITION_COMB_HALF_WIDTH = 300e-12
 
 # the integral path reaches its tracking gear 77 to 102 cycles after close (settling runs at fast
 # and slow), so the settled window holds the 32 cycles from STEADY_FROM, and the model's step run
@@ -497,10 +501,10 @@ def reference_edges(first, close):
     return np.concatenate((grid[:start], steps)), start
 
 
-def comb(edges):
-    """The settling run's time-step comb over the step run's reference edges."""
+def comb(edges, half_width=COMB_HALF_WIDTH):
+    """The settling run's time-step comb over reference edges."""
     try:
-        return spice.breakpoint_comb(edges, COMB_HALF_WIDTH, COMB_HALF_WIDTH, COMB_SPACING)
+        return spice.breakpoint_comb(edges, half_width, half_width, COMB_SPACING)
     except ValueError as error:
         raise BenchError(str(error)) from error
 
@@ -525,9 +529,14 @@ class Settling:
         folder.mkdir(parents=True, exist_ok=True)
         for name in ("capture.raw", "capture.done", "logic_state.txt"):
             (folder / name).unlink(missing_ok=True)
+        closing = int(np.searchsorted(edges, close))
+        acquiring = comb(edges[closing:closing + runs.ACQUISITION_CYCLES],
+                         ACQUISITION_COMB_HALF_WIDTH)
         (folder / "reference.inc").write_text(
             f"vref_steps ref_steps 0 {clock_pwl(edges, PERIOD, corner['vddl'])}\n"
-            f"vcomb comb 0 {comb(edges[start:])}\nrcomb comb 0 1k\n")
+            f"vcomb comb 0 {comb(edges[start:])}\nrcomb comb 0 1k\n"
+            f"vcomb_acquisition comb_acquisition 0 {acquiring}\n"
+            f"rcomb_acquisition comb_acquisition 0 1k\n")
         compile_logic(folder, code)
         csparams = {"t_step": STEP, "t_stop": edges[-1] + PERIOD / 2, "t_max": SETTLE_MAX_STEP,
                     "release": SETTLE_EDGE + 4e-9, "close": close, "t_capture": self.capture}
@@ -746,8 +755,9 @@ def acquisition_errors(params, measured):
 
     The model starts at close from the settling run's ctl and phase error there and the traced
     integral path at gear 0, reaches the first reference edge on its own, and runs on the
-    settling run's reference periods. Both settle times are the first edge after which the error
-    stays within runs.SETTLE_BOUND_S of the measured sampler threshold, from close.
+    settling run's reference periods. Both settle times run from close to the edge where the
+    model's lock time would end, the first edge after which the error stays within the lock
+    bound of the measured sampler threshold for 32 cycles or more.
     """
     cycles = runs.ACQUISITION_CYCLES
     edges = np.asarray(measured["edges"], dtype=float)
@@ -764,10 +774,10 @@ def acquisition_errors(params, measured):
              "acquisition_first_ps": errors[0] * 1e12,
              "acquisition_model_first_ps": model[0] * 1e12}
     for name, run_errors in (("settle", errors[:cycles]), ("model_settle", model)):
-        edge = runs.settle_edge(run_errors, params.sampler_offset_s)
+        edge = runs.lock_edge(run_errors - params.sampler_offset_s)
         if edge is None:
-            print(f"acquisition: the {name.replace('_', ' ')} run does not settle within "
-                  f"{runs.SETTLE_BOUND_S * 1e12:g} ps in {cycles} cycles", file=sys.stderr)
+            print(f"acquisition: the {name.replace('_', ' ')} run does not lock within "
+                  f"{cycles} cycles", file=sys.stderr)
         else:
             found[f"acquisition_{name}_ns"] = (edges[edge] - close) * 1e9
     return found

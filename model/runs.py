@@ -28,8 +28,6 @@ STEP_RUN_EDGES = FREQUENCY_STEP_EDGE + FREQUENCY_WINDOW
 
 # acquisition from a preset phase error, against the settling run
 ACQUISITION_CYCLES = 100
-SETTLE_BOUND_S = 2e-12
-SETTLED_CYCLES = 16
 
 # temperature ramp after lock
 RAMP_K_PER_CYCLE = 1e-3
@@ -202,12 +200,6 @@ def acquisition_run(params, state, periods):
         raise ValueError("an acquisition run needs one positive period for each edge")
     loop = ClosedLoop(params, state)
     return loop.run(periods.size, periods=periods).phase_error_s
-
-
-def settle_edge(errors, offset_s, bound=SETTLE_BOUND_S, cycles=SETTLED_CYCLES):
-    """First edge after which the error stays within bound of offset_s, None where that leaves
-    fewer than cycles edges."""
-    return lock_edge(np.asarray(errors, dtype=float) - offset_s, bound, cycles)
 
 
 def drift_run(params, state, direction, rate=RAMP_K_PER_CYCLE, limit=RAMP_LIMIT_K):

@@ -298,7 +298,7 @@ def test_acquisition_errors_of_the_model_against_itself(tmp_path):
     found = loop.acquisition_errors(params, loop.acquisition_state(data, CLOSE, 0.6, trace,
                                                                    state.band))
     assert found["acquisition_error_pct"] == pytest.approx(0, abs=1e-6)
-    assert found.get("acquisition_settle_ns") == found.get("acquisition_model_settle_ns")
+    assert found["acquisition_settle_ns"] == pytest.approx(found["acquisition_model_settle_ns"])
     assert found["acquisition_peak_ps"] == pytest.approx(found["acquisition_model_peak_ps"])
     assert found["acquisition_first_ps"] == pytest.approx(model[0] * 1e12, abs=1e-3)
     assert 100e-12 < model[0] < CLOSE_ERROR
@@ -313,14 +313,14 @@ def test_acquisition_errors_see_a_scaled_or_swapped_response(tmp_path, scale, er
 
 
 def test_acquisition_settle_time_from_close(tmp_path):
-    # a quarter of the model's error stays within 2 ps from the last edge where the model's
-    # exceeds 8 ps, and the first edge comes 4.8 ns after close
+    # a quarter of the model's error stays within the 10 ps lock bound from the last edge where
+    # the model's exceeds 40 ps, and the first edge comes 4.8 ns after close
     params, data, trace, state, model = acquisition_case(tmp_path, scale=0.25)
     found = loop.acquisition_errors(params, loop.acquisition_state(data, CLOSE, 0.6, trace,
                                                                    state.band))
     compared = model[:loop.runs.ACQUISITION_CYCLES] - params.sampler_offset_s
-    edge = np.flatnonzero(np.abs(compared) > 8e-12)[-1] + 1
-    assert 10 < edge < loop.runs.ACQUISITION_CYCLES - loop.runs.SETTLED_CYCLES
+    edge = np.flatnonzero(np.abs(compared) > 40e-12)[-1] + 1
+    assert 10 < edge < loop.runs.ACQUISITION_CYCLES - loop.runs.LOCK_CYCLES
     assert found["acquisition_settle_ns"] == pytest.approx(4.8 + 10 * edge, abs=1e-6)
     assert found["acquisition_peak_ps"] == pytest.approx(
         found["acquisition_model_peak_ps"] / 4, rel=1e-6)

@@ -214,7 +214,7 @@ def test_acquisition_run_corrects_a_late_start_at_its_own_edge():
     assert early_errors[0] == pytest.approx(-200e-12, abs=1e-15)
     assert late_errors[1] < late_errors[0] and early_errors[1] > early_errors[0]
     for errors in (late_errors, early_errors):
-        assert runs.settle_edge(errors, params.sampler_offset_s, bound=10e-12) is not None
+        assert runs.lock_edge(errors - params.sampler_offset_s) is not None
 
 
 @pytest.mark.parametrize("periods", [[], [PERIOD, 0.0], [[PERIOD, PERIOD]], [PERIOD, np.nan]])
@@ -223,15 +223,6 @@ def test_acquisition_run_refuses_bad_periods(periods):
     state = replace(acquisition_state(params), ctl=0.55, phase_error_s=100e-12)
     with pytest.raises(ValueError):
         runs.acquisition_run(params, state, periods)
-
-
-def test_settle_edge_about_the_offset():
-    errors = np.array([175, -131, 48, -35, 12, 2.8, -0.6, 1.5] + [0.8, -0.5] * 10) * 1e-12
-    assert runs.settle_edge(errors, 0.0) == 6
-    assert runs.settle_edge(errors, 1e-12) == 5
-    assert runs.settle_edge(errors, -1e-12) == 8
-    assert runs.settle_edge(errors[:20], 0.0) is None
-    assert runs.settle_edge(errors[:12], 0.0, cycles=4) == 6
 
 
 # temperature
