@@ -577,6 +577,18 @@ Model and settling run at different points of the limit cycle
    30 points at each corner. At fast the model's response peaks at 17.7 ps against 23.4 ps, and no
    single parameter closed that gap while keeping the phase step.
 
+Divided edge moved by the time step in acquisition
+   The first comparison of the model with the settling run's acquisition read 24.3 % in the typical
+   loop bench run of 7eb76ec. The model followed the run's phase node within a few picoseconds,
+   but the divided edges that led the reference by 50 to 130 ps came up to 34 ps early against
+   that node, under a time step of 96 ps with no PWL corner near them. The pump pulses followed
+   the early edges, about 0.5 to 0.8 fC more charge each, so against the phase node alone the
+   model still read 22.9 %. A second comb, with corners every 10 ps within 300 ps of each of the
+   first 100 reference edges after close, now bounds the step there. The typical run of ebc99b5
+   then read 5.8 %, with the model unchanged, and took 24,192 more steps (31 %) and 99 s more in
+   its settling run. The step rows start from a later state of the same run, which moved with it:
+   the phase step read 10.7 % against 8.5 % and the frequency step 26.7 % against 23.3 %.
+
 A stop condition fired again after resume
    ngspice's ``stop when`` stays armed after ``resume``, so a deck that writes its waveforms at the
    capture and resumes stops again at the next time point. The settling deck deletes the condition

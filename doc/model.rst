@@ -188,6 +188,11 @@ Interfaces
      - phase error per reference cycle after the steps, from a ``LoopState``
    * - ``model.runs.response_error_pct(model, measured)``
      - error between two step responses
+   * - ``model.runs.acquisition_start(params, state, ctl, error_s, lead_s)``
+     - the state at the first reference edge ``lead_s`` after close, from ``ctl`` and the phase
+       error at close
+   * - ``model.runs.acquisition_run(params, state, periods)``
+     - phase error per reference cycle from that state, one cycle for each period
    * - ``model.runs.drift_tolerance_k(params)``
      - temperature change that lock tolerates
    * - ``python3 -m model PARAMS.json``
@@ -295,6 +300,57 @@ code by about 2.6 LSB. 8e-4 is the largest step after which the error of every s
 within the lock bound before the end of ``FREQUENCY_WINDOW``. It returns by cycle 51 with the
 parameters above, and by cycle 69 with the block parameters measured at slow on the sign-off
 netlist and the same overrun and memory. After a step of 9e-4 the slow runs did not all return.
+
+Acquisition
+-----------
+
+The lock-time figure is taken in acquisition, at gear 0 and with phase errors of a large part of a
+period, while the step responses are compared in tracking. The loop bench therefore also compares
+the model with the settling run over the first ``ACQUISITION_CYCLES`` (100) reference cycles after
+the loop closes. The settling run holds the divided clock on its grid until close, with the
+reference 200 ps ahead of it, and the integral path loaded with the preset code at gear 0.
+
+The model starts at close from the settling run's own state there: the band and code, ``ctl`` at
+close, the phase error of the last reference edge before close, and the integral path that the
+logic traced after the clock before the first edge (``acquisition_state`` in
+``benches/loop.py``). No edge comes before the first reference edge, so
+``runs.acquisition_start`` lets ``ctl`` relax towards the DAC's level and moves the divided edge
+by the phase the ring gains over that time. ``runs.acquisition_run`` then runs the loop on the
+settling run's reference periods, the integral path not yet primed, as the logic is after close.
+Both phase errors are compared by ``response_error_pct``, without a baseline, because the settled
+offset is a few picoseconds against a response of 170 ps. The lock edge of each run is also
+printed, by the lock measure of the lock time (within 10 ps of ``sampler_offset_s`` for 32 cycles
+or more of the 100). Edges are counted from the first one after close, edge 0.
+
+The loop bench at typical (run of ebc99b5, extracted ring and the schematics of the other cells)
+gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Settling run
+     - Model
+   * - error at the first edge after close
+     - 167.6 ps
+     - 167.6 ps
+   * - trough (edge)
+     - -132.3 ps (9)
+     - -132.5 ps (9)
+   * - second peak (edge)
+     - 47.8 ps (22)
+     - 49.3 ps (21)
+   * - lock edge after close
+     - 474.9 ns
+     - 504.9 ns
+   * - error over 100 cycles (``acquisition_error_pct``)
+     - 5.8 %
+     -
+
+The comparison is sensitive to the cycle at which the sampler first reverses after the trough.
+Run against the same settling run, the model reads 22 % with its DAC offset 20 uV (0.03 LSB) lower,
+where that reversal comes one cycle later, and 25 % or 70 % with both pump currents 5 % or 10 %
+lower.
 
 Temperature drift
 -----------------

@@ -119,7 +119,9 @@ settling run at fast, 19.8 minutes.
 The settling run takes about 260 steps a reference cycle against 1,600 for the whole deck, and each
 step costs half as much as a whole-deck step, because the DAC, sampler, PFD, bias and kit buffers
 hold about three quarters of the devices. The time-step comb of the step run adds about 130 steps to
-each of its cycles. Each deck also solves its operating point first, which takes 20 to 90 s, and
+each of its cycles. A wider comb over the first 100 cycles after close, which the model's
+acquisition is compared with, added 24,192 steps and 99 s to the typical settling run of ebc99b5
+against that of 7eb76ec. Each deck also solves its operating point first, which takes 20 to 90 s, and
 the transistor run's is taken while the settling run runs up to its capture.
 
 The settling run carries the model's step run after the loop has settled: 144 cycles after the
