@@ -589,6 +589,17 @@ Divided edge moved by the time step in acquisition
    its settling run. The step rows start from a later state of the same run, which moved with it:
    the phase step read 10.7 % against 8.5 % and the frequency step 26.7 % against 23.3 %.
 
+Model's first reversal one cycle early at slow
+   The loop bench at slow on the code of ebc99b5 read 38.1 % on the acquisition, against 5.8 % at
+   typical. The model's error fell about 0.5 ps a cycle faster than the settling run's over the
+   first four edges after close and stood at -0.4 ps at edge 4, where the run's stood at +1.7 ps.
+   The sampler's threshold after a 0 lies at 0.47 ps there, so the model reversed one cycle early,
+   its code stopped 4 LSB higher and its trough reached -133.1 ps against -167.5 ps. ``ctl`` in the
+   model sat up to 0.1 mV below the run's over those cycles, which is the size of the gap, and a
+   DAC offset 90 uV higher brought the model to 2.3 %. A delay of the DAC's current step after the
+   code changes, which the model takes at the reference edge, would give that sign while the code
+   falls by 4 LSB a cycle, but it has not been measured. The model is not changed yet.
+
 A stop condition fired again after resume
    ngspice's ``stop when`` stays armed after ``resume``, so a deck that writes its waveforms at the
    capture and resumes stops again at the next time point. The settling deck deletes the condition

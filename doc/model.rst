@@ -322,35 +322,51 @@ offset is a few picoseconds against a response of 170 ps. The lock edge of each 
 printed, by the lock measure of the lock time (within 10 ps of ``sampler_offset_s`` for 32 cycles
 or more of the 100). Edges are counted from the first one after close, edge 0.
 
-The loop bench at typical (run of ebc99b5, extracted ring and the schematics of the other cells)
-gives:
+The loop bench on the code of ebc99b5 (extracted ring and the schematics of the other cells) gives
+the figures below at typical and slow. Fast was not run.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Settling run
-     - Model
+     - Typical, settling run
+     - Typical, model
+     - Slow, settling run
+     - Slow, model
    * - error at the first edge after close
      - 167.6 ps
      - 167.6 ps
+     - 165.0 ps
+     - 165.2 ps
    * - trough (edge)
      - -132.3 ps (9)
      - -132.5 ps (9)
+     - -167.5 ps (10)
+     - -133.1 ps (9)
    * - second peak (edge)
      - 47.8 ps (22)
      - 49.3 ps (21)
+     - 58.7 ps (26)
+     - 57.6 ps (23)
    * - lock edge after close
      - 474.9 ns
      - 504.9 ns
+     - 574.9 ns
+     - 534.9 ns
    * - error over 100 cycles (``acquisition_error_pct``)
      - 5.8 %
      -
+     - 38.1 %
+     -
 
-The comparison is sensitive to the cycle at which the sampler first reverses after the trough.
-Run against the same settling run, the model reads 22 % with its DAC offset 20 uV (0.03 LSB) lower,
-where that reversal comes one cycle later, and 25 % or 70 % with both pump currents 5 % or 10 %
-lower.
+The comparison turns on the cycle at which the sampler first reverses, at the zero crossing before
+the trough and again after it. Run against the typical settling run, the model reads 22 % with its
+DAC offset 20 uV (0.03 LSB) lower, where the reversal after the trough comes one cycle later, and
+25 % or 70 % with both pump currents 5 % or 10 % lower. At slow the settling run's error at edge 4
+was +1.7 ps and the model's -0.4 ps, either side of the 0.47 ps threshold after a 0, so the
+transistor loop stepped its code down once more and went 34 ps deeper. The model gains about
+0.5 ps a cycle on the settling run over edges 1 to 4, and with its DAC offset 90 uV higher it
+reads 2.3 % at slow. The cause of that half picosecond is not found yet (``doc/failures.rst``).
 
 Temperature drift
 -----------------
