@@ -598,7 +598,10 @@ Model's first reversal one cycle early at slow
    model sat up to 0.1 mV below the run's over those cycles, which is the size of the gap, and a
    DAC offset 90 uV higher brought the model to 2.3 %. A delay of the DAC's current step after the
    code changes, which the model takes at the reference edge, would give that sign while the code
-   falls by 4 LSB a cycle, but it has not been measured. The model is not changed yet.
+   falls by 4 LSB a cycle. Replayed on the saved runs with the old code's current held for 0.5 or
+   1 ns after each edge, the model read 5.2 and 5.3 % at slow but 22.7 and 23.1 % at typical, so
+   that delay alone does not explain both corners, and it has not been measured on the DAC. The
+   model is not changed yet.
 
 A stop condition fired again after resume
    ngspice's ``stop when`` stays armed after ``resume``, so a deck that writes its waveforms at the
