@@ -364,8 +364,8 @@ the trough and again after it. Run against the typical settling run, the model r
 DAC offset 20 uV (0.03 LSB) lower, where the reversal after the trough comes one cycle later, and
 25 % or 70 % with both pump currents 5 % or 10 % lower. At slow the settling run's error at edge 4
 was +1.7 ps and the model's -0.4 ps, either side of the 0.47 ps threshold after a 0, so the
-transistor loop stepped its code down once more and went 34 ps deeper. The model gains about
-0.5 ps a cycle on the settling run over edges 1 to 4, and with its DAC offset 90 uV higher it
+transistor loop stepped its code down once more and went 34 ps deeper. The model's error falls
+about 0.5 ps a cycle faster than the settling run's over edges 1 to 4, and with its DAC offset 90 uV higher it
 reads 2.3 % at slow. The cause of that half picosecond is not found yet (``doc/failures.rst``).
 
 Temperature drift
