@@ -597,6 +597,32 @@ Model and settling run at different points of the limit cycle
    30 points at each corner. At fast the model's response peaks at 17.7 ps against 23.4 ps, and no
    single parameter closed that gap while keeping the phase step.
 
+Divided edge moved by the time step in acquisition
+   The first comparison of the model with the settling run's acquisition read 24.3 % in the typical
+   loop bench run of 7eb76ec. The model followed the run's phase node within a few picoseconds,
+   but the divided edges that led the reference by 50 to 130 ps came up to 34 ps early against
+   that node, under a time step of 96 ps with no PWL corner near them. The pump pulses followed
+   the early edges, about 0.5 to 0.8 fC more charge each, so against the phase node alone the
+   model still read 22.9 %. A second comb, with corners every 10 ps within 300 ps of each of the
+   first 100 reference edges after close, now bounds the step there. The typical run of ebc99b5
+   then read 5.8 %, with the model unchanged, and took 24,192 more steps (31 %) and 99 s more in
+   its settling run. The step rows start from a later state of the same run, which moved with it:
+   the phase step read 10.7 % against 8.5 % and the frequency step 26.7 % against 23.3 %.
+
+Model's first reversal one cycle early at slow
+   The loop bench at slow on the code of ebc99b5 read 38.1 % on the acquisition, against 5.8 % at
+   typical. The model's error fell about 0.5 ps a cycle faster than the settling run's over the
+   first four edges after close and stood at -0.4 ps at edge 4, where the run's stood at +1.7 ps.
+   The sampler's threshold after a 0 lies at 0.47 ps there, so the model reversed one cycle early,
+   its code stopped 4 LSB higher and its trough reached -133.1 ps against -167.5 ps. ``ctl`` in the
+   model sat up to 0.1 mV below the run's over those cycles, which is the size of the gap, and a
+   DAC offset 90 uV higher brought the model to 2.3 %. A delay of the DAC's current step after the
+   code changes, which the model takes at the reference edge, would give that sign while the code
+   falls by 4 LSB a cycle. Replayed on the saved runs with the old code's current held for 0.5 or
+   1 ns after each edge, the model read 5.2 and 5.3 % at slow but 22.7 and 23.1 % at typical, so
+   that delay alone does not explain both corners, and it has not been measured on the DAC. The
+   model is not changed yet.
+
 A stop condition fired again after resume
    ngspice's ``stop when`` stays armed after ``resume``, so a deck that writes its waveforms at the
    capture and resumes stops again at the next time point. The settling deck deletes the condition

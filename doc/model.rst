@@ -191,6 +191,11 @@ Interfaces
      - phase error per reference cycle after the steps, from a ``LoopState``
    * - ``model.runs.response_error_pct(model, measured)``
      - error between two step responses
+   * - ``model.runs.acquisition_start(params, state, ctl, error_s, lead_s)``
+     - the state at the first reference edge ``lead_s`` after close, from ``ctl`` and the phase
+       error at close
+   * - ``model.runs.acquisition_run(params, state, periods)``
+     - phase error per reference cycle from that state, one cycle for each period
    * - ``model.runs.drift_tolerance_k(params)``
      - temperature change that lock tolerates
    * - ``python3 -m model PARAMS.json``
@@ -298,6 +303,73 @@ code by about 2.6 LSB. 8e-4 is the largest step after which the error of every s
 within the lock bound before the end of ``FREQUENCY_WINDOW``. It returns by cycle 51 with the
 parameters above, and by cycle 69 with the block parameters measured at slow on the sign-off
 netlist and the same overrun and memory. After a step of 9e-4 the slow runs did not all return.
+
+Acquisition
+-----------
+
+The lock-time figure is taken in acquisition, at gear 0 and with phase errors of a large part of a
+period, while the step responses are compared in tracking. The loop bench therefore also compares
+the model with the settling run over the first ``ACQUISITION_CYCLES`` (100) reference cycles after
+the loop closes. The settling run holds the divided clock on its grid until close, with the
+reference 200 ps ahead of it, and the integral path loaded with the preset code at gear 0.
+
+The model starts at close from the settling run's own state there: the band and code, ``ctl`` at
+close, the phase error of the last reference edge before close, and the integral path that the
+logic traced after the clock before the first edge (``acquisition_state`` in
+``benches/loop.py``). No edge comes before the first reference edge, so
+``runs.acquisition_start`` lets ``ctl`` relax towards the DAC's level and moves the divided edge
+by the phase the ring gains over that time. ``runs.acquisition_run`` then runs the loop on the
+settling run's reference periods, the integral path not yet primed, as the logic is after close.
+Both phase errors are compared by ``response_error_pct``, without a baseline, because the settled
+offset is a few picoseconds against a response of 170 ps. The lock edge of each run is also
+printed, by the lock measure of the lock time (within 10 ps of ``sampler_offset_s`` for 32 cycles
+or more of the 100). Edges are counted from the first one after close, edge 0.
+
+The loop bench on the code of ebc99b5 (extracted ring and the schematics of the other cells) gives
+the figures below at typical and slow. Fast was not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical, settling run
+     - Typical, model
+     - Slow, settling run
+     - Slow, model
+   * - error at the first edge after close
+     - 167.6 ps
+     - 167.6 ps
+     - 165.0 ps
+     - 165.2 ps
+   * - trough (edge)
+     - -132.3 ps (9)
+     - -132.5 ps (9)
+     - -167.5 ps (10)
+     - -133.1 ps (9)
+   * - second peak (edge)
+     - 47.8 ps (22)
+     - 49.3 ps (21)
+     - 58.7 ps (26)
+     - 57.6 ps (23)
+   * - lock edge after close
+     - 474.9 ns
+     - 504.9 ns
+     - 574.9 ns
+     - 534.9 ns
+   * - error over 100 cycles (``acquisition_error_pct``)
+     - 5.8 %
+     -
+     - 38.1 %
+     -
+
+The comparison turns on the cycle at which the sampler first reverses, at the zero crossing before
+the trough and again after it. Run against the typical settling run, the model reads 22 % with its
+DAC offset 20 uV (0.03 LSB) lower, where the reversal after the trough comes one cycle later, and
+25 % or 70 % with both pump currents 5 % or 10 % lower. At slow the settling run's error at edge 4
+was +1.7 ps and the model's -0.4 ps, either side of the 0.47 ps threshold after a 0, so the
+transistor loop stepped its code down once more and went 34 ps deeper. The model's error falls
+about 0.5 ps a cycle faster than the settling run's over edges 1 to 4, and with its DAC offset 90 uV higher it
+reads 2.3 % at slow. The cause of that half picosecond is not found yet (``doc/failures.rst``).
 
 Temperature drift
 -----------------
