@@ -314,6 +314,15 @@ def test_supply_power_over_whole_cycles():
         bench.supply_power(t, current, VDDL, np.zeros_like(ref))
 
 
+def run_on(monkeypatch, tmp_path, bench, wave):
+    """The bench's main on a given waveform set, with no ngspice run."""
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench.spice, "run", lambda *args: "")
+    monkeypatch.setattr(bench.spice, "read_raw", lambda path: wave)
+
+
 @pytest.mark.parametrize("missing", ["v(ref)", "v(div)", "v(bb)"])
 def test_bench_without_a_pfd_pin_fails(monkeypatch, tmp_path, missing):
     bench = load_bench()
@@ -322,11 +331,7 @@ def test_bench_without_a_pfd_pin_fails(monkeypatch, tmp_path, missing):
     wave = {"time": t, "v(ref)": ref, "v(div)": div, "v(bb)": bb,
             "i(vddl)": np.full(t.shape, -1e-5)}
     del wave[missing]
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(bench.spice, "run", lambda *args: "")
-    monkeypatch.setattr(bench.spice, "read_raw", lambda path: wave)
+    run_on(monkeypatch, tmp_path, bench, wave)
     assert bench.main() == 1
 
 
@@ -339,10 +344,6 @@ def test_bench_reads_the_pfd_pins(monkeypatch, tmp_path, capsys):
     t, ref, div, bb = waveforms(skews, decisions)
     wave = {"time": t, "v(ref)": ref, "v(div)": div, "v(bb)": bb,
             "i(vddl)": np.full(t.shape, -1e-5)}
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(bench.spice, "run", lambda *args: "")
-    monkeypatch.setattr(bench.spice, "read_raw", lambda path: wave)
+    run_on(monkeypatch, tmp_path, bench, wave)
     assert bench.main() == 0
     assert "offset_ps = -2.800" in capsys.readouterr().out
