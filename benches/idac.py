@@ -2,6 +2,7 @@
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -9,11 +10,36 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fieldclock import spice  # noqa: E402
-from fieldclock.pump import bias_lines, deck_head, linearity, worst  # noqa: E402
+from fieldclock.idac import BITS, FULL_SCALE, bit_waves, carry_figures, edge_time  # noqa: E402
+from fieldclock.idac import levels, schedule  # noqa: E402,F401
+from fieldclock.pump import bias_lines, deck_head, linearity, nodeset_lines, pwl  # noqa: E402
+from fieldclock.pump import worst  # noqa: E402
 from fieldclock.waves import WaveformError  # noqa: E402
 
-FULL_SCALE = 1023
-BITS = [f"therm{k}" for k in range(14, -1, -1)] + [f"bin{k}" for k in range(5, -1, -1)]
+# dynamic case: the modulator's pattern at quarter fractions through the binary carries of five
+# and seven bits and one thermometer boundary, with ctl held at the ends and middle of its range
+CARRIES = (511, 527, 639)
+CTL_LEVELS = (0.25, 0.55, 0.85)
+PERIOD = 10e-9
+FIRST_EDGE = 10e-9
+DRIVE_EDGE = 50e-12
+# a jump to the next carry kicks pb, the gate of every unit, which recovers in about 90 ns
+# (15 pF of unit gates on the 6.25 uA diode); at ctl 0.85 V its tail still moved the average by
+# 0.2 nA a cycle eight cycles after the jump, so each carry starts with LEAD_CYCLES at its code
+LEAD_CYCLES = 40
+SETTLE_CYCLES = 8
+PATTERN_PERIODS = 2
+# the pattern periods of a segment must agree within this share of the nominal step
+SETTLED_LSB = 0.02
+# a toggle moves a fraction of a femtocoulomb, under the default chgtol of 10 fC, so the step
+# control needs a charge tolerance below it. With reltol 1e-5 and a 0.5 ns maximum step the
+# pattern periods at 511 and ctl 0.85 V agree within 0.1 nA and their means within 0.1 nA of a
+# run with a 0.1 ns step (0.01 LSB per code in the figure); reltol 1e-4 left 4 nA between periods
+# and the defaults missed the average by up to 8 nA. Between edges the step grows to the
+# maximum, and each PWL corner of an edge is a breakpoint that restarts it small
+HELD_OPTIONS = "reltol=1e-5 chgtol=1e-18"
+MAX_STEP = 0.5e-9
+CORES = 2
 
 
 def sweep_codes():
@@ -26,14 +52,7 @@ def sweep_codes():
     return sorted(codes)
 
 
-def levels(code):
-    unary, binary = code >> 6, code & 63
-    pins = {f"therm{k}": int(k < unary) for k in range(15)}
-    pins.update({f"bin{k}": (binary >> k) & 1 for k in range(6)})
-    return pins
-
-
-def deck(corner, codes, plain_source):
+def deck(corner, codes, plain_source, guess=()):
     vdd, vddl = corner["vdd"], corner["vddl"]
     lines = deck_head(corner, "segmented dac into the loop filter, code sweep")
     lines += [f"vdda_dac vdda_dac 0 {vdd}", f"vdda_bias vdda_bias 0 {vdd}",
@@ -44,7 +63,9 @@ def deck(corner, codes, plain_source):
     lines += ["", "xdac " + " ".join(BITS) + " ibias ctl vdda_dac 0 idac",
               "xfilter ctl 0 loop_filter", ""]
     lines += bias_lines("vdda_bias", vddl, plain_source, feeds="ib_dac")
-    lines += ["", ".options rshunt=1e12", ".control"]
+    # ctl starts from zero on the filter otherwise, and the first operating points then need
+    # ngspice's source stepping
+    lines += ["", *guess, ".nodeset v(ctl)=0.55", ".options rshunt=1e12", ".control"]
     for code in codes:
         for bit, level in levels(code).items():
             lines.append(f"alter v{bit} dc={vddl if level else 0}")
@@ -64,6 +85,88 @@ def read_sweep(folder, codes):
     return ctl, supply
 
 
+def bias_nodesets(corner, folder):
+    """Starting guess of the bias cell's nodes, from an operating point of the cell alone.
+
+    At fast the decks' own operating points otherwise need ngspice's transient op, which lands in
+    the bandgap's npn, as the pump bench found (fieldclock.pump.seeded_nodesets).
+    """
+    vdd, vddl = corner["vdd"], corner["vddl"]
+    alone = deck_head(corner, "operating point of the bias cell") + [
+        f"vdda_bias vdda_bias 0 {vdd}", f"vddl_drive vddl_drive 0 {vddl}",
+        "xrdac ibias 0 0 rppd w=1u l=29u"]
+    alone += bias_lines("vdda_bias", vddl, feeds="ib_dac")
+    alone += [".options rshunt=1e12", ".control", "op", "write seed_bias.raw all", ".endc", ".end"]
+    spice.run("\n".join(alone) + "\n", folder, "seed_bias")
+    point = spice.read_raw(Path(folder) / "seed_bias.raw")
+    return nodeset_lines({k: v for k, v in point.items() if k.startswith("v(xbias.")})
+
+
+def tag(ctl):
+    return f"ctl{round(ctl * 100):03d}"
+
+
+def held_deck(corner, plain_source, title, bit_lines, control, guess=()):
+    """The dac with its bits from bit_lines, ctl held by vctl, and the bias cell."""
+    vdd, vddl = corner["vdd"], corner["vddl"]
+    lines = deck_head(corner, title)
+    lines += [f"vdda_dac vdda_dac 0 {vdd}", f"vdda_bias vdda_bias 0 {vdd}",
+              f"vddl_drive vddl_drive 0 {vddl}", "",
+              "* code bits through kit buffers, as in pll_top"]
+    for bit in BITS:
+        lines += [bit_lines[bit], f"xb{bit} {bit} {bit}_in vddl_drive 0 sg13g2_buf_1"]
+    lines += ["", "xdac " + " ".join(BITS) + " ibias ctl vdda_dac 0 idac",
+              f"vctl ctl 0 {CTL_LEVELS[0]}", ""]
+    lines += bias_lines("vdda_bias", vddl, plain_source, feeds="ib_dac")
+    return lines + ["", *guess, f".options rshunt=1e12 {HELD_OPTIONS}", ".control", *control, ".endc",
+                    ".end"]
+
+
+def ends_deck(corner, plain_source, guess=()):
+    """Operating points at codes 0 and full scale at each ctl level, for the nominal step."""
+    control = []
+    for ctl in CTL_LEVELS:
+        control.append(f"alter vctl dc={ctl}")
+        for code in (0, FULL_SCALE):
+            control += [f"alter v{bit} dc={corner['vddl'] if level else 0}"
+                        for bit, level in levels(code).items()]
+            control += ["op", f"wrdata idac_end{code}_{tag(ctl)}.txt i(vctl)"]
+    bit_lines = {bit: f"v{bit} {bit}_in 0 0" for bit in BITS}
+    return "\n".join(held_deck(corner, plain_source, "segmented dac, ctl held, end codes",
+                               bit_lines, control, guess)) + "\n"
+
+
+def read_ends(folder):
+    """Nominal step (A) at each ctl level: the end-point slope of the current into ctl."""
+    steps = {}
+    for ctl in CTL_LEVELS:
+        ends = []
+        for code in (0, FULL_SCALE):
+            row = np.loadtxt(Path(folder) / f"idac_end{code}_{tag(ctl)}.txt", ndmin=2)
+            if row.shape != (1, 2) or not np.isfinite(row[0, 1]):
+                raise WaveformError(f"code {code} at ctl {ctl} V: {row.shape} values instead of "
+                                    "one current")
+            ends.append(row[0, 1])
+        steps[ctl] = (ends[1] - ends[0]) / FULL_SCALE
+    return steps
+
+
+def dynamic_deck(corner, ctl, codes, plain_source, guess=()):
+    """The modulator's pattern on the bits with ctl held at ctl, the current into ctl written."""
+    vddl = corner["vddl"]
+    stop = edge_time(len(codes), FIRST_EDGE, PERIOD)
+    bit_lines = {}
+    for bit, points in bit_waves(codes, FIRST_EDGE, PERIOD, DRIVE_EDGE, vddl).items():
+        if len(points) == 1:
+            bit_lines[bit] = f"v{bit} {bit}_in 0 {points[0][1]:g}"
+        else:
+            bit_lines[bit] = f"v{bit} {bit}_in 0 " + pwl(points)
+    control = [f"alter vctl dc={ctl}", f"tran 1p {stop:.6e} 0 {MAX_STEP:g}", "set numdgt=15",
+               f"wrdata idac_tran_{tag(ctl)}.txt i(vctl)"]
+    return "\n".join(held_deck(corner, plain_source, f"segmented dac, carry patterns at ctl {ctl} V",
+                               bit_lines, control, guess)) + "\n"
+
+
 def main():
     corner = spice.corner()
     if not corner["header"] or not corner["netlist"]:
@@ -73,16 +176,34 @@ def main():
         raise spice.SimulationError("the netlist holds no bias cell (PUMP_BIAS=source runs "
                                     "with a plain current source)")
     begin = time.time()
+    folder = corner["dir"]
     codes = sweep_codes()
-    spice.run(deck(corner, codes, plain_source), corner["dir"], "idac")
-    ctl, supply = read_sweep(corner["dir"], codes)
+    pattern, segments = schedule(CARRIES, SETTLE_CYCLES, PATTERN_PERIODS, LEAD_CYCLES)
+    guess = () if plain_source else bias_nodesets(corner, folder)
+    jobs = [(dynamic_deck(corner, ctl, pattern, plain_source, guess), f"idac_tran_{tag(ctl)}")
+            for ctl in CTL_LEVELS]
+    jobs += [(deck(corner, codes, plain_source, guess), "idac"),
+             (ends_deck(corner, plain_source, guess), "idac_ends")]
+    with ThreadPoolExecutor(CORES) as pool:
+        for job in [pool.submit(spice.run, text, folder, name) for text, name in jobs]:
+            job.result()
+    ctl, supply = read_sweep(folder, codes)
     lsb, dnl, inl = linearity(codes, ctl, FULL_SCALE)
     print(f"ctl_code0_v = {ctl[0]:.4f}")
     print(f"ctl_code1023_v = {ctl[-1]:.4f}")
     print(f"lsb_mv = {lsb * 1e3:.4f}")
     print(f"dnl_worst_lsb = {worst(list(dnl.values())):.3f}")
     print(f"inl_worst_lsb = {worst(list(inl.values())):.3f}")
-    print(f"dac_power_uw = {-corner['vdd'] * max(supply, key=abs) * 1e6:.1f}", flush=True)
+    print(f"dac_power_uw = {-corner['vdd'] * max(supply, key=abs) * 1e6:.1f}")
+    lsbs = read_ends(folder)
+    files = {ctl: folder / f"idac_tran_{tag(ctl)}.txt" for ctl in CTL_LEVELS}
+    tolerance = SETTLED_LSB * min(lsbs.values())
+    figures = carry_figures(files, segments, lsbs, FIRST_EDGE, PERIOD, tolerance)
+    for ctl, lsb in lsbs.items():
+        print(f"lsb_{tag(ctl)}_na = {lsb * 1e9:.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    sys.stdout.flush()
     print(f"idac bench: {time.time() - begin:.0f} s", file=sys.stderr)
 
 

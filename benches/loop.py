@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import re
 import subprocess
 import sys
@@ -31,6 +32,10 @@ STEP = 1 / (TARGET * 50)
 LIMIT_CYCLE = 1e-12
 
 MID_CTL = 0.55
+# LOOP_BAND_OFFSET moves the band the search chose by this many bands (1 is one band slower), so
+# that the loop locks high on ctl; outside the sign-off only, for the DAC's carries near ctl 0.75 V
+# at slow (doc/failures.rst). Unset or 0 keeps the normal search.
+BAND_OFFSET = int(os.environ.get("LOOP_BAND_OFFSET", "0"))
 REFERENCE_PARAMS = LoopParams(reference_hz=REFERENCE)
 START_CTL = 0.45
 
@@ -360,6 +365,10 @@ def choose_band(corner, folder):
         return ring.simulate(corner, folder, f"band{band:02d}", [(name, band, MID_CTL)])[name]
 
     band, found = nearest_band(frequency, TARGET)
+    if BAND_OFFSET:
+        band = int(np.clip(band + BAND_OFFSET, 0, 15))
+        if band not in found:
+            found[band] = frequency(band)
     return band, found[band]
 
 

@@ -766,6 +766,54 @@ Operating points at -40 C held by the transient fallback
    bleed on the pump's idle dump nodes, or an op taken with the pump disabled and then enabled,
    is the next step, before the matched sizes go back.
 
+DAC
+---
+
+Dump at vss lost charge at every carry
+   Every segment steered its unit to ``vss`` when its bit was low, so its switch node ``x`` sat one
+   switch ``vsg`` above ground (about 0.45 V) while dumping and just above ``ctl`` while steering to
+   ``ctl``. Above ``ctl`` 0.45 V each segment that entered ``ctl`` first charged ``x`` by the
+   difference from its own unit current, so each toggle of the integral path's first-order
+   modulator lost charge into ``ctl`` (``Spur window not found at slow`` above). The dynamic case of
+   ``benches/idac.py`` drives the modulator's pattern at fractions 0, 1/4, 1/2, 3/4 and 1 through
+   the carries 511/512, 527/528 and 639/640 with ``ctl`` held at 0.25, 0.55 and 0.85 V, and reads
+   the smallest rise of the averaged current over a quarter of a code, in LSB per code
+   (``dac_carry_step``, at least 0.5). With the dump at ``vss`` it read -4.99 at typical (639/640,
+   ``ctl`` 0.85 V), -6.19 at slow (639.25) and -4.51 at fast (511.25; the fast deck at 0.55 V found
+   no operating point), and -0.64 to -0.69 at 0.55 V at typical and slow: the average fell by up to
+   2.5 LSB from fraction 0 to 1/2.
+
+   The dump switches now steer into ``dmp``, held at ``ctl`` by a copy of the pump's dump follower
+   inside the DAC at twice the pump's width and current (``analog/idac.sp``), so ``x`` sits within a
+   few mV of the same level in both states. The pump's own follower would have needed a new port on
+   ``charge_pump`` and ``pll_top``, and its 75 uA reach would have had to take the DAC's dump (up to
+   50 uA at code 0) on top of the pump's own 50 uA. ``dmp`` sits 41 to 47 mV above ``ctl`` at code 0
+   and ``ctl`` 0.25 V and 19 to 27 mV below it at code 1023 and 0.85 V, within 18 mV of it at codes
+   527 and 639 (operating points with the bias cell at the three corners); it holds ``dmp`` with
+   50 uA more than code 0 dumps. The ports of ``idac`` are unchanged. The DC law is unchanged
+   (``ctl`` 0.2513 to 0.8541 V at typical, 0.2477 to 0.8415 V at slow), and the DAC's supply rose
+   from 150 to 405 uW at typical with the follower's 20 uA tail and its 8-times outputs.
+
+   The figure now reads -0.25 at typical, -0.21 at slow and -0.25 at fast, all at ``ctl`` 0.85 V
+   on the carries 511 and 639, and 0.50 to 0.95 at 0.55 V and below; the row is pending
+   (``signoff/pending``). What is left is not the dump side: with ``dmp`` driven by an ideal
+   source, or ``vlog`` by an ideal supply, the average at 511/512, fraction 1/2, ``ctl`` 0.85 V
+   moved by under 0.1 nA of its 28 nA shortfall. The shortfall is a charge within 0.6 ns of each edge (0.22 fC as
+   the code rises to 512 and 0.46 fC as it falls back), which scales with the ``ctl`` switches'
+   channel charge: with every steering switch at the minimum 0.15 um width it fell to 18 nA. A
+   switch turns on with charge drawn through ``ctl``, and turns off into ``x`` while the dump
+   switch, which the bit itself drives, is already on, so that part leaves through ``dmp``. Drive
+   that takes the dump switch on only after the ``ctl`` switch is off is the next step; a stronger
+   pull-up in the switch inverters (0.3 um to 2 um) changed the shortfall by under 2 nA.
+
+   The transient of the bench needed a charge tolerance under the default 10 fC (``chgtol=1e-18``)
+   and ``reltol=1e-5``: with the defaults the averages moved by up to 8 nA, 0.6 LSB per code in the
+   figure, from one step setting to another. A jump between carries kicks ``pb``, which recovers in
+   about 90 ns, so each carry starts with 40 cycles at its code. At fast the bias cell's operating
+   point reaches ngspice's transient op in some decks with either dump (the static sweep and, with
+   the dump at ``vss``, the held decks too), where the bandgap's npn stops the transient op at 0.55 V
+   with the old DAC; the bench now starts every deck from the bias cell's own operating point.
+
 Random jitter
 -------------
 
