@@ -841,6 +841,25 @@ Matched PFD and sampler at fast, third attempt
    (mid and high ``ctl``), without the sampler's input inverter on ``ref`` (7c6b958, schematic). The
    loop bench was not run on the matched cells.
 
+Pump start-up that waited for the bias at -40 C
+   With the matched PFD and sampler (c15d91c, schematic) an op-only copy of the loop bench's fit run
+   at fast failed its loop half at every step, the transient op in the bias cell's npn ``xq1``,
+   while the oscillator half passed dynamic gmin stepping in 8 s. Taking out the sampler, or the
+   pump, brought the loop half through dynamic gmin stepping in 3 and 6 s, and with only the
+   sampler's four input devices on ``ref`` it failed again. Holding ``div``, the pump's ``nu`` and
+   ``pu`` at ``dump``, the sampler's latch node ``h`` or its replica node ``b``, loading the unused
+   bias outputs, or dropping the deck's nodesets left the failure in place. With the bias cell
+   feeding a dummy and ideal 50 uA on ``ib_cp`` and ``ib_dac`` the deck converged through source
+   stepping. The pump's start-up device ``xhns`` took its gate from ``pc``, whose current comes from
+   ``ibias``, so the pump's bias loop could leave its zero-current state only once the bandgap was
+   up, and the solver's path through both start-ups at -40 C broke on any small change in the deck.
+   ``xhns`` is now a 0.15/20 um hv pMOS with its gate on ``vss``, which gives ``nc`` about 0.2 uA of
+   its own and raises it by 14 mV at the fast operating point. The loop half at fast then converges
+   through dynamic gmin stepping in 11 s and the oscillator half in 8 s, without the transient op
+   (op-only copies, schematic). The pump bench at fast meets every row (net charge -0.56, 0.10 and
+   0.18 fC at low, mid and high ``ctl``, restart 101.3 %, off charge -0.70 fC), and the bias bench
+   meets its rows at fast and slow (``vbg`` 1.0434 and 1.0498 V).
+
 Random jitter
 -------------
 
