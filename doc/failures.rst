@@ -856,9 +856,10 @@ Pump start-up that waited for the bias at -40 C
    ``xhns`` is now a 0.15/20 um hv pMOS with its gate on ``vss``, which gives ``nc`` about 0.2 uA of
    its own and raises it by 14 mV at the fast operating point. The loop half at fast then converges
    through dynamic gmin stepping in 11 s and the oscillator half in 8 s, without the transient op
-   (op-only copies, schematic). The pump bench at fast meets every row (net charge -0.56, 0.10 and
-   0.18 fC at low, mid and high ``ctl``, restart 101.3 %, off charge -0.70 fC), and the bias bench
-   meets its rows at fast and slow (``vbg`` 1.0434 and 1.0498 V).
+   (op-only copies on c41e31f, schematic). On c41e31f the pump bench at fast meets every row (net
+   charge -0.56, 0.10 and 0.18 fC at low, mid and high ``ctl``, restart 101.3 %, off charge -0.70
+   fC), and the bias bench meets its rows at fast and slow (``vbg`` 1.0434 and 1.0498 V, schematic).
+   The loop bench's fit run at fast took both halves through dynamic gmin stepping.
 
 Random jitter
 -------------
