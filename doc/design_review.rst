@@ -267,10 +267,11 @@ given here.
        one LSB held a cycle, so the averaged output fell as the fraction rose and the integral gain
        reversed over half a code.
      - high
-     - The dump switches steer into a node held at ``ctl`` by a copy of the pump's dump follower
-       inside the DAC. The row ``dac_carry_step`` holds the smallest averaged step through the
-       modulator's carries to half an LSB a code. It is not met at ``ctl`` 0.85 V, where the
-       ``ctl`` switches' own channel charge is left (``doc/failures.rst``, DAC).
+     - Not fixed yet. The row ``dac_carry_step`` holds the smallest averaged step through the
+       modulator's carries to half an LSB a code. A dump held at ``ctl`` by a copy of the pump's
+       follower took it from -5 to -0.25 LSB a code, the rest being the ``ctl`` switches' channel
+       charge, but with it the loop half's operating point at fast needed the transient op, so
+       the DAC still dumps into ``vss`` (``doc/failures.rst``, DAC).
      - ``idac`` bench at every corner, carries 511/512, 527/528 and 639/640 at ``ctl`` 0.25, 0.55
        and 0.85 V (pending: ``dac_carry_step``); ``tests/test_idac_bench.py``
    * - 30
@@ -280,13 +281,14 @@ given here.
        at every corner and were put back for that alone.
      - high
      - Holds on the three nodes lost the fast pump bench's op in the bandgap npn, so they were not
-       kept. The cause there was the bias cell's start-up sense, which let go at ``vbg`` 0.56 V
-       while the npn needs 0.78 V at -40 C. With a weak sense the pump bench converges through
-       gmin stepping at every corner. The loop half of the loop bench still finds no op at fast
-       with the matched PFD and sampler, so the cells keep their earlier sizes and the benches keep
-       their retries.
-     - ``pump`` and ``bias`` benches at every corner; ``sampler`` bench, 30 samples at every corner
-       (pending: ``sampler_offset``)
+       kept. Two start-ups were the cause. The bias cell's start-up sense let go at ``vbg`` 0.56 V
+       while the npn needs 0.78 V at -40 C, and the pump's start-up device took its gate from
+       ``pc``, which carries current only once ``ibias`` does. With a weak sense and the pump's
+       start-up gated from ``vss`` the pump bench and both halves of the loop bench's fit run at
+       fast converge through gmin stepping, and the PFD and sampler sized for matching are back.
+       The benches' retries were not taken out, because no bench was rerun without them.
+     - ``pump``, ``bias`` and ``loop`` benches at every corner; ``sampler`` bench, 30 samples at
+       every corner
    * - 31
      - The sampler bench's nominal offset (-4.00/-3.60/-1.65 ps) and the loop's static phase
        (-1.05/0.08/0.90 ps) named different decision points.

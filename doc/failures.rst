@@ -885,7 +885,11 @@ Pump start-up that waited for the bias at -40 C
    (op-only copies on c41e31f, schematic). On c41e31f the pump bench at fast meets every row (net
    charge -0.56, 0.10 and 0.18 fC at low, mid and high ``ctl``, restart 101.3 %, off charge -0.70
    fC), and the bias bench meets its rows at fast and slow (``vbg`` 1.0434 and 1.0498 V, schematic).
-   The loop bench's fit run at fast took both halves through dynamic gmin stepping.
+   The loop bench's fit run at fast took both halves through dynamic gmin stepping. With the pump
+   start-up, the weak bias start-up sense and the matched PFD and sampler together, the pump bench
+   meets every row at typical and slow as well (net charge -0.51, -0.26 and -0.07 fC and 0.75,
+   -0.14 and 0.03 fC, restart 102.7 and 104.1 %, schematic), and on ae22b4b's cells the loop
+   bench's fit run at fast took its DAC deck and both halves through dynamic gmin stepping.
 
 DAC
 ---
@@ -934,6 +938,13 @@ Dump at vss lost charge at every carry
    point reaches ngspice's transient op in some decks with either dump (the static sweep and, with
    the dump at ``vss``, the held decks too), where the bandgap's npn stops the transient op at 0.55 V
    with the old DAC; the bench now starts every deck from the bias cell's own operating point.
+
+   The follower is not in the cell. With it, the loop bench's fit run at fast found the loop
+   half's operating point only through the transient op, and its DAC deck needed the transient
+   op too, on the cells of 60a3f67 with the pump start-up and the matched PFD and sampler. With
+   the DAC dumping into ``vss`` again the same decks converged through dynamic gmin stepping. The
+   follower's own bias loop starts from ``ibias`` alone, as the pump's start-up did before it was
+   mended, which is where its next attempt starts. ``dac_carry_step`` stays pending.
 
 Random jitter
 -------------
