@@ -148,6 +148,21 @@ the share of the cores and not memory or cache. With the priority the block benc
 that the loop bench leaves, and run at full speed once it has finished. On an idle machine the
 priority changes nothing.
 
+Ring bench
+----------
+
+The ring bench runs each end of ``ctl`` as one ngspice job through every band from band 0, so
+every point runs slower than the one before it. The first point of a job runs 6 ns at 2,500 steps.
+Every later point takes its window and time step from the period that the deck measured over four
+cycles in the second half of the point before: 24 of those periods at 50 steps each, 1,200 steps,
+which holds at least 16 of its own periods where a band is less than 1.5 times slower than the
+last. The sweep through the chosen band runs the same way from its lowest ``ctl``. Run alone at
+fast on the extracted ring (commit 8864537, beside four other benches' runs), the band runs took
+between 1,213 and 1,221 steps a point against 2,514, the bench 11.0 minutes wall and 16.8 computer
+minutes, and every band edge, the overlap, the 3.2 GHz setting and the stress matched the sign-off
+run of 9655bb4 within 0.1 % (``f_low`` 2.1581 GHz, ``f_high`` 9.5008 GHz, overlap 50.81 %, band 11
+at 0.5537 V, -1646 MHz/V, 1.395 V).
+
 Sign-off run
 ------------
 
