@@ -159,9 +159,9 @@ which holds at least 16 of its own periods where a band is less than 1.5 times s
 last. The sweep through the chosen band runs the same way from its lowest ``ctl``. Run alone at
 fast on the extracted ring (commit 8864537, beside four other benches' runs), the band runs took
 between 1,213 and 1,221 steps a point against 2,514, the bench 11.0 minutes wall and 16.8 computer
-minutes, and every band edge, the overlap, the 3.2 GHz setting and the stress matched the sign-off
-run of 9655bb4 within 0.1 % (``f_low`` 2.1581 GHz, ``f_high`` 9.5008 GHz, overlap 50.81 %, band 11
-at 0.5537 V, -1646 MHz/V, 1.395 V).
+minutes. The range ends matched the sign-off run of 9655bb4 to 0.1 MHz (``f_low`` 2.1581 GHz,
+``f_high`` 9.5008 GHz) and the stress to 1 mV (1.395 V). The overlap read 50.81 % against 50.5 %,
+and the 3.2 GHz setting band 11 at 0.5537 V and -1646 MHz/V against 0.552 V and -1634 MHz/V.
 
 Sign-off run
 ------------
