@@ -2,9 +2,9 @@
 .subckt bb_sampler ref dn bb vddl vss
 
 * reference buffer, the same as the pfd's
-xpi i ref vddl vddl sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; same as the pfd input inverter, wide for matching
-xni i ref vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u ; 1.6 um, the largest sampler term at 0.4 um
-xpj c i vddl vddl sg13_lv_pmos w=3.6u l=0.2u as=1.224p ad=1.224p ps=7.88u pd=7.88u ; l=0.2u as in the pfd
+xpi i ref vddl vddl sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; one small gate on the shared reference net
+xni i ref vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xpj c i vddl vddl sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xnj c i vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 * replica reset, a pulse of three slow stages after the falling reference edge
@@ -28,20 +28,20 @@ xpc m c vddl vddl sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.
 xpr a rst m vddl sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnr a rst vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpb b a vddl vddl sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xnc b c s vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 3 um as in the pfd flop
-xna s a vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 3 um as in the pfd flop
+xnc b c s vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xna s a vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpk b q vddl vddl sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; same one-sided keeper as the pfd
-xpq q b vddl vddl sg13_lv_pmos w=3.6u l=0.2u as=1.224p ad=1.224p ps=7.88u pd=7.88u ; l=0.2u as in the pfd flop
-xnq q b vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u ; as in the pfd flop
+xpq q b vddl vddl sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xnq q b vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * replica of the pfd's dn output stage
-xrpf f q vddl vddl sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; sizes as in the pfd dn stage
-xrnf f q vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u ; as in the pfd dn stage
-xrpt g vss q vddl sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; as in the pfd dn stage
-xrnt g vddl q vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u ; as in the pfd dn stage
-xrpo r f vddl vddl sg13_lv_pmos w=2.3u l=0.2u as=0.782p ad=0.782p ps=5.28u pd=5.28u ; weak rise like dn, l=0.2u as in the pfd
+xrpf f q vddl vddl sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; sizes as in the pfd dn stage
+xrnf f q vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xrpt g vss q vddl sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xrnt g vddl q vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xrpo r f vddl vddl sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak rise like dn
 xrno r f vss vss sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u
-xrpob rb g vddl vddl sg13_lv_pmos w=2.3u l=0.2u as=0.782p ad=0.782p ps=5.28u pd=5.28u ; as xrpo
+xrpob rb g vddl vddl sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xrnob rb g vss vss sg13_lv_nmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u
 xrpx rb r vddl vddl sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; same keepers as dn and dn_b
 xrnx rb r vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -55,14 +55,14 @@ xlpl2 vddl r vddl vddl sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u
 xlpl3 vddl rb vddl vddl sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; and on dn_b
 
 * clock path from the replica
-xpkf kf r vddl vddl sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; same inverter and pass-gate front as the data path, so r and dn see equal loads, wide for matching
-xnkf kf r vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u ; 1.6 um, because 0.8 um gave 1.3 ps of offset sigma
-xpkt kg vss r vddl sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; as the inverter
-xnkt kg vddl r vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u ; as the inverter
-xpka k1 kf vddl vddl sg13_lv_pmos w=3.2u l=0.2u as=1.088p ad=1.088p ps=7.08u pd=7.08u ; l=0.2u against the length spread, 1 ps of offset at minimum length
-xnka k1 kf vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 um for matching
-xpkb k1b kg vddl vddl sg13_lv_pmos w=3.2u l=0.2u as=1.088p ad=1.088p ps=7.08u pd=7.08u ; as xpka
-xnkb k1b kg vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xnka
+xpkf kf r vddl vddl sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; same inverter and pass-gate front as the data path, so r and dn see equal loads
+xnkf kf r vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xpkt kg vss r vddl sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnkt kg vddl r vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xpka k1 kf vddl vddl sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xnka k1 kf vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpkb k1b kg vddl vddl sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xnkb k1b kg vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpkx k1b k1 vddl vddl sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; keepers align k1 and k1b
 xnkx k1b k1 vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xpky k1 k1b vddl vddl sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -77,14 +77,14 @@ xpkg kb k2b vddl vddl sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.
 xnkg kb k2b vss vss sg13_lv_nmos w=3.3u l=0.13u as=1.122p ad=1.122p ps=7.28u pd=7.28u
 
 * data path from dn, the same front and two more stages
-xpdf df dn vddl vddl sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; same front as the clock path
-xndf df dn vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u ; same front as the clock path
-xpdt dg vss dn vddl sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; same front as the clock path
-xndt dg vddl dn vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u ; same front as the clock path
-xpda d1 df vddl vddl sg13_lv_pmos w=3.2u l=0.2u as=1.088p ad=1.088p ps=7.08u pd=7.08u ; as xpka
-xnda d1 df vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xnka
-xpdb d1b dg vddl vddl sg13_lv_pmos w=3.2u l=0.2u as=1.088p ad=1.088p ps=7.08u pd=7.08u ; as xpka
-xndb d1b dg vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 um, 1.1 ps of offset sigma at 1 um
+xpdf df dn vddl vddl sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; same front as the clock path
+xndf df dn vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xpdt dg vss dn vddl sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xndt dg vddl dn vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xpda d1 df vddl vddl sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xnda d1 df vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpdb d1b dg vddl vddl sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xndb d1b dg vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpdx d1b d1 vddl vddl sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xndx d1b d1 vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xpdy d1 d1b vddl vddl sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

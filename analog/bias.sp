@@ -45,9 +45,7 @@ xmnd vn vn vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 * a slow pull on gbg until vbg turns xmsd on, because a hard pull stalls the npn
 * self-heating model on the enable edge at the slow corner
 xmsp su x vdda vdda sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* weak sense, so the pull holds until vbg is past 0.8 V. A 2/0.45 um sense let go at 0.56 V with
-* the npn still off at -40 C, which left gmin stepping a state with gbg held only by leakage
-xmsd su vbg vss vss sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmsd su vbg vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmso su x vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmsk gbg su vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

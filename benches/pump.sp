@@ -17,9 +17,6 @@ xdiv div div_in vddl_drive 0 sg13g2_inv_2
 
 * pump senses swapped as in pll_top, enable from a kit buffer
 xpfd ref div up up_b dn dn_b vddl_pfd 0 pfd
-* the sampler's input inverter on ref, as in pll_top, to balance the pfd's copy of it on div
-xsip sin ref vddl_pfd vddl_pfd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xsin sin ref 0 0 sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 xcp dn dn_b up up_b cp_en ibias ctl vdda_pump 0 charge_pump
 xcpen cp_en cp_en_in vddl_drive 0 sg13g2_buf_1
 
