@@ -527,10 +527,9 @@ the bang-bang loop's response after the step depends on each decision.
 
 The bias cell starts from a supply ramp. In the ``bias`` testbench ``vdda``, ``vddl`` and
 ``en_bias`` rise together from 0 over 5 us with every output pin on a diode load like its block's.
-``vbg`` is within 1 % of its final value by the ramp's end at typical and fast, and 0.045 us after
-it at slow, against the ``bias_startup`` row's 1 us, half the sequencer's 200-cycle wait (``bias``
-bench on the schematic at 7c6b958). ``vbg`` is 1.046, 1.050 and 1.043 V at typical, slow and fast
-(sign-off run of e5b3d71).
+``vbg`` is within 1 % of its final value by the ramp's end at typical and fast, and 0.71 us after it
+at slow, against the ``bias_startup`` row's 1 us, half the sequencer's 200-cycle wait. ``vbg`` is
+1.046, 1.050 and 1.043 V at typical, slow and fast (sign-off run of e5b3d71).
 
 Static phase error
 ------------------

@@ -285,10 +285,11 @@ given here.
        while the npn needs 0.78 V at -40 C, and the pump's start-up device took its gate from
        ``pc``, which carries current only once ``ibias`` does. With a weak sense and the pump's
        start-up gated from ``vss`` the pump bench and both halves of the loop bench's fit run at
-       fast converge through gmin stepping, and the PFD and sampler sized for matching are back.
-       The benches' retries were not taken out, because no bench was rerun without them.
+       fast converged through gmin stepping with the PFD and sampler sized for matching, but the
+       ring and loop benches at typical then stopped in the bandgap npn. Not fixed yet: the
+       cells keep their earlier sizes and the benches keep their retries.
      - ``pump``, ``bias`` and ``loop`` benches at every corner; ``sampler`` bench, 30 samples at
-       every corner
+       every corner (pending: ``sampler_offset``)
    * - 31
      - The sampler bench's nominal offset (-4.00/-3.60/-1.65 ps) and the loop's static phase
        (-1.05/0.08/0.90 ps) named different decision points.

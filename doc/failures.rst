@@ -60,6 +60,14 @@ Start-up released below the working range at -40 C
    0.02 %, and the settling after the supply ramp at slow fell from 0.705 to 0.045 us (``bias``
    bench).
 
+   The weak sense is not in the cell. In the clean-clone sign-off run of ae22b4b, with it, the
+   pump start-up from ``vss`` and the matched PFD and sampler, the ring bench at typical stopped
+   63 ps into a band run with a time step too small in ``xq1``, and the loop bench's fit run at
+   typical found no operating point for its loop half, the transient op stopping in ``xq1``. The
+   bias cell, the pump, the PFD and the sampler went back to their earlier sizes for the run of
+   f9891f0. A start-up that holds at -40 C and leaves every deck's transient at typical alone is
+   still to be found.
+
 Control logic
 -------------
 
@@ -889,7 +897,9 @@ Pump start-up that waited for the bias at -40 C
    start-up, the weak bias start-up sense and the matched PFD and sampler together, the pump bench
    meets every row at typical and slow as well (net charge -0.51, -0.26 and -0.07 fC and 0.75,
    -0.14 and 0.03 fC, restart 102.7 and 104.1 %, schematic), and on ae22b4b's cells the loop
-   bench's fit run at fast took its DAC deck and both halves through dynamic gmin stepping.
+   bench's fit run at fast took its DAC deck and both halves through dynamic gmin stepping. The
+   start-up from ``vss`` went out again with the weak bias sense (``Start-up released below the
+   working range at -40 C``), because the two were only run together.
 
 DAC
 ---
