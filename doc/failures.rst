@@ -918,8 +918,8 @@ Dump at vss lost charge at every carry
    no operating point), and -0.64 to -0.69 at 0.55 V at typical and slow: the average fell by up to
    2.5 LSB from fraction 0 to 1/2.
 
-   The dump switches now steer into ``dmp``, held at ``ctl`` by a copy of the pump's dump follower
-   inside the DAC at twice the pump's width and current (``analog/idac.sp``), so ``x`` sits within a
+   In a first attempt the dump switches steered into ``dmp``, held at ``ctl`` by a copy of the pump's
+   dump follower inside the DAC at twice the pump's width and current (``analog/idac.sp``), so ``x`` sits within a
    few mV of the same level in both states. The pump's own follower would have needed a new port on
    ``charge_pump`` and ``pll_top``, and its 75 uA reach would have had to take the DAC's dump (up to
    50 uA at code 0) on top of the pump's own 50 uA. ``dmp`` sits 41 to 47 mV above ``ctl`` at code 0
@@ -929,7 +929,7 @@ Dump at vss lost charge at every carry
    (``ctl`` 0.2513 to 0.8541 V at typical, 0.2477 to 0.8415 V at slow), and the DAC's supply rose
    from 150 to 405 uW at typical with the follower's 20 uA tail and its 8-times outputs.
 
-   The figure now reads -0.25 at typical, -0.21 at slow and -0.25 at fast, all at ``ctl`` 0.85 V
+   The figure then read -0.25 at typical, -0.21 at slow and -0.25 at fast, all at ``ctl`` 0.85 V
    on the carries 511 and 639, and 0.50 to 0.95 at 0.55 V and below; the row is pending
    (``signoff/pending``). What is left is not the dump side: with ``dmp`` driven by an ideal
    source, or ``vlog`` by an ideal supply, the average at 511/512, fraction 1/2, ``ctl`` 0.85 V
