@@ -353,9 +353,9 @@ divided-clock edge from cycle to cycle onto the decision point, separately after
 and reports the mean of the two thresholds. The offset is the divided-clock edge minus the
 reference edge at the PFD's ``ref`` and ``div`` pins, both rising through half of ``vddl``, so a
 positive offset means the loop locks with the divided clock late. Nominal figures are from
-``signoff sim signoff/pll.toml sampler`` at each corner on commit 31a0a93, and the mismatch figures
-from seeds 1 to N of the deck before it, which fed the buffers without the 100 ohm (schematic with
-estimated wire loads).
+``signoff sim signoff/pll.toml sampler --samples 0`` at each corner on commit 31a0a93, and the
+mismatch figures from seeds 1 to 30 of the same deck in the clean-clone sign-off run of f9891f0
+(schematic with estimated wire loads).
 
 .. list-table::
    :header-rows: 1
@@ -368,10 +368,10 @@ estimated wire loads).
      - -4.05
      - -3.56
      - -1.62
-   * - offset under mismatch, mean and 3 sigma, ps (seeds)
-     - -5.2, 19.1 (30)
-     - about 45 (4)
-     - about 24 (4)
+   * - offset under mismatch, mean -/+ 3 sigma of 30 seeds, ps
+     - -24.3, +13.9
+     - -34.6, +23.5
+     - -15.3, +10.9
    * - reference edge to ``bb``, clear decision, ps
      - 758
      - 1084
