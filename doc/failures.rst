@@ -956,6 +956,18 @@ Dump at vss lost charge at every carry
    follower's own bias loop starts from ``ibias`` alone, as the pump's start-up did before it was
    mended, which is where its next attempt starts. ``dac_carry_step`` stays pending.
 
+   A second attempt kept the follower and switched every segment break-before-make in both
+   directions, with four skewed inverters a segment, so the ``ctl`` switch is off before the dump
+   switch turns on. The figure read 0.767 at typical (639.25, ``ctl`` 0.25 V), 0.451 at slow
+   (639.00, 0.55 V) and 0.635 at fast (511.75, 0.85 V) on the schematic. The complement's 0.4 um
+   pull-up balances the two edges at typical, and slow still loses a little at each toggle. The
+   loop bench with it at slow and 88 C, one band off the search, locked at code 971 and ``ctl``
+   0.798 V with a spur of -72.5 dBc over 42 periods and the code within 970 to 972, read from the
+   settling run's waveforms. The bench then stopped in the model's block runs, where the ``ctl``
+   admittance's conductance varied by 5.4 % between 25 and 40 MHz against a 5 % bound, most
+   likely from the follower's input pair on ``ctl``. It is not in the cell for the follower's
+   reason above.
+
 Random jitter
 -------------
 
