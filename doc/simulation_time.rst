@@ -166,6 +166,38 @@ and the 3.2 GHz setting band 11 at 0.5537 V and -1646 MHz/V against 0.552 V and 
 Sign-off run
 ------------
 
+The clean-clone sign-off run of commit f9891f0 (``.ci/run`` with an empty HOME on the 8-core
+development machine) took 72.4 minutes in its spec stage (4,343 s). The
+loop bench's settling run carries a time-step comb over its first 100 cycles after close for the
+acquisition row, which adds about 31 % to its steps, and the ``idac`` bench is new. The table gives
+each bench's wall minutes from its run folder's start to its end, with every bench running beside
+the others; computer time was not sampled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (run of f9891f0), wall minutes
+     - typical / slow / fast
+   * - ``loop``
+     - 40.3 / 43.8 / 46.6
+   * - ``ring``
+     - 19.1 / 18.5 / 31.3
+   * - ``model``
+     - 15.5 / 14.8 / 18.5
+   * - ``divider``
+     - 9.7 / 9.3 / 10.3
+   * - ``idac``
+     - 8.8 / 8.4 / 4.7 (stopped without an operating point at ``ctl`` 0.55 V)
+   * - ``pump``
+     - 5.4 / 5.6 / 5.1
+   * - ``sampler``, 30 mismatch samples, sum of their runs
+     - 43.3 / 91.7 / 37.9
+   * - ``phases``, 30 mismatch samples at typical, sum, and one nominal run a corner
+     - 55.2; 2.2 / 2.0 / 2.4
+   * - ``logic`` (no corner)
+     - 1.1
+
+
 The clean-clone sign-off run of commit 9655bb4 (``.ci/run`` with an empty HOME on the 8-core
 development machine) took 88.7 minutes (5,324 s) and ended green: ``signoff/pll.toml`` in SIGNOFF
 OPEN, with every failed row on the pending list and 3 of 3 faults caught, and ``signoff/ring.toml``
