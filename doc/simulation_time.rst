@@ -167,7 +167,7 @@ Sign-off run
 ------------
 
 The clean-clone sign-off run of commit f9891f0 (``.ci/run`` with an empty HOME on the 8-core
-development machine) took 72.4 minutes in its spec stage (4,343 s). The
+development machine) took 95.4 minutes in all (5,725 s) and ended green, with 72.4 minutes in its spec stage, 20.0 in its fault stage (3 of 3 faults caught) and SIGNOFF PASS on `signoff/ring.toml`. The
 loop bench's settling run carries a time-step comb over its first 100 cycles after close for the
 acquisition row, which adds about 31 % to its steps, and the ``idac`` bench is new. The table gives
 each bench's wall minutes from its run folder's start to its end, with every bench running beside
