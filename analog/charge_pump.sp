@@ -24,7 +24,7 @@ xpse dump pc pu pu sg13_lv_pmos w=8u l=0.3u ng=4 as=2.12p ad=1.52p ps=14.12u pd=
 * cascode gate voltages
 xpnc nq pb vdda vdda sg13_lv_pmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; 2 uA for the sink cascode gate
 xpnk nc pc nq nq sg13_lv_pmos w=0.4u l=0.3u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; cascode keeps xpnc under 1.3 V
-xhns nc vss vdda vdda sg13_hv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; start-up: about 0.2 uA into nc that needs neither the pump nor the bias current, so the pump's loop never waits for the bandgap
+xhns nc pc vdda vdda sg13_hv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; start-up: 0.1 uA from pc, which needs no pump current, lifts nc out of the zero-current state when the bias starts
 xnnc nc nc nt vss sg13_lv_nmos w=0.64u l=0.5u as=0.2176p ad=0.2176p ps=1.96u pd=1.96u ; the sink cascode's density, so nc sits one cascode vgs above xrnc's drop
 xnpc pc ibias vss vss sg13_lv_nmos w=1.28u l=2u as=0.4352p ad=0.4352p ps=3.24u pd=3.24u ; 2 uA for the pmos cascode gate
 xppc pc pc vdda vdda sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long narrow diode, vsg 1.06 V, leaves 0.48 V on the source devices
