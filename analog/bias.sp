@@ -42,13 +42,10 @@ xrb rb vn vss rhigh w=0.5u l=80u b=0
 xmnd vn vn vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * start-up
-* a slow pull on gbg while the core carries almost no current, because a hard pull stalls the npn
-* self-heating model on the enable edge at the slow corner. The sense reads a copy of the core
-* current and not vbg, since a vbg threshold let go below the 0.78 V the npn needs at -40 C
-xmsp su x vdda vdda sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 0.2 to 0.6 uA at su 0.3 V, which xmsd overcomes long before the working point
-xmsc sc gbg vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a tenth of xmp1, 0.32 to 0.63 uA at the working point
-xmsn sc sc vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; diode for the copy, which holds sc at vss while the core is off
-xmsd su sc vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 8 times xmsn, so the pull lets go once the copy passes 27 to 73 nA, under a fifth of its least working value
+* a slow pull on gbg until vbg turns xmsd on, because a hard pull stalls the npn
+* self-heating model on the enable edge at the slow corner
+xmsp su x vdda vdda sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmsd su vbg vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmso su x vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmsk gbg su vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
