@@ -75,50 +75,49 @@ Start-up sense on the core current, fifth attempt
    the three corners and at -40 and 125 C, and ``su`` rested at 4 to 11 mV with ``xmsk`` off, so a
    state in which the core carries almost no current kept the pull on ``gbg`` whatever ``vbg`` the
    npn needs. The bias cell alone, with its pins on resistors, then converged by Newton, by gmin
-   stepping alone and by source stepping alone at the three corners, at -40 and 125 C with
-   typical, slow and fast models, and at both supplies at fast and slow (op-only decks,
-   schematic), where with the 2/0.45 um sense gmin stepping alone fails at fast.
-   ``benches/bias_check.py``, whose static deck at fast ends in a failed transient op with the
-   present cell, ran at every corner and crossing. In operating points found by Newton ``vbg`` and
-   the output pins moved by less than 1 uV, and the bias bench's settling after the supply ramp at
-   slow fell from 0.705 to 0.135 us.
+   stepping alone and by source stepping alone at the three corners, at -40 and 125 C with typical,
+   slow and fast models, and at both supplies at fast and slow (op-only decks, schematic), where
+   with the 2/0.45 um sense gmin stepping alone fails at fast. ``benches/bias_check.py``, whose
+   static deck at fast ends in a failed transient op with the present cell, ran at every corner and
+   crossing. In operating points found by Newton ``vbg`` and the output pins moved by less than 1
+   uV, and the bias bench's settling after the supply ramp at slow fell from 0.705 to 0.135 us.
 
-   At fast the loop bench's band runs and its DAC deck then converged through dynamic gmin
-   stepping, where on 405741d they need source stepping and the transient op, and the fit run's
-   loop half converged through source stepping, where it needs the transient op. An op-only copy
-   of the idac bench's deck at ``ctl`` 0.55 V converged through dynamic gmin stepping, where the
-   bench on 405741d fails even its transient op there. At typical the ring bench (extracted ring)
-   ran its first nine band points on both ``ctl`` ends, each op through dynamic gmin stepping, and
-   the loop bench's fit run took the whole deck's op through dynamic gmin stepping and ran its
-   transient to the end (the ring extracted, the other cells schematic). The pump bench met every
-   row at the three corners, its op by Newton at typical and through dynamic gmin stepping at fast
-   and slow (net charge -0.37, 0.03 and 0.35 fC at fast, -0.36, -0.29 and 0.04 fC at typical and
-   0.61, -0.25 and -0.01 fC at slow, restart 101.2, 102.5 and 104.1 %, schematic).
+   At fast the loop bench's band runs and its DAC deck then converged through dynamic gmin stepping,
+   where on 405741d they need source stepping and the transient op, and the fit run's loop half
+   converged through source stepping, where it needs the transient op. An op-only copy of the idac
+   bench's deck at ``ctl`` 0.55 V converged through dynamic gmin stepping, where the bench on
+   405741d fails even its transient op there. At typical the ring bench (extracted ring) ran its
+   first nine band points on both ``ctl`` ends, each op through dynamic gmin stepping, and the loop
+   bench's fit run took the whole deck's op through dynamic gmin stepping and ran its transient to
+   the end (the ring extracted, the other cells schematic). The pump bench met every row at the
+   three corners, its op by Newton at typical and through dynamic gmin stepping at fast and slow
+   (net charge -0.37, 0.03 and 0.35 fC at fast, -0.36, -0.29 and 0.04 fC at typical and 0.61, -0.25
+   and -0.01 fC at slow, restart 101.2, 102.5 and 104.1 %, schematic).
 
    Two decks went the other way, and the sense is not in the cell. The loop bench's transistor run
    at typical failed dynamic gmin and source stepping for its whole deck's op, and in an op-only
    copy of that deck the transient op stopped in a ring npn after 5 minutes, where the same copy
-   with the present cell converges through dynamic gmin stepping in 33 s. Op-only copies of the model bench's pump deck at fast needed the transient op
-   at all ten ``ctl`` levels tried from 0.25 to 0.85 V, where the present cells converge through
-   source stepping at 0.25 and 0.5469 V and need it at 0.5578 and 0.85 V. With the 1/2 um copy and
-   a 4/2 um ``xmsd`` the transistor run at typical failed the same way. With the ``vbg`` sense of
-   the present cell in series with the current sense, that op converged through dynamic gmin
-   stepping in 38 s, but an op-only copy of the fit run's loop half at fast went back to the
-   transient op. The pump's
-   start-up ``xhns`` gated from ``vss`` as in the fourth attempt (f59aad7) brought seven of the ten
-   pump-deck levels through source stepping, but the fit run's loop half at fast then failed every
-   step, its transient op stopping in ``xq1``, in the bench and in an op-only copy.
+   with the present cell converges through dynamic gmin stepping in 33 s. Op-only copies of the
+   model bench's pump deck at fast needed the transient op at all ten ``ctl`` levels tried from 0.25
+   to 0.85 V, where the present cells converge through source stepping at 0.25 and 0.5469 V and need
+   it at 0.5578 and 0.85 V. With the 1/2 um copy and a 4/2 um ``xmsd`` the transistor run at typical
+   failed the same way. With the ``vbg`` sense of the present cell in series with the current sense,
+   that op converged through dynamic gmin stepping in 38 s, but an op-only copy of the fit run's
+   loop half at fast went back to the transient op. The pump's start-up ``xhns`` gated from ``vss``
+   as in the fourth attempt (f59aad7) brought seven of the ten pump-deck levels through source
+   stepping, but the fit run's loop half at fast then failed every step, its transient op stopping
+   in ``xq1``, in the bench and in an op-only copy.
 
    In the ctl deck at fast and 0.5916 V on f59aad7, which needed the transient op with and without
    the pump's guess, dynamic gmin stepping converged in 2 to 3 s with the PFD's outputs replaced by
    ideal levels, with the PFD left in but not connected to the pump, or without the pump. Holding
    ``pa``, ``na``, ``nu`` and ``pu`` at ``dump`` through 10 Mohm, or taking the nodesets off the
-   PFD's outputs, left the failure in place, and the transient op's result has the PFD in reset.
-   A supply sweep of the bias cell alone at fast has a fold at ``vdda`` near 0.37 V, where ``vbg``
-   jumps from 0.17 to 0.39 V and the up and down sweeps differ over 0.186 to 0.2 of the supply
-   (0.19 to 0.228 with the present sense), which source stepping has to jump. Which decks converge
-   follows the whole deck's path through the solver rather than the bias cell's own state, and the
-   benches keep their retries.
+   PFD's outputs, left the failure in place, and the transient op's result has the PFD in reset. A
+   supply sweep of the bias cell alone at fast has a fold at ``vdda`` near 0.37 V, where ``vbg``
+   jumps from 0.17 to 0.39 V and the up and down sweeps differ over 0.186 to 0.2 of the supply (0.19
+   to 0.228 with the present sense), which source stepping has to jump. Which decks converge follows
+   the whole deck's path through the solver rather than the bias cell's own state, and the benches
+   keep their retries.
 
 Control logic
 -------------
