@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from fieldclock import spice
-from fieldclock.pump import charge, mean_current, steady_charge
+from fieldclock.pump import charge, mean_current
 from fieldclock.ring import RingError, oscillation, point_parameters
 from fieldclock.sampler import logic_level, search_point
 from fieldclock.waves import WaveformError, crossings
@@ -192,7 +192,8 @@ def cycle_charges(t, into_ctl, ref, div, vddl, nominal, skews, period):
 
 
 def pump_overrun(skews, charges, source, sink, tolerance):
-    """Limit and gain of the pump overrun of each sense, from the charge per cycle against skew.
+    """Charge at aligned edges and the limit and gain of the pump overrun of each sense, from
+    the charge per cycle against skew.
 
     skews are the divided edge minus the reference edge at the pfd pins and charges the charge
     into ctl of each cycle. A cycle with the divided edge first sources for |skew| plus
@@ -225,8 +226,9 @@ def pump_overrun(skews, charges, source, sink, tolerance):
     if not fit.success or worst > tolerance:
         raise BlockError(f"the charge per cycle does not follow the overrun law: a cycle lies "
                          f"{worst * 1e15:.3f} fC off the fit")
-    _, up_limit, up_gain, down_limit, down_gain = fit.x
-    return {"pump_up_overrun_s": float(up_limit) * 1e-12, "pump_up_overrun_gain": float(up_gain),
+    aligned, up_limit, up_gain, down_limit, down_gain = fit.x
+    return {"pump_net_charge_c": float(aligned) * 1e-15,
+            "pump_up_overrun_s": float(up_limit) * 1e-12, "pump_up_overrun_gain": float(up_gain),
             "pump_down_overrun_s": float(down_limit) * 1e-12,
             "pump_down_overrun_gain": float(down_gain)}
 
@@ -410,7 +412,6 @@ FIRST_EDGE = 2e-9
 LOCK_LEAD, LOCK_READ = 2, 2
 ONE_SIDED = 2e-9
 CURRENT_WINDOW = (0.9e-9, 1.9e-9)
-SETTLED_CHARGE = 0.05e-15
 
 # 20 ps changed the charge per cycle by 0.03 fC and the pfd timing by 3 ps against 2 ps, at
 # an eighth of the run time, but moved the sampler's decision by 1.3 ps and fitted the overrun
@@ -681,19 +682,19 @@ def pump_params(corner, folder, ctl, runs, guess=()):
     (wave, edges), = runs.results(pump_run)
     t, into_ctl = wave["time"], wave["i(vctl)"]
     reads = edges[LOCK_LEAD:LOCK_LEAD + LOCK_READ]
-    try:
-        net = steady_charge(t, into_ctl, reads - 1e-9, PERIOD, SETTLED_CHARGE)
-    except WaveformError as error:
-        raise BlockError(str(error)) from error
     delay, up_width, dn_width = pulse_timing(t, wave["v(ref)"], wave["v(div)"], wave["v(up)"],
                                              wave["v(dn)"], vddl / 2, reads)
     sink_cycle = LOCK_LEAD + LOCK_READ
     source, sink = pump_currents(t, into_ctl, edges[sink_cycle + 1] - ONE_SIDED,
                                  edges[sink_cycle], CURRENT_WINDOW)
+
+    # the charge at aligned edges is the fine run's fitted one at zero skew on the pfd pins. The
+    # pump run's sources are aligned, but the div_clk buffer's load puts its divided edge about
+    # 5 ps late at the pins, and its charge per cycle carries that one-sided charge as well
     overrun = pump_overrun(skews, charges, source, sink, OVERRUN_TOLERANCE)
-    return {"pump_up_a": source, "pump_down_a": sink, "pump_net_charge_c": net,
-            "reset_s": (up_width + dn_width) / 2, "pfd_delay_s": delay, **overrun,
-            "sampler_offset_s": offset, "sampler_memory_s": memory}
+    return {"pump_up_a": source, "pump_down_a": sink, "reset_s": (up_width + dn_width) / 2,
+            "pfd_delay_s": delay, **overrun, "sampler_offset_s": offset,
+            "sampler_memory_s": memory}
 
 
 def dac_params(corner, folder, runs, codes=DAC_CODES):
