@@ -577,10 +577,11 @@ Phase-domain model, lock time and drift
 The phase-domain model (``doc/model.rst``) takes its parameters from block runs at each corner,
 made by the ``model`` bench on the schematic with estimated wire loads. The band nearest 3.2 GHz at
 ``ctl`` = 0.55 V is found by bisection. Its law comes from ``ctl`` = 0.40, 0.55 and 0.70 V, and its
-drift from the same setting 10 K warmer. Pump currents, net charge per cycle, reset pulse and PFD
-delay are read from lock-like and 2 ns one-sided pulses with ``ctl`` held at the lock level. The
-sampler's decision point and memory and the pump overrun come from a fine sweep of the divided
-edge about the decision point with nominal devices, run beside the pump run. The DAC law comes from the operating points at codes 256
+drift from the same setting 10 K warmer. Pump currents, reset pulse and PFD delay are read from
+lock-like and 2 ns one-sided pulses with ``ctl`` held at the lock level. The sampler's decision
+point and memory, the pump overrun and the net charge per cycle at zero skew on the PFD pins come
+from a fine sweep of the divided edge about the decision point with nominal devices, run beside
+the pump run. The DAC law comes from the operating points at codes 256
 and 768. R, C and the other ``ctl`` capacitance come from AC runs from 1 to 50 MHz with ``ctl`` held, one of
 the loop side and one of the ring's loads, whose admittances add, and the divider delay from ``ck[1]`` to the divided edge at 3.2 GHz.
 

@@ -628,8 +628,25 @@ Model's first reversal one cycle early at slow
    code changes, which the model takes at the reference edge, would give that sign while the code
    falls by 4 LSB a cycle. Replayed on the saved runs with the old code's current held for 0.5 or
    1 ns after each edge, the model read 5.2 and 5.3 % at slow but 22.7 and 23.1 % at typical, so
-   that delay alone does not explain both corners, and it has not been measured on the DAC. The
-   model is not changed yet.
+   that delay alone does not explain both corners, and it has not been measured on the DAC.
+
+   The RTL's integral path and the model's replica agree code for code, gear for gear and bit for
+   bit from close on (``tests/test_model_integral.py`` replays the settling run's logic at close).
+   The cause lay in the pump's charge at aligned edges. In the loop bench at slow on 405741d
+   (extracted ring), which read 31.6 % again, the settling run's charge per cycle into ``ctl``,
+   taken from its ``ctl`` waveform with the model's filter and DAC law, lay 0.17 to 0.49 fC above
+   the model's pump charge at the run's own skew in each of the first 26 cycles after close, and
+   0.32 fC above it on average over cycles 60 to 100, whatever the skew and its sign. The PFD,
+   pump and sampler alone, replayed on the run's edges with ``ctl`` driven by the run's own
+   waveform, read 0.20 to 0.30 fC above the model from the eighth cycle on, and the DAC alone on
+   the run's codes and ``ctl`` read between -0.32 and +0.18 fC from its static law, so the
+   pump's term was short. The model took ``pump_net_charge_c`` (-0.647 fC) from the model
+   bench's pump run, whose sources are aligned but whose divided edge reaches the PFD pins 5.3 ps
+   late through the ``div_clk`` buffer's load, and then added the one-sided charge of the skew
+   at the pins once more. The fine run's own fit gives -0.378 fC at zero skew on the pins, within
+   0.013 fC of its every cycle, and the model bench now takes that. On the saved run the model
+   then reads 2.7 % in acquisition (trough -172.6 ps at edge 10 against -173.3 ps), 4.7 % on the
+   phase step (10.4 % before) and 9.4 % on the frequency step (21.6 % before).
 
 A stop condition fired again after resume
    ngspice's ``stop when`` stays armed after ``resume``, so a deck that writes its waveforms at the

@@ -56,9 +56,9 @@ into ``ctl`` is
      - 0
 
 ``pll_top`` drives the pump's sink from ``up`` and its source from ``dn``, because the ring's gain
-is negative. During the reset overlap the model delivers the net charge per cycle that the pump
-bench measures at aligned edges, and not the difference of the two currents, so that mismatch
-and charge sharing are counted once.
+is negative. During the reset overlap the model delivers the net charge per cycle at aligned
+edges on the PFD pins, and not the difference of the two currents, so that mismatch and charge
+sharing are counted once.
 
 The two outputs do not clear together. The output of the flop that was set later clears early,
 the more so the longer the other flop has been set, so the pump runs one-sided for longer than
@@ -82,8 +82,12 @@ step over the whole run, and took 14 % fewer steps, because the circuit itself t
 1 ps in the first nanosecond after each edge. The run holds the sampler's staircase (below), whose skews lie within a few picoseconds
 of the decision point, and one cycle at 20, 60 and 150 ps of skew in each sense. The charge at
 aligned edges is fitted together with both overruns, ``pump_up_a`` and ``pump_down_a`` are the
-scale, and a cycle more than 0.05 fC off the fit fails the bench. The model bench at typical on
-the schematic gives:
+scale, and a cycle more than 0.05 fC off the fit fails the bench. The fitted charge at zero skew
+is ``pump_net_charge_c``. The pump run that gives the currents and the PFD's timing is not used
+for it, because its clock sources are aligned and the ``div_clk`` buffer's load then puts its
+divided edge 5.3 ps late at the pins (slow, extracted ring, run of 405741d), so its charge per
+cycle (-0.647 fC) holds that much one-sided charge on top of the fitted -0.378 fC. The model bench
+at typical on the schematic gives:
 
 .. list-table::
    :header-rows: 1

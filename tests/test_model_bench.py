@@ -227,6 +227,13 @@ def test_pump_overrun_known_answer_in_both_senses(up, down):
     assert found["pump_down_overrun_gain"] == pytest.approx(down[1], rel=0.02)
 
 
+@pytest.mark.parametrize("aligned", [-0.38e-15, 0.25e-15])
+def test_pump_overrun_gives_the_charge_at_zero_skew(aligned):
+    charges = overrun_charges(OVERRUN_RUN, (27e-12, 0.32), (27e-12, 0.38), aligned)
+    found = pump_overrun(OVERRUN_RUN, charges, SOURCE, SINK, 0.05e-15)
+    assert found["pump_net_charge_c"] == pytest.approx(aligned, abs=0.01e-15)
+
+
 def test_pump_overrun_is_scaled_by_the_current_of_its_sense():
     charges = overrun_charges(OVERRUN_RUN, (21e-12, 0.3), (24e-12, 0.4))
     found = pump_overrun(OVERRUN_RUN, charges, SOURCE / 2, SINK, 1e-15)

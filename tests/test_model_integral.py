@@ -118,3 +118,30 @@ def test_dac_law_and_sampler():
     assert dac_code(params, 0.55) == 512
     assert dac_code(params, 2.0) == 1023 and dac_code(params, 0.0) == 0
     assert sampler_decision(-1e-12, 0.0) == 1 and sampler_decision(1e-12, 0.0) == 0
+
+
+def test_replica_follows_the_settling_logic_from_close(tmp_path):
+    # decisions of an acquisition: the divided edge late, then early after the first reversal
+    decisions = [0] * 6 + [1] * 15 + [0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1]
+    (tmp_path / "bb.txt").write_text("".join(f"{bit}\n" for bit in decisions))
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "close.vvp"),
+                            "-s", "loop_logic_close", str(ROOT / "tests/loop_logic_close.sv"),
+                            str(ROOT / "benches/loop_logic.sv"),
+                            str(ROOT / "logic/integral_path.sv")], capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    done = subprocess.run(["vvp", "-n", str(tmp_path / "close.vvp"),
+                           f"+sequence={tmp_path / 'bb.txt'}"], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    rows = [[int(v) for v in line.split()] for line in done.stdout.splitlines()
+            if line and line[0].isdigit()]
+    assert len(rows) == len(decisions)
+
+    # the first clock after close takes the decision made before it, and the replica starts
+    # unprimed from the loaded preset, as ClosedLoop starts an acquisition run
+    path = IntegralPath(accumulator=527 << 6, code=527)
+    taken = [0] + decisions[:-1]
+    for cycle, (bit, (code, gear, accumulator)) in enumerate(zip(taken, rows)):
+        path.clock(bit)
+        assert (path.code, path.gear, path.accumulator) == (code, gear, accumulator), cycle
+    assert rows[5][:2] == [507, 0] and rows[7][1] == 1
