@@ -329,8 +329,17 @@ offset is a few picoseconds against a response of 170 ps. The lock edge of each 
 printed, by the lock measure of the lock time (within 10 ps of ``sampler_offset_s`` for 32 cycles
 or more of the 100). Edges are counted from the first one after close, edge 0.
 
-The loop bench on the code of ebc99b5 (extracted ring and the schematics of the other cells) gives
-the figures below at typical and slow. Fast was not run.
+The comparison turns on the cycle at which the sampler reverses, at the zero crossing before the
+trough and again after it. A charge of 0.27 fC a cycle (27 nA) that the model lacked made its
+error fall about 1.2 ps a cycle faster than the settling run's after close at slow, so it
+reversed one cycle early (``doc/failures.rst``). The model bench had taken ``pump_net_charge_c``
+from its pump run, where the divided edge reaches the PFD pins 5.3 ps late, and the model then
+added the one-sided charge of the pins' skew once more. It now takes the fitted charge at zero
+skew of the fine run (above).
+
+The figures below are from the loop bench at slow on 405741d, with the model rerun on its saved
+waveforms and block runs with the fitted charge, and from the loop bench at typical on 6f58033,
+which takes it. Both use the extracted ring and the schematics of the other cells.
 
 .. list-table::
    :header-rows: 1
@@ -341,39 +350,45 @@ the figures below at typical and slow. Fast was not run.
      - Slow, settling run
      - Slow, model
    * - error at the first edge after close
-     - 167.6 ps
-     - 167.6 ps
-     - 165.0 ps
-     - 165.2 ps
+     - 171.0 ps
+     - 172.8 ps
+     - 170.2 ps
+     - 169.9 ps
    * - trough (edge)
-     - -132.3 ps (9)
-     - -132.5 ps (9)
-     - -167.5 ps (10)
-     - -133.1 ps (9)
+     - -136.6 ps (9)
+     - -137.1 ps (9)
+     - -173.3 ps (10)
+     - -172.6 ps (10)
    * - second peak (edge)
-     - 47.8 ps (22)
-     - 49.3 ps (21)
-     - 58.7 ps (26)
-     - 57.6 ps (23)
+     - 44.0 ps (22)
+     - 59.7 ps (22)
+     - 53.5 ps (26)
+     - 52.1 ps (26)
    * - lock edge after close
      - 474.9 ns
-     - 504.9 ns
-     - 574.9 ns
      - 534.9 ns
+     - 574.9 ns
+     - 564.9 ns
    * - error over 100 cycles (``acquisition_error_pct``)
-     - 5.8 %
+     - 21.7 %
      -
-     - 38.1 %
+     - 2.7 %
      -
 
-The comparison turns on the cycle at which the sampler first reverses, at the zero crossing before
-the trough and again after it. Run against the typical settling run, the model reads 22 % with its
-DAC offset 20 uV (0.03 LSB) lower, where the reversal after the trough comes one cycle later, and
-25 % or 70 % with both pump currents 5 % or 10 % lower. At slow the settling run's error at edge 4
-was +1.7 ps and the model's -0.4 ps, either side of the 0.47 ps threshold after a 0, so the
-transistor loop stepped its code down once more and went 34 ps deeper. The model's error falls
-about 0.5 ps a cycle faster than the settling run's over edges 1 to 4, and with its DAC offset 90 uV higher it
-reads 2.3 % at slow. The cause of that half picosecond is not found yet (``doc/failures.rst``).
+With the pump run's charge the same runs read 16.8 % at typical and 31.6 % at slow. The step rows
+read 5.5 and 10.8 % at typical (bench) and 4.7 and 9.4 % at slow (rerun) with the fitted charge,
+against 10.4 and 19.6 % and 10.4 and 21.6 % with the pump run's. The settling run's charge per cycle into ``ctl`` then lies 0.02 fC
+from the model's on average over cycles 60 to 100 at typical.
+
+At typical the model follows the settling run within 1.1 ps up to edge 19, and the residue is one
+decision. At edge 17 the settling run's error was -4.20 ps after a 1, against the fine run's
+threshold of -3.80 ps after a 1, and its sampler decided 0, so its gear rose one cycle before
+the model's and its second peak stayed 16 ps lower. The PFD, pump and sampler alone, replayed on
+that run's edges to edge 17 with its ``ctl`` waveform and the fine run's 5 ps comb, decided 1 at
+the same -4.20 ps, as the model does, so the 0 comes from the settling run's 10 ps comb and not
+from the sampler's law.
+
+The loop bench at fast on 6f58033 reads 2.4 % (5.1 % with the pump run's charge on the same run).
 
 Temperature drift
 -----------------
