@@ -52,17 +52,23 @@ set num_threads=1
 set filetype=binary
 save v(ref) v(div) v(dn) v(bb) v(vddl) i(vddl)
 
-* search settings: most cycles, the span searched around the centre, resolution, and the time
-* after each edge at which bb is read
+* search settings: most cycles, the span searched around the centre, resolution, how far apart
+* the thresholds after a 1 and after a 0 may lie, and the time after each edge at which bb is read
 let cycles = 24
 let centre = -4e-12
 let span = 32e-12
-let resolution = 0.5e-12
+let resolution = 0.6e-12
+let apart = 5e-12
 let read = 9.5e-9
 
 * the sampler's threshold can depend on its previous decision, so each cycle bisects the bracket
 * that belongs to the decision just made, or crosses to the other state once that bracket is
 * down to the resolution; the run ends once both brackets are
+* a decision also bounds the other state's threshold to within apart, which spares the second
+* bracket its first bisections
+* brackets hold the skew measured at the pfd pins, because the buffers' delay wanders by up to
+* 0.4 ps from cycle to cycle and brackets of the commanded skew closed at 0.5 ps once read 0.77 ps
+* at the pins; the bench's own limit there is 0.75 ps
 let shape = @vdiv[pulse]
 let first = shape[2]
 let period = shape[6]
@@ -74,35 +80,55 @@ let pause = first + read
 let stop = first + (cycles - 1) * period + read + 0.5e-9
 stop when time > $&pause
 tran 1p $&stop 0 200p
+let half = v(vddl)[length(v(vddl)) - 1] / 2
+meas tran ref_edge when v(ref)=$&half rise=1
+meas tran div_edge when v(div)=$&half rise=1
+let shift = div_edge - ref_edge
 let state = 0
-if v(bb)[length(v(bb)) - 1] > v(vddl)[length(v(vddl)) - 1] / 2
+if v(bb)[length(v(bb)) - 1] > half
   let state = 1
 end
 while (cycle < cycles - 1) & (done = 0)
   if high[state] - low[state] > 1.1 * resolution
-    let skew = (low[state] + high[state]) / 2
+    let target = (low[state] + high[state]) / 2
   else
     if state = 1
-      let skew = high[1]
+      let target = high[1] + resolution
     else
-      let skew = low[0]
+      let target = low[0] - resolution
     end
   end
-  let shape[2] = first + skew
+  let shape[2] = first + target - shift
   alter @vdiv[pulse] = [ $&shape ]
+  let since = pause
   let cycle = cycle + 1
   let pause = first + cycle * period + read
   delete all
   stop when time > $&pause
   resume
+  meas tran ref_edge when v(ref)=$&half rise=1 td=$&since
+  meas tran div_edge when v(div)=$&half rise=1 td=$&since
+  let skew = div_edge - ref_edge
+  let shift = skew - shape[2] + first
+  let other = 1 - state
   let decision = 0
-  if v(bb)[length(v(bb)) - 1] > v(vddl)[length(v(vddl)) - 1] / 2
+  if v(bb)[length(v(bb)) - 1] > half
     let decision = 1
   end
   if decision = 1
-    let low[state] = skew
+    if skew > low[state]
+      let low[state] = skew
+    end
+    if skew - apart > low[other]
+      let low[other] = skew - apart
+    end
   else
-    let high[state] = skew
+    if skew < high[state]
+      let high[state] = skew
+    end
+    if skew + apart < high[other]
+      let high[other] = skew + apart
+    end
   end
   let state = decision
   if (high[0] - low[0] < 1.1 * resolution) & (high[1] - low[1] < 1.1 * resolution)

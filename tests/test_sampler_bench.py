@@ -94,26 +94,38 @@ def sampler_model(skews, upper, lower, state=1):
     return np.array(decisions), np.array(previous)
 
 
-def state_search(upper, lower, centre=-4e-12, span=32e-12, resolution=0.5e-12, cycles=24):
-    """The deck's search, run on sampler_model."""
+def state_search(upper, lower, centre=-4e-12, span=32e-12, resolution=0.6e-12, apart=5e-12,
+                 cycles=24, shifts=(0.0,)):
+    """The deck's search, run on sampler_model.
+
+    shifts are the pin skew minus the commanded skew, cycle after cycle (the last one repeats),
+    and the search steers by the shift that it measured in the cycle before.
+    """
     low, high = [centre - span] * 2, [centre + span] * 2
-    skews, decisions, previous = [0.0], [], []
-    state = int(0.0 < upper)
+    shifts = list(shifts) + [shifts[-1]] * cycles
+    shift = shifts[0]
+    skews, decisions, previous = [shift], [], []
+    state = int(shift < upper)
     decisions.append(state)
     previous.append(1)
-    for _ in range(cycles - 1):
+    for cycle in range(1, cycles):
         if high[state] - low[state] > 1.1 * resolution:
-            skew = (low[state] + high[state]) / 2
+            target = (low[state] + high[state]) / 2
         else:
-            skew = high[1] if state else low[0]
+            target = high[1] + resolution if state else low[0] - resolution
+        skew = target - shift + shifts[cycle]
+        shift = shifts[cycle]
         decision = int(skew < (upper if state else lower))
         skews.append(skew)
         decisions.append(decision)
         previous.append(state)
+        other = 1 - state
         if decision:
-            low[state] = skew
+            low[state] = max(low[state], skew)
+            low[other] = max(low[other], skew - apart)
         else:
-            high[state] = skew
+            high[state] = min(high[state], skew)
+            high[other] = min(high[other], skew + apart)
         state = decision
         if max(h - l for h, l in zip(high, low)) < 1.1 * resolution:
             break
@@ -127,6 +139,30 @@ def test_search_finds_the_middle_of_both_thresholds(upper, lower):
     point, memory = search_point(skews, decisions, previous, 0.75e-12)
     assert point == pytest.approx((upper + lower) / 2, abs=0.26e-12)
     assert memory == pytest.approx(upper - lower, abs=0.51e-12)
+
+
+def test_search_on_pin_skews_holds_the_resolution_when_the_buffers_wander():
+    wander = 0.7e-12 + 0.3e-12 * np.random.default_rng(3).uniform(-1, 1, 24)
+    for point in np.linspace(-30e-12, 20e-12, 11):
+        skews, decisions, previous = state_search(point + 0.9e-12, point - 0.9e-12, shifts=wander)
+        found, memory = search_point(skews, decisions, previous, 0.75e-12)
+        assert found == pytest.approx(point, abs=0.3e-12)
+        assert memory == pytest.approx(1.8e-12, abs=0.6e-12)
+
+
+def test_shared_bound_saves_two_cycles_on_average():
+    points = np.linspace(-30e-12, 20e-12, 26)
+    shared = [state_search(p + 0.9e-12, p - 0.9e-12)[0].size for p in points]
+    alone = [state_search(p + 0.9e-12, p - 0.9e-12, resolution=0.5e-12, apart=np.inf)[0].size
+             for p in points]
+    assert np.mean(shared) == pytest.approx(13.4, abs=0.3)
+    assert np.mean(alone) == pytest.approx(15.9, abs=0.3)
+
+
+def test_thresholds_further_apart_than_the_bound_fail():
+    skews, decisions, previous = state_search(4.0e-12, -4.0e-12, apart=2e-12)
+    with pytest.raises(WaveformError):
+        search_point(skews, decisions, previous, 0.75e-12, max_errors=2, near=2e-12)
 
 
 def test_previous_levels_swapped_flip_the_threshold_shift():
