@@ -784,6 +784,17 @@ Sampler bench too slow for mismatch samples
    divided edge at pauses, and runs with ``reltol=1e-4 trtol=1``, which gave the same decisions as
    ``reltol=1e-5``.
 
+Sampler search closed short of its resolution at the pins
+   At slow, seed 12 stopped the bench in the sign-off run of f9891f0. Its threshold after a 0 was
+   bracketed to 0.77 ps at the PFD pins, where the bench asks for 0.75 ps, so the bench fell back to
+   one threshold for both states, which the cycles bracketed only to 2.6 ps. The deck had closed
+   that bracket at 0.5 ps in the skew that it commands, but the buffers' delay wanders by up to
+   0.4 ps from cycle to cycle. The deck now measures the skew at the pins after every cycle, keeps
+   its brackets in that skew and steers by the difference that it measured in the cycle before.
+   At fast, seed 4's search crossed to the other state at the bracket's own end, landed on the
+   other side of it and repeated that skew for ten cycles; the crossing now aims one resolution
+   beyond the bracket.
+
 Open nodes of the load-balancing inverters
    The outputs of the PFD's and the sampler's dummy inverters connect only to drains, and Newton from
    zero ran to NaN there. The cells carry nodesets on them.

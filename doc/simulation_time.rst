@@ -163,6 +163,84 @@ minutes. The range ends matched the sign-off run of 9655bb4 to 0.1 MHz (``f_low`
 ``f_high`` 9.5008 GHz) and the stress to 1 mV (1.395 V). The overlap read 50.81 % against 50.5 %,
 and the 3.2 GHz setting band 11 at 0.5537 V and -1646 MHz/V against 0.552 V and -1634 MHz/V.
 
+Sampler bench
+-------------
+
+A mismatch sample of the sampler bench is one transient of 10 ns cycles. A cycle takes about 400
+steps, nearly all of them at the clocks' rising and falling edges, and about 2 s of computer time,
+while the operating point and the lead-in cycle take about 3 s, so the bench's time follows its
+number of cycles. The deck bisects the bracket of the threshold after a 1 and that of the threshold
+after a 0 in turn, from a span of 64 ps. Each decision now also bounds the other state's threshold
+to within 5 ps, because the two lie 1 to 2 ps apart, and the brackets hold the skew measured at the
+PFD pins, so the deck closes them where the bench reads them (``doc/failures.rst``). A bracket is
+closed below 0.66 ps at the pins, under the bench's limit of 0.75 ps, where it was closed below
+0.55 ps of commanded skew before.
+
+The table compares ``signoff sim signoff/pll.toml sampler --corner CORNER -j 1`` over seeds 1 to
+30 on commit 405741d and on commit 932af8d (schematic with estimated wire loads), one ngspice run at
+a time on the development machine beside other benches' runs. Cycles are those that the bench
+prints, the lead-in included, steps are the points of the raw files, and computer time is the user
+time of the whole command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, commit
+     - Seeds with a figure
+     - Cycles a sample
+     - Steps, all seeds
+     - Computer minutes
+     - Offset, mean -/+ 3 sigma
+   * - typical, 405741d
+     - 30
+     - 16.6
+     - 206,988
+     - 18.3
+     - -24.33, +13.86 ps
+   * - typical, 932af8d
+     - 30
+     - 14.6
+     - 183,522
+     - 17.5
+     - -24.41, +13.92 ps
+   * - slow, 405741d
+     - 29 (seed 12 stopped)
+     - 16.5
+     - 199,325
+     - 19.0
+     - -34.56, +23.47 ps
+   * - slow, 932af8d
+     - 30
+     - 14.7
+     - 178,668
+     - 17.3
+     - -34.00, +23.07 ps
+   * - fast, 405741d, seeds 1 to 18
+     - 18
+     - 16.6
+     - 125,971
+     - 11.3 (sum of the samples)
+     - -17.92, +13.71 ps
+   * - fast, 932af8d, seeds 1 to 18
+     - 18
+     - 14.3
+     - 109,639
+     - 10.2 (sum of the samples)
+     - -17.61, +13.40 ps
+
+The run of 405741d at fast was stopped after 18 seeds, and its computer time is the sum of the
+times that the samples print. No seed's offset moved by more than 0.34 ps (seed 3 at slow), and the
+mean over the seeds moved by at most 0.01 ps, except at fast seed 4, which read 5.48 ps before and
+4.78 ps now. Before, its search repeated one skew for its last ten cycles and the bench took one
+threshold for both states, and now it finds both, 1.17 ps apart. The threshold shift after a 1
+moved by up to 0.78 ps, about the width of the two brackets that it is taken from. Seed 12 at
+slow, which stopped before, reads -2.99 ps and joins the slow row.
+
+The steps fell by 10 to 13 %. The computer time fell by 4 to 10 %, less than the steps, because the
+same deck ran at 5.3 to 5.8 ms a step from one run to the next with the load of the machine. Over
+the three corners the cut saves about 5 of the sampler's 55 computer minutes, which is under one
+minute of the spec stage on eight cores.
+
 Sign-off run
 ------------
 
