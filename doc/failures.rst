@@ -1028,12 +1028,11 @@ Dump at vss lost charge at every carry
    the dump at ``vss``, the held decks too), where the bandgap's npn stops the transient op at 0.55 V
    with the old DAC; the bench now starts every deck from the bias cell's own operating point.
 
-   The follower is not in the cell. With it, the loop bench's fit run at fast found the loop
-   half's operating point only through the transient op, and its DAC deck needed the transient
-   op too, on the cells of 60a3f67 with the pump start-up and the matched PFD and sampler. With
-   the DAC dumping into ``vss`` again the same decks converged through dynamic gmin stepping. The
-   follower's own bias loop starts from ``ibias`` alone, as the pump's start-up did before it was
-   mended, which is where its next attempt starts. ``dac_carry_step`` stays pending.
+   With this follower, the loop bench's fit run at fast found the loop half's operating point only
+   through the transient op, and its DAC deck needed the transient op too, on the cells of 60a3f67
+   with the pump start-up and the matched PFD and sampler. With the DAC dumping into ``vss`` again
+   the same decks converged through dynamic gmin stepping. The follower's bias loop started from
+   ``ibias`` alone.
 
    A second attempt kept the follower and switched every segment break-before-make in both
    directions, with four skewed inverters a segment, so the ``ctl`` switch is off before the dump
@@ -1044,8 +1043,41 @@ Dump at vss lost charge at every carry
    0.798 V with a spur of -72.5 dBc over 42 periods and the code within 970 to 972, read from the
    settling run's waveforms. The bench then stopped in the model's block runs, where the ``ctl``
    admittance's conductance varied by 5.4 % between 25 and 40 MHz against a 5 % bound, most
-   likely from the follower's input pair on ``ctl``. It is not in the cell for the follower's
-   reason above.
+   likely from the follower's input pair on ``ctl``. Neither netlist was kept.
+
+   The third attempt rebuilt both. The follower's bias comes from a pMOS diode on a 111 kohm
+   ``rppd`` divider, so it has no zero-current state and does not wait for ``ibias``, and its
+   cascode gate sits a third of the way down the divider. An ``rhigh`` divider of the same ratio
+   sent 11 of 12 operating points at fast to the transient op, where ideal resistors took 2. Each
+   segment's ``ctl`` switch gate comes from a skewed inverter of the bit (0.8 um pull-up, 0.15/0.5
+   um pull-down), and its dump switch gate from an inverter of the bit's inverse with a 0.15/0.4 um
+   pull-down, so each switch turns on only after the other is off. The complement's pull-up and
+   its pull-down length set the balance, and no length tried holds both ends. With a 0.4 um
+   pull-up slow read 0.31 at 511.5 and ``ctl`` 0.85 V, against 0.89 at 0.8 um. With the 0.8 um
+   pull-up and 0.4 um pull-downs on both gates the bench read 0.728 at slow (639.00, 0.25 V), but
+   the carry decks at fast read 0.311 (511.5, 0.85 V). A 0.6 um complement pull-down brought fast
+   to 0.788 (527.5, 0.85 V) and the bench at slow to 0.349 (639.25, 0.55 V). At 0.5 um, the cell's
+   length, the bench read 0.542 at slow (639.25, 0.55 V) and one carry deck 0.61 at fast (511.5,
+   0.85 V), with no margin left at slow. A longer dump gate
+   pull-down works the other way (0.6 um read 0.0 at fast and 0.85 V). All figures are from the
+   schematic with the bias cell.
+
+   The DC law is that of the first attempt (``ctl`` 0.2477 to 0.8415 V at slow, 0.2619 to 0.8899 V
+   at fast). The DAC's own nodeset, at typical levels of ``pb``, ``pc``, ``vlog`` and ``vcas``, is
+   gone. With the dump at ``vss`` it sent code 0 at fast to the transient op, and without it
+   dynamic gmin stepping converged.
+
+   At fast the decks still reach their operating point through the transient op, and at slow
+   5 of the 61 operating points of the static sweep did. In the idac bench at fast the three carry
+   decks took it, 5 of the 6 end-code points and 33 of the sweep's, and the sweep's failed at codes
+   257, 321 and 1022 in the bandgap's npn (``xbias.xq1``), so the bench gives no value there.
+   Held-deck operating points at fast took the transient op at 9 of 12 codes and levels, against
+   1 of 12 for the old DAC without its nodeset, and guesses on the follower's nodes or on
+   ``ibias`` took 5 and 8. The follower adds about 0.6 uS to the spread of the ``ctl``
+   conductance from 1 to 40 MHz at fast (code 600, ``ctl`` 0.55 V, the DAC with the bias cell): 1.4 uS against 0.8 uS with the
+   dump at ``vss``. The model bench's ``ctl`` check and the loop bench have not been run on it.
+   The third attempt is not in the cell, because its decks at fast lean on the transient op more
+   than the dump at ``vss`` does, and slow holds no margin.
 
 Random jitter
 -------------
