@@ -270,7 +270,10 @@ given here.
      - Not fixed yet. The row ``dac_carry_step`` holds the smallest averaged step through the
        modulator's carries to half an LSB a code. A dump held at ``ctl`` by a copy of the pump's
        follower took it from -5 to -0.25 LSB a code, the rest being the ``ctl`` switches' channel
-       charge, but with it the loop half's operating point at fast needed the transient op, so
+       charge, but with it the loop half's operating point at fast needed the transient op.
+       Break-before-make drive reached 0.767/0.451/0.635 at typical/slow/fast, and a follower on
+       its own ``rppd`` divider bias 0.542 at slow, with the complement's pull-down trading slow
+       against fast. Every follower sent the fast decks to the transient op in the bandgap npn, so
        the DAC still dumps into ``vss`` (``doc/failures.rst``, DAC).
      - ``idac`` bench at every corner, carries 511/512, 527/528 and 639/640 at ``ctl`` 0.25, 0.55
        and 0.85 V (pending: ``dac_carry_step``); ``tests/test_idac_bench.py``
@@ -286,8 +289,11 @@ given here.
        ``pc``, which carries current only once ``ibias`` does. With a weak sense and the pump's
        start-up gated from ``vss`` the pump bench and both halves of the loop bench's fit run at
        fast converged through gmin stepping with the PFD and sampler sized for matching, but the
-       ring and loop benches at typical then stopped in the bandgap npn. Not fixed yet: the
-       cells keep their earlier sizes and the benches keep their retries.
+       ring and loop benches at typical then stopped in the bandgap npn. A start-up that senses a
+       copy of the core current converged the bias cell alone by Newton at every corner and
+       crossing and the fast loop half by source stepping, but the typical transistor deck then
+       found no op. Not fixed yet: the cells keep their earlier sizes and the benches keep their
+       retries.
      - ``pump``, ``bias`` and ``loop`` benches at every corner; ``sampler`` bench, 30 samples at
        every corner (pending: ``sampler_offset``)
    * - 31
@@ -305,9 +311,12 @@ given here.
        transistors only in tracking, 144 cycles after close.
      - medium
      - The loop bench runs the model from the settling run's own state at close in gear 0 and
-       compares the first 100 cycles, held to 20 % by ``model_acquisition``. It is met at typical
-       and missed at slow, where the model's error falls about 0.5 ps a cycle faster over the
-       first edges (``doc/model.rst``).
+       compares the first 100 cycles, held to 20 % by ``model_acquisition``. At slow the model's
+       error fell about 0.5 ps a cycle faster over the first edges, because its charge at aligned
+       edges came from a pump run whose divided edge reached the PFD pins 5.3 ps late. The model
+       now takes the charge at zero skew on the pins from the fine run's fit, and slow reads
+       2.7 %, but typical reads 21.7 %, from one sampler decision of the settling run at edge 17
+       (``doc/model.rst``).
      - ``loop`` bench at every corner (pending: ``model_acquisition``);
        ``tests/test_model_runs.py``, ``tests/test_loop_bench.py``
    * - 33
