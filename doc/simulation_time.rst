@@ -244,6 +244,29 @@ minute of the spec stage on eight cores.
 Sign-off run
 ------------
 
+The clean-clone sign-off run of commit c81cc52 (``.ci/run`` with an empty HOME on the 8-core
+development machine) ran its spec stage whole in 54.2 minutes (3,249 s) and was then stopped in
+its fault stage. Its spec stage ended in ERROR rather than OPEN, because that commit had taken the
+``model_frequency_step`` row off ``signoff/pending`` once the row was met, and ``signoff`` reports
+an error for the lock's ``out_of_reach`` record of that row, which it reads as a file name. The row
+went back on the list with a reason that starts with ``tool:``. The table gives the run times that
+the benches printed themselves (``run_s``), in wall minutes with every bench running beside the
+others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (run of c81cc52), wall minutes
+     - typical / slow / fast
+   * - ``loop``
+     - 33.8 / 36.0 / 39.0
+   * - ``model``
+     - 13.7 / 12.6 / 15.5
+   * - ``ring``
+     - 11.0 / 10.5 / 15.1
+   * - ``phases``, one nominal run a corner
+     - 8.0 / 7.9 / 8.9
+
 The clean-clone sign-off run of commit f9891f0 (``.ci/run`` with an empty HOME on the 8-core
 development machine) took 95.4 minutes in all (5,725 s) and ended green, with 72.4 minutes in its spec stage, 20.0 in its fault stage (3 of 3 faults caught) and SIGNOFF PASS on `signoff/ring.toml`. The
 loop bench's settling run carries a time-step comb over its first 100 cycles after close for the

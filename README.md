@@ -39,9 +39,10 @@ eight phases 45 degrees apart.
 ## Results
 
 The table gives the figures of `signoff run signoff/pll.toml`, run whole by `.ci/run` in a clean
-clone of commit f9891f0 on 2026-12-23, with the ring simulated from its extracted layout and every
-other block from its schematic with estimated wire loads. Rows that this run had not printed when
-the table was written keep the figures of the run of 9655bb4 and say so. Every row that fails
+clone of commit c81cc52 on 2026-12-23, with the ring simulated from its extracted layout and every
+other block from its schematic with estimated wire loads. That run's spec stage ran whole, and the
+run was stopped in its fault stage (`doc/simulation_time.rst`). Rows that it did not print keep the
+figures of the run of 9655bb4 and say so. Every row that fails
 stands in `signoff/pending` with its reason. `signoff/ring.toml` judges the drawn ring alone
 (`doc/datasheet.rst`, Ring layout).
 
@@ -50,32 +51,34 @@ stands in `signoff/pending` with its reason. `signoff/ring.toml` judges the draw
 | lowest ring frequency (band 15, `ctl` 0.85 V) | at most 2.4 GHz | 1.253 | 0.733 | 2.158 |
 | highest ring frequency (band 0, `ctl` 0.25 V) | at least 3.2 GHz | 5.965 | 3.603 | 9.501 |
 | smallest band overlap | at least 10 % | 48.7 | 47.0 | 50.8 |
-| net pump charge a cycle at `ctl` 0.25 / 0.55 / 0.85 V (run of 9655bb4) | +/-1 fC | -0.36 / -0.29 / 0.04 | 0.61 / -0.25 / -0.01 | -0.37 / 0.03 / 0.35 |
-| pump current, lowest and highest over `ctl` (run of 9655bb4) | 37.5 to 62.5 uA | 49.9, 51.6 | 42.4, 44.7 | 56.2, 58.1 |
-| first pump cycle after `cp_en` rises (run of 9655bb4) | 95 to 105 % | 102.5 | 104.1 | 101.2 |
+| net pump charge a cycle at `ctl` 0.25 / 0.55 / 0.85 V | +/-1 fC | -0.36 / -0.29 / 0.04 | 0.61 / -0.25 / -0.01 | -0.37 / 0.03 / 0.35 |
+| pump current, lowest and highest over `ctl` | 37.5 to 62.5 uA | 49.9, 51.6 | 42.4, 44.7 | 56.2, 58.1 |
+| first pump cycle after `cp_en` rises | 95 to 105 % | 102.5 | 104.1 | 101.2 |
 | quadrature spacing error, largest and smallest | +/-3 deg | 1.10, -1.30 | 1.62, -1.86 | 0.93, -0.91 |
 | duty cycle, lowest and highest | 47 to 53 % | 49.9, 50.1 | 49.9, 50.1 | 50.0, 50.0 |
-| quadrature spacing error under mismatch, worst 3 sigma of 30 samples (run of 9655bb4) | +/-3 deg | 6.47, -6.41 | | |
+| quadrature spacing error under mismatch, worst 3 sigma of 30 samples | +/-3 deg | 6.47, -6.41 | | |
 | duty cycle under mismatch, mean -/+ 3 sigma of 30 samples (run of 9655bb4) | 47 to 53 % | 47.5, 52.5 | | |
 | closed loop on transistors locked (two-run form) | 1 | 1 | 1 | 1 |
 | static phase error in steady lock at the PFD pins (settling run) | +/-20 ps | -4.79 | -3.52 | -2.61 |
 | reference spur (settling run's `ctl` through the fitted law) | at most -35 dBc | -66.4 | -65.7 | -72.8 |
 | power, buffers loaded | at most 50 mW at typical | 41.3 | 26.5 | 63.5 |
-| model against settling run, phase step | at most 20 % | 10.2 | 10.4 | 5.0 |
-| model against settling run, frequency step | at most 20 % | 19.3 | 21.6 | 12.9 |
-| model against settling run, first 100 cycles after close | at most 20 % | 16.8 | 31.6 | 5.1 |
-| lock time from half a band, model (run of 9655bb4) | at most 5 us | 1.62 | 1.74 | 1.04 |
-| divider counts wrong to 5 GHz, every P and S (run of 9655bb4) | 0 | 0 | 0 | 0 |
-| sampler offset under mismatch, mean -/+ 3 sigma of 30 samples | +/-20 ps | -24.3, 13.9 | -34.6, 23.5 | -15.3, 10.9 |
-| bias start-up after a 5 us supply ramp, within 1 % (run of 9655bb4) | at most 1 us | 0 | 0.71 | 0 |
-| bandgap voltage (run of 9655bb4) | 1.0 to 1.1 V | 1.046 | 1.050 | 1.043 |
+| model against settling run, phase step | at most 20 % | 5.5 | 4.7 | 9.7 |
+| model against settling run, frequency step | at most 20 % | 10.8 | 9.4 | 8.5 |
+| model against settling run, first 100 cycles after close | at most 20 % | 21.7 | 2.7 | 2.4 |
+| lock time from half a band, model | at most 5 us | 1.62 | 1.74 | 1.04 |
+| divider counts wrong to 5 GHz, every P and S | 0 | 0 | 0 | 0 |
+| sampler offset under mismatch, mean -/+ 3 sigma of 30 samples | +/-20 ps | -24.4, 13.9 | -34.0, 23.1 | -15.1, 10.6 |
+| bias start-up after a 5 us supply ramp, within 1 % | at most 1 us | 0 | 0.71 | 0 |
+| bandgap voltage | 1.0 to 1.1 V | 1.046 | 1.050 | 1.043 |
 | logic bench failures, cases, unknown outputs (run of 9655bb4) | 0, at least 6, 0 | 0, 63, 0 | | |
 
 The quadrature rows under mismatch miss because of the kit's HBT Vbe spread in the ring and
 buffer pairs (`doc/mismatch.rst`), the sampler offset row because the PFD and sampler keep their
-earlier input devices (`doc/failures.rst`), the model's frequency-step and acquisition rows at slow
-because one bang-bang response against another turns on single decisions (`doc/model.rst`), and the
-DAC's carry row because the DAC still dumps into `vss`. The jitter row and the logic flow rows have
+earlier input devices (`doc/failures.rst`), the model's acquisition row at typical because one
+bang-bang response against another turns on a single decision (`doc/model.rst`), and the DAC's
+carry row because the DAC still dumps into `vss` (at fast its bench finds no operating point). The
+frequency-step row is met at every corner and stays listed only because `signoff` cannot read its
+`out_of_reach` record. The jitter row and the logic flow rows have
 no bench in the sign-off yet.
 
 ## Use
