@@ -354,8 +354,9 @@ and reports the mean of the two thresholds. The offset is the divided-clock edge
 reference edge at the PFD's ``ref`` and ``div`` pins, both rising through half of ``vddl``, so a
 positive offset means the loop locks with the divided clock late. Nominal figures are from
 ``signoff sim signoff/pll.toml sampler --samples 0`` at each corner on commit 31a0a93, and the
-mismatch figures from seeds 1 to 30 of the same deck in the clean-clone sign-off run of f9891f0
-(schematic with estimated wire loads).
+mismatch figures from seeds 1 to 30 of the same deck in the clean-clone sign-off run of c81cc52
+(schematic with estimated wire loads), whose search keeps its brackets in the skew measured at the
+pins.
 
 .. list-table::
    :header-rows: 1
@@ -369,9 +370,9 @@ mismatch figures from seeds 1 to 30 of the same deck in the clean-clone sign-off
      - -3.56
      - -1.62
    * - offset under mismatch, mean -/+ 3 sigma of 30 seeds, ps
-     - -24.3, +13.9
-     - -34.6, +23.5
-     - -15.3, +10.9
+     - -24.4, +13.9
+     - -34.0, +23.1
+     - -15.1, +10.6
    * - reference edge to ``bb``, clear decision, ps
      - 758
      - 1084
