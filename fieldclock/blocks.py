@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from fieldclock import spice
-from fieldclock.pump import charge, mean_current
+from fieldclock.pump import charge, mean_current, steady_charge
 from fieldclock.ring import RingError, oscillation, point_parameters
 from fieldclock.sampler import logic_level, search_point
 from fieldclock.waves import WaveformError, crossings
@@ -412,6 +412,7 @@ FIRST_EDGE = 2e-9
 LOCK_LEAD, LOCK_READ = 2, 2
 ONE_SIDED = 2e-9
 CURRENT_WINDOW = (0.9e-9, 1.9e-9)
+SETTLED_CHARGE = 0.05e-15
 
 # 20 ps changed the charge per cycle by 0.03 fC and the pfd timing by 3 ps against 2 ps, at
 # an eighth of the run time, but moved the sampler's decision by 1.3 ps and fitted the overrun
@@ -682,6 +683,12 @@ def pump_params(corner, folder, ctl, runs, guess=()):
     (wave, edges), = runs.results(pump_run)
     t, into_ctl = wave["time"], wave["i(vctl)"]
     reads = edges[LOCK_LEAD:LOCK_LEAD + LOCK_READ]
+
+    # the lock-like cycles must have settled before their timing and currents are read
+    try:
+        steady_charge(t, into_ctl, reads - 1e-9, PERIOD, SETTLED_CHARGE)
+    except WaveformError as error:
+        raise BlockError(str(error)) from error
     delay, up_width, dn_width = pulse_timing(t, wave["v(ref)"], wave["v(div)"], wave["v(up)"],
                                              wave["v(dn)"], vddl / 2, reads)
     sink_cycle = LOCK_LEAD + LOCK_READ
