@@ -244,6 +244,13 @@ minute of the spec stage on eight cores.
 Sign-off run
 ------------
 
+The clean-clone sign-off run of commit a5ae7d6 (``.ci/run`` with an empty HOME on the 8-core
+development machine) took 83.1 minutes in all (4,985 s) and ended green, with 60.1 minutes in its
+spec stage (3,603 s, ``signoff/pll.toml`` OPEN with 34 of 44 items), 20.7 in its fault stage (3 of
+3 faults caught) and SIGNOFF PASS on ``signoff/ring.toml``. The loop benches printed 38.5, 41.9 and
+44.3 minutes at typical, slow and fast (``run_s``), and the longest single simulation was the
+settling run at slow, 31.3 minutes (1,878 s of ngspice's elapsed time).
+
 The clean-clone sign-off run of commit c81cc52 (``.ci/run`` with an empty HOME on the 8-core
 development machine) ran its spec stage whole in 54.2 minutes (3,249 s) and was then stopped in
 its fault stage. Its spec stage ended in ERROR rather than OPEN, because that commit had taken the

@@ -41,7 +41,8 @@ eight phases 45 degrees apart.
 The table gives the figures of `signoff run signoff/pll.toml`, run whole by `.ci/run` in a clean
 clone of commit c81cc52 on 2026-12-23, with the ring simulated from its extracted layout and every
 other block from its schematic with estimated wire loads. That run's spec stage ran whole, and the
-run was stopped in its fault stage (`doc/simulation_time.rst`). Rows that it did not print keep the
+run was stopped in its fault stage. The run of a5ae7d6, the same code with one pending row more, ran
+whole and green in 83.1 minutes (`doc/simulation_time.rst`). Rows that it did not print keep the
 figures of the run of 9655bb4 and say so. Every row that fails
 stands in `signoff/pending` with its reason. `signoff/ring.toml` judges the drawn ring alone
 (`doc/datasheet.rst`, Ring layout).
