@@ -363,12 +363,17 @@ def final_code(data, start, stop, level):
 # band and dac
 
 def choose_band(corner, folder):
-    """Band whose mid-ctl frequency lies nearest the target, by bisection on the ring bench."""
+    """Band whose mid-ctl frequency lies nearest the target, by a search on the ring bench
+    that runs three bands a round."""
     def frequency(band):
         name = ring.label(band, MID_CTL)
         return ring.simulate(corner, folder, f"band{band:02d}", [(name, band, MID_CTL)])[name]
 
-    band, found = nearest_band(frequency, TARGET)
+    def many(bands):
+        with ThreadPoolExecutor(len(bands)) as pool:
+            return dict(zip(bands, pool.map(frequency, bands)))
+
+    band, found = nearest_band(frequency, TARGET, many=many)
     if BAND_OFFSET:
         band = int(np.clip(band + BAND_OFFSET, 0, 15))
         if band not in found:

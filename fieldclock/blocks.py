@@ -32,29 +32,45 @@ def _finite(values, what):
 
 # ring
 
-def nearest_band(frequency, target, bands=16):
+def nearest_band(frequency, target, bands=16, many=None):
     """Band whose frequency lies nearest target on a log scale, by bisection.
 
-    frequency(band) must fall as the band code rises (code 0 is the fastest). Returns the
+    frequency(band) must fall as the band code rises (code 0 is the fastest). many, where
+    given, takes a list of bands and returns their frequencies by band, run side by side, and
+    each round then asks three bands, so 16 bands take two rounds in place of four. Returns the
     band and the frequencies that were asked for.
     """
     found = {}
 
-    def ask(band):
-        if band not in found:
-            value = float(frequency(band))
+    def ask_all(wanted):
+        wanted = [band for band in wanted if band not in found]
+        if not wanted:
+            return
+        values = many(wanted) if many else {band: frequency(band) for band in wanted}
+        for band in wanted:
+            value = float(values[band])
             if not np.isfinite(value) or value <= 0:
                 raise BlockError(f"band {band}: frequency {value!r} is not positive")
             found[band] = value
+
+    def ask(band):
+        ask_all([band])
         return found[band]
 
     low, high = 0, bands - 1
     while high - low > 1:
-        band = (low + high) // 2
-        if ask(band) > target:
-            low = band
+        if many:
+            inner = sorted({int(b) for b in np.rint(np.linspace(low, high, 5)[1:-1])} - {low, high})
         else:
-            high = band
+            inner = [(low + high) // 2]
+        ask_all(inner)
+        for band in inner:
+            if found[band] > target:
+                low = band
+            else:
+                high = band
+                break
+    ask_all([low, high])
     if not ask(low) > ask(high):
         raise BlockError(f"band {high} is not slower than band {low}")
     band = min((low, high), key=lambda b: abs(np.log(ask(b) / target)))
@@ -584,7 +600,11 @@ class Ring:
 
 
 def ring_params(ring, all_bands=False):
-    band, _ = nearest_band(lambda b: ring.frequency(b, MID_CTL), TARGET)
+    def many(bands):
+        ring.batches([([(b, MID_CTL)], 0.0) for b in bands])
+        return {b: ring.frequency(b, MID_CTL) for b in bands}
+
+    band, _ = nearest_band(lambda b: ring.frequency(b, MID_CTL), TARGET, many=many)
     neighbours = [b for b in (band - 1, band + 1) if 0 <= b <= 15]
     others = [b for b in range(16) if b != band and b not in neighbours] if all_bands else []
     ring.batches([([(band, ctl) for ctl in LAW_CTL] + [(b, MID_CTL) for b in neighbours + others],
@@ -653,24 +673,40 @@ def pump_params(corner, folder, ctl, runs, guess=()):
     lock = [0.0] * (LOCK_LEAD + LOCK_READ)
     pump_run = runs.start(run, "pump", np.array(lock + [ONE_SIDED, -ONE_SIDED]), PERIOD,
                           PUMP_MAX_STEP)
+
+    def leg(name, lead, skews, decide=True):
+        """Decisions and charges of one deck: two lead cycles at lead, then skews."""
+        offsets = np.concatenate([[lead] * 2, skews])
+        wave, edges = run(name, offsets, PERIOD, FINE_MAX_STEP, comb=True)
+        t, ref, div = wave["time"], wave["v(ref)"], wave["v(div)"]
+        found = ([], [], [])
+        if decide:
+            found = sampler_decisions(t, ref, div, wave["v(bb)"], vddl, edges[2:], skews,
+                                      FINE_READ_AFTER)
+        return found, cycle_charges(t, wave["i(vctl)"], ref, div, vddl, edges[2:], skews, PERIOD)
+
+    # the two legs of a sweep run side by side, each after lead cycles on the side that it
+    # starts from, so the second starts from the decision that the first leaves where the first
+    # crosses its threshold; the overrun cycles follow lead cycles at the centre
     centre = FINE_CENTRE
     direction = 1
     measured, decisions, previous = [], [], []
+    skews, charges = [], []
     for attempt in range(FINE_SWEEPS):
         fine = staircase(centre, direction)
-        extra = OVERRUN_SKEWS if attempt == 0 else []
-        offsets = np.concatenate([[centre - direction * FINE_LEAD] * 2, fine, extra])
-        wave, edges = run(f"sampler{attempt}" if attempt else "sampler", offsets, PERIOD,
-                          FINE_MAX_STEP, comb=True)
-        t = wave["time"]
-        found = sampler_decisions(t, wave["v(ref)"], wave["v(div)"], wave["v(bb)"], vddl,
-                                  edges[2:fine.size + 2], fine, FINE_READ_AFTER)
-        measured += found[0]
-        decisions += found[1]
-        previous += found[2]
+        up, down = fine[:(fine.size + 1) // 2], fine[(fine.size + 1) // 2:]
+        name = f"sampler{attempt}" if attempt else "sampler"
+        jobs = [runs.start(leg, name, centre - direction * FINE_LEAD, up),
+                runs.start(leg, f"{name}_back", centre + direction * FINE_LEAD, down)]
         if attempt == 0:
-            skews, charges = cycle_charges(t, wave["i(vctl)"], wave["v(ref)"], wave["v(div)"],
-                                           vddl, edges[2:], offsets[2:], PERIOD)
+            jobs.append(runs.start(leg, "overrun", centre, OVERRUN_SKEWS, False))
+        for found, cycles in runs.results(*jobs):
+            measured += found[0]
+            decisions += found[1]
+            previous += found[2]
+            if attempt == 0:
+                skews += cycles[0]
+                charges += cycles[1]
         direction = sweep_direction(decisions, previous)
         if direction == 0:
             break

@@ -32,6 +32,27 @@ def test_nearest_band_known_answer():
     assert len(asked) <= 5
 
 
+def test_nearest_band_three_at_a_time_agrees_in_two_rounds():
+    for top in (4e9, 5e9, 6e9, 8e9, 12e9):
+        frequency = bands(top)
+        rounds = []
+
+        def many(wanted):
+            rounds.append(list(wanted))
+            return {band: frequency(band) for band in wanted}
+
+        band, asked = nearest_band(frequency, 3.2e9, many=many)
+        assert band == nearest_band(frequency, 3.2e9)[0]
+        assert len(rounds) == 2 and all(len(wanted) <= 3 for wanted in rounds)
+        assert set(asked) == {b for wanted in rounds for b in wanted}
+
+
+def test_nearest_band_three_at_a_time_fails_on_a_rising_band_order():
+    with pytest.raises(BlockError):
+        nearest_band(lambda band: 1e9 * (1 + band), 3.2e9,
+                     many=lambda wanted: {band: 1e9 * (1 + band) for band in wanted})
+
+
 def test_nearest_band_picks_the_nearer_of_two_in_log():
     # 3.2 GHz lies between bands 3 (3.3) and 4 (3.0), nearer 3 on a log scale
     table = {b: 4.5e9 - 0.4e9 * b if b < 4 else 3.0e9 - 0.1e9 * (b - 4) for b in range(16)}
