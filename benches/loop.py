@@ -363,17 +363,12 @@ def final_code(data, start, stop, level):
 # band and dac
 
 def choose_band(corner, folder):
-    """Band whose mid-ctl frequency lies nearest the target, by a search on the ring bench
-    that runs three bands a round."""
+    """Band whose mid-ctl frequency lies nearest the target, by bisection on the ring bench."""
     def frequency(band):
         name = ring.label(band, MID_CTL)
         return ring.simulate(corner, folder, f"band{band:02d}", [(name, band, MID_CTL)])[name]
 
-    def many(bands):
-        with ThreadPoolExecutor(len(bands)) as pool:
-            return dict(zip(bands, pool.map(frequency, bands)))
-
-    band, found = nearest_band(frequency, TARGET, many=many)
+    band, found = nearest_band(frequency, TARGET)
     if BAND_OFFSET:
         band = int(np.clip(band + BAND_OFFSET, 0, 15))
         if band not in found:
