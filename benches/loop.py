@@ -15,7 +15,7 @@ sys.path.insert(1, str(Path(__file__).resolve().parent))
 import ring  # noqa: E402
 from fieldclock import measure, spice, two_run  # noqa: E402
 from fieldclock.blocks import BlockError, clock_pwl, nearest_band  # noqa: E402
-from fieldclock.blocks import loop_side  # noqa: E402
+from fieldclock.blocks import Runs, bias_guess, loop_side, ring_load  # noqa: E402
 from model import runs  # noqa: E402
 from model.loop import LoopState  # noqa: E402
 from model.params import LoopParams  # noqa: E402
@@ -485,8 +485,8 @@ def ctl_of(frequency, fit):
 def settling_point(whole):
     """Node voltages of the whole deck renamed for the settling deck, whose cells sit at the top.
 
-    The ring runs in the whole deck and is held off in the settling deck, and the divider is not
-    there, so their nodes are left to the settling deck's own op.
+    The ring runs in the whole deck and is a capacitor on ctl in the settling deck, and the
+    divider is not there, so their nodes are left to the settling deck's own op.
     """
     skipped = ("xtop.xring.", "xtop.ph_", "xtop.xbuf", "xtop.xpre.", "xtop.xpdum.", "xtop.xc2c.",
                "xtop.xcount.", "xtop.xcck", "xtop.pre_", "xtop.dum_", "xtop.div_cmos", "xtop.mc",
@@ -522,12 +522,12 @@ class Settling:
     """The settling run, started in the background. Its state at the CAPTURE_FROM'th edge after
     close is written while it goes on, so the transistor run can start from it."""
 
-    def __init__(self, pool, corner, folder, band, code, ctl, fit, bias):
+    def __init__(self, pool, corner, folder, band, code, ctl, fit, bias, ring_farads):
         self.corner, self.folder, self.band, self.fit = corner, Path(folder), band, fit
         close = SETTLE_EDGE + 5e-9
         params = settings(band, (ctl, ctl, ctl))
         params.update(log_f0=fit["log_f0"], slope=fit["slope"], curve=fit["curve"], ctl0=MID_CTL,
-                      phase0=(-SETTLE_EDGE / PERIOD) % 1)
+                      phase0=(-SETTLE_EDGE / PERIOD) % 1, c_ring=ring_farads)
         first = (SETTLE_EDGE / PERIOD) % 1 * PERIOD - START_ERROR
         edges, start = reference_edges(first, close)
         self.close, self.edges = close, edges
@@ -915,8 +915,11 @@ def main():
 
         # the settling run goes on beside the transistor run, which starts from its state, and
         # the model's block runs beside both
+        ring_farads = ring_load(corner, root / "ring_load", band, code, ctl_for(code, law),
+                                bias_guess(prefixed("xbias.", bias)), Runs(1))
+        figures["settling_ring_load_pf"] = ring_farads * 1e12
         settling = Settling(pool, corner, root / "settling", band, code, ctl_for(code, law), fit,
-                            bias)
+                            bias, ring_farads)
         transistor_deck = Transistor(corner, root / "transistor", band, ctl_for(code, law), code,
                                      fit["ref_delay"], operating_point(root / "fit"), bias,
                                      whole=not fit["op_halves"])

@@ -57,9 +57,10 @@ xdac therm14_i therm13_i therm12_i therm11_i therm10_i therm9_i therm8_i therm7_
 xbias en_bias_i ib_ring ib_ring ib_ring ib_ring ib_buf3 ib_buf2 ib_buf1 ib_buf0 ib_pre ib_pdum
 + ib_c2c ib_cp ib_dac vdda 0 bias
 
-* the ring, held off, loads ctl with its fine-tuning gates and its bias pin
-xring ctl band3_i band2_i band1_i band0_i 0 ib_ring ph_p0 ph_p1 ph_p2 ph_p3 ph_n0 ph_n1 ph_n2
-+ ph_n3 vdda vddl 0 ring
+* the ring's fine-tuning gates on ctl, as the capacitance that its ctl deck measures at the band
+* and the preset ctl; a held-off ring in its place doubled the time of each step
+cring ctl 0 {c_ring}
+xmib_ring ib_ring ib_ring 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 
 * bias outputs of the buffers, prescalers and converter into diode loads
 xmib_buf0 ib_buf0 ib_buf0 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

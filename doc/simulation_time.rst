@@ -16,8 +16,13 @@ phase-domain block (``benches/behavioural/phase_oscillator.sp``). It integrates 
 divided clock from ``ctl`` and emits only the divided clock, so no GHz waveform sets the time step.
 Its law of frequency against ``ctl`` is fitted at the corner, in the chosen band, from the whole
 transistor deck run open loop at three ``ctl`` presets, and the same run checks the divided count
-and measures the delay of a bench reference edge to the PFD. The ring cell itself stays in the deck,
-held off, as the load on ``ctl``.
+and measures the delay of a bench reference edge to the PFD. The ring's fine-tuning gates load
+``ctl`` as one capacitor, the value that the ring's ``ctl`` deck (``benches/model_ctl_ring.sp``)
+measures by AC analysis from 1 to 50 MHz at the chosen band and the preset ``ctl``, which is the
+ring's part of the model's ``ctl`` capacitance too. The extracted ring held off in its place cost
+more than the transistors around it: added to an op-only copy of the model bench's pump deck (PFD,
+pump, sampler and bias at fast, 40 ns), it raised the transient's device evaluation time from
+5.0 to 11.5 s for the same 2,032 time points.
 
 The settling run writes its waveforms and the integral path's state at its 90th cycle after close
 and goes on. The transistor run, the whole deck, starts from that state: the logic holds the

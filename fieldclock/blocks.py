@@ -838,6 +838,40 @@ def ctl_params(corner, folder, band, code, ctl, guess, runs):
     return {"r_filter_ohm": r_filter, "c_filter_f": c_filter, "c_ctl_f": c_node - c_filter}
 
 
+def ring_load(corner, folder, band, code, ctl, guess, runs):
+    """Capacitance of the ring's fine loads on ctl at band and ctl (F), from the ring's ctl deck
+    over AC_FREQUENCIES, where every frequency must give the same value within 5 %."""
+    folder = Path(folder)
+    for nudge in CTL_NUDGES:
+        here = folder / f"ctl_{nudge * 1e3:+.0f}mv" if nudge else folder
+        setting = f".param code={code} band={band} ctl_level={ctl + nudge:.6g}"
+        error = _ctl_attempt(corner, here, [*guess, setting], runs, "model_ctl_ring")
+        if error is None:
+            break
+    else:
+        raise error
+    path = here / "model_ctl_ring.txt"
+    try:
+        frequencies = np.loadtxt(path, skiprows=1, ndmin=2)[:, 0]
+    except (OSError, ValueError, IndexError) as error:
+        raise BlockError(f"{path}: {error}") from error
+    return gate_capacitance(frequencies, ring_admittance(path, frequencies))
+
+
+def gate_capacitance(frequencies, admittance):
+    """Capacitance of an admittance that is a capacitor alone over AC_FREQUENCIES (F)."""
+    frequencies = _finite(frequencies, "frequencies")
+    low, high = AC_FREQUENCIES
+    inside = (frequencies >= low * 0.999) & (frequencies <= high * 1.001)
+    if np.count_nonzero(inside) < 2:
+        raise BlockError("the ring's ctl deck holds fewer than two frequencies in the band")
+    admittance = np.asarray(admittance, dtype=complex)[inside]
+    capacitance = admittance.imag / (2 * np.pi * frequencies[inside])
+    if not np.all(capacitance > 0) or np.ptp(capacitance) > 0.05 * np.mean(capacitance):
+        raise BlockError(f"the ring's load on ctl is not one capacitance: {capacitance}")
+    return float(np.mean(capacitance))
+
+
 def divider_params(corner, folder, runs):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

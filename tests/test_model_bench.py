@@ -10,7 +10,8 @@ from fieldclock import blocks, spice
 from fieldclock.blocks import (FINE_HALF_WIDTH, FINE_READ_AFTER, FINE_STEP, BlockError, Runs,
                                admittances, analysis_temperature, bias_guess, chain_delay,
                                clock_pwl, ctl_params, cycle_charges, dac_law, drift, lock_ctl,
-                               nearest_band, pulse_timing, pump_currents, pump_overrun,
+                               gate_capacitance, nearest_band, pulse_timing, pump_currents,
+                               pump_overrun,
                                ring_admittance, ring_law,
                                sampler_decisions, sampler_threshold, shunt_rc,
                                staircase, sweep_direction)
@@ -662,3 +663,21 @@ def test_pump_deck_does_not_retry_other_failures(monkeypatch, tmp_path, message,
         blocks.pump_deck(Runs(), tmp_path, [".param ctl_level=0.59"], guess)
     assert len(fake.includes) == 1
 
+
+
+# ring load on ctl
+
+def test_gate_capacitance_known_answer():
+    frequencies = np.array([1e6, 2.5e6, 6.3e6, 1.58e7, 3.98e7, 1e8])
+    admittance = 2j * np.pi * frequencies * 0.9e-12 + 1e-12
+    assert gate_capacitance(frequencies, admittance) == pytest.approx(0.9e-12, rel=1e-9)
+
+
+def test_gate_capacitance_fails_on_a_frequency_dependent_or_negative_load():
+    frequencies = np.array([1e6, 1e7, 4e7])
+    with pytest.raises(BlockError):
+        gate_capacitance(frequencies, 2j * np.pi * frequencies * np.array([1, 1, 2]) * 1e-12)
+    with pytest.raises(BlockError):
+        gate_capacitance(frequencies, -2j * np.pi * frequencies * 1e-12)
+    with pytest.raises(BlockError):
+        gate_capacitance(np.array([1e8, 2e8]), 2j * np.pi * np.array([1e8, 2e8]) * 1e-12)
