@@ -153,6 +153,23 @@ the share of the cores and not memory or cache. With the priority the block benc
 that the loop bench leaves, and run at full speed once it has finished. On an idle machine the
 priority changes nothing.
 
+Model bench
+-----------
+
+The spec stage keeps the eight cores busy, so its length follows the computer time of all its
+runs, while the fault stage follows the longest chain of the benches that it runs again, the model
+bench under the weak-pump fault among them. The model bench's chain was the ring's band search,
+four ring runs one after another, and then the sampler's fine run, 41 reference cycles with a 5 ps
+time-step comb in one ngspice job. The band search now asks three bands a round, so 16 bands take
+two rounds (six ring runs in place of four), and the two legs of each fine sweep and the pump's
+overrun cycles run as three jobs side by side, each after its own two lead cycles. At typical
+(``signoff sim signoff/pll.toml model --corner typical``) the bench took 323 s on commit 0670777
+against 480 s on 5455e71. Both runs shared the machine with other benches' jobs, with a load
+average near 5 during the second, so the times compare only roughly. The figures kept the same
+sampler decision point (-4.5488 ps) and memory (1.5005 ps), a charge at aligned edges of
+-0.3283 against -0.3280 fC and the same lock time (1.62 us, schematic with the extracted ring). The loop bench keeps its band search a bisection, since its chain ends well
+before the spec stage does.
+
 Ring bench
 ----------
 
