@@ -267,16 +267,14 @@ given here.
        one LSB held a cycle, so the averaged output fell as the fraction rose and the integral gain
        reversed over half a code.
      - high
-     - Not fixed yet. The row ``dac_carry_step`` holds the smallest averaged step through the
-       modulator's carries to half an LSB a code. A dump held at ``ctl`` by a copy of the pump's
-       follower took it from -5 to -0.25 LSB a code, the rest being the ``ctl`` switches' channel
-       charge, but with it the loop half's operating point at fast needed the transient op.
-       Break-before-make drive reached 0.767/0.451/0.635 at typical/slow/fast, and a follower on
-       its own ``rppd`` divider bias 0.542 at slow, with the complement's pull-down trading slow
-       against fast. Every follower sent the fast decks to the transient op in the bandgap npn, so
-       the DAC still dumps into ``vss`` (``doc/failures.rst``, DAC).
+     - Both switches of every segment, of equal size, swing between one low rail ``von`` and
+       ``vlog``, so the switch that is on is a saturated follower of its gate and ``x`` sits at
+       ``von`` plus its ``vsg`` whichever side takes the unit. The row ``dac_carry_step`` holds the
+       smallest averaged step through the modulator's carries to half an LSB a code, and reads
+       0.796/0.797/0.823 at typical/slow/fast (schematic). Three designs that held the dump at
+       ``ctl`` with a follower came first (``doc/failures.rst``, DAC).
      - ``idac`` bench at every corner, carries 511/512, 527/528 and 639/640 at ``ctl`` 0.25, 0.55
-       and 0.85 V (pending: ``dac_carry_step``); ``tests/test_idac_bench.py``
+       and 0.85 V (``dac_carry_step``); ``tests/test_idac_bench.py``
    * - 30
      - The pump's ``pa``, ``nu`` and ``pu`` are held only by leakage and 10 Gohm shunts in some
        states, and at -40 C decks with the pump reached their operating point only through

@@ -1079,6 +1079,30 @@ Dump at vss lost charge at every carry
    The third attempt is not in the cell, because its decks at fast lean on the transient op more
    than the dump at ``vss`` does, and slow holds no margin.
 
+   The fourth design, which the cell now carries, drives both switches of every segment, of equal
+   size, between the same two gate levels, a new rail ``von`` and ``vlog``. The switch that is on
+   is then a saturated follower of its gate, so ``x`` sits at ``von`` plus its ``vsg`` whether the
+   unit goes to ``ctl`` or to ``vss``. ``von`` takes 6 uA of ``ibias`` through a pMOS and an nMOS
+   diode in weak inversion (0.615, 0.557 and 0.612 V at typical, slow and fast), which puts the
+   thermometer segments' ``x`` at 1.11, 1.05 and 1.09 V, about 0.2 V above the top of ``ctl``. The
+   cascode gate was lowered to leave the units 0.37 V and the cascodes 0.27 V at slow, and the
+   reference was trimmed by 1 % for the units' lower ``vds``, so the DC law is unchanged (0.2513
+   to 0.8549 V at typical). Each gate has a pMOS pull-up to ``vlog`` and a pMOS pull-down to
+   ``von``, from the bit and its inverse. An nMOS pull-down from the bit has only about 0.5 V of
+   drive above ``von``, and in a first try it left the dump gates short of ``von`` with both
+   switches off. The gates draw about 3 uA from ``vlog`` at a carry, which sagged the 2 uA rail by
+   80 mV for about 60 ns, so the rail now runs at 20 uA. The bench then read 0.796 at typical
+   (511.5, ``ctl`` 0.25 V), 0.797 at slow (639.0, 0.85 V) and 0.823 at fast (511.5, 0.25 V) on the
+   schematic with the bias cell (dddfc98), and the DAC's supply rose from 150 to 207 uW at
+   typical. With the cell's nodeset at the new rail levels one operating point at fast, the
+   end-code deck's first, took the transient op, against two for the earlier cell. Without the
+   nodeset 28 of the sweep's 61 operating points at fast did. What is left is a charge of up to
+   about 0.1 fC a toggle, gained at ``ctl`` 0.25 V, where the bit's edge reaches the dump gate
+   about 40 ps before its inverse reaches the ``ctl`` gate, and lost at 0.85 V, where ``x`` moves
+   by 10 to 18 mV as the ``ctl`` switch's drain falls from ``x`` to ``x`` less ``ctl``. Longer
+   switches (0.5 um) and nMOS pull-downs beside the pMOS ones both made the figure worse (0.25
+   and 0.17 at slow).
+
 Random jitter
 -------------
 
