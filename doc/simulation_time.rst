@@ -22,7 +22,11 @@ measures by AC analysis from 1 to 50 MHz at the chosen band and the preset ``ctl
 ring's part of the model's ``ctl`` capacitance too. The extracted ring held off in its place cost
 more than the transistors around it: added to an op-only copy of the model bench's pump deck (PFD,
 pump, sampler and bias at fast, 40 ns), it raised the transient's device evaluation time from
-5.0 to 11.5 s for the same 2,032 time points.
+5.0 to 11.5 s for the same 2,032 time points. With the capacitor the settling run took 101,735
+steps in 832 s at typical and 101,948 steps in 833 s at fast (8.2 ms a step, commit 9e5ad5d,
+``signoff sim signoff/pll.toml loop --corner CORNER``, the extracted ring, beside four to six other
+ngspice jobs), against 19.4 to 19.7 ms a step with the held-off extracted ring in the sign-off run
+of cd381ff. The ring's load read 0.378 pF at typical and 0.398 pF at fast.
 
 The settling run writes its waveforms and the integral path's state at its 90th cycle after close
 and goes on. The transistor run, the whole deck, starts from that state: the logic holds the
