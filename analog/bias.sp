@@ -27,10 +27,10 @@ xq2 qb qb vss vss npn13G2 Nx=8 selft=0 dtemp=0
 * below 0.6 V of supply at -40 C the hv devices leave vbg and bt to picoamps, and the core has an
 * off and an on state there. A few nA from lv pmos, which still conduct at that supply, leave one
 * state at every supply. Both core nodes get the same current, so the ptat balance stays.
-xmu0 gu gu vdda vdda sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmu0 gu gu vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xru gu vss vss rhigh w=0.5u l=368u b=0
-xmu1 vbg gu vdda vdda sg13_lv_pmos w=0.2u l=4u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xmu2 bt gu vdda vdda sg13_lv_pmos w=0.2u l=4u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xmu1 vbg gu vdda vdda sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmu2 bt gu vdda vdda sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * bandgap amplifier
 * inputs sit at vbg, which leaves an hv nmos pair 0.28 V of tail headroom
