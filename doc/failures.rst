@@ -119,6 +119,46 @@ Start-up sense on the core current, fifth attempt
    the whole deck's path through the solver rather than the bias cell's own state, and the benches
    keep their retries.
 
+Core states at low supply that source stepping had to jump
+   Below about 0.6 V of ``vdda`` at -40 C the cell's hv devices carry picoamps, so ``vbg`` and
+   ``bt`` were set by leakage and the node shunts. In a supply sweep of the cell alone at fast (its
+   pins on diodes, ``en`` scaled with the supply as source stepping does) the core had an off state
+   with ``vbg`` near 0.2 V and an on state with ``vbg`` at the supply from 0.50 to 0.59 V, and the
+   up sweep jumped by 0.29 V at 0.59 V (0.26 V at 0.49 V at typical, 0.12 V at 0.22 V at slow).
+   Removing the start-up pull-down or its sense left the fold in place. Equal bleeds of 1, 10 and
+   100 Mohm from ``vbg`` and ``bt`` to ``vss`` kept a fold or moved it up the supply (with 1 Mohm a
+   false state held ``vbg`` at 0.55 V up to 1.7 V of supply). Equal ideal currents into both nodes removed it at
+   1 nA and above and not at 0.1 nA, as did 100 Mohm to ``vdda`` and not 1 Gohm. hv pMOS pull-ups
+   gated from ``x`` (0.15/20 um carries 5 to 26 pA at 0.45 to 0.5 V there) or mirrored from a
+   1 Mohm leg left the fold. lv pMOS copies of a diode fed through 1 Mohm of rhigh
+   remove it at all three corners. At 1/10 of the leg the bias bench's start-up missed its row
+   (2.60 us at typical, 1.32 us at slow), because the copies hold ``vbg`` at the npn's ``Vbe``
+   near 0.62 V, where the start-up sense lets go, at 1/107 it read 0.29, 0 and 0.87 us at fast,
+   typical and slow, and at 1/533 the fold came back at typical. The cell carries 1/267 (0.15/20
+   um copies of a 4/2 um diode, 4 to 12 nA into each node at the working point, 1.2 to 1.4 uA in
+   the leg, also while disabled).
+
+   With the pull-ups (6642bf3, schematic) op-only copies of the model bench's pump deck converge
+   without the transient op at all ten ``ctl`` levels from 0.25 to 0.85 V at the three corners,
+   at fast through source stepping or dynamic gmin stepping where the cell of 5455e71 needs the
+   transient op at seven of them. Op-only copies of the model bench's ctl deck at fast and code 656
+   converge through source stepping at all ten levels, with and without the pump's guess, where
+   5455e71 needs the transient op at five and eight. The pump bench meets every row at the three
+   corners without the transient op (net charge -0.37, 0.03 and 0.35 fC at fast, -0.36, -0.29 and
+   0.04 fC at typical, 0.61, -0.25 and -0.01 fC at slow, restart 101.2, 102.5 and 104.1 %), the
+   bias bench reads ``vbg`` within 0.03 mV of 5455e71 and start-up times of 0, 0 and 0.765 us
+   (0.705 us at slow before), and the ring bench at typical (extracted ring) meets its rows. An
+   op-only copy of the fit run's loop half converges through source stepping at fast with ``ctl``
+   presets centred on 0.55 and 0.75 V (5455e71 fails every step at 0.55 V), and at slow through
+   dynamic gmin stepping. With presets centred on 0.35 V at fast, and at typical, the loop half still
+   failed, its transient op in ``xq1``, until the counter's output ``div``, left floating in that
+   half, was held at ``vss`` through 1 Mohm (``benches/loop.py``); then both converge through source
+   stepping. The hold alone with the cells of 5455e71 fails there. Decks without node shunts, the
+   loop bench's DAC deck and two of the idac bench's decks at fast, still reach their op through
+   the transient op, as on 5455e71, and the bias cell alone in such a deck with Newton skipped
+   fails dynamic gmin stepping with the pull-ups where it passes without. The benches keep their
+   retries until a whole sign-off run shows them unneeded.
+
 Control logic
 -------------
 
