@@ -147,7 +147,10 @@ Core states at low supply that source stepping had to jump
    corners without the transient op (net charge -0.37, 0.03 and 0.35 fC at fast, -0.36, -0.29 and
    0.04 fC at typical, 0.61, -0.25 and -0.01 fC at slow, restart 101.2, 102.5 and 104.1 %), the
    bias bench reads ``vbg`` within 0.03 mV of 5455e71 and start-up times of 0, 0 and 0.765 us
-   (0.705 us at slow before), and the ring bench at typical (extracted ring) meets its rows. An
+   (0.705 us at slow before), and the ring bench at typical (extracted ring) meets its rows. The
+   model bench at fast took its pump, sampler, ctl and divider decks without the transient op (lock
+   time 1.04 us), and an op-only copy of the loop bench's whole deck at typical (extracted ring)
+   converges through dynamic gmin stepping in 21 s, as with 5455e71. An
    op-only copy of the fit run's loop half converges through source stepping at fast with ``ctl``
    presets centred on 0.55 and 0.75 V (5455e71 fails every step at 0.55 V), and at slow through
    dynamic gmin stepping. With presets centred on 0.35 V at fast, and at typical, the loop half still
