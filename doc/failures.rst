@@ -150,7 +150,10 @@ Core states at low supply that source stepping had to jump
    (0.705 us at slow before), and the ring bench at typical (extracted ring) meets its rows. The
    model bench at fast took its pump, sampler, ctl and divider decks without the transient op (lock
    time 1.04 us), and an op-only copy of the loop bench's whole deck at typical (extracted ring)
-   converges through dynamic gmin stepping in 21 s, as with 5455e71. An
+   converges through dynamic gmin stepping in 21 s, as with 5455e71. ``benches/bias_check.py`` at
+   fast runs to the end (``vbg`` 1.04344 V, drift 1.22 mV, latch escape 5.21 us), where with
+   5455e71 its static deck fails its transient op in ``xq1``, and the disabled cell now draws
+   1.43 uA. An
    op-only copy of the fit run's loop half converges through source stepping at fast with ``ctl``
    presets centred on 0.55 and 0.75 V (5455e71 fails every step at 0.55 V), and at slow through
    dynamic gmin stepping. With presets centred on 0.35 V at fast, and at typical, the loop half still
