@@ -40,6 +40,10 @@ SETTLED_LSB = 0.02
 HELD_OPTIONS = "reltol=1e-5 chgtol=1e-18"
 MAX_STEP = 0.5e-9
 CORES = 2
+# 10 gohm on every node, as in the loop and model decks: with 1 tohm the end-code deck at fast
+# found no operating point, its transient op stopping in the bandgap npn, and 85 pA at ctl 0.85 V
+# is under 0.2 % of an LSB
+SHUNT_OHMS = 1e10
 
 
 def sweep_codes():
@@ -65,7 +69,7 @@ def deck(corner, codes, plain_source, guess=()):
     lines += bias_lines("vdda_bias", vddl, plain_source, feeds="ib_dac")
     # ctl starts from zero on the filter otherwise, and the first operating points then need
     # ngspice's source stepping
-    lines += ["", *guess, ".nodeset v(ctl)=0.55", ".options rshunt=1e12", ".control"]
+    lines += ["", *guess, ".nodeset v(ctl)=0.55", f".options rshunt={SHUNT_OHMS:g}", ".control"]
     for code in codes:
         for bit, level in levels(code).items():
             lines.append(f"alter v{bit} dc={vddl if level else 0}")
@@ -96,7 +100,8 @@ def bias_nodesets(corner, folder):
         f"vdda_bias vdda_bias 0 {vdd}", f"vddl_drive vddl_drive 0 {vddl}",
         "xrdac ibias 0 0 rppd w=1u l=29u"]
     alone += bias_lines("vdda_bias", vddl, feeds="ib_dac")
-    alone += [".options rshunt=1e12", ".control", "op", "write seed_bias.raw all", ".endc", ".end"]
+    alone += [f".options rshunt={SHUNT_OHMS:g}", ".control", "op", "write seed_bias.raw all", ".endc",
+              ".end"]
     spice.run("\n".join(alone) + "\n", folder, "seed_bias")
     point = spice.read_raw(Path(folder) / "seed_bias.raw")
     return nodeset_lines({k: v for k, v in point.items() if k.startswith("v(xbias.")})
@@ -118,7 +123,8 @@ def held_deck(corner, plain_source, title, bit_lines, control, guess=()):
     lines += ["", "xdac " + " ".join(BITS) + " ibias ctl vdda_dac 0 idac",
               f"vctl ctl 0 {CTL_LEVELS[0]}", ""]
     lines += bias_lines("vdda_bias", vddl, plain_source, feeds="ib_dac")
-    return lines + ["", *guess, f".options rshunt=1e12 {HELD_OPTIONS}", ".control", *control, ".endc",
+    return lines + ["", *guess, f".options rshunt={SHUNT_OHMS:g} {HELD_OPTIONS}", ".control", *control,
+                    ".endc",
                     ".end"]
 
 
