@@ -271,7 +271,7 @@ given here.
        ``vlog``, so the switch that is on is a saturated follower of its gate and ``x`` sits at
        ``von`` plus its ``vsg`` whichever side takes the unit. The row ``dac_carry_step`` holds the
        smallest averaged step through the modulator's carries to half an LSB a code, and reads
-       0.796/0.797/0.823 at typical/slow/fast (schematic). Three designs that held the dump at
+       0.823/0.822/0.846 at typical/slow/fast (schematic). Three designs that held the dump at
        ``ctl`` with a follower came first (``doc/failures.rst``, DAC).
      - ``idac`` bench at every corner, carries 511/512, 527/528 and 639/640 at ``ctl`` 0.25, 0.55
        and 0.85 V (``dac_carry_step``); ``tests/test_idac_bench.py``

@@ -1142,7 +1142,11 @@ Dump at vss lost charge at every carry
    schematic with the bias cell (dddfc98), and the DAC's supply rose from 150 to 207 uW at
    typical. With the cell's nodeset at the new rail levels one operating point at fast, the
    end-code deck's first, took the transient op, against two for the earlier cell. Without the
-   nodeset 28 of the sweep's 61 operating points at fast did. What is left is a charge of up to
+   nodeset 28 of the sweep's 61 operating points at fast did. With the bias cell's pull-ups (Bias,
+   above) that operating point failed outright, and the bench's decks now carry the 10 Gohm node
+   shunts of the loop and model decks in place of 1 Tohm. No deck of the bench then takes the
+   transient op at any corner, and it reads 0.823 at typical, 0.822 at slow and 0.846 at fast,
+   with DNL within 0.051 LSB (schematic, ``signoff sim signoff/pll.toml idac`` on 5cbe5a5). What is left is a charge of up to
    about 0.1 fC a toggle, gained at ``ctl`` 0.25 V, where the bit's edge reaches the dump gate
    about 40 ps before its inverse reaches the ``ctl`` gate, and lost at 0.85 V, where ``x`` moves
    by 10 to 18 mV as the ``ctl`` switch's drain falls from ``x`` to ``x`` less ``ctl``. Longer
