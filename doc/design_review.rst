@@ -267,14 +267,16 @@ given here.
        one LSB held a cycle, so the averaged output fell as the fraction rose and the integral gain
        reversed over half a code.
      - high
-     - Both switches of every segment, of equal size, swing between one low rail ``von`` and
-       ``vlog``, so the switch that is on is a saturated follower of its gate and ``x`` sits at
-       ``von`` plus its ``vsg`` whichever side takes the unit. The row ``dac_carry_step`` holds the
-       smallest averaged step through the modulator's carries to half an LSB a code, and reads
-       0.823/0.822/0.846 at typical/slow/fast (schematic). Three designs that held the dump at
-       ``ctl`` with a follower came first (``doc/failures.rst``, DAC).
+     - Not fixed yet. The row ``dac_carry_step`` holds the smallest averaged step through the
+       modulator's carries to half an LSB a code. Three designs held the dump at ``ctl`` with a
+       follower (best 0.767/0.451/0.635 at typical/slow/fast) and sent the fast decks to the
+       transient op. A fourth drives both switches of every segment between one low rail ``von``
+       and ``vlog``, so ``x`` stays at ``von`` plus the switch's ``vsg`` on either side, and meets
+       the row at every corner (0.823/0.822/0.846, schematic), but with it the loop bench's
+       transistor deck at fast finds no operating point, so the DAC still dumps into ``vss``
+       (``doc/failures.rst``, DAC).
      - ``idac`` bench at every corner, carries 511/512, 527/528 and 639/640 at ``ctl`` 0.25, 0.55
-       and 0.85 V (``dac_carry_step``); ``tests/test_idac_bench.py``
+       and 0.85 V (pending: ``dac_carry_step``); ``tests/test_idac_bench.py``
    * - 30
      - The pump's ``pa``, ``nu`` and ``pu`` are held only by leakage and 10 Gohm shunts in some
        states, and at -40 C decks with the pump reached their operating point only through

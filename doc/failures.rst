@@ -1125,7 +1125,7 @@ Dump at vss lost charge at every carry
    The third attempt is not in the cell, because its decks at fast lean on the transient op more
    than the dump at ``vss`` does, and slow holds no margin.
 
-   The fourth design, which the cell now carries, drives both switches of every segment, of equal
+   A fourth design drives both switches of every segment, of equal
    size, between the same two gate levels, a new rail ``von`` and ``vlog``. The switch that is on
    is then a saturated follower of its gate, so ``x`` sits at ``von`` plus its ``vsg`` whether the
    unit goes to ``ctl`` or to ``vss``. ``von`` takes 6 uA of ``ibias`` through a pMOS and an nMOS
@@ -1152,6 +1152,15 @@ Dump at vss lost charge at every carry
    by 10 to 18 mV as the ``ctl`` switch's drain falls from ``x`` to ``x`` less ``ctl``. Longer
    switches (0.5 um) and nMOS pull-downs beside the pMOS ones both made the figure worse (0.25
    and 0.17 at slow).
+
+   The fourth design is not in the cell. With it and the bias cell's pull-ups the loop bench at
+   fast (``signoff sim signoff/pll.toml loop --corner fast``, 70e8a19 with this DAC) ran its fit,
+   but the transistor run's loop half found no operating point, every step failing and the
+   transient op stopping in the bandgap npn ``xq1``. An op-only copy of that deck failed the same
+   way without the DAC's nodeset and with 1 Gohm node shunts, and converged through source
+   stepping in 15 s with the earlier DAC. Without the pull-ups the fit run's loop half at fast
+   failed the same way with this DAC. The cell is kept on its own branch (dddfc98) until the loop
+   half at fast converges with it.
 
 Random jitter
 -------------

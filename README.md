@@ -76,8 +76,9 @@ stands in `signoff/pending` with its reason. `signoff/ring.toml` judges the draw
 The quadrature rows under mismatch miss because of the kit's HBT Vbe spread in the ring and
 buffer pairs (`doc/mismatch.rst`), the sampler offset row because the PFD and sampler keep their
 earlier input devices (`doc/failures.rst`), the model's acquisition row at typical because one
-bang-bang response against another turns on a single decision (`doc/model.rst`). The
-frequency-step row is met at every corner and stays listed only because `signoff` cannot read its
+bang-bang response against another turns on a single decision (`doc/model.rst`), and the DAC's
+carry row because the DAC still dumps into `vss` (a design that meets the row on its own bench
+leaves the loop's transistor deck at fast without an operating point). The frequency-step row is met at every corner and stays listed only because `signoff` cannot read its
 `out_of_reach` record. The jitter row and the logic flow rows have
 no bench in the sign-off yet.
 
