@@ -23,18 +23,6 @@ xr1 bm qb vss rppd w=0.5u l=26.7u b=0
 xq1 qa qa vss vss npn13G2 Nx=1 selft=0 dtemp=0
 xq2 qb qb vss vss npn13G2 Nx=8 selft=0 dtemp=0
 
-* core pull-ups
-* below about 0.6 V of supply at -40 C the hv devices carry only picoamps, and the core had an off
-* and an on state there, which source stepping had to jump. lv pmos still conduct at that supply
-* and feed vbg and bt alike, so the ptat balance stays. A switch in their path would be off at that
-* supply too, so they stay on while the cell is disabled (1.2 to 1.4 uA).
-* 1 Mohm of rhigh sets the reference leg
-xmu0 gu gu vdda vdda sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xru gu vss vss rhigh w=0.5u l=368u b=0
-* 1/267 of xmu0: 4 to 12 nA at the working point, 0.2 to 0.5 nA at 0.45 V of supply
-xmu1 vbg gu vdda vdda sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmu2 bt gu vdda vdda sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
 * bandgap amplifier
 * inputs sit at vbg, which leaves an hv nmos pair 0.28 V of tail headroom
 xmat tbg vn vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

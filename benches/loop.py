@@ -253,10 +253,6 @@ def half_top(folder, name):
         if line.startswith("+") and dropping:
             continue
         dropping = line.split(" ", 1)[0] in HALVES[name]
-        if line.startswith(".ends") and "xcount" in HALVES[name]:
-            # the left-out counter's output is held low, because floating it set ref and the
-            # sampler through the div buffers by leakage, and the op failed at fast and low ctl
-            kept.append("rdivhold div vss 1meg")
         if not dropping:
             kept.append(line)
     path = Path(folder) / f"pll_top_{name}.sp"

@@ -292,12 +292,12 @@ given here.
        ring and loop benches at typical then stopped in the bandgap npn. A start-up that senses a
        copy of the core current converged the bias cell alone by Newton at every corner and
        crossing and the fast loop half by source stepping, but the typical transistor deck then
-       found no op. The cause was a fold in the bandgap core below about 0.6 V of ``vdda`` at
-       -40 C, which source stepping had to jump: lv pMOS pull-ups of 4 to 12 nA into ``vbg`` and
-       ``bt`` remove it, and every deck that holds the pump now converges without the transient op
-       at the three corners (op-only copies and the pump bench). The PFD and sampler keep their
-       earlier sizes, since the matched ones have not been run with the pull-ups, and the benches
-       keep their retries until a whole sign-off run shows them unneeded.
+       found no op. A fold in the bandgap core below about 0.6 V of ``vdda`` at -40 C, which
+       source stepping had to jump, was found next: lv pMOS pull-ups of 4 to 12 nA into ``vbg``
+       and ``bt`` removed it, and every deck that holds the pump converged without the transient
+       op at the three corners, but in the sign-off run the loop bench's fit at typical then found
+       no op. Not fixed yet: the cells keep their earlier sizes and the benches keep their
+       retries.
      - ``pump``, ``bias`` and ``loop`` benches at every corner; ``sampler`` bench, 30 samples at
        every corner (pending: ``sampler_offset``)
    * - 31

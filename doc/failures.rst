@@ -134,7 +134,7 @@ Core states at low supply that source stepping had to jump
    remove it at all three corners. At 1/10 of the leg the bias bench's start-up missed its row
    (2.60 us at typical, 1.32 us at slow), because the copies hold ``vbg`` at the npn's ``Vbe``
    near 0.62 V, where the start-up sense lets go, at 1/107 it read 0.29, 0 and 0.87 us at fast,
-   typical and slow, and at 1/533 the fold came back at typical. The cell carries 1/267 (0.15/20
+   typical and slow, and at 1/533 the fold came back at typical. The sixth attempt used 1/267 (0.15/20
    um copies of a 4/2 um diode, 4 to 12 nA into each node at the working point, 1.2 to 1.4 uA in
    the leg, also while disabled).
 
@@ -164,6 +164,12 @@ Core states at low supply that source stepping had to jump
    the transient op, as on 5455e71, and the bias cell alone in such a deck with Newton skipped
    fails dynamic gmin stepping with the pull-ups where it passes without. The benches keep their
    retries until a whole sign-off run shows them unneeded.
+
+   The pull-ups are not in the cell. In the clean-clone sign-off run of 1143e72, with them and the
+   earlier DAC, the loop bench at typical found no operating point for its fit run: the whole
+   deck failed, and so did its loop half, the transient op stopping in ``xq1``, where an op-only
+   copy of the whole deck on 5455e71's other cells had converged through dynamic gmin stepping in
+   21 s. The run was stopped there, and the cell went back to its earlier form.
 
 Control logic
 -------------
