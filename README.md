@@ -38,11 +38,11 @@ eight phases 45 degrees apart.
 
 ## Results
 
-The table gives the figures of `signoff run signoff/pll.toml`, run whole by `.ci/run` in a clean
-clone of commit c81cc52 on 2026-12-23, with the ring simulated from its extracted layout and every
-other block from its schematic with estimated wire loads. That run's spec stage ran whole, and the
-run was stopped in its fault stage. The run of a5ae7d6, the same code with one pending row more, ran
-whole and green in 83.1 minutes (`doc/simulation_time.rst`). Rows that it did not print keep the
+The table gives the figures of `signoff run signoff/pll.toml`, run whole by `.ci/run` in clean
+clones on 2026-12-23, with the ring simulated from its extracted layout and every other block from
+its schematic with estimated wire loads. The closed-loop and model rows come from the run of
+a515a9c, whose settling run loads `ctl` with the ring's measured capacitance, and the block rows
+from the run of c81cc52, whose cells a515a9c keeps (`doc/simulation_time.rst`). Rows that it did not print keep the
 figures of the run of 9655bb4 and say so. Every row that fails
 stands in `signoff/pending` with its reason. `signoff/ring.toml` judges the drawn ring alone
 (`doc/datasheet.rst`, Ring layout).
@@ -60,12 +60,12 @@ stands in `signoff/pending` with its reason. `signoff/ring.toml` judges the draw
 | quadrature spacing error under mismatch, worst 3 sigma of 30 samples | +/-3 deg | 6.47, -6.41 | | |
 | duty cycle under mismatch, mean -/+ 3 sigma of 30 samples (run of 9655bb4) | 47 to 53 % | 47.5, 52.5 | | |
 | closed loop on transistors locked (two-run form) | 1 | 1 | 1 | 1 |
-| static phase error in steady lock at the PFD pins (settling run) | +/-20 ps | -4.79 | -3.52 | -2.61 |
-| reference spur (settling run's `ctl` through the fitted law) | at most -35 dBc | -66.4 | -65.7 | -72.8 |
+| static phase error in steady lock at the PFD pins (settling run) | +/-20 ps | -5.20 | -3.58 | -2.01 |
+| reference spur (settling run's `ctl` through the fitted law) | at most -35 dBc | -67.0 | -64.6 | -74.9 |
 | power, buffers loaded | at most 50 mW at typical | 41.3 | 26.5 | 63.5 |
-| model against settling run, phase step | at most 20 % | 5.5 | 4.7 | 9.7 |
-| model against settling run, frequency step | at most 20 % | 10.8 | 9.4 | 8.5 |
-| model against settling run, first 100 cycles after close | at most 20 % | 21.7 | 2.7 | 2.4 |
+| model against settling run, phase step | at most 20 % | 8.2 | 9.3 | 3.2 |
+| model against settling run, frequency step | at most 20 % | 16.7 | 12.0 | 9.1 |
+| model against settling run, first 100 cycles after close | at most 20 % | 21.6 | 3.0 | 2.6 |
 | lock time from half a band, model | at most 5 us | 1.62 | 1.74 | 1.04 |
 | divider counts wrong to 5 GHz, every P and S | 0 | 0 | 0 | 0 |
 | sampler offset under mismatch, mean -/+ 3 sigma of 30 samples | +/-20 ps | -24.4, 13.9 | -34.0, 23.1 | -15.1, 10.6 |
