@@ -270,6 +270,21 @@ minute of the spec stage on eight cores.
 Sign-off run
 ------------
 
+The clean-clone sign-off run of commit a515a9c (``.ci/run`` with an empty HOME on the 8-core
+development machine) took 75.8 minutes in all (4,546 s) and ended green, with 59.0 minutes in its
+spec stage (3,538 s, ``signoff/pll.toml`` OPEN with 34 of 44 items), 14.3 minutes in its fault
+stage (860 s, 3 of 3 faults caught) and SIGNOFF PASS on ``signoff/ring.toml``. Against the run of
+a5ae7d6 the settling runs carry the ring's load as a capacitor and the model bench runs its
+sampler legs and band search side by side. The loop benches printed 32.0, 32.1 and 40.8 minutes at
+typical, slow and fast (``run_s``), against 38.5, 41.9 and 44.3, and the settling runs took 1,197 s
+at typical and 1,236 s at slow. The spec stage is still set by its computer time: the model
+benches started 41 minutes into it and the DAC benches 51 minutes, each when eight earlier bench
+runs had ended, and the DAC benches ended it.
+
+An earlier clean-clone run of commit 1143e72, with the bias cell's pull-ups (``doc/failures.rst``,
+Bias), was stopped 29 minutes into its spec stage, when the loop bench at typical had failed to
+find its fit run's operating point.
+
 The clean-clone sign-off run of commit a5ae7d6 (``.ci/run`` with an empty HOME on the 8-core
 development machine) took 83.1 minutes in all (4,985 s) and ended green, with 60.1 minutes in its
 spec stage (3,603 s, ``signoff/pll.toml`` OPEN with 34 of 44 items), 20.7 in its fault stage (3 of
