@@ -123,9 +123,8 @@ def held_deck(corner, plain_source, title, bit_lines, control, guess=()):
     lines += ["", "xdac " + " ".join(BITS) + " ibias ctl vdda_dac 0 idac",
               f"vctl ctl 0 {CTL_LEVELS[0]}", ""]
     lines += bias_lines("vdda_bias", vddl, plain_source, feeds="ib_dac")
-    return lines + ["", *guess, f".options rshunt={SHUNT_OHMS:g} {HELD_OPTIONS}", ".control", *control,
-                    ".endc",
-                    ".end"]
+    options = f".options rshunt={SHUNT_OHMS:g} {HELD_OPTIONS}"
+    return lines + ["", *guess, options, ".control", *control, ".endc", ".end"]
 
 
 def ends_deck(corner, plain_source, guess=()):

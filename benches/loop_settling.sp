@@ -58,7 +58,8 @@ xbias en_bias_i ib_ring ib_ring ib_ring ib_ring ib_buf3 ib_buf2 ib_buf1 ib_buf0 
 + ib_c2c ib_cp ib_dac vdda 0 bias
 
 * the ring's fine-tuning gates on ctl, as the capacitance that its ctl deck measures at the band
-* and the preset ctl; a held-off ring in its place doubled the time of each step
+* and the preset ctl; the held-off extracted ring in its place more than doubled the device time
+* of a pump deck it was added to
 cring ctl 0 {c_ring}
 xmib_ring ib_ring ib_ring 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 
