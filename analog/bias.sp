@@ -75,6 +75,11 @@ xmk1 gbg en_h vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u
 xmk2 grs en_h vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmk3 gpp en_h vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmk4 vn x vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* core inputs to vss, so that every enable starts the core from zero through xmsk; a vbg
+* left near the npn's vbe keeps xmsd on and the start-up idle with the core off
+* sized as xmk4, off with x at about 1 mV while enabled
+xmk5 vbg x vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmk6 bt x vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * rsil outputs
 * copies of xmrref, within 0.4 % from 0.4 to 1.0 V on the pin at 1.71 V

@@ -17,14 +17,19 @@ DECK = Path(__file__).with_suffix(".sp")
 FREQUENCIES = (2.4e9, 3.2e9, 4.0e9, 4.7e9, 5.0e9)
 LIMIT = 4.7e9
 CASES = [(p, s) for p in (6, 7, 8) for s in range(4)]
-STEPS_PER_CYCLE = 50
+# counts need edge times to a small share of SLACK: at 20 steps an input cycle every case still
+# counted right and no frequency's largest period error moved by more than 0.022 cycles (divider
+# bench, typical and fast). The run that gives power and input capacitance keeps 50 steps, as at
+# 25 the trapezoidal rule read the capacitance 1 % high (divider bench, typical)
+STEPS_PER_CYCLE = 20
+POWER_STEPS_PER_CYCLE = 50
 RING_SWING = 0.44
 BIT_EDGE = 50e-12
 POWER_FREQUENCY = 3.2e9
 CIN_PERIODS = 64
-# the divider bench comes last in the sign-off's order, when cores come free, so three runs go
-# side by side and the six runs take two rounds
-PARALLEL = 3
+# the divider bench comes last in the sign-off's order, when cores come free, so its six runs go
+# side by side in one round
+PARALLEL = 6
 
 # the counter can start anywhere in its 8 states, so case 0 gets 8 prescaler periods first
 START_CYCLES = 8 * 5 + 4
@@ -91,10 +96,11 @@ def prepare(corner, freq, cases, folder):
     """Run folder with the deck's three include files."""
     folder.mkdir(parents=True, exist_ok=True)
     changes, stop = schedule(freq, cases)
+    steps = POWER_STEPS_PER_CYCLE if (freq, cases) == (POWER_FREQUENCY, CASES) else STEPS_PER_CYCLE
     (folder / "header.spice").write_text(f".include {Path(corner['header']).resolve()}\n")
     (folder / "cells.spice").write_text(f".include {Path(corner['netlist']).resolve()}\n"
                                         f".include {spice.STDCELLS}\n")
-    settings = [f".param period={1 / freq:.6e} steps={STEPS_PER_CYCLE} stop={stop:.6e} "
+    settings = [f".param period={1 / freq:.6e} steps={steps} stop={stop:.6e} "
                 f"swing={RING_SWING}"]
     settings += bit_sources(changes, cases, corner["vddl"])
     (folder / "settings.spice").write_text("\n".join(settings) + "\n")

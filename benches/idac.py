@@ -23,10 +23,10 @@ CTL_LEVELS = (0.25, 0.55, 0.85)
 PERIOD = 10e-9
 FIRST_EDGE = 10e-9
 DRIVE_EDGE = 50e-12
-# a jump to the next carry kicks pb, the gate of every unit, which recovers in about 90 ns
-# (15 pF of unit gates on the 6.25 uA diode); at ctl 0.85 V its tail still moved the average by
-# 0.2 nA a cycle eight cycles after the jump, so each carry starts with LEAD_CYCLES at its code
-LEAD_CYCLES = 40
+# each carry runs as its own transient from an operating point at its code, so that no cycles go
+# to a jump between carries: the jump kicks pb, the gate of every unit, which recovers in about
+# 90 ns (15 pF of unit gates on the 6.25 uA diode) and took 40 held cycles in one shared run. The
+# separate runs moved no carry step by more than 0.005 LSB (idac bench, typical and fast)
 SETTLE_CYCLES = 8
 PATTERN_PERIODS = 2
 # the pattern periods of a segment must agree within this share of the nominal step
@@ -39,7 +39,8 @@ SETTLED_LSB = 0.02
 # maximum, and each PWL corner of an edge is a breakpoint that restarts it small
 HELD_OPTIONS = "reltol=1e-5 chgtol=1e-18"
 MAX_STEP = 0.5e-9
-CORES = 2
+# the bench comes last in the sign-off's order, as cores come free
+CORES = 6
 # 10 gohm on every node, as in the loop and model decks: with 1 tohm the end-code deck at fast
 # found no operating point, its transient op stopping in the bandgap npn, and 85 pA at ctl 0.85 V
 # is under 0.2 % of an LSB
@@ -156,8 +157,8 @@ def read_ends(folder):
     return steps
 
 
-def dynamic_deck(corner, ctl, codes, plain_source, guess=()):
-    """The modulator's pattern on the bits with ctl held at ctl, the current into ctl written."""
+def dynamic_deck(corner, ctl, codes, plain_source, name, guess=()):
+    """The modulator's pattern on the bits with ctl held at ctl, the current into name.txt."""
     vddl = corner["vddl"]
     stop = edge_time(len(codes), FIRST_EDGE, PERIOD)
     bit_lines = {}
@@ -167,7 +168,7 @@ def dynamic_deck(corner, ctl, codes, plain_source, guess=()):
         else:
             bit_lines[bit] = f"v{bit} {bit}_in 0 " + pwl(points)
     control = [f"alter vctl dc={ctl}", f"tran 1p {stop:.6e} 0 {MAX_STEP:g}", "set numdgt=15",
-               f"wrdata idac_tran_{tag(ctl)}.txt i(vctl)"]
+               f"wrdata {name}.txt i(vctl)"]
     return "\n".join(held_deck(corner, plain_source, f"segmented dac, carry patterns at ctl {ctl} V",
                                bit_lines, control, guess)) + "\n"
 
@@ -183,10 +184,13 @@ def main():
     begin = time.time()
     folder = corner["dir"]
     codes = sweep_codes()
-    pattern, segments = schedule(CARRIES, SETTLE_CYCLES, PATTERN_PERIODS, LEAD_CYCLES)
+    patterns = {carry: schedule((carry,), SETTLE_CYCLES, PATTERN_PERIODS) for carry in CARRIES}
+    segments = [segment for _, found in patterns.values() for segment in found]
+    names = {(ctl, carry): f"idac_tran_{tag(ctl)}_{carry}"
+             for ctl in CTL_LEVELS for carry in CARRIES}
     guess = () if plain_source else bias_nodesets(corner, folder)
-    jobs = [(dynamic_deck(corner, ctl, pattern, plain_source, guess), f"idac_tran_{tag(ctl)}")
-            for ctl in CTL_LEVELS]
+    jobs = [(dynamic_deck(corner, ctl, patterns[carry][0], plain_source, name, guess), name)
+            for (ctl, carry), name in names.items()]
     jobs += [(deck(corner, codes, plain_source, guess), "idac"),
              (ends_deck(corner, plain_source, guess), "idac_ends")]
     with ThreadPoolExecutor(CORES) as pool:
@@ -201,7 +205,8 @@ def main():
     print(f"inl_worst_lsb = {worst(list(inl.values())):.3f}")
     print(f"dac_power_uw = {-corner['vdd'] * max(supply, key=abs) * 1e6:.1f}")
     lsbs = read_ends(folder)
-    files = {ctl: folder / f"idac_tran_{tag(ctl)}.txt" for ctl in CTL_LEVELS}
+    files = {ctl: {carry: folder / f"{names[ctl, carry]}.txt" for carry in CARRIES}
+             for ctl in CTL_LEVELS}
     tolerance = SETTLED_LSB * min(lsbs.values())
     figures = carry_figures(files, segments, lsbs, FIRST_EDGE, PERIOD, tolerance)
     for ctl, lsb in lsbs.items():

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -14,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(1, str(Path(__file__).resolve().parent))
 import ring  # noqa: E402
 from fieldclock import measure, spice, two_run  # noqa: E402
+from fieldclock.bias import cell_point, hold_lines  # noqa: E402
 from fieldclock.blocks import BlockError, clock_pwl, nearest_band  # noqa: E402
 from fieldclock.blocks import Runs, bias_guess, loop_side, ring_load  # noqa: E402
 from model import runs  # noqa: E402
@@ -125,8 +127,8 @@ def bits(prefix, value, width):
     return {f"{prefix}{i}": (value >> i) & 1 for i in range(width)}
 
 
-def write_include(folder, corner, params, csparams, guess=None, top=TOP):
-    """loop.inc: the corner, the cells, the run's own values and a starting guess."""
+def write_include(folder, corner, params, csparams, guess=None, top=TOP, hold=()):
+    """loop.inc: the corner, the cells, the run's own values, a starting guess and held nodes."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = [f".include {corner['header']}",
@@ -141,6 +143,7 @@ def write_include(folder, corner, params, csparams, guess=None, top=TOP):
     elif guess:
         items = [f"v({node})={value:.6g}" for node, value in guess.items()]
         lines += [".nodeset " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
+    lines += list(hold)
     values = {"seeding": 0, "closing": 0, "ref_delay": 0, "vddl_value": corner["vddl"],
               "vdd_value": corner["vdd"],
               "half_vddl": corner["vddl"] / 2, "period": PERIOD, "width": PERIOD / 2 - 50e-12,
@@ -219,24 +222,56 @@ def run(deck, folder, name):
     return log
 
 
-def seed(deck, folder, corner, params, csparams, guess=None):
+# the bias cell's own operating point at the decks' rshunt, once a corner
+BIAS_RSHUNT = 1e10
+_bias_points = {}
+_bias_lock = threading.Lock()
+
+
+def bias_hold(corner, folder):
+    """.ic lines holding the bias cell's internal nodes in pll_top at the cell's own op."""
+    key = (corner["header"], corner["netlist"])
+    with _bias_lock:
+        if key not in _bias_points:
+            _bias_points[key] = cell_point(corner, Path(folder) / "bias_point", BIAS_RSHUNT)
+    return hold_lines(_bias_points[key], "xtop.xbias")
+
+
+def seed(deck, folder, corner, params, csparams, guess=None, hold_prefix="xtop.xbias"):
     """Operating point of the deck, kept as .ic for its transient.
 
-    The transient's own operating point fails in the settling deck where a plain op converges
-    (source stepping behaves differently there), so every transient starts from its deck's op.
+    The op is the seeding transient's own, with the bias cell's internal nodes held at the cell's
+    own op and the ring pulled off its balanced point, because gmin and source stepping walk the
+    bandgap core through states that stop it. The transient then starts from every node of that
+    op without the holds.
     """
     folder = Path(folder)
     (folder / OPERATING_POINT).unlink(missing_ok=True)
-    write_include(folder, corner, params, {**csparams, "seeding": 1}, guess)
-    write_point(folder, printed_nodes(run(deck, folder, "seed"), deck))
+    hold = [line.replace("xtop.xbias.", hold_prefix + ".") for line in bias_hold(corner, folder)]
+    write_include(folder, corner, {**params, "unbalance": 1}, {**csparams, "seeding": 1}, guess,
+                  hold=hold)
+    (folder / "seed.raw").unlink(missing_ok=True)
+    run(deck, folder, "seed")
+    write_point(folder, seed_nodes(folder, deck))
     write_include(folder, corner, params, csparams)
 
 
-def printed_nodes(log, deck):
-    values = re.findall(r"^([a-z_][\w.]*) = ([-+0-9.eE]+)$", log, re.M)
-    if not values:
-        raise BenchError(f"the operating point of {deck} printed no node")
-    return {node: float(value) for node, value in values}
+def seed_nodes(folder, deck):
+    """Node voltages at the first point of a seeding transient, from its seed.raw."""
+    path = Path(folder) / "seed.raw"
+    if not path.exists():
+        raise BenchError(f"the operating point of {deck} left no seed.raw")
+    data = spice.read_raw(path)
+    nodes = {}
+    for name, values in data.items():
+        if name.startswith("v(") and name.endswith(")") and "#" not in name:
+            value = float(values[0])
+            if not np.isfinite(value):
+                raise BenchError(f"the operating point of {deck} has {name} = {value}")
+            nodes[name[2:-1]] = value
+    if not nodes:
+        raise BenchError(f"the operating point of {deck} holds no node")
+    return nodes
 
 
 def write_point(folder, nodes):
@@ -295,8 +330,11 @@ def seed_halves(deck, folder, corner, params, csparams, preset, guess):
         (part / OPERATING_POINT).unlink(missing_ok=True)
         compile_logic(part, preset)
         write_include(part, corner, {**params, "unbalance": int(name == "oscillator")},
-                      {**csparams, "seeding": 1}, guess, half_top(part, name))
-        halves[name] = printed_nodes(run(deck, part, "seed"), f"the {name} half of {deck}")
+                      {**csparams, "seeding": 1}, guess, half_top(part, name),
+                      bias_hold(corner, folder))
+        (part / "seed.raw").unlink(missing_ok=True)
+        run(deck, part, "seed")
+        halves[name] = seed_nodes(part, f"the {name} half of {deck}")
     nodes = dict(halves["oscillator"])
     for node, value in halves["loop"].items():
         if node not in nodes or node.startswith(LOOP_NODES):
@@ -555,7 +593,7 @@ class Settling:
         folder = self.folder
         try:
             seed("loop_settling.sp", folder, self.corner, params, csparams,
-                 prefixed("xbias.", bias))
+                 prefixed("xbias.", bias), "xbias")
         except spice.SimulationError as error:
             print(f"settling: the deck's op failed, so it starts from the fit run's: "
                   f"{str(error).splitlines()[0]}", file=sys.stderr)

@@ -83,8 +83,8 @@ xldiv div_clk div vddd 0 sg13g2_buf_1
 .options method=trap rshunt=1e10
 .control
 if seeding
-  op
-  print all
+  tran 1p 2p
+  write seed.raw all
 else
   set filetype=binary
   save v(ref) v(div) v(ctl) v(bb) v(xosc.lead) i(vdda) i(vddl) i(vddd) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(gear2) v(gear1) v(gear0)

@@ -40,8 +40,8 @@ xclock clock_s ref_clk tick_s vddl 0 sg13g2_or2_1
 .options method=trap rshunt=1e10
 .control
 if seeding
-  op
-  print all
+  tran 1p 2p
+  write seed.raw all
 else
   set filetype=binary
   save v(xtop.ref) v(xtop.div) v(xtop.up) v(xtop.dn) v(ck_p0) v(ck_n0) v(ctl) v(bb) i(vdda) i(vddl) i(vddd) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(gear2) v(gear1) v(gear0)

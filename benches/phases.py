@@ -19,16 +19,22 @@ SECANT = (0.40, 0.70)
 LAST_BAND = 15
 
 # search runs: start-up edges skipped, then at least 6 periods at 20 to 100 steps a period
+# 12 periods of the guess in place of 16 moved the ctl found by 0.0002 V at most and changed no
+# band (phases bench at the three corners and the 30 samples at typical)
 SEARCH_STEPS = 50
-SEARCH_PERIODS = 16
+SEARCH_PERIODS = 12
 SEARCH_SKIP = 4
 GUESS_GHZ = {0: 4.0, LAST_BAND: 1.0}
 
-# phase run: 200 steps a period, 6 periods of start-up, then 12 measured periods, a whole
-# number of the prescaler's divide-by-4 cycles, and 3 to spare for a setting a little slow
-PHASE_STEPS = 200
-SETTLE = 6
+# phase run: 140 steps a period, 4 periods of start-up, then 12 measured periods, a whole
+# number of the prescaler's divide-by-4 cycles, and 2 to spare for a setting up to 2 % slow
+# against 200 steps, 6 periods of start-up and 3 to spare, these and the shorter search above
+# moved no spacing by more than 0.008 degree and no duty by more than 0.005 % (phases bench at
+# typical with 3 samples, and its phase run alone at slow and fast)
+PHASE_STEPS = 140
+SETTLE = 4
 CYCLES = 12
+SPARE = 2
 TOLERANCE = 0.02
 
 
@@ -106,7 +112,7 @@ def main():
 
     # phases at the setting
     period = 1 / TARGET
-    point = (band, round(ctl, 4), period / PHASE_STEPS, (SETTLE + CYCLES + 3) * period, 0.0)
+    point = (band, round(ctl, 4), period / PHASE_STEPS, (SETTLE + CYCLES + SPARE) * period, 0.0)
     wave = simulate(corner, "phases", [point])[0]
     start = SETTLE * period
     table, measured = phase_table(edges(wave), start, CYCLES)

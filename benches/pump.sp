@@ -45,6 +45,10 @@ xmib_dac ib_dac ib_dac 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=
 + v(xcp.ps)={vdd-0.35} v(xcp.sd)=0.12
 + v(xcp.pb)=1.13 v(xcp.pc)=0.74 v(xcp.nc)=0.51 v(xcp.xp)=0.66 v(xcp.xn)=0.45
 + v(xcp.dump)=0.53 v(xcp.fm)=1.15 v(xcp.fp)=1.25
+
+* the bias cell's internal nodes held at its own op for the transient's op, so that stepping
+* does not walk its core through the low-supply states that stop it at -40 C
+.include hold.inc
 .tran 1p {stop} 0 {step}
 
 .control

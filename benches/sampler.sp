@@ -39,9 +39,34 @@ xrdac vdda ctl 0 rppd w=1u l=105.8u ; 27.3 kohm stands for the dac current and h
 * left the operating point to source stepping, which failed at slow and fast
 xrbias vdda ib_cp 0 rppd w=1u l=113u ; 29 kohm gives the pump's reference diode about 50 uA
 
-* inverters whose outputs only balance a load start from their state with the clocks low, because
-* Newton from zero on these open nodes ran to NaN
-.nodeset v(xpfd.im)={vddl} v(xpfd.er)={vddl} v(xpfd.ed)={vddl} v(xsampler.kb)={vddl} v(xsampler.hz)=0
+* operating point with the clocks low, from a typical run, so that Newton converges at once, where
+* gmin stepping mostly failed and source stepping took 5 s a sample; all 30 samples at each corner
+* converge within 25 iterations (sampler bench, operating point alone). the output latch is left
+* out, as its state there differs from sample to sample until the lead-in cycle sets it
+.nodeset v(xpfd.ir)={vddl} v(xpfd.cr)=0 v(xpfd.id)={vddl} v(xpfd.cd)=0 v(xpfd.im)={vddl}
++ v(xpfd.er)={vddl} v(xpfd.ed)={vddl} v(xpfd.mr)={vddl} v(xpfd.ar)={vddl} v(xpfd.rst)=0
++ v(xpfd.br)={vddl} v(xpfd.sr)=0 v(xpfd.qr)=0 v(xpfd.md)={vddl} v(xpfd.ad)={vddl} v(xpfd.bd)={vddl}
++ v(xpfd.sd)=0 v(xpfd.qd)=0 v(xpfd.fu)={vddl} v(xpfd.gu)=0 v(up)=0 v(up_b)={vddl} v(xpfd.fd)={vddl}
++ v(xpfd.gd)=0 v(dn)=0 v(dn_b)={vddl} v(xpfd.both)={vddl} v(xpfd.sn)=0.0571
+.nodeset v(xsampler.i)={vddl} v(xsampler.c)=0 v(xsampler.e1)={vddl} v(xsampler.e2)=0
++ v(xsampler.e3)={vddl} v(xsampler.e4)=0 v(xsampler.e5)={vddl} v(xsampler.e6)={vddl}
++ v(xsampler.rst)=0 v(xsampler.m)={vddl} v(xsampler.a)={vddl} v(xsampler.b)={vddl} v(xsampler.s)=0
++ v(xsampler.q)=0 v(xsampler.f)={vddl} v(xsampler.g)=0 v(xsampler.r)=0 v(xsampler.rb)={vddl}
++ v(xsampler.kf)={vddl} v(xsampler.kg)=0 v(xsampler.k1)=0 v(xsampler.k1b)={vddl}
++ v(xsampler.k2)={vddl} v(xsampler.k2b)=0 v(xsampler.k)=0 v(xsampler.kb)={vddl}
++ v(xsampler.df)={vddl} v(xsampler.dg)=0 v(xsampler.d1)=0 v(xsampler.d1b)={vddl}
++ v(xsampler.d2)={vddl} v(xsampler.d2b)=0 v(xsampler.d3)=0 v(xsampler.d3b)={vddl}
++ v(xsampler.d4)={vddl} v(xsampler.d4b)=0 v(xsampler.din)=0 v(xsampler.dib)={vddl}
++ v(xsampler.t)=1.01 v(xsampler.y1)={vddl} v(xsampler.y2)={vddl} v(xsampler.o1)={vddl}
++ v(xsampler.o2)={vddl}
+.nodeset v(ib_cp)=0.346 v(xcp.sd)=0.137 v(xcp.na)=0.142 v(cp_en)={vddl} v(xcp.xn)=0.434
++ v(xcp.nc)=0.517 v(xcp.nu)=0.52 v(xcp.enb)=0 v(xcp.dump)=0.52 v(xcp.nr)=0.157 v(xcp.pb)=1.14
++ v(xcp.nm)=0.207 v(xcp.pr)=1.33 v(xcp.pc)=0.743 v(xcp.ps)=1.38 v(xcp.pa)=1.33 v(xcp.xp)=0.654
++ v(xcp.pu)=0.533 v(xcp.ene)={vdd} v(xcp.nq)=1.29 v(xcp.nt)=0.127 v(ctl)=0.552 v(xcp.ft)=0.975
++ v(xcp.fa)=0.411 v(xcp.fb)=0.415 v(xcp.fo)=0.17 v(xcp.fn)=0.187 v(xcp.fm)=1.05 v(xcp.fp)=1.36
++ v(xcp.enr)=2.45e-05 v(xcp.enh)={vdd} v(xcp.xcd.1)=0.52 v(xcp.xcpc.1)=0.743 v(xfilter.xc.1)=0.552
+.nodeset v(ref_clk)=0 v(div_drive)=0 v(xlref.net1)={vddl} v(ref)=0 v(xldrive.net1)={vddl} v(div)=0
++ v(xldiv.net1)={vddl} v(div_clk)=0 v(xlcp_en.net1)=0
 
 * tight step control, because the default took 25 ps steps across the clock edges and moved the
 * decision point by 5 ps

@@ -306,7 +306,7 @@ The phases bench runs the ring, the bias, the four buffers with their 50 fF pins
 and its converter on ``ck[1]`` and the dummy prescaler on ``ck[3]`` at the 3.2 GHz setting that
 it finds at the corner. The quadrature spacing is the time from each of the eight phases to the
 one 90 degrees later, less 90 degrees, and the duty cycle is the high time of each pin against its
-complement, both averaged over 12 cycles at 200 steps a cycle. The nominal figures are from
+complement, both averaged over 12 cycles at 140 steps a cycle. The nominal figures are from
 ``signoff sim signoff/pll.toml phases`` at each corner (schematic with estimated wire loads). The
 mismatch figures are from the same deck run with the kit's mismatch sections, seeds 1 to 30 at
 typical and 1 to 15 at slow and fast.
@@ -526,11 +526,62 @@ typical and slow and missed at fast, where the model's response peaks 6 ps below
 run's. Small changes of the model's parameters move that comparison by 10 to 30 points, because
 the bang-bang loop's response after the step depends on each decision.
 
+With the bias cell of efda399 the loop bench's decks take their operating point with the cell held
+at its own op (``doc/failures.rst``, Bias). ``signoff sim signoff/pll.toml loop --corner CORNER``
+of that commit read a static phase of -5.04, -2.94 and -2.45 ps, a spur of -70.5, -71.3 and
+-72.8 dBc, 41.3, 26.5 and 63.6 mW, and 8.9, 3.7 and 3.4 % on the phase step, 10.4, 27.3 and 7.5 %
+on the frequency step and 8.4, 4.0 and 10.6 % over the first 100 cycles after close at typical,
+slow and fast (schematic around the extracted ring). At slow the fit run's law moved by at most
+0.07 % in frequency from ``ctl`` 0.50 to 0.60 V against the fit of b07b1d5, and the frequency step
+went from 12.0 % (clean-clone run of a515a9c) to 27.3 %, over the row's 20 %.
+
 The bias cell starts from a supply ramp. In the ``bias`` testbench ``vdda``, ``vddl`` and
 ``en_bias`` rise together from 0 over 5 us with every output pin on a diode load like its block's.
-``vbg`` is within 1 % of its final value by the ramp's end at typical and fast, and 0.71 us after it
+``vbg`` is within 1 % of its final value by the ramp's end at typical and fast, and 0.68 us after it
 at slow, against the ``bias_startup`` row's 1 us, half the sequencer's 200-cycle wait. ``vbg`` is
-1.046, 1.050 and 1.043 V at typical, slow and fast (sign-off run of e5b3d71).
+1.046, 1.050 and 1.043 V at typical, slow and fast (schematic, ``signoff sim signoff/pll.toml bias
+--corner CORNER`` at commit efda399; 0.71 us at slow in the sign-off run of e5b3d71, before
+``xmk5`` and ``xmk6``).
+
+While ``en_bias`` is low, ``xmk5`` and ``xmk6`` hold the core's inputs ``vbg`` and ``bt`` at
+``vss``, so every enable starts the core from zero through the start-up pull, as a supply ramp
+does. A reset of ``pll_ctrl`` with the supplies up therefore ends with the same start whatever its
+length. In the ``bias`` testbench ``en_bias`` falls 5 us after the ramp and rises again after 0.1,
+0.3, 1, 3 and 20 us. The table gives the longest time over those five from the rise of
+``en_bias`` until ``vbg``, and until every output current, stays within 1 % of its value before
+the reset (schematic, ``signoff sim signoff/pll.toml bias --corner CORNER`` at commit efda399,
+whose cell this revision keeps). The sequencer
+enables the ring 2 us after ``en_bias``, which the rows ``bias_reset_return`` and
+``bias_reset_currents`` hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Return after ``en_bias`` rises, us
+     - typical
+     - slow
+     - fast
+   * - ``vbg`` within 1 %
+     - 0.85
+     - 1.60
+     - 0.33
+   * - every output current within 1 %
+     - 1.10
+     - 1.64
+     - 0.85
+
+In a copy of the reset deck run by hand with lows of 10 to 200 ns, pulses of ``en_bias`` shorter
+than about 50 ns at fast and 100 ns at slow ended before the level shifter's weak pull-up had
+raised ``x``, and the cell stayed up through them. Every longer low returned within the times
+above.
+
+Outside CI the same bench ran by hand at the crossings, with the fast or slow header's temperature,
+supplies or resistor, capacitor and HBT corners changed. The longest returns of ``vbg`` and of every
+output current were 0.82 and 1.72 us at slow process, -40 C and 1.71 V, 0.95 and 0.98 us at fast
+process, 125 C and 1.71 V, 1.23 and 1.27 us at slow process with fast passives and HBTs at 125 C,
+0.65 and 1.27 us at slow process with fast passives and HBTs at -40 C, 0.47 and 1.17 us at fast
+process with slow passives and HBTs at -40 C and 1.89 V, and 1.26 and 1.30 us at fast process with
+slow passives and HBTs at 125 C and 1.71 V (schematic).
 
 Static phase error
 ------------------

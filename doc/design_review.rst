@@ -321,7 +321,7 @@ given here.
        now takes the charge at zero skew on the pins from the fine run's fit, and slow reads
        2.7 %, but typical reads 21.7 %, from one sampler decision of the settling run at edge 17
        (``doc/model.rst``).
-     - ``loop`` bench at every corner (pending: ``model_acquisition``);
+     - ``loop`` bench at every corner (8.4, 4.0 and 10.6 % at efda399);
        ``tests/test_model_runs.py``, ``tests/test_loop_bench.py``
    * - 33
      - The jitter estimate read 6.82 ps at slow with a tail calibration scale and 9.25 ps without
@@ -340,3 +340,9 @@ given here.
        30 samples at typical and slow on the extracted ring are the next attempt.
      - ``phases`` bench on the extracted ring (pending: ``quadrature_max_mismatch``,
        ``quadrature_min_mismatch``)
+   * - 35
+     - A reset with the supplies up left ``vbg`` near ``Vbe``, the start-up idle, and the bias
+       back 9.5 us later at fast, after the search began.
+     - high
+     - ``vbg`` and ``bt`` held at ``vss`` while disabled.
+     - ``bias_reset_return``, ``bias_reset_currents``; logic ``reset_after_lock``

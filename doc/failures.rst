@@ -171,6 +171,43 @@ Core states at low supply that source stepping had to jump
    copy of the whole deck on 5455e71's other cells had converged through dynamic gmin stepping in
    21 s. The run was stopped there, and the cell went back to its earlier form.
 
+Bias not back after a reset with the supplies up
+   With ``en`` low and ``vdda`` up, ``vbg`` decayed through ``xr2a`` into ``xq1`` and was held
+   near the npn's ``Vbe``, 0.55 to 0.70 V at fast, where the start-up sense ``xmsd`` is on. When
+   ``en`` rose, ``su`` stayed low, ``xmsk`` never pulled ``gbg``, and the core came back on
+   leakage. At fast ``vbg`` was back within 1 % 9.48, 5.85, 3.80, 2.29 and 0.76 us after lows of
+   0.1, 0.3, 1, 3 and 20 us (``bias`` bench, ed3db7f, schematic), where the sequencer enables the
+   ring 2 us after ``en_bias``. The supply-ramp bench never met this state, because it starts
+   from 0 V. In the logic bench's ``reset_after_lock`` cases at fast, with the ring's tails held
+   off for those returns, the first search window counted a dead ring as too slow, the search
+   ended on band 2 or 8 after lows of 0.1 to 1 us, and the loop did not lock at N = 24, 28 or 32,
+   with ``cal_fail`` and ``lost`` both clear. ``xmk5`` and ``xmk6`` (1/0.45 um, gates on ``x``)
+   now hold ``vbg`` and ``bt`` at ``vss`` while ``en`` is low, so every enable starts the core
+   from zero through the start-up, as a supply ramp does. The worst return of ``vbg`` is then
+   0.85, 1.60 and 0.33 us at typical, slow and fast, and of every output current 1.10, 1.64 and
+   0.85 us, and the fifteen reset cases lock on the band found before the reset. At slow the
+   time is the amplifier's 1 MHz loop settling from the start-up's release near 0.63 V.
+
+   With the clamps two decks lost an operating point that they had found before. The loop bench's
+   whole deck at typical failed dynamic and true gmin stepping and source stepping, and its
+   transient op stopped in ``xq1`` after 12 minutes, where an op-only copy with the cell of
+   ed3db7f converged through dynamic gmin stepping in 61 s. The pump bench at fast failed the
+   same way. The same clamps placed earlier in the netlist converged the loop deck and not the
+   pump's, and clamps whose gates were held at ``vss`` by a resistor and pulsed from ``en_h``
+   through a capacitor failed the pump deck as well, so the failure followed the solver's path
+   and not the clamps' state. Both benches now take their operating point as their transient's
+   own, with the cell's internal nodes held by ``.ic`` at the cell's own op (the cell alone at
+   ``reltol=1e-6`` with the deck's ``rshunt``), and the loop bench's seeding decks with the ring
+   pulled off its balanced point, as its oscillator half was before. In op-only copies the pump
+   deck at fast then converged through dynamic gmin stepping in 3 s and the loop deck at typical
+   through source stepping in 167 s. The settling deck at fast, which had failed its own op and
+   started from the fit run's, converges through dynamic gmin stepping.
+
+   The new start moved the loop bench's fit run at slow by at most 0.07 % in frequency, and the
+   ``model_frequency_step`` row, 12.0 % at slow in the run of a515a9c, read 27.3 % there (efda399),
+   over its 20 %. The model and settling run each turn on single bang-bang decisions after the
+   step; the row went back on the pending list.
+
 Control logic
 -------------
 
@@ -396,6 +433,17 @@ Systematic spacing error from unequal node wiring
    within the 3 degree row but adds to the mismatch spread. Equal output runs and node columns are
    the next layout change.
 
+Merged fingers took one mismatch draw
+   The extraction gives every finger its own instance (355 kit devices, of which 32 HBTs in eight
+   groups of four on the same nets). Merging each group alike in model, nets and parameters into
+   one instance with ``m`` gave the same currents to 1e-14 A in a nominal deck. In the clean-clone
+   sign-off run of ab7e0ee it cut the ring bench at typical and slow from 24.5 and 23.8 wall
+   minutes (run of f2ad1ee) to 18.8 and 17.4, with every ring frequency within 0.1 MHz. Under
+   mismatch, though, the kit draws the npn13G2 emitter area once an instance (``qarea``, 10 %
+   sigma), so a merged group of four moved as one device where four fingers average four draws.
+   The quadrature rows under mismatch read 8.02 and -8.68 degrees at 3 sigma in that run against
+   5.95 and -6.89 in the run of f2ad1ee. The fingers stay separate instances.
+
 Closed loop
 -----------
 
@@ -492,8 +540,11 @@ Whole deck's operating point lost at the settled state
 
 Settling deck lost the operating point that a plain op found
    The settling deck's transient operating point failed in the bandgap's npn while ``op`` on the
-   same deck converged. Every loop deck now runs ``op`` first and starts its transient from that
-   solution as ``.ic``, and the bias cell's operating point from the DAC deck is the starting guess.
+   same deck converged. Every loop deck now takes the operating point of a seeding run first and
+   starts its transient from that solution as ``.ic``, and the bias cell's operating point from the
+   DAC deck is the starting guess. The seeding run is a 2 ps transient whose own op holds the bias
+   cell's internal nodes at the cell's own op (``Bias not back after a reset with the supplies
+   up``).
 
 Phase-domain oscillator broke the operating point
    Newton's trial values of ``ctl`` overflowed the exponential frequency law, and the phase node
@@ -1075,7 +1126,7 @@ Dump at vss lost charge at every carry
    The transient of the bench needed a charge tolerance under the default 10 fC (``chgtol=1e-18``)
    and ``reltol=1e-5``: with the defaults the averages moved by up to 8 nA, 0.6 LSB per code in the
    figure, from one step setting to another. A jump between carries kicks ``pb``, which recovers in
-   about 90 ns, so each carry starts with 40 cycles at its code. At fast the bias cell's operating
+   about 90 ns, so each carry runs as its own transient from the operating point at its code. At fast the bias cell's operating
    point reaches ngspice's transient op in some decks with either dump (the static sweep and, with
    the dump at ``vss``, the held decks too), where the bandgap's npn stops the transient op at 0.55 V
    with the old DAC; the bench now starts every deck from the bias cell's own operating point.

@@ -194,8 +194,9 @@ Sampler bench
 
 A mismatch sample of the sampler bench is one transient of 10 ns cycles. A cycle takes about 400
 steps, nearly all of them at the clocks' rising and falling edges, and about 2 s of computer time,
-while the operating point and the lead-in cycle take about 3 s, so the bench's time follows its
-number of cycles. The deck bisects the bracket of the threshold after a 1 and that of the threshold
+while the lead-in cycle takes as long as any other and the operating point, started from the
+cells' typical state with the clocks low, converges in 10 to 25 Newton iterations, so the bench's
+time follows its number of cycles. The deck bisects the bracket of the threshold after a 1 and that of the threshold
 after a 0 in turn, from a span of 64 ps. Each decision now also bounds the other state's threshold
 to within 5 ps, because the two lie 1 to 2 ps apart, and the brackets hold the skew measured at the
 PFD pins, so the deck closes them where the bench reads them (``doc/failures.rst``). A bracket is
@@ -269,6 +270,137 @@ minute of the spec stage on eight cores.
 
 Sign-off run
 ------------
+
+The clean-clone sign-off run of commit ab7e0ee (``.ci/run`` with an empty HOME on the 8-core
+development machine, one thread per ngspice run) took 113.1 minutes (6,784 s) up to the end of
+``signoff/pll.toml``: set-up and tests 2 minutes, the spec stage 91.3 minutes (5,475 s) and the
+fault stage 20.3 minutes (1,216 s, 3 of 3 faults caught). It ended in SIGNOFF FAIL, so the Makefile
+did not start ``signoff/ring.toml``, which took 3.5 minutes in the run of f2ad1ee. The spec stage's
+only failure outside the pending list was the pending row of ``model_frequency_step``, which that
+run met at every corner (10.5, 18.2 and 8.5 %) with the ring's fingers merged, and which reads
+27.3 % at slow with them apart. The merge is undone (``doc/failures.rst``, Merged fingers took one
+mismatch draw), so the later commits run the benches of that run with the ring of f2ad1ee.
+
+Against the run of f2ad1ee the phases bench runs a third fewer steps, the divider's counting runs
+take 20 steps an input cycle in place of 50, the DAC bench runs each carry on its own, the sampler's
+operating point converges without stepping, and the model bench runs every ring point of its law
+and every run of a stage side by side. Computer time, the user and system time of every ngspice
+process read from ``/proc`` every 3 s, came to 699 minutes in the spec stage, 96 % of its eight
+cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (run of ab7e0ee)
+     - Wall minutes, typical / slow / fast
+     - Computer minutes, typical / slow / fast
+   * - ``loop``
+     - 53.0 / 51.1 / 58.5
+     - 83.6 / 79.9 / 95.5
+   * - ``model``
+     - 17.8 / 19.2 / 23.8
+     - 22.6 / 22.5 / 33.9
+   * - ``ring`` (fingers merged)
+     - 18.8 / 17.4 / 28.7
+     - 20.1 / 18.3 / 31.6
+   * - ``divider``
+     - 14.6 / 14.7 / 13.8
+     - 17.7 / 17.7 / 23.6
+   * - ``idac``
+     - 8.8 / 8.4 / 8.8
+     - 15.6 / 14.8 / 17.5
+   * - ``pump``
+     - 14.7 / 14.0 / 13.9
+     - 6.4 / 6.2 / 6.3
+   * - ``sampler``, 30 mismatch samples, sum of their runs
+     - 50.9 / 117.0 / 39.3
+     - 34.0 / 35.2 / 30.1
+   * - ``phases``, 30 mismatch samples at typical, sum, and one nominal run a corner
+     - 64.1; 2.2 / 1.9 / 2.4
+     - 54.4; 2.1 / 1.8 / 2.3
+   * - ``bias``
+     - 1.5 / 1.1 / 1.2
+     - 0.9 / 0.7 / 0.8
+   * - ``logic`` (no corner)
+     - 3.5
+     - 2.9
+
+The model benches started 61 minutes into the spec stage, against 73 in the run of f2ad1ee, and
+the divider bench at fast, started at 77 minutes, ended it alone with three runs at a time. The
+divider bench now runs its six runs at once, which took 7.1 minutes at fast with the same
+figures (``signoff sim signoff/pll.toml divider --corner fast``, alone), and the DAC bench six of
+its eleven. In the fault stage the model bench under the weak-pump fault took 552, 567 and 656 s at typical, slow and fast, two
+at a time. The later commits had no whole run on a clean clone: with the fingers apart, the ring
+benches, the phases runs and the loop's fit take about 35 computer minutes more than in this run,
+about 4.5 minutes of the spec stage, and the ring runs of the model bench add about a minute to
+each of its two rounds in the fault stage, which puts a whole run near 120 minutes on this machine.
+
+The clean-clone sign-off run of commit f2ad1ee (``.ci/run`` with an empty HOME on the 8-core
+development machine, one thread per ngspice run) ended green but took 144.3 minutes in all
+(8,660 s), over CI's 120: set-up and tests 2 minutes, the spec stage 111.9 minutes (6,715 s,
+``signoff/pll.toml`` OPEN with 37 of 46 items), the fault stage 27.3 minutes (1,640 s, 3 of 3
+faults caught) and SIGNOFF PASS on ``signoff/ring.toml`` (213 s in its spec stage). Its figures
+are those of the ``signoff sim`` runs of efda399 to the last digit where both printed them. The
+table gives each bench's wall minutes from its run folder's start to its end, with every bench
+running beside the others; computer time was not sampled. The spec stage is set by its computer
+time: the model benches started 73 minutes into it, the pump and divider benches 75 to 87 and the
+DAC benches 92 to 97.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (run of f2ad1ee), wall minutes
+     - typical / slow / fast
+   * - ``loop``
+     - 55.9 / 53.7 / 65.1
+   * - ``model``
+     - 25.1 / 23.4 / 33.3
+   * - ``ring``
+     - 24.5 / 23.8 / 34.3
+   * - ``divider``
+     - 22.6 / 22.4 / 24.0
+   * - ``idac``
+     - 18.1 / 17.5 / 15.1
+   * - ``pump``
+     - 11.9 / 12.2 / 12.5
+   * - ``sampler``, 30 mismatch samples, sum of their runs
+     - 55.4 / 117.8 / 36.9
+   * - ``phases``, 30 mismatch samples at typical, sum, and one nominal run a corner
+     - 123.2; 4.0 / 3.8 / 4.8
+   * - ``bias`` (supply-ramp and reset decks)
+     - 1.5 / 1.5 / 1.7
+   * - ``logic`` (78 cases, no corner)
+     - 3.1
+
+Against the run of a515a9c (75.8 minutes) the loop benches took 1.6 to 1.7 times as long, and the
+settling run at typical took 2,065 s (101,617 steps at 20.3 ms) against 1,197 s then. The bias
+bench's reset deck and the logic bench's 15 reset cases add under 5 computer minutes. A run within
+CI's 120 minutes on this machine needs about a quarter less computer time in the spec stage.
+
+The CI run of commit efda399 did not finish within its 120 minutes: its spec stage took 115
+minutes (6,894 s), where the same benches took 59 in the run of a515a9c, and the model bench at
+fast did not finish within its 30 (it has 60 since). On the development machine of that day the
+same code ran one bench and corner at a time with ``signoff sim``, one thread per ngspice run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner (efda399), beside
+     - Wall
+   * - ``loop`` at slow, beside the ``model`` bench at fast for its first 17 minutes
+     - 52.3 minutes (``run_s`` 3,138 s); settling run 1,965 s of ngspice's elapsed time for 86,761
+       steps and 14,132 rejected ones (19.5 ms a step); transistor run 1,466 s for 24,550 steps
+   * - ``model`` at fast, beside the ``loop`` bench at slow
+     - 16.9 minutes (``run_s`` 1,013 s)
+   * - ``bias`` at slow (supply-ramp and reset decks side by side), beside one loop bench
+     - 47 s
+   * - ``logic`` (78 cases, no corner), beside nothing
+     - 2.9 minutes
+
+The settling run at slow took 1,965 s nearly alone, against 1,236 s beside the whole spec stage in
+the run of a515a9c. Copies of the settling deck at slow with the bias cell of efda399 and of
+b07b1d5, from the same operating point, ran their first 390 ns in 388 and 393 s beside each other,
+so the bias cell's two clamps do not set its pace.
 
 The clean-clone sign-off run of commit a515a9c (``.ci/run`` with an empty HOME on the 8-core
 development machine) took 75.8 minutes in all (4,546 s) and ended green, with 59.0 minutes in its

@@ -409,8 +409,12 @@ def chain_delay(stages, tolerance):
 
 BENCHES = spice.ROOT / "benches"
 
-# three corners share 8 cores in the fault stage
+# the loop bench's block runs go beside its settling and transistor runs
 SPICE_JOBS = 4
+
+# the model bench starts every run of a stage at once. At four, the fine sweep's legs, its longest
+# runs, waited up to 75 s behind the ctl decks (model bench, fast), where the pump stage starts seven
+MODEL_JOBS = 7
 
 REFERENCE = 100e6
 PERIOD = 1 / REFERENCE
@@ -607,8 +611,10 @@ def ring_params(ring, all_bands=False):
     band, _ = nearest_band(lambda b: ring.frequency(b, MID_CTL), TARGET, many=many)
     neighbours = [b for b in (band - 1, band + 1) if 0 <= b <= 15]
     others = [b for b in range(16) if b != band and b not in neighbours] if all_bands else []
-    ring.batches([([(band, ctl) for ctl in LAW_CTL] + [(b, MID_CTL) for b in neighbours + others],
-                   0.0), ([(band, MID_CTL)], HOT_KELVIN)])
+    # every point its own job, so the law takes one point's time: the three in one job took 12
+    # minutes of the model bench at fast
+    ring.batches([([(band, ctl)], 0.0) for ctl in LAW_CTL] + [([(band, MID_CTL)], HOT_KELVIN)]
+                 + [([(b, MID_CTL)], 0.0) for b in neighbours + others])
     level, slope, curve = ring_law(LAW_CTL, [ring.frequency(band, c) for c in LAW_CTL], MID_CTL)
     hot = ring.frequency(band, MID_CTL, HOT_KELVIN)
     ln_f_band = [float("nan")] * 16
@@ -903,7 +909,7 @@ def measure(corner, folder, all_bands=False, details=None):
     seconds of ngspice spent on each block.
     """
     folder = Path(folder)
-    runs = Runs()
+    runs = Runs(MODEL_JOBS)
     ring = Ring(corner, folder / "ring", runs)
     try:
         # the divider runs beside both stages, since the pump and sampler runs are the longest chain

@@ -181,18 +181,25 @@ def worst_step(steps_by_ctl):
 
 
 def carry_figures(files, segments, lsbs, first_edge, period, tolerance):
-    """Figures of the dynamic case from one wrdata file of the current into ctl per ctl level.
+    """Figures of the dynamic case from the wrdata files of the current into ctl.
 
-    files and lsbs are keyed by ctl (V); lsbs holds the nominal step (A) at that ctl. Returns the
-    figures by name, with the smallest step, its place and each carry's smallest step.
+    files and lsbs are keyed by ctl (V); lsbs holds the nominal step (A) at that ctl. A ctl's file
+    holds every segment, or files[ctl] maps each carry to a file that holds the segments of that
+    carry. Returns the figures by name, with the smallest step, its place and each carry's
+    smallest step.
     """
     if set(files) != set(lsbs):
         raise WaveformError("every ctl level needs its file and its nominal step")
     steps_by_ctl = {}
     figures = {}
-    for ctl, path in sorted(files.items()):
-        t, (current,) = read_wrdata(path)
-        means = averages(t, current, segments, first_edge, period, tolerance)
+    for ctl, runs in sorted(files.items()):
+        if not isinstance(runs, dict):
+            runs = {None: runs}
+        means = {}
+        for carry, path in runs.items():
+            t, (current,) = read_wrdata(path)
+            own = [segment for segment in segments if carry in (None, segment.carry)]
+            means.update(averages(t, current, own, first_edge, period, tolerance))
         steps = carry_steps(means, lsbs[ctl])
         steps_by_ctl[ctl] = steps
         tag = f"ctl{round(ctl * 100):03d}"

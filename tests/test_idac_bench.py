@@ -125,6 +125,23 @@ def test_lossless_dac_steps_by_one_lsb_per_code(tmp_path):
     assert half["carry_step_min_lsb"] == pytest.approx(0.5, abs=0.005)
 
 
+def test_a_file_for_each_carry_reads_as_one_file(tmp_path):
+    codes, segments = schedule((511, 639), settle=2, periods=2, lead=4)
+    t, current = synthetic_trace(codes, 0.25 * LSB * PERIOD)
+    joined = carry_figures({0.55: write_wrdata(tmp_path / "tran.txt", t, current)}, segments,
+                           {0.55: LSB}, FIRST_EDGE, PERIOD, 0.01 * LSB)
+    files, own = {}, []
+    for carry in (511, 639):
+        codes, found = schedule((carry,), settle=2, periods=2)
+        t, current = synthetic_trace(codes, 0.25 * LSB * PERIOD)
+        files[carry] = write_wrdata(tmp_path / f"tran_{carry}.txt", t, current)
+        own += found
+    split = carry_figures({0.55: files}, own, {0.55: LSB}, FIRST_EDGE, PERIOD, 0.01 * LSB)
+    # both carries lose alike, so the place of the smallest step is a tie
+    del split["carry_step_min_code"], joined["carry_step_min_code"]
+    assert split == pytest.approx(joined)
+
+
 def test_falling_average_gives_a_negative_figure(tmp_path):
     codes, segments = schedule((527,), settle=2, periods=2, lead=4)
     # one LSB-cycle lost at every change: the average falls by one LSB from fraction 0 to 1/4
@@ -235,10 +252,9 @@ def test_levels_and_files_must_match(tmp_path):
 def test_bench_decks_drive_the_pattern_with_ctl_held():
     bench = load_bench()
     corner = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.71, "vddl": 1.14}
-    codes, segments = schedule(bench.CARRIES, bench.SETTLE_CYCLES, bench.PATTERN_PERIODS,
-                               bench.LEAD_CYCLES)
-    text = bench.dynamic_deck(corner, 0.85, codes, plain_source=True)
-    assert "alter vctl dc=0.85" in text and "wrdata idac_tran_ctl085.txt i(vctl)" in text
+    codes, segments = schedule(bench.CARRIES[:1], bench.SETTLE_CYCLES, bench.PATTERN_PERIODS)
+    text = bench.dynamic_deck(corner, 0.85, codes, True, "idac_tran_ctl085_511")
+    assert "alter vctl dc=0.85" in text and "wrdata idac_tran_ctl085_511.txt i(vctl)" in text
     assert "chgtol" in text and "xfilter" not in text
     assert text.count("sg13g2_buf_1") == len(idac.BITS)
     stop = edge_time(len(codes), bench.FIRST_EDGE, bench.PERIOD)

@@ -444,3 +444,29 @@ def test_fit_controls_clipped_to_the_ctl_range():
 def test_fit_controls_refuse_a_bad_frequency(frequency):
     with pytest.raises(loop.BenchError):
         loop.fit_controls(frequency)
+
+
+def write_ascii_raw(path, names, rows):
+    lines = ["Title: seed", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        lines.append(f" {point}\t{row[0]:.9e}")
+        lines += [f"\t{value:.9e}" for value in row[1:]]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def test_seed_nodes_take_the_first_point_of_each_node(tmp_path):
+    names = ["time", "v(ctl)", "v(xtop.xbias.vbg)", "i(vdda)", "v(vdda#branch)"]
+    write_ascii_raw(tmp_path / "seed.raw", names, [[0, 0.55, 1.0456, -0.02, 1e-3],
+                                                   [2e-12, 0.56, 1.0, -0.03, 2e-3]])
+    assert loop.seed_nodes(tmp_path, "deck") == {"ctl": 0.55, "xtop.xbias.vbg": 1.0456}
+
+
+def test_seed_nodes_fail_without_a_raw_file_or_on_a_bad_value(tmp_path):
+    with pytest.raises(loop.BenchError):
+        loop.seed_nodes(tmp_path, "deck")
+    write_ascii_raw(tmp_path / "seed.raw", ["time", "v(ctl)"], [[0, float("nan")]])
+    with pytest.raises(loop.BenchError):
+        loop.seed_nodes(tmp_path, "deck")

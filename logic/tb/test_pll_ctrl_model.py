@@ -1,3 +1,4 @@
+import json
 import math
 import sys
 from pathlib import Path
@@ -29,6 +30,10 @@ LOCKED_BIT, LOST_BIT, CAL_FAIL_BIT = 1, 2, 4
 # along ln_slope, and the bands between follow f0 / (1 + k band), as a bank on a fixed node does.
 STATED_BANDS_GHZ = {"typical": (4.90, 1.53), "slow": (2.93, 0.91), "fast": (7.95, 2.61)}
 
+# return of the bias outputs after en_bias low at fast, from the bias testbench (make bias-return)
+BIAS_RETURNS = ROOT / "tests" / "cases" / "bias_return_fast.json"
+FAST_LAW = ROOT / "tests" / "cases" / "loop_params_fast.json"
+
 CLOSE_LIMIT = 2500
 LOCK_LIMIT = 3000
 
@@ -41,6 +46,15 @@ def corner_params(corner):
     k = (top / bottom - 1) / 15
     bands = [math.log(top * 1e9 / (1 + k * band)) for band in range(16)]
     return LoopParams(corner=corner, ln_f_band=bands), "stated band table"
+
+
+def bias_returns():
+    """en_bias low and the return of the slowest bias output after it, in ps, from the bias bench."""
+    record = json.loads(BIAS_RETURNS.read_text())
+    if record.get("corner") != "fast" or not record.get("returns"):
+        raise ValueError(f"{BIAS_RETURNS} holds no returns at fast")
+    return [(round(row["low_s"] * 1e12), round(row["current_return_s"] * 1e12))
+            for row in record["returns"]]
 
 
 def shift_ring(params, ratio):
@@ -121,6 +135,11 @@ class Harness:
         self.unknown = 0
         self.fastest = 0.0
         self.now = None
+        self.returns = None
+        self.bias_fell = None
+        self.ring_ready = 0
+        self.bias_low = None
+        self.bias_hold = None
 
     async def start(self):
         dut = self.dut
@@ -145,12 +164,24 @@ class Harness:
             dut.ref_clk.value = 1
         await ReadOnly()
         out = Snapshot(dut, self.out)
+        was_on = bool(self.out and self.out.en_bias)
         self.out = out
         self.unknown += not out.known
 
+        # with returns given, the ring's tails stay off after en_bias rises for the bias return of the
+        # nearest measured low
+        if self.returns is not None and was_on and not out.en_bias:
+            self.bias_fell = start
+        if self.returns is not None and self.bias_fell is not None and out.en_bias and not was_on:
+            self.bias_low = start - self.bias_fell
+            self.bias_hold = min(self.returns, key=lambda row: abs(math.log(row[0] / self.bias_low)))[1]
+            self.ring_ready = start + self.bias_hold
+            self.bias_fell = None
+        biased = start >= self.ring_ready
+
         self.params.n = 4 * out.p + out.s
-        result = self.loop.cycle(out.band, out.code, bool(out.cp_en), ring_enabled=bool(out.en_ring),
-                                 reference_present=present)
+        result = self.loop.cycle(out.band, out.code, bool(out.cp_en),
+                                 ring_enabled=bool(out.en_ring) and biased, reference_present=present)
         self.result = result
         self.fastest = max(self.fastest, result.frequency_hz)
 
@@ -202,9 +233,9 @@ class Harness:
                 return taken
         return None
 
-    async def reset(self):
+    async def reset(self, low_cycles=4):
         await self.step(reset=0)
-        await self.cycles(3)
+        await self.cycles(low_cycles - 1)
         self.loop.reset(8, 512)
         self.fastest = 0.0
         await self.step(reset=1)
@@ -225,9 +256,9 @@ async def open_case(dut, name, params=None):
     return Case(name), harness
 
 
-async def search_and_lock(case, harness, n, lock=True):
+async def search_and_lock(case, harness, n, lock=True, low_cycles=4):
     """Reset, divider setting, band search and lock; returns the band or None."""
-    await harness.reset()
+    await harness.reset(low_cycles)
     await harness.cycles(3)
     await harness.write(DIVIDER, (n % 4) << 4 | n // 4)
     closed = await harness.until(lambda out: out.cp_en, CLOSE_LIMIT)
@@ -291,6 +322,37 @@ async def start_up(dut, corner, n):
     band = await search_and_lock(case, harness, n)
     if band is not None:
         await settled(case, harness, n)
+    await finish(case, harness)
+
+
+# reset after lock at fast, the ring's tails back only when the bias has returned
+
+@cocotb.test()
+@cocotb.parametrize(n=[24, 28, 32], low_us=[0.1, 0.3, 1, 3, 20])
+async def reset_after_lock(dut, n, low_us):
+    params = LoopParams.load(FAST_LAW)
+    case, harness = await open_case(dut, f"reset_after_lock fast N {n} en_bias low {low_us} us", params)
+    band = await search_and_lock(case, harness, n)
+    if band is not None:
+        await harness.cycles(200)
+        case.check(harness.out.locked, "locked before the reset")
+
+        # en_bias falls with rst_n and rises three reference edges after its release
+        harness.returns = bias_returns()
+        low_cycles = round(low_us * 1e6 / PERIOD_PS) - 2
+        second = await search_and_lock(case, harness, n, low_cycles=low_cycles)
+        low = harness.bias_low
+        case.check(low is not None and abs(low / (low_us * 1e6) - 1) < 0.1,
+                   f"en_bias low for {low_us} us ({low} ps)")
+        if harness.bias_hold is not None:
+            case.note(f"ring tails held off {harness.bias_hold / 1e6:.3f} us after en_bias rises")
+        if second is not None:
+            case.check(second == band, f"same band after the reset ({second}, {band} before)")
+            lost = 0
+            for _ in range(200):
+                out = await harness.step()
+                lost += not out.locked or out.lost
+            case.check(lost == 0, f"stays locked over 200 cycles after the relock ({lost} not)")
     await finish(case, harness)
 
 

@@ -43,7 +43,10 @@ clones on 2026-12-23, with the ring simulated from its extracted layout and ever
 its schematic with estimated wire loads. The closed-loop and model rows come from the run of
 a515a9c, whose settling run loads `ctl` with the ring's measured capacitance, and the block rows
 from the run of c81cc52, whose cells a515a9c keeps (`doc/simulation_time.rst`). Rows that it did not print keep the
-figures of the run of 9655bb4 and say so. Every row that fails
+figures of the run of 9655bb4 and say so. The bias cell of commit efda399 holds `vbg` and `bt` at
+`vss` while `en_bias` is low; the closed-loop, model-comparison, bias and logic rows marked efda399
+come from `signoff sim signoff/pll.toml BENCH --corner CORNER` of that commit, one bench and corner
+at a time, with the same extracted ring. Every row that fails
 stands in `signoff/pending` with its reason. `signoff/ring.toml` judges the drawn ring alone
 (`doc/datasheet.rst`, Ring layout).
 
@@ -60,27 +63,29 @@ stands in `signoff/pending` with its reason. `signoff/ring.toml` judges the draw
 | quadrature spacing error under mismatch, worst 3 sigma of 30 samples | +/-3 deg | 6.47, -6.41 | | |
 | duty cycle under mismatch, mean -/+ 3 sigma of 30 samples (run of 9655bb4) | 47 to 53 % | 47.5, 52.5 | | |
 | closed loop on transistors locked (two-run form) | 1 | 1 | 1 | 1 |
-| static phase error in steady lock at the PFD pins (settling run) | +/-20 ps | -5.20 | -3.58 | -2.01 |
-| reference spur (settling run's `ctl` through the fitted law) | at most -35 dBc | -67.0 | -64.6 | -74.9 |
-| power, buffers loaded | at most 50 mW at typical | 41.3 | 26.5 | 63.5 |
-| model against settling run, phase step | at most 20 % | 8.2 | 9.3 | 3.2 |
-| model against settling run, frequency step | at most 20 % | 16.7 | 12.0 | 9.1 |
-| model against settling run, first 100 cycles after close | at most 20 % | 21.6 | 3.0 | 2.6 |
+| static phase error in steady lock at the PFD pins (settling run, efda399) | +/-20 ps | -5.04 | -2.94 | -2.45 |
+| reference spur (settling run's `ctl` through the fitted law, efda399) | at most -35 dBc | -70.5 | -71.3 | -72.8 |
+| power, buffers loaded (efda399) | at most 50 mW at typical | 41.3 | 26.5 | 63.6 |
+| model against settling run, phase step (efda399) | at most 20 % | 8.9 | 3.7 | 3.4 |
+| model against settling run, frequency step (efda399) | at most 20 % | 10.4 | 27.3 | 7.5 |
+| model against settling run, first 100 cycles after close (efda399) | at most 20 % | 8.4 | 4.0 | 10.6 |
 | lock time from half a band, model | at most 5 us | 1.62 | 1.74 | 1.04 |
 | divider counts wrong to 5 GHz, every P and S | 0 | 0 | 0 | 0 |
 | sampler offset under mismatch, mean -/+ 3 sigma of 30 samples | +/-20 ps | -24.4, 13.9 | -34.0, 23.1 | -15.1, 10.6 |
-| bias start-up after a 5 us supply ramp, within 1 % | at most 1 us | 0 | 0.71 | 0 |
+| bias start-up after a 5 us supply ramp, within 1 % (efda399) | at most 1 us | 0 | 0.68 | 0 |
+| `vbg` back within 1 % after `en_bias` low for 0.1 to 20 us (efda399) | at most 2 us | 0.85 | 1.60 | 0.33 |
+| every bias output current back within 1 %, same resets (efda399) | at most 2 us | 1.10 | 1.64 | 0.85 |
 | bandgap voltage | 1.0 to 1.1 V | 1.046 | 1.050 | 1.043 |
-| logic bench failures, cases, unknown outputs (run of 9655bb4) | 0, at least 6, 0 | 0, 63, 0 | | |
+| logic bench failures, cases, unknown outputs (efda399) | 0, at least 6, 0 | 0, 78, 0 | | |
 
 The quadrature rows under mismatch miss because of the kit's HBT Vbe spread in the ring and
 buffer pairs (`doc/mismatch.rst`), the sampler offset row because the PFD and sampler keep their
-earlier input devices (`doc/failures.rst`), the model's acquisition row at typical because one
-bang-bang response against another turns on a single decision (`doc/model.rst`), and the DAC's
+earlier input devices (`doc/failures.rst`), the model's frequency-step row at slow because one
+bang-bang response against another turns on single decisions, which a 0.07 % change of the fitted
+ring law moved from 12.0 to 27.3 % (`doc/datasheet.rst`, Closed loop), and the DAC's
 carry row because the DAC still dumps into `vss` (a design that meets the row on its own bench
-leaves the loop's transistor deck at fast without an operating point). The frequency-step row is met at every corner and stays listed only because `signoff` cannot read its
-`out_of_reach` record. The jitter row and the logic flow rows have
-no bench in the sign-off yet.
+leaves the loop's transistor deck at fast without an operating point). The jitter row and the
+logic flow rows have no bench in the sign-off yet.
 
 ## Use
 
@@ -94,7 +99,7 @@ Set up and run the main job, the typical lock run with its lock-transient plot
 
     make setup lock
 
-The loop bench takes about 20 to 30 minutes a corner, with up to four ngspice runs at once. The plot
+The loop bench takes about 30 to 55 minutes a corner, with up to four ngspice runs at once. The plot
 shows the settling run and the transistor run side by side, with the loop's closing time marked.
 
 Run the tests (unit tests, logic benches, and `signoff run` on every configuration in `signoff/`:
