@@ -117,17 +117,19 @@ def main():
     if not corner["header"] or not corner["netlist"]:
         raise spice.SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     begin = time.time()
+    # each run in a folder of its own, since every run writes the .spiceinit of its folder
+    folder = Path(corner["dir"])
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(spice.run, deck(corner), corner["dir"], "startup"),
-                pool.submit(spice.run, reset_deck(corner), corner["dir"], "reset")]
+        runs = [pool.submit(spice.run, deck(corner), folder / "startup", "startup"),
+                pool.submit(spice.run, reset_deck(corner), folder / "reset", "reset")]
         for run in runs:
             run.result()
-    wave = spice.read_raw(Path(corner["dir"]) / "startup.raw")
+    wave = spice.read_raw(folder / "startup" / "startup.raw")
     t = wave["time"]
 
     settle, vbg = ramp_settling(t, wave["v(xbias.vbg)"], RAMP, BAND)
     pins = {pin: ramp_settling(t, wave[f"i(vam_{pin})"], RAMP, BAND) for pin in PINS}
-    table = reset_returns(spice.read_raw(Path(corner["dir"]) / "reset.raw"))
+    table = reset_returns(spice.read_raw(folder / "reset" / "reset.raw"))
     if os.environ.get("BIAS_RETURN_OUT"):
         write_returns(os.environ["BIAS_RETURN_OUT"], corner, table)
     print(f"settle_us = {settle * 1e6:.4f}")

@@ -37,8 +37,8 @@ def header_value(text, name):
 
 def common(header, netlist):
     return f"""* bias check
-.include {header}
-.include {netlist}
+.include {Path(header).resolve()}
+.include {Path(netlist).resolve()}
 .include {spice.STDCELLS}
 """
 
@@ -132,17 +132,19 @@ def check_corner(header, netlist, folder):
     folder = Path(folder)
     started = time.time()
 
+    # each run in a folder of its own, since every run writes the .spiceinit of its folder
     with ThreadPoolExecutor(max_workers=2) as pool:
-        static = pool.submit(spice.run, static_deck(header, netlist, vdd, vddl), folder, "static")
-        startup = pool.submit(spice.run, transient_deck(header, netlist, vdd, vddl), folder,
-                              "startup")
+        static = pool.submit(spice.run, static_deck(header, netlist, vdd, vddl),
+                             folder / "static", "static")
+        startup = pool.submit(spice.run, transient_deck(header, netlist, vdd, vddl),
+                              folder / "startup", "startup")
         static_log = static.result()
         startup.result()
     seconds = time.time() - started
 
     # operating point
     found = {}
-    on = spice.read_raw(folder / "on.raw")
+    on = spice.read_raw(folder / "static" / "on.raw")
     currents = {p: on[f"i(vam_{p})"][0] for p in PINS}
     for pin in PINS:
         found[f"i_{pin}_ua"] = currents[pin] * 1e6
@@ -172,7 +174,7 @@ def check_corner(header, netlist, folder):
     found["i_rppd_125_ua"] = pump[-1] * 1e6
 
     # start-up, enable and supply step
-    wave = spice.read_raw(folder / "startup.raw")
+    wave = spice.read_raw(folder / "startup" / "startup.raw")
     t = wave["time"]
     start, enable, disable, step, peak, shift = {}, {}, {}, {}, {}, {}
     for pin in PINS:

@@ -193,10 +193,11 @@ def main():
             for (ctl, carry), name in names.items()]
     jobs += [(deck(corner, codes, plain_source, guess), "idac"),
              (ends_deck(corner, plain_source, guess), "idac_ends")]
+    # each run in a folder of its own, since every run writes the .spiceinit of its folder
     with ThreadPoolExecutor(CORES) as pool:
-        for job in [pool.submit(spice.run, text, folder, name) for text, name in jobs]:
+        for job in [pool.submit(spice.run, text, folder / name, name) for text, name in jobs]:
             job.result()
-    ctl, supply = read_sweep(folder, codes)
+    ctl, supply = read_sweep(folder / "idac", codes)
     lsb, dnl, inl = linearity(codes, ctl, FULL_SCALE)
     print(f"ctl_code0_v = {ctl[0]:.4f}")
     print(f"ctl_code1023_v = {ctl[-1]:.4f}")
@@ -204,8 +205,9 @@ def main():
     print(f"dnl_worst_lsb = {worst(list(dnl.values())):.3f}")
     print(f"inl_worst_lsb = {worst(list(inl.values())):.3f}")
     print(f"dac_power_uw = {-corner['vdd'] * max(supply, key=abs) * 1e6:.1f}")
-    lsbs = read_ends(folder)
-    files = {ctl: {carry: folder / f"{names[ctl, carry]}.txt" for carry in CARRIES}
+    lsbs = read_ends(folder / "idac_ends")
+    files = {ctl: {carry: folder / names[ctl, carry] / f"{names[ctl, carry]}.txt"
+                   for carry in CARRIES}
              for ctl in CTL_LEVELS}
     tolerance = SETTLED_LSB * min(lsbs.values())
     figures = carry_figures(files, segments, lsbs, FIRST_EDGE, PERIOD, tolerance)

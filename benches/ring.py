@@ -74,11 +74,15 @@ def simulate(corner, folder, name, points, probes=None, chained=False):
 
 
 def ends(corner, folder):
-    """Range alone: the slowest band at the slow end of ctl and the fastest at the fast end."""
-    points = [(label(BANDS[-1], SLOW_CTL), BANDS[-1], SLOW_CTL), (label(0, FAST_CTL), 0, FAST_CTL)]
-    frequency = simulate(corner, folder, "range", points)
-    print(f"f_low_ghz = {frequency[points[0][0]] / 1e9:.4f}")
-    print(f"f_high_ghz = {frequency[points[1][0]] / 1e9:.4f}")
+    """Range alone: the slowest band at the slow end of ctl and the fastest at the fast end,
+    each its own job side by side, since neither point is chained on the other."""
+    low = (label(BANDS[-1], SLOW_CTL), BANDS[-1], SLOW_CTL)
+    high = (label(0, FAST_CTL), 0, FAST_CTL)
+    with ThreadPoolExecutor(2) as pool:
+        f_low, f_high = pool.map(lambda pair: simulate(corner, folder, pair[0], [pair[1]]),
+                                 [("range_low", low), ("range_high", high)])
+    print(f"f_low_ghz = {f_low[low[0]] / 1e9:.4f}")
+    print(f"f_high_ghz = {f_high[high[0]] / 1e9:.4f}")
 
 
 def main():

@@ -442,7 +442,13 @@ Merged fingers took one mismatch draw
    mismatch, though, the kit draws the npn13G2 emitter area once an instance (``qarea``, 10 %
    sigma), so a merged group of four moved as one device where four fingers average four draws.
    The quadrature rows under mismatch read 8.02 and -8.68 degrees at 3 sigma in that run against
-   5.95 and -6.89 in the run of f2ad1ee. The fingers stay separate instances.
+   5.95 and -6.89 in the run of f2ad1ee. The extraction keeps every finger as its own instance,
+   and the benches merge parallel devices only in runs without mismatch
+   (``fieldclock.spice.nominal_netlist``): a header of the kit's ``_mismatch`` sections takes
+   signoff's netlist as it is. The merge now also takes the MOS fingers of one device (same
+   nets, gate, bulk, w and l), with their junction areas and perimeters summed by net, which
+   leaves 106 of the ring's 307 kit devices. One ring point at typical (band 3, ctl 0.55 V) ran
+   in 20.2 s against 39.6 s at 3.7724910 against 3.7724903 GHz.
 
 Closed loop
 -----------
@@ -1218,6 +1224,14 @@ Dump at vss lost charge at every carry
    stepping in 15 s with the earlier DAC. Without the pull-ups the fit run's loop half at fast
    failed the same way with this DAC. The cell is kept on its own branch (dddfc98) until the loop
    half at fast converges with it.
+
+Carry run without a netlist in the sign-off run
+   In the clean-clone sign-off run of e3454c0 the DAC bench at typical stopped: the carry run at
+   ``ctl`` 0.25 V and carry 511 read its nodesets on nodes that did not exist and ngspice found an
+   incomplete or empty netlist, while the same deck had run by hand. The bench ran six decks at
+   once in one folder, and every ngspice run first writes its folder's ``.spiceinit``, which loads
+   the kit's OSDI models, so one run read that file while another rewrote it and started without
+   the PSP models. Each run of the DAC bench, and the bias bench's two, now has a folder of its own.
 
 Random jitter
 -------------
