@@ -219,38 +219,67 @@ def corner_header(path, name="typical"):
     return Path(path)
 
 
-# every ngspice run of the machine takes one of as many slots as it has cores, whichever bench or
-# sign-off stage starts it, so runs wait for a core rather than share one. In the clean-clone
-# sign-off run of e3454c0 the benches' own parallel runs held the load average at 15 to 21 on
-# the 8 cores, and the same decks took up to 40 % more computer time than alone (model bench at
-# typical, 14.5 against 10.4 minutes)
+# every ngspice run of the machine takes a slot, whichever bench or sign-off stage starts it, so
+# runs wait for a core rather than share one. In the clean-clone sign-off run of e3454c0 the
+# benches' own parallel runs held the load average at 15 to 21 on the 8 cores, and the same decks
+# took up to 40 % more computer time than alone (model bench at typical, 14.5 against 10.4
+# minutes). Runs at niceness 0, the loop bench's, whose chain is the sign-off's longest, take a
+# priority slot and never wait; the others share the cores that the priority runs leave.
 SLOT_FOLDER = Path(tempfile.gettempdir()) / "fieldclock-ngspice-slots"
-SLOT_POLL = 0.2
+SLOT_POLL = 0.5
+PRIORITY_SLOTS = 32
+
+
+def _try_lock(path):
+    """An open handle holding path's lock, or None where another holds it."""
+    handle = open(path, "a")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        return None
+    return handle
+
+
+def _held(path):
+    """True where another handle holds path's lock."""
+    handle = _try_lock(path)
+    if handle is None:
+        return True
+    handle.close()
+    return False
 
 
 @contextlib.contextmanager
-def core_slot(count=None):
-    """Hold one of count (the machine's cores) slot files locked while the block runs.
+def core_slot(count=None, priority=None):
+    """Hold a slot file locked while the block runs, and yield its name.
 
-    The kernel drops the lock when the holder exits, however it ends, so a killed run frees
-    its slot."""
+    A priority run (niceness 0 unless priority says) takes the first free of PRIORITY_SLOTS
+    priority slots at once. Any other run waits for one of count (the machine's cores) less
+    the priority slots held. The kernel drops a lock when its holder exits, however it ends,
+    so a killed run frees its slot.
+    """
     count = count or os.cpu_count() or 1
+    priority = NICENESS == 0 if priority is None else priority
     SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
-    while True:
-        for index in range(count):
-            handle = open(SLOT_FOLDER / f"slot{index}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(SLOT_POLL)
+    handle = name = None
+    while handle is None:
+        if priority:
+            names = [f"priority{index}" for index in range(PRIORITY_SLOTS)]
+        else:
+            busy = sum(_held(SLOT_FOLDER / f"priority{index}") for index in range(PRIORITY_SLOTS))
+            names = [f"slot{index}" for index in range(max(1, count - busy))]
+        for name in names:
+            handle = _try_lock(SLOT_FOLDER / name)
+            if handle is not None:
+                break
+        else:
+            time.sleep(SLOT_POLL)
+    try:
+        yield name
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
 
 
 def write_spiceinit(folder, extra=()):
