@@ -442,13 +442,23 @@ Merged fingers took one mismatch draw
    mismatch, though, the kit draws the npn13G2 emitter area once an instance (``qarea``, 10 %
    sigma), so a merged group of four moved as one device where four fingers average four draws.
    The quadrature rows under mismatch read 8.02 and -8.68 degrees at 3 sigma in that run against
-   5.95 and -6.89 in the run of f2ad1ee. The extraction keeps every finger as its own instance,
-   and the benches merge parallel devices only in runs without mismatch
-   (``fieldclock.spice.nominal_netlist``): a header of the kit's ``_mismatch`` sections takes
-   signoff's netlist as it is. The merge now also takes the MOS fingers of one device (same
-   nets, gate, bulk, w and l), with their junction areas and perimeters summed by net, which
-   leaves 106 of the ring's 307 kit devices. One ring point at typical (band 3, ctl 0.55 V) ran
-   in 20.2 s against 39.6 s at 3.7724910 against 3.7724903 GHz.
+   5.95 and -6.89 in the run of f2ad1ee. The fingers stay separate instances.
+
+Merged devices in runs without mismatch stopped the ring's start-up at typical
+   A later try merged parallel devices only where the corner's header takes no ``_mismatch``
+   section of the kit: the npn13G2 units of each switching device, and the MOS fingers of each
+   bank and tail switch with their junction areas and perimeters summed by net, 307 kit devices
+   in the extracted ring against 106. One ring point at typical (band 3, ``ctl`` 0.55 V) ran in
+   20.2 s against 39.6 s at 3.7724910 against 3.7724903 GHz, and the ring and model benches at
+   fast and the loop bench at slow (``signoff sim``) kept their rows' verdicts, with the ring
+   bench's figures the same to the printed digit but one. In the clean-clone sign-off run of
+   8e5da30, though, the ring bench at typical stopped at the first point of its slow-``ctl`` band
+   job with a time step too small at 76 ps, on the bias cell's ``trs`` node, during the start-up
+   kick. The same node stopped the ring bench with a 20-period window at typical, and the cell's
+   npn ``xq1`` 11 of 30 phases samples with a 30-step search period: the bias cell's start-up in
+   the ring decks sits
+   near a numerical edge that a small change of the matrix or the time step tips over. The merge
+   is not used until that start-up holds with a margin.
 
 Closed loop
 -----------

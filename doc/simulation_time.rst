@@ -271,6 +271,70 @@ minute of the spec stage on eight cores.
 Sign-off run
 ------------
 
+The clean-clone sign-off run of commit 8e5da30 (``.ci/run`` with an empty HOME on the same
+machine, 2026-12-25) tried two changes that are not kept. Its nominal runs took signoff's netlist
+with parallel devices merged (``doc/failures.rst``, Merged devices in runs without mismatch
+stopped the ring's start-up at typical), and every ngspice run took a slot file of as many as
+the machine has cores, with the loop bench's runs on priority slots of their own. The spec stage
+took 50.5 minutes (3,027 s) against 51.5 and ended in ERROR, because the ring bench at typical
+stopped at its start-up. The ring benches at slow and fast took 7.8 and 10.1 computer minutes
+against 13.9 and 17.9, but the loop benches took 44.5, 44.9 and 54.6 against 43.3, 42.2 and 52.1, and
+the phases samples 48.8 against 38.8, so the spec stage's computer time fell only from 392 to
+about 380 minutes, and the slots did not show the saving they were for.
+
+The clean-clone sign-off run of commit e3454c0 (the benches of d48a984, whose CI run was
+stopped at 7,200 s in its fault stage; ``.ci/run`` with an empty HOME on the 8-core development
+machine of 2026-12-25) ended green in 66.5 minutes: set-up and tests 2 minutes, the spec stage
+51.5 minutes (3,089 s, ``signoff/pll.toml`` OPEN with 37 of 46 items), the fault stage 12.6
+minutes (757 s, 3 of 3 faults caught) and SIGNOFF PASS on ``signoff/ring.toml`` (98 s in its spec
+stage). The spec stage used 392 computer minutes, 95 % of its eight cores. The same benches took
+91.3 minutes of spec stage on the development machine of ab7e0ee's run, 1.77 times as long, and
+the CI run of d48a984 had passed its spec stage and not ended its fault stage after 120 minutes,
+which puts that machine at 1.8 to 2.3 times this one. In that run the DAC bench at typical
+stopped on a carry run without the PSP models (``doc/failures.rst``, Carry run without a netlist
+in the sign-off run); its only row there that the others do not give, ``dac_carry_step``, is on
+the pending list, so the verdict stayed OPEN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (run of e3454c0)
+     - Computer minutes, typical / slow / fast
+     - Wall minutes, typical / slow / fast
+   * - ``loop``
+     - 43.3 / 42.2 / 52.1
+     - 30.1 / 28.0 / 34.2
+   * - ``model``
+     - 14.5 / 14.4 / 21.9
+     - 11.1 / 13.7 / 15.8
+   * - ``ring``
+     - 14.0 / 13.9 / 17.9
+     - 12.5 / 12.2 / 16.9
+   * - ``divider``
+     - 9.6 / 9.8 / 13.4
+     - 6.8 / 6.8 / 7.5
+   * - ``idac``
+     - 6.6 (stopped) / 8.1 / 9.6
+     - 5.2 / 5.1 / 4.9
+   * - ``pump``
+     - 3.4 / 3.5 / 3.5
+     - 8.3 / 8.4 / 8.4
+   * - ``sampler``, 30 mismatch samples
+     - 16.7 / 15.9 / 14.9
+     - 13.0 / 12.4 / 4.8 (first start to last end)
+   * - ``phases``, one nominal run a corner, and 30 mismatch samples at typical
+     - 1.1 / 1.1 / 1.4; 38.8
+     - 1.2 / 1.1 / 1.5; 8.1
+   * - ``bias``
+     - 0.4 / 0.4 / 0.4
+     - 0.9 / 1.0 / 1.5
+
+Computer time is the user and system time of every ngspice process, read from ``/proc`` every 3 s;
+wall time runs from a bench's first ngspice start to its last end. The loop benches ended 28 to 34
+minutes into the spec stage, the model benches started at 34 and the divider bench at fast ended
+it at 51. In the fault stage the model bench took 5.4, 5.8 and 6.0 minutes at typical, slow and
+fast, the third after the first two.
+
 The clean-clone sign-off run of commit ab7e0ee (``.ci/run`` with an empty HOME on the 8-core
 development machine, one thread per ngspice run) took 113.1 minutes (6,784 s) up to the end of
 ``signoff/pll.toml``: set-up and tests 2 minutes, the spec stage 91.3 minutes (5,475 s) and the
@@ -329,11 +393,9 @@ The model benches started 61 minutes into the spec stage, against 73 in the run 
 the divider bench at fast, started at 77 minutes, ended it alone with three runs at a time. The
 divider bench now runs its six runs at once, which took 7.1 minutes at fast with the same
 figures (``signoff sim signoff/pll.toml divider --corner fast``, alone), and the DAC bench six of
-its eleven. In the fault stage the model bench under the weak-pump fault took 552, 567 and 656 s at typical, slow and fast, two
-at a time. The later commits had no whole run on a clean clone: with the fingers apart, the ring
-benches, the phases runs and the loop's fit take about 35 computer minutes more than in this run,
-about 4.5 minutes of the spec stage, and the ring runs of the model bench add about a minute to
-each of its two rounds in the fault stage, which puts a whole run near 120 minutes on this machine.
+its eleven. In the fault stage the model bench under the weak-pump fault took 552, 567 and 656 s
+at typical, slow and fast, two at a time, since signoff gives each of the three faults two of the
+eight cores.
 
 The clean-clone sign-off run of commit f2ad1ee (``.ci/run`` with an empty HOME on the 8-core
 development machine, one thread per ngspice run) ended green but took 144.3 minutes in all
