@@ -99,7 +99,8 @@ Set up and run the main job, the typical lock run with its lock-transient plot
 
     make setup lock
 
-The loop bench takes about 30 to 55 minutes a corner, with up to four ngspice runs at once. The plot
+The loop bench takes about 23 to 27 minutes a corner alone (`signoff sim`, typical and fast) and
+28 to 34 in the clean-clone sign-off run of e3454c0, with up to six ngspice runs at once. The plot
 shows the settling run and the transistor run side by side, with the loop's closing time marked.
 
 Run the tests (unit tests, logic benches, and `signoff run` on every configuration in `signoff/`:
