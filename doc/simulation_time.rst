@@ -292,8 +292,8 @@ stage). The spec stage used 392 computer minutes, 95 % of its eight cores. The s
 the CI run of d48a984 had passed its spec stage and not ended its fault stage after 120 minutes,
 which puts that machine at 1.8 to 2.3 times this one. In that run the DAC bench at typical
 stopped on a carry run without the PSP models (``doc/failures.rst``, Carry run without a netlist
-in the sign-off run); its only row there that the others do not give, ``dac_carry_step``, is on
-the pending list, so the verdict stayed OPEN.
+in the sign-off run); the row that the bench gives, ``dac_carry_step``, is on the pending list,
+so the verdict stayed OPEN.
 
 .. list-table::
    :header-rows: 1
