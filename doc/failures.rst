@@ -457,8 +457,11 @@ Merged devices in runs without mismatch stopped the ring's start-up at typical
    kick. The same node stopped the ring bench with a 20-period window at typical, and the cell's
    npn ``xq1`` 11 of 30 phases samples with a 30-step search period: the bias cell's start-up in
    the ring decks sits
-   near a numerical edge that a small change of the matrix or the time step tips over. The merge
-   is not used until that start-up holds with a margin.
+   near a numerical edge that a small change of the matrix or the time step tips over. ``trs``,
+   the tail of the reference amplifier's pair ``xmr1``/``xmr2``, carries only its devices'
+   capacitance: a copy of the failing job with 5 fF from ``trs`` to ``vss`` added to the bias
+   cell ran all 16 points, where the copy without it stopped at the same step. The merge is not
+   used until that start-up holds with a margin in the cell itself.
 
 Closed loop
 -----------
