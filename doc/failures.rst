@@ -456,10 +456,9 @@ Merged devices in runs without mismatch stopped the ring's start-up at typical
    job with a time step too small at 76 ps, on the bias cell's ``trs`` node, during the start-up
    kick. The same node stopped the ring bench with a 20-period window at typical, and the cell's
    npn ``xq1`` 11 of 30 phases samples with a 30-step search period: the bias cell's start-up in
-   the ring decks sits
-   near a numerical edge that a small change of the matrix or the time step tips over. ``trs``,
-   the tail of the reference amplifier's pair ``xmr1``/``xmr2``, carries only its devices'
-   capacitance: a copy of the failing job with 5 fF from ``trs`` to ``vss`` added to the bias
+   the ring decks sits near a numerical edge that a small change of the matrix or the time step
+   tips over. ``trs``, the tail of the reference amplifier's pair ``xmr1``/``xmr2``, carries only
+   its devices' capacitance: a copy of the failing job with 5 fF from ``trs`` to ``vss`` added to the bias
    cell ran all 16 points, where the copy without it stopped at the same step. The merge is not
    used until that start-up holds with a margin in the cell itself.
 
@@ -1244,7 +1243,9 @@ Carry run without a netlist in the sign-off run
    incomplete or empty netlist, while the same deck had run by hand. The bench ran six decks at
    once in one folder, and every ngspice run first writes its folder's ``.spiceinit``, which loads
    the kit's OSDI models, so one run read that file while another rewrote it and started without
-   the PSP models. Each run of the DAC bench, and the bias bench's two, now has a folder of its own.
+   the PSP models. Each run of the DAC bench, of the bias bench and of the bias check now has a
+   folder of its own, and ``fieldclock.spice.write_spiceinit`` writes the file under another name
+   and renames it over the old one, so that no run can read it cut short.
 
 Random jitter
 -------------

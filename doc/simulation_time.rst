@@ -333,7 +333,9 @@ Computer time is the user and system time of every ngspice process, read from ``
 wall time runs from a bench's first ngspice start to its last end. The loop benches ended 28 to 34
 minutes into the spec stage, the model benches started at 34 and the divider bench at fast ended
 it at 51. In the fault stage the model bench took 5.4, 5.8 and 6.0 minutes at typical, slow and
-fast, the third after the first two.
+fast, the third after the first two. The longest single simulation was the loop bench's
+transistor run at fast, 18.4 minutes from its start to its end (16.6 computer minutes), and the
+settling runs took 17.3 to 17.4 minutes.
 
 The clean-clone sign-off run of commit ab7e0ee (``.ci/run`` with an empty HOME on the 8-core
 development machine, one thread per ngspice run) took 113.1 minutes (6,784 s) up to the end of

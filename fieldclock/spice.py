@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -89,7 +90,12 @@ def write_spiceinit(folder, extra=()):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     lines += [f"osdi {osdi / name}" for name in OSDI]
     lines += list(extra)
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    # written whole under another name and renamed over the old one, so that an ngspice run
+    # starting in the same folder never reads a file cut short
+    target = Path(folder) / ".spiceinit"
+    partial = target.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text("\n".join(lines) + "\n")
+    partial.replace(target)
 
 
 def run(deck_text, folder, name="deck", timeout=None):

@@ -37,3 +37,13 @@ def test_a_failed_run_raises(monkeypatch, tmp_path, text, code):
     deck.write_text("* deck\n.end\n")
     with pytest.raises(spice.SimulationError):
         spice.run_file(deck, tmp_path, "deck")
+
+
+def test_spiceinit_is_written_whole_and_leaves_no_partial_file(tmp_path):
+    (tmp_path / ".spiceinit").write_text("stale\n")
+    spice.write_spiceinit(tmp_path, ["set extra"])
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert lines[0] == "set num_threads=1"
+    assert sum(line.startswith("osdi ") for line in lines) == len(spice.OSDI)
+    assert lines[-1] == "set extra" and "stale" not in lines
+    assert [path.name for path in tmp_path.iterdir()] == [".spiceinit"]
